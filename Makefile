@@ -1,0 +1,54 @@
+SHELL := /bin/bash
+PYTHON := .venv/bin/python
+JOBS ?= $(shell nproc)
+SAMPLE_CORNER := tt_025C_1v80
+SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_1
+SAMPLE_LIB := ifaged_hd__$(SAMPLE_CORNER)
+CELL_FILES := $(wildcard cells/*.toml)
+SOURCES := $(shell find ifaged -name '*.py' -o -name '*.sp' -o -name spiceinit) corners.toml
+
+.PHONY: models test unit sample checks signoff clean
+
+models: build/lib/$(SAMPLE_LIB).lib
+
+test: unit sample checks signoff
+
+.venv/done: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+unit: .venv/done
+	$(PYTHON) -m pytest -q
+
+build/extracted/%.spice: signoff/ifaged.toml
+	signoff extract signoff/ifaged.toml $*
+
+build/netlists/$(SAMPLE_CORNER)/%.sp: build/extracted/%.spice .venv/done
+	$(PYTHON) -m ifaged netlists --corner $(SAMPLE_CORNER) $*
+
+build/tables/$(SAMPLE_CORNER)/%.json: build/netlists/$(SAMPLE_CORNER)/%.sp $(CELL_FILES) $(SOURCES)
+	$(PYTHON) -m ifaged characterise --corner $(SAMPLE_CORNER) --jobs $(JOBS) $*
+
+build/lib/$(SAMPLE_LIB).lib: $(foreach c,$(SAMPLE_CELLS),build/tables/$(SAMPLE_CORNER)/$(c).json)
+	$(PYTHON) -m ifaged write --corner $(SAMPLE_CORNER) --out $@ \
+	  --command "make build/lib/$(SAMPLE_LIB).lib" $(SAMPLE_CELLS)
+
+sample: build/lib/$(SAMPLE_LIB).lib
+
+lib/$(SAMPLE_LIB).lib: build/lib/$(SAMPLE_LIB).lib
+	cp $< $@
+
+reports/corners.md: corners.toml .venv/done
+	$(PYTHON) -m ifaged.corners $@
+
+checks: sample
+	$(PYTHON) -m ifaged.verify.pending signoff/pending
+	$(PYTHON) -m ifaged.verify.summary build/tables/$(SAMPLE_CORNER) build/reports/characterisation.md
+
+signoff: sample
+	signoff run signoff/ifaged.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design work for ordinary operation (O), limits, errors and mode changes (L) and budgets (B). A second review of the plan added the cases C1 to C3. The table gives each finding with its failing case, severity, the fix in the design and what covers it. Where the part is not built yet, the covering entry is the row of signoff/pending that holds it, and the rule stands in the section below so that the part is built with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - O1
+     - serious
+     - The interface condition C(0) N_it = (kf/kr) N0 is hydrogen species S = 1 with exponent 1/4. A default of S = 2 gives 1/6, 33% off, and a test of 1/6 cannot catch it.
+     - S = 1 is the default, S = 2 a reported variant, E_D = 0.173 eV.
+     - not built: ``project:check:solver``
+   * - O2, L2, B1
+     - serious
+     - Phases restarting at 1 us with a growth factor of 1.2 need about 5.1 million steps over fifteen years, 8 to 97 minutes a solve.
+     - Diffusion time, a first step of 1e-6 of the phase, and an averaged cycle after M = 100 cycles, weighted by diffusion time.
+     - not built: ``project:check:solver``
+   * - O3
+     - serious
+     - A transmission-gate PMOS of dfrtp_1 with both diffusions at Q was counted as stressed half the time, which overstates its shift 3.4 times.
+     - A device is stressed only where its source-gate voltage, from the higher diffusion, is at least half the supply.
+     - not built: ``project:check:stress``
+   * - O4
+     - serious
+     - Shifting every PMOS of the calibration chain is a case the flow never makes, so the prefactor came out 2.5 times too small.
+     - The chain input is held low, shifts come from the stress step, and the falling input edge must rise 10%.
+     - not built: ``project:check:calibration``
+   * - O5
+     - serious
+     - A mean aged-over-fresh ratio over a setup table that crosses zero shrank the derated setup while ageing grew it.
+     - Delays take the mean ratio, a check is derated only where every entry is positive, and the report states the change left out.
+     - not built: ``project:check:derate``
+   * - O6
+     - minor
+     - The Id-Vg check compared the netlist with itself, so a shift in mV written as V or on the wrong instance passed.
+     - The measured shift is compared with the stress table's value for that instance.
+     - not built: ``project:check:idvg``
+   * - O7
+     - minor
+     - A 150 C library whose header is read from ss_100C_1v60 states 100 C.
+     - Operating conditions, nominal conditions and voltage_map are written from the corner row.
+     - tests/test_writer.py (ss_150C_1v60 row with the ss_100C_1v60 header reads back 150 C and 1.6 V); signoff liberty at the mission corner stands on ``ifaged:liberty:ss_150C_1v60/present``
+   * - L1
+     - serious
+     - A node inside an off PMOS stack of dfrtp_1 sits at 0.40 to 0.47 of the supply, so a rule on every net stops the shift step.
+     - The level rule applies to PMOS gate nets only.
+     - not built: ``project:check:stress``
+   * - L3, B2
+     - serious
+     - The kit's constraint grids bend by 25 to 49 ps between points, so an 8 ps check fails on most interval middles.
+     - Delay and slew intervals are split where a middle run misses by 4% or 1.6 ps, constraint intervals at 6 ps.
+     - delay half: ifaged/char/grid.py with tests/test_grid.py, signoff arcs between points on dfrtp_1 at tt; constraint half not built: ``project:check:constraints``
+   * - L4
+     - serious
+     - A cache keyed by deck text misses a changed netlist that the deck includes by path, so a planted fault hits clean results.
+     - The key hashes the deck, every included file (nested includes followed), the .spiceinit, the ngspice version and the alter and tran commands.
+     - tests/test_cache.py (one changed character of an included netlist misses)
+   * - L5
+     - serious
+     - A latch has no clock-to-output delay to push out, so dlxtp_1 setup and hold could not be measured.
+     - The reference is the D to Q delay, and a trial must keep the value after GATE falls.
+     - not built: ``ifaged:liberty:sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/present``, ``project:check:constraints``
+   * - L6
+     - minor
+     - An enable or latch gate at probability 0 leaves the stored state undetermined.
+     - The profile reader rejects it, naming the pin.
+     - not built: ``project:check:solver``
+   * - L7
+     - minor
+     - A fast pin at probability 1 gives SP = 0 and a first boundary value of 0 times infinity.
+     - A class whose multiplier is 0 only recovers.
+     - not built: ``project:check:solver``
+   * - B3
+     - serious
+     - The plan's own counts reach 65 to 74 minutes on two cores, past the 60-minute limit.
+     - Every item is counted and timed, CI must end within 45 minutes, and the sample shrinks in a stated order.
+     - reports/ci_time.md
+   * - B4, L8
+     - serious
+     - With every pin fast, dropping recovery moves the delay delta by 17 to 20%, inside the 20% bound, so the fault is missed.
+     - Each fault's move is predicted and must be at least twice the tolerance; the default profile holds dfrtp_1's D at 0.05 and RESET_B static.
+     - not built: ``project:fault:shift_on_nmos``, ``project:fault:inverted_probability``, ``project:fault:recovery_dropped``, ``project:fault:celsius_arrhenius``
+   * - B5
+     - serious
+     - An ngspice start through sky130.lib.spice takes about 8 s, up to 36 core-minutes for the stress and shift checks.
+     - One loaded session per cell and corner for every step, with the continuous model files.
+     - session counts in the characterisation summary (build/reports/characterisation.md, reports/ci_time.md)
+   * - B6
+     - minor
+     - The kit's slew grids miss the bend in the last interval at ss by 5.4 to 6.2%.
+     - The interval refinement of L3.
+     - ifaged/char/grid.py; signoff arcs between points (tt now, ss with the mission corner)
+   * - B7
+     - minor
+     - A 10 ps transient step moved a 19 ps output slew by 5%.
+     - The largest step is a twentieth of the smaller of the input slew and the measured output slew.
+     - tests/test_characterise.py (halving the step moves delay and transition by under 0.5%)
+   * - C1
+     - serious
+     - Each constraint and pulse width is bisected in one data case, so the easier of two stored values can ship (sdfxtp_2 SCE selecting a 1 or a 0).
+     - Every constraint and pulse width is bisected in each side state and stored value that its condition allows, and the greatest is written. The own constraint check covers the same states.
+     - not built: ``project:case:constraint_side_states``
+   * - C2
+     - serious
+     - The clock-gate rule "a whole pulse or none" passes a trial that loses the enabled pulse, and a trial with no output edge has no bound.
+     - Each trial has one expected output: a full edge or pulse within the 10% pushout, or no excursion beyond a stated share of the supply. Anything else fails.
+     - not built: ``project:case:expected_output``
+   * - C3
+     - serious
+     - Fresh and aged tables refined apart can differ by interpolation error of about twice the real ageing, and the derate then divides entries at unequal slews and loads.
+     - The fresh and aged tables of an arc share one index, the union of both sets of splits, and an interval is also split where the interpolated delta misses its bound with margin.
+     - not built: ``project:case:shared_aged_index``
+
+Delay and slew side states
+--------------------------
+
+Every delay and slew entry is run in each side state that gives the edge, and the entry takes the greatest delay and, apart from it, the greatest transition. The same rule carries to constraints as case C1.
+
+Not shown
+---------
+
+Two cases were looked at in the first review and not shown: floating stack nodes beyond the two of L1, and how signoff's trial 30% short of a table value treats negative hold values.

@@ -1,0 +1,3 @@
+from ifaged.cli import main
+
+main()

@@ -1,0 +1,84 @@
+from dataclasses import dataclass, field
+
+from ifaged.liberty.table import interpolate
+
+# a table interval is split where a run at its middle misses by more than this
+SPLIT_PERCENT = 4.0
+SPLIT_NS = 0.0016
+# refinement limits, by count
+MAX_ROUNDS = 4
+MAX_POINTS = 14
+
+
+class GridError(RuntimeError):
+    pass
+
+
+@dataclass
+class Refined:
+    index_1: list
+    index_2: list
+    tables: dict
+    summary: dict = field(default_factory=dict)
+
+
+def misses(simulated, interpolated):
+    return abs(interpolated - simulated) > max(SPLIT_PERCENT / 100.0 * abs(simulated), SPLIT_NS)
+
+
+def refine(index_1, index_2, evaluate):
+    """tables on a grid that gains points until every cell's middle agrees"""
+    points = {}
+
+    def at(x, y):
+        if (x, y) not in points:
+            points[(x, y)] = evaluate(x, y)
+        return points[(x, y)]
+
+    def tables_on(xs, ys):
+        names = sorted(at(xs[0], ys[0]))
+        return {name: [[at(x, y)[name] for y in ys] for x in xs] for name in names}
+
+    def worst_miss(tables, xs, ys, x, y):
+        found = at(x, y)
+        worst = 0.0
+        missed = False
+        for name, values in tables.items():
+            guess = interpolate(xs, ys, values, x, y)
+            if misses(found[name], guess):
+                missed = True
+            worst = max(worst, abs(guess - found[name]) / max(abs(found[name]), 1e-12))
+        return missed, worst
+
+    xs, ys = sorted(index_1), sorted(index_2)
+    rounds = 0
+    while True:
+        tables = tables_on(xs, ys)
+        split_x, split_y = set(), set()
+        worst = 0.0
+        for i in range(len(xs) - 1):
+            for j in range(len(ys) - 1):
+                mx, my = (xs[i] + xs[i + 1]) / 2, (ys[j] + ys[j + 1]) / 2
+                missed, error = worst_miss(tables, xs, ys, mx, my)
+                worst = max(worst, error)
+                if not missed:
+                    continue
+                along_x, _ = worst_miss(tables, xs, ys, mx, ys[j])
+                along_y, _ = worst_miss(tables, xs, ys, xs[i], my)
+                if along_x or not along_y:
+                    split_x.add(mx)
+                if along_y or not along_x:
+                    split_y.add(my)
+        if not split_x and not split_y:
+            break
+        rounds += 1
+        if rounds > MAX_ROUNDS or len(xs) + len(split_x) > MAX_POINTS \
+                or len(ys) + len(split_y) > MAX_POINTS:
+            raise GridError(f"grid still misses after {rounds - 1} rounds "
+                            f"({len(xs)} by {len(ys)} points, worst {100 * worst:.1f}%)")
+        xs = sorted(set(xs) | split_x)
+        ys = sorted(set(ys) | split_y)
+    return Refined(xs, ys, tables, {
+        "rounds": rounds, "points": [len(xs), len(ys)],
+        "added": [len(xs) - len(index_1), len(ys) - len(index_2)],
+        "runs": len(points), "worst_middle_percent": round(100 * worst, 3)})

@@ -1,0 +1,167 @@
+from dataclasses import dataclass, field
+
+from ifaged import cells
+
+
+class StimulusError(ValueError):
+    pass
+
+
+@dataclass
+class Plan:
+    """input levels step by step; the last step carries the measured edge"""
+    steps: list
+    pin: str
+    output: str
+    before: int
+    after: int
+    side: dict = field(default_factory=dict)
+
+    @property
+    def rising_input(self):
+        return self.steps[-1][self.pin] == 1
+
+    @property
+    def rising_output(self):
+        return self.after == 1
+
+    def label(self):
+        side = " ".join(f"{name}={value}" for name, value in sorted(self.side.items()))
+        sense = "rise" if self.rising_output else "fall"
+        return f"{self.pin}->{self.output} {sense} [{side}]"
+
+
+def _pin_and_level(expression, where):
+    tree = cells.parse(expression)
+    if tree[0] == "var":
+        return tree[1], 1
+    if tree[0] == "not" and tree[1][0] == "var":
+        return tree[1][1], 0
+    raise StimulusError(f"{where} '{expression}' must be a pin or its inverse")
+
+
+class FlipFlop:
+    def __init__(self, description):
+        self.description = description
+        ff = description["ff"]
+        self.state, self.state_inverse = ff["state"]
+        self.next_state = ff["next_state"]
+        self.clock, self.active = _pin_and_level(ff["clocked_on"], "clocked_on")
+        self.asynchronous = {}
+        for key, value in (("clear", 0), ("preset", 1)):
+            if key in ff:
+                pin, level = _pin_and_level(ff[key], key)
+                self.asynchronous[key] = (pin, level, value)
+        self.inputs = sorted(name for name, pin in description["pins"].items()
+                             if pin["direction"] == "input")
+        special = {self.clock} | {pin for pin, _, _ in self.asynchronous.values()}
+        self.data = [name for name in self.inputs if name not in special]
+
+    def idle(self):
+        levels = {name: 0 for name in self.inputs}
+        levels[self.clock] = 1 - self.active
+        for pin, level, _ in self.asynchronous.values():
+            levels[pin] = 1 - level
+        return levels
+
+    def stored(self, levels, state):
+        values = dict(levels)
+        values[self.state] = state
+        values[self.state_inverse] = 1 - state
+        return cells.evaluate(self.next_state, values)
+
+    def data_for(self, target, state=None):
+        """first data assignment that stores target, whatever the state if none given"""
+        for values in cells.assignments(self.data):
+            states = (0, 1) if state is None else (state,)
+            if all(self.stored(values, s) == target for s in states):
+                return values
+        raise StimulusError(f"no data input stores {target} through '{self.next_state}'")
+
+    def output_level(self, pin, state):
+        function = self.description["pins"][pin]["function"]
+        return cells.evaluate(function, {self.state: state, self.state_inverse: 1 - state})
+
+    def reach(self, state):
+        """steps that leave the flop holding state, clock idle"""
+        idle = self.idle()
+        key = "clear" if state == 0 else "preset"
+        if key in self.asynchronous:
+            pin, level, _ = self.asynchronous[key]
+            first = dict(idle, **{pin: level})
+            return [first, dict(idle)]
+        loaded = dict(idle, **self.data_for(state))
+        clocked = dict(loaded, **{self.clock: self.active})
+        return [loaded, clocked, dict(loaded)]
+
+    def edge_plans(self, output, related):
+        if related != self.clock:
+            raise StimulusError(f"{related} is not the clock of this flop")
+        plans = []
+        for before in (0, 1):
+            after = 1 - before
+            steps = self.reach(before)
+            for side in cells.assignments(self.data):
+                if self.stored(side, before) != after:
+                    continue
+                ready = dict(steps[-1], **side)
+                fire = dict(ready, **{self.clock: self.active})
+                plans.append(Plan(steps + [ready, fire], related, output,
+                                  self.output_level(output, before),
+                                  self.output_level(output, after), side))
+        return plans
+
+    def asynchronous_plans(self, output, related, kind):
+        pin, level, value = self.asynchronous[kind]
+        if pin != related:
+            raise StimulusError(f"{kind} of this flop is {pin}, not {related}")
+        before = 1 - value
+        steps = self.reach(before)
+        holding = dict(steps[-1], **self.data_for(before, before))
+        plans = []
+        for clock in (1 - self.active, self.active):
+            clocked = dict(holding, **{self.clock: clock})
+            for side in cells.assignments(self.data):
+                ready = dict(clocked, **side)
+                fire = dict(ready, **{pin: level})
+                plans.append(Plan(steps + [holding, clocked, ready, fire], related, output,
+                                  self.output_level(output, before),
+                                  self.output_level(output, value),
+                                  dict(side, **{self.clock: clock})))
+        return plans
+
+    def quiet_plans(self, pin):
+        """steps whose last two toggle pin and back while the stored state holds"""
+        plans = []
+        for state in (0, 1):
+            if pin in self.asynchronous_pins() and self.asynchronous_value(pin) != state:
+                continue
+            steps = self.reach(state)
+            base = dict(steps[-1], **self.data_for(state, state))
+            other = dict(base, **{pin: 1 - base[pin]})
+            plans.append((steps + [base, other, dict(base)], state))
+        return plans
+
+    def asynchronous_pins(self):
+        return {pin for pin, _, _ in self.asynchronous.values()}
+
+    def asynchronous_value(self, pin):
+        for candidate, _, value in self.asynchronous.values():
+            if candidate == pin:
+                return value
+        raise StimulusError(f"{pin} is not asynchronous")
+
+
+def plans_for(description, arc):
+    if "ff" not in description:
+        raise StimulusError(f"{description['cell']}: only flip-flops are characterised so far")
+    flop = FlipFlop(description)
+    kind = arc["timing_type"]
+    if kind in ("rising_edge", "falling_edge"):
+        expected = "rising_edge" if flop.active == 1 else "falling_edge"
+        if kind != expected:
+            raise StimulusError(f"{arc['related_pin']} arc is {kind} but the flop is {expected}")
+        return flop.edge_plans(arc["pin"], arc["related_pin"])
+    if kind in ("clear", "preset"):
+        return flop.asynchronous_plans(arc["pin"], arc["related_pin"], kind)
+    raise StimulusError(f"timing_type {kind} is not characterised yet")

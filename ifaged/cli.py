@@ -1,0 +1,116 @@
+import argparse
+import json
+import multiprocessing
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from ifaged import cells, corners_table
+from ifaged.liberty.header import KitError
+
+BUILD = Path("build")
+
+
+def _netlists(args):
+    corner = corners_table.find(args.corner, args.corners)
+    if corner["age"] != "fresh":
+        raise SystemExit(f"ifaged: corner {args.corner} is aged; aged netlists are not built yet")
+    for cell in args.cells:
+        name = cells.load(cell)["cell"]
+        source = BUILD / "extracted" / f"{name}.spice"
+        if not source.is_file():
+            raise SystemExit(f"ifaged: {source} missing (run signoff extract first)")
+        target = BUILD / "netlists" / args.corner / f"{name}.sp"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source, target)
+        print(f"wrote {target}")
+
+
+def _job(payload):
+    from ifaged.char import job
+    return job.main_worker(**payload)
+
+
+def _characterise(args):
+    corner = corners_table.find(args.corner, args.corners)
+    payloads = []
+    for cell in args.cells:
+        name = cells.load(cell)["cell"]
+        payloads.append({
+            "cell": name, "corner": corner,
+            "netlist": str((BUILD / "netlists" / args.corner / f"{name}.sp").resolve()),
+            "run_dir": str((BUILD / "runs" / args.corner / name).resolve()),
+            "cache_dir": str((BUILD / "cache").resolve()),
+            "out_path": str((BUILD / "tables" / args.corner / f"{name}.json").resolve())})
+    context = multiprocessing.get_context("spawn")
+    started = time.time()
+    failed = []
+    with context.Pool(processes=min(args.jobs, len(payloads)), maxtasksperchild=1) as pool:
+        pending = [(p["cell"], pool.apply_async(_job, (p,))) for p in payloads]
+        for cell, handle in pending:
+            try:
+                summary = handle.get()
+            except Exception as error:
+                failed.append(cell)
+                print(f"ifaged: {cell} at {args.corner} failed: {error}", file=sys.stderr)
+                continue
+            print(f"{args.corner} {cell}: " + ", ".join(f"{k} {v}" for k, v in summary.items()),
+                  file=sys.stderr)
+    print(f"{args.corner}: {len(payloads)} jobs in {time.time() - started:.1f} s", file=sys.stderr)
+    if failed:
+        raise SystemExit(f"ifaged: {len(failed)} jobs failed: {' '.join(failed)}")
+
+
+def _write(args):
+    from ifaged.liberty import header as kit
+    from ifaged.liberty import writer
+    corner = corners_table.find(args.corner, args.corners)
+    header = kit.read_header(kit.kit_lib_path(corner["kit_lib"]))
+    entries = []
+    for cell in args.cells:
+        description = cells.load(cell)
+        path = BUILD / "tables" / args.corner / f"{description['cell']}.json"
+        if not path.is_file():
+            raise SystemExit(f"ifaged: {path} missing (characterise first)")
+        entries.append((description, json.loads(path.read_text())))
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    writer.write_library(out, corner, header, entries, command=args.command)
+    print(f"wrote {out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ifaged")
+    commands = parser.add_subparsers(dest="command_name", required=True)
+
+    netlists = commands.add_parser("netlists", help="write the netlists of a corner")
+    netlists.add_argument("--corner", required=True)
+    netlists.add_argument("--corners", default=corners_table.ROOT / "corners.toml")
+    netlists.add_argument("cells", nargs="+")
+    netlists.set_defaults(run=_netlists)
+
+    characterise = commands.add_parser("characterise", help="tables of cells at a corner")
+    characterise.add_argument("--corner", required=True)
+    characterise.add_argument("--corners", default=corners_table.ROOT / "corners.toml")
+    characterise.add_argument("--jobs", type=int, default=2)
+    characterise.add_argument("cells", nargs="+")
+    characterise.set_defaults(run=_characterise)
+
+    write = commands.add_parser("write", help="Liberty of a corner from its tables")
+    write.add_argument("--corner", required=True)
+    write.add_argument("--corners", default=corners_table.ROOT / "corners.toml")
+    write.add_argument("--out", required=True)
+    write.add_argument("--command", default="make models")
+    write.add_argument("cells", nargs="+")
+    write.set_defaults(run=_write)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (cells.CellError, corners_table.CornerError, KitError) as error:
+        raise SystemExit(f"ifaged: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,91 @@
+import hashlib
+import os
+import re
+from pathlib import Path
+
+DECKS = Path(__file__).parent / "decks"
+
+_CONTINUOUS = ["models_global", "models_fet", "models_bjt", "models_diodes",
+               "models_resistors", "models_capacitors"]
+_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+_INCLUDE = re.compile(r"^\s*\.(include|inc)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE)
+_LIBRARY = re.compile(r"^\s*\.lib\s+(\"[^\"]+\"|'[^']+'|\S+)\s+\S+", re.IGNORECASE)
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def combined_dir():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK", "sky130A")
+    path = Path(root) / pdk / "libs.tech" / "combined"
+    if not (path / "continuous" / "models_fet.spice").is_file():
+        raise DeckError(f"device models not found under {path}")
+    return path
+
+
+def model_lines(process, res="typical", cap="typical"):
+    if process not in _PROCESSES:
+        raise DeckError(f"unknown process '{process}'")
+    combined = combined_dir()
+    continuous = combined / "continuous"
+    rc = "nom" if res == "typical" else res
+    cc = "nom" if cap == "typical" else cap
+    files = [continuous / f"parameters_fet_{process}.spice",
+             continuous / f"parameters_res_{rc}.spice",
+             continuous / f"parameters_cap_{cc}.spice"]
+    files += [continuous / f"{name}.spice" for name in _CONTINUOUS]
+    files += [combined / "corners" / f"{process}.spice",
+              combined / "corners" / process / "specialized_cells.spice",
+              combined / "rescap" / f"res_{res}__cap_{cap}.spice",
+              combined / "rescap" / f"res_{res}__cap_{cap}__lin.spice"]
+    for path in files:
+        if not path.is_file():
+            raise DeckError(f"model file missing: {path}")
+    return "\n".join(f".include {path}" for path in files)
+
+
+def render(template, **fields):
+    text = (DECKS / template).read_text()
+    try:
+        return text.format(**fields)
+    except KeyError as missing:
+        raise DeckError(f"deck {template} needs field {missing}") from None
+
+
+def spiceinit_text():
+    return (DECKS / "spiceinit").read_text()
+
+
+def included_files(deck_text, base=None):
+    """every file a deck pulls in, followed through nested includes"""
+    seen = []
+    pending = [(line, Path(base or ".")) for line in deck_text.splitlines()]
+    while pending:
+        line, directory = pending.pop(0)
+        match = _INCLUDE.match(line) or _LIBRARY.match(line)
+        if not match:
+            continue
+        name = match.groups()[-1].strip("\"'")
+        path = Path(name) if os.path.isabs(name) else directory / name
+        path = path.resolve()
+        if path in seen:
+            continue
+        if not path.is_file():
+            raise DeckError(f"included file missing: {path}")
+        seen.append(path)
+        pending.extend((inner, path.parent)
+                       for inner in path.read_text(errors="replace").splitlines())
+    return seen
+
+
+_digests = {}
+
+
+def file_digest(path):
+    stat = path.stat()
+    key = (str(path), stat.st_mtime_ns, stat.st_size)
+    if key not in _digests:
+        _digests[key] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _digests[key]

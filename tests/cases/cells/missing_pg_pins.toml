@@ -1,0 +1,35 @@
+cell = "sky130_fd_sc_hd__dfrtp_1"
+footprint = "sky130_fd_sc_hd__dfrtp"
+
+[ff]
+state = ["IQ", "IQ_N"]
+clocked_on = "CLK"
+next_state = "D"
+clear = "!RESET_B"
+
+[pins.CLK]
+direction = "input"
+clock = true
+
+[pins.D]
+direction = "input"
+
+[pins.RESET_B]
+direction = "input"
+
+[pins.Q]
+direction = "output"
+function = "IQ"
+
+[[arc]]
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+timing_sense = "non_unate"
+
+[[arc]]
+pin = "Q"
+related_pin = "RESET_B"
+timing_type = "clear"
+timing_sense = "positive_unate"
+

@@ -1,0 +1,10 @@
+library ("case_hd__ss_n40C_1v60") {
+    nom_temperature : -40.000000000;
+    nom_voltage : 1.6100000000;
+    operating_conditions ("ss_n40C_1v60") {
+        voltage : 1.6100000000;
+        process : 1.0000000000;
+        temperature : -40.000000000;
+        tree_type : "balanced_tree";
+    }
+}

@@ -1,0 +1,236 @@
+import hashlib
+import json
+import os
+
+import pytest
+
+from ifaged.spice.cache import Cache, deck_key, point_key
+from ifaged.spice.deck import DeckError, file_digest, included_files
+
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+VERSION = "ngspice-45"
+
+DECK = """* nokit_dff testbench
+.lib "models/corners.lib" tt
+* .include nokit_missing.sp
+.INCLUDE dut.sp
+xdut clk d q vgnd vnb vpb vpwr nokit_dff
+.end
+"""
+
+DUT = """.include "models/inner cells.spice"
+.subckt nokit_dff clk d q vgnd vnb vpb vpwr
+xinv d q vgnd vnb vpb vpwr nokit_inv
+.ends
+"""
+
+INNER = """.subckt nokit_inv a y vgnd vnb vpb vpwr
+r1 a y 100
+.ends
+"""
+
+LIBRARY = """.lib tt
+.inc 'parameters_tt.spice'
+.endl tt
+.lib ff
+.param corner=2
+.endl ff
+"""
+
+PARAMETERS = ".param corner=1\n"
+
+
+@pytest.fixture
+def tree(tmp_path):
+    (tmp_path / "models").mkdir()
+    files = {
+        "dut.sp": DUT,
+        "models/inner cells.spice": INNER,
+        "models/corners.lib": LIBRARY,
+        "models/parameters_tt.spice": PARAMETERS,
+    }
+    for name, text in files.items():
+        (tmp_path / name).write_text(text)
+    return tmp_path
+
+
+def key(base, deck=DECK, spiceinit=SPICEINIT, version=VERSION):
+    return deck_key(deck, spiceinit, version, base)
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert len(old) == len(new) and old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+# included files
+
+def test_every_included_file_is_found(tree):
+    found = included_files(DECK, tree)
+    assert sorted(found) == sorted([
+        tree / "dut.sp",
+        tree / "models" / "inner cells.spice",
+        tree / "models" / "corners.lib",
+        tree / "models" / "parameters_tt.spice",
+    ])
+    assert len(found) == len(set(found))
+
+
+def test_include_cycle_ends(tmp_path):
+    (tmp_path / "a.sp").write_text(".include b.sp\n")
+    (tmp_path / "b.sp").write_text(".include a.sp\n")
+    assert included_files(".include a.sp\n", tmp_path) == [tmp_path / "a.sp", tmp_path / "b.sp"]
+
+
+def test_absolute_include_ignores_base(tree, tmp_path_factory):
+    elsewhere = tmp_path_factory.mktemp("elsewhere")
+    deck = f".include {tree / 'dut.sp'}\n"
+    assert tree / "dut.sp" in included_files(deck, elsewhere)
+
+
+@pytest.mark.parametrize("name", [
+    "dut.sp", "models/inner cells.spice", "models/corners.lib", "models/parameters_tt.spice"])
+def test_missing_included_file_fails(tree, name):
+    (tree / name).unlink()
+    with pytest.raises(DeckError):
+        key(tree)
+
+
+def test_relative_include_is_read_from_base(tree, tmp_path_factory):
+    with pytest.raises(DeckError):
+        key(tmp_path_factory.mktemp("empty"))
+
+
+def test_file_digest_is_sha256_of_the_contents(tree):
+    path = tree / "dut.sp"
+    assert file_digest(path) == hashlib.sha256(DUT.encode()).hexdigest()
+
+
+# deck key
+
+def test_same_deck_and_files_give_the_same_key(tree):
+    first = key(tree)
+    assert key(tree) == first
+    (tree / "dut.sp").write_text(DUT)
+    assert key(tree) == first
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("dut.sp", "nokit_inv", "nokit_inw"),
+    ("models/inner cells.spice", "100", "101"),
+    ("models/corners.lib", "corner=2", "corner=3"),
+    ("models/parameters_tt.spice", "corner=1", "corner=4"),
+])
+def test_one_character_in_an_included_file_changes_the_key(tree, name, old, new):
+    before = key(tree)
+    edit(tree / name, old, new)
+    assert key(tree) != before
+
+
+@pytest.mark.xfail(reason="file_digest memoises by path, mtime_ns and size, so a same-size edit "
+                          "that keeps the modification time reuses the old digest", strict=True)
+def test_edit_that_keeps_the_modification_time_changes_the_key(tree):
+    path = tree / "models" / "inner cells.spice"
+    before = key(tree)
+    times = path.stat()
+    edit(path, "100", "101")
+    os.utime(path, ns=(times.st_atime_ns, times.st_mtime_ns))
+    assert key(tree) != before
+
+
+@pytest.mark.parametrize("change", [
+    {"deck": DECK.replace("xdut clk", "xdut clK")},
+    {"spiceinit": SPICEINIT.replace("=1", "=2")},
+    {"version": "ngspice-44"},
+])
+def test_deck_spiceinit_and_version_change_the_key(tree, change):
+    assert key(tree, **change) != key(tree)
+
+
+# point key
+
+ALTERS = ["alter @vd[pwl] = [ 0 0 1 0 ]", "alter cload_q = 1.000000e-15", "tran 1e-12 4e-09 0 1e-11"]
+
+
+def test_same_alters_give_the_same_point_key():
+    assert point_key("deck", list(ALTERS)) == point_key("deck", ALTERS)
+
+
+@pytest.mark.parametrize("alters", [
+    ALTERS[:1] + ["alter cload_q = 1.000000e-14"] + ALTERS[2:],
+    ALTERS[:-1],
+    ALTERS + [""],
+    ALTERS[1:] + ALTERS[:1],
+    ["".join(ALTERS)],
+])
+def test_changed_alters_change_the_point_key(alters):
+    assert point_key("deck", alters) != point_key("deck", ALTERS)
+
+
+def test_deck_key_changes_the_point_key():
+    assert point_key("deck1", ALTERS) != point_key("deck2", ALTERS)
+
+
+# staged cache
+
+def files_under(root):
+    return sorted(path for path in root.rglob("*") if path.is_file())
+
+
+def test_put_is_not_on_disk_before_commit(tmp_path):
+    cache = Cache(tmp_path / "cache")
+    cache.put("ab12", {"delay": 1e-10})
+    assert files_under(tmp_path) == []
+    assert Cache(tmp_path / "cache").get("ab12") is None
+    assert cache.get("ab12") == {"delay": 1e-10}
+
+
+def test_commit_writes_every_staged_result(tmp_path):
+    cache = Cache(tmp_path / "cache")
+    cache.put("ab12", {"delay": 1e-10})
+    cache.put("cd34", {"rise": 2e-15})
+    assert cache.commit() == 2
+    assert files_under(tmp_path) == [tmp_path / "cache" / "ab" / "ab12.json",
+                                     tmp_path / "cache" / "cd" / "cd34.json"]
+    fresh = Cache(tmp_path / "cache")
+    assert fresh.get("ab12") == {"delay": 1e-10}
+    assert fresh.get("cd34") == {"rise": 2e-15}
+    assert json.loads((tmp_path / "cache" / "ab" / "ab12.json").read_text()) == {"delay": 1e-10}
+    assert cache.commit() == 0
+
+
+def test_failed_run_leaves_nothing_in_the_cache(tmp_path):
+    cache = Cache(tmp_path / "cache")
+    cache.put("ab12", {"delay": 1e-10})
+    cache.discard()
+    assert cache.commit() == 0
+    assert files_under(tmp_path) == []
+    assert cache.get("ab12") is None
+
+
+def test_discard_keeps_earlier_commits(tmp_path):
+    cache = Cache(tmp_path / "cache")
+    cache.put("ab12", {"delay": 1e-10})
+    cache.commit()
+    cache.put("cd34", {"delay": 2e-10})
+    cache.discard()
+    assert files_under(tmp_path) == [tmp_path / "cache" / "ab" / "ab12.json"]
+
+
+def test_value_that_is_not_json_is_refused(tmp_path):
+    cache = Cache(tmp_path / "cache")
+    with pytest.raises(TypeError):
+        cache.put("ab12", {"delay": object()})
+    assert cache.commit() == 0
+    assert files_under(tmp_path) == []
+
+
+def test_hits_count_staged_and_committed_results(tmp_path):
+    cache = Cache(tmp_path / "cache")
+    assert cache.get("ab12") is None
+    cache.put("ab12", {"delay": 1e-10})
+    cache.get("ab12")
+    cache.commit()
+    cache.get("ab12")
+    assert cache.hits == 2

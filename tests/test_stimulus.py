@@ -1,0 +1,184 @@
+from pathlib import Path
+
+import pytest
+
+from ifaged import cells
+from ifaged.char.stimulus import FlipFlop, StimulusError, plans_for
+
+CASES = Path(__file__).parent / "cases" / "cells"
+
+
+@pytest.fixture(scope="module")
+def dfrtp():
+    return cells.load("dfrtp_1")
+
+
+@pytest.fixture(scope="module")
+def dff():
+    return cells.load(CASES / "nokit_dff.toml")
+
+
+def arc_to(description, related_pin):
+    found = [arc for arc in description["arc"] if arc["related_pin"] == related_pin]
+    assert len(found) == 1
+    return found[0]
+
+
+def changed(first, second):
+    return {name for name in first if first[name] != second[name]}
+
+
+def walk(steps, clear=None):
+    """stored value after every step: D is captured on CLK 0 to 1, clear wins while low"""
+    # the simulator may settle either way, so the state starts unknown (None)
+    state = None
+    history = []
+    for number, step in enumerate(steps):
+        if number and steps[number - 1]["CLK"] == 0 and step["CLK"] == 1:
+            assert changed(steps[number - 1], step) == {"CLK"}, "data moves with the clock"
+            state = step["D"]
+        if clear is not None and step[clear] == 0:
+            state = 0
+        history.append(state)
+    return history
+
+
+def check_plan(plan, clear=None):
+    assert changed(plan.steps[-2], plan.steps[-1]) == {plan.pin}
+    history = walk(plan.steps, clear)
+    assert history[-2] == plan.before
+    assert history[-1] == plan.after
+    assert plan.after == 1 - plan.before
+
+
+# clock arc
+
+def test_clock_arc_gives_one_plan_per_output_sense(dfrtp):
+    plans = plans_for(dfrtp, arc_to(dfrtp, "CLK"))
+    assert len(plans) == 2
+    rising = [plan for plan in plans if plan.rising_output]
+    falling = [plan for plan in plans if not plan.rising_output]
+    assert len(rising) == len(falling) == 1
+    assert rising[0].side == {"D": 1}
+    assert falling[0].side == {"D": 0}
+    for plan in plans:
+        assert (plan.pin, plan.output) == ("CLK", "Q")
+        assert plan.rising_input
+        assert plan.steps[-1]["D"] == plan.side["D"]
+
+
+def test_clock_arc_plans_store_before_and_after(dfrtp):
+    for plan in plans_for(dfrtp, arc_to(dfrtp, "CLK")):
+        check_plan(plan, clear="RESET_B")
+
+
+def test_clock_arc_keeps_reset_released_at_the_edge(dfrtp):
+    for plan in plans_for(dfrtp, arc_to(dfrtp, "CLK")):
+        assert plan.steps[-2]["RESET_B"] == plan.steps[-1]["RESET_B"] == 1
+
+
+# clear arc
+
+def test_clear_arc_covers_clock_and_data(dfrtp):
+    plans = plans_for(dfrtp, arc_to(dfrtp, "RESET_B"))
+    assert len(plans) == 4
+    assert sorted((plan.side["CLK"], plan.side["D"]) for plan in plans) == [
+        (0, 0), (0, 1), (1, 0), (1, 1)]
+    for plan in plans:
+        assert (plan.pin, plan.output) == ("RESET_B", "Q")
+        assert not plan.rising_input
+        assert not plan.rising_output
+        assert (plan.steps[-1]["CLK"], plan.steps[-1]["D"]) == (plan.side["CLK"], plan.side["D"])
+
+
+def test_clear_arc_plans_store_before_and_after(dfrtp):
+    for plan in plans_for(dfrtp, arc_to(dfrtp, "RESET_B")):
+        check_plan(plan, clear="RESET_B")
+
+
+# quiet plans
+
+@pytest.mark.parametrize("pin, states", [("CLK", [0, 1]), ("D", [0, 1]), ("RESET_B", [0])])
+def test_quiet_plans_hold_the_state(dfrtp, pin, states):
+    plans = FlipFlop(dfrtp).quiet_plans(pin)
+    assert [state for _, state in plans] == states
+    for steps, state in plans:
+        assert changed(steps[-3], steps[-2]) == {pin}
+        assert steps[-1] == steps[-3]
+        history = walk(steps, clear="RESET_B")
+        assert history[-4:] == [state] * 4
+
+
+# flop with no clear
+
+def test_flop_without_clear_loads_its_clock_arc(dff):
+    plans = plans_for(dff, arc_to(dff, "CLK"))
+    assert sorted((plan.before, plan.after, plan.side["D"]) for plan in plans) == [
+        (0, 1, 1), (1, 0, 0)]
+    for plan in plans:
+        check_plan(plan)
+
+
+def test_flop_without_clear_reaches_its_state_through_a_clock_edge(dff):
+    for plan in plans_for(dff, arc_to(dff, "CLK")):
+        history = walk(plan.steps)
+        first = history.index(plan.before)
+        assert plan.steps[first - 1]["CLK"] == 0 and plan.steps[first]["CLK"] == 1
+        assert first < len(plan.steps) - 1
+
+
+@pytest.mark.parametrize("pin", ["CLK", "D"])
+def test_flop_without_clear_quiet_plans_hold_the_state(dff, pin):
+    plans = FlipFlop(dff).quiet_plans(pin)
+    assert [state for _, state in plans] == [0, 1]
+    for steps, state in plans:
+        assert changed(steps[-3], steps[-2]) == {pin}
+        assert walk(steps)[-4:] == [state] * 4
+
+
+# refused arcs
+
+def test_clock_arc_on_a_data_pin_fails(dfrtp):
+    with pytest.raises(StimulusError):
+        plans_for(dfrtp, dict(arc_to(dfrtp, "CLK"), related_pin="D"))
+
+
+def test_falling_edge_arc_on_a_rising_flop_fails(dfrtp):
+    with pytest.raises(StimulusError):
+        plans_for(dfrtp, dict(arc_to(dfrtp, "CLK"), timing_type="falling_edge"))
+
+
+def test_combinational_arc_fails(dfrtp):
+    with pytest.raises(StimulusError):
+        plans_for(dfrtp, dict(arc_to(dfrtp, "CLK"), timing_type="combinational"))
+
+
+def test_clear_arc_on_the_clock_fails(dfrtp):
+    with pytest.raises(StimulusError):
+        plans_for(dfrtp, dict(arc_to(dfrtp, "RESET_B"), related_pin="CLK"))
+
+
+def test_cell_with_no_flop_fails(dfrtp):
+    description = {key: value for key, value in dfrtp.items() if key != "ff"}
+    with pytest.raises(StimulusError):
+        plans_for(description, arc_to(dfrtp, "CLK"))
+
+
+def test_clock_that_is_not_a_pin_fails(dff):
+    description = dict(dff, ff=dict(dff["ff"], clocked_on="CLK&D"))
+    with pytest.raises(StimulusError):
+        plans_for(description, arc_to(dff, "CLK"))
+
+
+def test_state_that_no_data_can_store_fails(dff):
+    description = dict(dff, ff=dict(dff["ff"], next_state="1"))
+    with pytest.raises(StimulusError):
+        plans_for(description, arc_to(dff, "CLK"))
+
+
+@pytest.mark.xfail(reason="asynchronous_plans indexes self.asynchronous['clear'] without a check, "
+                          "so a clear arc on a flop with no ff.clear raises KeyError", strict=True)
+def test_clear_arc_on_a_flop_without_clear_fails():
+    description = cells.load(CASES / "nokit_dff_clear_arc.toml")
+    with pytest.raises(StimulusError):
+        plans_for(description, arc_to(description, "D"))

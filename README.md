@@ -1,0 +1,82 @@
+# If-Aged
+
+If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, fresh and aged by a mission profile. Cells are characterised with ngspice (libngspice through the package's own ctypes binding) on the netlists that Magic extracts from the kit's layouts, and the Liberty it writes is judged by `signoff`.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make models` | sets up a virtual environment in `.venv`, extracts the cells, characterises them and writes the default library `build/lib/ifaged_hd__tt_025C_1v80.lib` |
+| `make test` | runs the unit tests, builds the CI sample, runs the project's own checks and then `signoff run signoff/ifaged.toml` |
+
+`.ci/run` installs what it needs, checks the tools below and calls `make test`. `JOBS` sets the number of worker processes (default: the number of cores).
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | extraction of the cell netlists (`signoff extract`) and the sign-off of every library (`signoff run`) |
+| libngspice (ngspice 45 shared library) | every transient of the characteriser |
+| yosys, sta (OpenSTA) | read the Liberty inside `signoff run` |
+| magic | the extraction inside `signoff extract` |
+| sky130A in `$PDK_ROOT` | device models, layouts, Liberty headers and index values |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on signoff/pending, and no release is cut while that list holds a row.
+
+## Flow
+
+| Step | Reads | Writes | Code |
+|---|---|---|---|
+| extract | kit layouts | build/extracted/CELL.spice | `signoff extract` |
+| netlists | extracted netlists | build/netlists/CORNER/CELL.sp | `ifaged netlists` |
+| characterise | netlists, kit header and index values | build/tables/CORNER/CELL.json | `ifaged characterise` |
+| write | tables, cells/*.toml | build/lib/LIBRARY.lib | `ifaged write` |
+| check | tables, signoff/pending | build/reports/characterisation.md | `ifaged.verify` |
+| sign off | signoff/ifaged.toml | build/signoff/ifaged/report.json | `signoff run` |
+
+A fresh netlist is the extracted netlist unchanged. The shift, stress and age steps of an aged corner are not built yet (see signoff/pending).
+
+## Characterisation
+
+One job is one cell at one corner. It runs in its own worker process and run folder (build/runs/CORNER/CELL), loads its deck once with num_threads=1 and alters sources and loads between points. The deck template is ifaged/spice/decks/cell.sp. The device models are the corner's files of libs.tech/combined and the .spiceinit settings are those of signoff's decks.
+
+| Item | Method |
+|---|---|
+| input edge | the library's driver waveform, a straight ramp whose 20% to 80% time is the index slew |
+| delay | input 50% to output 50% |
+| transition | output 20% to 80%, divided by slew_derate_from_library |
+| time step | at most a twentieth of the smaller of the input slew and the measured output slew; a run that breaks this is repeated with the finer step |
+| side state | every side state that gives the edge; each entry takes the greatest delay and the greatest transition |
+| state set-up | the stored state is set by clear, preset or a clock edge with fast edges (20 ps ramps) 0.6 ns apart, and the output level before the measured edge is checked |
+| grid | index values from the kit's table of the same cell and corner (no table value is read). A run at the middle of every grid cell is compared with the bilinear value. Where it misses by more than 4% or 1.6 ps, the axis whose edge middle also misses is split, at most 4 rounds and 14 points an axis |
+| capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written |
+
+Results are cached in build/cache by the SHA-256 of the deck, of every file it includes (followed through nested includes), the .spiceinit, the ngspice version and the alter and tran commands of the point. A job's results reach the cache only when the whole job has succeeded, so a failed run leaves nothing there and is never given a default value.
+
+## Corners
+
+corners.toml holds the library corners. Operating conditions and voltage_map are written from the corner row, and the header and index values come from the kit file it names. reports/corners.md lists the corners the kit ships.
+
+| Library | Process | V | C | Age | Kit header |
+|---|---|---|---|---|---|
+| ifaged_hd__tt_025C_1v80 | tt | 1.80 | 25 | fresh | tt_025C_1v80 |
+| ifaged_hd__ss_150C_1v60 | ss | 1.60 | 150 | fresh | ss_100C_1v60 |
+| ifaged_hd__ss_150C_1v60__auto15y | ss | 1.60 | 150 | automotive_15y | ss_100C_1v60 |
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| ifaged/ | the Python package (spice, char, liberty, verify) |
+| ifaged/spice/decks/ | SPICE deck template and .spiceinit |
+| cells/ | cell descriptions (pins, ff or latch group, functions, arcs, pg_pin groups) |
+| corners.toml | library corners |
+| signoff/ | ifaged.toml and pending |
+| lib/ | committed Liberty samples, each naming the command that made it |
+| reports/ | short reports, each naming its run |
+| doc/ | design_review.rst |
+| tests/ | unit tests, tests/cases (own inputs), tests/faults (planted patches) |
+
+## Python packages
+
+numpy, scipy, liberty-parser and pytest from PyPI, each under its own name.
