@@ -8,10 +8,22 @@ CELL_FILES := $(wildcard cells/*.toml)
 SOURCES := $(shell find ifaged -name '*.py' -o -name '*.sp' -o -name spiceinit) corners.toml
 
 .PHONY: models test unit sample checks signoff clean
+.SECONDARY:
 
-models: build/lib/$(SAMPLE_LIB).lib
+models: sample
 
-test: unit sample checks signoff
+# each item of the test run is timed for reports/ci_time.md
+define timed
+	@start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
+	echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
+test:
+	$(call timed,.venv/done)
+	$(call timed,unit)
+	$(call timed,sample)
+	$(call timed,checks)
+	$(call timed,signoff)
 
 .venv/done: pyproject.toml
 	python3 -m venv .venv
@@ -35,7 +47,7 @@ build/lib/$(SAMPLE_LIB).lib: $(foreach c,$(SAMPLE_CELLS),build/tables/$(SAMPLE_C
 	$(PYTHON) -m ifaged write --corner $(SAMPLE_CORNER) --out $@ \
 	  --command "make build/lib/$(SAMPLE_LIB).lib" $(SAMPLE_CELLS)
 
-sample: build/lib/$(SAMPLE_LIB).lib
+sample: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) build/lib/$(SAMPLE_LIB).lib
 
 lib/$(SAMPLE_LIB).lib: build/lib/$(SAMPLE_LIB).lib
 	cp $< $@

@@ -6,14 +6,14 @@ import sys
 import time
 from pathlib import Path
 
-from ifaged import cells, corners_table
+from ifaged import cells, corners
 from ifaged.liberty.header import KitError
 
 BUILD = Path("build")
 
 
 def _netlists(args):
-    corner = corners_table.find(args.corner, args.corners)
+    corner = corners.find_corner(args.corner, args.corners)
     if corner["age"] != "fresh":
         raise SystemExit(f"ifaged: corner {args.corner} is aged; aged netlists are not built yet")
     for cell in args.cells:
@@ -33,7 +33,7 @@ def _job(payload):
 
 
 def _characterise(args):
-    corner = corners_table.find(args.corner, args.corners)
+    corner = corners.find_corner(args.corner, args.corners)
     payloads = []
     for cell in args.cells:
         name = cells.load(cell)["cell"]
@@ -65,7 +65,7 @@ def _characterise(args):
 def _write(args):
     from ifaged.liberty import header as kit
     from ifaged.liberty import writer
-    corner = corners_table.find(args.corner, args.corners)
+    corner = corners.find_corner(args.corner, args.corners)
     header = kit.read_header(kit.kit_lib_path(corner["kit_lib"]))
     entries = []
     for cell in args.cells:
@@ -86,20 +86,20 @@ def main(argv=None):
 
     netlists = commands.add_parser("netlists", help="write the netlists of a corner")
     netlists.add_argument("--corner", required=True)
-    netlists.add_argument("--corners", default=corners_table.ROOT / "corners.toml")
+    netlists.add_argument("--corners", default=corners.CORNERS_TOML)
     netlists.add_argument("cells", nargs="+")
     netlists.set_defaults(run=_netlists)
 
     characterise = commands.add_parser("characterise", help="tables of cells at a corner")
     characterise.add_argument("--corner", required=True)
-    characterise.add_argument("--corners", default=corners_table.ROOT / "corners.toml")
+    characterise.add_argument("--corners", default=corners.CORNERS_TOML)
     characterise.add_argument("--jobs", type=int, default=2)
     characterise.add_argument("cells", nargs="+")
     characterise.set_defaults(run=_characterise)
 
     write = commands.add_parser("write", help="Liberty of a corner from its tables")
     write.add_argument("--corner", required=True)
-    write.add_argument("--corners", default=corners_table.ROOT / "corners.toml")
+    write.add_argument("--corners", default=corners.CORNERS_TOML)
     write.add_argument("--out", required=True)
     write.add_argument("--command", default="make models")
     write.add_argument("cells", nargs="+")
@@ -108,7 +108,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (cells.CellError, corners_table.CornerError, KitError) as error:
+    except (cells.CellError, corners.CornerError, KitError) as error:
         raise SystemExit(f"ifaged: {error}")
 
 

@@ -205,6 +205,9 @@ def read_project_corners(corners_toml):
         for key in PROJECT_KEYS:
             if key not in entry:
                 raise CornerError(f"{path}: corner {label} has no key {key}")
+        for key in entry:
+            if key not in PROJECT_KEYS:
+                raise CornerError(f"{path}: corner {label} has unknown key {key}")
         for key in ("voltage", "temperature"):
             value = entry[key]
             if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -216,6 +219,13 @@ def read_project_corners(corners_toml):
                        | {"voltage": float(entry["voltage"]),
                           "temperature": float(entry["temperature"])})
     return corners
+
+
+def find_corner(name, corners_toml=CORNERS_TOML):
+    for corner in read_project_corners(corners_toml):
+        if corner["name"] == name:
+            return corner
+    raise CornerError(f"{corners_toml}: unknown corner {name}")
 
 
 def mission_rows(corners_toml, lib_dir=None, shipped=None):

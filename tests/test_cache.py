@@ -128,8 +128,6 @@ def test_one_character_in_an_included_file_changes_the_key(tree, name, old, new)
     assert key(tree) != before
 
 
-@pytest.mark.xfail(reason="file_digest memoises by path, mtime_ns and size, so a same-size edit "
-                          "that keeps the modification time reuses the old digest", strict=True)
 def test_edit_that_keeps_the_modification_time_changes_the_key(tree):
     path = tree / "models" / "inner cells.spice"
     before = key(tree)

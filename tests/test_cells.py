@@ -137,7 +137,7 @@ def test_small_flop_loads():
 
 
 @pytest.mark.parametrize("case, words", [
-    ("bad_toml", ["bad_toml.toml"]),
+    ("bad_toml", ["bad_toml.toml", "line 7"]),
     ("unknown_top_key", ["unknown key area"]),
     ("output_no_function", ["pins.Q", "no function"]),
     ("arc_on_input", ["arc 1", "pin D", "not an output"]),

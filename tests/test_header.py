@@ -185,8 +185,6 @@ def test_kit_header_with_extra_closing_brace(tmp_path):
         read_header(path)
 
 
-@pytest.mark.xfail(reason="liberty-parser takes a simple attribute without its semicolon, "
-                          "so the dropped semicolon is read as a valid line")
 def test_kit_header_with_missing_semicolon(tmp_path):
     text = kit_header_text(TT).replace('time_unit : "1ns";', 'time_unit : "1ns"')
     path = tmp_path / "nokit_garbled.lib"

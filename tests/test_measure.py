@@ -199,8 +199,6 @@ def test_charge_window_outside_the_run_fails(start, stop):
         charge(POINTS, STEADY, start, stop)
 
 
-@pytest.mark.xfail(reason="charge does not compare the array lengths and lets numpy raise "
-                          "ValueError instead of MeasureError", strict=True)
 @pytest.mark.parametrize("time, current", [(POINTS[:-1], STEADY), (POINTS, STEADY[:-1])])
 def test_charge_needs_equal_arrays(time, current):
     with pytest.raises(MeasureError):

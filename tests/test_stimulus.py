@@ -176,8 +176,6 @@ def test_state_that_no_data_can_store_fails(dff):
         plans_for(description, arc_to(dff, "CLK"))
 
 
-@pytest.mark.xfail(reason="asynchronous_plans indexes self.asynchronous['clear'] without a check, "
-                          "so a clear arc on a flop with no ff.clear raises KeyError", strict=True)
 def test_clear_arc_on_a_flop_without_clear_fails():
     description = cells.load(CASES / "nokit_dff_clear_arc.toml")
     with pytest.raises(StimulusError):

@@ -414,3 +414,32 @@ def test_opensta_check_sees_a_broken_template(tmp_path, headers):
     broken.write_text(path.read_text().replace('cell_rise ("del_1_3_3")', 'cell_rise ("del_1_4_4")'))
     code, output = run_sta(tmp_path, broken, f"ifaged_hd__tt_025C_1v80/{DFRTP}")
     assert "Warning" in output
+
+
+# driver waveform
+
+def test_ramp_values_match_a_hand_ramp(headers):
+    from ifaged.liberty.writer import ramp_values
+    header = headers["sky130_fd_sc_hd__tt_025C_1v80"]
+    waveform = header.driver_waveforms[0]
+    values = ramp_values(header, waveform)
+    first = waveform.index_1.index(0.01)
+    # a 10 ps slew between 20% and 80% is a 16.67 ps ramp, so 50% falls at 8.333 ps
+    assert values[first][waveform.index_2.index(0.5)] == pytest.approx(0.01 / 0.6 * 0.5, rel=1e-9)
+    assert values[-1][-1] == pytest.approx(waveform.index_1[-1] / 0.6, rel=1e-9)
+
+
+def test_a_bent_driver_waveform_fails(headers):
+    from ifaged.liberty.writer import ramp_values
+    header = copy.deepcopy(headers["sky130_fd_sc_hd__tt_025C_1v80"])
+    waveform = header.driver_waveforms[0]
+    waveform.values[3][1] *= 1.01
+    with pytest.raises(KitError, match="straight"):
+        ramp_values(header, waveform)
+
+
+def test_cells_name_the_driver_waveform(tmp_path, headers):
+    path, library = write(tmp_path, headers)
+    cell = library.get_group("cell", DFRTP)
+    assert text_of(cell["driver_waveform_rise"]) == "ramp"
+    assert text_of(cell["driver_waveform_fall"]) == "ramp"

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from ifaged.liberty.table import interpolate
@@ -23,16 +24,23 @@ class Refined:
 
 
 def misses(simulated, interpolated):
+    if math.isnan(simulated) or math.isnan(interpolated):
+        raise GridError("a run gave no number")
     return abs(interpolated - simulated) > max(SPLIT_PERCENT / 100.0 * abs(simulated), SPLIT_NS)
 
 
 def refine(index_1, index_2, evaluate):
     """tables on a grid that gains points until every cell's middle agrees"""
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise GridError("a grid needs two points or more on each axis")
     points = {}
 
     def at(x, y):
         if (x, y) not in points:
-            points[(x, y)] = evaluate(x, y)
+            values = evaluate(x, y)
+            if any(math.isnan(value) for value in values.values()):
+                raise GridError(f"a run at {x:g}, {y:g} gave no number")
+            points[(x, y)] = values
         return points[(x, y)]
 
     def tables_on(xs, ys):

@@ -56,7 +56,7 @@ class Job:
         self.derate = float(self.header.slew_derate_from_library)
         self.run_dir = Path(run_dir)
         self.cache = Cache(cache_dir)
-        self.counts = {"sessions": 0, "transients": 0, "cache_hits": 0}
+        self.counts = {"sessions": 0, "transients": 0}
         self.inputs = sorted(n for n, p in self.description["pins"].items()
                              if p["direction"] == "input")
         self.outputs = sorted(n for n, p in self.description["pins"].items()
@@ -115,7 +115,6 @@ class Job:
         key = point_key(self.key, alters + [command] + sorted(vectors))
         cached = self.cache.get(key)
         if cached is not None:
-            self.counts["cache_hits"] += 1
             return key, cached
         for alter in alters:
             self.session.checked(alter)
@@ -137,9 +136,14 @@ class Job:
         tail = expected.get("tail", 1e-9)
         step = min(slew, out_slew) / self.step_divisor
         output = f"v({plan.output.lower()})"
+        # every attempt's key maps to the final result, as the retries are deterministic
+        keys = []
         for _ in range(TAIL_DOUBLINGS + STEP_REFINEMENTS + 1):
             key, data = self.simulate(alters, step, edge_start + full + tail, [output])
+            keys.append(key)
             if "delay" in data:
+                for earlier in keys[:-1]:
+                    self.cache.put(earlier, data)
                 return data
             wave, times = data[output], data["time"]
             self.check_before(times, wave, edge_start, plan)
@@ -155,7 +159,8 @@ class Job:
                 step = transition / self.step_divisor
                 continue
             result = {"delay": middle - input_middle, "transition": transition}
-            self.cache.put(key, result)
+            for attempt in keys:
+                self.cache.put(attempt, result)
             return result
         raise JobError(f"{plan.label()} at slew {slew:.4g} s, load {load:.4g} F "
                        "did not settle within the retry count")
@@ -177,7 +182,7 @@ class Job:
         for plan in plans:
             result = self.arc_point(plan, slew, load, hints.get(plan.label(), {}))
             hints[plan.label()] = {"transition": result["transition"],
-                                   "tail": 3 * (result["delay"] + 3 * result["transition"]) + 0.2e-9}
+                                   "tail": 1.5 * (result["delay"] + 2 * result["transition"]) + 0.1e-9}
             delay = result["delay"] if delay is None else max(delay, result["delay"])
             transition = (result["transition"] if transition is None
                           else max(transition, result["transition"]))

@@ -112,6 +112,8 @@ class FlipFlop:
         return plans
 
     def asynchronous_plans(self, output, related, kind):
+        if kind not in self.asynchronous:
+            raise StimulusError(f"the flop has no {kind} for a {kind} arc")
         pin, level, value = self.asynchronous[kind]
         if pin != related:
             raise StimulusError(f"{kind} of this flop is {pin}, not {related}")

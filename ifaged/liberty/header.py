@@ -139,7 +139,18 @@ def _cell_text(text, path, cell):
     return text[start.start():end]
 
 
+_SIMPLE_ATTRIBUTE = re.compile(r"^[ \t]*[A-Za-z_]\w*[ \t]*:[^;{}]*$", re.MULTILINE)
+
+
+def _check_semicolons(text, path):
+    # liberty-parser takes a simple attribute with no semicolon, so a dropped one is caught here
+    missing = _SIMPLE_ATTRIBUTE.search(text)
+    if missing:
+        raise KitError(f"simple attribute without a semicolon in {path}: {missing.group().strip()}")
+
+
 def _parse(text, path):
+    _check_semicolons(text, path)
     try:
         return parse_liberty(text)
     except Exception as error:

@@ -171,11 +171,29 @@ def _check_cell(corner, header, description, tables):
     return cell, pins, matched
 
 
+def ramp_values(header, waveform):
+    """the straight ramp the characteriser drives, in the waveform's own index"""
+    lower = header.slew_lower_threshold_pct_rise / 100.0
+    upper = header.slew_upper_threshold_pct_rise / 100.0
+    scale = header.slew_derate_from_library / (upper - lower)
+    values = [[slew * scale * voltage for voltage in waveform.index_2] for slew in waveform.index_1]
+    for row, kit_row in zip(values, waveform.values):
+        for value, kit_value in zip(row, kit_row):
+            if abs(value - kit_value) > 1e-6 * max(abs(kit_value), 1e-3):
+                raise KitError(f"driver waveform {waveform.name} of {header.path} is not the straight "
+                               f"ramp the characteriser drives ({kit_value} against {value:.10g})")
+    return values
+
+
 def _write_cell(put, header, templates, description, tables, pins, arcs):
     cell = description["cell"]
     put(1, f'cell ("{cell}") {{')
     put(2, f"area : {_number(cell_area(cell))};")
     put(2, f'cell_footprint : "{_field(description, "footprint", f"cell {cell}")}";')
+    if len(header.driver_waveforms) != 1:
+        raise KitError(f"{header.path}: expected one driver waveform, found {len(header.driver_waveforms)}")
+    put(2, f'driver_waveform_fall : "{header.driver_waveforms[0].name}";')
+    put(2, f'driver_waveform_rise : "{header.driver_waveforms[0].name}";')
 
     for group, attributes in STATE_GROUPS.items():
         if group not in description:
@@ -334,7 +352,8 @@ def write_library(path, corner, header, cells, command="make models"):
         put(2, f"index_1 ({_numbers(waveform.index_1)});")
         put(2, f"index_2 ({_numbers(waveform.index_2)});")
         put(2, "values (" + ", \\\n".join(
-            ("" if number == 0 else "    " * 3) + _numbers(row) for number, row in enumerate(waveform.values)) + ");")
+            ("" if number == 0 else "    " * 3) + _numbers(row)
+            for number, row in enumerate(ramp_values(header, waveform))) + ");")
         put(1, "}")
     put(1, f'driver_model : "{header.driver_model}";')
 

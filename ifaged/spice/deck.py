@@ -80,12 +80,5 @@ def included_files(deck_text, base=None):
     return seen
 
 
-_digests = {}
-
-
 def file_digest(path):
-    stat = path.stat()
-    key = (str(path), stat.st_mtime_ns, stat.st_size)
-    if key not in _digests:
-        _digests[key] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return _digests[key]
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()

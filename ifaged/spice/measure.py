@@ -55,6 +55,8 @@ def charge(time, current, start, stop):
     """integral of current from start to stop, trapezoidal on the simulator's points"""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2:
+        raise MeasureError("time and current must be equal arrays of two points or more")
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s outside the run")
     inside = (time > start) & (time < stop)
