@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work for ordinary operation (O), limits, errors and mode changes (L) and budgets (B). A second review of the plan added the cases C1 to C3. The table gives each finding with its failing case, severity, the fix in the design and what covers it. Where the part is not built yet, the covering entry is the row of signoff/pending that holds it, and the rule stands in the section below so that the part is built with it.
+The findings of the plan's design review, made before design work, fall into ordinary operation (O), limits, errors and mode changes (L) and budgets (B). A second reading of the plan added the cases C1 to C3. The table gives each finding with its failing case, severity, the fix in the design and what covers it. Where the part is not built yet, the covering entry is the row of signoff/pending that holds it, and the rule stands in the section below so that the part is built with it.
 
 .. list-table::
    :header-rows: 1

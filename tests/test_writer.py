@@ -443,3 +443,15 @@ def test_cells_name_the_driver_waveform(tmp_path, headers):
     cell = library.get_group("cell", DFRTP)
     assert text_of(cell["driver_waveform_rise"]) == "ramp"
     assert text_of(cell["driver_waveform_fall"]) == "ramp"
+
+
+@pytest.mark.parametrize("shorter", [0, 1])
+def test_limits_are_the_characterised_range(tmp_path, headers, shorter):
+    tables = example()
+    tables["arcs"][shorter]["index_2"] = [0.0005, 0.01, 0.12]
+    path, library = write(tmp_path, headers, cells=[(description(), tables)])
+    cell = library.get_group("cell", DFRTP)
+    # the arcs end at 0.17 and 0.12 pF in either order, so the smaller bounds the output
+    assert float(cell.get_group("pin", "Q")["max_capacitance"]) == pytest.approx(0.12)
+    assert float(cell.get_group("pin", "CLK")["max_transition"]) == pytest.approx(1.5)
+    assert "max_transition" not in str(cell.get_group("pin", "D"))

@@ -11,7 +11,7 @@ from ifaged.liberty import header as kit
 from ifaged.spice import deck as decks
 from ifaged.spice import measure
 from ifaged.spice.cache import Cache, deck_key, point_key
-from ifaged.spice.ngspice import Session, SpiceError
+from ifaged.spice.ngspice import Session
 
 NS = 1e-9
 PF = 1e-12

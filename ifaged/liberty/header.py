@@ -79,9 +79,15 @@ class Header:
         return [waveform.name for waveform in self.driver_waveforms]
 
 
+def pdk_dir():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit cannot be found")
+    return pathlib.Path(root) / os.environ.get("PDK", "sky130A")
+
+
 def kit_lib_path(kit_lib):
-    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / os.environ.get("PDK", "sky130A") / "libs.ref/sky130_fd_sc_hd/lib" / f"{kit_lib}.lib"
+    path = pdk_dir() / "libs.ref/sky130_fd_sc_hd/lib" / f"{kit_lib}.lib"
     if not path.is_file():
         raise KitError(f"kit Liberty file not found: {path}")
     return path

@@ -1,10 +1,9 @@
 import functools
 import math
-import os
 import pathlib
 import re
 
-from .header import THRESHOLDS, KitError
+from .header import THRESHOLDS, KitError, pdk_dir
 
 DELAY_TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
 CONSTRAINT_TABLES = ("fall_constraint", "rise_constraint")
@@ -18,8 +17,7 @@ STATE_GROUPS = {
 
 
 def _lef_path():
-    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / os.environ.get("PDK", "sky130A") / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+    return pdk_dir() / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 
 @functools.lru_cache(maxsize=2)
@@ -248,6 +246,14 @@ def _write_cell(put, header, templates, description, tables, pins, arcs):
             put(3, f"capacitance : {_number((rise + fall) / 2)};")
             put(3, f"rise_capacitance : {_number(rise)};")
             put(3, f"fall_capacitance : {_number(fall)};")
+            slews = [max(result["index_1"]) for arc, result in arcs if arc["related_pin"] == name]
+            if slews:
+                put(3, f"max_transition : {_number(min(slews))};")
+        # limits are the characterised range, so no table is read beyond its last point
+        loads = [max(result["index_2"]) for arc, result in arcs
+                 if arc["pin"] == name and result.get("index_2")]
+        if direction == "output" and loads:
+            put(3, f"max_capacitance : {_number(min(loads))};")
 
         for arc, result in arcs:
             if arc["pin"] != name:

@@ -17,9 +17,10 @@ class DeckError(RuntimeError):
 
 
 def combined_dir():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    pdk = os.environ.get("PDK", "sky130A")
-    path = Path(root) / pdk / "libs.tech" / "combined"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DeckError("PDK_ROOT is not set, so the device models cannot be found")
+    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
     if not (path / "continuous" / "models_fet.spice").is_file():
         raise DeckError(f"device models not found under {path}")
     return path

@@ -46,10 +46,7 @@ def library_path():
     found = ctypes.util.find_library("ngspice")
     if found:
         return found
-    for candidate in ("/usr/local/lib/libngspice.so", "/usr/lib/x86_64-linux-gnu/libngspice.so.0"):
-        if os.path.exists(candidate):
-            return candidate
-    raise SpiceError("libngspice not found (set IFAGED_LIBNGSPICE)")
+    raise SpiceError("libngspice not found by the loader (set IFAGED_LIBNGSPICE to its path)")
 
 
 class Session:
