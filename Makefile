@@ -57,6 +57,7 @@ reports/corners.md: corners.toml .venv/done
 
 checks: sample
 	$(PYTHON) -m ifaged.verify.pending signoff/pending
+	$(PYTHON) -m ifaged.verify.tables build/tables/$(SAMPLE_CORNER)
 	$(PYTHON) -m ifaged.verify.summary build/tables/$(SAMPLE_CORNER) build/reports/characterisation.md
 
 signoff: sample

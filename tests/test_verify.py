@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ifaged.verify import pending, summary
+from ifaged.verify import pending, summary, tables
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -89,3 +89,38 @@ def test_summary_of_a_damaged_job_fails(tmp_path, damage):
     else:
         write_job(tmp_path, data)
     assert summary.main([str(tmp_path)]) == 1
+
+
+# table shape
+
+
+
+def arc(values, name="cell_rise"):
+    return {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+            "index_1": [0.01, 0.5], "index_2": [0.001, 0.01, 0.1], "tables": {name: values}}
+
+
+def test_tables_growing_with_load_pass():
+    assert tables.check_arc("c", arc([[0.1, 0.2, 0.9], [0.2, 0.3, 1.0]])) == []
+
+
+@pytest.mark.parametrize("row", [[0.1, 0.2, 0.2], [0.1, 0.2, 0.19999], [0.2, 0.1, 0.9]])
+def test_a_table_that_stops_growing_fails(row):
+    faults = tables.check_arc("c", arc([[0.1, 0.2, 0.9], row]))
+    assert len(faults) == 1 and "does not grow" in faults[0] and "cell_rise[1]" in faults[0]
+
+
+def test_a_transition_of_zero_fails():
+    faults = tables.check_arc("c", arc([[0.0, 0.2, 0.9], [0.1, 0.3, 1.0]], "rise_transition"))
+    assert any("not positive" in fault for fault in faults)
+
+
+def test_a_table_of_the_wrong_size_fails():
+    with pytest.raises(tables.TableError, match="size"):
+        tables.check_arc("c", arc([[0.1, 0.2], [0.2, 0.3]]))
+
+
+def test_an_empty_or_garbled_folder_fails(tmp_path):
+    assert tables.main([str(tmp_path)]) == 1
+    (tmp_path / "a.json").write_text('{"cell": "x"}')
+    assert tables.main([str(tmp_path)]) == 1

@@ -138,7 +138,8 @@ class Job:
         output = f"v({plan.output.lower()})"
         # every attempt's key maps to the final result, as the retries are deterministic
         keys = []
-        for _ in range(TAIL_DOUBLINGS + STEP_REFINEMENTS + 1):
+        doublings = refinements = 0
+        while True:
             key, data = self.simulate(alters, step, edge_start + full + tail, [output])
             keys.append(key)
             if "delay" in data:
@@ -150,20 +151,24 @@ class Job:
             try:
                 middle, transition = measure.edge(times, wave, self.vdd, plan.rising_output,
                                                   edge_start, self.out_thresholds(), self.derate)
-            except measure.MeasureError:
-                if tail >= 2 ** TAIL_DOUBLINGS * 1e-9:
-                    raise
+            except measure.MeasureError as error:
+                doublings += 1
+                if doublings > TAIL_DOUBLINGS:
+                    raise JobError(f"{plan.label()} at slew {slew:.4g} s, load {load:.4g} F: "
+                                   f"{error} after {TAIL_DOUBLINGS} longer runs") from None
                 tail *= 2
                 continue
             if step > transition / self.step_divisor * (1 + 1e-9):
+                refinements += 1
+                if refinements > STEP_REFINEMENTS:
+                    raise JobError(f"{plan.label()} at slew {slew:.4g} s, load {load:.4g} F: "
+                                   f"the step did not settle in {STEP_REFINEMENTS} reruns")
                 step = transition / self.step_divisor
                 continue
             result = {"delay": middle - input_middle, "transition": transition}
             for attempt in keys:
                 self.cache.put(attempt, result)
             return result
-        raise JobError(f"{plan.label()} at slew {slew:.4g} s, load {load:.4g} F "
-                       "did not settle within the retry count")
 
     def out_thresholds(self):
         return {"output": self.thresholds["output"],
@@ -246,7 +251,7 @@ class Job:
                 for output in self.outputs:
                     wave = data[f"v({output.lower()})"]
                     level = flop.output_level(output, state) * self.vdd
-                    if max(abs(wave[data["time"] > SETTLE] - level)) > 0.1 * self.vdd:
+                    if max(abs(wave[data["time"] >= first] - level)) > 0.1 * self.vdd:
                         raise JobError(f"{pin} toggle moved {output}: no quiet state")
                 # the source current flows out of the positive node, so the pin takes -i
                 charges = [-measure.charge(data["time"], data[current], start, start + SETTLE)

@@ -65,7 +65,7 @@ def render(table):
                      "| {wall_seconds} |".format(**row))
     lines.append("")
     lines.append(f"A table interval is split where a run at its middle misses by more than "
-                 f"{SPLIT_PERCENT:g}% or {SPLIT_NS * 1000:g} ps; the worst middle is the largest "
+                 f"{SPLIT_PERCENT:g}% or {SPLIT_NS * 1000:g} ps. The worst middle is the largest "
                  "relative miss left after the last round.")
     return "\n".join(lines) + "\n"
 

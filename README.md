@@ -31,14 +31,14 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | netlists | extracted netlists | build/netlists/CORNER/CELL.sp | `ifaged netlists` |
 | characterise | netlists, kit header and index values | build/tables/CORNER/CELL.json | `ifaged characterise` |
 | write | tables, cells/*.toml | build/lib/LIBRARY.lib | `ifaged write` |
-| check | tables, signoff/pending | build/reports/characterisation.md | `ifaged.verify` |
+| check | tables, signoff/pending | build/reports/characterisation.md, a non-zero exit on a miss | `ifaged.verify` |
 | sign off | signoff/ifaged.toml | build/signoff/ifaged/report.json | `signoff run` |
 
 A fresh netlist is the extracted netlist unchanged. The shift, stress and age steps of an aged corner are not built yet (see signoff/pending).
 
 ## Characterisation
 
-One job is one cell at one corner. It runs in its own worker process and run folder (build/runs/CORNER/CELL), loads its deck once with num_threads=1 and alters sources and loads between points. The deck template is ifaged/spice/decks/cell.sp. The device models are the corner's files of libs.tech/combined and the .spiceinit settings are those of signoff's decks.
+One job is one cell at one corner. It runs in its own worker process and run folder (build/runs/CORNER/CELL), loads its deck once with num_threads=1 and alters sources and loads between points. The deck template is ifaged/spice/decks/cell.sp, and it serves the delay and slew runs and the capacitance runs alike, because both are made in the one session of the job. The device models are the corner's files of libs.tech/combined and the .spiceinit settings are those of signoff's decks.
 
 | Item | Method |
 |---|---|
@@ -51,7 +51,21 @@ One job is one cell at one corner. It runs in its own worker process and run fol
 | grid | index values from the kit's table of the same cell and corner (no table value is read). A run at the middle of every grid cell is compared with the bilinear value. Where it misses by more than 4% or 1.6 ps, the axis whose edge middle also misses is split, at most 4 rounds and 14 points an axis |
 | capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written |
 
+A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count or a grid that does not converge within its rounds.
+
 Results are cached in build/cache by the SHA-256 of the deck, of every file it includes (followed through nested includes), the .spiceinit, the ngspice version and the alter and tran commands of the point. A job's results reach the cache only when the whole job has succeeded, so a failed run leaves nothing there and is never given a default value.
+
+## Own checks
+
+`make test` runs these after the sample is built and before `signoff run`. Each fails with a non-zero exit.
+
+| Check | Fails when |
+|---|---|
+| `ifaged.verify.pending` | a row of signoff/pending would waive an accuracy gate (signoff arcs, reference or rebuilt) or has no reason of three words |
+| `ifaged.verify.tables` | a delay or transition does not grow with load, or a transition is not positive |
+| `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.md |
+
+reports/ci_time.md records each item of a CI run on two cores and projects the cost of the six cells at the three corners.
 
 ## Corners
 
