@@ -142,3 +142,33 @@ def test_capacitance_with_a_moving_output_fails():
     run.simulate = moving
     with pytest.raises(jobs.JobError, match="no quiet state"):
         run.capacitance("D")
+
+
+class StepBound:
+    """an output whose 20% to 80% time is a fixed multiple of the step"""
+
+    def __init__(self, multiple):
+        self.multiple, self.calls = multiple, []
+
+    def __call__(self, alters, step, stop, vectors):
+        self.calls.append(step)
+        times = np.arange(0.0, stop + step / 2, step)
+        width = self.multiple * step / 0.6
+        return f"key{len(self.calls)}", {"time": times, "v(q)": ramp_wave(times, 3e-9, width, True)}
+
+
+@pytest.mark.parametrize("multiple", [15, 19.5])
+def test_a_step_that_can_never_meet_the_bound_fails_by_count(multiple):
+    run = bare_job()
+    run.simulate = StepBound(multiple)
+    with pytest.raises(jobs.JobError, match="did not settle"):
+        run.arc_point(rising_plan(), 1e-10, 1e-15, {"tail": 4e-9, "transition": 1e-10})
+    assert len(run.simulate.calls) == jobs.STEP_REFINEMENTS + 1
+
+
+def test_a_step_just_inside_the_bound_is_kept():
+    run = bare_job()
+    run.simulate = StepBound(20.5)
+    result = run.arc_point(rising_plan(), 1e-10, 1e-15, {"tail": 4e-9, "transition": 1e-10})
+    assert len(run.simulate.calls) == 1
+    assert run.simulate.calls[0] <= result["transition"] / 20

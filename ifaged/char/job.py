@@ -21,6 +21,8 @@ SETTLE = 0.6e-9
 FAST_RAMP = 20e-12
 # largest step as a share of the smaller slew
 STEP_DIVISOR = 20
+# a refined step leaves this margin, as a finer run reads a slightly faster edge
+STEP_MARGIN = 0.9
 # bounded retries, by count
 TAIL_DOUBLINGS = 5
 STEP_REFINEMENTS = 3
@@ -163,7 +165,7 @@ class Job:
                 if refinements > STEP_REFINEMENTS:
                     raise JobError(f"{plan.label()} at slew {slew:.4g} s, load {load:.4g} F: "
                                    f"the step did not settle in {STEP_REFINEMENTS} reruns")
-                step = transition / self.step_divisor
+                step = STEP_MARGIN * transition / self.step_divisor
                 continue
             result = {"delay": middle - input_middle, "transition": transition}
             for attempt in keys:
