@@ -11,6 +11,12 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 
 `.ci/run` installs what it needs, checks the tools below and calls `make test`. `JOBS` sets the number of worker processes (default: the number of cores).
 
+| Other target | Does |
+|---|---|
+| `make lib/ifaged_hd__tt_025C_1v80.lib` | refreshes the committed sample from the built library (signoff's rebuilt check compares the two) |
+| `make reports/corners.md` | rewrites the report of the kit's shipped corners |
+| `make clean` | removes build/, the cache with it |
+
 ## Tools
 
 | Tool | Used for |
