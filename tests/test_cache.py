@@ -1,10 +1,10 @@
 import hashlib
-import json
 import os
 
+import numpy as np
 import pytest
 
-from ifaged.spice.cache import Cache, deck_key, point_key
+from ifaged.spice.cache import Cache, CacheError, deck_key, point_key
 from ifaged.spice.deck import DeckError, file_digest, included_files
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
@@ -176,31 +176,53 @@ def files_under(root):
     return sorted(path for path in root.rglob("*") if path.is_file())
 
 
+def run(first=0.0, count=5):
+    return {"time": np.linspace(first, first + 4e-9, count), "v(q)": np.linspace(0.0, 1.8, count)}
+
+
+def same(left, right):
+    return left.keys() == right.keys() and all(np.array_equal(left[k], right[k]) for k in left)
+
+
 def test_put_is_not_on_disk_before_commit(tmp_path):
     cache = Cache(tmp_path / "cache")
-    cache.put("ab12", {"delay": 1e-10})
+    cache.put("ab12", run())
     assert files_under(tmp_path) == []
     assert Cache(tmp_path / "cache").get("ab12") is None
-    assert cache.get("ab12") == {"delay": 1e-10}
+    assert same(cache.get("ab12"), run())
 
 
-def test_commit_writes_every_staged_result(tmp_path):
+def test_commit_writes_every_staged_run(tmp_path):
     cache = Cache(tmp_path / "cache")
-    cache.put("ab12", {"delay": 1e-10})
-    cache.put("cd34", {"rise": 2e-15})
+    cache.put("ab12", run())
+    cache.put("cd34", run(1e-9, 7))
     assert cache.commit() == 2
-    assert files_under(tmp_path) == [tmp_path / "cache" / "ab" / "ab12.json",
-                                     tmp_path / "cache" / "cd" / "cd34.json"]
+    assert files_under(tmp_path) == [tmp_path / "cache" / "ab" / "ab12.npz",
+                                     tmp_path / "cache" / "cd" / "cd34.npz"]
     fresh = Cache(tmp_path / "cache")
-    assert fresh.get("ab12") == {"delay": 1e-10}
-    assert fresh.get("cd34") == {"rise": 2e-15}
-    assert json.loads((tmp_path / "cache" / "ab" / "ab12.json").read_text()) == {"delay": 1e-10}
+    assert same(fresh.get("ab12"), run())
+    assert same(fresh.get("cd34"), run(1e-9, 7))
     assert cache.commit() == 0
+
+
+def test_stored_vectors_keep_full_precision(tmp_path):
+    cache = Cache(tmp_path / "cache")
+    times = np.array([0.0, 1.0000000000001e-9, 1.0000000000002e-9])
+    cache.put("ab12", {"time": times})
+    cache.commit()
+    assert np.array_equal(Cache(tmp_path / "cache").get("ab12")["time"], times)
+
+
+def test_a_get_cannot_change_the_stored_run(tmp_path):
+    cache = Cache(tmp_path / "cache")
+    cache.put("ab12", run())
+    cache.get("ab12")["v(q)"][0] = 9.0
+    assert same(cache.get("ab12"), run())
 
 
 def test_failed_run_leaves_nothing_in_the_cache(tmp_path):
     cache = Cache(tmp_path / "cache")
-    cache.put("ab12", {"delay": 1e-10})
+    cache.put("ab12", run())
     cache.discard()
     assert cache.commit() == 0
     assert files_under(tmp_path) == []
@@ -209,25 +231,41 @@ def test_failed_run_leaves_nothing_in_the_cache(tmp_path):
 
 def test_discard_keeps_earlier_commits(tmp_path):
     cache = Cache(tmp_path / "cache")
-    cache.put("ab12", {"delay": 1e-10})
+    cache.put("ab12", run())
     cache.commit()
-    cache.put("cd34", {"delay": 2e-10})
+    cache.put("cd34", run(1e-9))
     cache.discard()
-    assert files_under(tmp_path) == [tmp_path / "cache" / "ab" / "ab12.json"]
+    assert files_under(tmp_path) == [tmp_path / "cache" / "ab" / "ab12.npz"]
 
 
-def test_value_that_is_not_json_is_refused(tmp_path):
+@pytest.mark.parametrize("value", [
+    {"delay": 1e-10},
+    {"time": np.array([[0.0, 1.0]])},
+    {"time": np.array(["0", "1"])},
+    {},
+    [np.zeros(3)],
+])
+def test_value_that_is_not_simulator_vectors_is_refused(tmp_path, value):
     cache = Cache(tmp_path / "cache")
     with pytest.raises(TypeError):
-        cache.put("ab12", {"delay": object()})
+        cache.put("ab12", value)
     assert cache.commit() == 0
     assert files_under(tmp_path) == []
 
 
-def test_hits_count_staged_and_committed_results(tmp_path):
+@pytest.mark.parametrize("content", [b"", b"not a zip file", b"PK\x03\x04garbled"])
+def test_garbled_entry_fails_naming_the_file(tmp_path, content):
+    path = tmp_path / "cache" / "ab" / "ab12.npz"
+    path.parent.mkdir(parents=True)
+    path.write_bytes(content)
+    with pytest.raises(CacheError, match="ab12.npz"):
+        Cache(tmp_path / "cache").get("ab12")
+
+
+def test_hits_count_staged_and_committed_runs(tmp_path):
     cache = Cache(tmp_path / "cache")
     assert cache.get("ab12") is None
-    cache.put("ab12", {"delay": 1e-10})
+    cache.put("ab12", run())
     cache.get("ab12")
     cache.commit()
     cache.get("ab12")

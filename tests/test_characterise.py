@@ -77,13 +77,15 @@ from ifaged.char import job, stimulus
 corner = tomllib.load(open(sys.argv[1], 'rb'))['corner'][0]
 run = job.Job(sys.argv[2], corner, sys.argv[3], sys.argv[4], sys.argv[5])
 run.open()
-arc = run.description['arc'][0]
+slews, loads = run.kit_index(run.description['arc'][0])
 results = {}
-for plan in stimulus.plans_for(run.description, arc):
-    for divisor in (20, 40):
-        run.step_divisor = divisor
-        point = run.arc_point(plan, 0.0230506e-9, 0.0013271800e-12, {})
-        results[f'{plan.label()} {divisor}'] = point
+for arc in run.description['arc']:
+    for plan in stimulus.plans_for(run.description, arc):
+        for slew, load in ((slews[0], loads[0]), (slews[-1], loads[-1])):
+            for divisor in (job.STEP_DIVISOR, 2 * job.STEP_DIVISOR):
+                run.step_divisor = divisor
+                point = run.arc_point(plan, slew * 1e-9, load * 1e-12, {})
+                results[f'{plan.label()} {slew} {load} {divisor}'] = point
 print(json.dumps(results))
 """
 
@@ -96,9 +98,49 @@ def test_halving_the_step_moves_delay_and_slew_under_half_a_percent(tmp_path):
         capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)), timeout=600)
     assert done.returncode == 0, done.stderr
     results = json.loads(done.stdout.splitlines()[-1])
-    labels = {key.rsplit(" ", 1)[0] for key in results}
-    assert len(labels) == 2
-    for label in labels:
-        coarse, fine = results[f"{label} 20"], results[f"{label} 40"]
+    from ifaged.char.job import STEP_DIVISOR
+    points = {key.rsplit(" ", 1)[0] for key in results}
+    # six side states of the two arcs, at the smallest and the largest grid corner
+    assert len(points) == 12
+    for point in points:
+        coarse, fine = results[f"{point} {STEP_DIVISOR}"], results[f"{point} {2 * STEP_DIVISOR}"]
         for figure in ("delay", "transition"):
-            assert abs(coarse[figure] - fine[figure]) <= 0.005 * abs(fine[figure]), (label, figure)
+            assert abs(coarse[figure] - fine[figure]) <= 0.005 * abs(fine[figure]), (point, figure)
+
+
+LONG_WINDOW = """
+import json, sys, tomllib
+from ifaged.char import job
+corner = tomllib.load(open(sys.argv[1], 'rb'))['corner'][0]
+middle = float(sys.argv[6])
+results = {}
+for settle in (job.CAPACITANCE_SETTLE, 5 * job.CAPACITANCE_SETTLE):
+    job.CAPACITANCE_SETTLE = settle
+    run = job.Job(sys.argv[2], corner, sys.argv[3], sys.argv[4], sys.argv[5])
+    if 'session' not in results:
+        run.open()
+        results['session'] = run
+    else:
+        first = results['session']
+        run.session, run.key, run.cache = first.session, first.key, first.cache
+    run.kit_index = lambda arc: ([0.01, middle, 1.5], [0.0005, 0.17])
+    results[settle] = {pin: run.capacitance(pin) for pin in run.inputs}
+results.pop('session')
+print(json.dumps(list(results.values())))
+"""
+
+
+@pytest.mark.parametrize("middle", [0.122474, 0.650743])
+def test_capacitance_agrees_with_a_five_times_longer_window(tmp_path, middle):
+    netlist = extracted(tmp_path)
+    done = subprocess.run(
+        [sys.executable, "-c", LONG_WINDOW, str(ROOT / "corners.toml"), CELL, str(netlist),
+         str(tmp_path / "run"), str(tmp_path / "cache"), str(middle)],
+        capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)), timeout=600)
+    assert done.returncode == 0, done.stderr
+    normal, long = json.loads(done.stdout.splitlines()[-1])
+    assert set(normal) == {"CLK", "D", "RESET_B"}
+    for pin in normal:
+        for figure in ("rise_capacitance", "fall_capacitance"):
+            assert normal[pin][figure] == pytest.approx(long[pin][figure], rel=0.005), (pin, figure)
+            assert 0.001 < normal[pin][figure] < 0.01, (pin, figure)

@@ -48,8 +48,8 @@ def flat(level):
     return times, np.full_like(times, level)
 
 
-@pytest.mark.parametrize("level, fails", [(0.17, False), (0.19, True), (-0.17, False), (-0.19, True)])
-def test_state_check_allows_a_tenth_of_the_supply(level, fails):
+@pytest.mark.parametrize("level, fails", [(0.035, False), (0.037, True), (-0.035, False), (-0.037, True)])
+def test_state_check_allows_two_percent_of_the_supply(level, fails):
     run = bare_job()
     plan = [p for p in clock_plans() if p.before == 0][0]
     times, wave = flat(level)
@@ -76,7 +76,7 @@ class Recorder:
         times = np.arange(0.0, stop + step / 2, step)
         edge = stop - 1e-9 if len(self.calls) <= self.finish_after else 1e-9
         wave = ramp_wave(times, edge + 3.0e-9, self.out_width, True)
-        return f"key{len(self.calls)}", {"time": times, "v(q)": wave}
+        return {"time": times, "v(q)": wave}
 
 
 def rising_plan():
@@ -119,25 +119,81 @@ def test_a_fast_output_reruns_with_a_finer_step():
 
 # pin capacitance
 
+class PinModel:
+    """a pin that is an ideal capacitor, with a residual current after each ramp"""
+
+    def __init__(self, pin, capacitances, residual=0.0):
+        self.pin, self.capacitances, self.residual = pin, list(capacitances), residual
+        self.calls = []
+
+    def __call__(self, alters, step, stop, vectors):
+        rise, fall = self.capacitances[len(self.calls)]
+        self.calls.append((step, stop))
+        text = next(a for a in alters if a.startswith(f"alter @v{self.pin.lower()}[pwl]"))
+        numbers = [float(n) for n in text.split("= [")[1].rstrip(" ]").split()]
+        corners = list(zip(numbers[0::2], numbers[1::2]))[:-1]
+        times = np.union1d(np.linspace(0.0, stop, 100001), [t for t, _ in corners])
+        current = np.zeros_like(times)
+        ramps = [(a, b) for a, b in zip(corners, corners[1:]) if a[1] != b[1]]
+        for number, ((t0, v0), (t1, v1)) in enumerate(ramps):
+            capacitance = rise if v1 > v0 else fall
+            flow = capacitance * (v1 - v0) / (t1 - t0)
+            # the source current flows out of the positive node, so it is -C dv/dt
+            current[(times > t0) & (times < t1)] = -flow
+            following = ramps[number + 1][0][0] if number + 1 < len(ramps) else stop + 1
+            current[(times >= t1) & (times <= following)] = -self.residual * flow
+        state = len(self.calls) - 1
+        level = VDD * (state % 2)
+        return {"time": times, f"i(v{self.pin.lower()})": current,
+                "v(q)": np.full_like(times, level)}
+
+
+def slews_with_middle(middle):
+    return lambda arc: ([0.01, middle, 1.5], [0.0005, 0.1])
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_capacitance_takes_the_greatest_state_for_rise_and_fall_apart(order):
     run = bare_job()
-    run.kit_index = lambda arc: ([0.01, 0.1, 1.5], [0.0005, 0.1])
-    values = [{"rise": 2.0e-15, "fall": 1.0e-15}, {"rise": 1.5e-15, "fall": 3.0e-15}]
-    answers = iter([values[k] for k in order])
-    run.simulate = lambda alters, step, stop, vectors: ("key", next(answers))
+    run.kit_index = slews_with_middle(0.1)
+    values = [(2.0e-15, 1.0e-15), (1.5e-15, 3.0e-15)]
+    run.simulate = PinModel("D", [values[k] for k in order])
     result = run.capacitance("D")
-    assert result == {"rise_capacitance": pytest.approx(0.002), "fall_capacitance": pytest.approx(0.003)}
+    assert result == {"rise_capacitance": pytest.approx(0.002, rel=2e-3),
+                      "fall_capacitance": pytest.approx(0.003, rel=2e-3)}
+
+
+@pytest.mark.parametrize("middle", [0.1225, 0.282, 0.651, 1.2])
+def test_capacitance_window_follows_the_ramp(middle):
+    run = bare_job()
+    run.kit_index = slews_with_middle(middle)
+    run.simulate = PinModel("D", [(2.0e-15, 2.5e-15)] * 2)
+    result = run.capacitance("D")
+    # the ramps must not overlap and each window must hold its whole ramp
+    assert result["rise_capacitance"] == pytest.approx(0.002, rel=5e-3)
+    assert result["fall_capacitance"] == pytest.approx(0.0025, rel=5e-3)
+
+
+@pytest.mark.parametrize("residual, fails", [(0.0099, False), (0.0101, True)])
+def test_capacitance_refuses_a_current_left_at_the_window_end(residual, fails):
+    run = bare_job()
+    run.kit_index = slews_with_middle(0.1225)
+    run.simulate = PinModel("D", [(2.0e-15, 2.0e-15)] * 2, residual=residual)
+    if fails:
+        with pytest.raises(jobs.JobError, match="D current is .* at the end of its"):
+            run.capacitance("D")
+    else:
+        run.capacitance("D")
 
 
 def test_capacitance_with_a_moving_output_fails():
     run = bare_job()
-    run.kit_index = lambda arc: ([0.01, 0.1, 1.5], [0.0005, 0.1])
+    run.kit_index = slews_with_middle(0.1)
 
     def moving(alters, step, stop, vectors):
         times = np.linspace(0, stop, 1001)
-        return "key", {"time": times, "v(q)": ramp_wave(times, stop / 2, 1e-10, True),
-                       "i(vd)": np.zeros_like(times)}
+        return {"time": times, "v(q)": ramp_wave(times, stop / 2, 1e-10, True),
+                "i(vd)": np.zeros_like(times)}
 
     run.simulate = moving
     with pytest.raises(jobs.JobError, match="no quiet state"):
@@ -154,7 +210,7 @@ class StepBound:
         self.calls.append(step)
         times = np.arange(0.0, stop + step / 2, step)
         width = self.multiple * step / 0.6
-        return f"key{len(self.calls)}", {"time": times, "v(q)": ramp_wave(times, 3e-9, width, True)}
+        return {"time": times, "v(q)": ramp_wave(times, 3e-9, width, True)}
 
 
 @pytest.mark.parametrize("multiple", [15, 19.5])
@@ -172,3 +228,151 @@ def test_a_step_just_inside_the_bound_is_kept():
     result = run.arc_point(rising_plan(), 1e-10, 1e-15, {"tail": 4e-9, "transition": 1e-10})
     assert len(run.simulate.calls) == 1
     assert run.simulate.calls[0] <= result["transition"] / 20
+
+
+# cache holds simulator output only
+
+class FakeSession:
+    def __init__(self, out_width=1e-10):
+        self.out_width, self.transients, self.alters = out_width, 0, []
+
+    def checked(self, text):
+        self.alters.append(text)
+
+    def transient(self, step, stop, max_step, vectors):
+        self.transients += 1
+        times = np.arange(0.0, stop + max_step / 2, max_step)
+        return {"time": times, "v(q)": ramp_wave(times, 4e-9, self.out_width, True)}
+
+
+def cached_job(cache_dir, output_threshold=50.0):
+    run = bare_job()
+    run.thresholds = dict(run.thresholds, output=output_threshold)
+    run.cache = jobs.Cache(cache_dir)
+    run.key = "deck"
+    run.session = FakeSession()
+    return run
+
+
+HINT = {"tail": 4e-9, "transition": 1e-10}
+
+
+def test_a_changed_threshold_is_measured_again_on_a_hit(tmp_path):
+    first = cached_job(tmp_path)
+    before = first.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    first.cache.commit()
+
+    again = cached_job(tmp_path, output_threshold=30.0)
+    hit = again.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    fresh = cached_job(tmp_path / "empty", output_threshold=30.0)
+    uncached = fresh.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    assert again.session.transients == 0 and again.cache.hits >= 1
+    assert hit["delay"] == pytest.approx(uncached["delay"], rel=1e-12)
+    # the output swings in 100 ps, so 30% comes 20 ps before 50%
+    assert before["delay"] - hit["delay"] == pytest.approx(0.2 * 1e-10, rel=1e-3)
+
+
+def test_a_replaced_measurement_is_used_on_a_hit(tmp_path, monkeypatch):
+    first = cached_job(tmp_path)
+    first.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    first.cache.commit()
+
+    real = jobs.measure.edge
+    monkeypatch.setattr(jobs.measure, "edge", lambda *a, **k: (real(*a, **k)[0] + 1e-11,
+                                                               real(*a, **k)[1] * 2))
+    again = cached_job(tmp_path)
+    hit = again.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    fresh = cached_job(tmp_path / "empty")
+    uncached = fresh.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    assert again.session.transients == 0
+    assert (hit["delay"], hit["transition"]) == (uncached["delay"], uncached["transition"])
+
+
+def test_a_hit_is_judged_again(tmp_path):
+    first = cached_job(tmp_path)
+    first.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    first.cache.commit()
+
+    # the stored output now sits at 5% of the supply before the edge
+    for path in tmp_path.rglob("*.npz"):
+        with np.load(path) as stored:
+            vectors = {name: stored[name] for name in stored.files}
+        vectors["v(q)"] = np.maximum(vectors["v(q)"], 0.05 * VDD)
+        np.savez_compressed(path, **vectors)
+    again = cached_job(tmp_path)
+    result = again.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    # the stored run was refused and simulated again with longer set-up steps
+    assert again.cache.hits == 1 and again.session.transients >= 1
+    assert result["settle"] == 2 * jobs.SETTLE
+
+
+# set-up time before the measured edge
+
+class SlowState:
+    """an output that sits off its level before the edge for the first few runs"""
+
+    def __init__(self, unsettled_runs, offset=0.5):
+        self.unsettled_runs, self.offset, self.calls = unsettled_runs, offset, []
+
+    def __call__(self, alters, step, stop, vectors):
+        self.calls.append(stop)
+        times = np.arange(0.0, stop + step / 2, step)
+        wave = ramp_wave(times, stop - 3.5e-9, 1e-10, True)
+        if len(self.calls) <= self.unsettled_runs:
+            wave = np.maximum(wave, self.offset)
+        return {"time": times, "v(q)": wave}
+
+
+def test_a_slow_state_gets_longer_setup_steps():
+    run = bare_job()
+    run.simulate = SlowState(unsettled_runs=2)
+    result = run.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    assert result["settle"] == 4 * jobs.SETTLE
+    assert len(run.simulate.calls) >= 3
+    assert run.simulate.calls[1] > run.simulate.calls[0]
+
+
+def test_a_state_that_never_settles_fails_by_count():
+    run = bare_job()
+    run.simulate = SlowState(unsettled_runs=100)
+    with pytest.raises(jobs.JobError, match="was not set up"):
+        run.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    assert len(run.simulate.calls) == jobs.SETUP_DOUBLINGS + 1
+
+
+def test_setup_found_at_a_load_is_kept_for_the_next_slew():
+    run = bare_job()
+    run.simulate = SlowState(unsettled_runs=1)
+    plans = [rising_plan()]
+    hints = {plans[0].label(): dict(HINT)}
+    run.worst(plans, 1e-10, 2e-13, hints)
+    run.simulate = SlowState(unsettled_runs=0)
+    for load in (2e-13, 1e-15):
+        # the stub's edge sits a fixed time before the end of the run
+        hints[plans[0].label()]["tail"] = HINT["tail"]
+        run.worst(plans, 2e-10, load, hints)
+    settle = hints[plans[0].label()]["settle"]
+    assert settle == {2e-13: 2 * jobs.SETTLE, 1e-15: jobs.SETTLE}
+
+
+# progress
+
+def test_progress_names_the_job_and_arc_and_leaves_the_tables_alone(capsys):
+    run = bare_job()
+    run.cell = "sky130_fd_sc_hd__dfrtp_1"
+    run.corner = {"name": "tt_025C_1v80"}
+    run.kit_index = lambda arc: ([0.01, 0.1, 1.0, 1.5], [0.001, 0.01, 0.1])
+
+    def evaluate(slew, load):
+        return {"cell_rise": 0.2 + slew + 3 * load, "rise_transition": 0.05 + slew * 0.1 + 5 * load}
+
+    run.evaluator = lambda arc: evaluate
+    arc = DESCRIPTION["arc"][0]
+    result = run.arc_tables(arc)
+    lines = capsys.readouterr().err.splitlines()
+    plain = jobs.grid.refine([0.01, 0.1, 1.0, 1.5], [0.001, 0.01, 0.1], evaluate)
+    assert result["tables"] == plain.tables
+    # 12 grid points and 6 cell middles, reported every tenth point and at the end
+    assert lines == [
+        "tt_025C_1v80 sky130_fd_sc_hd__dfrtp_1 CLK to Q (rising_edge): 10 of 18 points, 0 transients",
+        "tt_025C_1v80 sky130_fd_sc_hd__dfrtp_1 CLK to Q (rising_edge): 18 of 18 points, 0 transients"]

@@ -29,11 +29,12 @@ def misses(simulated, interpolated):
     return abs(interpolated - simulated) > max(SPLIT_PERCENT / 100.0 * abs(simulated), SPLIT_NS)
 
 
-def refine(index_1, index_2, evaluate):
+def refine(index_1, index_2, evaluate, progress=None):
     """tables on a grid that gains points until every cell's middle agrees"""
     if len(index_1) < 2 or len(index_2) < 2:
         raise GridError("a grid needs two points or more on each axis")
     points = {}
+    planned = set()
 
     def at(x, y):
         if (x, y) not in points:
@@ -41,7 +42,15 @@ def refine(index_1, index_2, evaluate):
             if any(math.isnan(value) for value in values.values()):
                 raise GridError(f"a run at {x:g}, {y:g} gave no number")
             points[(x, y)] = values
+            planned.add((x, y))
+            if progress is not None:
+                progress(len(points), len(planned))
         return points[(x, y)]
+
+    def plan(xs, ys):
+        planned.update((x, y) for x in xs for y in ys)
+        planned.update(((xs[i] + xs[i + 1]) / 2, (ys[j] + ys[j + 1]) / 2)
+                       for i in range(len(xs) - 1) for j in range(len(ys) - 1))
 
     def tables_on(xs, ys):
         names = sorted(at(xs[0], ys[0]))
@@ -61,6 +70,7 @@ def refine(index_1, index_2, evaluate):
     xs, ys = sorted(index_1), sorted(index_2)
     rounds = 0
     while True:
+        plan(xs, ys)
         tables = tables_on(xs, ys)
         split_x, split_y = set(), set()
         worst = 0.0

@@ -2,8 +2,11 @@ import json
 import os
 import re
 import resource
+import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 from ifaged import cells
 from ifaged.char import grid, stimulus
@@ -16,16 +19,26 @@ from ifaged.spice.ngspice import Session
 NS = 1e-9
 PF = 1e-12
 
-# preamble steps: settle time each and the full ramp of their edges
+# preamble steps: least settle time each and the full ramp of their edges
 SETTLE = 0.6e-9
 FAST_RAMP = 20e-12
-# largest step as a share of the smaller slew
+# output level before the measured edge, as a share of the supply
+LEVEL_SHARE = 0.02
+# largest step as a share of the smaller slew (reports/step_study.md)
 STEP_DIVISOR = 20
 # a refined step leaves this margin, as a finer run reads a slightly faster edge
 STEP_MARGIN = 0.9
+# capacitance toggles: settling after each full ramp, the pin current left at the
+# end of a window as a share of its peak, and the step as a share of the ramp
+CAPACITANCE_SETTLE = 0.6e-9
+CAPACITANCE_TAIL_SHARE = 0.01
+CAPACITANCE_STEP_DIVISOR = 20
 # bounded retries, by count
 TAIL_DOUBLINGS = 5
 STEP_REFINEMENTS = 3
+SETUP_DOUBLINGS = 4
+# progress lines on stderr, every so many points
+PROGRESS_EVERY = 10
 
 
 class JobError(RuntimeError):
@@ -94,13 +107,22 @@ class Job:
         self.key = deck_key(self.deck, spiceinit, self.session.version)
 
     # waveforms
-    def pwl(self, steps, pin, ramps):
+    @staticmethod
+    def starts(count, gaps=None, settle=SETTLE):
+        """start time of each step; gaps holds the time after a step where it is not settle"""
+        gaps = gaps or {}
+        times = [0.0]
+        for number in range(1, count):
+            times.append(times[-1] + gaps.get(number - 1, settle))
+        return times
+
+    def pwl(self, steps, pin, ramps, times):
         level = steps[0][pin]
         points = [(0.0, level)]
         for number, step in enumerate(steps[1:], start=1):
             if step[pin] == level:
                 continue
-            start = number * SETTLE
+            start = times[number]
             ramp = ramps.get(number, FAST_RAMP)
             points += [(start, level), (start + ramp, step[pin])]
             level = step[pin]
@@ -113,15 +135,18 @@ class Job:
         return slew * self.derate / (upper - lower)
 
     def simulate(self, alters, step, stop, vectors):
+        """vectors of one transient, from the cache when ngspice has run it before"""
         command = f"tran {step / 10:.6g} {stop:.6g} 0 {step:.6g}"
         key = point_key(self.key, alters + [command] + sorted(vectors))
-        cached = self.cache.get(key)
-        if cached is not None:
-            return key, cached
+        data = self.cache.get(key)
+        if data is not None:
+            return data
         for alter in alters:
             self.session.checked(alter)
         self.counts["transients"] += 1
-        return key, self.session.transient(step / 10, stop, step, vectors)
+        data = self.session.transient(step / 10, stop, step, vectors)
+        self.cache.put(key, data)
+        return data
 
     # one arc point
     def arc_point(self, plan, slew, load, expected):
@@ -129,29 +154,31 @@ class Job:
         steps = compress(plan.steps)
         edge_step = len(steps) - 1
         full = self.full_ramp(slew)
-        edge_start = edge_step * SETTLE
         share = self.thresholds["input"] / 100.0
-        input_middle = edge_start + full * (share if plan.rising_input else 1.0 - share)
-        alters = [self.pwl(steps, pin, {edge_step: full}) for pin in self.inputs]
-        alters.append(f"alter cload_{plan.output.lower()} = {load:.6e}")
         out_slew = expected.get("transition", slew)
         tail = expected.get("tail", 1e-9)
+        settle = expected.get("settle", {}).get(load, SETTLE)
         step = min(slew, out_slew) / self.step_divisor
         output = f"v({plan.output.lower()})"
-        # every attempt's key maps to the final result, as the retries are deterministic
-        keys = []
-        doublings = refinements = 0
+        doublings = refinements = setups = 0
         while True:
-            key, data = self.simulate(alters, step, edge_start + full + tail, [output])
-            keys.append(key)
-            if "delay" in data:
-                for earlier in keys[:-1]:
-                    self.cache.put(earlier, data)
-                return data
-            wave, times = data[output], data["time"]
-            self.check_before(times, wave, edge_start, plan)
+            times = self.starts(len(steps), settle=settle)
+            edge_start = times[edge_step]
+            input_middle = edge_start + full * (share if plan.rising_input else 1.0 - share)
+            alters = [self.pwl(steps, pin, {edge_step: full}, times) for pin in self.inputs]
+            alters.append(f"alter cload_{plan.output.lower()} = {load:.6e}")
+            data = self.simulate(alters, step, edge_start + full + tail, [output])
+            wave, run_times = data[output], data["time"]
+
+            # a state still moving when the edge starts is given longer steps
+            if self.level_error(run_times, wave, edge_start, plan) > LEVEL_SHARE * self.vdd:
+                setups += 1
+                if setups > SETUP_DOUBLINGS:
+                    self.check_before(run_times, wave, edge_start, plan)
+                settle *= 2
+                continue
             try:
-                middle, transition = measure.edge(times, wave, self.vdd, plan.rising_output,
+                middle, transition = measure.edge(run_times, wave, self.vdd, plan.rising_output,
                                                   edge_start, self.out_thresholds(), self.derate)
             except measure.MeasureError as error:
                 doublings += 1
@@ -167,19 +194,20 @@ class Job:
                                    f"the step did not settle in {STEP_REFINEMENTS} reruns")
                 step = STEP_MARGIN * transition / self.step_divisor
                 continue
-            result = {"delay": middle - input_middle, "transition": transition}
-            for attempt in keys:
-                self.cache.put(attempt, result)
-            return result
+            return {"delay": middle - input_middle, "transition": transition, "settle": settle}
 
     def out_thresholds(self):
         return {"output": self.thresholds["output"],
                 "slew_lower": self.thresholds["slew_lower"],
                 "slew_upper": self.thresholds["slew_upper"]}
 
-    def check_before(self, times, wave, edge_start, plan):
+    def level_error(self, times, wave, edge_start, plan):
         level = float(wave[max(0, times.searchsorted(edge_start) - 1)])
-        if abs(level - plan.before * self.vdd) > 0.1 * self.vdd:
+        return abs(level - plan.before * self.vdd)
+
+    def check_before(self, times, wave, edge_start, plan):
+        if self.level_error(times, wave, edge_start, plan) > LEVEL_SHARE * self.vdd:
+            level = float(wave[max(0, times.searchsorted(edge_start) - 1)])
             raise JobError(f"{plan.label()}: output at {level:.3f} V before the edge, "
                            f"state {plan.before} was not set up")
 
@@ -187,17 +215,19 @@ class Job:
         """slowest side state: the greatest delay and the greatest transition"""
         delay = transition = None
         for plan in plans:
-            result = self.arc_point(plan, slew, load, hints.get(plan.label(), {}))
-            hints[plan.label()] = {"transition": result["transition"],
-                                   "tail": 1.5 * (result["delay"] + 2 * result["transition"]) + 0.1e-9}
+            hint = hints.setdefault(plan.label(), {})
+            result = self.arc_point(plan, slew, load, hint)
+            hint["transition"] = result["transition"]
+            hint["tail"] = 1.5 * (result["delay"] + 2 * result["transition"]) + 0.1e-9
+            hint.setdefault("settle", {})[load] = result.get("settle", SETTLE)
             delay = result["delay"] if delay is None else max(delay, result["delay"])
             transition = (result["transition"] if transition is None
                           else max(transition, result["transition"]))
         return delay, transition
 
     # tables
-    def arc_tables(self, arc):
-        index = self.kit_index(arc)
+    def evaluator(self, arc):
+        """delay and transition of both senses at one index point, in library units"""
         plans = stimulus.plans_for(self.description, arc)
         senses = {}
         for plan in plans:
@@ -213,7 +243,13 @@ class Job:
                 values[f"{edge}_transition"] = transition / NS
             return values
 
-        refined = grid.refine(index[0], index[1], evaluate)
+        return evaluate
+
+    def arc_tables(self, arc):
+        index = self.kit_index(arc)
+        label = f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
+        refined = grid.refine(index[0], index[1], self.evaluator(arc),
+                              progress=lambda done, total: self.progress(label, done, total))
         return {"pin": arc["pin"], "related_pin": arc["related_pin"],
                 "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
                 "index_1": refined.index_1, "index_2": refined.index_2,
@@ -230,41 +266,58 @@ class Job:
         raise JobError(f"{self.kit_path.name} has no {arc['related_pin']} to {arc['pin']} "
                        f"{arc['timing_type']} table for {self.cell}")
 
+    def progress(self, what, done, total):
+        if done % PROGRESS_EVERY == 0 or done == total:
+            print(f"{self.corner['name']} {self.cell} {what}: {done} of {total} points, "
+                  f"{self.counts['transients']} transients", file=sys.stderr, flush=True)
+
     # pin capacitance
     def capacitance(self, pin):
         slews = self.kit_index(self.description["arc"][0])[0]
         slew = slews[len(slews) // 2] * NS
         full = self.full_ramp(slew)
+        window = full + CAPACITANCE_SETTLE
         flop = stimulus.FlipFlop(self.description)
         rise = fall = None
         for steps, state in flop.quiet_plans(pin):
             steps = compress(steps)
             last = len(steps) - 1
+            times = self.starts(len(steps), {last - 1: window})
             ramps = {last - 1: full, last: full}
-            alters = [self.pwl(steps, name, ramps) for name in self.inputs]
+            alters = [self.pwl(steps, name, ramps, times) for name in self.inputs]
             for output in self.outputs:
                 alters.append(f"alter cload_{output.lower()} = 1e-15")
             current = f"i(v{pin.lower()})"
             vectors = [current] + [f"v({o.lower()})" for o in self.outputs]
-            first, second = (last - 1) * SETTLE, last * SETTLE
-            key, data = self.simulate(alters, full / self.step_divisor, (last + 1) * SETTLE,
-                                      vectors)
-            if "rise" not in data:
-                for output in self.outputs:
-                    wave = data[f"v({output.lower()})"]
-                    level = flop.output_level(output, state) * self.vdd
-                    if max(abs(wave[data["time"] >= first] - level)) > 0.1 * self.vdd:
-                        raise JobError(f"{pin} toggle moved {output}: no quiet state")
-                # the source current flows out of the positive node, so the pin takes -i
-                charges = [-measure.charge(data["time"], data[current], start, start + SETTLE)
-                           for start in (first, second)]
-                rising_first = steps[last - 1][pin] == 1
-                up, down = charges if rising_first else charges[::-1]
-                data = {"rise": up / self.vdd, "fall": -down / self.vdd}
-                self.cache.put(key, data)
-            rise = data["rise"] if rise is None else max(rise, data["rise"])
-            fall = data["fall"] if fall is None else max(fall, data["fall"])
+            first, second = times[last - 1], times[last]
+            # the run goes a little past the second window, so its end is inside the data
+            data = self.simulate(alters, full / CAPACITANCE_STEP_DIVISOR, second + 1.1 * window,
+                                 vectors)
+            for output in self.outputs:
+                wave = data[f"v({output.lower()})"]
+                level = flop.output_level(output, state) * self.vdd
+                if max(abs(wave[data["time"] >= first] - level)) > 0.1 * self.vdd:
+                    raise JobError(f"{pin} toggle moved {output}: no quiet state")
+
+            # the source current flows out of the positive node, so the pin takes -i
+            charges = []
+            for start in (first, second):
+                self.check_current_settled(pin, data["time"], data[current], start, start + window)
+                charges.append(-measure.charge(data["time"], data[current], start, start + window))
+            rising_first = steps[last - 1][pin] == 1
+            up, down = charges if rising_first else charges[::-1]
+            up, down = up / self.vdd, -down / self.vdd
+            rise = up if rise is None else max(rise, up)
+            fall = down if fall is None else max(fall, down)
         return {"rise_capacitance": rise / PF, "fall_capacitance": fall / PF}
+
+    def check_current_settled(self, pin, times, current, start, stop):
+        inside = (times >= start) & (times <= stop)
+        peak = float(np.max(np.abs(current[inside]))) if inside.any() else 0.0
+        left = abs(float(np.interp(stop, times, current)))
+        if peak <= 0.0 or left > CAPACITANCE_TAIL_SHARE * peak:
+            raise JobError(f"{pin} current is {left:.3g} A at the end of its "
+                           f"{(stop - start) * 1e12:.0f} ps window, against a peak of {peak:.3g} A")
 
     def run(self):
         self.open()

@@ -1,9 +1,15 @@
 import hashlib
-import json
 import os
+import zipfile
 from pathlib import Path
 
+import numpy as np
+
 from ifaged.spice.deck import file_digest, included_files
+
+
+class CacheError(RuntimeError):
+    pass
 
 
 def deck_key(deck_text, spiceinit, version, base=None):
@@ -25,8 +31,23 @@ def point_key(deck, alters):
     return digest.hexdigest()
 
 
+def _vectors(value):
+    if not isinstance(value, dict) or not value:
+        raise TypeError("a cache entry is a mapping of vector names to arrays")
+    out = {}
+    for name, vector in value.items():
+        array = np.asarray(vector)
+        if not isinstance(name, str) or array.ndim != 1 or array.dtype.kind != "f":
+            raise TypeError(f"cache entry {name!r} is not a real vector")
+        out[name] = array.copy()
+    return out
+
+
 class Cache:
-    """results of one job, staged until the job ends cleanly"""
+    """vectors that ngspice produced, staged until the job ends cleanly
+
+    Only simulator output is kept, so every measurement and check runs again on a hit.
+    """
 
     def __init__(self, root):
         self.root = Path(root)
@@ -34,28 +55,33 @@ class Cache:
         self.hits = 0
 
     def _path(self, key):
-        return self.root / key[:2] / f"{key}.json"
+        return self.root / key[:2] / f"{key}.npz"
 
     def get(self, key):
         if key in self.staged:
             self.hits += 1
-            return self.staged[key]
+            return {name: vector.copy() for name, vector in self.staged[key].items()}
         path = self._path(key)
-        if path.is_file():
-            self.hits += 1
-            return json.loads(path.read_text())
-        return None
+        if not path.is_file():
+            return None
+        try:
+            with np.load(path, allow_pickle=False) as stored:
+                value = {name: stored[name] for name in stored.files}
+            value = _vectors(value)
+        except (OSError, EOFError, ValueError, TypeError, KeyError, zipfile.BadZipFile) as error:
+            raise CacheError(f"{path}: unreadable cache entry ({error}); remove build/cache") from None
+        self.hits += 1
+        return value
 
     def put(self, key, value):
-        json.dumps(value)
-        self.staged[key] = value
+        self.staged[key] = _vectors(value)
 
     def commit(self):
         for key, value in self.staged.items():
             path = self._path(key)
             path.parent.mkdir(parents=True, exist_ok=True)
-            temporary = path.with_suffix(f".{os.getpid()}.tmp")
-            temporary.write_text(json.dumps(value))
+            temporary = path.with_name(f"{key}.{os.getpid()}.tmp.npz")
+            np.savez_compressed(temporary, **value)
             os.replace(temporary, path)
         count = len(self.staged)
         self.staged = {}
