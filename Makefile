@@ -8,6 +8,7 @@ CELL_FILES := $(wildcard cells/*.toml)
 SOURCES := $(shell find ifaged -name '*.py' -o -name '*.sp' -o -name spiceinit) corners.toml
 
 .PHONY: models test unit sample checks signoff clean
+STUDY_DIVISORS := 1 2 4 8 16 20 32 40
 .SECONDARY:
 
 models: sample
@@ -51,6 +52,11 @@ sample: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) bui
 
 lib/$(SAMPLE_LIB).lib: build/lib/$(SAMPLE_LIB).lib
 	cp $< $@
+
+# convergence study of the transient step rule on the sample cell
+reports/step_study.md: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) .venv/done
+	$(PYTHON) -m ifaged.char.study --corner $(SAMPLE_CORNER) --jobs $(JOBS) \
+	  --divisors $(STUDY_DIVISORS) --out $@ $(SAMPLE_CELLS)
 
 reports/corners.md: corners.toml .venv/done
 	$(PYTHON) -m ifaged.corners $@

@@ -155,7 +155,7 @@ def main(argv=None):
     payloads = [{"cell": cell, "corner": corner, "netlist": str(netlist), "divisor": divisor,
                  "run_dir": str(folder / f"runs_{divisor}"),
                  "cache_dir": str(folder / f"cache_{divisor}")}
-                for divisor in sorted(set(args.divisors))]
+                for divisor in sorted(set(args.divisors), reverse=True)]
     context = multiprocessing.get_context("spawn")
     with context.Pool(processes=min(args.jobs, len(payloads)), maxtasksperchild=1) as pool:
         results = pool.map(_worker, payloads)
