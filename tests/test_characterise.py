@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from conftest import require
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -15,6 +16,7 @@ CELL = "sky130_fd_sc_hd__dfrtp_1"
 def extracted(tmp_path):
     source = ROOT / "build" / "extracted" / f"{CELL}.spice"
     if not source.is_file():
+        require("signoff")
         subprocess.run(["signoff", "extract", "signoff/ifaged.toml", CELL], cwd=ROOT, check=True,
                        capture_output=True)
     target = tmp_path / "build" / "netlists" / "tt_025C_1v80" / f"{CELL}.sp"
@@ -58,6 +60,7 @@ def test_garbled_cell_description_stops(tmp_path):
 
 
 def test_failed_ngspice_run_stops_and_caches_nothing(tmp_path):
+    require("libngspice")
     netlist = extracted(tmp_path)
     text = netlist.read_text()
     # two sources fight on the output node, so no operating point exists
@@ -91,6 +94,7 @@ print(json.dumps(results))
 
 
 def test_halving_the_step_moves_delay_and_slew_under_half_a_percent(tmp_path):
+    require("libngspice")
     netlist = extracted(tmp_path)
     done = subprocess.run(
         [sys.executable, "-c", HALVED_STEP, str(ROOT / "corners.toml"), CELL, str(netlist),
@@ -132,6 +136,7 @@ print(json.dumps(list(results.values())))
 
 @pytest.mark.parametrize("middle", [0.122474, 0.650743])
 def test_capacitance_agrees_with_a_five_times_longer_window(tmp_path, middle):
+    require("libngspice")
     netlist = extracted(tmp_path)
     done = subprocess.run(
         [sys.executable, "-c", LONG_WINDOW, str(ROOT / "corners.toml"), CELL, str(netlist),

@@ -1,9 +1,13 @@
+import ctypes.util
 import json
 import math
 import os
 import subprocess
 import sys
 from pathlib import Path
+
+import pytest
+from conftest import require
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -61,6 +65,7 @@ def run(script, tmp_path):
 
 
 def test_rc_delay_slew_and_charge_match_hand_values(tmp_path):
+    require("libngspice")
     done = run(RC_RUN, tmp_path)
     assert done.returncode == 0, done.stderr
     out = json.loads(done.stdout.splitlines()[-1])
@@ -75,6 +80,19 @@ def test_rc_delay_slew_and_charge_match_hand_values(tmp_path):
 
 
 def test_unknown_model_is_an_error(tmp_path):
+    require("libngspice")
     done = run(BAD_DECK, tmp_path)
     assert done.returncode == 3, done.stdout + done.stderr
     assert "failed:" in done.stdout
+
+
+@pytest.mark.parametrize("setting", ["missing file", "unset"])
+def test_missing_libngspice_fails_the_test(monkeypatch, tmp_path, setting):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    if setting == "missing file":
+        monkeypatch.setenv("IFAGED_LIBNGSPICE", str(tmp_path / "libngspice.so.0"))
+    else:
+        monkeypatch.delenv("IFAGED_LIBNGSPICE", raising=False)
+    monkeypatch.setattr(ctypes.util, "find_library", lambda name: None)
+    with pytest.raises(pytest.fail.Exception, match="^libngspice cannot be loaded"):
+        require("libngspice")

@@ -1,11 +1,11 @@
 import copy
 import json
 import pathlib
-import shutil
 import subprocess
 import tomllib
 
 import pytest
+from conftest import require
 from liberty.parser import parse_liberty
 
 from ifaged.liberty.header import KitError, kit_lib_path, read_header
@@ -51,7 +51,7 @@ def timing_groups(library, pin):
 def grid_tables(rows, columns, corner="tt_025C_1v80"):
     index_1 = [round(0.01 * 1.7 ** k, 6) for k in range(rows)]
     index_2 = [round(0.0005 * 2.0 ** k, 6) for k in range(columns)]
-    table = [[0.05 + 0.1 * i + 0.01 * j for j in range(columns)] for i in range(rows)]
+    table = [[0.005 + 0.01 * i + 0.001 * j for j in range(columns)] for i in range(rows)]
     tables = example(corner)
     for arc in tables["arcs"]:
         arc["index_1"], arc["index_2"] = index_1, index_2
@@ -383,13 +383,14 @@ def run_sta(tmp_path, library_path, cell_path):
     return result.returncode, result.stdout + result.stderr
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) is not on PATH")
 @pytest.mark.parametrize("corner", [
     "tt_025C_1v80",
     pytest.param("ss_150C_1v60", marks=pytest.mark.xfail(
+        raises=ValueError,
         reason="the tables built here are labelled with the tt corner, so the writer rejects them")),
 ])
 def test_opensta_reads_the_library(tmp_path, headers, corner):
+    require("sta")
     path, _ = write(tmp_path, headers, corner, cells=[(description(), grid_tables(9, 8))])
     code, output = run_sta(tmp_path, path, f"{CORNERS[corner]['library']}/{DFRTP}")
     assert code == 0, output
@@ -397,9 +398,9 @@ def test_opensta_reads_the_library(tmp_path, headers, corner):
     assert "CLK -> Q" in output and "RESET_B -> Q" in output
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) is not on PATH")
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_150C_1v60", "ss_150C_1v60__auto15y"])
 def test_opensta_reads_every_corner(tmp_path, headers, corner):
+    require("sta")
     path, _ = write(tmp_path, headers, corner, cells=[(description(), grid_tables(9, 8, corner))])
     code, output = run_sta(tmp_path, path, f"{CORNERS[corner]['library']}/{DFRTP}")
     assert code == 0, output
@@ -407,13 +408,38 @@ def test_opensta_reads_every_corner(tmp_path, headers, corner):
     assert "CLK -> Q" in output and "RESET_B -> Q" in output
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) is not on PATH")
 def test_opensta_check_sees_a_broken_template(tmp_path, headers):
+    require("sta")
     path, _ = write(tmp_path, headers)
     broken = tmp_path / "broken.lib"
     broken.write_text(path.read_text().replace('cell_rise ("del_1_3_3")', 'cell_rise ("del_1_4_4")'))
     code, output = run_sta(tmp_path, broken, f"ifaged_hd__tt_025C_1v80/{DFRTP}")
     assert "Warning" in output
+
+
+# missing tools
+
+@pytest.mark.parametrize("tool", ["sta", "signoff"])
+def test_missing_command_fails_the_test(monkeypatch, tmp_path, tool):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match=f"^{tool} not found on PATH"):
+        require(tool)
+
+
+def test_command_on_path_is_accepted(monkeypatch, tmp_path):
+    command = tmp_path / "sta"
+    command.write_text("#!/bin/sh\n")
+    command.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    require("sta")
+
+
+def test_opensta_test_without_sta_fails(monkeypatch, pytester):
+    monkeypatch.setenv("PATH", str(pytester.path))
+    test = f"{pathlib.Path(__file__).resolve()}::test_opensta_check_sees_a_broken_template"
+    result = pytester.runpytest_subprocess(test, "-p", "no:cacheprovider")
+    result.assert_outcomes(failed=1, skipped=0)
+    result.stdout.fnmatch_lines(["*sta not found on PATH*"])
 
 
 # driver waveform
@@ -453,5 +479,141 @@ def test_limits_are_the_characterised_range(tmp_path, headers, shorter):
     cell = library.get_group("cell", DFRTP)
     # the arcs end at 0.17 and 0.12 pF in either order, so the smaller bounds the output
     assert float(cell.get_group("pin", "Q")["max_capacitance"]) == pytest.approx(0.12)
+    assert float(cell.get_group("pin", "Q")["max_transition"]) == pytest.approx(1.5)
     assert float(cell.get_group("pin", "CLK")["max_transition"]) == pytest.approx(1.5)
     assert "max_transition" not in str(cell.get_group("pin", "D"))
+
+
+# output limits
+
+LOW_RISE = [[0.031, 0.083, 1.42], [0.037, 0.091, 1.45], [0.044, 0.097, 1.47]]
+LOW_FALL = [[0.021, 0.061, 1.02], [0.032, 0.072, 1.13], [0.043, 0.079, 1.19]]
+LOW_CLEAR = [[0.024, 0.064, 1.05], [0.035, 0.075, 1.16], [0.046, 0.077, 1.21]]
+
+
+def transitions(rise=LOW_RISE, fall=LOW_FALL, clear=LOW_CLEAR, cell=DFRTP):
+    tables = example()
+    tables["cell"] = cell
+    clock, reset = tables["arcs"]
+    clock["tables"]["rise_transition"], clock["tables"]["fall_transition"] = copy.deepcopy((rise, fall))
+    reset["tables"]["fall_transition"] = copy.deepcopy(clear)
+    return tables
+
+
+def output_limits(tmp_path, headers, tables, cells=None):
+    _, library = write(tmp_path, headers, cells=cells or [(description(), tables)])
+    output = library.get_group("cell", DFRTP).get_group("pin", "Q")
+    return float(output["max_capacitance"]), float(output["max_transition"])
+
+
+# the library limit is 1.5 ns throughout, from the kit default and the last index_1 point
+CROSSINGS = {
+    "rise worst, middle row": (
+        dict(rise=[[0.031, 0.083, 1.62], [0.042, 0.094, 1.71], [0.053, 0.105, 1.64]],
+             fall=[[0.021, 0.131, 1.02], [0.032, 0.072, 1.13], [0.043, 0.079, 1.19]]),
+        0.01 + (1.5 - 0.131) / (1.71 - 0.131) * (0.17 - 0.01)),
+    "fall worst, first row": (
+        dict(rise=[[0.031, 0.083, 1.42], [0.037, 0.091, 1.45], [0.044, 0.117, 1.47]],
+             fall=[[0.041, 0.102, 1.83], [0.052, 0.109, 1.77], [0.063, 0.096, 1.69]]),
+        0.01 + (1.5 - 0.117) / (1.83 - 0.117) * (0.17 - 0.01)),
+    "clear arc worst, middle row": (
+        dict(clear=[[0.026, 0.068, 1.55], [0.038, 0.124, 1.96], [0.049, 0.088, 1.58]]),
+        0.01 + (1.5 - 0.124) / (1.96 - 0.124) * (0.17 - 0.01)),
+    "crossing in the first interval": (
+        dict(rise=[[0.62, 1.58, 2.41], [0.71, 1.66, 2.57], [0.83, 1.61, 2.49]],
+             fall=[[0.51, 1.21, 1.95], [0.57, 1.28, 2.02], [0.64, 1.33, 2.11]],
+             clear=[[0.53, 1.24, 1.98], [0.59, 1.31, 2.05], [0.66, 1.36, 2.14]]),
+        0.0005 + (1.5 - 0.83) / (1.66 - 0.83) * (0.01 - 0.0005)),
+}
+
+
+@pytest.mark.parametrize("case", CROSSINGS)
+def test_output_load_stops_where_the_worst_transition_reaches_the_limit(tmp_path, headers, case):
+    change, load = CROSSINGS[case]
+    max_capacitance, max_transition = output_limits(tmp_path, headers, transitions(**change))
+    assert max_transition == 1.5
+    assert max_capacitance == pytest.approx(load, rel=1e-9)
+
+
+REACHED = {
+    "first load": (dict(rise=[[1.21, 1.62, 2.41], [1.5, 1.73, 2.63], [1.37, 1.68, 2.55]],
+                        fall=[[0.51, 1.21, 1.95], [0.57, 1.28, 2.02], [0.64, 1.33, 2.11]],
+                        clear=[[0.53, 1.24, 1.98], [0.59, 1.31, 2.05], [0.66, 1.36, 2.14]]), 0.0005),
+    "middle load": (dict(rise=[[0.61, 1.32, 2.41], [0.72, 1.5, 2.63], [0.83, 1.46, 2.55]],
+                         fall=[[0.51, 1.21, 1.95], [0.57, 1.28, 2.02], [0.64, 1.33, 2.11]],
+                         clear=[[0.53, 1.24, 1.98], [0.59, 1.31, 2.05], [0.66, 1.36, 2.14]]), 0.01),
+    "last load": (dict(fall=[[0.021, 0.061, 1.02], [0.032, 0.072, 1.5], [0.043, 0.079, 1.19]]), 0.17),
+}
+
+
+@pytest.mark.parametrize("case", REACHED)
+def test_limit_reached_at_a_grid_point_stops_there(tmp_path, headers, case):
+    change, load = REACHED[case]
+    assert output_limits(tmp_path, headers, transitions(**change)) == (load, 1.5)
+
+
+def test_no_crossing_keeps_the_characterised_range(tmp_path, headers):
+    assert output_limits(tmp_path, headers, transitions()) == (0.17, 1.5)
+
+
+def test_arcs_on_different_load_grids(tmp_path, headers):
+    tables = transitions(rise=[[0.031, 0.083, 1.62], [0.042, 0.094, 1.71], [0.053, 0.105, 1.64]],
+                         clear=[[0.024, 0.64, 1.05], [0.035, 0.75, 1.16], [0.046, 0.77, 1.21]])
+    tables["arcs"][1]["index_2"] = [0.0005, 0.05, 0.17]
+    max_capacitance, _ = output_limits(tmp_path, headers, tables)
+    # at 0.05 pF the clear arc gives 0.77 ns and the clock arc at most 0.094 + 1.616 / 4 = 0.498 ns
+    assert max_capacitance == pytest.approx(0.05 + (1.5 - 0.77) / (1.71 - 0.77) * (0.17 - 0.05), rel=1e-9)
+
+
+def test_transition_over_the_limit_at_the_first_load_fails(tmp_path, headers):
+    tables = transitions(rise=[[1.47, 1.63, 2.41], [1.52, 1.71, 2.63], [1.49, 1.68, 2.55]])
+    with pytest.raises(ValueError, match=f"cell {DFRTP} pin Q: transition 1.52 at the first load 0.0005"):
+        write(tmp_path, headers, cells=[(description(), tables)])
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("arc, table, label", [
+    (0, "rise_transition", ARC_CLOCK), (0, "fall_transition", ARC_CLOCK), (1, "fall_transition", ARC_CLEAR),
+], ids=["clock rise", "clock fall", "clear fall"])
+def test_missing_transition_table_of_an_output_fails(tmp_path, headers, arc, table, label):
+    tables = transitions()
+    del tables["arcs"][arc]["tables"][table]
+    with pytest.raises(ValueError, match=f"{label}: table {table} missing"):
+        write(tmp_path, headers, cells=[(description(), tables)])
+    assert not list(tmp_path.iterdir())
+
+
+def test_kit_default_below_the_inputs_limits_the_output(tmp_path, headers):
+    header = copy.deepcopy(headers["sky130_fd_sc_hd__tt_025C_1v80"])
+    header.defaults["default_max_transition"] = 1.2
+    _, library = write(tmp_path, {header.library: header}, cells=[(description(), transitions())])
+    cell = library.get_group("cell", DFRTP)
+    output = cell.get_group("pin", "Q")
+    assert float(output["max_transition"]) == 1.2
+    assert float(output["max_capacitance"]) == pytest.approx(0.01 + (1.2 - 0.097) / (1.47 - 0.097) * 0.16, rel=1e-9)
+    assert float(cell.get_group("pin", "CLK")["max_transition"]) == 1.5
+
+
+def test_input_below_the_kit_default_limits_the_output(tmp_path, headers):
+    tables = transitions()
+    tables["arcs"][0]["index_1"] = [0.01, 0.5, 0.9]
+    max_capacitance, max_transition = output_limits(tmp_path, headers, tables)
+    assert max_transition == 0.9
+    assert max_capacitance == pytest.approx(0.01 + (0.9 - 0.097) / (1.47 - 0.097) * 0.16, rel=1e-9)
+
+
+def test_input_of_a_later_cell_limits_an_earlier_output(tmp_path, headers):
+    other = description()
+    other["cell"] = "sky130_fd_sc_hd__dfrtp_2"
+    tables = transitions(cell=other["cell"])
+    tables["arcs"][0]["index_1"] = [0.01, 0.5, 0.9]
+    _, library = write(tmp_path, headers, cells=[(description(), transitions()), (other, tables)])
+    for cell in (DFRTP, other["cell"]):
+        assert float(library.get_group("cell", cell).get_group("pin", "Q")["max_transition"]) == 0.9
+
+
+def test_kit_without_a_default_max_transition_fails(tmp_path, headers):
+    header = copy.deepcopy(headers["sky130_fd_sc_hd__tt_025C_1v80"])
+    del header.defaults["default_max_transition"]
+    with pytest.raises(KitError, match="default_max_transition missing"):
+        write(tmp_path, {header.library: header})

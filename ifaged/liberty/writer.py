@@ -3,6 +3,8 @@ import math
 import pathlib
 import re
 
+import numpy as np
+
 from .header import THRESHOLDS, KitError, pdk_dir
 
 DELAY_TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
@@ -183,7 +185,53 @@ def ramp_values(header, waveform):
     return values
 
 
-def _write_cell(put, header, templates, description, tables, pins, arcs):
+def _input_slews(pins, arcs):
+    slews = {}
+    for arc, result in arcs:
+        name = arc["related_pin"]
+        if pins[name].get("direction") in ("input", "inout"):
+            slews[name] = min(slews.get(name, math.inf), max(result["index_1"]))
+    return slews
+
+
+def _output_load_limit(cell, name, arcs, slew_limit):
+    # worst transition over every arc and row, on the union of the load grids
+    rows = []
+    for arc, result in arcs:
+        if arc["pin"] != name:
+            continue
+        label = _arc_label(cell, arc)
+        needed = [f"{edge}_transition" for edge in ("fall", "rise") if f"cell_{edge}" in result["tables"]]
+        for table in needed or TRANSITION_TABLES:
+            if table not in result["tables"]:
+                raise ValueError(f"{label}: table {table} missing")
+        if result.get("index_2") is None:
+            raise ValueError(f"{label}: no index_2, so the load limit of {name} cannot be found")
+        for table in TRANSITION_TABLES:
+            rows += [(result["index_2"], row) for row in result["tables"].get(table, [])]
+    if not rows:
+        return None
+    first = max(index[0] for index, _ in rows)
+    last = min(index[-1] for index, _ in rows)
+    if first > last:
+        raise ValueError(f"cell {cell} pin {name}: the arcs share no load range")
+    loads = sorted({point for index, _ in rows for point in index if first <= point <= last})
+    worst = [max(float(np.interp(load, index, row)) for index, row in rows) for load in loads]
+
+    # every row is linear between these loads, so the chord never passes the true crossing
+    if worst[0] > slew_limit:
+        raise ValueError(f"cell {cell} pin {name}: transition {_number(worst[0])} at the first load "
+                         f"{_number(loads[0])} is over the max_transition {_number(slew_limit)}")
+    for number, value in enumerate(worst):
+        if value == slew_limit:
+            return loads[number]
+        if value > slew_limit:
+            low, high = loads[number - 1], loads[number]
+            return low + (slew_limit - worst[number - 1]) / (value - worst[number - 1]) * (high - low)
+    return loads[-1]
+
+
+def _write_cell(put, header, templates, description, tables, pins, arcs, slew_limit):
     cell = description["cell"]
     put(1, f'cell ("{cell}") {{')
     put(2, f"area : {_number(cell_area(cell))};")
@@ -246,14 +294,18 @@ def _write_cell(put, header, templates, description, tables, pins, arcs):
             put(3, f"capacitance : {_number((rise + fall) / 2)};")
             put(3, f"rise_capacitance : {_number(rise)};")
             put(3, f"fall_capacitance : {_number(fall)};")
-            slews = [max(result["index_1"]) for arc, result in arcs if arc["related_pin"] == name]
-            if slews:
-                put(3, f"max_transition : {_number(min(slews))};")
-        # limits are the characterised range, so no table is read beyond its last point
-        loads = [max(result["index_2"]) for arc, result in arcs
-                 if arc["pin"] == name and result.get("index_2")]
-        if direction == "output" and loads:
-            put(3, f"max_capacitance : {_number(min(loads))};")
+            slews = _input_slews(pins, arcs)
+            if name in slews:
+                put(3, f"max_transition : {_number(slews[name])};")
+
+        # an input is limited to its last index_1 point, and an output to the load at which its worst
+        # transition reaches the smallest input limit of the library, so within these limits no table
+        # of this cell or of a cell it drives is read beyond its last point
+        if direction == "output":
+            load_limit = _output_load_limit(cell, name, arcs, slew_limit)
+            if load_limit is not None:
+                put(3, f"max_capacitance : {_number(load_limit)};")
+            put(3, f"max_transition : {_number(slew_limit)};")
 
         for arc, result in arcs:
             if arc["pin"] != name:
@@ -301,16 +353,26 @@ def write_library(path, corner, header, cells, command="make models"):
     if header.library != corner["kit_lib"]:
         raise ValueError(f"header is from {header.library}, corner {corner['name']} needs {corner['kit_lib']}")
 
+    checked = []
+    names = set()
+    for description, tables in cells:
+        cell, pins, arcs = _check_cell(corner, header, description, tables)
+        if cell in names:
+            raise ValueError(f"cell {cell} given twice")
+        names.add(cell)
+        checked.append((description, tables, pins, arcs))
+
+    # library slew limit
+    if "default_max_transition" not in header.defaults:
+        raise KitError(f"default_max_transition missing in {header.path}")
+    slew_limit = min([header.defaults["default_max_transition"]]
+                     + [slew for *_, pins, arcs in checked for slew in _input_slews(pins, arcs).values()])
+
     # cells first, so the templates they use are known
     templates = {}
     cell_lines = []
-    written = set()
-    for description, tables in cells:
-        cell, pins, arcs = _check_cell(corner, header, description, tables)
-        if cell in written:
-            raise ValueError(f"cell {cell} given twice")
-        written.add(cell)
-        _write_cell(_emitter(cell_lines), header, templates, description, tables, pins, arcs)
+    for description, tables, pins, arcs in checked:
+        _write_cell(_emitter(cell_lines), header, templates, description, tables, pins, arcs, slew_limit)
 
     # library header
     lines = [f"/* generated by {command}; do not edit */"]
