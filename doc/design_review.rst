@@ -60,7 +60,7 @@ The findings of the plan's design review, made before design work, fall into ord
    * - L4
      - serious
      - A cache keyed by deck text misses a changed netlist that the deck includes by path, so a planted fault hits clean results.
-     - The key hashes the deck, every included file (nested includes followed), the .spiceinit, the ngspice version and the alter and tran commands.
+     - The key hashes the deck, every included file (nested includes followed), the .spiceinit, the ngspice version and the alter and tran commands. The cache holds only the vectors that ngspice produced (R1).
      - tests/test_cache.py (one changed character of an included netlist misses)
    * - L5
      - serious
@@ -100,8 +100,8 @@ The findings of the plan's design review, made before design work, fall into ord
    * - B7
      - minor
      - A 10 ps transient step moved a 19 ps output slew by 5%.
-     - The largest step is a twentieth of the smaller of the input slew and the measured output slew.
-     - tests/test_characterise.py (halving the step moves delay and transition by under 0.5%)
+     - The largest step is a share of the smaller of the input slew and the measured output slew, the coarsest share at which halving the step moves nothing by more than 0.5% (R5).
+     - tests/test_characterise.py (halving the step at the smallest and largest grid corner moves delay and transition by under 0.5%); reports/step_study.md
    * - C1
      - serious
      - Each constraint and pulse width is bisected in one data case, so the easier of two stored values can ship (sdfxtp_2 SCE selecting a 1 or a 0).
@@ -117,6 +117,56 @@ The findings of the plan's design review, made before design work, fall into ord
      - Fresh and aged tables refined apart can differ by interpolation error of about twice the real ageing, and the derate then divides entries at unequal slews and loads.
      - The fresh and aged tables of an arc share one index, the union of both sets of splits, and an interval is also split where the interpolated delta misses its bound with margin.
      - not built: ``project:case:shared_aged_index``
+
+First review of the characteriser
+---------------------------------
+
+The first review of the dfrtp_1 characteriser found the faults R1 to R6, each with a failing case, and R7 by reasoning. Each test named here was run against the code before the repair and failed there, the engine tests in part because the repair changed the interfaces they call. The OpenSTA test of R4, run on the earlier test file without sta on PATH, counted as skipped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The cache stored finished delays, transitions and charges under a key that left out the thresholds, the derate and the measuring code, and the output level check was skipped on a hit. A copy with a 30% output threshold and a replaced edge measurement returned the old 300.70 ps for CLK to Q rise (D = 1) at 0.01 ns and 0.5 fF, where an uncached run gives 290.35 ps.
+     - The cache holds only the vectors that ngspice produced, under the key of what ngspice was given. Every measurement and check runs again on a hit, so a change to them reaches the Liberty without ``make clean``.
+     - tests/test_job.py (a changed threshold, a replaced measurement and a stored run that fails the level check, each on a hit); tests/test_cache.py (vectors only, full precision, garbled entries fail naming the file)
+   * - R2
+     - serious
+     - Toggles were 0.6 ns apart and charge was integrated over 0.6 ns whatever the ramp. At a middle slew of 0.282 ns CLK and D fall capacitance came out 2.9% and 3.2% low, and at 0.651 ns the ramps overlapped and D gave about half its value.
+     - The second toggle comes a full ramp plus 0.6 ns after the first, and each window has that length. A pin current above 1% of its peak at a window's end refuses the run.
+     - tests/test_job.py (an ideal pin within 0.5% at middle slews of 0.1225, 0.282, 0.651 and 1.2 ns; 0.99% of the peak left passes, 1.01% fails); tests/test_characterise.py (every pin of dfrtp_1 within 0.5% of a five times longer window at 0.122 and 0.651 ns)
+   * - R3
+     - serious
+     - Q had max_capacitance 0.174876 pF and no max_transition, so the default of 1.5 ns applied while Q's rise transition reached 1.851 ns at that load, beyond the last index_1 point of every cell it drives.
+     - Every output carries max_transition, the least of default_max_transition and every input limit of the library. Its max_capacitance is the load at which the worst output transition over every arc, sense and input slew reaches that limit.
+     - tests/test_writer.py (crossings between loads and at grid points, rise or fall worst in either order, a worst row that is not the last, arcs on different load grids, an output already over the limit at the first load, a missing transition table)
+   * - R4
+     - minor
+     - Tests that need OpenSTA were skipped when ``sta`` was missing, so a machine without it passed them unrun.
+     - Every test that needs sta, yosys, magic, libngspice or signoff fails naming the tool when it is missing.
+     - tests/test_writer.py (a missing tool fails the test; an OpenSTA test run without sta on PATH counts as failed, not skipped); tests/test_ngspice.py (libngspice)
+   * - R5
+     - minor
+     - A largest step of a twentieth of the smaller slew cost far more than the 0.5% accuracy needs.
+     - The share is chosen by a convergence study on dfrtp_1 at tt: the coarsest divisor at which halving the step moves no delay or transition of the grid points and grid-cell middles by more than 0.5%.
+     - reports/step_study.md (``make reports/step_study.md``); tests/test_characterise.py (halving test at the chosen rule)
+   * - R6
+     - minor
+     - ``ifaged characterise`` printed nothing for minutes.
+     - Each job prints its corner, cell, arc, points done of those planned and transients run on stderr, every tenth point and at the end of a round. No output file changes.
+     - tests/test_job.py (progress lines of a stubbed arc, with tables equal to those of a run without progress)
+   * - R7
+     - minor
+     - Found by reasoning. A state set by a capturing edge had 0.6 ns to settle at the largest load, and the level check before the measured edge accepted 10% of the supply.
+     - The output must be within 2% of the supply before the measured edge. Where it is not, the set-up steps are doubled, at most four times, and the length found is kept for that load.
+     - tests/test_job.py (2% limit in both directions, doubled steps, failure by count, length kept per load); every point of the sample at every load
 
 Delay and slew side states
 --------------------------

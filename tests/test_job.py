@@ -17,7 +17,8 @@ def bare_job():
     run.thresholds = {"input": 50.0, "output": 50.0, "slew_lower": 20.0, "slew_upper": 80.0}
     run.inputs = ["CLK", "D", "RESET_B"]
     run.outputs = ["Q"]
-    run.step_divisor = jobs.STEP_DIVISOR
+    # a fine rule, so the step bound is easy to reach in the retry tests
+    run.step_divisor = 20
     run.cache = jobs.Cache("/nonexistent")
     run.counts = {"sessions": 1, "transients": 0}
     return run

@@ -25,7 +25,7 @@ FAST_RAMP = 20e-12
 # output level before the measured edge, as a share of the supply
 LEVEL_SHARE = 0.02
 # largest step as a share of the smaller slew (reports/step_study.md)
-STEP_DIVISOR = 20
+STEP_DIVISOR = 1
 # a refined step leaves this margin, as a finer run reads a slightly faster edge
 STEP_MARGIN = 0.9
 # capacitance toggles: settling after each full ramp, the pin current left at the

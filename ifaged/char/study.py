@@ -109,10 +109,11 @@ def render(results, rows, chosen, cell, corner, commit, cores):
         f"{commit}, one worker process per rule, on a machine with {cores} cores.",
         "",
         "| divisor | transients | core-s | core-s per transient | worst delay move % | at "
-        "| worst transition move % | at | halving passes |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| worst transition move % | at | halving passes | worst move against the finest run % |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     passed_by = {divisor: (worst, passed) for divisor, worst, passed in rows}
+    finest = max(by_divisor)
     for divisor in sorted(by_divisor):
         result = by_divisor[divisor]
         cost = f"{result['core_seconds']:.0f}"
@@ -123,7 +124,12 @@ def render(results, rows, chosen, cell, corner, commit, cores):
             columns = [f"{delay[0]:.3f}", _where(delay[1]), f"{transition[0]:.3f}",
                       _where(transition[1]), "yes" if passed else "no"]
         else:
-            columns = ["", "", "", "", "(finest run)"]
+            columns = ["", "", "", "", "(no halving run)"]
+        if divisor == finest:
+            columns.append("(finest run)")
+        else:
+            against = largest_move(result, by_divisor[finest])
+            columns.append(f"{max(move for move, _ in against.values()):.3f}")
         lines.append(f"| {divisor} | {result['transients']} | {cost} | {each} | "
                      + " | ".join(columns) + " |")
     lines.append("")
@@ -131,7 +137,9 @@ def render(results, rows, chosen, cell, corner, commit, cores):
         lines.append("No rule passed, so the rule was not changed.")
     else:
         lines.append(f"The coarsest rule that passes is a divisor of {chosen}, which "
-                     f"ifaged/char/job.py uses as STEP_DIVISOR.")
+                     f"ifaged/char/job.py uses as STEP_DIVISOR. The study covers this cell and "
+                     f"corner only. The halving test of tests/test_characterise.py guards the rule "
+                     f"at two grid corners in every CI run.")
     lines.append("")
     return "\n".join(lines)
 
@@ -164,6 +172,8 @@ def main(argv=None):
     rows, chosen = choose(results)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
+    if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "ifaged"]).returncode != 0:
+        commit += " with uncommitted changes to ifaged/"
     Path(args.out).write_text(render(results, rows, chosen, cell, args.corner, commit,
                                      multiprocessing.cpu_count()))
     print(f"wrote {args.out}; chosen divisor {chosen}", file=sys.stderr)

@@ -15,6 +15,7 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 |---|---|
 | `make lib/ifaged_hd__tt_025C_1v80.lib` | refreshes the committed sample from the built library (signoff's rebuilt check compares the two) |
 | `make reports/corners.md` | rewrites the report of the kit's shipped corners |
+| `make reports/step_study.md` | reruns the convergence study of the transient step rule on the sample cell |
 | `make clean` | removes build/, the cache with it |
 
 ## Tools
@@ -51,19 +52,31 @@ One job is one cell at one corner. It runs in its own worker process and run fol
 | input edge | the library's driver waveform, a straight ramp whose 20% to 80% time is the index slew |
 | delay | input 50% to output 50% |
 | transition | output 20% to 80%, divided by slew_derate_from_library |
-| time step | at most a twentieth of the smaller of the input slew and the measured output slew; a run that breaks this is repeated with the finer step |
+| time step | at most the smaller of the input slew and the measured output slew divided by STEP_DIVISOR (now 1), the coarsest divisor at which halving the step moves no delay or transition by more than 0.5% (reports/step_study.md); a run that breaks this is repeated with the finer step |
 | side state | every side state that gives the edge; each entry takes the greatest delay and the greatest transition |
-| state set-up | the stored state is set by clear, preset or a clock edge with fast edges (20 ps ramps) 0.6 ns apart, and the output level before the measured edge is checked |
+| state set-up | the stored state is set by clear, preset or a clock edge with fast edges (20 ps ramps) at least 0.6 ns apart. The output must be within 2% of the supply before the measured edge, and the set-up steps are doubled, at most four times, until it is |
 | grid | index values from the kit's table of the same cell and corner (no table value is read). A run at the middle of every grid cell is compared with the bilinear value. Where it misses by more than 4% or 1.6 ps, the axis whose edge middle also misses is split, at most 4 rounds and 14 points an axis |
-| capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written |
+| capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written. Each toggle has a window of its full ramp plus 0.6 ns, and a pin current above 1% of its peak at the window's end refuses the run |
 
-A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count or a grid that does not converge within its rounds.
+A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count, a state that is not set up within its doublings, a pin current that does not settle within the capacitance window or a grid that does not converge within its rounds.
 
-Results are cached in build/cache by the SHA-256 of the deck, of every file it includes (followed through nested includes), the .spiceinit, the ngspice version and the alter and tran commands of the point. A job's results reach the cache only when the whole job has succeeded, so a failed run leaves nothing there and is never given a default value.
+## Liberty limits
+
+| Pin | Attribute | Value |
+|---|---|---|
+| input | max_transition | the smallest last index_1 point of the arcs related to the pin |
+| output | max_transition | the least of default_max_transition and every input max_transition of the library |
+| output | max_capacitance | the load at which the worst transition of the output, over every arc, sense and input slew, reaches its max_transition; the last load point where it never does |
+
+Within these limits no table of a cell, or of a cell it drives, is read beyond its last point.
+
+The cache in build/cache holds the vectors that ngspice produced, keyed by the SHA-256 of the deck, of every file it includes (followed through nested includes), the .spiceinit, the ngspice version and the alter and tran commands of the run. Every measurement and check runs again on a hit, so a change to the thresholds or to the measuring code reaches the Liberty without `make clean`. A job's runs reach the cache only when the whole job has succeeded, so a failed run leaves nothing there and is never given a default value.
+
+Each job prints its progress on stderr: corner, cell, arc, the points done of those planned so far and the transients run, every tenth point and at the end of each refinement round.
 
 ## Own checks
 
-`make test` runs these after the sample is built and before `signoff run`. Each fails with a non-zero exit.
+`make test` runs these after the sample is built and before `signoff run`. Each fails with a non-zero exit. A unit test that needs sta, yosys, magic, libngspice or signoff fails naming the tool when it is missing; none is skipped.
 
 | Check | Fails when |
 |---|---|
