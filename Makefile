@@ -54,7 +54,7 @@ lib/$(SAMPLE_LIB).lib: build/lib/$(SAMPLE_LIB).lib
 	cp $< $@
 
 # convergence study of the transient step rule on the sample cell
-reports/step_study.md: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) .venv/done
+reports/step_study.md: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) $(SOURCES) .venv/done
 	$(PYTHON) -m ifaged.char.study --corner $(SAMPLE_CORNER) --jobs $(JOBS) \
 	  --divisors $(STUDY_DIVISORS) --out $@ $(SAMPLE_CELLS)
 
