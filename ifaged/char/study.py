@@ -2,6 +2,7 @@ import argparse
 import json
 import multiprocessing
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -160,6 +161,8 @@ def main(argv=None):
     if not netlist.is_file():
         raise SystemExit(f"ifaged.char.study: {netlist} missing (make the netlist first)")
     folder = (BUILD / "study" / args.corner / cell).resolve()
+    # every rule starts from an empty cache, so its core-seconds are those of real runs
+    shutil.rmtree(folder, ignore_errors=True)
     payloads = [{"cell": cell, "corner": corner, "netlist": str(netlist), "divisor": divisor,
                  "run_dir": str(folder / f"runs_{divisor}"),
                  "cache_dir": str(folder / f"cache_{divisor}")}
