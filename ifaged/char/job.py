@@ -24,7 +24,7 @@ SETTLE = 0.6e-9
 FAST_RAMP = 20e-12
 # output level before the measured edge, as a share of the supply
 LEVEL_SHARE = 0.02
-# largest step as a share of the smaller slew (reports/step_study.md)
+# largest step: the smaller slew over this divisor (reports/step_study.md)
 STEP_DIVISOR = 1
 # a refined step leaves this margin, as a finer run reads a slightly faster edge
 STEP_MARGIN = 0.9
