@@ -1,34 +1,48 @@
 # CI time
 
-CI must end within 45 minutes on two cores. The figures below come from one run of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit dee4e6f, on an 8-core machine held to two cores by taskset. The item times are those that `make test` prints (`time:` lines) and the job counts are those of the characterisation summary.
+CI must end within 45 minutes on two cores. The figures below come from one run of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit e926634, on an 8-core machine held to two cores by taskset. The item times are those that `make test` prints (`time:` lines) and the job counts are those of the characterisation summary.
 
 ## Measured
 
 | Item | What it does | Time |
 |---|---|---|
-| .venv/done | virtual environment and pip installs, empty pip cache | 32 s |
-| unit | pytest, 441 passed and 5 expected failures, including the ngspice tests | 19 s |
-| sample | extract, netlist, characterise and write dfrtp_1 at tt_025C_1v80 | 241 s |
-| checks | pending list, table shape and characterisation summary | 1 s |
-| signoff | `signoff run signoff/ifaged.toml` | 4 s |
-| whole run | .ci/run from start to end | 297 s |
+| .venv/done | virtual environment and pip installs, empty pip cache | 30 s |
+| unit | pytest, 500 passed and 5 expected failures, including the ngspice tests | 27 s |
+| sample | extract, netlist, characterise and write dfrtp_1 at tt_025C_1v80 | 110 s |
+| checks | pending list, table shape and characterisation summary | 0 s |
+| signoff | `signoff run signoff/ifaged.toml` | 5 s |
+| whole run | .ci/run from start to end | 172 s |
 
 | Job | Sessions | Transients | Cache hits | Core-seconds |
 |---|---|---|---|---|
-| dfrtp_1 at tt_025C_1v80 | 1 | 575 | 0 | 239 |
+| dfrtp_1 at tt_025C_1v80 | 1 | 575 | 0 | 106 |
 
-The job runs 85 index points on each of its two arcs (the 7 by 7 kit grid and the 36 cell middles, no split needed). The CLK to Q arc takes two plans at each point (rise and fall), the RESET_B clear arc four (CLK and D in every state), and capacitance five transients, so 515 points were asked for. The other 60 transients are deterministic retries with a longer tail or a finer step. A transient costs 0.415 core-seconds on average at tt.
+An earlier run of the same commit, in the same way, took 83 s for the sample (81 core-seconds for the job), so the item times vary by about a quarter from run to run on this machine.
+
+The job runs 85 index points on each of its two arcs (the 7 by 7 kit grid and the 36 cell middles, no split needed). The CLK to Q arc takes two plans at each point (rise and fall), the RESET_B clear arc four (CLK and D in every state), and capacitance five transients, so 515 points were asked for. The other 60 transients are deterministic retries with a longer tail or a finer step.
+
+## Step rule
+
+The largest transient step was a twentieth of the smaller of the input and output slews. It is now the smaller slew itself, the coarsest rule of reports/step_study.md at which halving the step moves no delay or transition by more than 0.5%.
+
+| Run | Rule | Transients | Core-seconds | Core-seconds per transient |
+|---|---|---|---|---|
+| step study at 947b4e3, both rules in one run with six workers at once | 1/20 of the slew | 570 | 240 | 0.422 |
+| step study at 947b4e3, both rules in one run with six workers at once | the slew | 570 | 88 | 0.155 |
+| `make sample` at 8a213d3, alone on the machine | 1/20 of the slew | 575 | 185 | 0.322 |
+| `make sample` at d48374b, alone on the same machine | the slew | 575 | 69 | 0.121 |
+
+The sample rows differ in more than the step (the capacitance window and the set-up check changed with it), while the study rows differ only in the step.
 
 ## Projection for the six cells at the three corners
 
-The counts are those of the plan's budget. The cost of a transient is the 0.415 core-seconds measured above; the cost at ss_150C_1v60 has not been measured and is taken as equal.
+The counts are those of the plan's budget. The cost of a transient is the 0.155 core-seconds of the study; the cost at ss_150C_1v60 and the cost of a constraint trial have not been measured and are taken as equal.
 
 | Item | Count | Core-minutes |
 |---|---|---|
-| delay and slew, one corner | 735 transients before refinement | 5 |
-| delay and slew, one corner, at the rate of dfrtp_1 (5.9 transients a grid entry) | 4,310 transients | 30 |
-| constraints on the kit grids, one corner | 411 bisections of about 8 runs | 23 |
-| constraints refined to 8 ps, ss | 1,050 bisections of about 8 runs | 58 |
-| constraints refined to 8 ps, tt | 700 bisections of about 8 runs | 39 |
+| delay and slew, one corner, at the rate of dfrtp_1 (5.9 transients a grid entry) | 4,310 transients | 11 |
+| constraints on the kit grids, one corner | 411 bisections of about 8 runs | 8.5 |
+| constraints refined to 8 ps, ss | 1,050 bisections of about 8 runs | 22 |
+| constraints refined to 8 ps, tt | 700 bisections of about 8 runs | 14.5 |
 
-At the measured rate the three corners need about 3 x 30 + 58 + 58 + 39 = 245 core-minutes of transients, or 123 minutes on two cores, so the full set cannot run in CI. The sample therefore holds dfrtp_1 at tt_025C_1v80 only, without constraints. The other cells and corners stand on signoff/pending and are to be built by `make library` (not built yet).
+At this rate the three corners need about 3 x 11 + 22 + 22 + 14.5 = 92 core-minutes of transients, or 46 minutes on two cores, before signoff's own runs, the shift solve and the path checks. The full set therefore still does not fit within 45 minutes, and the sample holds dfrtp_1 at tt_025C_1v80 only, without constraints. The other cells and corners stand on signoff/pending and are to be built by `make library` (not built yet).
