@@ -11,7 +11,7 @@ SOURCES := $(shell find ifaged -name '*.py' -o -name '*.sp' -o -name spiceinit) 
 STUDY_DIVISORS := 1 2 4 8 16 20 32 40
 .SECONDARY:
 
-models: sample
+models: sample build/shift/automotive_15y/dfrtp_1_default.csv
 
 # each item of the test run is timed for reports/ci_time.md
 define timed
@@ -57,6 +57,15 @@ lib/$(SAMPLE_LIB).lib: build/lib/$(SAMPLE_LIB).lib
 reports/step_study.md: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) $(SOURCES) .venv/done
 	$(PYTHON) -m ifaged.char.study --corner $(SAMPLE_CORNER) --jobs $(JOBS) \
 	  --divisors $(STUDY_DIVISORS) --out $@ $(SAMPLE_CELLS)
+
+# threshold shift of the default profile's classes
+PROFILE := profiles/automotive_15y.toml
+CLASSES := tests/cases/classes/dfrtp_1_default.toml
+build/shift/automotive_15y/dfrtp_1_default.csv: $(PROFILE) $(CLASSES) coefficients/nbti.toml $(SOURCES) .venv/done
+	$(PYTHON) -m ifaged shift --profile $(PROFILE) --classes $(CLASSES) --out $@
+
+reports/solver.md: $(PROFILE) $(CLASSES) coefficients/nbti.toml $(SOURCES) .venv/done
+	$(PYTHON) -m ifaged.nbti.report --profile $(PROFILE) --classes $(CLASSES) --out $@
 
 reports/corners.md: corners.toml .venv/done
 	$(PYTHON) -m ifaged.corners $@

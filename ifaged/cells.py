@@ -7,6 +7,7 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 _TOP_KEYS = {"cell", "footprint", "ff", "latch", "pins", "arc", "pg_pins"}
 _FF_KEYS = {"state", "clocked_on", "next_state", "clear", "preset"}
+_LATCH_KEYS = {"state", "enable", "data_in", "clear", "preset"}
 _PIN_KEYS = {"direction", "clock", "function"}
 _ARC_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when"}
 _PG_KEYS = {"pg_type", "related_bias_pin"}
@@ -62,16 +63,21 @@ def check(data, path):
         if pg.get("pg_type") not in _PG_TYPES:
             raise CellError(f"{path}: pg_pins.{name}.pg_type is not one of {sorted(_PG_TYPES)}")
     state = []
-    if "ff" in data:
-        ff = data["ff"]
-        _unknown(ff, _FF_KEYS, "ff", path)
-        for key in ("state", "clocked_on", "next_state"):
-            if key not in ff:
-                raise CellError(f"{path}: ff needs {key}")
-        state = list(ff["state"])
-        for key in ("clocked_on", "next_state", "clear", "preset"):
-            if key in ff:
-                _names_known(ff[key], pins, state, f"ff.{key}", path)
+    if "ff" in data and "latch" in data:
+        raise CellError(f"{path}: a cell has an ff or a latch group, not both")
+    for group, keys, needed in (("ff", _FF_KEYS, ("state", "clocked_on", "next_state")),
+                                ("latch", _LATCH_KEYS, ("state", "enable", "data_in"))):
+        if group not in data:
+            continue
+        stored = data[group]
+        _unknown(stored, keys, group, path)
+        for key in needed:
+            if key not in stored:
+                raise CellError(f"{path}: {group} needs {key}")
+        state = list(stored["state"])
+        for key in sorted(keys - {"state"}):
+            if key in stored:
+                _names_known(stored[key], pins, state, f"{group}.{key}", path)
     for name, pin in pins.items():
         if "function" in pin:
             _names_known(pin["function"], pins, state, f"pins.{name}.function", path)

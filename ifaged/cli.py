@@ -105,6 +105,9 @@ def main(argv=None):
     write.add_argument("cells", nargs="+")
     write.set_defaults(run=_write)
 
+    from ifaged.nbti import shift
+    shift.add_parser(commands)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)

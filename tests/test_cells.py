@@ -187,3 +187,40 @@ def test_check_names_the_bad_key(change, words):
         check(data, "case.toml")
     for word in words:
         assert word in str(caught.value)
+
+
+# latch group
+
+def test_latch_group_names_its_state():
+    from ifaged.cells import load
+    data = load(CASES / "nokit_latch.toml")
+    assert data["latch"]["enable"] == "GATE"
+
+
+@pytest.mark.parametrize("change, message", [
+    ("enable = \"GATE\"\n", "latch needs enable"),
+    ("data_in = \"D\"\n", "latch needs data_in"),
+])
+def test_latch_without_its_keys_fails(tmp_path, change, message):
+    from ifaged.cells import CellError, load
+    path = tmp_path / "nokit_latch.toml"
+    path.write_text((CASES / "nokit_latch.toml").read_text().replace(change, ""))
+    with pytest.raises(CellError, match=message):
+        load(path)
+
+
+def test_latch_with_an_unknown_enable_pin_fails(tmp_path):
+    from ifaged.cells import CellError, load
+    path = tmp_path / "nokit_latch.toml"
+    path.write_text((CASES / "nokit_latch.toml").read_text().replace('enable = "GATE"', 'enable = "G"'))
+    with pytest.raises(CellError, match="latch.enable names unknown pin G"):
+        load(path)
+
+
+def test_ff_and_latch_together_fail(tmp_path):
+    from ifaged.cells import CellError, load
+    path = tmp_path / "nokit_latch.toml"
+    text = (CASES / "nokit_latch.toml").read_text()
+    path.write_text(text.replace("[latch]", '[ff]\nstate = ["IQ", "IQ_N"]\nclocked_on = "GATE"\nnext_state = "D"\n\n[latch]'))
+    with pytest.raises(CellError, match="not both"):
+        load(path)
