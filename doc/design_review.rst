@@ -16,12 +16,12 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - The interface condition C(0) N_it = (kf/kr) N0 is hydrogen species S = 1 with exponent 1/4. A default of S = 2 gives 1/6, 33% off, and a test of 1/6 cannot catch it.
      - S = 1 is the default, S = 2 a reported variant, E_D = 0.173 eV.
-     - not built: ``project:check:solver``
+     - tests/test_solver.py (DC exponent within 3% of 1/4 for S = 1 and of 1/6 for S = 2, similarity prefactor within 1% for both, the 30% room-temperature rule for both energies); reports/solver.md
    * - O2, L2, B1
      - serious
      - Phases restarting at 1 us with a growth factor of 1.2 need about 5.1 million steps over fifteen years, 8 to 97 minutes a solve.
      - Diffusion time, a first step of 1e-6 of the phase, and an averaged cycle after M = 100 cycles, weighted by diffusion time.
-     - not built: ``project:check:solver``
+     - tests/test_solver.py (halving every step, doubling the explicit cycles, explicit against averaged after one year, fifteen years under a minute); reports/solver.md and reports/ci_time.md (steps and core-seconds of the fifteen-year default solve)
    * - O3
      - serious
      - A transmission-gate PMOS of dfrtp_1 with both diffusions at Q was counted as stressed half the time, which overstates its shift 3.4 times.
@@ -71,12 +71,12 @@ The findings of the plan's design review, made before design work, fall into ord
      - minor
      - An enable or latch gate at probability 0 leaves the stored state undetermined.
      - The profile reader rejects it, naming the pin.
-     - not built: ``project:check:solver``
+     - tests/test_profile.py (DE of an enable flop and GATE of a latch at probability 0 rejected naming the pin, at probability 1 and in between accepted with the stationary value of the data)
    * - L7
      - minor
      - A fast pin at probability 1 gives SP = 0 and a first boundary value of 0 times infinity.
      - A class whose multiplier is 0 only recovers.
-     - not built: ``project:check:solver``
+     - tests/test_solver.py (a class at SP = 0 from N_it = 0 stays at zero with floating-point errors raised)
    * - B3
      - serious
      - The plan's own counts reach 65 to 74 minutes on two cores, past the 60-minute limit.

@@ -11,6 +11,7 @@ import pytest
 from ifaged.nbti import coefficients as model
 from ifaged.nbti import profile as profiles
 from ifaged.nbti import shift, solver
+from ifaged.nbti.report import change
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -45,13 +46,6 @@ def mission(years=None, explicit_cycles=solver.EXPLICIT_CYCLES, **options):
     phases = solver.mission_phases(profile, classes, COEFFICIENTS, explicit_cycles)
     return solver.solve(phases, COEFFICIENTS.interface_constant(profile.supply),
                         COEFFICIENTS.species, len(classes), **options)
-
-
-def largest_change(value, reference):
-    both = (value > 0) | (reference > 0)
-    if np.any(both & ((value == 0) | (reference == 0))):
-        return math.inf
-    return float(np.max(np.abs(value[both] / reference[both] - 1.0)))
 
 
 @pytest.fixture(scope="module")
@@ -110,25 +104,25 @@ def test_halving_every_step_moves_long_dc_under_one_percent():
     base = dc_run(1, 15)
     fine = dc_run(1, 15, first_share=solver.FIRST_STEP_SHARE / 2,
                   growth=math.sqrt(solver.GROWTH))
-    assert largest_change(fine.traps, base.traps) < 0.01
+    assert change(fine.traps, base.traps) < 0.01
 
 
 # default profile
 
 def test_halving_every_step_moves_the_profile_under_one_percent(fifteen_years):
     fine = mission(first_share=solver.FIRST_STEP_SHARE / 2, growth=math.sqrt(solver.GROWTH))
-    assert largest_change(fine.traps, fifteen_years.traps) < 0.01
+    assert change(fine.traps, fifteen_years.traps) < 0.01
 
 
 def test_doubling_the_explicit_cycles_moves_fifteen_years_under_one_percent(fifteen_years):
     doubled = mission(explicit_cycles=2 * solver.EXPLICIT_CYCLES)
-    assert largest_change(doubled.traps, fifteen_years.traps) < 0.01
+    assert change(doubled.traps, fifteen_years.traps) < 0.01
 
 
 def test_explicit_and_averaged_agree_after_one_year():
     explicit = mission(years=1, explicit_cycles=10 ** 6)
     averaged = mission(years=1)
-    assert largest_change(averaged.traps, explicit.traps) < 0.01
+    assert change(averaged.traps, explicit.traps) < 0.01
 
 
 def test_fifteen_years_are_solved_in_under_a_minute(fifteen_years):
@@ -290,7 +284,7 @@ def coefficient_text():
     return (ROOT / "coefficients" / "nbti.toml").read_text()
 
 
-@pytest.mark.parametrize("change, message", [
+@pytest.mark.parametrize("edit, message", [
     (("[threshold]", "[thresholds]"), "unknown coefficient thresholds"),
     (('unit = "nm2/s"', 'unit = "cm2/s"'), "diffusion.unit"),
     (("value = 29.288", 'value = "29.288"'), "diffusion.value"),
@@ -302,8 +296,8 @@ def coefficient_text():
     (("[reverse_rate]", "[reverse_rate_]"), "unknown coefficient reverse_rate_"),
     (("value = 0.7377", "value = 0.7377\nvalue = 0.8"), "nbti.toml"),
 ])
-def test_garbled_coefficient_file_fails(tmp_path, change, message):
-    old, new = change
+def test_garbled_coefficient_file_fails(tmp_path, edit, message):
+    old, new = edit
     text = coefficient_text()
     assert old in text
     path = tmp_path / "nbti.toml"

@@ -40,8 +40,16 @@ def exponent(result):
 
 
 def change(value, reference):
-    both = (value > 0) | (reference > 0)
-    return float(np.max(np.abs(value[both] / reference[both] - 1.0)))
+    """greatest relative change of any class; a class at zero in only one run is infinite"""
+    value, reference = np.asarray(value, dtype=float), np.asarray(reference, dtype=float)
+    if value.shape != reference.shape or value.size == 0:
+        raise ValueError("runs of different classes cannot be compared")
+    either = (value > 0) | (reference > 0)
+    if np.any(either & ((value == 0) | (reference == 0))):
+        return math.inf
+    if not either.any():
+        return 0.0
+    return float(np.max(np.abs(value[either] / reference[either] - 1.0)))
 
 
 def figures(coefficients, profile, classes):
@@ -144,8 +152,8 @@ def render(rows, fifteen, timing, classes, coefficients, profile_path, classes_p
         "",
     ]
     if not coefficients.prefactor_calibrated:
-        lines += ["The prefactor A is not calibrated yet, so the shifts below show the solver's "
-                  "relative results only and are far from the sky130 values.", ""]
+        lines += ["The prefactor A of coefficients/nbti.toml is not calibrated yet, so the shifts "
+                  "below show the solver's relative results only, not sky130 values.", ""]
     lines += ["| Class | SP | Kind | N_it (1/cm2) | dVth (mV) |", "|---|---|---|---|---|"]
     for (name, probability, kind), traps in zip(classes, fifteen.traps):
         lines.append(f"| {name} | {probability:g} | {kind} | {traps * 1e14:.4g} | "

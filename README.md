@@ -6,7 +6,7 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 
 | Command | Does |
 |---|---|
-| `make models` | sets up a virtual environment in `.venv`, extracts the cells, characterises them and writes the default library `build/lib/ifaged_hd__tt_025C_1v80.lib` |
+| `make models` | sets up a virtual environment in `.venv`, extracts the cells, characterises them and writes the default library `build/lib/ifaged_hd__tt_025C_1v80.lib`, and solves the threshold shift of the embedded default profile (profiles/automotive_15y.toml) into build/shift/automotive_15y/ |
 | `make test` | runs the unit tests, builds the CI sample, runs the project's own checks and then `signoff run signoff/ifaged.toml` |
 
 `.ci/run` installs what it needs, checks the tools below and calls `make test`. `JOBS` sets the number of worker processes (default: the number of cores).
@@ -16,6 +16,7 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 | `make lib/ifaged_hd__tt_025C_1v80.lib` | refreshes the committed sample from the built library (signoff's rebuilt check compares the two) |
 | `make reports/corners.md` | rewrites the report of the kit's shipped corners |
 | `make reports/step_study.md` | reruns the convergence study of the transient step rule on the sample cell |
+| `make reports/solver.md` | reruns the checks of the threshold shift solver and times the default profile |
 | `make clean` | removes build/, the cache with it |
 
 ## Tools
@@ -23,7 +24,7 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 | Tool | Used for |
 |---|---|
 | `signoff` | extraction of the cell netlists (`signoff extract`) and the sign-off of every library (`signoff run`) |
-| libngspice (ngspice 45 shared library) | every transient of the characteriser |
+| libngspice (ngspice 45 shared library) | every transient of the characteriser, and the threshold extraction |
 | yosys, sta (OpenSTA) | read the Liberty inside `signoff run` |
 | magic | the extraction inside `signoff extract` |
 | sky130A in `$PDK_ROOT` | device models, layouts, Liberty headers and index values |
@@ -35,13 +36,34 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | Step | Reads | Writes | Code |
 |---|---|---|---|
 | extract | kit layouts | build/extracted/CELL.spice | `signoff extract` |
+| shift | mission profile, coefficients/nbti.toml, device classes | build/shift/PROFILE/CLASSES.csv | `ifaged shift` |
 | netlists | extracted netlists | build/netlists/CORNER/CELL.sp | `ifaged netlists` |
 | characterise | netlists, kit header and index values | build/tables/CORNER/CELL.json | `ifaged characterise` |
 | write | tables, cells/*.toml | build/lib/LIBRARY.lib | `ifaged write` |
 | check | tables, signoff/pending | build/reports/characterisation.md, a non-zero exit on a miss | `ifaged.verify` |
 | sign off | signoff/ifaged.toml | build/signoff/ifaged/report.json | `signoff run` |
 
-A fresh netlist is the extracted netlist unchanged. The shift, stress and age steps of an aged corner are not built yet (see signoff/pending).
+A fresh netlist is the extracted netlist unchanged. The shift step solves device classes given by hand (tests/cases/classes). The stress and age steps of an aged corner, which give every PMOS its class and carry the shifts into the netlist, are not built yet (see signoff/pending).
+
+## Threshold shift
+
+The shift of a PMOS comes from the reduced reaction-diffusion system of On the Efficacy of NBTI Mitigation Techniques (Section III-A), with the interface condition C(0) N_it = (kf / kr) N0 under stress (species S = 1) and a sink under recovery. It is solved on 200 geometric finite volumes (first cell 1e-3 nm, last face 20 diffusion lengths out) by backward Euler in diffusion time, tau = integral of D(T) dt, so a temperature bin only changes how fast tau runs. Every device class is a column of one tridiagonal solve. The stress boundary m (K / N_it)^S is solved at each step by Newton's method on N_it, and a class at m = 0 only recovers.
+
+| Item | Rule |
+|---|---|
+| time steps | each phase starts at 1e-6 of its length, growing by 1.1 |
+| cycle | per bin, a powered phase and a gated phase (recovery), each in the bin's share of powered time |
+| fast class | boundary multiplier SP in powered phases (the limit of a switched boundary) |
+| static class | multiplier 1 in powered phases of its low cycles, which are spread evenly (cycle k is low when floor((k+1) SP) > floor(k SP)), else 0 |
+| tail | after 100 explicit cycles, each cycle is one phase whose multiplier is the mean of its phases weighted by diffusion time; neighbouring cycles with equal multipliers merge |
+| temperature | D(T) = D_ref exp(-E_D / k (1/T - 1/T_ref)), T in kelvin |
+| shift | dVth = q N_it / Cox, Cox = epsrox eps0 / tox |
+
+coefficients/nbti.toml holds every model coefficient with its unit and source, and no other file holds one. The prefactor A is still the paper's 65 nm value and is marked as not calibrated, so today's shifts are not sky130 values. Vth0 is the constant-current threshold of pfet_01v8_hvt at tt and 105 C (100 nA x W/L at |Vds| = 0.05 V), from `python -m ifaged.nbti.threshold`.
+
+A mission profile (profiles/*.toml) gives years, supply, cycle_hours, the gated share, temperature bins with shares of powered time, and the probability and toggle rate of the pins: listed per cell, else the clock setting for clock pins, else default_pin. A pin is fast at 100 toggles per cycle or more. The reader rejects, naming the file and key, a missing or unknown key, shares that do not sum to 1 within 1e-9, a probability outside 0 to 1, a negative rate, a temperature below -273.15 C, an unknown cell or pin, and an enable or latch gate whose probability leaves the stored state undetermined.
+
+`ifaged shift --profile FILE --classes FILE --out FILE` reads device classes (name, SP, fast or static) and writes a CSV of class, SP, kind, N_it (1/cm2) and dVth (mV), with progress on stderr. reports/solver.md gives the solver's checks and the time of the fifteen-year default solve.
 
 ## Characterisation
 
@@ -100,7 +122,9 @@ corners.toml holds the library corners. Operating conditions and voltage_map are
 
 | Path | Contents |
 |---|---|
-| ifaged/ | the Python package (spice, char, liberty, verify) |
+| ifaged/ | the Python package (nbti, spice, char, liberty, verify) |
+| coefficients/ | nbti.toml, every model coefficient with its unit and source |
+| profiles/ | mission profiles; automotive_15y.toml is the embedded default |
 | ifaged/spice/decks/ | SPICE deck template and .spiceinit |
 | cells/ | cell descriptions (pins, ff or latch group, functions, arcs, pg_pin groups) |
 | corners.toml | library corners |
