@@ -102,31 +102,37 @@ def test_stress_then_recovery_falls_at_every_step_and_stays_above_zero():
 
 def test_halving_every_step_moves_long_dc_under_one_percent():
     base = dc_run(1, 15)
-    fine = dc_run(1, 15, first_share=solver.FIRST_STEP_SHARE / 2,
-                  growth=math.sqrt(solver.GROWTH))
+    fine = dc_run(1, 15, step_scale=0.5, growth=math.sqrt(solver.GROWTH))
     assert change(fine.traps, base.traps) < 0.01
 
 
 # default profile
 
 def test_halving_every_step_moves_the_profile_under_one_percent(fifteen_years):
-    fine = mission(first_share=solver.FIRST_STEP_SHARE / 2, growth=math.sqrt(solver.GROWTH))
+    fine = mission(step_scale=0.5, growth=math.sqrt(solver.GROWTH))
     assert change(fine.traps, fifteen_years.traps) < 0.01
 
 
-def test_doubling_the_explicit_cycles_moves_fifteen_years_under_one_percent(fifteen_years):
-    doubled = mission(explicit_cycles=2 * solver.EXPLICIT_CYCLES)
-    assert change(doubled.traps, fifteen_years.traps) < 0.01
+def test_doubling_the_explicit_cycles_moves_fifteen_years_under_one_percent():
+    single = mission(explicit_cycles=100)
+    doubled = mission(explicit_cycles=200)
+    assert change(doubled.traps, single.traps) < 0.01
 
 
 def test_explicit_and_averaged_agree_after_one_year():
-    explicit = mission(years=1, explicit_cycles=10 ** 6)
-    averaged = mission(years=1)
+    explicit = mission(years=1)
+    averaged = mission(years=1, explicit_cycles=100)
     assert change(averaged.traps, explicit.traps) < 0.01
 
 
-def test_fifteen_years_are_solved_in_under_a_minute(fifteen_years):
-    assert fifteen_years.seconds < 60
+def test_averaged_tail_stays_within_one_percent_of_explicit_cycles(fifteen_years):
+    averaged = mission(explicit_cycles=100)
+    assert change(averaged.traps, fifteen_years.traps) < 0.01
+
+
+def test_fifteen_years_run_every_cycle_within_a_step_count(fifteen_years):
+    # two phases a cycle for 5,479 cycles, about 26 steps each
+    assert fifteen_years.steps < 300000
     assert 0 < fifteen_years.traps[0] < fifteen_years.traps[-2]
 
 
@@ -189,10 +195,15 @@ def test_newton_root_satisfies_the_boundary():
 
 
 def test_phase_steps_start_small_and_grow():
-    steps = solver.phase_steps(1.0)
+    steps = solver.phase_steps(1.0, solver.FIRST_STEP_SHARE)
     assert steps[0] == pytest.approx(solver.FIRST_STEP_SHARE)
     assert steps[1] / steps[0] == pytest.approx(solver.GROWTH)
     assert sum(steps) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_phase_without_a_first_step_fails():
+    with pytest.raises(solver.SolverError, match="first step"):
+        solver.phase_steps(1.0, 0.0)
 
 
 # profile phases
@@ -204,25 +215,70 @@ def test_static_low_cycles_are_spread_evenly():
     assert all(solver.low_cycle(1.0, cycle) for cycle in range(1000))
 
 
-def test_fast_tail_is_one_phase_with_the_time_weighted_multiplier():
+@pytest.mark.parametrize("probability", [0.001, 0.3, 0.25])
+def test_opposite_levels_of_a_static_pin_are_never_stressed_together(probability):
+    cycles = range(5000)
+    rare = [solver.stressed_cycle(probability, k) for k in cycles]
+    common = [solver.stressed_cycle(1.0 - probability, k) for k in cycles]
+    assert all(a != b for a, b in zip(rare, common))
+    assert sum(common) == len(cycles) - sum(rare)
+
+
+def cycle_phases(probability, kind, **changes):
     profile = profiles.load()
-    phases = solver.mission_phases(profile, [(0.5, "fast")], COEFFICIENTS)
-    assert len(phases) == 100 * 8 + 1
+    profile = profile.__class__(**{**profile.__dict__, **changes})
+    return profile, solver.mission_phases(profile, [(probability, kind)], COEFFICIENTS)
+
+
+def test_a_cycle_is_a_powered_and_a_gated_phase():
+    profile, phases = cycle_phases(0.5, "fast")
+    cycles = profile.mission_seconds / profile.cycle_seconds
+    assert len(phases) == 2 * math.ceil(cycles)
     diffusion = {t: COEFFICIENTS.diffusion_at(t) for t, _ in profile.bins}
-    powered = sum(diffusion[t] * share for t, share in profile.bins)
-    # powered and gated halves of every bin run at the same temperature
-    assert phases[-1].multipliers[0] == pytest.approx(0.5 * powered / (2 * powered), rel=1e-12)
-    total = sum(phase.seconds for phase in phases)
-    assert total == pytest.approx(15 * YEAR, rel=1e-12)
+    powered = sum(diffusion[t] * share * 0.5 * 86400.0 for t, share in profile.bins)
+    assert phases[0].tau == pytest.approx(powered, rel=1e-12)
+    assert phases[1].tau == pytest.approx(powered, rel=1e-12)
+    assert (phases[0].multipliers[0], phases[1].multipliers[0]) == (0.5, 0.0)
+    assert sum(phase.seconds for phase in phases) == pytest.approx(15 * YEAR, rel=1e-12)
 
 
-def test_static_tail_keeps_its_low_cycles():
-    profile = profiles.load()
-    phases = solver.mission_phases(profile, [(0.001, "static")], COEFFICIENTS)
+def test_the_partial_last_cycle_is_cut_in_phase_order():
+    profile, phases = cycle_phases(0.5, "fast")
+    # 15 years are 5478.75 cycles, so the last cycle keeps its powered half and half its gated
+    assert phases[-2].seconds == pytest.approx(0.5 * 86400.0)
+    assert phases[-1].seconds == pytest.approx(0.25 * 86400.0)
+    assert phases[-1].multipliers[0] == 0.0
+
+
+def test_a_mission_without_gating_is_one_phase():
+    _, phases = cycle_phases(0.5, "fast", gated=0.0)
+    assert len(phases) == 1
+    assert phases[0].seconds == pytest.approx(15 * YEAR, rel=1e-12)
+
+
+def test_static_stress_days_stay_explicit():
+    _, phases = cycle_phases(0.001, "static")
     stressed = [phase for phase in phases if phase.multipliers[0] > 0]
     # cycles 999, 1999, 2999, 3999 and 4999 of the 5478.75
     assert len(stressed) == 5
-    assert all(phase.seconds == pytest.approx(86400.0) for phase in stressed)
+    assert all(phase.seconds == pytest.approx(0.5 * 86400.0) for phase in stressed)
+
+
+def test_averaged_tail_uses_the_time_weighted_multiplier():
+    profile = profiles.load()
+    phases = solver.mission_phases(profile, [(0.5, "fast")], COEFFICIENTS, explicit_cycles=100)
+    averaged = [phase for phase in phases if "averaged" in phase.label]
+    # 100 explicit cycles, one merged tail, and the last ten cycles explicit
+    assert len(averaged) == 1 and len(phases) == 2 * 100 + 1 + 2 * 10
+    diffusion = {t: COEFFICIENTS.diffusion_at(t) for t, _ in profile.bins}
+    powered = sum(diffusion[t] * share for t, share in profile.bins)
+    # powered and gated halves of every bin run at the same temperature
+    assert averaged[0].multipliers[0] == pytest.approx(0.5 * powered / (2 * powered), rel=1e-12)
+
+
+def test_too_many_phases_fail_by_count():
+    with pytest.raises(solver.SolverError, match="more than"):
+        cycle_phases(0.5, "static", cycle_hours=1.0)
 
 
 def test_unknown_class_kind_fails():

@@ -87,8 +87,7 @@ def figures(coefficients, profile, classes):
         f"ends at {recovery[-1] / stressed:.4f} of the stressed value")
 
     base = dc(coefficients, 15)
-    fine = dc(coefficients, 15, first_share=solver.FIRST_STEP_SHARE / 2,
-              growth=math.sqrt(solver.GROWTH))
+    fine = dc(coefficients, 15, step_scale=0.5, growth=math.sqrt(solver.GROWTH))
     add("halving every step, 15 years of DC", "under 1%",
         f"{100 * change(fine.traps, base.traps):.3f}%")
 
@@ -102,18 +101,20 @@ def figures(coefficients, profile, classes):
     started = time.process_time()
     fifteen, phases = run(profile)
     seconds = time.process_time() - started
-    halved, _ = run(profile, first_share=solver.FIRST_STEP_SHARE / 2,
-                    growth=math.sqrt(solver.GROWTH))
+    halved, _ = run(profile, step_scale=0.5, growth=math.sqrt(solver.GROWTH))
     add("halving every step, 15 years of the default profile", "under 1%",
         f"{100 * change(halved.traps, fifteen.traps):.3f}%")
-    doubled, _ = run(profile, 2 * solver.EXPLICIT_CYCLES)
-    add("doubling the explicit cycles, 15 years of the default profile", "under 1%",
-        f"{100 * change(doubled.traps, fifteen.traps):.4f}%")
+    tail, _ = run(profile, 100)
+    doubled, _ = run(profile, 200)
+    add("averaged tail after 200 explicit cycles against 100, 15 years", "under 1%",
+        f"{100 * change(doubled.traps, tail.traps):.4f}%")
+    add("averaged tail after 100 explicit cycles against every cycle explicit, 15 years",
+        "under 1%", f"{100 * change(tail.traps, fifteen.traps):.3f}%")
     year = replace(profile, years=1.0)
-    explicit, _ = run(year, 10 ** 6)
-    averaged, _ = run(year)
-    add("explicit cycling against the averaged tail after 1 year", "under 1%",
-        f"{100 * change(averaged.traps, explicit.traps):.3f}%")
+    explicit, _ = run(year)
+    averaged, _ = run(year, 100)
+    add("averaged tail after 100 explicit cycles against every cycle explicit, 1 year",
+        "under 1%", f"{100 * change(averaged.traps, explicit.traps):.3f}%")
 
     ratio = coefficients.diffusion_at(150.0) / coefficients.diffusion_at(105.0)
     add("D(150 C) / D(105 C)", "1.76 within 0.1% (hand value in kelvin)", f"{ratio:.5f}")
@@ -129,12 +130,16 @@ def render(rows, fifteen, timing, classes, coefficients, profile_path, classes_p
         "",
         "The solver integrates the reduced reaction-diffusion system of On the Efficacy of NBTI "
         "Mitigation Techniques (Section III-A) by backward Euler in diffusion time on "
-        f"{solver.CELLS} geometric finite volumes. Each phase starts with a step of "
-        f"{solver.FIRST_STEP_SHARE:g} of its length, growing by {solver.GROWTH:g}. After "
-        f"{solver.EXPLICIT_CYCLES} explicit profile cycles, each cycle is one phase averaged over "
-        "its own phases by diffusion time, and equal neighbours merge. The figures below come "
-        f"from one run of the report at commit {commit}, with the coefficients of "
-        f"coefficients/nbti.toml (S = {coefficients.species}).",
+        f"{solver.CELLS} geometric finite volumes, with steps growing by {solver.GROWTH:g}. A "
+        "single phase starts with a step of "
+        f"{solver.FIRST_STEP_SHARE:g} of its length. A profile cycle is a powered phase (every "
+        "bin) and a gated phase, each starting at "
+        f"{solver.CYCLE_FIRST_STEP_SHARE:g} of that part of one cycle, and neighbours of equal "
+        f"stress merge. Every cycle runs explicitly up to {solver.EXPLICIT_CYCLES} cycles. The "
+        "averaged tail of longer missions, each cycle one phase averaged by diffusion time, is "
+        "checked here by forcing it after 100 cycles. The figures below come from one run of the "
+        f"report at commit {commit}, with the coefficients of coefficients/nbti.toml "
+        f"(S = {coefficients.species}).",
         "",
         "## Checks",
         "",

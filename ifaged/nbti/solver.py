@@ -12,8 +12,14 @@ DOMAIN_FACTOR = 20.0
 # time: backward Euler in diffusion time, restarting small at every phase
 FIRST_STEP_SHARE = 1e-6
 GROWTH = 1.1
-# explicit profile cycles before the averaged tail
-EXPLICIT_CYCLES = 100
+# a profile cycle is a powered and a gated phase; their first steps may be coarser, as they
+# start from a developed profile (a share of that part of one cycle, merged phases too)
+CYCLE_FIRST_STEP_SHARE = 1e-2
+# profile cycles run explicitly up to this count; a longer mission gets an averaged tail
+# between its first cycles and its last FINAL_CYCLES
+EXPLICIT_CYCLES = 20000
+FINAL_CYCLES = 10
+MAX_PHASES = 100000
 # stress boundary
 NEWTON_ITERATIONS = 60
 NEWTON_TOLERANCE = 1e-13
@@ -25,11 +31,18 @@ class SolverError(RuntimeError):
 
 @dataclass
 class Phase:
-    """a stretch of constant temperature and bias; tau is its diffusion time in nm2"""
+    """a stretch of constant bias; tau is its diffusion time in nm2, so temperature only sets
+    how fast tau runs"""
     tau: float
     multipliers: np.ndarray
     seconds: float = 0.0
     label: str = ""
+    first_share: float = FIRST_STEP_SHARE
+    first_step: float = 0.0
+
+    def first(self):
+        """first step in nm2: a set step, else a share of the phase"""
+        return self.first_step or self.first_share * self.tau
 
 
 @dataclass
@@ -105,9 +118,11 @@ def boundary_traps(zero, unit, multipliers, constant, species):
     raise SolverError(f"stress boundary did not converge in {NEWTON_ITERATIONS} Newton steps")
 
 
-def phase_steps(tau, first_share=FIRST_STEP_SHARE, growth=GROWTH):
+def phase_steps(tau, first, growth=GROWTH):
     steps = []
-    size, done = first_share * tau, 0.0
+    size, done = first, 0.0
+    if not size > 0:
+        raise SolverError("a phase needs a positive first step")
     while done < tau * (1 - 1e-12):
         take = min(size, tau - done)
         steps.append(take)
@@ -116,8 +131,8 @@ def phase_steps(tau, first_share=FIRST_STEP_SHARE, growth=GROWTH):
     return steps
 
 
-def solve(phases, constant, species, classes, length=None, first_share=FIRST_STEP_SHARE,
-          growth=GROWTH, record=False, progress=None):
+def solve(phases, constant, species, classes, length=None, step_scale=1.0, growth=GROWTH,
+          record=False, progress=None):
     """N_it in 1/nm2 of every class after the phases, all classes as columns of one solve"""
     phases = list(phases)
     total = sum(phase.tau for phase in phases)
@@ -134,7 +149,7 @@ def solve(phases, constant, species, classes, length=None, first_share=FIRST_STE
         if multipliers.shape != (classes,) or np.any(multipliers < 0) or np.any(multipliers > 1):
             raise SolverError(f"phase {phase.label or number}: multipliers must be {classes} "
                               f"values from 0 to 1")
-        for tau in phase_steps(phase.tau, first_share, growth):
+        for tau in phase_steps(phase.tau, phase.first() * step_scale, growth):
             zero, unit = grid.step(profile, tau)
             traps = boundary_traps(grid.widths @ zero, grid.widths @ unit, multipliers,
                                    constant, species)
@@ -161,11 +176,22 @@ def low_cycle(probability, cycle):
     return math.floor((cycle + 1) * probability) > math.floor(cycle * probability)
 
 
-def mission_phases(profile, classes, coefficients, explicit_cycles=EXPLICIT_CYCLES):
-    """phases of a mission: explicit cycles, then one phase per cycle averaged over the cycle
+def stressed_cycle(probability, cycle):
+    # above one half, the pattern is the complement of the rare level, so two devices on
+    # opposite levels of one pin are never stressed in the same cycle
+    if probability <= 0.5:
+        return low_cycle(probability, cycle)
+    return not low_cycle(1.0 - probability, cycle)
 
-    Averaged cycles with equal multipliers merge, so a tail of fast classes is one phase,
-    while a static class keeps its pattern of low and high cycles.
+
+def mission_phases(profile, classes, coefficients, explicit_cycles=EXPLICIT_CYCLES,
+                   final_cycles=FINAL_CYCLES):
+    """phases of a mission, cycle by cycle
+
+    A cycle runs its powered time (every bin) and then its gated time. Neighbouring phases
+    with equal multipliers are one phase in diffusion time, so they merge. Where the mission
+    has more cycles than explicit_cycles, the cycles between the first explicit_cycles and
+    the last final_cycles are each one phase averaged over the cycle by diffusion time.
     """
     cycle_seconds = profile.cycle_seconds
     total_cycles = profile.mission_seconds / cycle_seconds
@@ -176,43 +202,63 @@ def mission_phases(profile, classes, coefficients, explicit_cycles=EXPLICIT_CYCL
     unknown = [kind for _, kind in classes if kind not in ("fast", "static")]
     if unknown:
         raise SolverError(f"class kind {unknown[0]!r} is neither fast nor static")
+
+    # powered bins first, then gated bins
     pieces = []
-    for temperature, share in profile.bins:
-        diffusion = coefficients.diffusion_at(temperature)
-        powered = share * (1.0 - profile.gated) * cycle_seconds
-        gated = share * profile.gated * cycle_seconds
-        pieces.append((f"{temperature:g} C powered", diffusion, powered, True))
-        if gated > 0:
-            pieces.append((f"{temperature:g} C gated", diffusion, gated, False))
-    cycle_tau = sum(diffusion * seconds for _, diffusion, seconds, _ in pieces)
-    powered_share = sum(diffusion * seconds for _, diffusion, seconds, powered in pieces
+    for powered in (True, False):
+        for temperature, share in profile.bins:
+            time_share = (1.0 - profile.gated) if powered else profile.gated
+            seconds = share * time_share * cycle_seconds
+            if seconds > 0:
+                pieces.append((coefficients.diffusion_at(temperature), seconds, powered))
+    cycle_tau = sum(diffusion * seconds for diffusion, seconds, _ in pieces)
+    powered_share = sum(diffusion * seconds for diffusion, seconds, powered in pieces
                         if powered) / cycle_tau
-
-    def powered_multipliers(cycle):
-        low = np.array([1.0 if low_cycle(p, cycle) else 0.0 for p in probabilities])
-        return np.where(fast, probabilities, low)
-
-    whole = int(math.floor(total_cycles))
-    explicit = min(explicit_cycles, whole)
-    phases = []
     zero = np.zeros(len(classes))
-    for cycle in range(explicit):
-        multipliers = powered_multipliers(cycle)
-        for label, diffusion, seconds, powered in pieces:
-            phases.append(Phase(diffusion * seconds, multipliers if powered else zero,
-                                seconds, f"cycle {cycle} {label}"))
+    phases = []
 
-    averaged = None
-    for cycle in range(explicit, int(math.ceil(total_cycles))):
-        length = min(1.0, total_cycles - cycle)
-        multipliers = powered_multipliers(cycle) * powered_share
-        if averaged is not None and np.array_equal(averaged.multipliers, multipliers):
-            averaged.tau += length * cycle_tau
-            averaged.seconds += length * cycle_seconds
-            averaged.label = f"averaged cycles {first} to {cycle + length:g}"
-            continue
-        first = cycle
-        averaged = Phase(length * cycle_tau, multipliers, length * cycle_seconds,
-                         f"averaged cycles {cycle} to {cycle + length:g}")
-        phases.append(averaged)
+    def multipliers(cycle):
+        static = [1.0 if stressed_cycle(p, cycle) else 0.0 for p in probabilities]
+        return np.where(fast, probabilities, np.array(static))
+
+    powered_tau = powered_share * cycle_tau
+    first_steps = {True: CYCLE_FIRST_STEP_SHARE * powered_tau,
+                   False: CYCLE_FIRST_STEP_SHARE * (cycle_tau - powered_tau),
+                   None: CYCLE_FIRST_STEP_SHARE * cycle_tau}
+
+    def add(tau, values, seconds, label, kind):
+        # a merged phase keeps the first step of the part of a cycle it started with
+        if phases and np.array_equal(phases[-1].multipliers, values):
+            phases[-1].tau += tau
+            phases[-1].seconds += seconds
+            return
+        phases.append(Phase(tau, values, seconds, label, first_step=first_steps[kind]))
+
+    def explicit(cycle, seconds):
+        stress = multipliers(cycle)
+        for diffusion, length, powered in pieces:
+            used = min(length, seconds)
+            if used <= 0:
+                break
+            add(diffusion * used, stress if powered else zero, used,
+                f"cycle {cycle} {'powered' if powered else 'gated'}", powered)
+            seconds -= used
+
+    # a tail cycle is averaged only between neighbours of the same stress, so the cycles in
+    # which a static class changes level stay explicit
+    cycles = int(math.ceil(total_cycles))
+    tail = cycles > explicit_cycles
+    previous, current = None, multipliers(0)
+    for cycle in range(cycles):
+        following = multipliers(cycle + 1)
+        seconds = min(1.0, total_cycles - cycle) * cycle_seconds
+        steady = np.array_equal(previous, current) and np.array_equal(current, following)
+        if tail and steady and explicit_cycles <= cycle < cycles - final_cycles:
+            add(cycle_tau, current * powered_share, seconds, f"cycle {cycle} averaged", None)
+        else:
+            explicit(cycle, seconds)
+        if len(phases) > MAX_PHASES:
+            raise SolverError(f"the mission needs more than {MAX_PHASES} phases "
+                              f"({cycles} cycles); lower explicit_cycles or lengthen the cycle")
+        previous, current = current, following
     return phases
