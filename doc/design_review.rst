@@ -168,6 +168,76 @@ The first review of the dfrtp_1 characteriser found the faults R1 to R6, each wi
      - The output must be within 2% of the supply before the measured edge. Where it is not, the set-up steps are doubled, at most four times, and the length found is kept for that load.
      - tests/test_job.py (2% limit in both directions, doubled steps, failure by count, length kept per load); every point of the sample at every load
 
+Review of the solver build
+--------------------------
+
+Building the threshold shift solver changed the plan in two places: the step growth (S1) and the cycle and tail of a mission. One reviewer, who saw only the requirements and the plan with those changes, computed the cases N1 to N10 with a scheme of their own. The rows give the reviewer's figures unless they say measured here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - Backward Euler with steps growing by 1.2, as planned, misses the ten-year similarity prefactor by -1.12% for S = 1, over the 1% bound. A first step of 1e-9 instead of 1e-6 still gives -1.10%, and 400 cells or a first cell of 1e-4 nm change nothing, so the error is the step growth.
+     - Steps grow by 1.1 (-0.60% for S = 1, -0.47% for S = 2).
+     - tests/test_solver.py (similarity prefactor within 1% for S = 1 and 2, halving every step under 1%); reports/solver.md
+   * - N1
+     - serious
+     - The comparison of explicit cycles with the averaged tail after one year depends on the order of the phases in a cycle, which the plan leaves free: +2.93% with powered bins first, -1.74% with gated bins first, because the tail gives a cycle mean and explicit cycling a point value.
+     - A cycle is every bin's powered time and then every bin's gated time. Every cycle runs explicitly up to 20,000 cycles, and a longer mission ends with ten explicit cycles behind its tail.
+     - tests/test_solver.py (tail after 100 cycles against every cycle explicit, 0.28% after one year and 0.98% after fifteen, measured here); reports/solver.md
+   * - N2
+     - serious
+     - A static class whose stressed cycles are rare (SP = 0.001, cycles 999, 1999 and so on) had each stress day averaged into one phase, which put its fifteen-year N_it 17.8% high, while the one-year check saw 0 in both runs and doubling M moved nothing.
+     - Default missions run every cycle explicitly. In a tail, a cycle in which a static class changes level, or next to one, stays explicit.
+     - tests/test_solver.py (the five stress days of SP = 0.001 are explicit; the tail against every cycle explicit at fifteen years, 0.98% for that class). Static SP = 0.01 was not run.
+   * - N3
+     - serious
+     - At a gated share of 0.99 the averaged tail overstates N_it by 11.8% after one year and 4.3% after fifteen, and doubling M moves it by only 0.09%, so the planned checks cannot see it.
+     - Every cycle runs explicitly up to 20,000 cycles, so a daily cycle has no tail for 54 years. Beyond that the tail stands as it is.
+     - listed miss: tests/test_solver.py (11.1% after one year, 4.2% after fifteen, measured here) and ``project:case:tail_gated_share``
+   * - N4
+     - serious
+     - A static class at SP = 0.5 makes every tail cycle its own phase: about 750,000 steps at 1.1, and 16 million with a one-hour cycle, far over the one-minute target.
+     - A cycle is two phases whose first steps are 1e-2 of that part of one cycle (about 26 steps a phase; against 1e-6, N_it moved by 0.13% at most after one year of explicit cycles, measured here). More than 100,000 phases fail by count.
+     - tests/test_solver.py (a one-hour cycle with a static class at 0.5 fails by count; fifteen years of the default classes under 300,000 steps, 284,904 measured)
+   * - N5
+     - serious
+     - The tail error depends on the cycle count, not the years: with a 720-hour cycle (183 cycles in fifteen years) the tail was 1.9% above explicit cycling for fast classes and 3.0% for static 0.5.
+     - Every cycle runs explicitly up to 20,000 cycles.
+     - tests/test_solver.py (a mission is two phases a cycle with no tail below the limit)
+   * - N6
+     - serious
+     - The plan's figures for the solver (growth 1.2, about 70 steps a phase, 56,000 steps, a prototype at 0.3%) are out of date.
+     - README and reports/solver.md state the rules and the measured figures. The plan itself is not edited here.
+     - reports/solver.md
+   * - N7
+     - minor
+     - The partial last cycle of a mission was undefined; with a 720-hour cycle, cutting its last 0.625 cycle in phase order moved N_it by 2.2%.
+     - The last cycle is cut in phase order.
+     - tests/test_solver.py (15 years end with a whole powered half and half a gated half)
+   * - N8
+     - minor
+     - Merging phases on exactly equal float multipliers breaks where a multiplier comes from a running sum, which only costs steps.
+     - Every cycle takes its multipliers from one template, so equal stress gives equal values.
+     - tests/test_solver.py (a mission without gating is one phase)
+   * - N9
+     - minor
+     - Two devices on opposite levels of one static pin were given patterns from their own SP, so SP = 0.999 was relaxed in cycle 0 while SP = 0.001 was stressed in cycle 999.
+     - Above 0.5 the stressed cycles are the complement of the pattern of 1 - SP. At exactly 0.5 both levels still get the same cycles, which needs the pin and level from the stress step.
+     - tests/test_solver.py (opposite levels never stressed together at 0.001, 0.25 and 0.3); ``project:case:static_pin_pattern``
+   * - N10
+     - minor
+     - Measured, not a fault: on the default profile the growth factor moves fifteen-year N_it by 0.1%, so 1.1 is needed only for long DC phases.
+     - None needed.
+     - tests/test_solver.py (halving every step)
+
 Delay and slew side states
 --------------------------
 

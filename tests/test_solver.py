@@ -38,10 +38,10 @@ def similarity(species, years, temperature=105.0):
     return power ** (1.0 / (species + 1))
 
 
-def mission(years=None, explicit_cycles=solver.EXPLICIT_CYCLES, **options):
+def mission(years=None, gated=None, explicit_cycles=solver.EXPLICIT_CYCLES, **options):
     profile = profiles.load()
-    if years is not None:
-        profile = profile.__class__(**{**profile.__dict__, "years": years})
+    changes = {key: value for key, value in (("years", years), ("gated", gated)) if value is not None}
+    profile = profile.__class__(**{**profile.__dict__, **changes})
     classes = [(probability, kind) for _, probability, kind in DEFAULT_CLASSES]
     phases = solver.mission_phases(profile, classes, COEFFICIENTS, explicit_cycles)
     return solver.solve(phases, COEFFICIENTS.interface_constant(profile.supply),
@@ -128,6 +128,15 @@ def test_explicit_and_averaged_agree_after_one_year():
 def test_averaged_tail_stays_within_one_percent_of_explicit_cycles(fifteen_years):
     averaged = mission(explicit_cycles=100)
     assert change(averaged.traps, fifteen_years.traps) < 0.01
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at a gated share of 0.99 the averaged tail "
+                   "after 100 cycles is 11.1% above every cycle explicit after one year (4.2% at "
+                   "fifteen years); missions up to 20,000 cycles run every cycle explicitly")
+def test_averaged_tail_at_a_large_gated_share():
+    explicit = mission(years=1, gated=0.99)
+    averaged = mission(years=1, gated=0.99, explicit_cycles=100)
+    assert change(averaged.traps, explicit.traps) < 0.01
 
 
 def test_fifteen_years_run_every_cycle_within_a_step_count(fifteen_years):

@@ -51,11 +51,12 @@ The shift of a PMOS comes from the reduced reaction-diffusion system of On the E
 
 | Item | Rule |
 |---|---|
-| time steps | each phase starts at 1e-6 of its length, growing by 1.1 |
-| cycle | per bin, a powered phase and a gated phase (recovery), each in the bin's share of powered time |
-| fast class | boundary multiplier SP in powered phases (the limit of a switched boundary) |
-| static class | multiplier 1 in powered phases of its low cycles, which are spread evenly (cycle k is low when floor((k+1) SP) > floor(k SP)), else 0 |
-| tail | after 100 explicit cycles, each cycle is one phase whose multiplier is the mean of its phases weighted by diffusion time; neighbouring cycles with equal multipliers merge |
+| time steps | a single phase starts at 1e-6 of its length; each part of a profile cycle starts at 1e-2 of that part of one cycle; steps grow by 1.1 |
+| cycle | every bin's powered time, then every bin's gated time (recovery); as temperature only sets how fast tau runs, a cycle is a powered and a gated phase, and neighbouring phases of equal stress merge |
+| partial cycle | the last cycle of a mission is cut in that order |
+| fast class | boundary multiplier SP in powered time (the limit of a switched boundary) |
+| static class | multiplier 1 in the powered time of its stressed cycles, else 0. At SP up to 0.5, cycle k is stressed when floor((k+1) SP) > floor(k SP); above 0.5, it is stressed when that rule does not hold for 1 - SP, so opposite levels of one pin are never stressed together |
+| explicit cycles | every cycle up to 20,000 cycles; a longer mission keeps its first 20,000 and last 10 explicit, and averages each cycle between them over its phases by diffusion time, unless a static class changes level in it or next to it; at most 100,000 phases |
 | temperature | D(T) = D_ref exp(-E_D / k (1/T - 1/T_ref)), T in kelvin |
 | shift | dVth = q N_it / Cox, Cox = epsrox eps0 / tox |
 
