@@ -19,11 +19,11 @@ CI must end within 45 minutes on two cores. The figures below come from one run 
 
 Two runs of commit e926634, made in the same way, took 83 s and 110 s for the same sample, so the item times vary by about a third from run to run on this machine. The unit item grew from 27 s at e926634 to 160 s here, mostly by the solver tests, which run the fifteen-year default profile twice (once with every step halved).
 
+The job runs 85 index points on each of its two arcs (the 7 by 7 kit grid and the 36 cell middles, no split needed). The CLK to Q arc takes two plans at each point (rise and fall), the RESET_B clear arc four (CLK and D in every state), and capacitance five transients, so 515 points were asked for. The other 60 transients are deterministic retries with a longer tail or a finer step.
+
 ## Threshold shift
 
 The fifteen-year solve of the default profile with the eight classes of tests/cases/classes/dfrtp_1_default.toml, all at once and every cycle explicit, took 284,904 steps in 10,958 phases and 37.9 core-seconds in the run of reports/solver.md at commit eefa21a. The target is under one minute.
-
-The job runs 85 index points on each of its two arcs (the 7 by 7 kit grid and the 36 cell middles, no split needed). The CLK to Q arc takes two plans at each point (rise and fall), the RESET_B clear arc four (CLK and D in every state), and capacitance five transients, so 515 points were asked for. The other 60 transients are deterministic retries with a longer tail or a finer step.
 
 ## Step rule
 
