@@ -171,7 +171,7 @@ The first review of the dfrtp_1 characteriser found the faults R1 to R6, each wi
 Review of the solver build
 --------------------------
 
-Building the threshold shift solver changed the plan in two places: the step growth (S1) and the cycle and tail of a mission. One reviewer, who saw only the requirements and the plan with those changes, computed the cases N1 to N10 with a scheme of their own. The rows give the reviewer's figures unless they say measured here.
+Building the threshold shift solver changed the plan in two places: the step growth (S1) and the cycle and tail of a mission. One reviewer, who saw only the requirements and the plan with those changes, computed the cases N1 to N10 with a scheme of their own. The rows give the reviewer's figures unless they name a commit of this project.
 
 .. list-table::
    :header-rows: 1
@@ -184,14 +184,14 @@ Building the threshold shift solver changed the plan in two places: the step gro
      - Covered by
    * - S1
      - serious
-     - Backward Euler with steps growing by 1.2, as planned, misses the ten-year similarity prefactor by -1.12% for S = 1, over the 1% bound. A first step of 1e-9 instead of 1e-6 still gives -1.10%, and 400 cells or a first cell of 1e-4 nm change nothing, so the error is the step growth.
+     - Backward Euler with steps growing by 1.2, as planned, misses the ten-year similarity prefactor by -1.12% for S = 1, over the 1% bound (measured at fb9e19c with growth 1.2). A first step of 1e-9 instead of 1e-6 still gives -1.10%, and 400 cells or a first cell of 1e-4 nm change nothing, so the error is the step growth.
      - Steps grow by 1.1 (-0.60% for S = 1, -0.47% for S = 2).
      - tests/test_solver.py (similarity prefactor within 1% for S = 1 and 2, halving every step under 1%); reports/solver.md
    * - N1
      - serious
      - The comparison of explicit cycles with the averaged tail after one year depends on the order of the phases in a cycle, which the plan leaves free: +2.93% with powered bins first, -1.74% with gated bins first, because the tail gives a cycle mean and explicit cycling a point value.
      - A cycle is every bin's powered time and then every bin's gated time. Every cycle runs explicitly up to 20,000 cycles, and a longer mission ends with ten explicit cycles behind its tail.
-     - tests/test_solver.py (tail after 100 cycles against every cycle explicit, 0.28% after one year and 0.98% after fifteen, measured here); reports/solver.md
+     - tests/test_solver.py (tail after 100 cycles against every cycle explicit, 0.28% after one year and 0.98% after fifteen, measured at eefa21a with the solver of reports/solver.md); reports/solver.md
    * - N2
      - serious
      - A static class whose stressed cycles are rare (SP = 0.001, cycles 999, 1999 and so on) had each stress day averaged into one phase, which put its fifteen-year N_it 17.8% high, while the one-year check saw 0 in both runs and doubling M moved nothing.
@@ -201,12 +201,12 @@ Building the threshold shift solver changed the plan in two places: the step gro
      - serious
      - At a gated share of 0.99 the averaged tail overstates N_it by 11.8% after one year and 4.3% after fifteen, and doubling M moves it by only 0.09%, so the planned checks cannot see it.
      - Every cycle runs explicitly up to 20,000 cycles, so a daily cycle has no tail for 54 years. Beyond that the tail stands as it is.
-     - listed miss: tests/test_solver.py (11.1% after one year, 4.2% after fifteen, measured here) and ``project:case:tail_gated_share``
+     - listed miss: tests/test_solver.py (11.1% after one year, 4.2% after fifteen, measured at eefa21a with the solver of reports/solver.md) and ``project:case:tail_gated_share``
    * - N4
      - serious
      - A static class at SP = 0.5 makes every tail cycle its own phase: about 750,000 steps at 1.1, and 16 million with a one-hour cycle, far over the one-minute target.
-     - A cycle is two phases whose first steps are 1e-2 of that part of one cycle (about 26 steps a phase; against 1e-6, N_it moved by 0.13% at most after one year of explicit cycles, measured here). More than 100,000 phases fail by count.
-     - tests/test_solver.py (a one-hour cycle with a static class at 0.5 fails by count; fifteen years of the default classes under 300,000 steps, 284,904 measured)
+     - A cycle is two phases whose first steps are 1e-2 of that part of one cycle (about 26 steps a phase; against 1e-6, N_it moved by 0.13% at most after one year of explicit cycles, measured at eefa21a with the solver of reports/solver.md). More than 100,000 phases fail by count.
+     - tests/test_solver.py (a one-hour cycle with a static class at 0.5 fails by count; fifteen years of the default classes under 300,000 steps, 284,904 in the run of reports/solver.md at eefa21a)
    * - N5
      - serious
      - The tail error depends on the cycle count, not the years: with a 720-hour cycle (183 cycles in fifteen years) the tail was 1.9% above explicit cycling for fast classes and 3.0% for static 0.5.
