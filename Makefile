@@ -7,11 +7,11 @@ SAMPLE_LIB := ifaged_hd__$(SAMPLE_CORNER)
 CELL_FILES := $(wildcard cells/*.toml)
 SOURCES := $(shell find ifaged -name '*.py' -o -name '*.sp' -o -name spiceinit) corners.toml
 
-.PHONY: models test unit sample checks signoff clean
+.PHONY: models test unit sample aged checks signoff clean
 STUDY_DIVISORS := 1 2 4 8 16 20 32 40
 .SECONDARY:
 
-models: sample build/shift/automotive_15y/dfrtp_1_default.csv
+models: sample aged
 
 # each item of the test run is timed for reports/ci_time.md
 define timed
@@ -23,6 +23,7 @@ test:
 	$(call timed,.venv/done)
 	$(call timed,unit)
 	$(call timed,sample)
+	$(call timed,aged)
 	$(call timed,checks)
 	$(call timed,signoff)
 
@@ -58,11 +59,26 @@ reports/step_study.md: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNE
 	$(PYTHON) -m ifaged.char.study --corner $(SAMPLE_CORNER) --jobs $(JOBS) \
 	  --divisors $(STUDY_DIVISORS) --out $@ $(SAMPLE_CELLS)
 
-# threshold shift of the default profile's classes
+# stress, threshold shift and aged netlists of the default profile
 PROFILE := profiles/automotive_15y.toml
+PROFILE_NAME := $(basename $(notdir $(PROFILE)))
+AGED_CORNER := ss_150C_1v60__auto15y
+SHIFT_CELLS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__inv_1
+SHIFT_TABLES := $(foreach c,$(SHIFT_CELLS),build/shift/$(PROFILE_NAME)/$(c).csv)
+AGED_NETLISTS := $(foreach c,$(SHIFT_CELLS),build/netlists/$(AGED_CORNER)/$(c).sp)
 CLASSES := tests/cases/classes/dfrtp_1_default.toml
-build/shift/automotive_15y/dfrtp_1_default.csv: $(PROFILE) $(CLASSES) coefficients/nbti.toml $(SOURCES) .venv/done
-	$(PYTHON) -m ifaged shift --profile $(PROFILE) --classes $(CLASSES) --out $@
+
+$(SHIFT_TABLES) &: $(foreach c,$(SHIFT_CELLS),build/extracted/$(c).spice) $(PROFILE) \
+  coefficients/nbti.toml $(CELL_FILES) $(SOURCES) .venv/done
+	$(PYTHON) -m ifaged shift --profile $(PROFILE) --jobs $(JOBS) $(SHIFT_CELLS)
+
+build/netlists/$(AGED_CORNER)/%.sp: build/extracted/%.spice build/shift/$(PROFILE_NAME)/%.csv
+	$(PYTHON) -m ifaged netlists --corner $(AGED_CORNER) $*
+
+aged: $(AGED_NETLISTS)
+
+reports/stress.md: $(SHIFT_TABLES) $(SOURCES) .venv/done
+	$(PYTHON) -m ifaged.stress.report --profile $(PROFILE) --out $@ $(SHIFT_CELLS)
 
 reports/solver.md: $(PROFILE) $(CLASSES) coefficients/nbti.toml $(SOURCES) .venv/done
 	$(PYTHON) -m ifaged.nbti.report --profile $(PROFILE) --classes $(CLASSES) --out $@
@@ -70,8 +86,9 @@ reports/solver.md: $(PROFILE) $(CLASSES) coefficients/nbti.toml $(SOURCES) .venv
 reports/corners.md: corners.toml .venv/done
 	$(PYTHON) -m ifaged.corners $@
 
-checks: sample
+checks: sample aged
 	$(PYTHON) -m ifaged.verify.pending signoff/pending
+	$(PYTHON) -m ifaged.verify.idvg --corner $(AGED_CORNER) --jobs $(JOBS) $(SHIFT_CELLS)
 	$(PYTHON) -m ifaged.verify.tables build/tables/$(SAMPLE_CORNER)
 	$(PYTHON) -m ifaged.verify.summary build/tables/$(SAMPLE_CORNER) build/reports/characterisation.md
 

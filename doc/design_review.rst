@@ -26,7 +26,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - A transmission-gate PMOS of dfrtp_1 with both diffusions at Q was counted as stressed half the time, which overstates its shift 3.4 times.
      - A device is stressed only where its source-gate voltage, from the higher diffusion, is at least half the supply.
-     - not built: ``project:check:stress``
+     - tests/test_stress.py (a transmission-gate PMOS with both diffusions low is relaxed and with either one high is stressed; source-gate voltage 1 uV either side of half the supply; dfrtp_1 under the default profile in ngspice, where X11, gate a_27_47 (!CLK) between a_1108_47 and a_761_289, has SP = 0.5 x 0.999 x 0.04995 from a hand count of its stressed combinations); reports/stress.md
    * - O4
      - serious
      - Shifting every PMOS of the calibration chain is a case the flow never makes, so the prefactor came out 2.5 times too small.
@@ -41,7 +41,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - minor
      - The Id-Vg check compared the netlist with itself, so a shift in mV written as V or on the wrong instance passed.
      - The measured shift is compared with the stress table's value for that instance.
-     - not built: ``project:check:idvg``
+     - ``make checks`` (ifaged.verify.idvg on every PMOS of dfrtp_1, dlxtp_1 and inv_1 at ss_150C_1v60__auto15y); tests/test_idvg.py (a case table of 40 to 105 mV passes; planted patches that write the shift in mV, with the wrong sign or from the next instance each fail; the 2 mV limit at 1.999 and 2.001 mV in both signs; X6 against the model's delvto). At the uncalibrated prefactor the default shifts are below 0.14 mV, so the default build shows only a unit error until ``project:check:calibration`` is closed
    * - O7
      - minor
      - A 150 C library whose header is read from ss_100C_1v60 states 100 C.
@@ -51,7 +51,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - A node inside an off PMOS stack of dfrtp_1 sits at 0.40 to 0.47 of the supply, so a rule on every net stops the shift step.
      - The level rule applies to PMOS gate nets only.
-     - not built: ``project:check:stress``
+     - tests/test_stress.py (gate nets at 0.31, 0.5 and 0.69 of the supply fail naming the net, 0.29 and 0.71 pass, a net that is no gate at 0.45 passes; dfrtp_1 and dlxtp_1 run through all 16 and 8 combinations in ngspice, with nets between 0.1 and 0.9 of the supply that are no PMOS gate). With a 1 ms hold at 150 C the off-stack nodes settle at 0.18 to 0.21 and 0.81 to 0.82 of the supply, not at 0.40 to 0.47 as in the review's case
    * - L3, B2
      - serious
      - The kit's constraint grids bend by 25 to 49 ps between points, so an 8 ps check fails on most interval middles.
@@ -71,7 +71,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - minor
      - An enable or latch gate at probability 0 leaves the stored state undetermined.
      - The profile reader rejects it, naming the pin.
-     - tests/test_profile.py (DE of an enable flop and GATE of a latch at probability 0 rejected naming the pin, at probability 1 and in between accepted with the stationary value of the data)
+     - tests/test_profile.py (DE of an enable flop and GATE of a latch at probability 0 rejected naming the pin, at probability 1 and in between accepted with the stationary value of the data); tests/test_stress.py (``ifaged shift`` on dlxtp_1 stops naming GATE at probability 0 and passes the profile at 1)
    * - L7
      - minor
      - A fast pin at probability 1 gives SP = 0 and a first boundary value of 0 times infinity.

@@ -13,9 +13,9 @@ BUILD = Path("build")
 
 
 def _netlists(args):
+    from ifaged import netlist as netlists
+    from ifaged.nbti import shift
     corner = corners.find_corner(args.corner, args.corners)
-    if corner["age"] != "fresh":
-        raise SystemExit(f"ifaged: corner {args.corner} is aged; aged netlists are not built yet")
     for cell in args.cells:
         name = cells.load(cell)["cell"]
         source = BUILD / "extracted" / f"{name}.spice"
@@ -23,8 +23,29 @@ def _netlists(args):
             raise SystemExit(f"ifaged: {source} missing (run signoff extract first)")
         target = BUILD / "netlists" / args.corner / f"{name}.sp"
         target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(source, target)
-        print(f"wrote {target}")
+        if corner["age"] == "fresh":
+            shutil.copyfile(source, target)
+            print(f"wrote {target}")
+            continue
+
+        # aged: every pmos gate behind its shift from the profile's table
+        table_path = BUILD / "shift" / corner["age"] / f"{name}.csv"
+        if not table_path.is_file():
+            raise SystemExit(f"ifaged: {table_path} missing (run ifaged shift first)")
+        try:
+            table = shift.read_devices(table_path)
+            extracted = netlists.read(source, name)
+            for device in extracted.pmos():
+                row = table.get(device.instance)
+                if row is not None and row["gate"] != device.gate:
+                    raise netlists.NetlistError(
+                        f"{table_path}: {device.instance} has gate {row['gate']} in the table "
+                        f"and {device.gate} in {source}")
+            text = netlists.age(extracted, {k: row["dvth"] for k, row in table.items()})
+        except (shift.ClassError, netlists.NetlistError) as error:
+            raise SystemExit(f"ifaged: {error}")
+        target.write_text(text)
+        print(f"wrote {target} ({len(table)} PMOS shifts from {table_path})")
 
 
 def _job(payload):

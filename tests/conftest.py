@@ -17,3 +17,34 @@ def require(tool):
             pytest.fail(f"libngspice cannot be loaded ({error})", pytrace=False)
     elif shutil.which(tool) is None:
         pytest.fail(f"{tool} not found on PATH", pytrace=False)
+
+
+def extracted_netlist(cell):
+    """the cell's Magic extraction from signoff, made when the build does not hold it"""
+    import subprocess
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    path = root / "build" / "extracted" / f"{cell}.spice"
+    if not path.is_file():
+        require("signoff")
+        subprocess.run(["signoff", "extract", "signoff/ifaged.toml", cell], cwd=root, check=True,
+                       capture_output=True)
+    return path
+
+
+def write_case_table(netlist_path, out, first_mv=40.0, step_mv=5.0):
+    """a device table with a distinct shift on every pmos, of the size a calibrated prefactor
+    gives, so that a swapped or mis-signed shift moves a device by more than 2 mV"""
+    import csv
+    from pathlib import Path
+    from ifaged import netlist as netlists
+    from ifaged.nbti import shift
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with out.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(shift.DEVICE_COLUMNS)
+        for number, device in enumerate(netlists.read(netlist_path).pmos()):
+            writer.writerow([device.instance, device.gate, "0.5", "fast_0.5", "fast", "1e11",
+                             f"{first_mv + step_mv * number:g}"])
+    return out

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import require
+from conftest import extracted_netlist, require
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -14,11 +14,7 @@ CELL = "sky130_fd_sc_hd__dfrtp_1"
 
 
 def extracted(tmp_path):
-    source = ROOT / "build" / "extracted" / f"{CELL}.spice"
-    if not source.is_file():
-        require("signoff")
-        subprocess.run(["signoff", "extract", "signoff/ifaged.toml", CELL], cwd=ROOT, check=True,
-                       capture_output=True)
+    source = extracted_netlist(CELL)
     target = tmp_path / "build" / "netlists" / "tt_025C_1v80" / f"{CELL}.sp"
     target.parent.mkdir(parents=True)
     shutil.copyfile(source, target)

@@ -69,34 +69,165 @@ def write(rows, path):
                           f"{row['n_it'] * 1e14:.6e}", f"{row['dvth'] * 1e3:.6e}"])
 
 
+# per device
+
+DEVICE_COLUMNS = ["instance", "gate", "sp", "class", "kind", "n_it_per_cm2", "dvth_mv"]
+SP_DIGITS = 9
+
+
+def device_classes(devices):
+    """distinct classes of (SP, kind), SP to nine digits, in order of first use"""
+    classes, names = [], {}
+    for device in devices:
+        key = (round(device.sp, SP_DIGITS), device.kind)
+        if key not in names:
+            names[key] = f"{device.kind}_{key[0]:.{SP_DIGITS}g}"
+            classes.append((names[key], key[0], device.kind))
+    return classes, names
+
+
+def write_devices(devices, rows, names, path):
+    by_class = {row["class"]: row for row in rows}
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(DEVICE_COLUMNS)
+        for device in devices:
+            name = names[(round(device.sp, SP_DIGITS), device.kind)]
+            row = by_class[name]
+            out.writerow([device.instance, device.gate, f"{device.sp:.9g}", name, device.kind,
+                          f"{row['n_it'] * 1e14:.6e}", f"{row['dvth'] * 1e3:.6e}"])
+
+
+def read_devices(path):
+    """rows of a device table, dVth in volts, keyed by instance"""
+    path = Path(path)
+    try:
+        with path.open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != DEVICE_COLUMNS:
+                raise ClassError(f"{path}: columns {reader.fieldnames} are not {DEVICE_COLUMNS}")
+            rows = list(reader)
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise ClassError(f"{path}: cannot be read ({error})") from None
+    table = {}
+    for number, row in enumerate(rows, start=2):
+        where = f"{path}:{number}"
+        if None in row or any(value is None or value == "" for value in row.values()):
+            raise ClassError(f"{where}: a field is missing or extra")
+        try:
+            sp, traps, dvth = float(row["sp"]), float(row["n_it_per_cm2"]), float(row["dvth_mv"])
+        except ValueError:
+            raise ClassError(f"{where}: sp, n_it_per_cm2 or dvth_mv is not a number") from None
+        if not 0.0 <= sp <= 1.0 or row["kind"] not in ("fast", "static") or traps < 0 \
+                or dvth < 0:
+            raise ClassError(f"{where}: sp, kind, n_it_per_cm2 or dvth_mv is out of range")
+        if row["instance"] in table:
+            raise ClassError(f"{where}: instance {row['instance']} repeated")
+        table[row["instance"]] = {"gate": row["gate"], "sp": sp, "class": row["class"],
+                                  "kind": row["kind"], "n_it": traps / 1e14,
+                                  "dvth": dvth * 1e-3}
+    if not table:
+        raise ClassError(f"{path}: no rows")
+    return table
+
+
+def table_path(profile_path, cell, build=Path("build")):
+    return Path(build) / "shift" / Path(profile_path).stem / f"{cell}.csv"
+
+
+def _stress_job(payload):
+    from ifaged.stress import cell
+    return cell.worker(**payload)
+
+
+def run_cells(args, profile, coefficients):
+    import multiprocessing
+    from ifaged import cells
+
+    build = Path(args.build)
+    payloads = []
+    for name in args.cells:
+        full = cells.load(name)["cell"]
+        netlist = build / "extracted" / f"{full}.spice"
+        if not netlist.is_file():
+            raise SystemExit(f"ifaged shift: {netlist} missing (run signoff extract first)")
+        payloads.append({"name": full, "profile_path": str(profile.path),
+                         "netlist_path": str(netlist.resolve()),
+                         "run_dir": str((build / "runs" / "stress" / full).resolve())})
+    context = multiprocessing.get_context("spawn")
+    results, failed = [], []
+    with context.Pool(processes=max(1, min(args.jobs, len(payloads))),
+                      maxtasksperchild=1) as pool:
+        handles = [(p["name"], pool.apply_async(_stress_job, (p,))) for p in payloads]
+        for name, handle in handles:
+            try:
+                results.append(handle.get())
+            except Exception as error:
+                failed.append(name)
+                print(f"ifaged shift: stress of {name} failed: {error}", file=sys.stderr)
+    if failed:
+        raise SystemExit(f"ifaged shift: stress failed for {' '.join(failed)}")
+
+    devices = [device for result in results for device in result["devices"]]
+    classes, names = device_classes(devices)
+    print(f"shift {Path(args.profile).stem}: {len(devices)} PMOS devices of {len(results)} "
+          f"cells in {len(classes)} classes", file=sys.stderr, flush=True)
+    rows, result, phases = shifts(profile, classes, coefficients, progress=_progress(args))
+    for entry in results:
+        out = table_path(args.profile, entry["cell"], build)
+        write_devices(entry["devices"], rows, names, out)
+        print(f"wrote {out}", file=sys.stderr)
+    print(f"shift {Path(args.profile).stem}: {len(phases)} phases, {result.steps} steps "
+          f"in {result.seconds:.1f} s", file=sys.stderr)
+
+
+def _progress(args):
+    def progress(done, total, steps):
+        if done == total or done % 100 == 0:
+            print(f"shift {Path(args.profile).stem}: phase {done} of {total}, {steps} steps",
+                  file=sys.stderr, flush=True)
+    return progress
+
+
 def run(args):
     try:
         profile = profiles.load(args.profile)
-        classes = load_classes(args.classes)
+        classes = load_classes(args.classes) if args.classes else None
         coefficients = model.load(args.coefficients)
     except (profiles.ProfileError, ClassError, model.CoefficientError) as error:
         raise SystemExit(f"ifaged shift: {error}")
     if not coefficients.prefactor_calibrated:
         print(f"ifaged shift: the prefactor A of {coefficients.path} is not calibrated yet",
               file=sys.stderr)
+    if args.cells:
+        if args.classes or args.out:
+            raise SystemExit("ifaged shift: give cells or --classes with --out, not both")
+        try:
+            run_cells(args, profile, coefficients)
+        except (ClassError, ValueError) as error:
+            raise SystemExit(f"ifaged shift: {error}")
+        return
+    if not (args.classes and args.out):
+        raise SystemExit("ifaged shift: give cells, or --classes with --out")
 
-    def progress(done, total, steps):
-        if done == total or done % 100 == 0:
-            print(f"shift {Path(args.profile).stem}: phase {done} of {total}, {steps} steps",
-                  file=sys.stderr, flush=True)
-
-    rows, result, phases = shifts(profile, classes, coefficients, progress=progress)
+    rows, result, phases = shifts(profile, classes, coefficients, progress=_progress(args))
     write(rows, args.out)
     print(f"wrote {args.out}: {len(rows)} classes, {len(phases)} phases, {result.steps} steps "
           f"in {result.seconds:.1f} s", file=sys.stderr)
 
 
 def add_parser(commands):
-    parser = commands.add_parser("shift", help="threshold shift of device classes for a profile")
+    parser = commands.add_parser("shift", help="threshold shift of every pmos of cells, or of "
+                                 "device classes, for a profile")
     parser.add_argument("--profile", default=str(profiles.DEFAULT))
-    parser.add_argument("--classes", required=True)
+    parser.add_argument("--classes")
     parser.add_argument("--coefficients", default=str(model.COEFFICIENTS))
-    parser.add_argument("--out", required=True)
+    parser.add_argument("--out")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("cells", nargs="*")
     parser.set_defaults(run=run)
     return parser
 

@@ -1,0 +1,215 @@
+import argparse
+import multiprocessing
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ifaged import cells, corners
+from ifaged import netlist as netlists
+from ifaged.nbti import shift
+from ifaged.spice import deck as decks
+from ifaged.spice.ngspice import Session, SpiceError
+
+# constant-current criterion per square, drain bias and the shift tolerance
+CURRENT_PER_SQUARE = 100e-9
+DRAIN_VOLTS = 0.05
+TOLERANCE = 2e-3
+SWEEP_STEP = 1e-3
+# a second route, the model's own delvto, moves the constant-current gate voltage by a little
+# less than its value, so it only has to land within this share of the shift
+DELVTO_SHARE = 0.25
+
+DECK = """* {title}
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+{models}
+.temp {temperature}
+vs s 0 {supply}
+vg g 0 {supply}
+{devices}
+.end
+"""
+
+
+class IdvgError(RuntimeError):
+    pass
+
+
+def _device(name, device, gate, drain_volts):
+    parameters = " ".join(f"{key}={value:.9g}" for key, value in device.parameters.items())
+    return (f"vd_{name} d_{name} 0 {drain_volts:.6g}\n"
+            f"x{name} d_{name} {gate} s s {device.model} {parameters}")
+
+
+def deck_text(netlist, corner):
+    """every pmos twice on one gate sweep: behind its shift source as in the netlist, and bare"""
+    supply = float(corner["voltage"])
+    lines = []
+    for device in netlist.pmos():
+        key = device.instance.lower()
+        shifted = netlist.shifts.get(device.instance)
+        if shifted is None:
+            lines.append(_device(f"{key}_aged", device, "g", supply - DRAIN_VOLTS))
+        else:
+            lines.append(_device(f"{key}_aged", device, f"gate_{key}", supply - DRAIN_VOLTS))
+            lines.append(f"v_{key}_dvth gate_{key} g {shifted[2]!r}")
+        lines.append(_device(f"{key}_fresh", device, "g", supply - DRAIN_VOLTS))
+    return DECK.format(title=f"{netlist.cell} Id-Vg of every PMOS at {corner['name']}",
+                       models=decks.model_lines(corner["process"]),
+                       temperature=corner["temperature"], supply=supply,
+                       devices="\n".join(lines))
+
+
+def gate_at(gate, current, target, where=""):
+    """gate voltage where |Id| falls through target, by log interpolation on the one crossing"""
+    gate = np.asarray(gate, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    if gate.shape != current.shape or gate.size < 2:
+        raise IdvgError(f"{where}sweep and current differ in length or are empty")
+    above = current >= target
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    if crossings.size != 1:
+        raise IdvgError(f"{where}|Id| crosses {target:.4g} A {crossings.size} times over the sweep "
+                        f"({current.min():.3g} to {current.max():.3g} A)")
+    index = crossings[0]
+    low, high = np.log(current[index]), np.log(current[index + 1])
+    share = (np.log(target) - low) / (high - low)
+    return float(gate[index] + share * (gate[index + 1] - gate[index]))
+
+
+def measure(session, netlist, supply):
+    session.command("destroy all")
+    session.checked(f"dc vg 0 {supply:.6g} {SWEEP_STEP:g}")
+    gate = session.vector("v-sweep")
+    measured = {}
+    for device in netlist.pmos():
+        key = device.instance.lower()
+        target = CURRENT_PER_SQUARE * device.width / device.length
+        where = f"{netlist.path}: {device.instance}: "
+        aged = gate_at(gate, session.vector(f"vd_{key}_aged#branch"), target, where + "aged: ")
+        fresh = gate_at(gate, session.vector(f"vd_{key}_fresh#branch"), target, where + "fresh: ")
+        # the aged device needs dVth more gate drive, so a lower gate for a pmos
+        measured[device.instance] = fresh - aged
+    return measured
+
+
+def compare(measured, table, path=""):
+    """rows of instance, table shift, measured shift and error, all in volts, and the misses"""
+    rows, misses = [], []
+    for instance in sorted(set(measured) | set(table), key=_order):
+        if instance not in table:
+            misses.append(f"{path}: {instance} is a PMOS of the netlist with no row in the table")
+            continue
+        if instance not in measured:
+            misses.append(f"{path}: {instance} of the table is not a PMOS of the netlist")
+            continue
+        error = measured[instance] - table[instance]["dvth"]
+        rows.append((instance, table[instance]["dvth"], measured[instance], error))
+        if not abs(error) <= TOLERANCE:
+            misses.append(f"{path}: {instance} shifts by {measured[instance] * 1e3:.3f} mV, "
+                          f"the table gives {table[instance]['dvth'] * 1e3:.3f} mV "
+                          f"(error {error * 1e3:+.3f} mV, limit {TOLERANCE * 1e3:g} mV)")
+    return rows, misses
+
+
+def _order(instance):
+    digits = "".join(c for c in instance if c.isdigit())
+    return (int(digits) if digits else -1, instance)
+
+
+def _session(run_dir, text):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    os.chdir(run_dir)
+    (run_dir / ".spiceinit").write_text(decks.spiceinit_text())
+    (run_dir / "idvg.sp").write_text(text)
+    session = Session()
+    session.load(text)
+    return session
+
+
+def check_cell(netlist_path, table_path, corner, run_dir):
+    try:
+        netlist = netlists.read(netlist_path)
+        table = shift.read_devices(table_path)
+    except (netlists.NetlistError, shift.ClassError) as error:
+        raise IdvgError(str(error)) from None
+    session = _session(run_dir, deck_text(netlist, corner))
+    measured = measure(session, netlist, float(corner["voltage"]))
+    return compare(measured, table, str(netlist_path))
+
+
+def delvto_shift(netlist_path, instance, shift_volts, corner, run_dir):
+    """constant-current shift of one fresh device with the model's delvto lowered by
+    shift_volts, which raises a pmos threshold magnitude"""
+    netlist = netlists.read(netlist_path)
+    device = netlist.device(instance)
+    bare = netlists.Netlist(netlist.path, netlist.cell, netlist.ports, [device], {}, netlist.nets,
+                            netlist.lines)
+    session = _session(run_dir, deck_text(bare, corner))
+    supply = float(corner["voltage"])
+    key = instance.lower()
+    parameter = f"@m.x{key}_aged.m{device.model}[delvto]"
+    session.command(f"let delvto_kit = {parameter}")
+    base = float(session.vector("delvto_kit")[0])
+    before = measure(session, bare, supply)[instance]
+    if abs(before) > 1e-9:
+        raise IdvgError(f"{netlist_path}: {instance}: two bare copies differ by {before:.3g} V")
+    session.command(f"alter {parameter} = {base - shift_volts!r}")
+    return measure(session, bare, supply)[instance]
+
+
+def _job(payload):
+    return check_cell(**payload)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ifaged.verify.idvg")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--corners", default=corners.CORNERS_TOML)
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+
+    corner = corners.find_corner(args.corner, args.corners)
+    if corner["age"] == "fresh":
+        raise SystemExit(f"idvg: {args.corner} is a fresh corner and carries no shifts")
+    build = Path(args.build).resolve()
+    payloads = []
+    for cell in args.cells:
+        name = cells.load(cell)["cell"]
+        payloads.append({
+            "netlist_path": str(build / "netlists" / args.corner / f"{name}.sp"),
+            "table_path": str(build / "shift" / corner["age"] / f"{name}.csv"),
+            "corner": corner, "run_dir": str(build / "runs" / "idvg" / args.corner / name)})
+    context = multiprocessing.get_context("spawn")
+    misses, count = [], 0
+    with context.Pool(processes=max(1, min(args.jobs, len(payloads))),
+                      maxtasksperchild=1) as pool:
+        handles = [(p, pool.apply_async(_job, (p,))) for p in payloads]
+        for payload, handle in handles:
+            try:
+                rows, found = handle.get()
+            except (IdvgError, SpiceError, OSError) as error:
+                misses.append(f"{payload['netlist_path']}: check did not run ({error})")
+                continue
+            count += len(rows)
+            misses += found
+            worst = max((abs(row[3]) for row in rows), default=float("nan"))
+            print(f"idvg {Path(payload['netlist_path']).stem}: {len(rows)} PMOS, largest error "
+                  f"{worst * 1e3:.4f} mV", file=sys.stderr)
+    for miss in misses:
+        print(f"idvg: {miss}", file=sys.stderr)
+    if misses:
+        raise SystemExit(f"idvg: {len(misses)} misses")
+    print(f"idvg {args.corner}: {count} PMOS shifts within {TOLERANCE * 1e3:g} mV")
+
+
+if __name__ == "__main__":
+    main()

@@ -6,7 +6,7 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 
 | Command | Does |
 |---|---|
-| `make models` | sets up a virtual environment in `.venv`, extracts the cells, characterises them and writes the default library `build/lib/ifaged_hd__tt_025C_1v80.lib`, and solves the threshold shift of the embedded default profile (profiles/automotive_15y.toml) into build/shift/automotive_15y/ |
+| `make models` | sets up a virtual environment in `.venv`, extracts the cells, characterises them and writes the default library `build/lib/ifaged_hd__tt_025C_1v80.lib`, gives every PMOS of dfrtp_1, dlxtp_1 and inv_1 its threshold shift under the embedded default profile (profiles/automotive_15y.toml) in build/shift/automotive_15y/, and writes their aged netlists of ss_150C_1v60__auto15y |
 | `make test` | runs the unit tests, builds the CI sample, runs the project's own checks and then `signoff run signoff/ifaged.toml` |
 
 `.ci/run` installs what it needs, checks the tools below and calls `make test`. `JOBS` sets the number of worker processes (default: the number of cores).
@@ -17,6 +17,7 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 | `make reports/corners.md` | rewrites the report of the kit's shipped corners |
 | `make reports/step_study.md` | reruns the convergence study of the transient step rule on the sample cell |
 | `make reports/solver.md` | reruns the checks of the threshold shift solver and times the default profile |
+| `make reports/stress.md` | rewrites the stress table (SP, kind and dVth of every PMOS) of the default profile |
 | `make clean` | removes build/, the cache with it |
 
 ## Tools
@@ -24,7 +25,8 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 | Tool | Used for |
 |---|---|
 | `signoff` | extraction of the cell netlists (`signoff extract`) and the sign-off of every library (`signoff run`) |
-| libngspice (ngspice 45 shared library) | every transient of the characteriser, and the threshold extraction |
+| libngspice (ngspice 45 shared library) | every transient of the characteriser, the operating points of the stress step, the threshold extraction and the Id-Vg check |
+| patch | applies the planted faults of tests/faults to a copy of the package |
 | yosys, sta (OpenSTA) | read the Liberty inside `signoff run` |
 | magic | the extraction inside `signoff extract` |
 | sky130A in `$PDK_ROOT` | device models, layouts, Liberty headers and index values |
@@ -36,14 +38,35 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | Step | Reads | Writes | Code |
 |---|---|---|---|
 | extract | kit layouts | build/extracted/CELL.spice | `signoff extract` |
-| shift | mission profile, coefficients/nbti.toml, device classes | build/shift/PROFILE/CLASSES.csv | `ifaged shift` |
-| netlists | extracted netlists | build/netlists/CORNER/CELL.sp | `ifaged netlists` |
+| shift | mission profile, coefficients/nbti.toml, extracted netlists | build/shift/PROFILE/CELL.csv (one row per PMOS) | `ifaged shift` (ifaged/stress, ifaged/nbti) |
+| netlists | extracted netlists, shifts of an aged corner | build/netlists/CORNER/CELL.sp | `ifaged netlists` (ifaged/netlist.py) |
 | characterise | netlists, kit header and index values | build/tables/CORNER/CELL.json | `ifaged characterise` |
 | write | tables, cells/*.toml | build/lib/LIBRARY.lib | `ifaged write` |
 | check | tables, signoff/pending | build/reports/characterisation.md, a non-zero exit on a miss | `ifaged.verify` |
 | sign off | signoff/ifaged.toml | build/signoff/ifaged/report.json | `signoff run` |
 
-A fresh netlist is the extracted netlist unchanged. The shift step solves device classes given by hand (tests/cases/classes). The stress and age steps of an aged corner, which give every PMOS its class and carry the shifts into the netlist, are not built yet (see signoff/pending).
+A fresh netlist is the extracted netlist unchanged, byte for byte. The aged netlist moves the gate of every PMOS to a new net behind a DC source of its shift, and leaves the device line otherwise as it was:
+
+    X6 Q a_1283_21__x6 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.3012 ps=2.66 w=1 l=0.15
+    V_X6_dvth a_1283_21__x6 a_1283_21 3.06948e-05
+
+The gate then sits dVth above its driver, which raises |Vth| by exactly dVth. The aged corner names its profile in corners.toml (age), and the age step reads that profile's table. A table row that names no PMOS, a PMOS without a row, or a gate net that differs from the netlist's stops the step, naming the file and the instance.
+
+## Stress of each device
+
+The stress step runs one ngspice session a cell, at tt, the profile's supply and its hottest bin. One transient walks through every combination of input pins and stored state: the state is written (clock edge or open latch with clear and preset off), the combination's clock or enable level is applied and then its other pins, and the combination is held for 1 ms so that nets driven only by leakage reach their DC level. Every net is read at the end of the hold.
+
+| Item | Rule |
+|---|---|
+| stressed | the source-gate voltage, from the higher of the two diffusions, is at least half the supply |
+| PMOS gate net | a level between 0.3 and 0.7 of the supply stops the step, naming the net and the combination; other nets may sit anywhere |
+| combination weight | the product of the profile's pin probabilities and the stationary probability of the stored state; clear, preset and an open latch force the state they give |
+| SP | the sum of the weights of the combinations in which the device is stressed |
+| stored state rate | the lesser of half the clock (or enable) toggles and the toggles of the pins that decide the next state |
+| fast | some pin or stored state with at least 100 toggles a profile cycle changes the device's stress alone; otherwise static |
+| settling | a net that moves by more than 0.1% of the supply over the last 10% of its hold, or an output more than 10% of the supply from the level its function gives, stops the step |
+
+Every distinct class (SP to nine digits, kind) of a run is solved at once, and each cell's table holds instance, gate net, SP, class, kind, N_it (1/cm2) and dVth (mV). NMOS devices get no row. reports/stress.md lists the tables of the default profile.
 
 ## Threshold shift
 
@@ -64,7 +87,7 @@ coefficients/nbti.toml holds every model coefficient with its unit and source, a
 
 A mission profile (profiles/*.toml) gives years, supply, cycle_hours, the gated share, temperature bins with shares of powered time, and the probability and toggle rate of the pins: listed per cell, else the clock setting for clock pins, else default_pin. A pin is fast at 100 toggles per cycle or more. The reader rejects, naming the file and key, a missing or unknown key, shares that do not sum to 1 within 1e-9, a probability outside 0 to 1, a negative rate, a temperature below -273.15 C, an unknown cell or pin, and an enable or latch gate whose probability leaves the stored state undetermined.
 
-`ifaged shift --profile FILE --classes FILE --out FILE` reads device classes (name, SP, fast or static) and writes a CSV of class, SP, kind, N_it (1/cm2) and dVth (mV), with progress on stderr. reports/solver.md gives the solver's checks and the time of the fifteen-year default solve.
+`ifaged shift --profile FILE CELL...` runs the stress step of each cell in its own worker process and writes build/shift/PROFILE/CELL.csv. `ifaged shift --profile FILE --classes FILE --out FILE` solves device classes given by hand (name, SP, fast or static) into one CSV of class, SP, kind, N_it and dVth, for the solver's own report. Both print progress on stderr. reports/solver.md gives the solver's checks and the time of the fifteen-year default solve.
 
 ## Characterisation
 
@@ -106,6 +129,9 @@ Each job prints its progress on stderr: corner, cell, arc, the points done of th
 | `ifaged.verify.pending` | a row of signoff/pending would waive an accuracy gate (signoff arcs, reference or rebuilt) or has no reason of three words |
 | `ifaged.verify.tables` | a delay or transition does not grow with load, or a transition is not positive |
 | `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.md |
+| `ifaged.verify.idvg` | an applied shift differs from its table value by more than 2 mV, or cannot be read |
+
+The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. Until the prefactor A is calibrated the default shifts are below 0.14 mV, so on the default build the check sees a unit error but not a sign or a swapped instance. tests/test_idvg.py repeats it on a case table of 40 to 105 mV with three planted faults (tests/faults/idvg_*.patch), and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
 
 reports/ci_time.md records each item of a CI run on two cores and projects the cost of the six cells at the three corners.
 
@@ -123,7 +149,7 @@ corners.toml holds the library corners. Operating conditions and voltage_map are
 
 | Path | Contents |
 |---|---|
-| ifaged/ | the Python package (nbti, spice, char, liberty, verify) |
+| ifaged/ | the Python package (nbti, stress, netlist, spice, char, liberty, verify) |
 | coefficients/ | nbti.toml, every model coefficient with its unit and source |
 | profiles/ | mission profiles; automotive_15y.toml is the embedded default |
 | ifaged/spice/decks/ | SPICE deck template and .spiceinit |
