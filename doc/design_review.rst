@@ -26,7 +26,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - A transmission-gate PMOS of dfrtp_1 with both diffusions at Q was counted as stressed half the time, which overstates its shift 3.4 times.
      - A device is stressed only where its source-gate voltage, from the higher diffusion, is at least half the supply.
-     - tests/test_stress.py (a transmission-gate PMOS with both diffusions low is relaxed and with either one high is stressed; source-gate voltage 1 uV either side of half the supply; dfrtp_1 under the default profile in ngspice, where X11, gate a_27_47 (!CLK) between a_1108_47 and a_761_289, has SP = 0.5 x 0.999 x 0.04995 from a hand count of its stressed combinations); reports/stress.md
+     - tests/test_stress.py (a transmission-gate PMOS with both diffusions low is relaxed and with either one high is stressed; source-gate voltage 1 uV either side of half the supply; dfrtp_1 under the default profile in ngspice, where X11, gate a_27_47 (!CLK) between a_1108_47 and a_761_289, has SP = 0.5 x 0.999 x 0.05 from a hand count of its stressed combinations, P(CLK = 1) x P(RESET_B = 1) x P(D = 1)); reports/stress.md
    * - O4
      - serious
      - Shifting every PMOS of the calibration chain is a case the flow never makes, so the prefactor came out 2.5 times too small.
@@ -41,7 +41,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - minor
      - The Id-Vg check compared the netlist with itself, so a shift in mV written as V or on the wrong instance passed.
      - The measured shift is compared with the stress table's value for that instance.
-     - ``make checks`` (ifaged.verify.idvg on every PMOS of dfrtp_1, dlxtp_1 and inv_1 at ss_150C_1v60__auto15y); tests/test_idvg.py (a case table of 40 to 105 mV passes; planted patches that write the shift in mV, with the wrong sign or from the next instance each fail; the 2 mV limit at 1.999 and 2.001 mV in both signs; X6 against the model's delvto). At the uncalibrated prefactor the default shifts are below 0.14 mV, so the default build shows only a unit error until ``project:check:calibration`` is closed
+     - ``make checks`` (ifaged.verify.idvg on every PMOS of dfrtp_1, dlxtp_1 and inv_1 at ss_150C_1v60__auto15y); tests/test_idvg.py (a case table of 40 to 105 mV passes; planted patches that write the shift in mV, with the wrong sign or from the next instance each fail; the limit just inside and just past each of its bounds in both signs; the same faults on a case table of the uncalibrated default size, 0.03 to 0.12 mV, after T3; X6 against the model's delvto)
    * - O7
      - minor
      - A 150 C library whose header is read from ss_100C_1v60 states 100 C.
@@ -51,7 +51,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - A node inside an off PMOS stack of dfrtp_1 sits at 0.40 to 0.47 of the supply, so a rule on every net stops the shift step.
      - The level rule applies to PMOS gate nets only.
-     - tests/test_stress.py (gate nets at 0.31, 0.5 and 0.69 of the supply fail naming the net, 0.29 and 0.71 pass, a net that is no gate at 0.45 passes; dfrtp_1 and dlxtp_1 run through all 16 and 8 combinations in ngspice, with nets between 0.1 and 0.9 of the supply that are no PMOS gate). With a 1 ms hold at 150 C the off-stack nodes settle at 0.18 to 0.21 and 0.81 to 0.82 of the supply, not at 0.40 to 0.47 as in the review's case
+     - tests/test_stress.py (gate nets at 0.31, 0.5 and 0.69 of the supply fail naming the net, 0.29 and 0.71 pass, a net that is no gate at 0.45 passes; dfrtp_1 and dlxtp_1 run through all 12 and 6 combinations in ngspice, with nets between 0.1 and 0.9 of the supply that are no PMOS gate). With the 1 ms hold at 150 C of the stress step at acf8b05 the stack nodes of dfrtp_1 read 0.18 to 0.21 and 0.81 to 0.82 of the supply, not 0.40 to 0.47 as in the review's case
    * - L3, B2
      - serious
      - The kit's constraint grids bend by 25 to 49 ps between points, so an 8 ps check fails on most interval middles.
@@ -237,6 +237,46 @@ Building the threshold shift solver changed the plan in two places: the step gro
      - Measured, not a fault: on the default profile the growth factor moves fifteen-year N_it by 0.1%, so 1.1 is needed only for long DC phases.
      - None needed.
      - tests/test_solver.py (halving every step)
+
+Review of the stress build
+--------------------------
+
+Building the stress step filled in what the plan leaves open: the temperature and hold of the operating points, the probability of the stored state, the rate that makes the state fast and the second route of the Id-Vg check. One reviewer, who saw only the requirements, the plan and a statement of these rules, computed the cases T1 to T5 with scripts of their own (their own solver with one temperature, and ngspice on the extracted netlists). The rows give the reviewer's figures unless they name a test or a commit of this project. The reviewer also found that every combination of dfrtp_1 and dlxtp_1 gives the same stressed devices at 150, 125, 85, 25 and -40 C, that every PMOS gate net sits at a rail, and that the 25% band of the delvto route fails a factor of 2 and a sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - serious
+     - The static RESET_B devices of dfrtp_1 (SP = 0.001) were stressed in cycles 999 to 4999 and recovered for the last 479 days, so their N_it at the end of the mission was 21 times below the value with the same days ending at the mission's end. Any SP below one over the cycle count gave no stressed cycle at all.
+     - The shift tables take the greatest N_it of the mission, which does not depend on where the stressed cycles fall, and cycle k is stressed when ceil((k+1) SP) > ceil(k SP), so cycle 0 always is. The plan's floor rule and its end-of-mission value are replaced. X20 and X25 of dfrtp_1 moved from 0.00091 to 0.0193 mV at the uncalibrated prefactor (reports/stress.md).
+     - tests/test_solver.py (the greatest N_it of a static class at SP = 0.002 is the same with its stressed cycles counted from either end, and over ten times its end value; SP = 1e-4 gets cycle 0; the cycle rule at 0.25 and 1e-4)
+   * - T2
+     - serious
+     - The stationary P(Q = 1) = P(D) P(RESET_B) was multiplied by P(RESET_B) again in the RESET_B high combinations. At RESET_B = 0.5 this halved the SP of X6, X11, X16 and X18 (X6 0.0125 for 0.025).
+     - Inputs that force the state hold only that state, and a free state is 1 with the probability that keeps the stationary value as the marginal (P(D) for dfrtp_1 with RESET_B high).
+     - tests/test_stress.py (X6 at 0.5 x 0.05 with RESET_B at 0.5 in ngspice; the state is P(D) among RESET_B high combinations at 0.999 and 0.5; the marginal stays 0.04995)
+   * - T3
+     - serious
+     - With the uncalibrated default shifts of at most 0.14 mV, a lost, mis-signed or swapped shift stays inside 2 mV, so the check on the default build cannot fail on them.
+     - The limit is the least of 2 mV and the greater of 1% of the shift and 1 uV. The reading error of the default build is about 0.05 uV.
+     - tests/test_idvg.py (the three planted faults on a case table of 0.03 to 0.12 mV; the limit either side of each bound)
+   * - T4
+     - minor
+     - In an open latch Q follows D, so the state rate is not an upper bound there. With GATE at 60 toggles a day and D fast, the step gave X8, X10 and X12 of dlxtp_1 as static (run here before the fix), because flipping D in an open combination found no combination with the old state.
+     - A pin that moves the inputs into an assignment that forces the state reaches that assignment's one combination.
+     - tests/test_stress.py (dlxtp_1 with GATE static and D fast: X8, X10 and X12 fast, X5 static)
+   * - T5
+     - minor
+     - At a profile whose hottest bin is 25 C, nets that only leakage drives still moved by 17.8 mV over the last 10% of a 1 ms hold, and the step stopped.
+     - A net that still moves gets the whole transient again with a hold of 10 ms, then 100 ms, and fails after that. Edges are 0.5 ns and the largest step 50 us, because a larger step made ngspice's least step exceed the edges at 10 ms.
+     - tests/test_stress.py (a single 25 C bin holds 10 ms and gives the table of the default profile)
 
 Delay and slew side states
 --------------------------

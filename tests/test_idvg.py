@@ -67,13 +67,23 @@ def test_sweep_and_current_of_unequal_length_fail():
 TABLE = {"X1": {"dvth": 0.050}, "X2": {"dvth": 0.060}}
 
 
-@pytest.mark.parametrize("error, misses", [(1.999e-3, 0), (-1.999e-3, 0), (2.001e-3, 1),
-                                           (-2.001e-3, 1)])
-def test_two_millivolt_limit(error, misses):
-    rows, found = idvg.compare({"X1": 0.050 + error, "X2": 0.060}, TABLE, "case.sp")
-    assert len(found) == misses and len(rows) == 2
-    if misses:
-        assert "X1" in found[0] and "case.sp" in found[0]
+# the limit is the least of 2 mV and the greater of 1% of the shift and 1 uV
+@pytest.mark.parametrize("shift_volts, edge", [(0.300, 2e-3), (0.050, 0.5e-3), (0.05e-3, 1e-6)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_limit_just_inside_and_just_past(shift_volts, edge, sign):
+    table = {"X1": {"dvth": shift_volts}}
+    for share, misses in ((0.999, 0), (1.001, 1)):
+        rows, found = idvg.compare({"X1": shift_volts + sign * share * edge}, table, "case.sp")
+        assert len(found) == misses and len(rows) == 1
+        if misses:
+            assert found[0].startswith("case.sp: X1 shifts by")
+
+
+def test_limit_picks_the_right_bound_either_way():
+    assert idvg.limit(0.300) == 2e-3 and idvg.limit(0.150) == pytest.approx(1.5e-3, rel=1e-12)
+    assert idvg.limit(0.5e-4) == 1e-6 and idvg.limit(2e-4) == pytest.approx(2e-6, rel=1e-12)
+    assert idvg.limit(0.0) == 1e-6
+    assert idvg.limit(-0.05) == idvg.limit(0.05)
 
 
 def test_swapped_shifts_miss_on_both_devices():
@@ -93,12 +103,13 @@ def corner():
     return corners.find_corner(AGED, corners.CORNERS_TOML)
 
 
-def aged_build(tmp_path, cell, package=ROOT):
+def aged_build(tmp_path, cell, package=ROOT, first_mv=40.0, step_mv=5.0):
     """extracted netlist, a case table and the aged netlist written by package's age step"""
     source = tmp_path / "build" / "extracted" / f"{cell}.spice"
     source.parent.mkdir(parents=True, exist_ok=True)
     source.write_bytes(extracted_netlist(cell).read_bytes())
-    table = write_case_table(source, tmp_path / "build" / "shift" / "automotive_15y" / f"{cell}.csv")
+    table = write_case_table(source, tmp_path / "build" / "shift" / "automotive_15y" / f"{cell}.csv",
+                             first_mv, step_mv)
     done = subprocess.run([sys.executable, "-m", "ifaged", "netlists", "--corner", AGED, cell],
                           cwd=tmp_path, capture_output=True, text=True,
                           env=dict(os.environ, PYTHONPATH=str(package)))
@@ -119,7 +130,7 @@ def test_every_pmos_of_three_cells_carries_its_shift(tmp_path):
         aged_build(tmp_path, cell)
     done = check(tmp_path, DFRTP, DLXTP, INV)
     assert done.returncode == 0, done.stderr
-    assert "24 PMOS shifts within 2 mV" in done.stdout
+    assert "24 PMOS shifts within 2 mV and 1%" in done.stdout
 
 
 def faulty_package(tmp_path, fault):
@@ -138,16 +149,27 @@ def faulty_package(tmp_path, fault):
     return copy
 
 
-# the case table gives X3 40 mV and X6 45 mV
-@pytest.mark.parametrize("fault, words", [
-    ("idvg_millivolts", "X3: aged: |Id| crosses"),
-    ("idvg_sign", "X3 shifts by -40.000 mV, the table gives 40.000 mV"),
-    ("idvg_instance", "X3 shifts by 45.000 mV, the table gives 40.000 mV")])
-def test_planted_shift_errors_fail_the_check(tmp_path, fault, words):
-    aged_build(tmp_path, DFRTP, package=faulty_package(tmp_path, fault))
+# the case table gives X3 40 mV and X6 45 mV, or at the size of today's uncalibrated default
+# shifts, X3 0.03 mV and X6 0.037 mV
+@pytest.mark.parametrize("fault, words, small", [
+    ("idvg_millivolts", "X3: aged: |Id| crosses", False),
+    ("idvg_sign", "X3 shifts by -40.0000 mV, the table gives 40.0000 mV", False),
+    ("idvg_instance", "X3 shifts by 45.0000 mV, the table gives 40.0000 mV", False),
+    ("idvg_millivolts", "X3 shifts by 30.0000 mV, the table gives 0.0300 mV", True),
+    ("idvg_sign", "X3 shifts by -0.0300 mV, the table gives 0.0300 mV", True),
+    ("idvg_instance", "X3 shifts by 0.0370 mV, the table gives 0.0300 mV", True)])
+def test_planted_shift_errors_fail_the_check(tmp_path, fault, words, small):
+    sizes = (0.03, 0.007) if small else (40.0, 5.0)
+    aged_build(tmp_path, DFRTP, faulty_package(tmp_path, fault), *sizes)
     done = check(tmp_path, DFRTP)
     assert done.returncode != 0
-    assert f"{DFRTP}.sp: {words}" in done.stderr
+    assert f"{DFRTP}.sp: {words}" in done.stderr, done.stderr
+
+
+def test_small_shifts_pass_unfaulted(tmp_path):
+    aged_build(tmp_path, DFRTP, ROOT, 0.03, 0.007)
+    done = check(tmp_path, DFRTP)
+    assert done.returncode == 0, done.stderr
 
 
 def test_missing_aged_netlist_fails_naming_it(tmp_path):

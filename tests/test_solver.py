@@ -219,7 +219,9 @@ def test_phase_without_a_first_step_fails():
 
 def test_static_low_cycles_are_spread_evenly():
     low = [cycle for cycle in range(40) if solver.low_cycle(0.25, cycle)]
-    assert low == [3, 7, 11, 15, 19, 23, 27, 31, 35, 39]
+    assert low == [0, 4, 8, 12, 16, 20, 24, 28, 32, 36]
+    # a rare level still gets its first cycle
+    assert [cycle for cycle in range(5479) if solver.low_cycle(1e-4, cycle)] == [0]
     assert not any(solver.low_cycle(0.0, cycle) for cycle in range(1000))
     assert all(solver.low_cycle(1.0, cycle) for cycle in range(1000))
 
@@ -268,9 +270,46 @@ def test_a_mission_without_gating_is_one_phase():
 def test_static_stress_days_stay_explicit():
     _, phases = cycle_phases(0.001, "static")
     stressed = [phase for phase in phases if phase.multipliers[0] > 0]
-    # cycles 999, 1999, 2999, 3999 and 4999 of the 5478.75
-    assert len(stressed) == 5
+    # cycles 0, 1000, 2000, 3000, 4000 and 5000 of the 5478.75
+    assert len(stressed) == 6
+    assert stressed[0].label == "cycle 0 powered" and stressed[-1].label == "cycle 5000 powered"
     assert all(phase.seconds == pytest.approx(0.5 * 86400.0) for phase in stressed)
+
+
+def static_mission(monkeypatch=None, years=3.0, probability=0.002, mirrored=False):
+    profile = profiles.load()
+    profile = profile.__class__(**{**profile.__dict__, "years": years})
+    if mirrored:
+        # the same stressed cycles counted from the last one
+        cycles = math.ceil(profile.mission_seconds / profile.cycle_seconds)
+        rule = solver.stressed_cycle
+        monkeypatch.setattr(solver, "stressed_cycle", lambda p, k: rule(p, cycles - 1 - k))
+    phases = solver.mission_phases(profile, [(probability, "static"), (0.5, "fast")],
+                                   COEFFICIENTS)
+    constant = COEFFICIENTS.interface_constant(profile.supply)
+    return solver.solve(phases, constant, COEFFICIENTS.species, 2, record=True), phases
+
+
+def test_greatest_n_it_of_a_static_class_does_not_hang_on_placement(monkeypatch):
+    spread, phases = static_mission()
+    assert [p.label for p in phases if p.multipliers[0] == 1.0] == [
+        "cycle 0 powered", "cycle 500 powered", "cycle 1000 powered"]
+    history = np.array(spread.history)
+    assert np.array_equal(spread.peak, history.max(axis=0))
+    # 95 days of recovery after the last stressed day leave under a tenth of the peak
+    assert spread.traps[0] < 0.1 * spread.peak[0]
+    # a fast class peaks at the end of its last powered half, above its value at the end
+    assert spread.traps[1] < spread.peak[1] < 1.05 * spread.traps[1]
+    mirrored, _ = static_mission(monkeypatch, mirrored=True)
+    assert mirrored.peak[0] == pytest.approx(spread.peak[0], rel=1e-9)
+    assert mirrored.traps[0] > 5 * spread.traps[0]
+
+
+def test_rare_static_level_still_gets_a_shift():
+    # 0.0365 of a day's worth in one year: one stressed cycle, not none
+    result, phases = static_mission(years=1.0, probability=1e-4)
+    assert [p.label for p in phases if p.multipliers[0] == 1.0] == ["cycle 0 powered"]
+    assert result.peak[0] > 0
 
 
 def test_averaged_tail_uses_the_time_weighted_multiplier():

@@ -124,12 +124,25 @@ def test_weights_sum_to_one_and_carry_the_stationary_state():
     profile = profiles.load()
     description = profiles.cells.load(DFRTP)
     found = rule.combinations(description, profile)
-    assert len(found) == 16
+    # RESET_B = 0 forces the state, so its four input assignments hold one state each
+    assert len(found) == 12
     assert math.fsum(c.weight for c in found) == pytest.approx(1.0, abs=1e-12)
     # P(Q = 1) from D = 0.05 and RESET_B = 0.999: Q is written 1 only by D = 1 with RESET_B high
     hand = 0.05 * 0.999
     assert math.fsum(c.weight for c in found if c.values["IQ"] == 1) == pytest.approx(hand,
                                                                                       rel=1e-12)
+    assert all(c.values["IQ"] == 0 for c in found if c.values["RESET_B"] == 0)
+
+
+@pytest.mark.parametrize("reset", [0.999, 0.5])
+def test_clear_pin_is_counted_once(reset):
+    profile = profiles.load(CASES / "profiles" / "reset_half.toml") if reset == 0.5 \
+        else profiles.load()
+    found = rule.combinations(profiles.cells.load(DFRTP), profile)
+    # with RESET_B high the stored state is D's level, whatever RESET_B's probability
+    high = [c for c in found if c.values["RESET_B"] == 1]
+    one = math.fsum(c.weight for c in high if c.values["IQ"] == 1)
+    assert one / math.fsum(c.weight for c in high) == pytest.approx(0.05, rel=1e-12)
 
 
 # state rate: the lesser of the active edges and the toggles of the deciding pins
@@ -173,7 +186,8 @@ import json, sys
 from ifaged.nbti import profile as profiles
 from ifaged.stress import cell
 cell_name, profile_path, netlist, run_dir = sys.argv[1:5]
-found = cell.stress(cell_name, profiles.load(profile_path), netlist, run_dir)
+found = cell.stress(cell_name, profiles.load(profile_path), netlist, run_dir,
+                    lambda text: print(text, file=sys.stderr))
 json.dump({"devices": [[d.instance, d.gate, d.sp, d.kind] for d in found["devices"]],
            "points": [[c.values, c.weight, volts] for c, volts in found["points"]]},
           sys.stdout)
@@ -208,21 +222,21 @@ def test_dfrtp_1_default_profile_against_hand_counts(tmp_path):
     state = 0.05 * 0.999
 
     # the slave transmission-gate pmos (gate !CLK, both diffusions at Q) conducts only with
-    # CLK = 1, and is biased only when Q = 1, which RESET_B = 0 forbids
-    assert devices["X11"][:2] == ("a_27_47", pytest.approx(0.5 * 0.999 * state, rel=1e-9))
+    # CLK = 1, and is biased only when Q = 1, which needs RESET_B = 1 and then D's level
+    assert devices["X11"][:2] == ("a_27_47", pytest.approx(0.5 * state, rel=1e-9))
     # the output pull-up is stressed when Q = 1
-    assert devices["X6"] == ("a_1283_21", pytest.approx(0.999 * state, rel=1e-9), "fast")
+    assert devices["X6"] == ("a_1283_21", pytest.approx(state, rel=1e-9), "fast")
     assert devices["X7"] == ("CLK", pytest.approx(0.5, rel=1e-12), "fast")
     assert devices["X8"] == ("D", pytest.approx(0.95, rel=1e-12), "fast")
     assert devices["X20"] == ("RESET_B", pytest.approx(0.001, rel=1e-9), "static")
     assert devices["X25"] == ("RESET_B", pytest.approx(0.001, rel=1e-9), "static")
-    assert len(devices) == 14 and len(points) == 16
+    assert len(devices) == 14 and len(points) == 12
 
 
 def test_stack_nodes_between_the_rails_do_not_stop_the_step(tmp_path):
     # nets that no device drives in a combination settle between the rails, and only gate
     # nets are held to the band; dfrtp_1 and dlxtp_1 run through every combination
-    for cell, count in ((DFRTP, 16), (DLXTP, 8)):
+    for cell, count in ((DFRTP, 12), (DLXTP, 6)):
         devices, points = stress_of(tmp_path, cell, name=cell)
         assert len(points) == count
         middle = {net for _, _, volts in points for net, value in volts.items()
@@ -311,3 +325,28 @@ def test_latch_gate_held_closed_stops_the_shift(tmp_path, probability, fails):
     else:
         # the profile passes and the step stops later, on the missing netlist
         assert "nokit/extracted" in done.stderr
+
+
+def test_pull_up_on_q_with_reset_low_half_the_days(tmp_path):
+    devices, _ = stress_of(tmp_path, DFRTP, CASES / "profiles" / "reset_half.toml")
+    # Q = 1 needs RESET_B = 1 and then D = 1
+    assert devices["X6"][1:] == (pytest.approx(0.5 * 0.05, rel=1e-9), "fast")
+
+
+def test_open_latch_lets_a_fast_data_pin_change_devices_on_q(tmp_path):
+    # GATE toggles 60 times a day, so it is static, and D is fast: in the open days Q follows
+    # D, so the devices on Q are fast
+    devices, _ = stress_of(tmp_path, DLXTP, CASES / "profiles" / "latch_slow_gate.toml")
+    assert devices["X5"] == ("GATE", pytest.approx(0.5, rel=1e-12), "static")
+    for instance in ("X8", "X10", "X12"):
+        assert devices[instance][2] == "fast"
+
+
+def test_cool_profile_holds_longer_and_gives_the_same_table(tmp_path):
+    # at 25 C nodes that only leakage drives still move after 1 ms, so the step holds 10 ms
+    cool = stress_run(tmp_path, DFRTP, CASES / "profiles" / "cool.toml", name="cool")
+    assert cool.returncode == 0, cool.stderr
+    assert "still moves" in cool.stderr and "each held 10 ms" in cool.stderr
+    devices, _ = stress_of(tmp_path, DFRTP, name="hot")
+    found = json.loads(cool.stdout)["devices"]
+    assert {i: (g, pytest.approx(sp, rel=1e-12), k) for i, g, sp, k in found} == devices

@@ -159,10 +159,13 @@ def render(rows, fifteen, timing, classes, coefficients, profile_path, classes_p
     if not coefficients.prefactor_calibrated:
         lines += ["The prefactor A of coefficients/nbti.toml is not calibrated yet, so the shifts "
                   "below show the solver's relative results only, not sky130 values.", ""]
-    lines += ["| Class | SP | Kind | N_it (1/cm2) | dVth (mV) |", "|---|---|---|---|---|"]
-    for (name, probability, kind), traps in zip(classes, fifteen.traps):
+    lines += ["The shift tables take the greatest N_it of the mission, which for a static class "
+              "is reached at the end of its last stressed cycle.", "",
+              "| Class | SP | Kind | N_it at the end (1/cm2) | Greatest N_it (1/cm2) | "
+              "dVth (mV) |", "|---|---|---|---|---|---|"]
+    for (name, probability, kind), traps, peak in zip(classes, fifteen.traps, fifteen.peak):
         lines.append(f"| {name} | {probability:g} | {kind} | {traps * 1e14:.4g} | "
-                     f"{coefficients.shift(float(traps)) * 1e3:.4g} |")
+                     f"{peak * 1e14:.4g} | {coefficients.shift(float(peak)) * 1e3:.4g} |")
     lines.append("")
     return "\n".join(lines)
 

@@ -44,14 +44,16 @@ def load_classes(path):
 
 def shifts(profile, classes, coefficients, explicit_cycles=solver.EXPLICIT_CYCLES,
            progress=None):
-    """N_it in 1/nm2 and dVth in V of every class at the end of the mission"""
+    """N_it in 1/nm2 and dVth in V of every class, the greatest it reaches in the mission"""
     phases = solver.mission_phases(profile, [(p, kind) for _, p, kind in classes], coefficients,
                                    explicit_cycles)
     constant = coefficients.interface_constant(profile.supply)
     result = solver.solve(phases, constant, coefficients.species, len(classes),
                           progress=progress)
+    # a static class recovers after its last stressed cycle, so the library takes the
+    # greatest N_it of the mission, not the value at its end
     rows = []
-    for (name, probability, kind), traps in zip(classes, result.traps):
+    for (name, probability, kind), traps in zip(classes, result.peak):
         rows.append({"class": name, "sp": probability, "kind": kind, "n_it": float(traps),
                      "dvth": coefficients.shift(float(traps))})
     return rows, result, phases

@@ -20,6 +20,7 @@ CYCLE_FIRST_STEP_SHARE = 1e-2
 EXPLICIT_CYCLES = 20000
 FINAL_CYCLES = 10
 MAX_PHASES = 100000
+CYCLE_SLACK = 1e-9
 # stress boundary
 NEWTON_ITERATIONS = 60
 NEWTON_TOLERANCE = 1e-13
@@ -52,6 +53,7 @@ class Result:
     seconds: float
     times: list = field(default_factory=list)
     history: list = field(default_factory=list)
+    peak: np.ndarray = None
 
 
 class Grid:
@@ -141,6 +143,7 @@ def solve(phases, constant, species, classes, length=None, step_scale=1.0, growt
     grid = Grid(length or DOMAIN_FACTOR * math.sqrt(total))
     profile = np.zeros((grid.widths.size, classes))
     traps = np.zeros(classes)
+    peak = np.zeros(classes)
     result = Result(traps, 0, 0.0)
     started = time.process_time()
     elapsed = 0.0
@@ -157,6 +160,7 @@ def solve(phases, constant, species, classes, length=None, step_scale=1.0, growt
             stressed = multipliers > 0
             boundary[stressed] = multipliers[stressed] * (constant / traps[stressed]) ** species
             profile = zero + np.outer(unit, boundary)
+            np.maximum(peak, traps, out=peak)
             result.steps += 1
             if record:
                 elapsed += tau
@@ -165,6 +169,7 @@ def solve(phases, constant, species, classes, length=None, step_scale=1.0, growt
         if progress is not None:
             progress(number + 1, len(phases), result.steps)
     result.traps = traps
+    result.peak = peak
     result.seconds = time.process_time() - started
     return result
 
@@ -172,8 +177,12 @@ def solve(phases, constant, species, classes, length=None, step_scale=1.0, growt
 # mission profile
 
 def low_cycle(probability, cycle):
-    """static nodes spend whole cycles low, spread evenly over the mission"""
-    return math.floor((cycle + 1) * probability) > math.floor(cycle * probability)
+    """static nodes spend whole cycles low, spread evenly over the mission from its first
+    cycle, so any probability above 0 gives at least one"""
+    # a product a rounding error above a whole number counts as that number, so that 0.001
+    # and 1 - 0.999 pick the same cycles
+    return (math.ceil((cycle + 1) * probability - CYCLE_SLACK)
+            > math.ceil(cycle * probability - CYCLE_SLACK))
 
 
 def stressed_cycle(probability, cycle):

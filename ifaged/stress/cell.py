@@ -23,7 +23,9 @@ def stress(name, profile, netlist_path, run_dir, progress=None):
         progress)
     fast = {variable for variable, rate in rule.rates(description, profile).items()
             if profile.is_fast(rate)}
-    devices = rule.device_stress(netlist.pmos(), points, profile.supply, fast,
+    group = rule.stored(description)
+    state = group[1]["state"][0] if group else None
+    devices = rule.device_stress(netlist.pmos(), points, profile.supply, fast, state,
                                  where=f"{netlist.path}: ")
     return {"cell": description["cell"], "devices": devices, "points": points,
             "netlist": str(netlist.path)}

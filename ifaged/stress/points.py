@@ -12,11 +12,14 @@ from ifaged.stress import rule
 from ifaged.stress.rule import StressError
 
 PROCESS = "tt"
-EDGE = 50e-12
-STEP = 2e-9
+EDGE = 0.5e-9
+STEP = 4e-9
+# a larger step lets ngspice's least step outgrow the edges, and a long hold then fails to start
+MAX_STEP = 5e-5
 # each combination is held long enough for nodes that only leakage drives to reach their
-# dc level, and a net still moving between the two reads of the hold is an error
-HOLD = 1e-3
+# dc level. a net still moving between the two reads of the hold gets the next, longer hold,
+# and fails after the last one
+HOLDS = (1e-3, 1e-2, 1e-1)
 SETTLE_READ = 0.9
 SETTLED_SHARE = 1e-3
 # outputs must sit this close to the rail their function gives
@@ -53,7 +56,7 @@ def _writer(description, inputs, state):
     raise StressError(f"{description['cell']}: no input levels store {state}")
 
 
-def schedule(description, combinations):
+def schedule(description, combinations, hold):
     """input levels step by step, each combination's last step held, and the hold of each"""
     inputs = rule.inputs(description)
     group = rule.stored(description)
@@ -74,20 +77,21 @@ def schedule(description, combinations):
         reads.append(len(steps) - 1)
     times = [0.0]
     for number in range(1, len(steps)):
-        times.append(times[-1] + (HOLD if number - 1 in reads else STEP))
-    stop = times[-1] + HOLD
+        times.append(times[-1] + (hold if number - 1 in reads else STEP))
+    stop = times[-1] + hold
     return steps, times, reads, stop
 
 
-def pwl(name, steps, times, supply):
+def pwl(name, steps, times, supply, stop):
     level = steps[0][name]
     points = [(0.0, level)]
     for step, start in zip(steps[1:], times[1:]):
         if step[name] != level:
             points += [(start, level), (start + EDGE, step[name])]
             level = step[name]
+    points.append((2 * stop, level))
     text = " ".join(f"{t:.9e} {v * supply:.6g}" for t, v in points)
-    return f"v{name.lower()} {name.lower()} 0 pwl({text})"
+    return f"alter @v{name.lower()}[pwl] = [ {text} ]"
 
 
 def vector_name(net, ports):
@@ -104,7 +108,6 @@ def operating_points(description, netlist_path, combinations, supply, temperatur
     if set(netlist.ports) != pins:
         raise StressError(f"{netlist.path}: ports {' '.join(netlist.ports)} differ from the "
                           f"pins of {cell}")
-    steps, times, reads, stop = schedule(description, combinations)
 
     # deck
     inputs = rule.inputs(description)
@@ -116,38 +119,56 @@ def operating_points(description, netlist_path, combinations, supply, temperatur
         "cell.sp", title=f"{cell} operating points", models=decks.model_lines(PROCESS),
         temperature=temperature, vdd=supply, netlist=netlist.path.resolve(),
         ports=" ".join(port.lower() for port in netlist.ports), cell=cell,
-        sources="\n".join(pwl(name, steps, times, supply) for name in inputs), loads="")
+        sources="\n".join(f"v{name.lower()} {name.lower()} 0 pwl(0 0 1 0)" for name in inputs),
+        loads="")
     (run_dir / "points.sp").write_text(text)
-
-    # one transient through every combination
-    started = time.time()
     session = Session()
     session.load(text)
     nets = sorted(netlist.nets)
     names = {net: vector_name(net, netlist.ports) for net in nets}
-    data = session.transient(STEP / 20, stop, HOLD / 20, sorted(set(names.values())))
-    if progress:
-        progress(f"{cell}: {len(combinations)} combinations in one transient, "
-                 f"{time.time() - started:.1f} s")
 
-    # read each combination at the end of its hold
+    # one transient through every combination, held longer while a net still moves
+    for number, hold in enumerate(HOLDS):
+        started = time.time()
+        steps, times, reads, stop = schedule(description, combinations, hold)
+        for name in inputs:
+            session.command(pwl(name, steps, times, supply, stop))
+        data = session.transient(STEP / 20, stop, min(hold / 20, MAX_STEP),
+                                  sorted(set(names.values())))
+        if progress:
+            progress(f"{cell}: {len(combinations)} combinations in one transient, each held "
+                     f"{hold * 1e3:g} ms, {time.time() - started:.1f} s")
+        try:
+            return netlist, _read(description, netlist, combinations, data, names, times, reads,
+                                  stop, supply)
+        except Unsettled as error:
+            if number == len(HOLDS) - 1:
+                raise StressError(f"{error} after the longest hold") from None
+            if progress:
+                progress(f"{cell}: {error}, holding longer")
+
+
+class Unsettled(StressError):
+    pass
+
+
+def _read(description, netlist, combinations, data, names, times, reads, stop, supply):
+    """every net at the end of each hold, with the settling and output checks"""
     points = []
-    outputs = [name for name, pin in description["pins"].items() if pin["direction"] == "output"]
     for combination, read in zip(combinations, reads):
         end = (times[read + 1] if read + 1 < len(times) else stop) - READ_BEFORE
         early = times[read] + SETTLE_READ * (end - times[read])
         volts = {}
-        for net in nets:
-            wave = data[names[net]]
-            value, before = np.interp([end, early], data["time"], wave)
+        for net, name in names.items():
+            value, before = np.interp([end, early], data["time"], data[name])
             if abs(value - before) > SETTLED_SHARE * supply:
-                raise StressError(f"{netlist.path}: {combination.label()}: net {net} still moves "
-                                  f"({before:.4f} to {value:.4f} V over the last "
-                                  f"{(end - early) * 1e6:.0f} us of the hold)")
+                raise Unsettled(f"{netlist.path}: {combination.label()}: net {net} still moves "
+                                f"({before:.4f} to {value:.4f} V over the last "
+                                f"{(end - early) * 1e6:.0f} us of the hold)")
             volts[net] = float(value)
         for name, level in rule.expected_outputs(description, combination.values).items():
             if abs(volts[name] - level * supply) > RAIL_SHARE * supply:
                 raise StressError(f"{netlist.path}: {combination.label()}: output {name} reads "
                                   f"{volts[name]:.4f} V where its function gives {level}")
         points.append((combination, volts))
-    return netlist, points
+    return points

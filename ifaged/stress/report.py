@@ -33,11 +33,15 @@ def render(profile, coefficients, entries, commit):
         f"{profile.gated:g} of the time). The operating points were read in one ngspice session "
         f"a cell, at tt and {stress_cell.temperature(profile):g} C (the hottest bin), after each "
         f"combination of input pins and stored state had been held for "
-        f"{stress_cell.operating.HOLD * 1e3:g} ms. A PMOS is stressed in a combination when its "
+        f"{stress_cell.operating.HOLDS[0] * 1e3:g} ms (longer, up to "
+        f"{stress_cell.operating.HOLDS[-1] * 1e3:g} ms, where a net still moved). "
+        f"A PMOS is stressed in a combination when its "
         f"source-gate voltage, from the higher diffusion, is at least "
         f"{rule.STRESS_SHARE:g} of the supply. SP sums the probabilities of its stressed "
-        f"combinations, each the product of the pin probabilities and the stationary "
-        f"probability of the stored state. A device is fast when a pin or a stored state that "
+        f"combinations. A combination's probability is the product of its pin probabilities "
+        f"and of the probability of its stored state, which clear, preset or an open latch "
+        f"force and which elsewhere keeps the stationary P(Q = 1) of the profile as the "
+        f"marginal. A device is fast when a pin or a stored state that "
         f"toggles at least {profiles.FAST_TOGGLES} times a profile cycle can change its stress "
         f"alone. The tables come from the build of commit {commit}.",
         "",

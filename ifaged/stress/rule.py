@@ -8,6 +8,7 @@ from ifaged.nbti import profile as profiles
 # share of the supply; a pmos gate net inside the band is an error
 STRESS_SHARE = 0.5
 GATE_BAND = (0.3, 0.7)
+STATE_SLACK = 1e-9
 
 
 class StressError(ValueError):
@@ -46,26 +47,50 @@ def inputs(description):
     return [name for name, pin in description["pins"].items() if pin["direction"] == "input"]
 
 
+def forced(description, values):
+    """the state that clear, preset or an open latch force on these inputs, else None"""
+    group = stored(description)
+    if group is None:
+        return None
+    name = group[1]["state"][0]
+    low, high = (expected_state(description, dict(values, **{name: level})) for level in (0, 1))
+    return low if low == high else None
+
+
 def combinations(description, profile):
-    """every assignment of the input pins and the stored state, with its probability"""
+    """every assignment of the input pins, each with every stored state the inputs leave
+    free, and its probability
+
+    Inputs that force the state (clear, preset, an open latch) give one combination with the
+    forced state. Elsewhere the state is 1 with the probability that leaves the stationary
+    P(state = 1) of the profile as the marginal, so the clear pin is not counted twice."""
     probabilities = profile.probabilities(description)
     names = inputs(description)
     group = stored(description)
-    states = [None]
-    if group is not None:
-        one = profiles.stationary(description, probabilities)
-        states = [(0, 1.0 - one), (1, one)]
-    result = []
+    assignments = []
     for values in cells.assignments(names):
         weight = math.prod(probabilities[name] if values[name] else 1.0 - probabilities[name]
                            for name in names)
-        for state in states:
-            entry = dict(values)
-            share = 1.0
-            if state is not None:
-                entry[group[1]["state"][0]] = state[0]
-                share = state[1]
-            result.append(Combination(entry, weight * share))
+        assignments.append((values, weight, forced(description, values)))
+    if group is None:
+        return [Combination(values, weight) for values, weight, _ in assignments]
+
+    state = group[1]["state"][0]
+    one = profiles.stationary(description, probabilities)
+    free = math.fsum(weight for _, weight, level in assignments if level is None)
+    forced_one = math.fsum(weight for _, weight, level in assignments if level == 1)
+    held = (one - forced_one) / free if free > 0 else 0.0
+    if not -STATE_SLACK <= held <= 1.0 + STATE_SLACK:
+        raise StressError(f"{description['cell']}: stationary P({state} = 1) of {one:.6g} "
+                          f"cannot be met with {forced_one:.6g} forced to 1 and {free:.6g} free")
+    held = min(max(held, 0.0), 1.0)
+    result = []
+    for values, weight, level in assignments:
+        if level is not None:
+            result.append(Combination(dict(values, **{state: level}), weight))
+            continue
+        for stored_level, share in ((0, 1.0 - held), (1, held)):
+            result.append(Combination(dict(values, **{state: stored_level}), weight * share))
     return result
 
 
@@ -97,9 +122,17 @@ class DeviceStress:
     kind: str
 
 
-def device_stress(devices, points, supply, fast, where=""):
+def device_stress(devices, points, supply, fast, state=None, where=""):
     """SP and fast or static of every pmos; points pairs each Combination with its net
-    voltages, fast names the variables (pins and state) that toggle fast"""
+    voltages, fast names the variables (pins and state) that toggle fast, state names the
+    stored state variable"""
+    def inputs_of(values):
+        return tuple(sorted((k, v) for k, v in values.items() if k != state))
+
+    # inputs that force the state hold one combination, which a pin flipped into them reaches
+    forcing = {}
+    for combination, _ in points:
+        forcing.setdefault(inputs_of(combination.values), []).append(combination)
     result = []
     for device in devices:
         flags = []
@@ -120,6 +153,10 @@ def device_stress(devices, points, supply, fast, where=""):
                     continue
                 other = dict(combination.values, **{name: 1 - combination.values[name]})
                 partner = keyed.get(tuple(sorted(other.items())))
+                if partner is None and name != state:
+                    reached = forcing.get(inputs_of(other), [])
+                    if len(reached) == 1:
+                        partner = keyed[tuple(sorted(reached[0].values.items()))]
                 if partner is not None and partner != flag:
                     kind = "fast"
         result.append(DeviceStress(device.instance, device.gate, min(sp, 1.0), kind))

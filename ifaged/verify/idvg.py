@@ -12,10 +12,14 @@ from ifaged.nbti import shift
 from ifaged.spice import deck as decks
 from ifaged.spice.ngspice import Session, SpiceError
 
-# constant-current criterion per square, drain bias and the shift tolerance
+# constant-current criterion per square, drain bias and the shift tolerance. a series source
+# shifts exactly, so the limit is also held to a share of the shift with a floor for the
+# reading, and a small shift that is lost, mis-signed or swapped still fails
 CURRENT_PER_SQUARE = 100e-9
 DRAIN_VOLTS = 0.05
 TOLERANCE = 2e-3
+TOLERANCE_SHARE = 0.01
+TOLERANCE_FLOOR = 1e-6
 SWEEP_STEP = 1e-3
 # a second route, the model's own delvto, moves the constant-current gate voltage by a little
 # less than its value, so it only has to land within this share of the shift
@@ -108,13 +112,18 @@ def compare(measured, table, path=""):
         if instance not in measured:
             misses.append(f"{path}: {instance} of the table is not a PMOS of the netlist")
             continue
-        error = measured[instance] - table[instance]["dvth"]
-        rows.append((instance, table[instance]["dvth"], measured[instance], error))
-        if not abs(error) <= TOLERANCE:
-            misses.append(f"{path}: {instance} shifts by {measured[instance] * 1e3:.3f} mV, "
-                          f"the table gives {table[instance]['dvth'] * 1e3:.3f} mV "
-                          f"(error {error * 1e3:+.3f} mV, limit {TOLERANCE * 1e3:g} mV)")
+        expected = table[instance]["dvth"]
+        error = measured[instance] - expected
+        rows.append((instance, expected, measured[instance], error))
+        if not abs(error) <= limit(expected):
+            misses.append(f"{path}: {instance} shifts by {measured[instance] * 1e3:.4f} mV, "
+                          f"the table gives {expected * 1e3:.4f} mV (error "
+                          f"{error * 1e3:+.4f} mV, limit {limit(expected) * 1e3:.4g} mV)")
     return rows, misses
+
+
+def limit(shift_volts):
+    return min(TOLERANCE, max(TOLERANCE_FLOOR, TOLERANCE_SHARE * abs(shift_volts)))
 
 
 def _order(instance):
@@ -203,12 +212,13 @@ def main(argv=None):
             misses += found
             worst = max((abs(row[3]) for row in rows), default=float("nan"))
             print(f"idvg {Path(payload['netlist_path']).stem}: {len(rows)} PMOS, largest error "
-                  f"{worst * 1e3:.4f} mV", file=sys.stderr)
+                  f"{worst * 1e6:.3f} uV", file=sys.stderr)
     for miss in misses:
         print(f"idvg: {miss}", file=sys.stderr)
     if misses:
         raise SystemExit(f"idvg: {len(misses)} misses")
-    print(f"idvg {args.corner}: {count} PMOS shifts within {TOLERANCE * 1e3:g} mV")
+    print(f"idvg {args.corner}: {count} PMOS shifts within {TOLERANCE * 1e3:g} mV and "
+          f"{TOLERANCE_SHARE:.0%} (at least {TOLERANCE_FLOOR * 1e6:g} uV)")
 
 
 if __name__ == "__main__":

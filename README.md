@@ -54,16 +54,17 @@ The gate then sits dVth above its driver, which raises |Vth| by exactly dVth. Th
 
 ## Stress of each device
 
-The stress step runs one ngspice session a cell, at tt, the profile's supply and its hottest bin. One transient walks through every combination of input pins and stored state: the state is written (clock edge or open latch with clear and preset off), the combination's clock or enable level is applied and then its other pins, and the combination is held for 1 ms so that nets driven only by leakage reach their DC level. Every net is read at the end of the hold.
+The stress step runs one ngspice session a cell, at tt, the profile's supply and its hottest bin. One transient walks through every combination of input pins and stored state: the state is written (clock edge or open latch with clear and preset off), the combination's clock or enable level is applied and then its other pins, and the combination is held for 1 ms so that nets driven only by leakage reach their DC level. Where a net still moves at the end, the whole transient is run again with a hold of 10 ms and then 100 ms (at 25 C the 1 ms hold is too short). Every net is read at the end of the hold.
 
 | Item | Rule |
 |---|---|
 | stressed | the source-gate voltage, from the higher of the two diffusions, is at least half the supply |
 | PMOS gate net | a level between 0.3 and 0.7 of the supply stops the step, naming the net and the combination; other nets may sit anywhere |
-| combination weight | the product of the profile's pin probabilities and the stationary probability of the stored state; clear, preset and an open latch force the state they give |
+| combination | every assignment of the input pins; inputs that force the state (clear, preset, an open latch) hold that state only, the others hold either state |
+| combination weight | the product of the profile's pin probabilities and of the state's probability. A forced state has probability 1, and a free state is 1 with the probability that keeps the profile's stationary P(state = 1) as the marginal (for dfrtp_1 with RESET_B high, P(D = 1)) |
 | SP | the sum of the weights of the combinations in which the device is stressed |
 | stored state rate | the lesser of half the clock (or enable) toggles and the toggles of the pins that decide the next state |
-| fast | some pin or stored state with at least 100 toggles a profile cycle changes the device's stress alone; otherwise static |
+| fast | some pin or stored state with at least 100 toggles a profile cycle changes the device's stress alone; otherwise static. A pin that moves the inputs into a forcing assignment reaches the forced state, so D of an open latch changes the devices on Q |
 | settling | a net that moves by more than 0.1% of the supply over the last 10% of its hold, or an output more than 10% of the supply from the level its function gives, stops the step |
 
 Every distinct class (SP to nine digits, kind) of a run is solved at once, and each cell's table holds instance, gate net, SP, class, kind, N_it (1/cm2) and dVth (mV). NMOS devices get no row. reports/stress.md lists the tables of the default profile.
@@ -78,9 +79,10 @@ The shift of a PMOS comes from the reduced reaction-diffusion system of On the E
 | cycle | every bin's powered time, then every bin's gated time (recovery); as temperature only sets how fast tau runs, a cycle is a powered and a gated phase, and neighbouring phases of equal stress merge |
 | partial cycle | the last cycle of a mission is cut in that order |
 | fast class | boundary multiplier SP in powered time (the limit of a switched boundary) |
-| static class | multiplier 1 in the powered time of its stressed cycles, else 0. At SP up to 0.5, cycle k is stressed when floor((k+1) SP) > floor(k SP); above 0.5, it is stressed when that rule does not hold for 1 - SP, so opposite levels of one pin are never stressed together |
+| static class | multiplier 1 in the powered time of its stressed cycles, else 0. At SP up to 0.5, cycle k is stressed when ceil((k+1) SP) > ceil(k SP), so cycle 0 is and any SP above 0 gives at least one; above 0.5, it is stressed when that rule does not hold for 1 - SP, so opposite levels of one pin are never stressed together |
 | explicit cycles | every cycle up to 20,000 cycles; a longer mission keeps its first 20,000 and last 10 explicit, and averages each cycle between them over its phases by diffusion time, unless a static class changes level in it or next to it; at most 100,000 phases |
 | temperature | D(T) = D_ref exp(-E_D / k (1/T - 1/T_ref)), T in kelvin |
+| result | the greatest N_it of each class over the mission, which a static class reaches at the end of its last stressed cycle and a fast class at the end of its last powered time |
 | shift | dVth = q N_it / Cox, Cox = epsrox eps0 / tox |
 
 coefficients/nbti.toml holds every model coefficient with its unit and source, and no other file holds one. The prefactor A is still the paper's 65 nm value and is marked as not calibrated, so today's shifts are not sky130 values. Vth0 is the constant-current threshold of pfet_01v8_hvt at tt and 105 C (100 nA x W/L at |Vds| = 0.05 V), from `python -m ifaged.nbti.threshold`.
@@ -129,9 +131,9 @@ Each job prints its progress on stderr: corner, cell, arc, the points done of th
 | `ifaged.verify.pending` | a row of signoff/pending would waive an accuracy gate (signoff arcs, reference or rebuilt) or has no reason of three words |
 | `ifaged.verify.tables` | a delay or transition does not grow with load, or a transition is not positive |
 | `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.md |
-| `ifaged.verify.idvg` | an applied shift differs from its table value by more than 2 mV, or cannot be read |
+| `ifaged.verify.idvg` | an applied shift differs from its table value by more than the least of 2 mV and the greater of 1% of the shift and 1 uV, or cannot be read |
 
-The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. Until the prefactor A is calibrated the default shifts are below 0.14 mV, so on the default build the check sees a unit error but not a sign or a swapped instance. tests/test_idvg.py repeats it on a case table of 40 to 105 mV with three planted faults (tests/faults/idvg_*.patch), and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
+The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. A series source shifts exactly, so the limit is also 1% of the shift, but at least 1 uV for the reading (the largest error of the default build is 0.05 uV), and a lost, mis-signed or swapped shift of the uncalibrated default size (0.02 to 0.14 mV) still fails. tests/test_idvg.py plants three faults (tests/faults/idvg_*.patch) on case tables of 40 to 105 mV and of 0.03 to 0.12 mV, and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
 
 reports/ci_time.md records each item of a CI run on two cores and projects the cost of the six cells at the three corners.
 
