@@ -25,20 +25,6 @@ SWEEP_STEP = 1e-3
 # less than its value, so it only has to land within this share of the shift
 DELVTO_SHARE = 0.25
 
-DECK = """* {title}
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-{models}
-.temp {temperature}
-vs s 0 {supply}
-vg g 0 {supply}
-{devices}
-.end
-"""
-
 
 class IdvgError(RuntimeError):
     pass
@@ -63,10 +49,11 @@ def deck_text(netlist, corner):
             lines.append(_device(f"{key}_aged", device, f"gate_{key}", supply - DRAIN_VOLTS))
             lines.append(f"v_{key}_dvth gate_{key} g {shifted[2]!r}")
         lines.append(_device(f"{key}_fresh", device, "g", supply - DRAIN_VOLTS))
-    return DECK.format(title=f"{netlist.cell} Id-Vg of every PMOS at {corner['name']}",
-                       models=decks.model_lines(corner["process"]),
-                       temperature=corner["temperature"], supply=supply,
-                       devices="\n".join(lines))
+    title = f"{netlist.cell} Id-Vg of every PMOS at {corner['name']}"
+    return decks.render("idvg.sp", title=title,
+                        models=decks.model_lines(corner["process"]),
+                        temperature=corner["temperature"], supply=supply,
+                        devices="\n".join(lines))
 
 
 def gate_at(gate, current, target, where=""):
