@@ -191,12 +191,12 @@ Building the threshold shift solver changed the plan in two places: the step gro
      - serious
      - The comparison of explicit cycles with the averaged tail after one year depends on the order of the phases in a cycle, which the plan leaves free: +2.93% with powered bins first, -1.74% with gated bins first, because the tail gives a cycle mean and explicit cycling a point value.
      - A cycle is every bin's powered time and then every bin's gated time. Every cycle runs explicitly up to 20,000 cycles, and a longer mission ends with ten explicit cycles behind its tail.
-     - tests/test_solver.py (tail after 100 cycles against every cycle explicit, 0.28% after one year and 0.98% after fifteen, measured at eefa21a with the solver of reports/solver.md); reports/solver.md
+     - tests/test_solver.py (tail after 100 cycles against every cycle explicit, 0.82% after one year and 0.91% after fifteen, measured at ad86e95 with the solver of reports/solver.md; 0.28% and 0.98% at eefa21a, before the cycle rule of T1); reports/solver.md
    * - N2
      - serious
      - A static class whose stressed cycles are rare (SP = 0.001, cycles 999, 1999 and so on) had each stress day averaged into one phase, which put its fifteen-year N_it 17.8% high, while the one-year check saw 0 in both runs and doubling M moved nothing.
      - Default missions run every cycle explicitly. In a tail, a cycle in which a static class changes level, or next to one, stays explicit.
-     - tests/test_solver.py (the five stress days of SP = 0.001 are explicit; the tail against every cycle explicit at fifteen years, 0.98% for that class). Static SP = 0.01 was not run.
+     - tests/test_solver.py (the six stress days of SP = 0.001, cycles 0 to 5000 under the cycle rule of T1, are explicit; the tail against every cycle explicit at fifteen years, under 1% for every default class, 0.91% at most at ad86e95). Static SP = 0.01 was not run.
    * - N3
      - serious
      - At a gated share of 0.99 the averaged tail overstates N_it by 11.8% after one year and 4.3% after fifteen, and doubling M moves it by only 0.09%, so the planned checks cannot see it.
@@ -265,17 +265,17 @@ Building the stress step filled in what the plan leaves open: the temperature an
    * - T3
      - serious
      - With the uncalibrated default shifts of at most 0.14 mV, a lost, mis-signed or swapped shift stays inside 2 mV, so the check on the default build cannot fail on them.
-     - The limit is the least of 2 mV and the greater of 1% of the shift and 1 uV. The reading error of the default build is about 0.05 uV.
+     - The limit is the least of 2 mV and the greater of 1% of the shift and 1 uV. The largest reading error of the default build was 0.051 uV in the CI run of ad86e95.
      - tests/test_idvg.py (the three planted faults on a case table of 0.03 to 0.12 mV; the limit either side of each bound)
    * - T4
      - minor
-     - In an open latch Q follows D, so the state rate is not an upper bound there. With GATE at 60 toggles a day and D fast, the step gave X8, X10 and X12 of dlxtp_1 as static (run here before the fix), because flipping D in an open combination found no combination with the old state.
+     - In an open latch Q follows D, so the state rate is not an upper bound there. With GATE at 60 toggles a day and D fast, the stress step of acf8b05 gave X8, X10 and X12 of dlxtp_1 as static, because flipping D in an open combination found no combination with the old state.
      - A pin that moves the inputs into an assignment that forces the state reaches that assignment's one combination.
      - tests/test_stress.py (dlxtp_1 with GATE static and D fast: X8, X10 and X12 fast, X5 static)
    * - T5
      - minor
      - At a profile whose hottest bin is 25 C, nets that only leakage drives still moved by 17.8 mV over the last 10% of a 1 ms hold, and the step stopped.
-     - A net that still moves gets the whole transient again with a hold of 10 ms, then 100 ms, and fails after that. Edges are 0.5 ns and the largest step 50 us, because a larger step made ngspice's least step exceed the edges at 10 ms.
+     - A net that still moves gets the whole transient again with a hold of 10 ms, then 100 ms, and fails after that. Edges are 0.5 ns and the largest step 50 us, because in a trial of the 10 ms hold with 50 ps edges and a largest step of a twentieth of the hold, ngspice stopped with a timestep too small at an edge.
      - tests/test_stress.py (a single 25 C bin holds 10 ms and gives the table of the default profile)
 
 Delay and slew side states
