@@ -7,7 +7,7 @@ SAMPLE_LIB := ifaged_hd__$(SAMPLE_CORNER)
 CELL_FILES := $(wildcard cells/*.toml)
 SOURCES := $(shell find ifaged -name '*.py' -o -name '*.sp' -o -name spiceinit) corners.toml
 
-.PHONY: models test unit sample aged checks signoff clean
+.PHONY: models test unit sample aged calibrate checks signoff clean
 STUDY_DIVISORS := 1 2 4 8 16 20 32 40
 .SECONDARY:
 
@@ -75,7 +75,18 @@ $(SHIFT_TABLES) &: $(foreach c,$(SHIFT_CELLS),build/extracted/$(c).spice) $(PROF
 build/netlists/$(AGED_CORNER)/%.sp: build/extracted/%.spice build/shift/$(PROFILE_NAME)/%.csv
 	$(PYTHON) -m ifaged netlists --corner $(AGED_CORNER) $*
 
-aged: $(AGED_NETLISTS)
+# calibration chain: inv_1 with its input held low and held high
+CHAIN_TABLES := $(foreach p,low high,build/shift/chain_input_$(p)/sky130_fd_sc_hd__inv_1.csv)
+
+build/shift/chain_input_%/sky130_fd_sc_hd__inv_1.csv: profiles/chain_input_%.toml \
+  build/extracted/sky130_fd_sc_hd__inv_1.spice coefficients/nbti.toml $(CELL_FILES) $(SOURCES) .venv/done
+	$(PYTHON) -m ifaged shift --profile $< sky130_fd_sc_hd__inv_1
+
+aged: $(AGED_NETLISTS) $(CHAIN_TABLES)
+
+# bisects the chain's shift and writes the prefactor A into coefficients/nbti.toml
+calibrate: build/extracted/sky130_fd_sc_hd__inv_1.spice .venv/done
+	$(PYTHON) -m ifaged calibrate --write
 
 reports/stress.md: $(SHIFT_TABLES) $(SOURCES) .venv/done
 	$(PYTHON) -m ifaged.stress.report --profile $(PROFILE) --out $@ $(SHIFT_CELLS)
@@ -89,6 +100,7 @@ reports/corners.md: corners.toml .venv/done
 checks: sample aged
 	$(PYTHON) -m ifaged.verify.pending signoff/pending
 	$(PYTHON) -m ifaged.verify.idvg --corner $(AGED_CORNER) --jobs $(JOBS) $(SHIFT_CELLS)
+	$(PYTHON) -m ifaged.verify.chain
 	$(PYTHON) -m ifaged.verify.tables build/tables/$(SAMPLE_CORNER)
 	$(PYTHON) -m ifaged.verify.summary build/tables/$(SAMPLE_CORNER) build/reports/characterisation.md
 

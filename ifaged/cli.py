@@ -126,8 +126,9 @@ def main(argv=None):
     write.add_argument("cells", nargs="+")
     write.set_defaults(run=_write)
 
-    from ifaged.nbti import shift
+    from ifaged.nbti import calibrate, shift
     shift.add_parser(commands)
+    calibrate.add_parser(commands)
 
     args = parser.parse_args(argv)
     try:
