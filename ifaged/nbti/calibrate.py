@@ -190,25 +190,28 @@ def render(result, run):
 
 
 def run(args):
+    # the chain's session works in its run folder, so every path is taken absolute first
     build = Path(args.build).resolve()
+    report = Path(args.report).resolve()
+    coefficients_path = Path(args.coefficients).resolve()
 
     def progress(text):
         print(text, file=sys.stderr, flush=True)
 
     try:
-        result = calibrate(args.coefficients, build, build / "runs" / "calibrate", progress)
+        result = calibrate(coefficients_path, build, build / "runs" / "calibrate", progress)
     except (CalibrationError, chains.ChainError, model.CoefficientError,
             profiles.ProfileError, shift.ClassError) as error:
         raise SystemExit(f"ifaged calibrate: {error}")
     found = commit()
-    Path(args.report).write_text(render(result, found))
+    report.write_text(render(result, found))
     print(f"wrote {args.report}", file=sys.stderr)
     if args.write:
         source = (f"calibrated so that the falling input edge of the {chains.STAGES}-stage inv_1 "
                   f"chain, input held low for ten years at 105 C and 1.8 V, rises by 10.0%, "
                   f"the assumption of the internal-node-control slides (Background, Analytical "
                   f"Models); make calibrate at commit {found}, reports/calibration.md")
-        write_prefactor(args.coefficients, result["prefactor"], source)
+        write_prefactor(coefficients_path, result["prefactor"], source)
         print(f"wrote A = {result['prefactor']:.6e} 1/C into {args.coefficients}",
               file=sys.stderr)
 
