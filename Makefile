@@ -94,6 +94,10 @@ reports/stress.md: $(SHIFT_TABLES) $(SOURCES) .venv/done
 reports/solver.md: $(PROFILE) $(CLASSES) coefficients/nbti.toml $(SOURCES) .venv/done
 	$(PYTHON) -m ifaged.nbti.report --profile $(PROFILE) --classes $(CLASSES) --out $@
 
+# the efficacy paper's averaging, activity, power-gating and Table I figures on sky130
+reports/paper.md: build/extracted/sky130_fd_sc_hd__inv_1.spice coefficients/nbti.toml $(SOURCES) .venv/done
+	$(PYTHON) -m ifaged.nbti.paper --out $@
+
 reports/corners.md: corners.toml .venv/done
 	$(PYTHON) -m ifaged.corners $@
 
