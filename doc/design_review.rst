@@ -31,7 +31,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - Shifting every PMOS of the calibration chain is a case the flow never makes, so the prefactor came out 2.5 times too small.
      - The chain input is held low, shifts come from the stress step, and the falling input edge must rise 10%.
-     - not built: ``project:check:calibration``
+     - ``make checks`` (ifaged.verify.chain: the chain rerun through the stress step, the solver with the calibrated A, the aged netlist and the chain deck must rise 10.0% within 0.2% of it, and the delvto route must agree within 0.5%); reports/calibration.md (110.49 mV found in 17 runs, +9.9996%, delvto +0.427%, in the run of 1bb1d26); tests/test_calibration.py (a bisection that does not converge in its count, a target outside the bracket, a missing chain delay and a coefficient file without A fail)
    * - O5
      - serious
      - A mean aged-over-fresh ratio over a setup table that crosses zero shrank the derated setup while ageing grew it.

@@ -149,8 +149,8 @@ def faulty_package(tmp_path, fault):
     return copy
 
 
-# the case table gives X3 40 mV and X6 45 mV, or at the size of today's uncalibrated default
-# shifts, X3 0.03 mV and X6 0.037 mV
+# the case table gives X3 40 mV and X6 45 mV, or at the size of the default shifts before
+# calibration, X3 0.03 mV and X6 0.037 mV
 @pytest.mark.parametrize("fault, words, small", [
     ("idvg_millivolts", "X3: aged: |Id| crosses", False),
     ("idvg_sign", "X3 shifts by -40.0000 mV, the table gives 40.0000 mV", False),

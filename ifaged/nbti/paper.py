@@ -213,7 +213,9 @@ def render(coefficients, averaged, activities, gated, table, run, seconds):
         f"Every PMOS takes the Figure 4 waveform: in each {CYCLE:g} s cycle an active share "
         f"of AC and an idle rest that alternates between low and high from cycle to cycle. "
         "The paper says the ten-year degradation varies only slightly with the activity "
-        "factor.",
+        "factor. Every activity factor has the same mean stress of 0.5 over two cycles, so "
+        "the time-mean middle of the mission is the same for all, and any difference comes "
+        "from the explicit first and last cycles.",
         "",
         "| Activity factor | dVth (mV) | Mean delay rise |",
         "|---|---|---|",
@@ -243,7 +245,10 @@ def render(coefficients, averaged, activities, gated, table, run, seconds):
     found = threshold_share(gated)
     lines += ["", "The least gated share for more than 5% less delay degradation is "
               + (f"{found:.3f} (interpolated between the rows)." if found is not None
-                 else "not reached by these rows."), ""]
+                 else "not reached by these rows.")
+              + " This is far below the paper's 60%. Here a share of every day is gated in one "
+              "stretch and the device recovers in it every day, while the paper gated the "
+              "critical paths of a processor with a pattern it does not state.", ""]
     lines += [
         "## Table I",
         "",

@@ -46,7 +46,10 @@ def render(profile, coefficients, entries, commit):
         f"alone. The tables come from the build of commit {commit}.",
         "",
     ]
-    if not coefficients.prefactor_calibrated:
+    if coefficients.prefactor_calibrated:
+        lines += [f"The prefactor A of coefficients/nbti.toml ({coefficients.prefactor:.4e} 1/C) "
+                  "is calibrated on the inv_1 chain (reports/calibration.md).", ""]
+    else:
         lines += [
             f"The prefactor A of coefficients/nbti.toml ({coefficients.prefactor:g} 1/C) is the "
             "paper's value, not yet calibrated on sky130, so the shifts below are the solver's "

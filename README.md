@@ -18,6 +18,8 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 | `make reports/step_study.md` | reruns the convergence study of the transient step rule on the sample cell |
 | `make reports/solver.md` | reruns the checks of the threshold shift solver and times the default profile |
 | `make reports/stress.md` | rewrites the stress table (SP, kind and dVth of every PMOS) of the default profile |
+| `make calibrate` | bisects the calibration chain, writes reports/calibration.md and the prefactor A of coefficients/nbti.toml |
+| `make reports/paper.md` | recomputes the efficacy paper's figures on the calibration chain |
 | `make clean` | removes build/, the cache with it |
 
 ## Tools
@@ -85,11 +87,21 @@ The shift of a PMOS comes from the reduced reaction-diffusion system of On the E
 | result | the greatest N_it of each class over the mission, which a static class reaches at the end of its last stressed cycle and a fast class at the end of its last powered time |
 | shift | dVth = q N_it / Cox, Cox = epsrox eps0 / tox |
 
-coefficients/nbti.toml holds every model coefficient with its unit and source, and no other file holds one. The prefactor A is still the paper's 65 nm value and is marked as not calibrated, so today's shifts are not sky130 values. Vth0 is the constant-current threshold of pfet_01v8_hvt at tt and 105 C (100 nA x W/L at |Vds| = 0.05 V), from `python -m ifaged.nbti.threshold`.
+coefficients/nbti.toml holds every model coefficient with its unit and source, and no other file holds one. Vth0 is the constant-current threshold of pfet_01v8_hvt at tt and 105 C (100 nA x W/L at |Vds| = 0.05 V), from `python -m ifaged.nbti.threshold`. The prefactor A is calibrated (see Calibration below).
 
 A mission profile (profiles/*.toml) gives years, supply, cycle_hours, the gated share, temperature bins with shares of powered time, and the probability and toggle rate of the pins: listed per cell, else the clock setting for clock pins, else default_pin. A pin is fast at 100 toggles per cycle or more. The reader rejects, naming the file and key, a missing or unknown key, shares that do not sum to 1 within 1e-9, a probability outside 0 to 1, a negative rate, a temperature below -273.15 C, an unknown cell or pin, and an enable or latch gate whose probability leaves the stored state undetermined.
 
 `ifaged shift --profile FILE CELL...` runs the stress step of each cell in its own worker process and writes build/shift/PROFILE/CELL.csv. `ifaged shift --profile FILE --classes FILE --out FILE` solves device classes given by hand (name, SP, fast or static) into one CSV of class, SP, kind, N_it and dVth, for the solver's own report. Both print progress on stderr. reports/solver.md gives the solver's checks and the time of the fifteen-year default solve.
+
+## Calibration
+
+The internal-node-control slides (Background, Analytical Models) assume a 10% delay rise after ten years of static stress, and the prefactor A is calibrated to that assumption. `make calibrate` (`ifaged calibrate --write`) builds an eleven-stage chain of extracted inv_1 cells, each loaded by the next and the last by one more inv_1, at tt, 105 C and 1.8 V, and holds its input low for ten years with no gating (profiles/chain_input_low.toml and chain_input_high.toml). The stress step gives the odd stages' PMOS SP = 1 and the even stages' SP = 0, both static. In one loaded session the chain's gate-offset sources are altered and bisected (at most 40 runs, to 1e-5 of the rise) until the falling input edge, which passes every stressed PMOS, is 10.0% slower than fresh. N_it scales as A^(S/(S+1)), so the solver's shift at the previous A gives the new A in one step. The command writes reports/calibration.md and the prefactor entry of coefficients/nbti.toml, whose source names the run.
+
+| Check | Fails when |
+|---|---|
+| `ifaged.verify.chain` (in `make checks`) | the chain rerun through the whole flow (stress step, solver with the file's A, aged netlist, chain deck) misses a 10.0% falling-edge rise by more than 0.2% of it, the same shift given through the model's delvto moves that delay by more than 0.5%, or A is not calibrated |
+
+reports/paper.md (`make reports/paper.md`) recomputes the efficacy paper's averaging-error study, its activity-factor and power-gating figures and its Table I on this chain and solver. Its figures are compared with the paper's in shape and are not gated.
 
 ## Characterisation
 
@@ -133,7 +145,7 @@ Each job prints its progress on stderr: corner, cell, arc, the points done of th
 | `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.md |
 | `ifaged.verify.idvg` | an applied shift differs from its table value by more than the least of 2 mV and the greater of 1% of the shift and 1 uV, or cannot be read |
 
-The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. A series source shifts exactly, so the limit is also 1% of the shift, but at least 1 uV for the reading (the largest error of the default build was 0.051 uV in the CI run of ad86e95), and a lost, mis-signed or swapped shift of the uncalibrated default size (0.02 to 0.14 mV) still fails. tests/test_idvg.py plants three faults (tests/faults/idvg_*.patch) on case tables of 40 to 105 mV and of 0.03 to 0.12 mV, and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
+The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. A series source shifts exactly, so the limit is also 1% of the shift, but at least 1 uV for the reading (the largest error of the default build was 0.051 uV in the CI run of ad86e95), and a lost, mis-signed or swapped shift of 0.02 mV, the size of the shifts before calibration, still fails. tests/test_idvg.py plants three faults (tests/faults/idvg_*.patch) on case tables of 40 to 105 mV and of 0.03 to 0.12 mV, and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
 
 reports/ci_time.md records each item of a CI run on two cores and projects the cost of the six cells at the three corners.
 
