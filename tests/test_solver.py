@@ -350,13 +350,25 @@ def test_shift_command_writes_every_class(tmp_path):
          "--classes", str(CASES / "classes" / "dfrtp_1_default.toml"), "--out", str(out)],
         capture_output=True, text=True, cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(ROOT)))
     assert done.returncode == 0, done.stderr
-    assert "phase" in done.stderr and "not calibrated" in done.stderr
+    assert "phase" in done.stderr and "not calibrated" not in done.stderr
     rows = list(csv.DictReader(out.open()))
     assert [row["class"] for row in rows] == [name for name, _, _ in DEFAULT_CLASSES]
     for row in rows:
         traps = float(row["n_it_per_cm2"]) / 1e14
         assert float(row["dvth_mv"]) == pytest.approx(COEFFICIENTS.shift(traps) * 1e3, rel=1e-5)
     assert float(rows[-1]["dvth_mv"]) == 0.0
+
+
+def test_shift_command_warns_of_an_uncalibrated_prefactor(tmp_path):
+    coefficients = tmp_path / "nbti.toml"
+    coefficients.write_text(coefficient_text().replace("calibrated = true", "calibrated = false"))
+    done = subprocess.run(
+        [sys.executable, "-m", "ifaged", "shift", "--profile", str(CASES / "profiles" / "short.toml"),
+         "--classes", str(CASES / "classes" / "dfrtp_1_default.toml"), "--coefficients",
+         str(coefficients), "--out", str(tmp_path / "shift.csv")],
+        capture_output=True, text=True, cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert done.returncode == 0, done.stderr
+    assert "prefactor A of" in done.stderr and "is not calibrated yet" in done.stderr
 
 
 @pytest.mark.parametrize("text, message", [
@@ -394,8 +406,8 @@ def coefficient_text():
     (("value = 29.288", 'value = "29.288"'), "diffusion.value"),
     (("value = 29.288", "value = -29.288"), "diffusion.value .* not positive"),
     (("value = 1\n", "value = 3\n"), "species.value must be 1 or 2"),
-    (("calibrated = false", "calibrated = 0"), "prefactor.calibrated"),
-    (("calibrated = false", "checked = false"), "unknown key prefactor.checked"),
+    (("calibrated = true", "calibrated = 1"), "prefactor.calibrated"),
+    (("calibrated = true", "checked = true"), "unknown key prefactor.checked"),
     (("[oxide_thickness]\nvalue = 4.23", "[oxide_thickness]\nunits = 4.23"), "oxide_thickness"),
     (("[reverse_rate]", "[reverse_rate_]"), "unknown coefficient reverse_rate_"),
     (("value = 0.7377", "value = 0.7377\nvalue = 0.8"), "nbti.toml"),
@@ -431,4 +443,6 @@ def test_default_coefficients_read_back():
     assert COEFFICIENTS.species == 1
     assert (COEFFICIENTS.forward_rate, COEFFICIENTS.reverse_rate) == (0.01, 1e3)
     assert COEFFICIENTS.field_scale == 1.5 and COEFFICIENTS.oxide_thickness == 4.23
-    assert COEFFICIENTS.prefactor_calibrated is False
+    # calibrated on the inv_1 chain by make calibrate, which names its run in the source
+    assert COEFFICIENTS.prefactor_calibrated is True
+    assert "make calibrate at commit" in coefficient_text()
