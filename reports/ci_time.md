@@ -1,30 +1,30 @@
 # CI time
 
-CI must end within 45 minutes on two cores. The figures below come from one run of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit ad86e95, on an 8-core machine held to two cores by taskset. The item times are those that `make test` prints (`time:` lines) and the job counts are those of the characterisation summary.
+CI must end within 45 minutes on two cores. The figures below come from one run of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit ab2d337, on an 8-core machine held to two cores by taskset. The item times are those that `make test` prints (`time:` lines) and the job counts are those of the characterisation summary.
 
 ## Measured
 
 | Item | What it does | Time |
 |---|---|---|
-| .venv/done | virtual environment and pip installs, empty pip cache | 31 s |
-| unit | pytest, 807 passed and 6 expected failures, including the ngspice tests and the solver's fifteen-year runs | 214 s |
-| sample | extract, netlist, characterise and write dfrtp_1 at tt_025C_1v80 | 69 s |
-| aged | extract, stress step and shift of dfrtp_1, dlxtp_1 and inv_1, and their aged netlists | 31 s |
-| checks | pending list, Id-Vg of the aged netlists, table shape and characterisation summary | 3 s |
-| signoff | `signoff run signoff/ifaged.toml` | 4 s |
-| whole run | .ci/run from start to end | 352 s |
+| .venv/done | virtual environment and pip installs, empty pip cache | 26 s |
+| unit | pytest, 828 passed and 6 expected failures, including the ngspice tests and the solver's fifteen-year runs | 241 s |
+| sample | extract, netlist, characterise and write dfrtp_1 at tt_025C_1v80 | 93 s |
+| aged | extract, stress step and shift of dfrtp_1, dlxtp_1 and inv_1 and their aged netlists, and the shift tables of the calibration chain | 40 s |
+| checks | pending list, Id-Vg of the aged netlists, the calibration chain rerun, table shape and characterisation summary | 6 s |
+| signoff | `signoff run signoff/ifaged.toml` | 5 s |
+| whole run | .ci/run from start to end | 411 s |
 
 | Job | Sessions | Transients | Cache hits | Core-seconds |
 |---|---|---|---|---|
-| dfrtp_1 at tt_025C_1v80 | 1 | 575 | 0 | 67 |
+| dfrtp_1 at tt_025C_1v80 | 1 | 575 | 0 | 89 |
 
-The sample took 119 s in the run of b9e7bd2 and 69 s here for the same 575 transients, and two runs of e926634 took 83 s and 110 s, so the item times vary by up to a half from run to run on this machine. The unit item grew from 27 s at e926634 to 214 s here, mostly by the solver tests, which run the fifteen-year default profile twice (once with every step halved), and by the ngspice runs of the stress and Id-Vg tests.
+The sample took 119 s in the run of b9e7bd2, 69 s in the run of ad86e95 and 93 s here for the same 575 transients, and two runs of e926634 took 83 s and 110 s, so the item times vary by up to a half from run to run on this machine. The unit item grew from 27 s at e926634 to 241 s here, mostly by the solver tests, which run the fifteen-year default profile twice (once with every step halved), and by the ngspice runs of the stress and Id-Vg tests.
 
 The job runs 85 index points on each of its two arcs (the 7 by 7 kit grid and the 36 cell middles, no split needed). The CLK to Q arc takes two plans at each point (rise and fall), the RESET_B clear arc four (CLK and D in every state), and capacitance five transients, so 515 points were asked for. The other 60 transients are deterministic retries with a longer tail or a finer step.
 
 ## Threshold shift
 
-The stress step ran each cell in one transient: 12 combinations of dfrtp_1 in 1.0 s, 6 of dlxtp_1 in 0.2 s and 2 of inv_1 in under 0.1 s. The fifteen-year solve of their 10 classes, all at once and every cycle explicit, took 284,904 steps in 10,958 phases and 25.3 s, in the same run. The run of reports/solver.md at ad86e95 took the same steps for the eight classes of tests/cases/classes/dfrtp_1_default.toml in 28.1 core-seconds. The target is under one minute.
+The stress step ran each cell in one transient: 12 combinations of dfrtp_1 in 1.0 s, 6 of dlxtp_1 in 0.4 s and 2 of inv_1 in under 0.1 s. The fifteen-year solve of their 10 classes, all at once and every cycle explicit, took 284,904 steps in 10,958 phases and 30.2 s, in the same run. The run of reports/solver.md at 4e873e5 took the same steps for the eight classes of tests/cases/classes/dfrtp_1_default.toml in 28.6 core-seconds. The target is under one minute.
 
 ## Step rule
 
