@@ -4,6 +4,10 @@ JOBS ?= $(shell nproc)
 SAMPLE_CORNER := tt_025C_1v80
 SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_1
 SAMPLE_LIB := ifaged_hd__$(SAMPLE_CORNER)
+# the mission corner, fresh and aged by the default profile on one index per arc
+MISSION_CORNER := ss_150C_1v60
+AGED_CORNER := ss_150C_1v60__auto15y
+MISSION_LIBS := ifaged_hd__$(MISSION_CORNER) ifaged_hd__$(AGED_CORNER)
 CELL_FILES := $(wildcard cells/*.toml)
 SOURCES := $(shell find ifaged -name '*.py' -o -name '*.sp' -o -name spiceinit) corners.toml
 
@@ -45,13 +49,22 @@ build/netlists/$(SAMPLE_CORNER)/%.sp: build/extracted/%.spice .venv/done
 build/tables/$(SAMPLE_CORNER)/%.json: build/netlists/$(SAMPLE_CORNER)/%.sp $(CELL_FILES) $(SOURCES)
 	$(PYTHON) -m ifaged characterise --corner $(SAMPLE_CORNER) --jobs $(JOBS) $*
 
-build/lib/$(SAMPLE_LIB).lib: $(foreach c,$(SAMPLE_CELLS),build/tables/$(SAMPLE_CORNER)/$(c).json)
-	$(PYTHON) -m ifaged write --corner $(SAMPLE_CORNER) --out $@ \
-	  --command "make build/lib/$(SAMPLE_LIB).lib" $(SAMPLE_CELLS)
+build/netlists/$(MISSION_CORNER)/%.sp: build/extracted/%.spice .venv/done
+	$(PYTHON) -m ifaged netlists --corner $(MISSION_CORNER) $*
 
-sample: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) build/lib/$(SAMPLE_LIB).lib
+build/tables/$(MISSION_CORNER)/%.json build/tables/$(AGED_CORNER)/%.json: \
+  build/netlists/$(MISSION_CORNER)/%.sp build/netlists/$(AGED_CORNER)/%.sp $(CELL_FILES) $(SOURCES)
+	$(PYTHON) -m ifaged characterise --corner $(MISSION_CORNER) --shared $(AGED_CORNER) \
+	  --jobs $(JOBS) $*
 
-lib/$(SAMPLE_LIB).lib: build/lib/$(SAMPLE_LIB).lib
+build/lib/ifaged_hd__%.lib: $(foreach c,$(SAMPLE_CELLS),build/tables/%/$(c).json)
+	$(PYTHON) -m ifaged write --corner $* --out $@ \
+	  --command "make build/lib/ifaged_hd__$*.lib" $(SAMPLE_CELLS)
+
+sample: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) \
+  $(foreach l,$(SAMPLE_LIB) $(MISSION_LIBS),build/lib/$(l).lib)
+
+lib/%.lib: build/lib/%.lib
 	cp $< $@
 
 # convergence study of the transient step rule on the sample cell
@@ -62,7 +75,6 @@ reports/step_study.md: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNE
 # stress, threshold shift and aged netlists of the default profile
 PROFILE := profiles/automotive_15y.toml
 PROFILE_NAME := $(basename $(notdir $(PROFILE)))
-AGED_CORNER := ss_150C_1v60__auto15y
 SHIFT_CELLS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__inv_1
 SHIFT_TABLES := $(foreach c,$(SHIFT_CELLS),build/shift/$(PROFILE_NAME)/$(c).csv)
 AGED_NETLISTS := $(foreach c,$(SHIFT_CELLS),build/netlists/$(AGED_CORNER)/$(c).sp)
@@ -105,8 +117,11 @@ checks: sample aged
 	$(PYTHON) -m ifaged.verify.pending signoff/pending
 	$(PYTHON) -m ifaged.verify.idvg --corner $(AGED_CORNER) --jobs $(JOBS) $(SHIFT_CELLS)
 	$(PYTHON) -m ifaged.verify.chain
-	$(PYTHON) -m ifaged.verify.tables build/tables/$(SAMPLE_CORNER)
-	$(PYTHON) -m ifaged.verify.summary build/tables/$(SAMPLE_CORNER) build/reports/characterisation.md
+	for corner in $(SAMPLE_CORNER) $(MISSION_CORNER) $(AGED_CORNER); do \
+	  $(PYTHON) -m ifaged.verify.tables build/tables/$$corner && \
+	  $(PYTHON) -m ifaged.verify.summary build/tables/$$corner \
+	    build/reports/characterisation.$$corner.md || exit 1; \
+	done
 
 signoff: sample
 	signoff run signoff/ifaged.toml

@@ -53,34 +53,75 @@ def _job(payload):
     return job.main_worker(**payload)
 
 
-def _characterise(args):
-    corner = corners.find_corner(args.corner, args.corners)
-    payloads = []
-    for cell in args.cells:
-        name = cells.load(cell)["cell"]
-        payloads.append({
-            "cell": name, "corner": corner,
-            "netlist": str((BUILD / "netlists" / args.corner / f"{name}.sp").resolve()),
-            "run_dir": str((BUILD / "runs" / args.corner / name).resolve()),
+def _payload(cell, corner, start_index=None):
+    return {"cell": cell, "corner": corner,
+            "netlist": str((BUILD / "netlists" / corner["name"] / f"{cell}.sp").resolve()),
+            "run_dir": str((BUILD / "runs" / corner["name"] / cell).resolve()),
             "cache_dir": str((BUILD / "cache").resolve()),
-            "out_path": str((BUILD / "tables" / args.corner / f"{name}.json").resolve())})
+            "out_path": str((BUILD / "tables" / corner["name"] / f"{cell}.json").resolve()),
+            "start_index": start_index}
+
+
+def _run(payloads, jobs):
+    """every job in its own worker process; the names of those that failed"""
     context = multiprocessing.get_context("spawn")
-    started = time.time()
     failed = []
-    with context.Pool(processes=min(args.jobs, len(payloads)), maxtasksperchild=1) as pool:
-        pending = [(p["cell"], pool.apply_async(_job, (p,))) for p in payloads]
-        for cell, handle in pending:
+    with context.Pool(processes=max(1, min(jobs, len(payloads))), maxtasksperchild=1) as pool:
+        pending = [(p, pool.apply_async(_job, (p,))) for p in payloads]
+        for payload, handle in pending:
+            label = f"{payload['cell']} at {payload['corner']['name']}"
             try:
                 summary = handle.get()
             except Exception as error:
-                failed.append(cell)
-                print(f"ifaged: {cell} at {args.corner} failed: {error}", file=sys.stderr)
+                failed.append(label)
+                print(f"ifaged: {label} failed: {error}", file=sys.stderr)
                 continue
-            print(f"{args.corner} {cell}: " + ", ".join(f"{k} {v}" for k, v in summary.items()),
-                  file=sys.stderr)
-    print(f"{args.corner}: {len(payloads)} jobs in {time.time() - started:.1f} s", file=sys.stderr)
-    if failed:
-        raise SystemExit(f"ifaged: {len(failed)} jobs failed: {' '.join(failed)}")
+            print(f"{payload['corner']['name']} {payload['cell']}: "
+                  + ", ".join(f"{k} {v}" for k, v in summary.items()), file=sys.stderr)
+    return failed
+
+
+def _characterise(args):
+    corner = corners.find_corner(args.corner, args.corners)
+    names = [cells.load(cell)["cell"] for cell in args.cells]
+    started = time.time()
+    if args.shared:
+        _characterise_shared(args, corner, names)
+    else:
+        failed = _run([_payload(name, corner) for name in names], args.jobs)
+        if failed:
+            raise SystemExit(f"ifaged: {len(failed)} jobs failed: {', '.join(failed)}")
+    print(f"{args.corner}: {len(names)} cells in {time.time() - started:.1f} s", file=sys.stderr)
+
+
+def _characterise_shared(args, fresh, names):
+    """fresh and aged jobs of a cell refined on one index per arc, the union of both"""
+    from ifaged.char import shared
+    aged = corners.find_corner(args.shared, args.corners)
+    for name in names:
+        starts = None
+        for number in range(1, shared.ROUNDS + 1):
+            failed = _run([_payload(name, fresh, starts), _payload(name, aged, starts)],
+                          args.jobs)
+            if failed:
+                raise SystemExit(f"ifaged: {len(failed)} jobs failed: {', '.join(failed)}")
+            paths = [BUILD / "tables" / c["name"] / f"{name}.json" for c in (fresh, aged)]
+            results = [json.loads(path.read_text()) for path in paths]
+            first, second = (shared.indices(result) for result in results)
+            common = shared.union(first, second)
+            if first == second == common:
+                for path, result, other in zip(paths, results, (aged, fresh)):
+                    result["shared_index"] = {"with": other["name"], "rounds": number}
+                    path.write_text(json.dumps(result, indent=1))
+                print(f"{name}: {fresh['name']} and {aged['name']} share one index per arc "
+                      f"after {number} rounds", file=sys.stderr)
+                break
+            print(f"{name}: round {number}, fresh and aged indices differ; both rerun on their "
+                  f"union", file=sys.stderr)
+            starts = common
+        else:
+            raise SystemExit(f"ifaged: {name}: no shared index of {fresh['name']} and "
+                             f"{aged['name']} after {shared.ROUNDS} rounds")
 
 
 def _write(args):
@@ -115,6 +156,8 @@ def main(argv=None):
     characterise.add_argument("--corner", required=True)
     characterise.add_argument("--corners", default=corners.CORNERS_TOML)
     characterise.add_argument("--jobs", type=int, default=2)
+    characterise.add_argument("--shared", metavar="AGED_CORNER",
+                              help="characterise this aged corner too, on one index per arc")
     characterise.add_argument("cells", nargs="+")
     characterise.set_defaults(run=_characterise)
 

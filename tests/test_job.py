@@ -21,6 +21,7 @@ def bare_job():
     run.step_divisor = 20
     run.cache = jobs.Cache("/nonexistent")
     run.counts = {"sessions": 1, "transients": 0}
+    run.start_index = {}
     return run
 
 
@@ -123,12 +124,13 @@ def test_a_fast_output_reruns_with_a_finer_step():
 class PinModel:
     """a pin that is an ideal capacitor, with a residual current after each ramp"""
 
-    def __init__(self, pin, capacitances, residual=0.0):
+    def __init__(self, pin, capacitances, residual=0.0, decay=None):
         self.pin, self.capacitances, self.residual = pin, list(capacitances), residual
+        self.decay = decay
         self.calls = []
 
     def __call__(self, alters, step, stop, vectors):
-        rise, fall = self.capacitances[len(self.calls)]
+        rise, fall = self.capacitances[min(len(self.calls), len(self.capacitances) - 1)]
         self.calls.append((step, stop))
         text = next(a for a in alters if a.startswith(f"alter @v{self.pin.lower()}[pwl]"))
         numbers = [float(n) for n in text.split("= [")[1].rstrip(" ]").split()]
@@ -142,9 +144,11 @@ class PinModel:
             # the source current flows out of the positive node, so it is -C dv/dt
             current[(times > t0) & (times < t1)] = -flow
             following = ramps[number + 1][0][0] if number + 1 < len(ramps) else stop + 1
-            current[(times >= t1) & (times <= following)] = -self.residual * flow
-        state = len(self.calls) - 1
-        level = VDD * (state % 2)
+            after = (times >= t1) & (times <= following)
+            tail = np.exp(-(times[after] - t1) / self.decay) if self.decay else 1.0
+            current[after] = -self.residual * flow * tail
+        # the stored state is the data level that the last two toggles start from
+        level = ramps[-2][0][1]
         return {"time": times, f"i(v{self.pin.lower()})": current,
                 "v(q)": np.full_like(times, level)}
 
@@ -185,6 +189,27 @@ def test_capacitance_refuses_a_current_left_at_the_window_end(residual, fails):
             run.capacitance("D")
     else:
         run.capacitance("D")
+
+
+def test_capacitance_settling_doubles_until_the_current_settles():
+    run = bare_job()
+    run.kit_index = slews_with_middle(0.1225)
+    # 5% of the ramp current decaying in 0.4 ns: 1.5% is left 0.6 ns after the ramp, 0.2%
+    # after 1.2 ns
+    run.simulate = PinModel("D", [(2.0e-15, 2.0e-15)] * 4, residual=0.05, decay=0.4e-9)
+    result = run.capacitance("D")
+    assert run.counts["capacitance_doublings"] == 1
+    assert result["rise_capacitance"] == pytest.approx(0.002, rel=0.1)
+
+
+def test_capacitance_that_never_settles_fails_by_count():
+    run = bare_job()
+    run.kit_index = slews_with_middle(0.1225)
+    model = PinModel("D", [(2.0e-15, 2.0e-15)], residual=0.02)
+    run.simulate = model
+    with pytest.raises(jobs.JobError, match="after 3 doublings of the settling time"):
+        run.capacitance("D")
+    assert len(model.calls) == jobs.CAPACITANCE_DOUBLINGS + 1
 
 
 def test_capacitance_with_a_moving_output_fails():

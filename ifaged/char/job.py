@@ -37,11 +37,16 @@ CAPACITANCE_STEP_DIVISOR = 20
 TAIL_DOUBLINGS = 5
 STEP_REFINEMENTS = 3
 SETUP_DOUBLINGS = 4
+CAPACITANCE_DOUBLINGS = 3
 # progress lines on stderr, every so many points
 PROGRESS_EVERY = 10
 
 
 class JobError(RuntimeError):
+    pass
+
+
+class CurrentUnsettled(JobError):
     pass
 
 
@@ -55,8 +60,10 @@ def subckt_ports(netlist, cell):
 
 
 class Job:
-    def __init__(self, cell, corner, netlist, run_dir, cache_dir):
+    def __init__(self, cell, corner, netlist, run_dir, cache_dir, start_index=None):
         self.started = time.time()
+        # refinement starts from these index values per arc where given, else the kit's
+        self.start_index = start_index or {}
         self.description = cells.load(cell)
         self.cell = self.description["cell"]
         self.corner = corner
@@ -246,7 +253,7 @@ class Job:
         return evaluate
 
     def arc_tables(self, arc):
-        index = self.kit_index(arc)
+        index = self.start_index.get(arc_key(arc)) or self.kit_index(arc)
         label = f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
         refined = grid.refine(index[0], index[1], self.evaluator(arc),
                               progress=lambda done, total: self.progress(label, done, total))
@@ -273,10 +280,22 @@ class Job:
 
     # pin capacitance
     def capacitance(self, pin):
+        """pin capacitance; where the pin current has not settled at a window's end (slow
+        internal nodes at a hot, slow corner) the settling time doubles, by count"""
+        for doubling in range(CAPACITANCE_DOUBLINGS + 1):
+            try:
+                return self.capacitance_with(pin, CAPACITANCE_SETTLE * 2 ** doubling)
+            except CurrentUnsettled as error:
+                last = error
+                self.counts["capacitance_doublings"] = \
+                    self.counts.get("capacitance_doublings", 0) + 1
+        raise JobError(f"{last}, after {CAPACITANCE_DOUBLINGS} doublings of the settling time")
+
+    def capacitance_with(self, pin, settle):
         slews = self.kit_index(self.description["arc"][0])[0]
         slew = slews[len(slews) // 2] * NS
         full = self.full_ramp(slew)
-        window = full + CAPACITANCE_SETTLE
+        window = full + settle
         flop = stimulus.FlipFlop(self.description)
         rise = fall = None
         for steps, state in flop.quiet_plans(pin):
@@ -316,7 +335,7 @@ class Job:
         peak = float(np.max(np.abs(current[inside]))) if inside.any() else 0.0
         left = abs(float(np.interp(stop, times, current)))
         if peak <= 0.0 or left > CAPACITANCE_TAIL_SHARE * peak:
-            raise JobError(f"{pin} current is {left:.3g} A at the end of its "
+            raise CurrentUnsettled(f"{pin} current is {left:.3g} A at the end of its "
                            f"{(stop - start) * 1e12:.0f} ps window, against a peak of {peak:.3g} A")
 
     def run(self):
@@ -339,6 +358,10 @@ class Job:
         }
         self.cache.commit()
         return result
+
+
+def arc_key(arc):
+    return f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
 
 
 def compress(steps):
@@ -368,8 +391,8 @@ def thresholds(header):
             "slew_upper": values["slew_upper_threshold_pct_rise"]}
 
 
-def main_worker(cell, corner, netlist, run_dir, cache_dir, out_path):
-    job = Job(cell, corner, netlist, run_dir, cache_dir)
+def main_worker(cell, corner, netlist, run_dir, cache_dir, out_path, start_index=None):
+    job = Job(cell, corner, netlist, run_dir, cache_dir, start_index)
     result = job.run()
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

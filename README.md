@@ -6,14 +6,14 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 
 | Command | Does |
 |---|---|
-| `make models` | sets up a virtual environment in `.venv`, extracts the cells, characterises them and writes the default library `build/lib/ifaged_hd__tt_025C_1v80.lib`, gives every PMOS of dfrtp_1, dlxtp_1 and inv_1 its threshold shift under the embedded default profile (profiles/automotive_15y.toml) in build/shift/automotive_15y/, and writes their aged netlists of ss_150C_1v60__auto15y |
+| `make models` | sets up a virtual environment in `.venv`, extracts the cells, gives every PMOS of dfrtp_1, dlxtp_1 and inv_1 its threshold shift under the embedded default profile (profiles/automotive_15y.toml) in build/shift/automotive_15y/ and writes their aged netlists of ss_150C_1v60__auto15y, then characterises dfrtp_1 and writes its three libraries: `build/lib/ifaged_hd__tt_025C_1v80.lib`, `ifaged_hd__ss_150C_1v60.lib` (the mission corner, fresh) and `ifaged_hd__ss_150C_1v60__auto15y.lib` (aged) |
 | `make test` | runs the unit tests, builds the CI sample, runs the project's own checks and then `signoff run signoff/ifaged.toml` |
 
 `.ci/run` installs what it needs, checks the tools below and calls `make test`. `JOBS` sets the number of worker processes (default: the number of cores).
 
 | Other target | Does |
 |---|---|
-| `make lib/ifaged_hd__tt_025C_1v80.lib` | refreshes the committed sample from the built library (signoff's rebuilt check compares the two) |
+| `make lib/LIBRARY.lib` | refreshes a committed sample from the built library (signoff's rebuilt check compares the two) |
 | `make reports/corners.md` | rewrites the report of the kit's shipped corners |
 | `make reports/step_study.md` | reruns the convergence study of the transient step rule on the sample cell |
 | `make reports/solver.md` | reruns the checks of the threshold shift solver and times the default profile |
@@ -44,7 +44,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | netlists | extracted netlists, shifts of an aged corner | build/netlists/CORNER/CELL.sp | `ifaged netlists` (ifaged/netlist.py) |
 | characterise | netlists, kit header and index values | build/tables/CORNER/CELL.json | `ifaged characterise` |
 | write | tables, cells/*.toml | build/lib/LIBRARY.lib | `ifaged write` |
-| check | tables, signoff/pending | build/reports/characterisation.md, a non-zero exit on a miss | `ifaged.verify` |
+| check | tables, signoff/pending | build/reports/characterisation.CORNER.md, a non-zero exit on a miss | `ifaged.verify` |
 | sign off | signoff/ifaged.toml | build/signoff/ifaged/report.json | `signoff run` |
 
 A fresh netlist is the extracted netlist unchanged, byte for byte. The aged netlist moves the gate of every PMOS to a new net behind a DC source of its shift, and leaves the device line otherwise as it was:
@@ -116,9 +116,10 @@ One job is one cell at one corner. It runs in its own worker process and run fol
 | side state | every side state that gives the edge; each entry takes the greatest delay and the greatest transition |
 | state set-up | the stored state is set by clear, preset or a clock edge with fast edges (20 ps ramps) at least 0.6 ns apart. The output must be within 2% of the supply before the measured edge, and the set-up steps are doubled, at most four times, until it is |
 | grid | index values from the kit's table of the same cell and corner (no table value is read). A run at the middle of every grid cell is compared with the bilinear value. Where it misses by more than 4% or 1.6 ps, the axis whose edge middle also misses is split, at most 4 rounds and 14 points an axis |
-| capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written. Each toggle has a window of its full ramp plus 0.6 ns, and a pin current above 1% of its peak at the window's end refuses the run |
+| capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written. Each toggle has a window of its full ramp plus 0.6 ns of settling. Where the pin current at the window's end is above 1% of its peak, the settling time doubles, at most three times, and then the run is refused (slow internal nodes at ss and 150 C need one doubling) |
+| shared index | `ifaged characterise --corner ss_150C_1v60 --shared ss_150C_1v60__auto15y` runs the fresh and aged jobs of a cell side by side. Where their refined indices differ, both run again from the union of the two, at most four rounds, so the fresh and aged tables of an arc have the same index values |
 
-A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count, a state that is not set up within its doublings, a pin current that does not settle within the capacitance window or a grid that does not converge within its rounds.
+A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count, a state that is not set up within its doublings, a pin current that does not settle within the capacitance window after its doublings, a grid that does not converge within its rounds, or fresh and aged indices that still differ after four rounds.
 
 ## Liberty limits
 
@@ -142,7 +143,7 @@ Each job prints its progress on stderr: corner, cell, arc, the points done of th
 |---|---|
 | `ifaged.verify.pending` | a row of signoff/pending would waive an accuracy gate (signoff arcs, reference or rebuilt) or has no reason of three words |
 | `ifaged.verify.tables` | a delay or transition does not grow with load, or a transition is not positive |
-| `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.md |
+| `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.CORNER.md |
 | `ifaged.verify.idvg` | an applied shift differs from its table value by more than the least of 2 mV and the greater of 1% of the shift and 1 uV, or cannot be read |
 
 The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. A series source shifts exactly, so the limit is also 1% of the shift, but at least 1 uV for the reading (the largest error of the default build was 0.40 uV in the CI run of ab2d337), and a lost, mis-signed or swapped shift of 0.02 mV, the size of the shifts before calibration, still fails. tests/test_idvg.py plants three faults (tests/faults/idvg_*.patch) on case tables of 40 to 105 mV and of 0.03 to 0.12 mV, and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
@@ -151,7 +152,7 @@ reports/ci_time.md records each item of a CI run on two cores and projects the c
 
 ## Corners
 
-corners.toml holds the library corners. Operating conditions and voltage_map are written from the corner row, and the header and index values come from the kit file it names. reports/corners.md lists the corners the kit ships.
+corners.toml holds the library corners. Operating conditions and voltage_map are written from the corner row, and the header and index values come from the kit file it names. reports/corners.md lists the corners the kit ships. The sample characterises dfrtp_1 at all three; signoff's arcs check simulates the aged netlist for the aged library, and its reference check compares only tt_025C_1v80, as the kit ships no ss corner at 150 C and the aged corner is set unlike_kit.
 
 | Library | Process | V | C | Age | Kit header |
 |---|---|---|---|---|---|
