@@ -1,30 +1,32 @@
 # CI time
 
-CI must end within 45 minutes on two cores. The figures below come from one run of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit ab2d337, on an 8-core machine held to two cores by taskset. The item times are those that `make test` prints (`time:` lines) and the job counts are those of the characterisation summary.
+CI must end within 45 minutes on two cores. The figures below come from one run of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 781ce21, on an 8-core machine held to two cores by taskset. The item times are those that `make test` prints (`time:` lines) and the job counts are those of the characterisation summary.
 
 ## Measured
 
 | Item | What it does | Time |
 |---|---|---|
-| .venv/done | virtual environment and pip installs, empty pip cache | 26 s |
-| unit | pytest, 828 passed and 6 expected failures, including the ngspice tests and the solver's fifteen-year runs | 241 s |
-| sample | extract, netlist, characterise and write dfrtp_1 at tt_025C_1v80 | 93 s |
-| aged | extract, stress step and shift of dfrtp_1, dlxtp_1 and inv_1 and their aged netlists, and the shift tables of the calibration chain | 40 s |
-| checks | pending list, Id-Vg of the aged netlists, the calibration chain rerun, table shape and characterisation summary | 6 s |
-| signoff | `signoff run signoff/ifaged.toml` | 5 s |
-| whole run | .ci/run from start to end | 411 s |
+| .venv/done | virtual environment and pip installs, empty pip cache | 33 s |
+| unit | pytest, 835 passed and 6 expected failures, including the ngspice tests and the solver's fifteen-year runs | 214 s |
+| sample | extract, stress step, shift and aged netlists of the default profile, then dfrtp_1 at tt_025C_1v80 and at ss_150C_1v60, fresh and aged side by side, and their three libraries | 288 s |
+| aged | the rest of the aged step (the other cells' aged netlists were made by the sample) and the shift tables of the calibration chain | 6 s |
+| checks | pending list, Id-Vg of the aged netlists, the calibration chain rerun, table shape and characterisation summaries | 8 s |
+| signoff | `signoff run signoff/ifaged.toml` | 9 s |
+| whole run | .ci/run from start to end | 558 s |
 
 | Job | Sessions | Transients | Cache hits | Core-seconds |
 |---|---|---|---|---|
-| dfrtp_1 at tt_025C_1v80 | 1 | 575 | 0 | 89 |
+| dfrtp_1 at tt_025C_1v80 | 1 | 575 | 0 | 96 |
+| dfrtp_1 at ss_150C_1v60 | 1 | 846 | 0 | 140 |
+| dfrtp_1 at ss_150C_1v60__auto15y | 1 | 793 | 0 | 130 |
 
-The sample took 119 s in the run of b9e7bd2, 69 s in the run of ad86e95 and 93 s here for the same 575 transients, and two runs of e926634 took 83 s and 110 s, so the item times vary by up to a half from run to run on this machine. The unit item grew from 27 s at e926634 to 241 s here, mostly by the solver tests, which run the fifteen-year default profile twice (once with every step halved), and by the ngspice runs of the stress and Id-Vg tests.
+The two mission-corner jobs ran side by side and gave the same index in their first round, so no union round was needed. Each doubled its capacitance settling once. The sample took 119 s in the run of b9e7bd2, 69 s at ad86e95 and 93 s at ab2d337 for the tt job alone, so the item times vary by up to a half from run to run on this machine. The unit item grew from 27 s at e926634 to 214 s here, mostly by the solver tests, which run the fifteen-year default profile twice (once with every step halved), and by the ngspice runs of the stress and Id-Vg tests.
 
-The job runs 85 index points on each of its two arcs (the 7 by 7 kit grid and the 36 cell middles, no split needed). The CLK to Q arc takes two plans at each point (rise and fall), the RESET_B clear arc four (CLK and D in every state), and capacitance five transients, so 515 points were asked for. The other 60 transients are deterministic retries with a longer tail or a finer step.
+The tt job runs 85 index points on each of its two arcs (the 7 by 7 kit grid and the 36 cell middles, no split needed). The CLK to Q arc takes two plans at each point (rise and fall), the RESET_B clear arc four (CLK and D in every state), and capacitance five transients, so 515 points were asked for. The other 60 transients are deterministic retries with a longer tail or a finer step. At ss_150C_1v60 the RESET_B arc was split to 8 by 8 index points.
 
 ## Threshold shift
 
-The stress step ran each cell in one transient: 12 combinations of dfrtp_1 in 1.0 s, 6 of dlxtp_1 in 0.4 s and 2 of inv_1 in under 0.1 s. The fifteen-year solve of their 10 classes, all at once and every cycle explicit, took 284,904 steps in 10,958 phases and 30.2 s, in the same run. The run of reports/solver.md at 4e873e5 took the same steps for the eight classes of tests/cases/classes/dfrtp_1_default.toml in 28.6 core-seconds. The target is under one minute.
+The stress step ran each cell in one transient: 12 combinations of dfrtp_1 in 1.0 s, 6 of dlxtp_1 in 0.4 s and 2 of inv_1 in under 0.1 s. The fifteen-year solve of their 11 classes, all at once and every cycle explicit, took 284,904 steps in 10,958 phases and 30.2 s, in the CI run of ab2d337. The run of reports/solver.md at 4e873e5 took the same steps for the eight classes of tests/cases/classes/dfrtp_1_default.toml in 28.6 core-seconds. The target is under one minute.
 
 ## Step rule
 
@@ -41,7 +43,7 @@ The sample rows differ in more than the step (the capacitance window and the set
 
 ## Projection for the six cells at the three corners
 
-The counts are those of the plan's budget. The cost of a transient is the 0.155 core-seconds of the study; the cost at ss_150C_1v60 and the cost of a constraint trial have not been measured and are taken as equal.
+The counts are those of the plan's budget. The cost of a transient is the 0.155 core-seconds of the study. In the run of 781ce21 a transient cost 0.166 core-seconds at tt_025C_1v80 and 0.166 at ss_150C_1v60, so the ss cost is taken as equal; the cost of a constraint trial has not been measured and is taken as equal too.
 
 | Item | Count | Core-minutes |
 |---|---|---|
@@ -50,4 +52,4 @@ The counts are those of the plan's budget. The cost of a transient is the 0.155 
 | constraints refined to 8 ps, ss | 1,050 bisections of about 8 runs | 22 |
 | constraints refined to 8 ps, tt | 700 bisections of about 8 runs | 14.5 |
 
-At this rate the three corners need about 3 x 11 + 22 + 22 + 14.5 = 92 core-minutes of transients, or 46 minutes on two cores, before signoff's own runs, the shift solve and the path checks. The full set therefore still does not fit within 45 minutes, and the sample holds dfrtp_1 at tt_025C_1v80 only, without constraints. The other cells and corners stand on signoff/pending and are to be built by `make library` (not built yet).
+At this rate the three corners need about 3 x 11 + 22 + 22 + 14.5 = 92 core-minutes of transients, or 46 minutes on two cores, before signoff's own runs, the shift solve and the path checks. The full set therefore still does not fit within 45 minutes, and the sample holds dfrtp_1 only, at the three corners and without constraints. The other cells and corners stand on signoff/pending and are to be built by `make library` (not built yet).
