@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from ifaged import chain as chains
+from ifaged import runs
 from ifaged.nbti import coefficients as model
 from ifaged.nbti import profile as profiles
 from ifaged.nbti import shift
@@ -125,15 +126,6 @@ def calibrate(coefficients_path, build, run_dir, progress=print):
             "species": coefficients.species, "profile": profile, "runs": chain.runs}
 
 
-def commit():
-    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                           text=True, cwd=REPOSITORY).stdout.strip() or "unknown"
-    if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "ifaged", "profiles", "cells"],
-                      cwd=REPOSITORY).returncode:
-        found += " with uncommitted changes"
-    return found
-
-
 def render(result, run):
     profile = result["profile"]
     temperature, _ = profile.bins[0]
@@ -203,7 +195,7 @@ def run(args):
     except (CalibrationError, chains.ChainError, model.CoefficientError,
             profiles.ProfileError, shift.ClassError) as error:
         raise SystemExit(f"ifaged calibrate: {error}")
-    found = commit()
+    found = runs.commit()
     report.write_text(render(result, found))
     print(f"wrote {args.report}", file=sys.stderr)
     if args.write:

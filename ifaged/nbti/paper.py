@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ifaged import runs
 from ifaged.nbti import calibrate
 from ifaged.nbti import coefficients as model
 from ifaged.nbti import solver
@@ -291,7 +292,7 @@ def main(argv=None):
     activities = activity(coefficients, delays, progress)
     gated = gating(coefficients, delays, progress)
     table = table_one(coefficients)
-    out.write_text(render(coefficients, averaged, activities, gated, table, calibrate.commit(),
+    out.write_text(render(coefficients, averaged, activities, gated, table, runs.commit(),
                           time.time() - started))
     print(f"wrote {args.out}", file=sys.stderr)
 

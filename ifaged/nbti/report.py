@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 import time
 from dataclasses import replace
@@ -9,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ifaged import runs
 from ifaged.nbti import coefficients as model
 from ifaged.nbti import profile as profiles
 from ifaged.nbti import shift, solver
@@ -180,10 +180,7 @@ def main(argv=None):
     profile = profiles.load(args.profile)
     classes = shift.load_classes(args.classes)
     rows, fifteen, timing = figures(coefficients, profile, classes)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "ifaged", "coefficients"]).returncode:
-        commit += " with uncommitted changes"
+    commit = runs.commit(("ifaged", "coefficients"))
     here = Path.cwd()
     text = render(rows, fifteen, timing, classes, coefficients,
                   os.path.relpath(args.profile, here), os.path.relpath(args.classes, here), commit)

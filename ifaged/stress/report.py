@@ -1,23 +1,13 @@
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
-from ifaged import cells
+from ifaged import cells, runs
 from ifaged.nbti import coefficients as model
 from ifaged.nbti import profile as profiles
 from ifaged.nbti import shift
 from ifaged.stress import cell as stress_cell
 from ifaged.stress import rule
-
-
-def _commit():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "ifaged", "coefficients",
-                       "cells", "profiles"]).returncode:
-        commit += " with uncommitted changes"
-    return commit
 
 
 def render(profile, coefficients, entries, commit):
@@ -108,7 +98,7 @@ def main(argv=None):
     except (profiles.ProfileError, model.CoefficientError, cells.CellError,
             shift.ClassError) as error:
         raise SystemExit(f"ifaged.stress.report: {error}")
-    Path(args.out).write_text(render(profile, coefficients, entries, _commit()))
+    Path(args.out).write_text(render(profile, coefficients, entries, runs.commit()))
     print(f"wrote {args.out}", file=sys.stderr)
 
 
