@@ -141,7 +141,7 @@ The first review of the dfrtp_1 characteriser found the faults R1 to R6, each wi
      - serious
      - Toggles were 0.6 ns apart and charge was integrated over 0.6 ns whatever the ramp. At a middle slew of 0.282 ns CLK and D fall capacitance came out 2.9% and 3.2% low, and at 0.651 ns the ramps overlapped and D gave about half its value.
      - The second toggle comes a full ramp plus 0.6 ns after the first, and each window has that length. A pin current above 1% of its peak at a window's end refuses the run.
-     - tests/test_job.py (an ideal pin within 0.5% at middle slews of 0.1225, 0.282, 0.651 and 1.2 ns; 0.99% of the peak left passes, 1.01% fails); tests/test_characterise.py (every pin of dfrtp_1 within 0.5% of a five times longer window at 0.122 and 0.651 ns). At ss_150C_1v60 the D current was 1.6% of its peak at the end of a 0.97 ns window, so the settling time now doubles, at most three times, before a run is refused; tests/test_job.py (a decaying current settles after one doubling, a constant one fails after three)
+     - tests/test_job.py (an ideal pin within 0.5% at middle slews of 0.1225, 0.282, 0.651 and 1.2 ns; 0.99% of the peak left passes, 1.01% fails); tests/test_characterise.py (every pin of dfrtp_1 within 0.5% of a five times longer window at 0.122 and 0.651 ns). In a run of dfrtp_1 at ss_150C_1v60 on the tree after d5519b2 the D current was 1.6% of its peak at the end of a 0.97 ns window, so the settling time now doubles, at most three times, before a run is refused; tests/test_job.py (a decaying current settles after one doubling, a constant one fails after three)
    * - R3
      - serious
      - Q had max_capacitance 0.174876 pF and no max_transition, so the default of 1.5 ns applied while Q's rise transition reached 1.851 ns at that load, beyond the last index_1 point of every cell it drives.

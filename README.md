@@ -116,7 +116,7 @@ One job is one cell at one corner. It runs in its own worker process and run fol
 | side state | every side state that gives the edge; each entry takes the greatest delay and the greatest transition |
 | state set-up | the stored state is set by clear, preset or a clock edge with fast edges (20 ps ramps) at least 0.6 ns apart. The output must be within 2% of the supply before the measured edge, and the set-up steps are doubled, at most four times, until it is |
 | grid | index values from the kit's table of the same cell and corner (no table value is read). A run at the middle of every grid cell is compared with the bilinear value. Where it misses by more than 4% or 1.6 ps, the axis whose edge middle also misses is split, at most 4 rounds and 14 points an axis |
-| capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written. Each toggle has a window of its full ramp plus 0.6 ns of settling. Where the pin current at the window's end is above 1% of its peak, the settling time doubles, at most three times, and then the run is refused (slow internal nodes at ss and 150 C need one doubling) |
+| capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written. Each toggle has a window of its full ramp plus 0.6 ns of settling. Where the pin current at the window's end is above 1% of its peak, the settling time doubles, at most three times, and then the run is refused (dfrtp_1 at ss and 150 C needed one doubling in the CI run of 781ce21) |
 | shared index | `ifaged characterise --corner ss_150C_1v60 --shared ss_150C_1v60__auto15y` runs the fresh and aged jobs of a cell side by side. Where their refined indices differ, both run again from the union of the two, at most four rounds, so the fresh and aged tables of an arc have the same index values |
 
 A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count, a state that is not set up within its doublings, a pin current that does not settle within the capacitance window after its doublings, a grid that does not converge within its rounds, or fresh and aged indices that still differ after four rounds.
@@ -146,7 +146,7 @@ Each job prints its progress on stderr: corner, cell, arc, the points done of th
 | `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.CORNER.md |
 | `ifaged.verify.idvg` | an applied shift differs from its table value by more than the least of 2 mV and the greater of 1% of the shift and 1 uV, or cannot be read |
 
-The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. A series source shifts exactly, so the limit is also 1% of the shift, but at least 1 uV for the reading (the largest error of the default build was 0.40 uV in the CI run of ab2d337), and a lost, mis-signed or swapped shift of 0.02 mV, the size of the shifts before calibration, still fails. tests/test_idvg.py plants three faults (tests/faults/idvg_*.patch) on case tables of 40 to 105 mV and of 0.03 to 0.12 mV, and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
+The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. A series source shifts exactly, so the limit is also 1% of the shift, but at least 1 uV for the reading (the largest error of the default build was 0.40 uV in the CI run of ab2d337), and a lost, mis-signed or swapped shift of 0.02 mV, the size of the default shifts before calibration (build of 5329e75), still fails. tests/test_idvg.py plants three faults (tests/faults/idvg_*.patch) on case tables of 40 to 105 mV and of 0.03 to 0.12 mV, and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
 
 reports/ci_time.md records each item of a CI run on two cores and projects the cost of the six cells at the three corners.
 
