@@ -11,7 +11,7 @@ MISSION_LIBS := ifaged_hd__$(MISSION_CORNER) ifaged_hd__$(AGED_CORNER)
 CELL_FILES := $(wildcard cells/*.toml)
 SOURCES := $(shell find ifaged -name '*.py' -o -name '*.sp' -o -name spiceinit) corners.toml
 
-.PHONY: models test unit sample aged calibrate checks signoff clean
+.PHONY: models test unit sample aged calibrate checks deltas-reference signoff clean
 STUDY_DIVISORS := 1 2 4 8 16 20 32 40
 .SECONDARY:
 
@@ -110,6 +110,21 @@ reports/solver.md: $(PROFILE) $(CLASSES) coefficients/nbti.toml $(SOURCES) .venv
 reports/paper.md: build/extracted/sky130_fd_sc_hd__inv_1.spice coefficients/nbti.toml $(SOURCES) .venv/done
 	$(PYTHON) -m ifaged.nbti.paper --out $@
 
+# aged-minus-fresh delay of the mission libraries against direct runs between the grid, and
+# the direct deltas written as the reference that the planted faults must break
+DELTA_CELL := sky130_fd_sc_hd__dfrtp_1
+DELTA_NETLISTS := $(foreach c,$(MISSION_CORNER) $(AGED_CORNER),build/netlists/$(c)/$(DELTA_CELL).sp)
+
+reports/aged_deltas.csv: sample $(DELTA_NETLISTS)
+	$(PYTHON) -m ifaged.verify.deltas --libs build/lib --write $@ --jobs $(JOBS) $(DELTA_CELL)
+
+# each planted fault of signoff/ifaged.toml built in a copy, and its move on the named arc
+reports/faults.md: reports/aged_deltas.csv $(SHIFT_TABLES) $(DELTA_NETLISTS) tests/faults/*.patch
+	$(PYTHON) -m ifaged.verify.faults --jobs $(JOBS) --out $@
+
+deltas-reference: $(DELTA_NETLISTS)
+	$(PYTHON) -m ifaged.verify.deltas --against reports/aged_deltas.csv --jobs $(JOBS) $(DELTA_CELL)
+
 reports/corners.md: corners.toml .venv/done
 	$(PYTHON) -m ifaged.corners $@
 
@@ -117,6 +132,8 @@ checks: sample aged
 	$(PYTHON) -m ifaged.verify.pending signoff/pending
 	$(PYTHON) -m ifaged.verify.idvg --corner $(AGED_CORNER) --jobs $(JOBS) $(SHIFT_CELLS)
 	$(PYTHON) -m ifaged.verify.chain
+	$(PYTHON) -m ifaged.verify.deltas --libs build/lib --against reports/aged_deltas.csv \
+	  --jobs $(JOBS) $(DELTA_CELL)
 	for corner in $(SAMPLE_CORNER) $(MISSION_CORNER) $(AGED_CORNER); do \
 	  $(PYTHON) -m ifaged.verify.tables build/tables/$$corner && \
 	  $(PYTHON) -m ifaged.verify.summary build/tables/$$corner \

@@ -86,7 +86,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - With every pin fast, dropping recovery moves the delay delta by 17 to 20%, inside the 20% bound, so the fault is missed.
      - Each fault's move is predicted and must be at least twice the tolerance; the default profile holds dfrtp_1's D at 0.05 and RESET_B static.
-     - not built: ``project:fault:shift_on_nmos``, ``project:fault:inverted_probability``, ``project:fault:recovery_dropped``, ``project:fault:celsius_arrhenius``
+     - the four [[fault]] entries of signoff/ifaged.toml (tests/faults/shift_on_nmos, inverted_probability, recovery_dropped, celsius_arrhenius), each run by ``signoff run`` with the command ``make deltas-reference``; reports/faults.md (predicted and measured moves on dfrtp_1 CLK to Q rise, FAULTS_FIGURES). The recovery fault drops recovery for fast devices too (their switched multiplier m becomes m^(1/2)), the case the finding names, not only in gated time
    * - B5
      - serious
      - An ngspice start through sky130.lib.spice takes about 8 s, up to 36 core-minutes for the stress and shift checks.
@@ -116,7 +116,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - Fresh and aged tables refined apart can differ by interpolation error of about twice the real ageing, and the derate then divides entries at unequal slews and loads.
      - The fresh and aged tables of an arc share one index, the union of both sets of splits, and an interval is also split where the interpolated delta misses its bound with margin.
-     - union half: ``ifaged characterise --shared`` in ``make sample`` (dfrtp_1 at ss_150C_1v60 and ss_150C_1v60__auto15y), tests/test_shared.py (union in either order, both jobs rerun from the union, failure after four rounds). Delta half not built: ``project:case:shared_aged_index``
+     - ``ifaged characterise --shared`` in ``make sample`` (dfrtp_1 at ss_150C_1v60 and ss_150C_1v60__auto15y); tests/test_shared.py (union in either order, both jobs rerun from the union, failure after six rounds; a delay delta just inside and just past 0.8 of its bound in both signs and both bound regimes, a miss in the last interval, the split on both axes, the point limit, missing, garbled and misplaced middles, a delta miss that splits and reruns both jobs); ifaged/verify/deltas.py in ``make checks`` and tests/test_deltas.py. DELTAS_FIGURES. The split and the check cover the delay tables, the quantity of the specification's row; transition deltas are not split on (see Review of the aged delta check)
 
 First review of the characteriser
 ---------------------------------

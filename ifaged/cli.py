@@ -95,11 +95,13 @@ def _characterise(args):
 
 
 def _characterise_shared(args, fresh, names):
-    """fresh and aged jobs of a cell refined on one index per arc, the union of both"""
+    """fresh and aged jobs of a cell refined on one index per arc, the union of both, split
+    further where the interpolated aged-minus-fresh delay misses its bound at a middle"""
     from ifaged.char import shared
     aged = corners.find_corner(args.shared, args.corners)
     for name in names:
         starts = None
+        splits = 0
         for number in range(1, shared.ROUNDS + 1):
             failed = _run([_payload(name, fresh, starts), _payload(name, aged, starts)],
                           args.jobs)
@@ -107,18 +109,33 @@ def _characterise_shared(args, fresh, names):
                 raise SystemExit(f"ifaged: {len(failed)} jobs failed: {', '.join(failed)}")
             paths = [BUILD / "tables" / c["name"] / f"{name}.json" for c in (fresh, aged)]
             results = [json.loads(path.read_text()) for path in paths]
-            first, second = (shared.indices(result) for result in results)
-            common = shared.union(first, second)
-            if first == second == common:
-                for path, result, other in zip(paths, results, (aged, fresh)):
-                    result["shared_index"] = {"with": other["name"], "rounds": number}
-                    path.write_text(json.dumps(result, indent=1))
-                print(f"{name}: {fresh['name']} and {aged['name']} share one index per arc "
-                      f"after {number} rounds", file=sys.stderr)
-                break
-            print(f"{name}: round {number}, fresh and aged indices differ; both rerun on their "
-                  f"union", file=sys.stderr)
-            starts = common
+            try:
+                first, second = (shared.indices(result) for result in results)
+                common = shared.union(first, second)
+                if first != common or second != common:
+                    print(f"{name}: round {number}, fresh and aged indices differ; both rerun "
+                          f"on their union", file=sys.stderr)
+                    starts = common
+                    continue
+                misses = shared.delta_misses(*results)
+                if misses:
+                    count = sum(len(found) for found in misses.values())
+                    print(f"{name}: round {number}, the interpolated delay delta misses at "
+                          f"{count} middles of {', '.join(sorted(misses))}; both rerun with "
+                          f"those intervals split", file=sys.stderr)
+                    splits += count
+                    starts = shared.split(common, misses)
+                    continue
+            except shared.SharedError as error:
+                raise SystemExit(f"ifaged: {name}: {error}")
+            for path, result, other in zip(paths, results, (aged, fresh)):
+                result["shared_index"] = {"with": other["name"], "rounds": number,
+                                          "delta_splits": splits}
+                path.write_text(json.dumps(result, indent=1))
+            print(f"{name}: {fresh['name']} and {aged['name']} share one index per arc "
+                  f"after {number} rounds, {splits} middles split on the delay delta",
+                  file=sys.stderr)
+            break
         else:
             raise SystemExit(f"ifaged: {name}: no shared index of {fresh['name']} and "
                              f"{aged['name']} after {shared.ROUNDS} rounds")

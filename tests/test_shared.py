@@ -9,9 +9,19 @@ CELL = "sky130_fd_sc_hd__dfrtp_1"
 ARC = "CLK to Q (rising_edge)"
 
 
-def result(index_1, index_2):
+def plane(x, y):
+    return 0.1 + 0.3 * x + 2.0 * y
+
+
+def result(index_1, index_2, delay=plane, middle=None):
+    """one arc whose cell_rise is delay on the grid and middle (else delay) at each middle"""
+    middle = middle or delay
+    middles = [[(a + b) / 2, (c + d) / 2, {"cell_rise": middle((a + b) / 2, (c + d) / 2)}]
+               for a, b in zip(index_1, index_1[1:]) for c, d in zip(index_2, index_2[1:])]
     return {"arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
-                      "index_1": index_1, "index_2": index_2, "tables": {}}]}
+                      "index_1": index_1, "index_2": index_2,
+                      "tables": {"cell_rise": [[delay(x, y) for y in index_2] for x in index_1]},
+                      "middles": middles}]}
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -33,8 +43,9 @@ def test_union_of_different_arcs_fails():
 class FakeJobs:
     """jobs that refine to a set grid per corner and round, writing their tables"""
 
-    def __init__(self, tmp_path, grids):
+    def __init__(self, tmp_path, grids, delays=None):
         self.tmp_path, self.grids, self.starts = tmp_path, grids, []
+        self.delays = delays or {}
 
     def __call__(self, payloads, jobs):
         self.starts.append([p["start_index"] for p in payloads])
@@ -46,14 +57,15 @@ class FakeJobs:
             xs, ys = sorted(set(xs) | set(start[0])), sorted(set(ys) | set(start[1]))
             path = self.tmp_path / "build" / "tables" / corner / f"{CELL}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps(result(xs, ys)))
+            delay, middle = self.delays.get(corner, (plane, None))
+            path.write_text(json.dumps(result(xs, ys, delay, middle)))
         return []
 
 
-def characterise(tmp_path, monkeypatch, grids):
+def characterise(tmp_path, monkeypatch, grids, delays=None):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
-    fake = FakeJobs(tmp_path, grids)
+    fake = FakeJobs(tmp_path, grids, delays)
     monkeypatch.setattr(cli, "_run", fake)
     cli.main(["characterise", "--corner", "ss_150C_1v60", "--shared", "ss_150C_1v60__auto15y",
               "--corners", str(corners.CORNERS_TOML), CELL])
@@ -70,11 +82,114 @@ def test_indices_that_differ_rerun_both_on_their_union(tmp_path, monkeypatch):
                           ("ss_150C_1v60__auto15y", "ss_150C_1v60")):
         written = json.loads((tmp_path / "build" / "tables" / corner / f"{CELL}.json").read_text())
         assert written["arcs"][0]["index_1"] == [0.01, 0.7, 1.5]
-        assert written["shared_index"] == {"with": other, "rounds": 2}
+        assert written["shared_index"] == {"with": other, "rounds": 2, "delta_splits": 0}
 
 
 def test_indices_that_keep_moving_fail_by_count(tmp_path, monkeypatch):
     grids = {"ss_150C_1v60": [([0.01, 1.4 - k * 0.1], [0.001, 0.1]) for k in range(6)],
              "ss_150C_1v60__auto15y": [([0.01, 1.5], [0.001, 0.1])]}
-    with pytest.raises(SystemExit, match="no shared index .* after 4 rounds"):
+    with pytest.raises(SystemExit, match="no shared index .* after 6 rounds"):
         characterise(tmp_path, monkeypatch, grids)
+
+
+# delay delta split (review C3): the fresh plane is exact; the aged one adds a delta whose
+# middle sits off the bilinear guess by a set share of its bound
+XS, YS = [0.0, 1.0, 3.0], [0.0, 0.1]
+
+
+def aged_pair(delta_ns, off_share, at=(0.5, 0.05)):
+    """aged tables whose delta is delta_ns everywhere on the grid, and at one middle
+    delta_ns plus off_share of the margin times the bound"""
+    # the bound is taken on the direct delta, offset included: a fixed point
+    offset = 0.0
+    for _ in range(60):
+        offset = off_share * shared.DELTA_MARGIN * shared.delta_bound(delta_ns + offset)
+
+    def middle(x, y):
+        return plane(x, y) + delta_ns + (offset if (x, y) == at else 0.0)
+
+    fresh = result(XS, YS)
+    aged = result(XS, YS, lambda x, y: plane(x, y) + delta_ns, middle)
+    return fresh, aged
+
+
+@pytest.mark.parametrize("delta_ns", [0.040, 0.0012])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_delta_just_inside_and_just_past_the_margin(delta_ns, sign):
+    # 40 ps: the 20% bound holds; 1.2 ps: the 1 ps bound holds
+    assert shared.delta_misses(*aged_pair(delta_ns, sign * 0.98)) == {}
+    found = shared.delta_misses(*aged_pair(delta_ns, sign * 1.02))
+    assert [(m["index_1"], m["index_2"]) for m in found[ARC]] == [(0.5, 0.05)]
+
+
+@pytest.mark.parametrize("small_first", [True, False])
+def test_bound_is_the_greater_of_percent_and_picoseconds(small_first):
+    # 2 ps: 20% is 0.4 ps, so 1 ps holds; 10 ps: 20% is 2 ps, so 2 ps holds
+    values = [0.002, 0.010] if small_first else [0.010, 0.002]
+    assert [shared.delta_bound(v) for v in values] == \
+        [max(0.2 * v, 0.001) for v in values]
+    assert shared.delta_bound(0.002) == 0.001
+    assert shared.delta_bound(0.010) == pytest.approx(0.002)
+    assert shared.delta_bound(-0.010) == pytest.approx(0.002)
+
+
+def test_miss_in_the_last_interval_of_both_axes_is_found():
+    found = shared.delta_misses(*aged_pair(0.040, 1.05, at=(2.0, 0.05)))
+    assert [(m["index_1"], m["index_2"]) for m in found[ARC]] == [(2.0, 0.05)]
+
+
+def test_split_adds_the_middle_on_both_axes():
+    misses = shared.delta_misses(*aged_pair(0.040, 1.5))
+    assert shared.split({ARC: (XS, YS)}, misses) == {ARC: ([0.0, 0.5, 1.0, 3.0],
+                                                           [0.0, 0.05, 0.1])}
+
+
+def test_split_past_the_point_limit_fails_naming_the_arc(monkeypatch):
+    monkeypatch.setattr(shared.grid, "MAX_POINTS", 3)
+    misses = shared.delta_misses(*aged_pair(0.040, 1.5))
+    with pytest.raises(shared.SharedError, match="CLK to Q .* past 3"):
+        shared.split({ARC: (XS, YS)}, misses)
+
+
+def test_missing_middles_fail():
+    fresh, aged = aged_pair(0.040, 0.0)
+    del aged["arcs"][0]["middles"]
+    with pytest.raises(shared.SharedError, match="aged: CLK to Q .* no middles"):
+        shared.delta_misses(fresh, aged)
+
+
+def test_garbled_middle_fails():
+    fresh, aged = aged_pair(0.040, 0.0)
+    fresh["arcs"][0]["middles"][0] = [0.5, {"cell_rise": 1.0}]
+    with pytest.raises(shared.SharedError, match="garbled middle"):
+        shared.delta_misses(fresh, aged)
+
+
+def test_middles_off_the_index_fail():
+    fresh, aged = aged_pair(0.040, 0.0)
+    aged["arcs"][0]["middles"][0][0] = 0.6
+    with pytest.raises(shared.SharedError, match="middles are not those of its index"):
+        shared.delta_misses(fresh, aged)
+
+
+def test_delay_table_in_one_job_only_fails():
+    fresh, aged = aged_pair(0.040, 0.0)
+    aged["arcs"][0]["tables"]["cell_fall"] = aged["arcs"][0]["tables"]["cell_rise"]
+    with pytest.raises(shared.SharedError, match="cell_fall in one job only"):
+        shared.delta_misses(fresh, aged)
+
+
+def test_delta_miss_splits_and_reruns_both_jobs(tmp_path, monkeypatch):
+    # the aged middle at (0.75, 0.05) sits 12 ps off a 40 ps delta until that interval is split
+    def aged_middle(x, y):
+        return plane(x, y) + 0.040 + (0.012 if (x, y) == (0.75, 0.05) else 0.0)
+
+    grids = {"ss_150C_1v60": [([0.0, 1.5], [0.0, 0.1])],
+             "ss_150C_1v60__auto15y": [([0.0, 1.5], [0.0, 0.1])]}
+    delays = {"ss_150C_1v60__auto15y": (lambda x, y: plane(x, y) + 0.040, aged_middle)}
+    fake = characterise(tmp_path, monkeypatch, grids, delays)
+    assert fake.starts[1] == [{ARC: ([0.0, 0.75, 1.5], [0.0, 0.05, 0.1])}] * 2
+    written = json.loads((tmp_path / "build" / "tables" / "ss_150C_1v60" / f"{CELL}.json")
+                         .read_text())
+    assert written["shared_index"]["delta_splits"] == 1
+    assert written["shared_index"]["rounds"] == 2

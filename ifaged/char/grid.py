@@ -21,6 +21,8 @@ class Refined:
     index_2: list
     tables: dict
     summary: dict = field(default_factory=dict)
+    # every middle of the final grid with its run, as [index_1, index_2, values]
+    middles: list = field(default_factory=list)
 
 
 def misses(simulated, interpolated):
@@ -96,7 +98,10 @@ def refine(index_1, index_2, evaluate, progress=None):
                             f"({len(xs)} by {len(ys)} points, worst {100 * worst:.1f}%)")
         xs = sorted(set(xs) | split_x)
         ys = sorted(set(ys) | split_y)
+    middles = [[(xs[i] + xs[i + 1]) / 2, (ys[j] + ys[j + 1]) / 2,
+                at((xs[i] + xs[i + 1]) / 2, (ys[j] + ys[j + 1]) / 2)]
+               for i in range(len(xs) - 1) for j in range(len(ys) - 1)]
     return Refined(xs, ys, tables, {
         "rounds": rounds, "points": [len(xs), len(ys)],
         "added": [len(xs) - len(index_1), len(ys) - len(index_2)],
-        "runs": len(points), "worst_middle_percent": round(100 * worst, 3)})
+        "runs": len(points), "worst_middle_percent": round(100 * worst, 3)}, middles)

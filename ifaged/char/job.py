@@ -260,7 +260,8 @@ class Job:
         return {"pin": arc["pin"], "related_pin": arc["related_pin"],
                 "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
                 "index_1": refined.index_1, "index_2": refined.index_2,
-                "tables": refined.tables, "refinement": refined.summary}
+                "tables": refined.tables, "middles": refined.middles,
+                "refinement": refined.summary}
 
     def kit_index(self, arc):
         for entry in self.indices:

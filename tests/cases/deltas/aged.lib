@@ -1,0 +1,22 @@
+/* test input: the aged table of fresh.lib, its deltas differing at every corner */
+library ("deltas_aged") {
+    cell ("sky130_fd_sc_hd__dfrtp_1") {
+        pin ("Q") {
+            direction : "output";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                cell_rise ("t") {
+                    index_1 ("0.1, 0.5, 1.0");
+                    index_2 ("0.01, 0.1");
+                    values ("1.01, 2.03", "1.52, 2.74", "2.25, 3.98");
+                }
+                cell_fall ("t") {
+                    index_1 ("0.1, 0.5, 1.0");
+                    index_2 ("0.01, 0.1");
+                    values ("0.8, 1.7", "1.1, 2.3", "1.9, 3.1");
+                }
+            }
+        }
+    }
+}

@@ -1,0 +1,22 @@
+/* test input: a fresh table whose corners all differ, for tests/test_deltas.py */
+library ("deltas_fresh") {
+    cell ("sky130_fd_sc_hd__dfrtp_1") {
+        pin ("Q") {
+            direction : "output";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                cell_rise ("t") {
+                    index_1 ("0.1, 0.5, 1.0");
+                    index_2 ("0.01, 0.1");
+                    values ("1.0, 2.0", "1.5, 2.7", "2.2, 3.9");
+                }
+                cell_fall ("t") {
+                    index_1 ("0.1, 0.5, 1.0");
+                    index_2 ("0.01, 0.1");
+                    values ("0.8, 1.7", "1.1, 2.3", "1.9, 3.1");
+                }
+            }
+        }
+    }
+}

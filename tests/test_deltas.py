@@ -1,0 +1,218 @@
+import csv
+import multiprocessing
+from pathlib import Path
+
+import pytest
+
+from conftest import extracted_netlist, require, write_case_table
+from ifaged import corners
+from ifaged import netlist as netlists
+from ifaged.verify import deltas
+
+CASES = Path(__file__).parent / "cases" / "deltas"
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+ARC = "CLK to Q (rising_edge)"
+
+
+def bilinear(xs, ys, values, x, y):
+    # by hand: the interval holding each coordinate, then the four corners' weights
+    i = max(k for k in range(len(xs) - 1) if xs[k] <= x)
+    j = max(k for k in range(len(ys) - 1) if ys[k] <= y)
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    v = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - u) * (1 - v) * values[i][j] + (1 - u) * v * values[i][j + 1]
+            + u * (1 - v) * values[i + 1][j] + u * v * values[i + 1][j + 1])
+
+
+XS, YS = [0.1, 0.5, 1.0], [0.01, 0.1]
+FRESH = [[1.0, 2.0], [1.5, 2.7], [2.2, 3.9]]
+AGED = [[1.01, 2.03], [1.52, 2.74], [2.25, 3.98]]
+
+
+def row(x, y, delta, sense="rise", fresh=1.0):
+    return {"arc": ARC, "sense": sense, "slew_ns": x, "load_pf": y, "fresh_ns": fresh,
+            "aged_ns": fresh + delta, "delta_ns": delta}
+
+
+# bound
+@pytest.mark.parametrize("sign", [1, -1])
+def test_delta_just_past_twenty_percent_misses(sign):
+    wanted = 0.050
+    assert not deltas.miss(wanted * (1 + sign * 0.199), wanted)
+    assert deltas.miss(wanted * (1 + sign * 0.201), wanted)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_delta_just_past_one_picosecond_misses(sign):
+    wanted = 0.002
+    assert not deltas.miss(wanted + sign * 0.000999, wanted)
+    assert deltas.miss(wanted + sign * 0.001001, wanted)
+
+
+@pytest.mark.parametrize("order", [(0.002, 0.010), (0.010, 0.002)])
+def test_percent_and_picosecond_bounds_disagree_in_both_orders(order):
+    # a 1.5 ps error misses at 2 ps (the 1 ps bound) and passes at 10 ps (the 20% one, 2 ps)
+    assert [deltas.miss(wanted + 0.0015, wanted) for wanted in order] == \
+        [wanted == 0.002 for wanted in order]
+
+
+def test_delta_that_is_no_number_fails():
+    with pytest.raises(deltas.DeltaError, match="not a number"):
+        deltas.miss(float("nan"), 0.01)
+
+
+# points
+def test_points_fall_between_the_grid_and_in_the_last_interval():
+    index = [0.0, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
+    found = deltas.points(index, index)
+    assert (deltas.place(index, -1, 0.45)) == pytest.approx(16.0 + 0.45 * 16.0)
+    assert any(x > 16.0 for x, _ in found) and any(y > 16.0 for _, y in found)
+    for x, y in found:
+        assert deltas.off_grid(x, index) and deltas.off_grid(y, index)
+
+
+def test_point_on_a_refined_grid_fails():
+    runs = [row(0.5, 0.0595, 0.01)]
+    with pytest.raises(deltas.DeltaError, match="lies on the grid"):
+        deltas.against_libraries(runs, CASES / "fresh.lib", CASES / "aged.lib", CELL)
+
+
+# libraries
+@pytest.mark.parametrize("x, y", [(0.3, 0.037), (0.83, 0.082), (0.97, 0.061)])
+def test_library_delta_is_the_hand_difference_off_the_grid(x, y):
+    # off the grid on both axes; (0.83, 0.082) and (0.97, 0.061) lie in the last interval
+    hand = bilinear(XS, YS, AGED, x, y) - bilinear(XS, YS, FRESH, x, y)
+    lines, misses = deltas.against_libraries([row(x, y, hand)], CASES / "fresh.lib",
+                                             CASES / "aged.lib", CELL)
+    assert misses == []
+    assert f"libraries {1000 * hand:.3f} ps" in lines[0]
+    # a swapped pair of libraries gives the negative, which misses
+    _, misses = deltas.against_libraries([row(x, y, hand)], CASES / "aged.lib",
+                                         CASES / "fresh.lib", CELL)
+    assert len(misses) == 1
+
+
+def test_library_delta_just_past_its_bound_misses():
+    x, y = 0.83, 0.082
+    hand = bilinear(XS, YS, AGED, x, y) - bilinear(XS, YS, FRESH, x, y)
+    # the direct delta of a row is what the libraries are held to: the bound is taken on it
+    assert deltas.against_libraries([row(x, y, hand * 1.2)], CASES / "fresh.lib",
+                                    CASES / "aged.lib", CELL)[1] == []
+    assert deltas.against_libraries([row(x, y, hand * 1.3)], CASES / "fresh.lib",
+                                    CASES / "aged.lib", CELL)[1] != []
+
+
+def test_missing_library_fails_naming_it():
+    with pytest.raises(deltas.reader.ReaderError, match="nolib.lib: no such library"):
+        deltas.against_libraries([row(0.3, 0.037, 0.0)], CASES / "nolib.lib",
+                                 CASES / "aged.lib", CELL)
+
+
+def test_garbled_library_value_fails_naming_the_table(tmp_path):
+    text = (CASES / "aged.lib").read_text().replace('"1.52, 2.74"', '"1.52, 2.7x4"')
+    (tmp_path / "aged.lib").write_text(text)
+    with pytest.raises(deltas.reader.ReaderError, match="CLK to Q .* cell_rise values"):
+        deltas.against_libraries([row(0.3, 0.037, 0.0)], CASES / "fresh.lib",
+                                 tmp_path / "aged.lib", CELL)
+
+
+def test_library_without_the_sense_fails(tmp_path):
+    runs = [row(0.3, 0.037, 0.0)]
+    runs[0]["arc"] = "RESET_B to Q (clear)"
+    with pytest.raises(deltas.DeltaError, match="has no RESET_B to Q"):
+        deltas.against_libraries(runs, CASES / "fresh.lib", CASES / "aged.lib", CELL)
+
+
+# reference
+def write_csv(path, runs, run="test"):
+    deltas.write_reference(runs, path, run)
+    return path
+
+
+def test_reference_round_trip_and_just_past_its_bound(tmp_path):
+    runs = [row(0.3, 0.037, 0.010), row(0.83, 0.082, 0.002, sense="fall")]
+    path = write_csv(tmp_path / "ref.csv", runs)
+    reference = deltas.read_reference(path)
+    assert deltas.against_reference(runs, reference, CELL, path)[1] == []
+    moved = [row(0.3, 0.037, 0.010 * 1.21), row(0.83, 0.082, 0.002 + 0.00101, sense="fall")]
+    _, misses = deltas.against_reference(moved, reference, CELL, path)
+    assert len(misses) == 2 and "CLK to Q (rising_edge) rise" in misses[0]
+
+
+def test_reference_row_missing_or_extra_fails(tmp_path):
+    runs = [row(0.3, 0.037, 0.010), row(0.83, 0.082, 0.002)]
+    path = write_csv(tmp_path / "ref.csv", runs[:1])
+    with pytest.raises(deltas.DeltaError, match="0 rows for"):
+        deltas.against_reference(runs, deltas.read_reference(path), CELL, path)
+    path = write_csv(tmp_path / "ref.csv", runs)
+    with pytest.raises(deltas.DeltaError, match="match no check point"):
+        deltas.against_reference(runs[:1], deltas.read_reference(path), CELL, path)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda lines: lines[:1], "no rows"),
+    (lambda lines: ["arc,sense"] + lines[1:], "header"),
+    (lambda lines: lines + ["x,rise,1,2,3"], "5 fields"),
+    (lambda lines: [lines[0], lines[1].replace(",rise,", ",up,")], "sense 'up'"),
+    (lambda lines: [lines[0], lines[1].replace("0.3,", "zero,")], "slew_ns is not a number"),
+    (lambda lines: [lines[0], lines[1].replace("1.010000", "1.020000")], "not aged minus fresh"),
+])
+def test_garbled_reference_fails(tmp_path, edit, words):
+    path = write_csv(tmp_path / "ref.csv", [row(0.3, 0.037, 0.010)])
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(edit(lines)) + "\n")
+    with pytest.raises(deltas.DeltaError, match=words):
+        deltas.read_reference(path)
+
+
+def test_missing_reference_fails(tmp_path):
+    with pytest.raises(deltas.DeltaError, match="reference missing"):
+        deltas.read_reference(tmp_path / "none.csv")
+
+
+def test_committed_reference_reads():
+    reference = deltas.read_reference(Path(__file__).parent.parent / "reports" / "aged_deltas.csv")
+    assert {r["arc"] for r in reference} == {ARC, "RESET_B to Q (clear)"}
+
+
+# direct runs against a hand difference
+def hand_delay(payload):
+    from ifaged.char.job import Job
+    job = Job(CELL, payload["corner"], payload["netlist"], payload["run_dir"],
+              payload["cache_dir"])
+    job.open()
+    arc = next(a for a in job.description["arc"] if a["related_pin"] == "CLK")
+    return job.evaluator(arc)(*payload["point"])["cell_rise"]
+
+
+def test_direct_delta_is_the_hand_difference_of_two_runs(tmp_path):
+    require("libngspice")
+    require("signoff")
+    source = extracted_netlist(CELL)
+    fresh = corners.find_corner("ss_150C_1v60")
+    aged = corners.find_corner("ss_150C_1v60__auto15y")
+    build = tmp_path / "build"
+    (build / "netlists" / fresh["name"]).mkdir(parents=True)
+    (build / "netlists" / aged["name"]).mkdir(parents=True)
+    (build / "netlists" / fresh["name"] / f"{CELL}.sp").write_text(source.read_text())
+    table = write_case_table(source, tmp_path / "shift.csv")
+    from ifaged.nbti import shift
+    shifts = {k: r["dvth"] for k, r in shift.read_devices(table).items()}
+    (build / "netlists" / aged["name"] / f"{CELL}.sp").write_text(
+        netlists.age(netlists.read(source, CELL), shifts))
+    point = (0.3, 0.02)
+    where = {ARC: [point], "RESET_B to Q (clear)": [point]}
+    runs = deltas.direct(CELL, fresh, aged, where, jobs=2, build=build)
+    found = next(r for r in runs if r["arc"] == ARC and r["sense"] == "rise")
+
+    # the hand route: each corner run again in its own process, with its own cache
+    payloads = [{"corner": corner, "point": point,
+                 "netlist": str(build / "netlists" / corner["name"] / f"{CELL}.sp"),
+                 "run_dir": str(tmp_path / "hand" / corner["name"]),
+                 "cache_dir": str(tmp_path / "hand_cache")} for corner in (fresh, aged)]
+    context = multiprocessing.get_context("spawn")
+    with context.Pool(2, maxtasksperchild=1) as pool:
+        fresh_ns, aged_ns = pool.map(hand_delay, payloads)
+    assert aged_ns > fresh_ns
+    assert found["delta_ns"] == pytest.approx(aged_ns - fresh_ns, abs=2e-5)
+    assert found["fresh_ns"] == pytest.approx(fresh_ns, abs=2e-5)

@@ -20,6 +20,9 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 | `make reports/stress.md` | rewrites the stress table (SP, kind and dVth of every PMOS) of the default profile |
 | `make calibrate` | bisects the calibration chain, writes reports/calibration.md and the prefactor A of coefficients/nbti.toml |
 | `make reports/paper.md` | recomputes the efficacy paper's figures on the calibration chain |
+| `make reports/aged_deltas.csv` | checks the mission libraries' aged-minus-fresh delay against direct runs and writes those direct deltas as the reference of the planted faults |
+| `make reports/faults.md` | applies each planted fault of signoff/ifaged.toml to a copy of the work tree and reports its move on the named arc |
+| `make deltas-reference` | direct deltas of dfrtp_1 against reports/aged_deltas.csv, the command of the [[fault]] entries |
 | `make clean` | removes build/, the cache with it |
 
 ## Tools
@@ -117,9 +120,9 @@ One job is one cell at one corner. It runs in its own worker process and run fol
 | state set-up | the stored state is set by clear, preset or a clock edge with fast edges (20 ps ramps) at least 0.6 ns apart. The output must be within 2% of the supply before the measured edge, and the set-up steps are doubled, at most four times, until it is |
 | grid | index values from the kit's table of the same cell and corner (no table value is read). A run at the middle of every grid cell is compared with the bilinear value. Where it misses by more than 4% or 1.6 ps, the axis whose edge middle also misses is split, at most 4 rounds and 14 points an axis |
 | capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written. Each toggle has a window of its full ramp plus 0.6 ns of settling. Where the pin current at the window's end is above 1% of its peak, the settling time doubles, at most three times, and then the run is refused (dfrtp_1 at ss and 150 C needed one doubling in the CI run of 781ce21) |
-| shared index | `ifaged characterise --corner ss_150C_1v60 --shared ss_150C_1v60__auto15y` runs the fresh and aged jobs of a cell side by side. Where their refined indices differ, both run again from the union of the two, at most four rounds, so the fresh and aged tables of an arc have the same index values |
+| shared index | `ifaged characterise --corner ss_150C_1v60 --shared ss_150C_1v60__auto15y` runs the fresh and aged jobs of a cell side by side. Where their refined indices differ, both run again from the union of the two, so the fresh and aged tables of an arc have the same index values. On a shared index, each grid cell's middle run of both jobs gives the direct aged-minus-fresh delay; where the two tables' bilinear difference misses it by more than 0.8 of its bound (20% or 1 ps, the bound of the delta check), both axes are split at that middle and both jobs run again. At most six rounds and 14 points an axis |
 
-A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count, a state that is not set up within its doublings, a pin current that does not settle within the capacitance window after its doublings, a grid that does not converge within its rounds, or fresh and aged indices that still differ after four rounds.
+A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count, a state that is not set up within its doublings, a pin current that does not settle within the capacitance window after its doublings, a grid that does not converge within its rounds, or fresh and aged indices that still differ, or still split on the delay delta, after six rounds.
 
 ## Liberty limits
 
@@ -145,8 +148,11 @@ Each job prints its progress on stderr: corner, cell, arc, the points done of th
 | `ifaged.verify.tables` | a delay or transition does not grow with load, or a transition is not positive |
 | `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.CORNER.md |
 | `ifaged.verify.idvg` | an applied shift differs from its table value by more than the least of 2 mV and the greater of 1% of the shift and 1 uV, or cannot be read |
+| `ifaged.verify.deltas` | at a check point of dfrtp_1, the difference of the two mission libraries' interpolated delays misses the direct aged-minus-fresh delay by more than 20% of it or 1 ps, whichever is larger; or a direct delta misses its row of reports/aged_deltas.csv by the same bound; or a library, table, row or run is missing or garbled |
 
 The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. A series source shifts exactly, so the limit is also 1% of the shift, but at least 1 uV for the reading (the largest error of the default build was 0.40 uV in the CI run of ab2d337), and a lost, mis-signed or swapped shift of 0.02 mV, the size of the default shifts before calibration (build of 5329e75), still fails. tests/test_idvg.py plants three faults (tests/faults/idvg_*.patch) on case tables of 40 to 105 mV and of 0.03 to 0.12 mV, and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
+
+The delta check runs the fresh and the aged netlist of dfrtp_1, each in its own worker process, at five fixed points of each arc: fractions of the kit's ss_100C_1v60 index intervals, none of them dyadic so that no split lands on one, off the grid on both axes, and three of them in the last interval of one or both axes. A point that lies on a library's grid fails the check. It covers the delay tables (cell_rise, cell_fall), the quantity of the specification's row; transition deltas are left to signoff's arcs check of each library. reports/aged_deltas.csv holds the direct fresh, aged and delta values in ns with the run that made them. The four [[fault]] entries of signoff/ifaged.toml (tests/faults/shift_on_nmos, inverted_probability, recovery_dropped and celsius_arrhenius) each remake the shift tables and aged netlists with `make aged` and must make `make deltas-reference` fail naming dfrtp_1's CLK to Q rise; reports/faults.md gives the predicted and measured moves.
 
 reports/ci_time.md records each item of a CI run on two cores and projects the cost of the six cells at the three corners.
 
