@@ -115,11 +115,11 @@ reports/paper.md: build/extracted/sky130_fd_sc_hd__inv_1.spice coefficients/nbti
 DELTA_CELL := sky130_fd_sc_hd__dfrtp_1
 DELTA_NETLISTS := $(foreach c,$(MISSION_CORNER) $(AGED_CORNER),build/netlists/$(c)/$(DELTA_CELL).sp)
 
-reports/aged_deltas.csv: sample $(DELTA_NETLISTS)
+reports/aged_deltas.csv: $(foreach l,$(MISSION_LIBS),build/lib/$(l).lib) $(DELTA_NETLISTS)
 	$(PYTHON) -m ifaged.verify.deltas --libs build/lib --write $@ --jobs $(JOBS) $(DELTA_CELL)
 
 # each planted fault of signoff/ifaged.toml built in a copy, and its move on the named arc
-reports/faults.md: reports/aged_deltas.csv $(SHIFT_TABLES) $(DELTA_NETLISTS) tests/faults/*.patch
+reports/faults.md: $(SHIFT_TABLES) $(DELTA_NETLISTS) tests/faults/*.patch | reports/aged_deltas.csv
 	$(PYTHON) -m ifaged.verify.faults --jobs $(JOBS) --out $@
 
 deltas-reference: $(DELTA_NETLISTS)

@@ -86,7 +86,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - With every pin fast, dropping recovery moves the delay delta by 17 to 20%, inside the 20% bound, so the fault is missed.
      - Each fault's move is predicted and must be at least twice the tolerance; the default profile holds dfrtp_1's D at 0.05 and RESET_B static.
-     - the four [[fault]] entries of signoff/ifaged.toml (tests/faults/shift_on_nmos, inverted_probability, recovery_dropped, celsius_arrhenius), each run by ``signoff run`` with the command ``make deltas-reference``; reports/faults.md (predicted and measured moves on dfrtp_1 CLK to Q rise, FAULTS_FIGURES). The recovery fault drops recovery for fast devices too (their switched multiplier m becomes m^(1/2)), the case the finding names, not only in gated time
+     - the four [[fault]] entries of signoff/ifaged.toml (tests/faults/shift_on_nmos, inverted_probability, recovery_dropped, celsius_arrhenius), each run by ``signoff run`` with the command ``make deltas-reference``; reports/faults.md (predicted and measured moves on dfrtp_1 CLK to Q rise, run of 0945dc6: over the arc's five check points each fault moves the delta by 7.3 to 80.6 times its bound (NMOS), 19.8 to 33.9 (probability), 7.2 to 13.5 (recovery) and 3.0 to 7.9 (Celsius)). The recovery fault drops recovery for fast devices too (their switched multiplier m becomes m^(1/2)), the case the finding names, not only in gated time
    * - B5
      - serious
      - An ngspice start through sky130.lib.spice takes about 8 s, up to 36 core-minutes for the stress and shift checks.
@@ -116,7 +116,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - Fresh and aged tables refined apart can differ by interpolation error of about twice the real ageing, and the derate then divides entries at unequal slews and loads.
      - The fresh and aged tables of an arc share one index, the union of both sets of splits, and an interval is also split where the interpolated delta misses its bound with margin.
-     - ``ifaged characterise --shared`` in ``make sample`` (dfrtp_1 at ss_150C_1v60 and ss_150C_1v60__auto15y); tests/test_shared.py (union in either order, both jobs rerun from the union, failure after six rounds; a delay delta just inside and just past 0.8 of its bound in both signs and both bound regimes, a miss in the last interval, the split on both axes, the point limit, missing, garbled and misplaced middles, a delta miss that splits and reruns both jobs); ifaged/verify/deltas.py in ``make checks`` and tests/test_deltas.py. DELTAS_FIGURES. The split and the check cover the delay tables, the quantity of the specification's row; transition deltas are not split on (see Review of the aged delta check)
+     - ``ifaged characterise --shared`` in ``make sample`` (dfrtp_1 at ss_150C_1v60 and ss_150C_1v60__auto15y); tests/test_shared.py (union in either order, both jobs rerun from the union, failure after six rounds; a delay delta just inside and just past 0.8 of its bound in both signs and both bound regimes, a miss in the last interval, the split on both axes, the point limit, missing, garbled and misplaced middles, a delta miss that splits and reruns both jobs); ifaged/verify/deltas.py in ``make checks`` and tests/test_deltas.py. In the build of 46aafb6 the shared index took three rounds and six middle splits on the delay delta (CLK to Q grew to 11 by 12 points, RESET_B to Q kept 8 by 8), and all 15 check points were within their bound, the closest RESET_B to Q cell_fall at 0.144 ns and 0.237 pF (8.16 ps from the libraries against 6.98 ps direct, bound 1.40 ps). The split and the check cover the delay tables, the quantity of the specification's row; transition deltas are not split on (see Review of the aged delta check)
 
 First review of the characteriser
 ---------------------------------

@@ -24,9 +24,9 @@ def bilinear(xs, ys, values, x, y):
             + u * (1 - v) * values[i + 1][j] + u * v * values[i + 1][j + 1])
 
 
-XS, YS = [0.1, 0.5, 1.0], [0.01, 0.1]
-FRESH = [[1.0, 2.0], [1.5, 2.7], [2.2, 3.9]]
-AGED = [[1.01, 2.03], [1.52, 2.74], [2.25, 3.98]]
+XS, YS = [0.1, 0.5, 1.0], [0.01, 0.05, 0.1]
+FRESH = [[1.0, 1.4, 2.0], [1.5, 2.1, 2.7], [2.2, 3.0, 3.9]]
+AGED = [[1.01, 1.42, 2.03], [1.52, 2.13, 2.74], [2.25, 3.06, 3.98]]
 
 
 def row(x, y, delta, sense="rise", fresh=1.0):
@@ -72,15 +72,16 @@ def test_points_fall_between_the_grid_and_in_the_last_interval():
 
 
 def test_point_on_a_refined_grid_fails():
-    runs = [row(0.5, 0.0595, 0.01)]
+    runs = [row(0.5, 0.0777, 0.01)]
     with pytest.raises(deltas.DeltaError, match="lies on the grid"):
         deltas.against_libraries(runs, CASES / "fresh.lib", CASES / "aged.lib", CELL)
 
 
 # libraries
-@pytest.mark.parametrize("x, y", [(0.3, 0.037), (0.83, 0.082), (0.97, 0.061)])
+@pytest.mark.parametrize("x, y", [(0.3, 0.037), (0.83, 0.082), (0.97, 0.021), (0.2, 0.061)])
 def test_library_delta_is_the_hand_difference_off_the_grid(x, y):
-    # off the grid on both axes; (0.83, 0.082) and (0.97, 0.061) lie in the last interval
+    # off the grid on both axes: first intervals, the last of both, of index_1 only, of
+    # index_2 only
     hand = bilinear(XS, YS, AGED, x, y) - bilinear(XS, YS, FRESH, x, y)
     lines, misses = deltas.against_libraries([row(x, y, hand)], CASES / "fresh.lib",
                                              CASES / "aged.lib", CELL)
@@ -109,7 +110,7 @@ def test_missing_library_fails_naming_it():
 
 
 def test_garbled_library_value_fails_naming_the_table(tmp_path):
-    text = (CASES / "aged.lib").read_text().replace('"1.52, 2.74"', '"1.52, 2.7x4"')
+    text = (CASES / "aged.lib").read_text().replace('"1.52, 2.13, 2.74"', '"1.52, 2.13, 2.7x4"')
     (tmp_path / "aged.lib").write_text(text)
     with pytest.raises(deltas.reader.ReaderError, match="CLK to Q .* cell_rise values"):
         deltas.against_libraries([row(0.3, 0.037, 0.0)], CASES / "fresh.lib",

@@ -8,13 +8,13 @@ library ("deltas_aged") {
                 timing_type : "rising_edge";
                 cell_rise ("t") {
                     index_1 ("0.1, 0.5, 1.0");
-                    index_2 ("0.01, 0.1");
-                    values ("1.01, 2.03", "1.52, 2.74", "2.25, 3.98");
+                    index_2 ("0.01, 0.05, 0.1");
+                    values ("1.01, 1.42, 2.03", "1.52, 2.13, 2.74", "2.25, 3.06, 3.98");
                 }
                 cell_fall ("t") {
                     index_1 ("0.1, 0.5, 1.0");
-                    index_2 ("0.01, 0.1");
-                    values ("0.8, 1.7", "1.1, 2.3", "1.9, 3.1");
+                    index_2 ("0.01, 0.05, 0.1");
+                    values ("0.8, 1.2, 1.7", "1.1, 1.6, 2.3", "1.9, 2.4, 3.1");
                 }
             }
         }
