@@ -116,7 +116,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - Fresh and aged tables refined apart can differ by interpolation error of about twice the real ageing, and the derate then divides entries at unequal slews and loads.
      - The fresh and aged tables of an arc share one index, the union of both sets of splits, and an interval is also split where the interpolated delta misses its bound with margin.
-     - ``ifaged characterise --shared`` in ``make sample`` (dfrtp_1 at ss_150C_1v60 and ss_150C_1v60__auto15y); tests/test_shared.py (union in either order, both jobs rerun from the union, failure after six rounds; a delay delta just inside and just past 0.8 of its bound in both signs and both bound regimes, a miss in the last interval, the split on both axes, the point limit, missing, garbled and misplaced middles, a delta miss that splits and reruns both jobs); ifaged/verify/deltas.py in ``make checks`` and tests/test_deltas.py. In the build of 46aafb6 the shared index took three rounds and six middle splits on the delay delta (CLK to Q grew to 11 by 12 points, RESET_B to Q kept 8 by 8), and all 15 check points were within their bound, the closest RESET_B to Q cell_fall at 0.144 ns and 0.237 pF (8.16 ps from the libraries against 6.98 ps direct, bound 1.40 ps). The split and the check cover the delay tables, the quantity of the specification's row; transition deltas are not split on (see Review of the aged delta check)
+     - ``ifaged characterise --shared`` in ``make sample`` (dfrtp_1 at ss_150C_1v60 and ss_150C_1v60__auto15y); tests/test_shared.py (union in either order, both jobs rerun from the union, failure after six rounds; a delay delta just inside and just past 0.8 of its bound in both signs and both bound regimes, a miss in the last interval, the split on both axes, the point limit, missing, garbled and misplaced middles, a delta miss that splits and reruns both jobs); ifaged/verify/deltas.py in ``make checks`` and tests/test_deltas.py. In the build of 46aafb6 the shared index took three rounds and six middle splits on the delay delta (CLK to Q grew to 11 by 12 points, RESET_B to Q kept 8 by 8), and all 15 check points were within their bound, the closest RESET_B to Q cell_fall at 0.144 ns and 0.237 pF (8.16 ps from the libraries against 6.98 ps direct, bound 1.40 ps). The split and the check cover the delay tables, the quantity of the specification's row; transition deltas are not split on (D6 of Review of the aged delta check)
 
 First review of the characteriser
 ---------------------------------
@@ -287,3 +287,48 @@ Not shown
 ---------
 
 Two cases were looked at in the first review and not shown: floating stack nodes beyond the two of L1, and how signoff's trial 30% short of a table value treats negative hold values.
+
+Review of the aged delta check
+------------------------------
+
+The delay-delta split, the delta check, its reference and the four planted faults were read by one reviewer who saw only the requirements, the plan and the built code, and who ran the check, the reference and the four patches in copies of the tree. The rows give the reviewer's figures unless they name a test or a commit of this project. The reviewer found that fresh and aged keep their order through the split, the check and the reference, that the bound is taken on the direct delta and on the reference delta, that every check point is off the grid with one in the last interval of each axis, and that all four patches apply and do what their first lines say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - The delta check printed every point with its cell, arc and sense, so a clean run already printed the text that the [[fault]] entries look for, and ``signoff run`` refused all four entries (faults 0 of 4 in the run of b318b89). A miss on another sense would also have named the rise.
+     - A passing point is printed without the cell name, and only a miss carries the label ``CELL ARC SENSE``.
+     - tests/test_deltas.py (no passing line holds the text of the fault entries; a miss on the fall alone does not name the rise; a miss on the rise does)
+   * - D2
+     - serious
+     - The reference wrote fresh, aged and delta rounded apart to 1 fs, and its reader demands that the delta be aged minus fresh within 1 fs, so a rebuilt reference could be unreadable (fresh 1.6221725 and aged 1.6128934 gave a row the reader refused; 14 of 400 drawn pairs with the old writer).
+     - The written delta is the difference of the two written values.
+     - tests/test_deltas.py (400 drawn pairs, fixed seed, read back)
+   * - D3
+     - minor
+     - A union of two 14-point indices could reach 16 points, and a delta miss on another arc then stopped with a bare KeyError.
+     - The union is held to 14 points an axis, and the split checks only the arcs it splits.
+     - tests/test_shared.py (union past the limit, an arc without misses left alone)
+   * - D4
+     - minor
+     - reports/aged_deltas.csv depended on the phony sample target, so ``make reports/faults.md`` rewrote the committed reference before measuring against it.
+     - The reference depends on the built libraries, and the faults report takes it as an order-only prerequisite.
+     - Makefile; the reference of 46aafb6 is the committed one
+   * - D5
+     - minor
+     - The faults report compared only the greatest move with twice the bound and did not compare the X6 ratio with its prediction, and it never failed.
+     - Every check point of the named arc must move by twice the bound, the X6 ratio must reach 0.95 of the predicted one, and the report exits non-zero naming a fault that falls short.
+     - tests/test_faults_report.py (one point just under twice the bound in either order, a ratio just either side of its share)
+   * - D6
+     - minor
+     - Transition deltas are neither split on nor checked. On the shipped shared grid 18 middles miss 20% or 1 ps on the transition delta (5 of CLK to Q, 13 of RESET_B to Q), some with the sign reversed (RESET_B fall_transition at 1.202 ns and 0.0275 pF, +1.05 ps from the libraries against -1.80 ps direct). A run of RESET_B fall_transition at 3.387 ns and 0.3 pF gave a direct delta of -0.98 ps at the step rule of STEP_DIVISOR 1, -2.21 ps at 4 and +0.10 ps at 16, so at large transitions the step alone moves the delta by about 2 ps.
+     - None in this build. The specification's row bounds the delay delta, and signoff's arcs check holds each library's transitions to 5% or 2 ps. A transition-delta bound would need a finer step at large transitions first.
+     - listed: ``project:case:aged_transition_delta``

@@ -140,6 +140,48 @@ def test_reference_round_trip_and_just_past_its_bound(tmp_path):
     assert len(misses) == 2 and "CLK to Q (rising_edge) rise" in misses[0]
 
 
+def fault_words():
+    import tomllib
+    config = Path(__file__).resolve().parent.parent / "signoff" / "ifaged.toml"
+    words = {entry["says"] for entry in tomllib.loads(config.read_text())["fault"]}
+    assert words == {f"{CELL} {ARC} rise"}
+    return words.pop()
+
+
+def test_only_a_miss_prints_what_the_fault_entries_look_for(tmp_path):
+    says = fault_words()
+    runs = [row(0.3, 0.037, 0.010), row(0.83, 0.082, 0.002, sense="fall")]
+    path = write_csv(tmp_path / "ref.csv", runs)
+    reference = deltas.read_reference(path)
+    lines, misses = deltas.against_reference(runs, reference, CELL, path)
+    assert misses == [] and not any(says in text for text in lines)
+    lines, misses = deltas.against_libraries([row(0.3, 0.037, 0.0)], CASES / "fresh.lib",
+                                             CASES / "fresh.lib", CELL)
+    assert misses == [] and not any(says in text for text in lines)
+
+    # a miss on the fall sense alone does not name the rise
+    moved = [row(0.3, 0.037, 0.010), row(0.83, 0.082, 0.004, sense="fall")]
+    _, misses = deltas.against_reference(moved, reference, CELL, path)
+    assert len(misses) == 1 and says not in misses[0]
+    moved = [row(0.3, 0.037, 0.013), row(0.83, 0.082, 0.002, sense="fall")]
+    _, misses = deltas.against_reference(moved, reference, CELL, path)
+    assert len(misses) == 1 and misses[0].startswith(says)
+
+
+def test_written_reference_reads_back_for_any_values(tmp_path):
+    import random
+    draw = random.Random(7)
+    runs = []
+    for number in range(400):
+        fresh = draw.uniform(0.2, 3.0)
+        runs.append(row(0.3 + number * 1e-3, 0.037, draw.uniform(-0.02, 0.08), fresh=fresh))
+    path = write_csv(tmp_path / "ref.csv", runs)
+    reference = deltas.read_reference(path)
+    assert len(reference) == 400
+    for written, wanted in zip(reference, runs):
+        assert written["delta_ns"] == pytest.approx(wanted["delta_ns"], abs=1.5e-6)
+
+
 def test_reference_row_missing_or_extra_fails(tmp_path):
     runs = [row(0.3, 0.037, 0.010), row(0.83, 0.082, 0.002)]
     path = write_csv(tmp_path / "ref.csv", runs[:1])

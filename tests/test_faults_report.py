@@ -48,3 +48,31 @@ def test_shift_of_a_device_from_its_table(tmp_path):
                      "X3,a,0.5,fast_0.5,fast,1e11,57.5\nX6,b,0.05,fast_0.05,fast,1e11,18.65\n")
     assert faults.shift_of(table, "X6") == 18.65
     assert faults.shift_of(table, "X9") is None
+
+
+def points(*shares):
+    return [(None, 0.0, 0.0, share) for share in shares]
+
+
+@pytest.mark.parametrize("shares", [(2.01, 1.99), (1.99, 2.01)])
+def test_one_point_under_twice_the_bound_is_short_in_either_order(shares):
+    found = faults.shortfalls("shift_on_nmos", None, 18.65, points(*shares))
+    assert found == ["shift_on_nmos: least move 1.99 times the bound"]
+    assert faults.shortfalls("shift_on_nmos", None, 18.65, points(2.01, 2.02)) == []
+
+
+def test_device_ratio_just_under_its_share_of_the_prediction_is_short():
+    predicted = faults.PREDICTED["recovery_dropped"][1]
+    clean = 10.0
+    just_in = clean * predicted * faults.RATIO_SHARE * 1.001
+    just_out = clean * predicted * faults.RATIO_SHARE * 0.999
+    assert faults.shortfalls("recovery_dropped", just_in, clean, points(5.0)) == []
+    assert "under the predicted" in faults.shortfalls("recovery_dropped", just_out, clean,
+                                                      points(5.0))[0]
+    assert "no X6 row" in faults.shortfalls("recovery_dropped", None, clean, points(5.0))[0]
+
+
+def test_predicted_ratios_are_the_scaling_laws():
+    assert faults.PREDICTED["inverted_probability"][1] == pytest.approx(4.359, abs=1e-3)
+    assert faults.PREDICTED["recovery_dropped"][1] == pytest.approx(2.515, abs=1e-3)
+    assert faults.PREDICTED["celsius_arrhenius"][1] == pytest.approx(2.088, abs=1e-3)

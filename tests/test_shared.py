@@ -193,3 +193,21 @@ def test_delta_miss_splits_and_reruns_both_jobs(tmp_path, monkeypatch):
                          .read_text())
     assert written["shared_index"]["delta_splits"] == 1
     assert written["shared_index"]["rounds"] == 2
+
+
+def test_union_past_the_point_limit_fails_naming_the_arc(monkeypatch):
+    monkeypatch.setattr(shared.grid, "MAX_POINTS", 3)
+    first = shared.indices(result([0.0, 1.0, 3.0], [0.0, 0.1]))
+    second = shared.indices(result([0.0, 2.0, 3.0], [0.0, 0.1]))
+    with pytest.raises(shared.SharedError, match="CLK to Q .* 4 by 2 points, past 3"):
+        shared.union(first, second)
+
+
+def test_split_leaves_an_arc_without_misses_alone(monkeypatch):
+    monkeypatch.setattr(shared.grid, "MAX_POINTS", 4)
+    misses = shared.delta_misses(*aged_pair(0.040, 1.5))
+    other = "RESET_B to Q (clear)"
+    common = {ARC: (XS, YS), other: ([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 0.1])}
+    out = shared.split(common, misses)
+    assert out[other] == common[other]
+    assert out[ARC] == ([0.0, 0.5, 1.0, 3.0], [0.0, 0.05, 0.1])

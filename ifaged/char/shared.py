@@ -24,8 +24,13 @@ def union(first, second):
     """per arc, the union of both index sets"""
     if set(first) != set(second):
         raise SharedError(f"arcs differ: {sorted(set(first) ^ set(second))}")
-    return {key: (sorted(set(first[key][0]) | set(second[key][0])),
-                  sorted(set(first[key][1]) | set(second[key][1]))) for key in first}
+    out = {key: (sorted(set(first[key][0]) | set(second[key][0])),
+                 sorted(set(first[key][1]) | set(second[key][1]))) for key in first}
+    for key, (xs, ys) in out.items():
+        if len(xs) > grid.MAX_POINTS or len(ys) > grid.MAX_POINTS:
+            raise SharedError(f"{key}: the union of the fresh and aged indices has {len(xs)} by "
+                              f"{len(ys)} points, past {grid.MAX_POINTS}")
+    return out
 
 
 def delta_bound(direct):
@@ -98,7 +103,7 @@ def split(common, misses):
         for miss in misses.get(key, []):
             xs.add(miss["index_1"])
             ys.add(miss["index_2"])
-        if len(xs) > grid.MAX_POINTS or len(ys) > grid.MAX_POINTS:
+        if key in misses and (len(xs) > grid.MAX_POINTS or len(ys) > grid.MAX_POINTS):
             worst = max(misses[key], key=lambda m: abs(m["interpolated"] - m["direct"]))
             raise SharedError(
                 f"{key}: splitting on the delay delta needs {len(xs)} by {len(ys)} points, past "

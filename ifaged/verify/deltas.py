@@ -133,7 +133,8 @@ def against_libraries(runs, fresh_lib, aged_lib, cell):
     lines, misses = [], []
     for row in runs:
         table = "cell_rise" if row["sense"] == "rise" else "cell_fall"
-        label = f"{cell} {row['arc']} {table} at {row['slew_ns']:.6g} ns, {row['load_pf']:.6g} pF"
+        label = f"{cell} {row['arc']} {row['sense']} at {row['slew_ns']:.6g} ns, " \
+                f"{row['load_pf']:.6g} pF"
         guesses = []
         for path, tables in ((fresh_lib, fresh_tables), (aged_lib, aged_tables)):
             if row["arc"] not in tables or table not in tables[row["arc"]]:
@@ -144,12 +145,19 @@ def against_libraries(runs, fresh_lib, aged_lib, cell):
             guesses.append(interpolate(index_1, index_2, values, row["slew_ns"], row["load_pf"]))
         interpolated = guesses[1] - guesses[0]
         missed = miss(interpolated, row["delta_ns"])
-        lines.append(f"{label}: libraries {1000 * interpolated:.3f} ps, direct "
-                     f"{1000 * row['delta_ns']:.3f} ps, bound {1000 * delta_bound(row['delta_ns']):.3f}"
-                     f" ps{', MISS' if missed else ''}")
+        lines.append(line(row, f"libraries {1000 * interpolated:.3f} ps, direct "
+                          f"{1000 * row['delta_ns']:.3f} ps", delta_bound(row["delta_ns"]),
+                          missed))
         if missed:
             misses.append(label)
     return lines, misses
+
+
+def line(row, figures, bound, missed):
+    # the cell-prefixed label of a miss is what the fault entries look for, so a passing
+    # point is printed without it
+    return (f"  {row['arc']}, {row['sense']}, {row['slew_ns']:.6g} ns, {row['load_pf']:.6g} pF: "
+            f"{figures}, bound {1000 * bound:.3f} ps, {'MISS' if missed else 'pass'}")
 
 
 def read_reference(path):
@@ -200,9 +208,8 @@ def against_reference(runs, reference, cell, path):
             raise DeltaError(f"{path}: {len(matches)} rows for {label}")
         wanted = matches[0]["delta_ns"]
         missed = miss(row["delta_ns"], wanted)
-        lines.append(f"{label}: direct {1000 * row['delta_ns']:.3f} ps, reference "
-                     f"{1000 * wanted:.3f} ps, bound {1000 * delta_bound(wanted):.3f} ps"
-                     f"{', MISS' if missed else ''}")
+        lines.append(line(row, f"direct {1000 * row['delta_ns']:.3f} ps, reference "
+                          f"{1000 * wanted:.3f} ps", delta_bound(wanted), missed))
         if missed:
             misses.append(label)
     extra = [other for other in reference if not any(_same_point(row, other) for row in runs)]
@@ -219,9 +226,11 @@ def write_reference(runs, path, run):
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS)
         for row in runs:
+            # the delta is that of the written values, so a reader's difference agrees
+            fresh, aged = f"{row['fresh_ns']:.6f}", f"{row['aged_ns']:.6f}"
             writer.writerow([row["arc"], row["sense"], f"{row['slew_ns']:.9g}",
-                             f"{row['load_pf']:.9g}", f"{row['fresh_ns']:.6f}",
-                             f"{row['aged_ns']:.6f}", f"{row['delta_ns']:.6f}", run])
+                             f"{row['load_pf']:.9g}", fresh, aged,
+                             f"{float(aged) - float(fresh):.6f}", run])
 
 
 def check_points(cell, corner):

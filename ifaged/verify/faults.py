@@ -27,10 +27,15 @@ PREDICTED = {
     "shift_on_nmos": ("pull-up shifts vanish, pull-down ones appear: of the order of the "
                       "delta itself", None),
     "inverted_probability": ("SP of X6 from 0.05 to 0.95, shift ratio (0.95/0.05)^(1/2) = 4.4",
-                             4.4),
-    "recovery_dropped": ("X6 shift grows 0.025^(-1/4) = 2.5 times", 2.5),
-    "celsius_arrhenius": ("every shift grows about 2.1 times", 2.1),
+                             (0.95 / 0.05) ** 0.5),
+    "recovery_dropped": ("X6 shift grows 0.025^(-1/4) = 2.5 times", 0.025 ** -0.25),
+    "celsius_arrhenius": ("every shift grows about 2.1 times", 19.0 ** 0.25),
 }
+# every check point of the named arc must move by this many bounds
+LEAST_MOVE = 2.0
+# the scaling laws hold for the ideal similarity solution only, so a measured device ratio
+# down to this share of the predicted one meets it
+RATIO_SHARE = 0.95
 
 
 class FaultError(RuntimeError):
@@ -89,6 +94,23 @@ def build(name, root, work):
     return copy
 
 
+def shortfalls(name, shifted, clean, points):
+    """what a fault leaves unmet: a point of the arc under LEAST_MOVE bounds, or a device
+    ratio under its prediction"""
+    found = []
+    least = min(share for *_, share in points)
+    if least < LEAST_MOVE:
+        found.append(f"{name}: least move {least:.2f} times the bound")
+    predicted = PREDICTED[name][1]
+    if predicted is not None:
+        if shifted is None:
+            found.append(f"{name}: no {DEVICE} row in the fault's shift table")
+        elif shifted / clean < RATIO_SHARE * predicted:
+            found.append(f"{name}: {DEVICE} ratio {shifted / clean:.3f} under the predicted "
+                         f"{predicted:.3f}")
+    return found
+
+
 def moves(reference, found):
     """per check point of the named arc: reference delta, fault delta, move, move over bound"""
     out = []
@@ -138,25 +160,25 @@ def report(root, config, reference_path, out, jobs):
         f"its [[fault]] entries, whose command `make deltas-reference` must fail naming the arc.",
         "",
         f"| fault | predicted move (architecture, Verification) | {DEVICE} shift mV | "
-        f"{DEVICE} ratio | point ns, pF | reference ps | fault ps | move ps | move / bound |",
+        f"{DEVICE} ratio, predicted | point ns, pF | reference ps | fault ps | move ps | "
+        f"move / bound |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     short = []
     for name, shifted, points in rows:
-        text, _ = PREDICTED[name]
-        ratio = "" if shifted is None else f"{shifted / clean:.2f}"
+        text, predicted = PREDICTED[name]
+        ratio = "" if shifted is None else f"{shifted / clean:.3f}, {predicted:.3f}"
         shown = "none (NMOS shifted)" if shifted is None else f"{shifted:.2f}"
         for number, (row, delta, move, share) in enumerate(points):
             head = [name, text, shown, ratio] if number == 0 else ["", "", "", ""]
             lines.append("| " + " | ".join(head + [
                 f"{row['slew_ns']:.4g}, {row['load_pf']:.4g}", f"{1000 * row['delta_ns']:.2f}",
                 f"{1000 * delta:.2f}", f"{1000 * move:+.2f}", f"{share:.1f}"]) + " |")
-        greatest = max(share for *_, share in points)
-        if greatest < 2.0:
-            short.append(f"{name} ({greatest:.2f} times the bound)")
-    lines += ["", "A fault whose greatest move on the named arc is under twice the bound stands "
-              "on signoff/pending with its figure: "
-              + ("none." if not short else "; ".join(short) + "."), ""]
+        short += shortfalls(name, shifted, clean, points)
+    lines += ["", f"A fault stands on signoff/pending with its figure when its move at any check "
+              f"point of the named arc is under {LEAST_MOVE:g} times the bound, or when its "
+              f"{DEVICE} ratio is under {RATIO_SHARE:g} of the predicted one. Such faults of "
+              f"this run: " + ("none." if not short else "; ".join(short) + "."), ""]
     Path(out).write_text("\n".join(lines))
     print(f"wrote {out}")
     return short
@@ -170,9 +192,11 @@ def main(argv=None):
     parser.add_argument("--out", default="reports/faults.md")
     args = parser.parse_args(argv)
     try:
-        report(Path.cwd(), args.config, args.reference, args.out, args.jobs)
+        short = report(Path.cwd(), args.config, args.reference, args.out, args.jobs)
     except (FaultError, deltas.DeltaError, OSError) as error:
         raise SystemExit(f"faults: {error}")
+    if short:
+        raise SystemExit("faults: unmet, list on signoff/pending: " + "; ".join(short))
 
 
 if __name__ == "__main__":
