@@ -119,7 +119,7 @@ reports/aged_deltas.csv: $(foreach l,$(MISSION_LIBS),build/lib/$(l).lib) $(DELTA
 	$(PYTHON) -m ifaged.verify.deltas --libs build/lib --write $@ --jobs $(JOBS) $(DELTA_CELL)
 
 # each planted fault of signoff/ifaged.toml built in a copy, and its move on the named arc
-reports/faults.md: $(SHIFT_TABLES) $(DELTA_NETLISTS) tests/faults/*.patch | reports/aged_deltas.csv
+reports/faults.md: $(SHIFT_TABLES) $(DELTA_NETLISTS) tests/faults/*.patch
 	$(PYTHON) -m ifaged.verify.faults --jobs $(JOBS) --out $@
 
 deltas-reference: $(DELTA_NETLISTS)

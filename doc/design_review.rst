@@ -320,7 +320,7 @@ The delay-delta split, the delta check, its reference and the four planted fault
    * - D4
      - minor
      - reports/aged_deltas.csv depended on the phony sample target, so ``make reports/faults.md`` rewrote the committed reference before measuring against it.
-     - The reference depends on the built libraries, and the faults report takes it as an order-only prerequisite.
+     - The reference depends on the built libraries, and the faults report reads the committed file without making it (an order-only prerequisite was tried and still remade it).
      - Makefile; the reference of 46aafb6 is the committed one
    * - D5
      - minor
