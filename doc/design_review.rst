@@ -86,7 +86,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - With every pin fast, dropping recovery moves the delay delta by 17 to 20%, inside the 20% bound, so the fault is missed.
      - Each fault's move is predicted and must be at least twice the tolerance; the default profile holds dfrtp_1's D at 0.05 and RESET_B static.
-     - the four [[fault]] entries of signoff/ifaged.toml (tests/faults/shift_on_nmos, inverted_probability, recovery_dropped, celsius_arrhenius), each run by ``signoff run`` with the command ``make deltas-reference``; reports/faults.md (predicted and measured moves on dfrtp_1 CLK to Q rise, run of dc9b9cf: over the arc's five check points each fault moves the delta by 7.3 to 80.6 times its bound (NMOS), 19.8 to 33.9 (probability), 7.2 to 13.5 (recovery) and 3.0 to 7.9 (Celsius)); faults 4 of 4 in the `signoff run` of dc9b9cf). The recovery fault drops recovery for fast devices too (their switched multiplier m becomes m^(1/2)), the case the finding names, not only in gated time
+     - the four [[fault]] entries of signoff/ifaged.toml (tests/faults/shift_on_nmos, inverted_probability, recovery_dropped, celsius_arrhenius), each run by ``signoff run`` with the command ``make deltas-reference``; reports/faults.md (predicted and measured moves on dfrtp_1 CLK to Q rise, run of dc9b9cf: over the arc's five check points each fault moves the delta by 7.3 to 80.6 times its bound (NMOS), 19.8 to 33.9 (probability), 7.2 to 13.5 (recovery) and 3.0 to 7.9 (Celsius)); faults 4 of 4 in the ``signoff run`` of dc9b9cf). The recovery fault drops recovery for fast devices too (their switched multiplier m becomes m^(1/2)), the case the finding names, not only in gated time
    * - B5
      - serious
      - An ngspice start through sky130.lib.spice takes about 8 s, up to 36 core-minutes for the stress and shift checks.

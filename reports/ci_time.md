@@ -1,28 +1,36 @@
 # CI time
 
-CI must end within 45 minutes on two cores. The figures below come from one run of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 781ce21, on an 8-core machine held to two cores by taskset. The item times are those that `make test` prints (`time:` lines) and the job counts are those of the characterisation summary.
+CI must end within 45 minutes on two cores. The figures below come from one run of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 2072572, on an 8-core machine held to two cores by taskset. The item times are those that `make test` prints (`time:` lines) and the job counts are those of the characterisation summary.
 
 ## Measured
 
 | Item | What it does | Time |
 |---|---|---|
-| .venv/done | virtual environment and pip installs, empty pip cache | 33 s |
-| unit | pytest, 835 passed and 6 expected failures, including the ngspice tests and the solver's fifteen-year runs | 214 s |
-| sample | extract, stress step, shift and aged netlists of the default profile, then dfrtp_1 at tt_025C_1v80 and at ss_150C_1v60, fresh and aged side by side, and their three libraries | 288 s |
-| aged | the rest of the aged step (the other cells' aged netlists were made by the sample) and the shift tables of the calibration chain | 6 s |
-| checks | pending list, Id-Vg of the aged netlists, the calibration chain rerun, table shape and characterisation summaries | 8 s |
-| signoff | `signoff run signoff/ifaged.toml` | 9 s |
-| whole run | .ci/run from start to end | 558 s |
+| .venv/done | virtual environment and pip installs, empty pip cache | 54 s |
+| unit | pytest, 891 passed and 6 expected failures, including the ngspice tests and the solver's fifteen-year runs | 475 s |
+| sample | extract, stress step, shift and aged netlists of the default profile, then dfrtp_1 at tt_025C_1v80 and at ss_150C_1v60, fresh and aged side by side on one index with the delay-delta split, and their three libraries | 752 s |
+| aged | the rest of the aged step (the other cells' aged netlists were made by the sample) and the shift tables of the calibration chain | 10 s |
+| checks | pending list, Id-Vg of the aged netlists, the calibration chain rerun, the aged delta check (15 points, against the libraries and reports/aged_deltas.csv), table shape and characterisation summaries | 37 s |
+| signoff | `signoff run signoff/ifaged.toml`, of which the four [[fault]] entries took 453 s | 468 s |
+| whole run | .ci/run from start to end | 1796 s |
 
-| Job | Sessions | Transients | Cache hits | Core-seconds |
+| Job and round | Sessions | Transients | Cache hits | Core-seconds |
 |---|---|---|---|---|
-| dfrtp_1 at tt_025C_1v80 | 1 | 575 | 0 | 96 |
-| dfrtp_1 at ss_150C_1v60 | 1 | 846 | 0 | 140 |
-| dfrtp_1 at ss_150C_1v60__auto15y | 1 | 793 | 0 | 130 |
+| dfrtp_1 at tt_025C_1v80 | 1 | 575 | 0 | 145 |
+| dfrtp_1 at ss_150C_1v60, round 1 | 1 | 846 | 0 | 259 |
+| dfrtp_1 at ss_150C_1v60__auto15y, round 1 | 1 | 793 | 0 | 223 |
+| dfrtp_1 at ss_150C_1v60, round 2 (5 middles split) | 1 | 667 | 343 | 185 |
+| dfrtp_1 at ss_150C_1v60__auto15y, round 2 | 1 | 621 | 329 | 161 |
+| dfrtp_1 at ss_150C_1v60, round 3 (1 middle split) | 1 | 208 | 893 | 63 |
+| dfrtp_1 at ss_150C_1v60__auto15y, round 3 | 1 | 203 | 835 | 54 |
 
-The two mission-corner jobs ran side by side and gave the same index in their first round, so no union round was needed. Each doubled its capacitance settling once. The sample took 119 s in the run of b9e7bd2, 69 s at ad86e95 and 93 s at ab2d337 for the tt job alone, so the item times vary by up to a half from run to run on this machine. The unit item grew from 27 s at e926634 to 214 s here, mostly by the solver tests, which run the fifteen-year default profile twice (once with every step halved), and by the ngspice runs of the stress and Id-Vg tests.
+The two mission-corner jobs gave the same index in their first round. The delay-delta split then added five middles of CLK to Q in round 1 and one in round 2, and round 3 split nothing, so CLK to Q ends at 11 by 12 index points and RESET_B to Q at 8 by 8. The split cost 1,699 more transients and 463 more core-seconds than the first round alone, and the mission corner took 511 s of the sample. Each job doubled its capacitance settling once.
 
-The tt job runs 85 index points on each of its two arcs (the 7 by 7 kit grid and the 36 cell middles, no split needed). The CLK to Q arc takes two plans at each point (rise and fall), the RESET_B clear arc four (CLK and D in every state), and capacitance five transients, so 515 points were asked for. The other 60 transients are deterministic retries with a longer tail or a finer step. At ss_150C_1v60 the RESET_B arc was split to 8 by 8 index points.
+The machine was slower than in the run of 781ce21, where the same 575 transients of the tt job took 96 core-seconds against 145 here and the unit item 214 s against 475 s here (the test set grew by 56 tests, 12 s of them ngspice runs), so the item times vary by up to a half and more from run to run on this machine. The slowest test is the solver's halving of every step on the fifteen-year default profile, 193 s in a run of the same tests at 2072572 on two other cores.
+
+Each [[fault]] entry runs `make deltas-reference` on a clean copy, then `make aged` (the stress step, the fifteen-year solve of three cells and their aged netlists) and the same command on the faulted copy, so four entries cost about 110 s each.
+
+The tt job runs 85 index points on each of its two arcs (the 7 by 7 kit grid and the 36 cell middles, no split needed). The CLK to Q arc takes two plans at each point (rise and fall), the RESET_B clear arc four (CLK and D in every state), and capacitance five transients, so 515 points were asked for. The other 60 transients are deterministic retries with a longer tail or a finer step.
 
 ## Threshold shift
 
