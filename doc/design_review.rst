@@ -309,7 +309,7 @@ The delay-delta split, the delta check, its reference and the four planted fault
      - tests/test_deltas.py (no passing line holds the text of the fault entries; a miss on the fall alone does not name the rise; a miss on the rise does)
    * - D2
      - serious
-     - The reference wrote fresh, aged and delta rounded apart to 1 fs, and its reader demands that the delta be aged minus fresh within 1 fs, so a rebuilt reference could be unreadable (fresh 1.6221725 and aged 1.6128934 gave a row the reader refused; 14 of 400 drawn pairs with the old writer).
+     - The reference wrote fresh, aged and delta rounded apart to 1 fs, and its reader demands that the delta be aged minus fresh within 1 fs, so a rebuilt reference could be unreadable (fresh 1.6221725 and aged 1.6128934 gave a row the reader refused; 14 of 400 drawn pairs, fixed seed, with the writer of 46aafb6, computed at 659ea08).
      - The written delta is the difference of the two written values.
      - tests/test_deltas.py (400 drawn pairs, fixed seed, read back)
    * - D3
@@ -329,6 +329,6 @@ The delay-delta split, the delta check, its reference and the four planted fault
      - tests/test_faults_report.py (one point just under twice the bound in either order, a ratio just either side of its share)
    * - D6
      - minor
-     - Transition deltas are neither split on nor checked. On the shipped shared grid 18 middles miss 20% or 1 ps on the transition delta (5 of CLK to Q, 13 of RESET_B to Q), some with the sign reversed (RESET_B fall_transition at 1.202 ns and 0.0275 pF, +1.05 ps from the libraries against -1.80 ps direct). A run of RESET_B fall_transition at 3.387 ns and 0.3 pF gave a direct delta of -0.98 ps at the step rule of STEP_DIVISOR 1, -2.21 ps at 4 and +0.10 ps at 16, so at large transitions the step alone moves the delta by about 2 ps.
+     - Transition deltas are neither split on nor checked. On the shipped shared grid 18 middles miss 20% or 1 ps on the transition delta (5 of CLK to Q, 13 of RESET_B to Q), some with the sign reversed (RESET_B fall_transition at 1.202 ns and 0.0275 pF, +1.05 ps from the libraries against -1.80 ps direct). A run of RESET_B fall_transition at 3.387 ns and 0.3 pF, on the netlists of the tree after 84bb0d6, gave a direct delta of -0.98 ps at the step rule of STEP_DIVISOR 1, -2.21 ps at 4 and +0.10 ps at 16, so at large transitions the step alone moves the delta by about 2 ps.
      - None in this build. The specification's row bounds the delay delta, and signoff's arcs check holds each library's transitions to 5% or 2 ps. A transition-delta bound would need a finer step at large transitions first.
      - listed: ``project:case:aged_transition_delta``
