@@ -309,7 +309,7 @@ The delay-delta split, the delta check, its reference and the four planted fault
      - tests/test_deltas.py (no passing line holds the text of the fault entries; a miss on the fall alone does not name the rise; a miss on the rise does)
    * - D2
      - serious
-     - The reference wrote fresh, aged and delta rounded apart to 1 fs, and its reader demands that the delta be aged minus fresh within 1 fs, so a rebuilt reference could be unreadable (fresh 1.6221725 and aged 1.6128934 gave a row the reader refused; 14 of 400 drawn pairs, fixed seed, with the writer of 46aafb6, computed at 659ea08).
+     - The reference wrote fresh, aged and delta rounded apart to 1 fs, and its reader demands that the delta be aged minus fresh within 1 fs, so a rebuilt reference could be unreadable (fresh 1.6221725 and aged 1.6128934 gave a row the reader refused; 14 of 400 drawn pairs, fixed seed, with the writer of 46aafb6, computed on the tree after b318b89).
      - The written delta is the difference of the two written values.
      - tests/test_deltas.py (400 drawn pairs, fixed seed, read back)
    * - D3
