@@ -332,3 +332,43 @@ The delay-delta split, the delta check, its reference and the four planted fault
      - Transition deltas are neither split on nor checked. On the shipped shared grid 18 middles miss 20% or 1 ps on the transition delta (5 of CLK to Q, 13 of RESET_B to Q), some with the sign reversed (RESET_B fall_transition at 1.202 ns and 0.0275 pF, +1.05 ps from the libraries against -1.80 ps direct). A run of RESET_B fall_transition at 3.387 ns and 0.3 pF, on the netlists of the tree after 84bb0d6, gave a direct delta of -0.98 ps at the step rule of STEP_DIVISOR 1, -2.21 ps at 4 and +0.10 ps at 16, so at large transitions the step alone moves the delta by about 2 ps.
      - None in this build. The specification's row bounds the delay delta, and signoff's arcs check holds each library's transitions to 5% or 2 ps. A transition-delta bound would need a finer step at large transitions first.
      - listed: ``project:case:aged_transition_delta``
+
+Review of the aged flow
+-----------------------
+
+A review of the aged flow, from the extracted netlist to the planted faults, found the rows below, each with a failing case. Each test named here was run against the code before the repair and failed there, the faults report tests in part because the repair changed the interfaces they call.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H3
+     - minor
+     - An extracted PMOS line continued on a '+' line of ad, pd, w and l had its shift source written between the two lines, so the continuation belonged to the source. The aged inv_1 read back with "X1 has no w", and ngspice refused it with "unknown parameter (ad)".
+     - The source is written after the device's last physical line. A '+' line continues the last line that is neither blank nor a comment, in the reader and the writer as in ngspice.
+     - tests/test_netlist.py (test_continued_pmos_line_ages_and_reads_back and test_continued_pmos_line_runs_in_ngspice, with the PMOS line of inv_1 continued once, and twice with a comment between; it reads back with its shift and, in ngspice, puts the gate 42.5 mV above its driver)
+   * - H4
+     - minor
+     - The faults report predicted the celsius_arrhenius shift ratio as 19^(1/4) = 2.088. The solver's own D(T) over the bins of the default profile makes the diffusion time 24.96 times as long, which gives 2.235, the ratio reports/faults.md measures (run of dc9b9cf). A ratio failed only below 0.95 of its prediction, so 1.051 of it passed.
+     - Every predicted ratio is taken from the solver's scaling laws, its D(T) and the profile. The Celsius fault uses the diffusion time with the temperatures in Celsius taken as kelvin over that in kelvin, to the power 1/(2(S+1)). The inverted probability uses the SP of X6 from the profile's pins read both ways, and the dropped recovery uses that SP and the gated share. A measured ratio outside 0.95 to 1.05 of its prediction fails.
+     - tests/test_faults_report.py (test_device_ratio_just_past_either_end_of_its_band_is_short at 0.949, 0.951, 1.049 and 1.051 of the prediction; test_celsius_prediction_against_a_hand_calculation; test_predictions_follow_the_profile; test_celsius_prediction_of_a_bin_at_or_under_0_c_fails). reports/faults.md still gives the predictions of dc9b9cf until it is remade
+   * - H5
+     - minor
+     - The Stress step column of the hand values in reports/stress.md was the profile reader's own stationary P(Q = 1), the formula of the hand value itself, so a double count in the stress step (X6 at 0.0125 for 0.025, the case of T2) passed.
+     - The column is the SP of X6 in the stress table of dfrtp_1 (and of X1 in that of inv_1). The report exits non-zero, naming the figure, when a table value misses its hand value by more than 1 ppm of it.
+     - tests/test_stress.py (test_stress_report_with_x6_off_its_hand_value_fails with X6 at 0.0125, at half the default value and 0.1% low; test_stress_report_limit_just_inside_and_just_past at 0.99 and 1.01 ppm on either side; test_stress_report_without_x6_fails; test_stress_report_with_the_inverter_off_its_hand_value_fails); reports/stress.md
+   * - H6
+     - minor
+     - A profile bin at -273.15 C passed the reader, and ``ifaged shift`` then ended in a bare CoefficientError traceback from D(T) at 0 K. A supply under the threshold ended the same way.
+     - The reader rejects a bin at or below -273.15 C, naming the file and the key. ``ifaged shift`` turns a coefficient or solver error into an exit with a message naming the profile.
+     - tests/test_profile.py (test_rejected_profile_names_file_and_key at -273.15 and -273.16 C, with a temperature of nan, of -inf or missing; test_profile_at_limit_loads at -273.14 C; test_shift_command_on_a_bad_profile_exits_naming_the_file with a bin at -273.15 C, a supply of 0.5 V, a garbled file and a missing key)
+   * - H7
+     - minor
+     - The chain check wrote its inv_1 with zero shifts and altered the shifts in, so the aged netlist writer was never run with a shift. A writer that gave the shift in mV or with the wrong sign passed.
+     - The chain's inv_1 is written by the age step with the shifts of the chain tables, once for the odd stages and once for the even ones, and the aged run comes before any alter. Calibration still bisects by alter on the same netlist.
+     - tests/test_calibration.py (test_planted_writer_fault_fails_the_chain_rerun with tests/faults/idvg_sign, a falling-edge rise of -7.85% in a run on the tree after 9883c1f, and with idvg_millivolts, where the chain no longer switches; test_chain_rerun_meets_the_calibrated_rise; test_chain_netlist_holds_the_table_shifts_as_the_age_step_writes_them)

@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 from ifaged import netlist as netlists
@@ -21,13 +22,31 @@ class ChainError(RuntimeError):
     pass
 
 
+# the odd and the even stages each take their own copy of inv_1
+ODD = f"{CELL}__odd"
+EVEN = f"{CELL}__even"
+
+
 def stage_line(number):
-    return (f"x{number} n{number - 1} vgnd vgnd vpwr vpwr n{number} {CELL}")
+    cell = ODD if number % 2 else EVEN
+    return f"x{number} n{number - 1} vgnd vgnd vpwr vpwr n{number} {cell}"
 
 
-def aged_netlist(extracted, path):
-    """inv_1 with its PMOS gate behind a 0 V source, set per stage by alter"""
-    text = netlists.age(netlists.read(extracted, CELL), {"X1": 0.0})
+def _renamed(text, name):
+    renamed, count = re.subn(rf"^(\.(?:subckt|ends)\s+){CELL}(?=\s|$)", rf"\g<1>{name}", text,
+                             flags=re.IGNORECASE | re.MULTILINE)
+    if count != 2:
+        raise ChainError(f"the aged {CELL} holds {count} .subckt and .ends lines naming it, "
+                         "not 2")
+    return renamed
+
+
+def aged_netlist(extracted, path, odd=0.0, even=0.0):
+    """inv_1 as the age step writes it with the shift of the odd stages and again with that of
+    the even stages, each as its own subckt; alter can set the shifts afterwards"""
+    fresh = netlists.read(extracted, CELL)
+    text = "".join(_renamed(netlists.age(fresh, {"X1": shift}), name)
+                   for name, shift in ((ODD, odd), (EVEN, even)))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
     return Path(path)

@@ -67,14 +67,19 @@ def _number(text):
 
 
 def _joined(text):
-    """logical lines with their first physical line number, continuations joined"""
+    """logical lines with their first and last physical line numbers, continuations joined"""
     joined = []
+    card = None
     for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.strip()
-        if line.startswith("+") and joined:
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
-        else:
-            joined.append((number, line))
+        # ngspice continues the last card over blank and comment lines, and so does the reader
+        if line.startswith("+") and card is not None:
+            first, _, body = joined[card]
+            joined[card] = (first, number, body + " " + line[1:].strip())
+            continue
+        if line and not line.startswith("*"):
+            card = len(joined)
+        joined.append((number, number, line))
     return joined
 
 
@@ -86,7 +91,7 @@ def read(path, cell=None):
         raise NetlistError(f"{path}: cannot be read ({error})") from None
     name, ports, devices, shifts, nets = None, None, [], {}, set()
     closed = False
-    for number, line in _joined(text):
+    for number, _, line in _joined(text):
         if not line or line.startswith("*"):
             continue
         lower = line.lower()
@@ -168,21 +173,28 @@ def age(netlist, shifts):
     if unknown:
         raise NetlistError(f"{netlist.path}: shift for {', '.join(unknown)}, "
                            "which is not a PMOS of the cell")
+    # the source goes after the device's last physical line, so a '+' line stays with it
+    last = {first: end for first, end, _ in _joined("".join(netlist.lines))}
     by_line = {device.line: device for device in pmos.values()}
+    by_end = {last[device.line]: device for device in pmos.values()}
     out = []
     for number, raw in enumerate(netlist.lines, start=1):
         device = by_line.get(number)
         if device is None:
             out.append(raw)
+        else:
+            gate = shifted_gate(device)
+            if gate in netlist.nets:
+                raise NetlistError(f"{netlist.path}: net {gate} exists already")
+            match = _GATE_FIELD.match(raw)
+            if not match or match.group(2) != device.gate:
+                raise NetlistError(f"{netlist.path}:{number}: gate of {device.instance} "
+                                   "is not its third field")
+            out.append(match.group(1) + gate + match.group(3))
+        device = by_end.get(number)
+        if device is None:
             continue
         gate = shifted_gate(device)
-        if gate in netlist.nets:
-            raise NetlistError(f"{netlist.path}: net {gate} exists already")
-        match = _GATE_FIELD.match(raw)
-        if not match or match.group(2) != device.gate:
-            raise NetlistError(f"{netlist.path}:{number}: gate of {device.instance} "
-                               "is not its third field")
-        out.append(match.group(1) + gate + match.group(3))
         if not raw.endswith("\n"):
             out.append("\n")
         out.append(f"{source_name(device)} {gate} {device.gate} "

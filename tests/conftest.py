@@ -48,3 +48,25 @@ def write_case_table(netlist_path, out, first_mv=40.0, step_mv=5.0):
             writer.writerow([device.instance, device.gate, "0.5", "fast_0.5", "fast", "1e11",
                              f"{first_mv + step_mv * number:g}"])
     return out
+
+
+def faulty_package(tmp_path, fault):
+    """a copy of the package with the planted fault tests/faults/FAULT.patch applied, and the
+    data files it reads beside it"""
+    import subprocess
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    copy = tmp_path / "faulty"
+    shutil.copytree(root / "ifaged", copy / "ifaged",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    patch = root / "tests" / "faults" / f"{fault}.patch"
+    applied = subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    for name in ("corners.toml", "cells", "profiles", "coefficients"):
+        source = root / name
+        if source.is_dir():
+            shutil.copytree(source, copy / name)
+        else:
+            shutil.copyfile(source, copy / name)
+    return copy

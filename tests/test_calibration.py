@@ -1,10 +1,12 @@
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import extracted_netlist, faulty_package, require
 
 from ifaged import chain as chains
 from ifaged.nbti import calibrate
@@ -110,3 +112,54 @@ def test_uncalibrated_file_fails_the_rerun(tmp_path):
                            str(path), "--build", str(tmp_path / "build")], capture_output=True,
                           text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
     assert done.returncode != 0 and "prefactor A is not calibrated" in done.stderr
+
+
+# the rerun through the whole flow
+
+@pytest.fixture(scope="module")
+def chain_build(tmp_path_factory):
+    """extracted inv_1 and the two chain tables of the stress step and the solver"""
+    build = tmp_path_factory.mktemp("chain") / "build"
+    (build / "extracted").mkdir(parents=True)
+    source = extracted_netlist(chains.CELL)
+    (build / "extracted" / source.name).write_bytes(source.read_bytes())
+    for profile in (calibrate.LOW, calibrate.HIGH):
+        done = subprocess.run([sys.executable, "-m", "ifaged", "shift", "--profile", str(profile),
+                               "--build", str(build), "--jobs", "1", chains.CELL],
+                              capture_output=True, text=True,
+                              env=dict(os.environ, PYTHONPATH=str(ROOT)))
+        assert done.returncode == 0, done.stderr
+    return build
+
+
+def chain_rerun(tmp_path, build, package=ROOT):
+    require("libngspice")
+    copy = tmp_path / "build"
+    shutil.copytree(build, copy)
+    return subprocess.run([sys.executable, "-m", "ifaged.verify.chain", "--build", str(copy)],
+                          capture_output=True, text=True, cwd=tmp_path,
+                          env=dict(os.environ, PYTHONPATH=str(package)))
+
+
+def test_chain_rerun_meets_the_calibrated_rise(tmp_path, chain_build):
+    done = chain_rerun(tmp_path, chain_build)
+    assert done.returncode == 0, done.stderr
+    assert "(+10.0" in done.stdout or "(+9.99" in done.stdout
+
+
+def test_chain_netlist_holds_the_table_shifts_as_the_age_step_writes_them(tmp_path, chain_build):
+    chain_rerun(tmp_path, chain_build)
+    aged = (tmp_path / "build" / "runs" / "chain" / f"{chains.CELL}.sp").read_text()
+    assert "V_X1_dvth A__x1 A 0.110489\n" in aged
+    assert "V_X1_dvth A__x1 A 0\n" in aged
+
+
+# the writer's sign and unit faults of tests/test_idvg.py, which the rerun must see
+@pytest.mark.parametrize("fault, words", [
+    ("idvg_sign", "chain: falling-edge rise -"),
+    ("idvg_millivolts", "so the chain delay is missing"),
+])
+def test_planted_writer_fault_fails_the_chain_rerun(tmp_path, chain_build, fault, words):
+    done = chain_rerun(tmp_path, chain_build, faulty_package(tmp_path, fault))
+    assert done.returncode != 0, done.stdout
+    assert words in done.stderr, done.stderr

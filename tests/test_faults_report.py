@@ -1,6 +1,15 @@
+import math
+import tomllib
+from pathlib import Path
+
 import pytest
 
+from ifaged import cells
+from ifaged.nbti import coefficients as model
+from ifaged.nbti import profile as profiles
 from ifaged.verify import faults
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def row(slew, delta, arc=faults.ARC, sense=faults.SENSE):
@@ -37,9 +46,8 @@ def test_fault_without_a_prediction_fails(tmp_path):
 
 
 def test_every_fault_of_the_configuration_has_a_prediction():
-    from pathlib import Path
-    config = Path(__file__).resolve().parent.parent / "signoff" / "ifaged.toml"
-    assert sorted(faults.faults(config)) == sorted(faults.PREDICTED)
+    config = ROOT / "signoff" / "ifaged.toml"
+    assert sorted(faults.faults(config)) == sorted(faults.FAULTS)
 
 
 def test_shift_of_a_device_from_its_table(tmp_path):
@@ -56,23 +64,80 @@ def points(*shares):
 
 @pytest.mark.parametrize("shares", [(2.01, 1.99), (1.99, 2.01)])
 def test_one_point_under_twice_the_bound_is_short_in_either_order(shares):
-    found = faults.shortfalls("shift_on_nmos", None, 18.65, points(*shares))
+    found = faults.shortfalls("shift_on_nmos", None, 18.65, points(*shares), None)
     assert found == ["shift_on_nmos: least move 1.99 times the bound"]
-    assert faults.shortfalls("shift_on_nmos", None, 18.65, points(2.01, 2.02)) == []
+    assert faults.shortfalls("shift_on_nmos", None, 18.65, points(2.01, 2.02), None) == []
 
 
-def test_device_ratio_just_under_its_share_of_the_prediction_is_short():
-    predicted = faults.PREDICTED["recovery_dropped"][1]
-    clean = 10.0
-    just_in = clean * predicted * faults.RATIO_SHARE * 1.001
-    just_out = clean * predicted * faults.RATIO_SHARE * 0.999
-    assert faults.shortfalls("recovery_dropped", just_in, clean, points(5.0)) == []
-    assert "under the predicted" in faults.shortfalls("recovery_dropped", just_out, clean,
-                                                      points(5.0))[0]
-    assert "no X6 row" in faults.shortfalls("recovery_dropped", None, clean, points(5.0))[0]
+@pytest.mark.parametrize("share, short", [(0.949, True), (0.951, False), (1.049, False),
+                                          (1.051, True)])
+def test_device_ratio_just_past_either_end_of_its_band_is_short(share, short):
+    clean, predicted = 10.0, 2.5
+    found = faults.shortfalls("recovery_dropped", clean * predicted * share, clean, points(5.0),
+                              predicted)
+    if short:
+        assert len(found) == 1
+        assert found[0].startswith("recovery_dropped: X6 ratio ")
+        assert found[0].endswith(" outside 0.95 to 1.05 of the predicted 2.500")
+    else:
+        assert found == []
 
 
-def test_predicted_ratios_are_the_scaling_laws():
-    assert faults.PREDICTED["inverted_probability"][1] == pytest.approx(4.359, abs=1e-3)
-    assert faults.PREDICTED["recovery_dropped"][1] == pytest.approx(2.515, abs=1e-3)
-    assert faults.PREDICTED["celsius_arrhenius"][1] == pytest.approx(2.088, abs=1e-3)
+def test_fault_without_its_device_row_is_short():
+    found = faults.shortfalls("recovery_dropped", None, 10.0, points(5.0), 2.5)
+    assert "no X6 row" in found[0]
+
+
+# predicted ratios from the profile and the solver's own D(T)
+
+PROFILE = ROOT / "profiles" / "automotive_15y.toml"
+
+
+def predicted(name, profile_path=PROFILE):
+    return faults.predicted(name, profiles.load(profile_path), model.load(),
+                            cells.load(faults.CELL))
+
+
+def test_celsius_prediction_against_a_hand_calculation():
+    data = tomllib.loads(PROFILE.read_text())
+    coefficients = tomllib.loads((ROOT / "coefficients" / "nbti.toml").read_text())
+    energy = coefficients["activation_energy_s1"]["value"]
+    reference = coefficients["reference_temperature"]["value"]
+
+    def diffusion(temperature, reference_temperature):
+        return math.exp(-energy / 8.617333262e-5 * (1 / temperature - 1 / reference_temperature))
+
+    kelvin = sum(share * diffusion(t + 273.15, reference + 273.15) for t, share in data["bins"])
+    celsius = sum(share * diffusion(t, reference) for t, share in data["bins"])
+    assert celsius / kelvin == pytest.approx(24.96, abs=0.01)
+    text, ratio = predicted("celsius_arrhenius")
+    assert ratio == pytest.approx((celsius / kelvin) ** 0.25, rel=1e-9)
+    assert ratio == pytest.approx(2.235, abs=1e-3)
+    assert "24.96" in text and "2.235" in text
+
+
+def test_inverted_probability_and_dropped_recovery_on_the_default_profile():
+    # X6 is stressed when Q is high, P(D) P(RESET_B) = 0.05 x 0.999, and the fault reads D as
+    # 0.95; recovery dropped keeps the gated half and takes sqrt(SP) as the multiplier
+    assert predicted("inverted_probability")[1] == pytest.approx((0.95 / 0.05) ** 0.5, rel=1e-9)
+    assert predicted("recovery_dropped")[1] == pytest.approx((0.04995 * 0.5) ** -0.25,
+                                                             rel=1e-9)
+    assert predicted("shift_on_nmos")[1] is None
+
+
+def test_predictions_follow_the_profile(tmp_path):
+    path = tmp_path / "case.toml"
+    path.write_text(PROFILE.read_text().replace("gated = 0.5", "gated = 0.8").replace(
+        "D = {probability = 0.05", "D = {probability = 0.2"))
+    assert predicted("inverted_probability", path)[1] == pytest.approx((0.8 / 0.2) ** 0.5,
+                                                                       rel=1e-9)
+    assert predicted("recovery_dropped", path)[1] == pytest.approx((0.2 * 0.999 * 0.2) ** -0.25,
+                                                                   rel=1e-9)
+
+
+@pytest.mark.parametrize("temperature", [0, -40])
+def test_celsius_prediction_of_a_bin_at_or_under_0_c_fails(tmp_path, temperature):
+    path = tmp_path / "case.toml"
+    path.write_text(PROFILE.read_text().replace("[25, 0.2]", f"[{temperature}, 0.2]"))
+    with pytest.raises(faults.FaultError, match=f"celsius_arrhenius: .*{temperature}"):
+        predicted("celsius_arrhenius", path)

@@ -1,19 +1,17 @@
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import extracted_netlist, require, write_case_table
+from conftest import extracted_netlist, faulty_package, require, write_case_table
 
 from ifaged import corners
 from ifaged.nbti import shift
 from ifaged.verify import idvg
 
 ROOT = Path(__file__).resolve().parent.parent
-FAULTS = ROOT / "tests" / "faults"
 DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 DLXTP = "sky130_fd_sc_hd__dlxtp_1"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -131,22 +129,6 @@ def test_every_pmos_of_three_cells_carries_its_shift(tmp_path):
     done = check(tmp_path, DFRTP, DLXTP, INV)
     assert done.returncode == 0, done.stderr
     assert "24 PMOS shifts within 2 mV and 1%" in done.stdout
-
-
-def faulty_package(tmp_path, fault):
-    copy = tmp_path / "faulty"
-    shutil.copytree(ROOT / "ifaged", copy / "ifaged",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    applied = subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / f"{fault}.patch")],
-                             cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    for name in ("corners.toml", "cells", "profiles", "coefficients"):
-        source = ROOT / name
-        if source.is_dir():
-            shutil.copytree(source, copy / name)
-        else:
-            shutil.copyfile(source, copy / name)
-    return copy
 
 
 # the case table gives X3 40 mV and X6 45 mV, or at the size of the default shifts before

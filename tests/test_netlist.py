@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import extracted_netlist, write_case_table
+from conftest import extracted_netlist, require, write_case_table
 
 from ifaged import netlist as netlists
 from ifaged.nbti import shift
@@ -96,6 +96,70 @@ def test_continued_device_line_reads_whole(tmp_path):
     path = tmp_path / "continued.spice"
     path.write_text(extracted_netlist(INV).read_text().replace(" ad=0.26 pd=2.52", "\n+ ad=0.26 pd=2.52"))
     assert netlists.read(path).device("X1").parameters["ad"] == 0.26
+
+
+# the pmos line of inv_1 continued once, and twice with a comment between, as ngspice allows
+CONTINUED = [
+    lambda t: t.replace(" ad=0.26 pd=2.52", "\n+ ad=0.26 pd=2.52"),
+    lambda t: t.replace(" ad=0.26 pd=2.52", "\n+ ad=0.26 pd=2.52\n* area\n\n+", 1),
+]
+
+
+def continued_inv(tmp_path, change):
+    path = tmp_path / f"{INV}.spice"
+    text = change(extracted_netlist(INV).read_text())
+    assert "\n+ ad=0.26 pd=2.52" in text
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("change", CONTINUED, ids=["once", "twice"])
+def test_continued_pmos_line_ages_and_reads_back(tmp_path, change):
+    fresh = netlists.read(continued_inv(tmp_path, change))
+    aged_path = tmp_path / "aged.sp"
+    aged_path.write_text(netlists.age(fresh, {"X1": 0.0425}))
+    aged = netlists.read(aged_path)
+    assert aged.device("X1").parameters == fresh.device("X1").parameters
+    assert aged.shifts == {"X1": ("A__x1", "A", 0.0425)}
+    lines = aged_path.read_text().splitlines()
+    source = next(n for n, line in enumerate(lines) if line.startswith("V_X1_dvth "))
+    assert not lines[source + 1].startswith("+")
+
+
+SOURCE_IN_NGSPICE = """
+import os, sys
+from pathlib import Path
+from ifaged.spice import deck as decks
+from ifaged.spice.ngspice import Session
+netlist, run_dir = sys.argv[1:3]
+os.chdir(run_dir)
+Path(".spiceinit").write_text(decks.spiceinit_text())
+session = Session()
+session.load("\\n".join([
+    "* inv_1 aged netlist with a continued pmos line",
+    ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+    ".param process_mc_factor=1", ".param mismatch_factor=1",
+    decks.model_lines("tt"), f'.include "{netlist}"', "vvpwr vpwr 0 1.8", "va a 0 0",
+    "x1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1", ".end"]))
+session.checked("op")
+gate, driver = session.vector("x1.a__x1")[0], session.vector("a")[0]
+print(gate - driver, session.vector("y")[0])
+"""
+
+
+@pytest.mark.parametrize("change", CONTINUED, ids=["once", "twice"])
+def test_continued_pmos_line_runs_in_ngspice(tmp_path, change):
+    require("libngspice")
+    fresh = netlists.read(continued_inv(tmp_path, change))
+    aged_path = tmp_path / "aged.sp"
+    aged_path.write_text(netlists.age(fresh, {"X1": 0.0425}))
+    done = subprocess.run([sys.executable, "-c", SOURCE_IN_NGSPICE, str(aged_path),
+                           str(tmp_path)], capture_output=True, text=True, timeout=300,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert done.returncode == 0, done.stderr[-2000:]
+    offset, out = (float(value) for value in done.stdout.split()[-2:])
+    assert offset == pytest.approx(0.0425, abs=1e-9)
+    assert out > 0.9 * 1.8
 
 
 # the command

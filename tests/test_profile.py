@@ -1,4 +1,7 @@
 import math
+import os
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -134,7 +137,11 @@ REJECTED = [
     ("share_above_one", BINS_LINE, "bins = [[150, 1.2], [25, -0.2]]", ["bins[0].share: 1.2 is outside (0, 1]"]),
     ("shares_short", "[150, 0.05]", "[150, 0.03]", ["bins: shares sum to 0.98, not 1"]),
     ("shares_over", "[25, 0.2]", "[25, 0.200000002]", ["bins: shares sum to 1.000000002, not 1"]),
-    ("temperature_below_zero", "[25, 0.2]", "[-273.16, 0.2]", ["bins[3].temperature: -273.16 C is below absolute zero"]),
+    ("temperature_below_zero", "[25, 0.2]", "[-273.16, 0.2]", ["bins[3].temperature: -273.16 C is not above absolute zero"]),
+    ("temperature_absolute_zero", "[25, 0.2]", "[-273.15, 0.2]", ["bins[3].temperature: -273.15 C is not above absolute zero"]),
+    ("temperature_nan", "[25, 0.2]", "[nan, 0.2]", ["bins[3].temperature: nan is not a number"]),
+    ("temperature_minus_inf", "[25, 0.2]", "[-inf, 0.2]", ["bins[3].temperature: -inf is not a number"]),
+    ("temperature_missing", "[25, 0.2]", "[0.2]", ["bins[3]: [0.2] is not a pair"]),
     ("probability_negative", DATA_LINE, "D = {probability = -1e-12, toggles = 2e6}",
      ["pins.dfrtp_1.D.probability: -1e-12 is outside 0 to 1"]),
     ("probability_above_one", DATA_LINE, "D = {probability = 1.000000000001, toggles = 2e6}",
@@ -178,7 +185,7 @@ ACCEPTED = [
     ("reset_held", RESET_LINE, "RESET_B = {probability = 0, toggles = 0}"),
     ("toggles_zero", DEFAULT_LINE, "default_pin = {probability = 0.5, toggles = 0}"),
     ("gated_zero", "gated = 0.5", "gated = 0"),
-    ("absolute_zero", "[25, 0.2]", "[-273.15, 0.2]"),
+    ("above_absolute_zero", "[25, 0.2]", "[-273.14, 0.2]"),
     ("shares_within", "[25, 0.2]", "[25, 0.2000000005]"),
     ("single_bin", BINS_LINE, "bins = [[25, 1]]"),
     ("no_pins", PINS_SECTION, ""),
@@ -191,8 +198,8 @@ def test_profile_at_limit_loads(tmp_path, old, new):
 
 
 def test_limit_values_read_back(tmp_path):
-    profile = load(written(tmp_path, BINS_LINE, "bins = [[-273.15, 0.5], [150, 0.5000000005]]"))
-    assert profile.bins == [(-273.15, 0.5), (150, 0.5000000005)]
+    profile = load(written(tmp_path, BINS_LINE, "bins = [[-273.14, 0.5], [150, 0.5000000005]]"))
+    assert profile.bins == [(-273.14, 0.5), (150, 0.5000000005)]
 
 
 @pytest.mark.parametrize("name", ["nokit_absent.toml", "garbled.toml"])
@@ -200,6 +207,37 @@ def test_unreadable_file_fails(name):
     with pytest.raises(ProfileError) as caught:
         load(PROFILES / name)
     assert str(caught.value).startswith(f"{PROFILES / name}: ")
+
+
+# the shift command on a bad profile
+
+SHORT = PROFILES / "short.toml"
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("[25, 0.2]", "[-273.15, 0.2]", ["bins[3].temperature: -273.15 C is not above absolute zero"]),
+    ("supply = 1.8", "supply = 0.5", ["stress voltage 0.5 V is not above the threshold",
+                                      "nbti.toml"]),
+    ("bins = [[150, 0.05]", "bins = [[150, 0.05]]", ["cannot be read as TOML"]),
+    ("gated = 0.5\n", "", ["gated: missing"]),
+], ids=["absolute_zero", "supply_under_threshold", "garbled", "missing_key"])
+def test_shift_command_on_a_bad_profile_exits_naming_the_file(tmp_path, old, new, words):
+    text = SHORT.read_text()
+    assert old in text
+    path = tmp_path / "nokit.toml"
+    path.write_text(text.replace(old, new, 1))
+    done = subprocess.run(
+        [sys.executable, "-m", "ifaged", "shift", "--profile", str(path), "--classes",
+         str(CASES / "classes" / "dfrtp_1_default.toml"), "--out", str(tmp_path / "shift.csv")],
+        capture_output=True, text=True, cwd=tmp_path,
+        env=dict(os.environ, PYTHONPATH=str(CASES.parent.parent)))
+    assert done.returncode != 0
+    assert "Traceback" not in done.stderr, done.stderr
+    last = done.stderr.strip().splitlines()[-1]
+    assert last.startswith(f"ifaged shift: {path}: "), done.stderr
+    for word in words:
+        assert word in last
+    assert not (tmp_path / "shift.csv").exists()
 
 
 # fast and static pins

@@ -350,3 +350,62 @@ def test_cool_profile_holds_longer_and_gives_the_same_table(tmp_path):
     devices, _ = stress_of(tmp_path, DFRTP, name="hot")
     found = json.loads(cool.stdout)["devices"]
     assert {i: (g, pytest.approx(sp, rel=1e-12), k) for i, g, sp, k in found} == devices
+
+
+# hand values of the stress report
+
+STATE = 0.05 * 0.999
+
+
+def report_build(tmp_path, x6=STATE, x1=0.5, drop=None):
+    folder = tmp_path / "build" / "shift" / "automotive_15y"
+    folder.mkdir(parents=True, exist_ok=True)
+    head = "instance,gate,sp,class,kind,n_it_per_cm2,dvth_mv\n"
+    rows = {DFRTP: [("X6", "a_1283_21", x6), ("X7", "CLK", 0.5)], INV: [("X1", "A", x1)]}
+    for cell, devices in rows.items():
+        lines = [f"{instance},{gate},{sp!r},fast_{sp!r},fast,1e11,20\n"
+                 for instance, gate, sp in devices if instance != drop]
+        (folder / f"{cell}.csv").write_text(head + "".join(lines))
+    return tmp_path / "build"
+
+
+def stress_report(tmp_path, build):
+    from ifaged.stress import report
+    out = tmp_path / "stress.md"
+    report.main(["--build", str(build), "--out", str(out), DFRTP, INV])
+    return out.read_text()
+
+
+def test_stress_report_hand_values_come_from_the_tables(tmp_path):
+    text = stress_report(tmp_path, report_build(tmp_path))
+    assert "| dfrtp_1 X6 SP, P(D = 1) x P(RESET_B = 1) | 0.04995 | 0.04995 |" in text
+    assert "| inv_1 X1 SP, P(A = 0) | 0.5 | 0.5 |" in text
+
+
+# X6 at 0.0125 is the double count of review row T2 (0.5 x 0.05 x 0.5 with RESET_B at 0.5),
+# half the default value is the same count on the default profile
+@pytest.mark.parametrize("x6", [0.0125, STATE / 2, STATE * 0.999])
+def test_stress_report_with_x6_off_its_hand_value_fails(tmp_path, x6):
+    with pytest.raises(SystemExit) as caught:
+        stress_report(tmp_path, report_build(tmp_path, x6=x6))
+    message = str(caught.value)
+    assert "dfrtp_1 X6 SP, P(D = 1) x P(RESET_B = 1)" in message and f"{x6:.9g}" in message
+    assert not (tmp_path / "stress.md").exists()
+
+
+# the limit is 1e-6 of the hand value
+@pytest.mark.parametrize("sign", [1, -1])
+def test_stress_report_limit_just_inside_and_just_past(tmp_path, sign):
+    stress_report(tmp_path, report_build(tmp_path, x6=STATE * (1 + sign * 0.99e-6)))
+    with pytest.raises(SystemExit, match="dfrtp_1 X6 SP"):
+        stress_report(tmp_path, report_build(tmp_path, x6=STATE * (1 + sign * 1.01e-6)))
+
+
+def test_stress_report_with_the_inverter_off_its_hand_value_fails(tmp_path):
+    with pytest.raises(SystemExit, match=r"inv_1 X1 SP, P\(A = 0\)"):
+        stress_report(tmp_path, report_build(tmp_path, x1=0.49))
+
+
+def test_stress_report_without_x6_fails(tmp_path):
+    with pytest.raises(SystemExit, match="dfrtp_1 X6 SP.*no row for X6"):
+        stress_report(tmp_path, report_build(tmp_path, drop="X6"))

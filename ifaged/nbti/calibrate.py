@@ -61,12 +61,13 @@ def stress_tables(coefficients_path, build, jobs=2):
     return low["dvth"], high["dvth"]
 
 
-def open_chain(build, run_dir):
+def open_chain(build, run_dir, shifts=(0.0, 0.0)):
+    """the chain on inv_1 aged by the age step with the shifts of the odd and even stages"""
     profile = chain_profile()
     extracted = Path(build) / "extracted" / f"{chains.CELL}.spice"
     if not extracted.is_file():
         raise CalibrationError(f"{extracted} missing (run signoff extract first)")
-    netlist = chains.aged_netlist(extracted, Path(run_dir) / f"{chains.CELL}.sp")
+    netlist = chains.aged_netlist(extracted, Path(run_dir) / f"{chains.CELL}.sp", *shifts)
     temperature, _ = profile.bins[0]
     return chains.Chain(netlist, PROCESS, temperature, profile.supply, run_dir), profile
 

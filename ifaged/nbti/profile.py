@@ -109,8 +109,8 @@ def _bins(value, path):
             _fail(path, key, f"{pair!r} is not a pair of temperature and share")
         temperature = _number(pair[0], path, f"{key}.temperature")
         share = _number(pair[1], path, f"{key}.share")
-        if temperature < ABSOLUTE_ZERO:
-            _fail(path, f"{key}.temperature", f"{pair[0]!r} C is below absolute zero")
+        if temperature <= ABSOLUTE_ZERO:
+            _fail(path, f"{key}.temperature", f"{pair[0]!r} C is not above absolute zero")
         if not 0 < share <= 1:
             _fail(path, f"{key}.share", f"{pair[1]!r} is outside (0, 1]")
         bins.append((temperature, share))

@@ -208,13 +208,18 @@ def run(args):
             raise SystemExit("ifaged shift: give cells or --classes with --out, not both")
         try:
             run_cells(args, profile, coefficients)
-        except (ClassError, ValueError) as error:
+        except model.CoefficientError as error:
+            raise SystemExit(f"ifaged shift: {profile.path}: {error}")
+        except (ClassError, ValueError, solver.SolverError) as error:
             raise SystemExit(f"ifaged shift: {error}")
         return
     if not (args.classes and args.out):
         raise SystemExit("ifaged shift: give cells, or --classes with --out")
 
-    rows, result, phases = shifts(profile, classes, coefficients, progress=_progress(args))
+    try:
+        rows, result, phases = shifts(profile, classes, coefficients, progress=_progress(args))
+    except (model.CoefficientError, solver.SolverError) as error:
+        raise SystemExit(f"ifaged shift: {profile.path}: {error}")
     write(rows, args.out)
     print(f"wrote {args.out}: {len(rows)} classes, {len(phases)} phases, {result.steps} steps "
           f"in {result.seconds:.1f} s", file=sys.stderr)

@@ -9,6 +9,27 @@ from ifaged.nbti import shift
 from ifaged.stress import cell as stress_cell
 from ifaged.stress import rule
 
+# the pull-up of Q in the extracted netlist, stressed exactly when Q is high
+OUTPUT_PULL_UP = {"dfrtp_1": "X6"}
+# a stress-table SP is written to nine digits, so a hand value it misses by more than this
+# share is a counting error
+HAND_SHARE = 1e-6
+
+
+class ReportError(ValueError):
+    pass
+
+
+def hand_value(figure, hand, table, instance):
+    """the table's SP of instance, which must equal the hand value of the figure"""
+    if instance not in table:
+        raise ReportError(f"{figure}: the stress table has no row for {instance}")
+    found = table[instance]["sp"]
+    if not abs(found - hand) <= HAND_SHARE * abs(hand):
+        raise ReportError(f"{figure}: the stress table gives {found:.9g}, the hand value is "
+                          f"{hand:.9g}")
+    return found
+
 
 def render(profile, coefficients, entries, commit):
     name = Path(profile.path).stem
@@ -49,23 +70,28 @@ def render(profile, coefficients, entries, commit):
 
     # hand values
     lines += ["## Hand values", "",
-              "| Figure | Hand value | Stress step |", "|---|---|---|"]
+              f"Each figure is counted by hand from the profile's pin probabilities and set "
+              f"against the SP of its device in the stress table. The two must agree within "
+              f"{HAND_SHARE * 1e6:g} ppm of the hand value, or the report fails.", "",
+              "| Figure | Hand value | Stress table |", "|---|---|---|"]
     for description, table in entries:
         short = description["cell"].removeprefix(profiles.PREFIX)
         probabilities = profile.probabilities(description)
         group = rule.stored(description)
         if group is None and len(table) == 1 and len(probabilities) == 1:
             (pin, probability), = probabilities.items()
-            (instance, row), = table.items()
-            lines.append(f"| {short} {instance} SP, P({pin} = 0) | {1 - probability:.9g} | "
-                         f"{row['sp']:.9g} |")
+            (instance, _), = table.items()
+            figure = f"{short} {instance} SP, P({pin} = 0)"
+            found = hand_value(figure, 1 - probability, table, instance)
+            lines.append(f"| {figure} | {1 - probability:.9g} | {found:.9g} |")
         if group is not None and group[0] == "ff" and group[1].get("next_state") == "D" \
-                and "clear" in group[1]:
+                and "clear" in group[1] and short in OUTPUT_PULL_UP:
             clear = cells.variables(group[1]["clear"])[0]
+            instance = OUTPUT_PULL_UP[short]
             hand = probabilities["D"] * probabilities[clear]
-            one = profiles.stationary(description, probabilities)
-            lines.append(f"| {short} P(Q = 1), P(D = 1) x P({clear} = 1) | {hand:.9g} | "
-                         f"{one:.9g} |")
+            figure = f"{short} {instance} SP, P(D = 1) x P({clear} = 1)"
+            found = hand_value(figure, hand, table, instance)
+            lines.append(f"| {figure} | {hand:.9g} | {found:.9g} |")
     lines.append("")
 
     # per cell
@@ -98,7 +124,11 @@ def main(argv=None):
     except (profiles.ProfileError, model.CoefficientError, cells.CellError,
             shift.ClassError) as error:
         raise SystemExit(f"ifaged.stress.report: {error}")
-    Path(args.out).write_text(render(profile, coefficients, entries, runs.commit()))
+    try:
+        text = render(profile, coefficients, entries, runs.commit())
+    except ReportError as error:
+        raise SystemExit(f"ifaged.stress.report: {error}")
+    Path(args.out).write_text(text)
     print(f"wrote {args.out}", file=sys.stderr)
 
 

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from ifaged import chain as chains
+from ifaged import netlist as netlists
 from ifaged.nbti import calibrate
 from ifaged.nbti import coefficients as model
 from ifaged.nbti import shift
@@ -13,8 +14,9 @@ class RerunError(RuntimeError):
 
 
 def check(coefficients_path, build):
-    """the chain through the whole flow at the file's A: stress step, solver, aged netlist and
-    chain deck; the falling edge must rise by the target and the delvto route agree"""
+    """the chain through the whole flow at the file's A: stress step, solver, the age step's
+    netlist with the tables' shifts and chain deck; the falling edge must rise by the target
+    and the delvto route agree"""
     coefficients = model.load(coefficients_path)
     if not coefficients.prefactor_calibrated:
         raise RerunError(f"{coefficients_path}: prefactor A is not calibrated")
@@ -24,12 +26,13 @@ def check(coefficients_path, build):
         if not path.is_file():
             raise RerunError(f"{path} missing (make builds it with ifaged shift)")
         tables[profile] = shift.read_devices(path)["X1"]["dvth"]
-    chain, _ = calibrate.open_chain(build, Path(build) / "runs" / "chain")
-    chain.set_shifts(0.0, 0.0)
-    fresh = chain.delays()
-    chain.set_shifts(tables[calibrate.LOW], tables[calibrate.HIGH])
+    shifts = (tables[calibrate.LOW], tables[calibrate.HIGH])
+    chain, _ = calibrate.open_chain(build, Path(build) / "runs" / "chain", shifts)
+
+    # aged first, so that the shifts are those the age step wrote and no alter has touched
     aged = chain.delays()
     chain.set_shifts(0.0, 0.0)
+    fresh = chain.delays()
     chain.set_delvto(tables[calibrate.LOW], tables[calibrate.HIGH])
     delvto = chain.delays()
     rise = aged[0] / fresh[0] - 1.0
@@ -53,7 +56,7 @@ def main(argv=None):
     try:
         found, misses = check(args.coefficients, Path(args.build).resolve())
     except (RerunError, chains.ChainError, calibrate.CalibrationError, model.CoefficientError,
-            shift.ClassError) as error:
+            shift.ClassError, netlists.NetlistError) as error:
         raise SystemExit(f"chain: {error}")
     print(f"chain: {found['shift'] * 1e3:.4f} mV on the stressed PMOS, falling input edge "
           f"{found['fresh'][0] * 1e12:.3f} to {found['aged'][0] * 1e12:.3f} ps "

@@ -3,39 +3,37 @@ tree, its shift tables and aged netlist of dfrtp_1 remade, and the move of the d
 of the named arc against reports/aged_deltas.csv"""
 import argparse
 import csv
+import math
 import shutil
 import subprocess
 import sys
 import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
-from ifaged import runs
+from ifaged import cells, runs
 from ifaged.char.shared import delta_bound
+from ifaged.nbti import coefficients as model
+from ifaged.nbti import profile as profiles
 from ifaged.verify import deltas
 
 CELL = "sky130_fd_sc_hd__dfrtp_1"
 ARC, SENSE = "CLK to Q (rising_edge)", "rise"
-# the output pull-up of the extracted netlist (architecture, Verification)
+# the output pull-up of the extracted netlist (architecture, Verification), stressed exactly
+# when Q is high
 DEVICE = "X6"
 PROFILE = "profiles/automotive_15y.toml"
+COEFFICIENTS = "coefficients/nbti.toml"
 AGED = "ss_150C_1v60__auto15y"
 COPIED = ("ifaged", "profiles", "coefficients", "cells", "corners.toml")
-# predicted move of the aged delta (architecture, Verification): text and X6 shift ratio
-PREDICTED = {
-    "shift_on_nmos": ("pull-up shifts vanish, pull-down ones appear: of the order of the "
-                      "delta itself", None),
-    "inverted_probability": ("SP of X6 from 0.05 to 0.95, shift ratio (0.95/0.05)^(1/2) = 4.4",
-                             (0.95 / 0.05) ** 0.5),
-    "recovery_dropped": ("X6 shift grows 0.025^(-1/4) = 2.5 times", 0.025 ** -0.25),
-    "celsius_arrhenius": ("every shift grows about 2.1 times", 19.0 ** 0.25),
-}
+FAULTS = ("shift_on_nmos", "inverted_probability", "recovery_dropped", "celsius_arrhenius")
 # every check point of the named arc must move by this many bounds
 LEAST_MOVE = 2.0
 # the scaling laws hold for the ideal similarity solution only, so a measured device ratio
-# down to this share of the predicted one meets it
-RATIO_SHARE = 0.95
+# within this band of the predicted one meets it
+RATIO_BAND = (0.95, 1.05)
 
 
 class FaultError(RuntimeError):
@@ -45,10 +43,66 @@ class FaultError(RuntimeError):
 def faults(config):
     data = tomllib.loads(Path(config).read_text())
     found = [Path(entry["patch"]).stem for entry in data.get("fault", []) if "patch" in entry]
-    unknown = sorted(set(found) - set(PREDICTED))
+    unknown = sorted(set(found) - set(FAULTS))
     if unknown:
         raise FaultError(f"{config}: no prediction for {', '.join(unknown)}")
     return found
+
+
+def predicted(name, profile, coefficients, description):
+    """text and predicted DEVICE shift ratio of a fault, from the solver's scaling laws, its
+    own D(T) and the profile"""
+    if name not in FAULTS:
+        raise FaultError(f"no prediction for {name}")
+    if name == "shift_on_nmos":
+        return ("pull-up shifts vanish, pull-down ones appear: of the order of the delta "
+                "itself", None)
+    species = coefficients.species
+    try:
+        probabilities = profile.probabilities(description)
+        stressed = profiles.stationary(description, probabilities)
+    except profiles.ProfileError as error:
+        raise FaultError(f"{name}: {error}") from None
+    if not stressed:
+        raise FaultError(f"{name}: {DEVICE} of {CELL} is never stressed under {profile.path}")
+
+    # N_it grows as (SP K^S)^(1/(S+1)) tau^(1/(2(S+1)))
+    if name == "inverted_probability":
+        # the fault reads every toggling pin listed for the cell as the probability of its low
+        short = description["cell"].removeprefix(profiles.PREFIX)
+        listed = profile.pins.get(short, {})
+        inverted = dict(probabilities)
+        for pin, (probability, toggles) in listed.items():
+            if toggles:
+                inverted[pin] = 1.0 - probability
+        faulted = profiles.stationary(description, inverted)
+        ratio = (faulted / stressed) ** (1.0 / (species + 1))
+        return (f"SP of {DEVICE} from {stressed:.4g} to {faulted:.4g}, shift ratio "
+                f"({faulted:.4g}/{stressed:.4g})^(1/{species + 1}) = {ratio:.3f}", ratio)
+    if name == "recovery_dropped":
+        # gated time no longer relaxes and the multiplier becomes SP^(1/2). powered and gated
+        # time run through the same bins, so the powered share of diffusion time is 1 - gated
+        powered = 1.0 - profile.gated
+        ratio = (stressed * powered) ** (-1.0 / (2 * (species + 1)))
+        return (f"{DEVICE} shift grows ({stressed:.4g} x {powered:.3g})^(-1/{2 * (species + 1)}) "
+                f"= {ratio:.3f} times", ratio)
+
+    # celsius_arrhenius: the bins and the reference temperature taken in Celsius as kelvin
+    reference = coefficients.reference_kelvin - model.ZERO_CELSIUS
+    cold = [temperature for temperature, _ in profile.bins if temperature <= 0]
+    if cold or reference <= 0:
+        raise FaultError(f"{name}: {profile.path}: {(cold or [reference])[0]:g} C taken as "
+                         "kelvin is not above absolute zero, so the fault has no prediction")
+    as_kelvin = replace(coefficients, reference_kelvin=reference)
+    faulted = math.fsum(share * as_kelvin.diffusion_at(temperature - model.ZERO_CELSIUS)
+                        for temperature, share in profile.bins)
+    clean = math.fsum(share * coefficients.diffusion_at(temperature)
+                      for temperature, share in profile.bins)
+    # powered and gated time share the bins, so this is the ratio of the mission's tau
+    longer = faulted / clean
+    ratio = longer ** (1.0 / (2 * (species + 1)))
+    return (f"diffusion time {longer:.2f} times as long, every shift grows "
+            f"{longer:.2f}^(1/{2 * (species + 1)}) = {ratio:.3f} times", ratio)
 
 
 def shift_of(table, device):
@@ -94,20 +148,20 @@ def build(name, root, work):
     return copy
 
 
-def shortfalls(name, shifted, clean, points):
+def shortfalls(name, shifted, clean, points, expected):
     """what a fault leaves unmet: a point of the arc under LEAST_MOVE bounds, or a device
-    ratio under its prediction"""
+    ratio outside RATIO_BAND of its prediction"""
     found = []
     least = min(share for *_, share in points)
     if least < LEAST_MOVE:
         found.append(f"{name}: least move {least:.2f} times the bound")
-    predicted = PREDICTED[name][1]
-    if predicted is not None:
+    if expected is not None:
+        low, high = RATIO_BAND
         if shifted is None:
             found.append(f"{name}: no {DEVICE} row in the fault's shift table")
-        elif shifted / clean < RATIO_SHARE * predicted:
-            found.append(f"{name}: {DEVICE} ratio {shifted / clean:.3f} under the predicted "
-                         f"{predicted:.3f}")
+        elif not low * expected <= shifted / clean <= high * expected:
+            found.append(f"{name}: {DEVICE} ratio {shifted / clean:.3f} outside {low:g} to "
+                         f"{high:g} of the predicted {expected:.3f}")
     return found
 
 
@@ -131,9 +185,16 @@ def report(root, config, reference_path, out, jobs):
     root = Path(root).resolve()
     reference = deltas.read_reference(reference_path)
     names = faults(root / config)
+    try:
+        profile = profiles.load(root / PROFILE)
+        coefficients = model.load(root / COEFFICIENTS)
+        description = cells.load(CELL)
+    except (profiles.ProfileError, model.CoefficientError, cells.CellError) as error:
+        raise FaultError(str(error)) from None
+    predictions = {name: predicted(name, profile, coefficients, description) for name in names}
     clean = shift_of(root / "build" / "shift" / "automotive_15y" / f"{CELL}.csv", DEVICE)
-    if clean is None:
-        raise FaultError(f"no {DEVICE} in the build's shift table of {CELL}")
+    if clean is None or not clean > 0:
+        raise FaultError(f"no {DEVICE} shift in the build's shift table of {CELL}")
     commit = runs.commit()
     with tempfile.TemporaryDirectory() as temporary:
         work = Path(temporary)
@@ -166,18 +227,20 @@ def report(root, config, reference_path, out, jobs):
     ]
     short = []
     for name, shifted, points in rows:
-        text, predicted = PREDICTED[name]
-        ratio = "" if shifted is None else f"{shifted / clean:.3f}, {predicted:.3f}"
+        text, ratio_predicted = predictions[name]
+        ratio = "" if shifted is None else f"{shifted / clean:.3f}, {ratio_predicted:.3f}"
         shown = "none (NMOS shifted)" if shifted is None else f"{shifted:.2f}"
         for number, (row, delta, move, share) in enumerate(points):
             head = [name, text, shown, ratio] if number == 0 else ["", "", "", ""]
             lines.append("| " + " | ".join(head + [
                 f"{row['slew_ns']:.4g}, {row['load_pf']:.4g}", f"{1000 * row['delta_ns']:.2f}",
                 f"{1000 * delta:.2f}", f"{1000 * move:+.2f}", f"{share:.1f}"]) + " |")
-        short += shortfalls(name, shifted, clean, points)
-    lines += ["", f"A fault stands on signoff/pending with its figure when its move at any check "
-              f"point of the named arc is under {LEAST_MOVE:g} times the bound, or when its "
-              f"{DEVICE} ratio is under {RATIO_SHARE:g} of the predicted one. Such faults of "
+        short += shortfalls(name, shifted, clean, points, ratio_predicted)
+    lines += ["", f"The predicted ratios follow the solver's scaling laws, its own D(T) and the "
+              f"profile's bins, probabilities and gated share. A fault stands on signoff/pending "
+              f"with its figure when its move at any check point of the named arc is under "
+              f"{LEAST_MOVE:g} times the bound, or when its {DEVICE} ratio lies outside "
+              f"{RATIO_BAND[0]:g} to {RATIO_BAND[1]:g} of the predicted one. Such faults of "
               f"this run: " + ("none." if not short else "; ".join(short) + "."), ""]
     Path(out).write_text("\n".join(lines))
     print(f"wrote {out}")

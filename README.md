@@ -55,7 +55,7 @@ A fresh netlist is the extracted netlist unchanged, byte for byte. The aged netl
     X6 Q a_1283_21__x6 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.3012 ps=2.66 w=1 l=0.15
     V_X6_dvth a_1283_21__x6 a_1283_21 3.06948e-05
 
-The gate then sits dVth above its driver, which raises |Vth| by exactly dVth. The aged corner names its profile in corners.toml (age), and the age step reads that profile's table. A table row that names no PMOS, a PMOS without a row, or a gate net that differs from the netlist's stops the step, naming the file and the instance.
+The gate then sits dVth above its driver, which raises |Vth| by exactly dVth. A device line continued on '+' lines keeps them, as the source is placed after the device's last physical line (blank and comment lines between continuations are read as ngspice reads them). The aged corner names its profile in corners.toml (age), and the age step reads that profile's table. A table row that names no PMOS, a PMOS without a row, or a gate net that differs from the netlist's stops the step, naming the file and the instance.
 
 ## Stress of each device
 
@@ -72,7 +72,7 @@ The stress step runs one ngspice session a cell, at tt, the profile's supply and
 | fast | some pin or stored state with at least 100 toggles a profile cycle changes the device's stress alone; otherwise static. A pin that moves the inputs into a forcing assignment reaches the forced state, so D of an open latch changes the devices on Q |
 | settling | a net that moves by more than 0.1% of the supply over the last 10% of its hold, or an output more than 10% of the supply from the level its function gives, stops the step |
 
-Every distinct class (SP to nine digits, kind) of a run is solved at once, and each cell's table holds instance, gate net, SP, class, kind, N_it (1/cm2) and dVth (mV). NMOS devices get no row. reports/stress.md lists the tables of the default profile.
+Every distinct class (SP to nine digits, kind) of a run is solved at once, and each cell's table holds instance, gate net, SP, class, kind, N_it (1/cm2) and dVth (mV). NMOS devices get no row. reports/stress.md lists the tables of the default profile and compares the SP of dfrtp_1's X6 (P(D = 1) x P(RESET_B = 1)) and of inv_1's X1 (P(A = 0)) in them with hand counts from the profile. A difference over 1 ppm of the hand value fails the report, naming the figure.
 
 ## Threshold shift
 
@@ -92,9 +92,9 @@ The shift of a PMOS comes from the reduced reaction-diffusion system of On the E
 
 coefficients/nbti.toml holds every model coefficient with its unit and source, and no other file holds one. Vth0 is the constant-current threshold of pfet_01v8_hvt at tt and 105 C (100 nA x W/L at |Vds| = 0.05 V), from `python -m ifaged.nbti.threshold`. The prefactor A is calibrated (see Calibration below).
 
-A mission profile (profiles/*.toml) gives years, supply, cycle_hours, the gated share, temperature bins with shares of powered time, and the probability and toggle rate of the pins: listed per cell, else the clock setting for clock pins, else default_pin. A pin is fast at 100 toggles per cycle or more. The reader rejects, naming the file and key, a missing or unknown key, shares that do not sum to 1 within 1e-9, a probability outside 0 to 1, a negative rate, a temperature below -273.15 C, an unknown cell or pin, and an enable or latch gate whose probability leaves the stored state undetermined.
+A mission profile (profiles/*.toml) gives years, supply, cycle_hours, the gated share, temperature bins with shares of powered time, and the probability and toggle rate of the pins: listed per cell, else the clock setting for clock pins, else default_pin. A pin is fast at 100 toggles per cycle or more. The reader rejects, naming the file and key, a missing or unknown key, shares that do not sum to 1 within 1e-9, a probability outside 0 to 1, a negative rate, a temperature at or below -273.15 C, an unknown cell or pin, and an enable or latch gate whose probability leaves the stored state undetermined.
 
-`ifaged shift --profile FILE CELL...` runs the stress step of each cell in its own worker process and writes build/shift/PROFILE/CELL.csv. `ifaged shift --profile FILE --classes FILE --out FILE` solves device classes given by hand (name, SP, fast or static) into one CSV of class, SP, kind, N_it and dVth, for the solver's own report. Both print progress on stderr. reports/solver.md gives the solver's checks and the time of the fifteen-year default solve.
+`ifaged shift --profile FILE CELL...` runs the stress step of each cell in its own worker process and writes build/shift/PROFILE/CELL.csv. `ifaged shift --profile FILE --classes FILE --out FILE` solves device classes given by hand (name, SP, fast or static) into one CSV of class, SP, kind, N_it and dVth, for the solver's own report. Both print progress on stderr. A profile that the model cannot solve (a supply under the threshold, for example) stops the command with a message naming the profile. reports/solver.md gives the solver's checks and the time of the fifteen-year default solve.
 
 ## Calibration
 
@@ -102,7 +102,7 @@ The internal-node-control slides (Background, Analytical Models) assume a 10% de
 
 | Check | Fails when |
 |---|---|
-| `ifaged.verify.chain` (in `make checks`) | the chain rerun through the whole flow (stress step, solver with the file's A, aged netlist, chain deck) misses a 10.0% falling-edge rise by more than 0.2% of it, the same shift given through the model's delvto moves that delay by more than 0.5%, or A is not calibrated |
+| `ifaged.verify.chain` (in `make checks`) | the chain rerun through the whole flow (stress step, solver with the file's A, the aged inv_1 written by the age step with the tables' shifts, chain deck) misses a 10.0% falling-edge rise by more than 0.2% of it, the same shift given through the model's delvto moves that delay by more than 0.5%, or A is not calibrated |
 
 reports/paper.md (`make reports/paper.md`) recomputes the efficacy paper's averaging-error study, its activity-factor and power-gating figures and its Table I on this chain and solver. Its figures are compared with the paper's in shape and are not gated.
 
