@@ -8,6 +8,9 @@ SAMPLE_LIB := ifaged_hd__$(SAMPLE_CORNER)
 MISSION_CORNER := ss_150C_1v60
 AGED_CORNER := ss_150C_1v60__auto15y
 MISSION_LIBS := ifaged_hd__$(MISSION_CORNER) ifaged_hd__$(AGED_CORNER)
+SHIFT_CELLS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__inv_1
+DELTA_CELL := sky130_fd_sc_hd__dfrtp_1
+DELTA_NETLISTS := $(foreach c,$(MISSION_CORNER) $(AGED_CORNER),build/netlists/$(c)/$(DELTA_CELL).sp)
 CELL_FILES := $(wildcard cells/*.toml)
 SOURCES := $(shell find ifaged -name '*.py' -o -name '*.sp' -o -name spiceinit) corners.toml
 
@@ -37,8 +40,9 @@ test:
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-unit: .venv/done
-	$(PYTHON) -m pytest -q
+# the extraction comes first, so that no two test workers run it at once
+unit: .venv/done $(foreach c,$(SHIFT_CELLS),build/extracted/$(c).spice)
+	$(PYTHON) -m pytest -q -n $(JOBS)
 
 build/extracted/%.spice: signoff/ifaged.toml
 	signoff extract signoff/ifaged.toml $*
@@ -61,21 +65,26 @@ build/lib/ifaged_hd__%.lib: $(foreach c,$(SAMPLE_CELLS),build/tables/%/$(c).json
 	$(PYTHON) -m ifaged write --corner $* --out $@ \
 	  --command "make build/lib/ifaged_hd__$*.lib" $(SAMPLE_CELLS)
 
-sample: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) \
+SAMPLE_FILES := $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) \
   $(foreach l,$(SAMPLE_LIB) $(MISSION_LIBS),build/lib/$(l).lib)
+
+# the tt job runs beside the fresh and aged pair of the mission corner
+sample:
+	$(MAKE) --no-print-directory -j 2 $(SAMPLE_FILES)
 
 lib/%.lib: build/lib/%.lib
 	cp $< $@
 
 # convergence study of the transient step rule on the sample cell
-reports/step_study.md: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) $(SOURCES) .venv/done
+reports/step_study.md: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) \
+  $(DELTA_NETLISTS) $(SOURCES) .venv/done
 	$(PYTHON) -m ifaged.char.study --corner $(SAMPLE_CORNER) --jobs $(JOBS) \
-	  --divisors $(STUDY_DIVISORS) --out $@ $(SAMPLE_CELLS)
+	  --divisors $(STUDY_DIVISORS) --delta $(MISSION_CORNER) $(AGED_CORNER) \
+	  --out $@ $(SAMPLE_CELLS)
 
 # stress, threshold shift and aged netlists of the default profile
 PROFILE := profiles/automotive_15y.toml
 PROFILE_NAME := $(basename $(notdir $(PROFILE)))
-SHIFT_CELLS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__inv_1
 SHIFT_TABLES := $(foreach c,$(SHIFT_CELLS),build/shift/$(PROFILE_NAME)/$(c).csv)
 AGED_NETLISTS := $(foreach c,$(SHIFT_CELLS),build/netlists/$(AGED_CORNER)/$(c).sp)
 CLASSES := tests/cases/classes/dfrtp_1_default.toml
@@ -112,11 +121,15 @@ reports/paper.md: build/extracted/sky130_fd_sc_hd__inv_1.spice coefficients/nbti
 
 # aged-minus-fresh delay of the mission libraries against direct runs between the grid, and
 # the direct deltas written as the reference that the planted faults must break
-DELTA_CELL := sky130_fd_sc_hd__dfrtp_1
-DELTA_NETLISTS := $(foreach c,$(MISSION_CORNER) $(AGED_CORNER),build/netlists/$(c)/$(DELTA_CELL).sp)
 
 reports/aged_deltas.csv: $(foreach l,$(MISSION_LIBS),build/lib/$(l).lib) $(DELTA_NETLISTS)
 	$(PYTHON) -m ifaged.verify.deltas --libs build/lib --write $@ --jobs $(JOBS) $(DELTA_CELL)
+
+# every check point with its direct and library deltas, and the cost of the jobs behind them
+reports/aged_deltas.md: $(foreach l,$(MISSION_LIBS),build/lib/$(l).lib) $(DELTA_NETLISTS) \
+  reports/aged_deltas.csv
+	$(PYTHON) -m ifaged.verify.deltas --libs build/lib --against reports/aged_deltas.csv \
+	  --report $@ --jobs $(JOBS) $(DELTA_CELL)
 
 # each planted fault of signoff/ifaged.toml built in a copy, and its move on the named arc
 reports/faults.md: $(SHIFT_TABLES) $(DELTA_NETLISTS) tests/faults/*.patch

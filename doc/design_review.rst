@@ -336,7 +336,7 @@ The delay-delta split, the delta check, its reference and the four planted fault
 Review of the aged flow
 -----------------------
 
-A review of the aged flow, from the extracted netlist to the planted faults, found the rows below, each with a failing case. Each test named here was run against the code before the repair and failed there, the faults report tests in part because the repair changed the interfaces they call.
+A review of the aged flow, from the extracted netlist to the planted faults, found the rows below, each with a failing case. H1, H2, P1, P4 and P5 changed the method of set-up, history, tolerance and check points. Their failing cases are the review's own measurements, and the tests named for them were written with the repair and were not run on the code before it. Each test named for H3 to H7 was run against the code before the repair and failed there, the faults report tests in part because the repair changed the interfaces they call.
 
 .. list-table::
    :header-rows: 1
@@ -347,6 +347,31 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
      - Failing case
      - Fix
      - Covered by
+   * - H1
+     - serious
+     - Delay deltas at log-drawn unseen points of ss_150C_1v60 missed 20% or 1 ps four times (CLK to Q fall at 0.0414 ns and 0.349 pF, +76.7 ps from the libraries against +60.0 ps direct). The fresh entry at 0.028 ns and 0.375 pF was 21 ps fast because Q stood 0.73% short of the supply before the edge, which the 2% set-up rule accepted, while the aged entry started settled. No check point had a load above 0.2374 pF.
+     - Every net that the edge swings must be left with at most 0.05 ps of delay to move at the output's own rate, a twentieth of the least delta bound, so a fresh and an aged run together stay within a tenth of it. Long set-up steps follow every change of the stored state and precede the edge. The delta check gains accuracy points in every interval of each refined axis and reference points at the review's drawn and grid points.
+     - tests/test_job.py (a net just inside and just past the limit, the limit following the output's rate, residuals by rail distance and by extrapolation, floating and unswung nets left alone, doubling by count naming the net); tests/test_characterise.py (test_entries_at_the_review_grid_points_start_settled, the three grid points of tests/cases/deltas/review_points.csv at 0.375 pF within 2 ps of the review's direct runs); ``make checks`` (ifaged.verify.deltas at every point of reports/aged_deltas.md)
+   * - H2
+     - serious
+     - The floating stack node a_1217_47 of dfrtp_1 holds -0.135 V after a capturing edge and 0.912 V after the operating point, a 3.4 ps move of the RESET_B to Q fall. The aged runs started from the operating point and the fresh ones from an edge, because the operating point with D high left Q high in one netlist and low in the other.
+     - How the state was written is a side state: clock edge, holding pulse, clear pulse and the operating point with clear asserted, each from an operating point that an asserted clear fixes. The fresh and aged jobs of a shared index run the same histories, agreed between rounds.
+     - tests/test_stimulus.py (every history ends in its state with clear held at the operating point, the edge history toggles on its last clock edge, the holding pulse keeps the state, the operating-point history toggles nothing); tests/test_shared.py (histories that differ rerun both jobs with those of both, in either order; a result without its record fails)
+   * - P1
+     - serious
+     - Four histories at every entry would cost about 3.7 times the transients of dfrtp_1.
+     - The delays of all histories are run at the four corners of each arc's index. A group of plans (sense and side state) runs every history at every entry where they spread by more than 0.1 ps, else the slowest over the corners. A later round of the shared index measures only points that an earlier round has not.
+     - tests/test_job.py (a spread of 0.099 and 0.101 ps, the slowest history in either order, forced histories and forced histories that do not fit); reports/aged_deltas.md (spreads, histories run and the measured factor); reports/ci_time.md
+   * - P4
+     - serious
+     - A 0.5% rule on halving the step allows 15.5 ps on a 3.1 ns delay whose delta bound is 8 ps, and reltol = 1e-3 leaves about 1.6 mV of tolerance where 0.56 mV moves a delay by 1 ps.
+     - The study of reports/step_study.md runs the direct delta at the slowest grid corner of each arc at reltol 1e-3 and 1e-4, each with the step halved, reltol divided by ten and every set-up step doubled, and the loosest tolerance whose tightenings all move it by less than a tenth of its bound is chosen. At 1e-3 the CLK to Q fall moved 1.204 ps on halving the step and 1.041 ps on doubling the set-up steps against 0.712 ps, so the fresh and aged jobs of a shared index and the direct runs take reltol 1e-4. A corner alone keeps 1e-3.
+     - tests/test_study.py (a tightening at 0.099 and 0.101 of the bound in both signs, the 1 ps floor, the loosest passing tolerance chosen, no passing tolerance, missing runs); reports/step_study.md
+   * - P5
+     - serious
+     - Fixed delta points on the kit grid reach one half of each split interval, where deltas missed, and a grid split differently is not reached at all.
+     - Accuracy points from each build's own index, point k in slew interval k and load interval k, each modulo its count, at 0.3 and 0.6 of the interval. The fixed reference points of the faults stay and gain the four drawn and four grid points of the review.
+     - tests/test_deltas.py (a point in every interval of each axis, both halves of a split interval, indices that differ, the reference points reaching the first and last slew and the last load interval, a reference point on the grid read as the entry); ``make checks``
    * - H3
      - minor
      - An extracted PMOS line continued on a '+' line of ad, pd, w and l had its shift source written between the two lines, so the continuation belonged to the source. The aged inv_1 read back with "X1 has no w", and ngspice refused it with "unknown parameter (ad)".

@@ -53,13 +53,15 @@ def _job(payload):
     return job.main_worker(**payload)
 
 
-def _payload(cell, corner, start_index=None):
+def _payload(cell, corner, start_index=None, histories=None, reltol=None, known=None):
     return {"cell": cell, "corner": corner,
             "netlist": str((BUILD / "netlists" / corner["name"] / f"{cell}.sp").resolve()),
             "run_dir": str((BUILD / "runs" / corner["name"] / cell).resolve()),
             "cache_dir": str((BUILD / "cache").resolve()),
             "out_path": str((BUILD / "tables" / corner["name"] / f"{cell}.json").resolve()),
-            "start_index": start_index}
+            "start_index": start_index, "histories": histories,
+            **({"reltol": reltol} if reltol is not None else {}),
+            **({"known": known} if known is not None else {})}
 
 
 def _run(payloads, jobs):
@@ -97,25 +99,36 @@ def _characterise(args):
 def _characterise_shared(args, fresh, names):
     """fresh and aged jobs of a cell refined on one index per arc, the union of both, split
     further where the interpolated aged-minus-fresh delay misses its bound at a middle"""
-    from ifaged.char import shared
+    from ifaged.char import job, shared
     aged = corners.find_corner(args.shared, args.corners)
     for name in names:
-        starts = None
+        starts = histories = None
+        known = {}
         splits = 0
         for number in range(1, shared.ROUNDS + 1):
-            failed = _run([_payload(name, fresh, starts), _payload(name, aged, starts)],
-                          args.jobs)
+            failed = _run([_payload(name, corner, starts, histories, job.DELTA_RELTOL,
+                                    known.get(corner["name"]))
+                           for corner in (fresh, aged)], args.jobs)
             if failed:
                 raise SystemExit(f"ifaged: {len(failed)} jobs failed: {', '.join(failed)}")
             paths = [BUILD / "tables" / c["name"] / f"{name}.json" for c in (fresh, aged)]
             results = [json.loads(path.read_text()) for path in paths]
+            # a later round measures only the points this one has not
+            for corner, path in zip((fresh, aged), paths):
+                kept = BUILD / "runs" / corner["name"] / name / f"round{number}.json"
+                kept.parent.mkdir(parents=True, exist_ok=True)
+                shutil.copyfile(path, kept)
+                known[corner["name"]] = str(kept.resolve())
             try:
                 first, second = (shared.indices(result) for result in results)
                 common = shared.union(first, second)
-                if first != common or second != common:
-                    print(f"{name}: round {number}, fresh and aged indices differ; both rerun "
-                          f"on their union", file=sys.stderr)
-                    starts = common
+                runs = [shared.histories(result) for result in results]
+                agreed = shared.agreed_histories(*runs)
+                if first != common or second != common or runs[0] != agreed \
+                        or runs[1] != agreed:
+                    print(f"{name}: round {number}, fresh and aged indices or set-up histories "
+                          f"differ; both rerun on their union", file=sys.stderr)
+                    starts, histories = common, agreed
                     continue
                 misses = shared.delta_misses(*results)
                 if misses:
@@ -124,7 +137,7 @@ def _characterise_shared(args, fresh, names):
                           f"{count} middles of {', '.join(sorted(misses))}; both rerun with "
                           f"those intervals split", file=sys.stderr)
                     splits += count
-                    starts = shared.split(common, misses)
+                    starts = shared.split(common, misses, results)
                     continue
             except shared.SharedError as error:
                 raise SystemExit(f"ifaged: {name}: {error}")

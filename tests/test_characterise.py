@@ -80,6 +80,8 @@ slews, loads = run.kit_index(run.description['arc'][0])
 results = {}
 for arc in run.description['arc']:
     for plan in stimulus.plans_for(run.description, arc):
+        if plan.history != 'edge':
+            continue
         for slew, load in ((slews[0], loads[0]), (slews[-1], loads[-1])):
             for divisor in (job.STEP_DIVISOR, 2 * job.STEP_DIVISOR):
                 run.step_divisor = divisor
@@ -100,7 +102,8 @@ def test_halving_the_step_moves_delay_and_slew_under_half_a_percent(tmp_path):
     results = json.loads(done.stdout.splitlines()[-1])
     from ifaged.char.job import STEP_DIVISOR
     points = {key.rsplit(" ", 1)[0] for key in results}
-    # six side states of the two arcs, at the smallest and the largest grid corner
+    # six side states of the two arcs, each written by a clock edge, at the smallest and the
+    # largest grid corner
     assert len(points) == 12
     for point in points:
         coarse, fine = results[f"{point} {STEP_DIVISOR}"], results[f"{point} {2 * STEP_DIVISOR}"]
@@ -145,3 +148,51 @@ def test_capacitance_agrees_with_a_five_times_longer_window(tmp_path, middle):
         for figure in ("rise_capacitance", "fall_capacitance"):
             assert normal[pin][figure] == pytest.approx(long[pin][figure], rel=0.005), (pin, figure)
             assert 0.001 < normal[pin][figure] < 0.01, (pin, figure)
+
+
+SETTLED_ENTRY = """
+import json, sys, tomllib
+from ifaged import corners
+from ifaged.char import job
+corner = corners.find_corner('ss_150C_1v60', sys.argv[1])
+run = job.Job(sys.argv[2], corner, sys.argv[3], sys.argv[4], sys.argv[5],
+              reltol=job.DELTA_RELTOL)
+run.open()
+found = {}
+for arc in run.description['arc']:
+    key = job.arc_key(arc)
+    points = json.loads(sys.argv[6]).get(key, [])
+    if points:
+        found[key] = [run.evaluator(arc, every_history=True)(*point) for point in points]
+print(json.dumps(found))
+"""
+
+
+def test_entries_at_the_review_grid_points_start_settled(tmp_path):
+    # the fresh entries that came out fast with the output short of the supply before the
+    # edge (review H1), at the tolerance of the mission pair, against the review's direct
+    # runs at a largest step of 1% of the slew and reltol 1e-5
+    require("libngspice")
+    import csv
+    source = extracted_netlist(CELL)
+    netlist = tmp_path / "dfrtp_1.sp"
+    shutil.copyfile(source, netlist)
+    rows = [row for row in csv.DictReader((CASES / "deltas" / "review_points.csv").open())
+            if row["kind"] == "grid" and float(row["load_pf"]) > 0.3]
+    where = {}
+    for row in rows:
+        where.setdefault(row["arc"], []).append((float(row["slew_ns"]), float(row["load_pf"])))
+    done = subprocess.run(
+        [sys.executable, "-c", SETTLED_ENTRY, str(ROOT / "corners.toml"), CELL, str(netlist),
+         str(tmp_path / "run"), str(tmp_path / "cache"), json.dumps(where)],
+        capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)), timeout=900)
+    assert done.returncode == 0, done.stderr
+    found = json.loads(done.stdout.splitlines()[-1])
+    assert len(rows) == 3
+    for row in rows:
+        values = found[row["arc"]][where[row["arc"]].index(
+            (float(row["slew_ns"]), float(row["load_pf"])))]
+        table = "cell_rise" if row["sense"] == "rise" else "cell_fall"
+        # 2 ps is the absolute floor of signoff's arcs check; the entries of the review were
+        # 21.0, 9.2 and 2.35 ps fast
+        assert values[table] == pytest.approx(float(row["fresh_direct_ns"]), abs=0.002), row

@@ -1,4 +1,5 @@
 import csv
+import json
 import multiprocessing
 from pathlib import Path
 
@@ -75,6 +76,75 @@ def test_point_on_a_refined_grid_fails():
     runs = [row(0.5, 0.0777, 0.01)]
     with pytest.raises(deltas.DeltaError, match="lies on the grid"):
         deltas.against_libraries(runs, CASES / "fresh.lib", CASES / "aged.lib", CELL)
+
+
+def test_reference_point_on_the_grid_reads_the_table_entry():
+    hand = AGED[1][2] - FRESH[1][2]
+    lines, misses = deltas.against_libraries(
+        [row(0.5, 0.1, hand)], CASES / "fresh.lib", CASES / "aged.lib", CELL,
+        on_grid=[(ARC, 0.5, 0.1)])
+    assert misses == [] and f"libraries {1000 * hand:.3f} ps" in lines[0]
+    # another point on the grid is still refused
+    with pytest.raises(deltas.DeltaError, match="lies on the grid"):
+        deltas.against_libraries([row(0.5, 0.05, hand)], CASES / "fresh.lib",
+                                 CASES / "aged.lib", CELL, on_grid=[(ARC, 0.5, 0.1)])
+
+
+# accuracy points of a build's own index (review P5)
+@pytest.mark.parametrize("index_1, index_2", [
+    ([0.0, 1.0, 2.0, 4.0, 8.0], [0.0, 0.1, 0.3]),
+    ([0.0, 0.1, 0.3], [0.0, 1.0, 2.0, 4.0, 8.0]),
+    ([0.01, 0.02], [0.001, 0.01]),
+])
+def test_accuracy_points_fall_in_every_interval_of_each_axis(index_1, index_2):
+    found = deltas.accuracy_points(index_1, index_2)
+    assert len(found) == max(len(index_1), len(index_2)) - 1
+    for index, axis in ((index_1, 0), (index_2, 1)):
+        hit = {max(k for k in range(len(index) - 1) if index[k] < point[axis])
+               for point in found}
+        assert hit == set(range(len(index) - 1))
+        for point in found:
+            assert deltas.off_grid(point[axis], index)
+    # first point at 0.3 of the first slew interval and 0.6 of the first load interval
+    assert found[0] == pytest.approx((index_1[0] + 0.3 * (index_1[1] - index_1[0]),
+                                      index_2[0] + 0.6 * (index_2[1] - index_2[0])))
+
+
+def test_accuracy_points_of_a_split_index_reach_both_halves():
+    # a split at the middle of the last interval: both halves get a point
+    found = deltas.accuracy_points([0.0, 1.0, 1.5, 2.0], [0.0, 0.1])
+    assert any(1.0 < x < 1.5 for x, _ in found) and any(1.5 < x < 2.0 for x, _ in found)
+
+
+def test_accuracy_points_of_a_single_point_axis_fail():
+    with pytest.raises(deltas.DeltaError, match="fewer than two points"):
+        deltas.accuracy_points([0.1], [0.0, 1.0])
+
+
+def test_library_points_follow_the_shared_index():
+    where = deltas.library_points(CASES / "fresh.lib", CASES / "aged.lib", CELL)
+    assert where == {ARC: deltas.accuracy_points(XS, YS)}
+
+
+def test_library_points_of_indices_that_differ_fail(tmp_path):
+    text = (CASES / "aged.lib").read_text().replace('"0.1, 0.5, 1.0"', '"0.1, 0.6, 1.0"', 1)
+    (tmp_path / "aged.lib").write_text(text)
+    with pytest.raises(deltas.DeltaError, match="do not share one index"):
+        deltas.library_points(CASES / "fresh.lib", tmp_path / "aged.lib", CELL)
+
+
+def test_fixed_reference_points_reach_the_small_slews_and_the_largest_load():
+    where = deltas.check_points(CELL, corners.find_corner("ss_150C_1v60"))
+    review = list(csv.DictReader((CASES / "review_points.csv").open()))
+    for entry in review:
+        # the review gives grid points to five or six digits
+        point = (float(entry["slew_ns"]), float(entry["load_pf"]))
+        assert any(place == pytest.approx(point, rel=2e-5) for place in where[entry["arc"]])
+    # the kit's slews run 0.01, 0.0281727 ... 1.77477, 5 ns and its loads up to 0.124514,
+    # 0.375376 pF: every arc has a point in the first and last slew and the last load interval
+    for arc, places in where.items():
+        assert min(x for x, _ in places) <= 0.0281727 and max(x for x, _ in places) > 1.77477
+        assert max(y for _, y in places) > 0.124514
 
 
 # libraries
@@ -220,12 +290,12 @@ def test_committed_reference_reads():
 
 # direct runs against a hand difference
 def hand_delay(payload):
-    from ifaged.char.job import Job
+    from ifaged.char.job import DELTA_RELTOL, Job
     job = Job(CELL, payload["corner"], payload["netlist"], payload["run_dir"],
-              payload["cache_dir"])
+              payload["cache_dir"], reltol=DELTA_RELTOL)
     job.open()
     arc = next(a for a in job.description["arc"] if a["related_pin"] == "CLK")
-    return job.evaluator(arc)(*payload["point"])["cell_rise"]
+    return job.evaluator(arc, every_history=True)(*payload["point"])["cell_rise"]
 
 
 def test_direct_delta_is_the_hand_difference_of_two_runs(tmp_path):
@@ -259,3 +329,44 @@ def test_direct_delta_is_the_hand_difference_of_two_runs(tmp_path):
     assert aged_ns > fresh_ns
     assert found["delta_ns"] == pytest.approx(aged_ns - fresh_ns, abs=2e-5)
     assert found["fresh_ns"] == pytest.approx(fresh_ns, abs=2e-5)
+
+
+# report of the points and the jobs behind them
+def job_record(tmp_path, corner, points, summary=None):
+    path = tmp_path / "tables" / corner / f"{CELL}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({
+        "summary": summary or {"transients": 12, "core_seconds": 3.5},
+        "shared_index": {"rounds": 2, "delta_splits": 1}, "points": points,
+        "arcs": [{"pin": "Q", "related_pin": "CLK",
+                  "histories": {"CLK->Q rise [D=1]": {"spread_ps": 0.5, "runs": ["dc", "edge"],
+                                                      "slowest": "dc"}}}]}))
+    return path
+
+
+def test_history_factor_is_measured_points_over_points_of_one_history(tmp_path):
+    # three plans at one point and one at another: four measured, two of one history
+    points = [["CLK->Q rise [D=1] dc", 1e-11, 1e-15, 0, 0, 0],
+              ["CLK->Q rise [D=1] edge", 1e-11, 1e-15, 0, 0, 0],
+              ["CLK->Q rise [D=1] hold", 1e-11, 1e-15, 0, 0, 0],
+              ["CLK->Q rise [D=1] dc", 2e-11, 1e-15, 0, 0, 0]]
+    job_record(tmp_path, "fresh", points)
+    found = deltas.cost(tmp_path, CELL, ["fresh"])
+    assert found[0]["factor"] == pytest.approx(2.0)
+    assert found[0]["transients"] == 12 and found[0]["rounds"] == 2
+    text = deltas.render_report([dict(row(0.3, 0.037, 0.01), library_ns=0.0125)], [], found,
+                                [], CELL, "abc1234")
+    assert "| accuracy | 1.000000 | 1.010000 | 10.000 | 12.500 | 2.000 | MISS |" in text
+    assert "| ifaged_hd__fresh | 12 | 4 | 2 | 1 | 2.00 |" in text
+    assert text.startswith("Generated by `make reports/aged_deltas.md`")
+
+
+@pytest.mark.parametrize("edit", ["missing", "no points", "no summary"])
+def test_a_missing_or_garbled_job_record_fails(tmp_path, edit):
+    if edit != "missing":
+        path = job_record(tmp_path, "fresh", [])
+        data = json.loads(path.read_text())
+        data.pop("points" if edit == "no points" else "summary")
+        path.write_text(json.dumps(data))
+    with pytest.raises(deltas.DeltaError, match="no job record"):
+        deltas.cost(tmp_path, CELL, ["fresh"])

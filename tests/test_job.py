@@ -1,3 +1,4 @@
+import json
 import numpy as np
 import pytest
 
@@ -22,6 +23,11 @@ def bare_job():
     run.cache = jobs.Cache("/nonexistent")
     run.counts = {"sessions": 1, "transients": 0}
     run.start_index = {}
+    run.probes = []
+    run.hold_factor = 1.0
+    run.forced_histories = {}
+    run.history_record = {}
+    run.known, run.measured = {}, {}
     return run
 
 
@@ -36,7 +42,7 @@ def clock_plans():
 def test_worst_takes_the_greatest_delay_and_transition_apart(order):
     run = bare_job()
     values = [{"delay": 2e-10, "transition": 3e-11}, {"delay": 1e-10, "transition": 5e-11}]
-    plans = clock_plans()
+    plans = clock_plans()[:2]
     answers = {plans[i].label(): values[k] for i, k in zip((0, 1), order)}
     run.arc_point = lambda plan, slew, load, expected: answers[plan.label()]
     delay, transition = run.worst(plans, 1e-11, 1e-15, {})
@@ -73,7 +79,7 @@ class Recorder:
     def __init__(self, run, finish_after, out_width):
         self.run, self.finish_after, self.out_width, self.calls = run, finish_after, out_width, []
 
-    def __call__(self, alters, step, stop, vectors):
+    def __call__(self, alters, step, stop, vectors, samples=None):
         self.calls.append((step, stop))
         times = np.arange(0.0, stop + step / 2, step)
         edge = stop - 1e-9 if len(self.calls) <= self.finish_after else 1e-9
@@ -82,7 +88,8 @@ class Recorder:
 
 
 def rising_plan():
-    return [p for p in clock_plans() if p.after == 1][0]
+    # the operating point writes the state, so the edge comes after three set-up steps
+    return [p for p in clock_plans() if p.after == 1 and p.history == "dc"][0]
 
 
 def test_a_short_tail_is_doubled_and_the_run_repeated():
@@ -129,7 +136,7 @@ class PinModel:
         self.decay = decay
         self.calls = []
 
-    def __call__(self, alters, step, stop, vectors):
+    def __call__(self, alters, step, stop, vectors, samples=None):
         rise, fall = self.capacitances[min(len(self.calls), len(self.capacitances) - 1)]
         self.calls.append((step, stop))
         text = next(a for a in alters if a.startswith(f"alter @v{self.pin.lower()}[pwl]"))
@@ -216,7 +223,7 @@ def test_capacitance_with_a_moving_output_fails():
     run = bare_job()
     run.kit_index = slews_with_middle(0.1)
 
-    def moving(alters, step, stop, vectors):
+    def moving(alters, step, stop, vectors, samples=None):
         times = np.linspace(0, stop, 1001)
         return {"time": times, "v(q)": ramp_wave(times, stop / 2, 1e-10, True),
                 "i(vd)": np.zeros_like(times)}
@@ -232,7 +239,7 @@ class StepBound:
     def __init__(self, multiple):
         self.multiple, self.calls = multiple, []
 
-    def __call__(self, alters, step, stop, vectors):
+    def __call__(self, alters, step, stop, vectors, samples=None):
         self.calls.append(step)
         times = np.arange(0.0, stop + step / 2, step)
         width = self.multiple * step / 0.6
@@ -340,7 +347,7 @@ class SlowState:
     def __init__(self, unsettled_runs, offset=0.5):
         self.unsettled_runs, self.offset, self.calls = unsettled_runs, offset, []
 
-    def __call__(self, alters, step, stop, vectors):
+    def __call__(self, alters, step, stop, vectors, samples=None):
         self.calls.append(stop)
         times = np.arange(0.0, stop + step / 2, step)
         wave = ramp_wave(times, stop - 3.5e-9, 1e-10, True)
@@ -376,6 +383,7 @@ def test_setup_found_at_a_load_is_kept_for_the_next_slew():
     for load in (2e-13, 1e-15):
         # the stub's edge sits a fixed time before the end of the run
         hints[plans[0].label()]["tail"] = HINT["tail"]
+        hints[f"{plans[0].label()} by load"] = {}
         run.worst(plans, 2e-10, load, hints)
     settle = hints[plans[0].label()]["settle"]
     assert settle == {2e-13: 2 * jobs.SETTLE, 1e-15: jobs.SETTLE}
@@ -402,3 +410,265 @@ def test_progress_names_the_job_and_arc_and_leaves_the_tables_alone(capsys):
     assert lines == [
         "tt_025C_1v80 sky130_fd_sc_hd__dfrtp_1 CLK to Q (rising_edge): 10 of 18 points, 0 transients",
         "tt_025C_1v80 sky130_fd_sc_hd__dfrtp_1 CLK to Q (rising_edge): 18 of 18 points, 0 transients"]
+
+
+# settling of the nets that the edge swings (review H1)
+
+LIMIT = jobs.SETTLE_DELAY * 0.6 * VDD / 1e-10
+
+
+@pytest.mark.parametrize("levels, left", [
+    ([1.0, 1.0, 1.0, 1.8], 0.0),
+    ([0.7, 0.9, 1.0, 1.8], 0.1),
+    ([1.0, 1.1, 1.3, 0.0], 0.3),
+    ([1.79, 1.81, 1.8, 0.0], 0.0),
+    ([1.0, 1.4, 1.6, 0.0], 0.2),
+])
+def test_residual_is_the_lesser_of_rail_distance_and_extrapolated_move(levels, left):
+    assert jobs.residual(np.array(levels), VDD) == pytest.approx(left, abs=1e-12)
+
+
+def settling_data(distance, end=VDD, start=None):
+    """an output that rises cleanly from ground after 2 ns, and a net a_1 that approaches
+    distance from ground, moving away from the rail so the rail distance is what is left"""
+    times = np.linspace(0.0, 4e-9, 4001)
+    start = distance if start is None else start
+    return {"time": times, "v(q)": ramp_wave(times, 2e-9, 1e-10 / 0.6, True),
+            "level:a_1": np.array([0.0, start / 3, start, end])}
+
+
+@pytest.mark.parametrize("share, fails", [(0.99, False), (1.01, True)])
+def test_a_net_just_past_the_settling_limit_is_found(share, fails):
+    run = bare_job()
+    found = run.unsettled(settling_data(share * LIMIT), "v(q)", [1e-9, 1.5e-9, 2e-9], 1e-10)
+    assert [net for net, _, _ in found] == (["a_1"] if fails else [])
+    if fails:
+        assert found[0][2] == pytest.approx(LIMIT)
+
+
+def test_the_limit_follows_the_output_rate():
+    run = bare_job()
+    assert run.settle_limit(2e-10) == pytest.approx(LIMIT / 2)
+    run.derate = 0.5
+    assert run.settle_limit(2e-10) == pytest.approx(LIMIT)
+
+
+@pytest.mark.parametrize("data", [
+    settling_data(100 * LIMIT, end=100 * LIMIT),
+    settling_data(100 * LIMIT, start=0.5 * VDD),
+])
+def test_nets_the_edge_leaves_alone_or_that_float_are_not_judged(data):
+    assert bare_job().unsettled(data, "v(q)", [1e-9, 1.5e-9, 2e-9], 1e-10) == []
+
+
+class MovingNet:
+    """a clean output edge after the set-up steps, and a net a_1 that the edge swings and that
+    sits off its rail before the edge for the first few runs"""
+
+    def __init__(self, unsettled_runs):
+        self.unsettled_runs, self.calls = unsettled_runs, []
+
+    def __call__(self, alters, step, stop, vectors, samples=None):
+        nets, marks = samples
+        self.calls.append(marks[-1])
+        times = np.arange(0.0, stop + step / 2, step)
+        wave = ramp_wave(times, marks[-1] + 1e-10, 1e-10, True)
+        off = 0.01 if len(self.calls) <= self.unsettled_runs else 0.0
+        data = {"time": times, "v(q)": wave}
+        for net in nets:
+            data[f"level:{net}"] = np.array([0.0, off / 3, off, VDD])
+        return data
+
+
+def test_an_unsettled_net_doubles_the_setup_steps():
+    run = bare_job()
+    run.probes = ["a_1"]
+    run.simulate = MovingNet(unsettled_runs=2)
+    result = run.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    assert result["settle"] == 4 * jobs.SETTLE
+    # two doublings, then the stub's 60 ps edge asks for a finer step at the same set-up
+    edges = run.simulate.calls
+    assert edges[0] < edges[1] < edges[2] == edges[-1]
+
+
+def test_a_net_that_never_settles_fails_by_count_naming_it():
+    run = bare_job()
+    run.probes = ["a_1"]
+    run.simulate = MovingNet(unsettled_runs=100)
+    with pytest.raises(jobs.JobError, match="a_1 may still move .* after 4 doublings"):
+        run.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    assert len(run.simulate.calls) == jobs.SETTLE_DOUBLINGS + 1
+
+
+def test_long_setup_steps_follow_the_output_and_the_edge():
+    run = bare_job()
+    run.simulate = MovingNet(unsettled_runs=0)
+    plan = [p for p in clock_plans() if p.after == 1 and p.history == "edge"][0]
+    alters = []
+    real = run.simulate
+
+    def record(alters_in, *rest):
+        alters.append(alters_in)
+        return real(alters_in, *rest)
+
+    run.simulate = record
+    hint = dict(HINT, settle={1e-15: 4 * jobs.SETTLE})
+    run.arc_point(plan, 1e-10, 1e-15, hint)
+    clock = next(a for a in alters[0] if a.startswith("alter @vclk[pwl]"))
+    numbers = [float(n) for n in clock.split("= [")[1].rstrip(" ]").split()][0::2]
+    # the clock rises twice in the set-up steps: first where Q goes high, so a long step
+    # follows, then where Q goes low again, so another long step follows
+    rises = numbers[1:-1:2][0::2]
+    steps = jobs.compress(plan.steps)
+    starts = run.starts(len(steps), {n: 4 * jobs.SETTLE for n in (0, 3, 6, len(steps) - 2)})
+    assert rises[:2] == pytest.approx([starts[3], starts[6]])
+
+
+@pytest.mark.parametrize("known, load, found", [
+    ({1e-13: 2.4e-9}, 1e-13, 2.4e-9),
+    ({1e-14: 1.2e-9, 1e-13: 2.4e-9}, 5e-14, 1.2e-9),
+    ({1e-13: 2.4e-9, 1e-14: 1.2e-9}, 5e-13, 2.4e-9),
+    ({1e-13: 2.4e-9}, 1e-15, jobs.SETTLE),
+])
+def test_setup_steps_start_from_the_nearest_smaller_load(known, load, found):
+    assert jobs.settle_for(known, load) == found
+
+
+# internal nets
+
+NETLIST = """* case
+.subckt cell A Y VPWR VGND
+X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1
+X1 n1 A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+V_X1_dvth n1__x1 n1 0.01
+.ends
+"""
+
+
+def test_internal_nets_are_the_subcircuit_nets_without_ports(tmp_path):
+    path = tmp_path / "cell.sp"
+    path.write_text(NETLIST)
+    assert jobs.internal_nets(path, "cell") == ["n1", "n1__x1"]
+
+
+@pytest.mark.parametrize("text, words", [
+    (NETLIST.replace(".ends\n", ""), "no .subckt cell with its .ends"),
+    (NETLIST.replace("V_X1_dvth", "Q1"), "unexpected element 'Q1'"),
+])
+def test_internal_nets_of_a_garbled_netlist_fail(tmp_path, text, words):
+    path = tmp_path / "cell.sp"
+    path.write_text(text)
+    with pytest.raises(jobs.JobError, match=words):
+        jobs.internal_nets(path, "cell")
+
+
+# histories at the index corners (review H2, P1)
+
+def history_job(delays):
+    """a job whose plans give a delay by history alone, in seconds"""
+    run = bare_job()
+    run.kit_index = lambda arc: ([0.01, 1.5], [0.0005, 0.1])
+    run.point = lambda plan, slew, load, hints: {"delay": delays[plan.history]}
+    return run
+
+
+@pytest.mark.parametrize("spread, every", [(0.099e-12, False), (0.101e-12, True)])
+def test_histories_run_at_every_entry_where_their_spread_passes_a_tenth(spread, every):
+    run = history_job({"edge": 1e-9, "hold": 1e-9 + spread / 2, "clear": 1e-9 + spread,
+                       "dc": 1e-9 + spread / 3})
+    arc = DESCRIPTION["arc"][0]
+    chosen = run.choose_histories(arc, clock_plans(), {})
+    record = run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]
+    assert record["runs"] == (["clear", "dc", "edge", "hold"] if every else ["clear"])
+    assert record["spread_ps"] == pytest.approx(spread * 1e12, abs=1e-4)
+    assert ("CLK->Q rise [D=1] edge" in chosen) == every
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_slowest_history_serves_where_the_spread_is_small(order):
+    values = [1e-9, 1.00005e-9]
+    run = history_job({"edge": values[order[0]], "hold": values[order[1]], "clear": 0.99999e-9,
+                       "dc": 0.99999e-9})
+    arc = DESCRIPTION["arc"][0]
+    run.choose_histories(arc, clock_plans(), {})
+    record = run.history_record[jobs.arc_key(arc)]
+    slower = "hold" if order[1] == 1 else "edge"
+    assert record["CLK->Q fall [D=0]"]["runs"] == [slower]
+
+
+def test_forced_histories_replace_the_choice():
+    run = history_job({"edge": 1e-9, "hold": 1e-9, "clear": 1e-9, "dc": 1e-9})
+    arc = DESCRIPTION["arc"][0]
+    run.forced_histories = {jobs.arc_key(arc): {"CLK->Q rise [D=1]": ["dc", "edge"],
+                                                "CLK->Q fall [D=0]": ["hold"]}}
+    chosen = run.choose_histories(arc, clock_plans(), {})
+    assert chosen == {"CLK->Q rise [D=1] dc", "CLK->Q rise [D=1] edge",
+                      "CLK->Q fall [D=0] hold"}
+
+
+@pytest.mark.parametrize("forced, words", [
+    ({"CLK->Q rise [D=1]": ["dc"]}, "forced histories name groups"),
+    ({"CLK->Q rise [D=1]": ["preset"], "CLK->Q fall [D=0]": ["hold"]}, "are not its own"),
+    ({"CLK->Q rise [D=1]": [], "CLK->Q fall [D=0]": ["hold"]}, "are not its own"),
+])
+def test_forced_histories_that_do_not_fit_the_arc_fail(forced, words):
+    run = history_job({"edge": 1e-9, "hold": 1e-9, "clear": 1e-9, "dc": 1e-9})
+    arc = DESCRIPTION["arc"][0]
+    run.forced_histories = {jobs.arc_key(arc): forced}
+    with pytest.raises(jobs.JobError, match=words):
+        run.choose_histories(arc, clock_plans(), {})
+
+
+# hints and points kept between slews and rounds
+
+@pytest.mark.parametrize("known, load, found", [
+    ({1e-13: 0, 1e-14: 0}, 1e-13, 1e-13),
+    ({1e-14: 0, 1e-13: 0}, 5e-14, 1e-14),
+    ({1e-13: 0, 1e-14: 0}, 1e-15, 1e-14),
+])
+def test_nearest_load_is_the_same_else_smaller_else_the_least(known, load, found):
+    assert jobs.nearest(known, load) == found
+
+
+def test_a_larger_load_stretches_the_tail_hint():
+    run = bare_job()
+    seen = []
+
+    def arc_point(plan, slew, load, hint):
+        seen.append(dict(hint))
+        return {"delay": 1e-10, "transition": 5e-11, "settle": jobs.SETTLE}
+
+    run.arc_point = arc_point
+    hints = {}
+    plan = rising_plan()
+    run.point(plan, 1e-10, 1e-14, hints)
+    run.point(plan, 1e-10, 3e-14, hints)
+    run.point(plan, 2e-10, 1e-14, hints)
+    tail = 1.5 * (1e-10 + 2 * 5e-11) + 0.1e-9
+    assert seen[1]["tail"] == pytest.approx(3 * tail)
+    # the next slew at the first load: its own tail, longer by the longer ramp
+    assert seen[2]["tail"] == pytest.approx(tail + run.full_ramp(2e-10) - run.full_ramp(1e-10))
+    assert seen[2]["transition"] == 5e-11
+
+
+def test_points_of_an_earlier_round_are_not_run_again(tmp_path):
+    run = bare_job()
+    plan = rising_plan()
+    earlier = {(plan.label(), 1e-10, 1e-14): {"delay": 3e-10, "transition": 4e-11,
+                                                "settle": jobs.SETTLE}}
+    run.known = dict(earlier)
+    run.arc_point = lambda *args: pytest.fail("a known point was simulated again")
+    assert run.point(plan, 1e-10, 1e-14, {})["delay"] == 3e-10
+    path = tmp_path / "round1.json"
+    path.write_text(json.dumps({"points": [[plan.label(), 1e-10, 1e-14, 3e-10, 4e-11,
+                                            jobs.SETTLE]]}))
+    assert jobs.read_points(path) == earlier
+
+
+@pytest.mark.parametrize("text", ['{"arcs": []}', '{"points": [["x", 1, 2]]}', "not json"])
+def test_garbled_points_of_an_earlier_round_fail(tmp_path, text):
+    path = tmp_path / "round1.json"
+    path.write_text(text)
+    with pytest.raises(jobs.JobError, match="no readable points"):
+        jobs.read_points(path)

@@ -13,7 +13,10 @@ def plane(x, y):
     return 0.1 + 0.3 * x + 2.0 * y
 
 
-def result(index_1, index_2, delay=plane, middle=None):
+GROUP = "CLK->Q rise [D=1]"
+
+
+def result(index_1, index_2, delay=plane, middle=None, runs=("hold",)):
     """one arc whose cell_rise is delay on the grid and middle (else delay) at each middle"""
     middle = middle or delay
     middles = [[(a + b) / 2, (c + d) / 2, {"cell_rise": middle((a + b) / 2, (c + d) / 2)}]
@@ -21,7 +24,11 @@ def result(index_1, index_2, delay=plane, middle=None):
     return {"arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
                       "index_1": index_1, "index_2": index_2,
                       "tables": {"cell_rise": [[delay(x, y) for y in index_2] for x in index_1]},
-                      "middles": middles}]}
+                      "middles": middles,
+                      "histories": {GROUP: {"spread_ps": 0.05, "slowest": runs[0],
+                                            "runs": list(runs)}}}],
+            "points": [[f"{GROUP} {runs[0]}", x * 1e-9, y * 1e-12, delay(x, y) * 1e-9, 1e-10, 6e-10]
+                       for x in index_1 for y in index_2]}
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -43,12 +50,15 @@ def test_union_of_different_arcs_fails():
 class FakeJobs:
     """jobs that refine to a set grid per corner and round, writing their tables"""
 
-    def __init__(self, tmp_path, grids, delays=None):
+    def __init__(self, tmp_path, grids, delays=None, runs=None):
         self.tmp_path, self.grids, self.starts = tmp_path, grids, []
         self.delays = delays or {}
+        self.runs, self.histories, self.payloads = runs or {}, [], []
 
     def __call__(self, payloads, jobs):
         self.starts.append([p["start_index"] for p in payloads])
+        self.histories.append([p["histories"] for p in payloads])
+        self.payloads.append(payloads)
         round_number = len(self.starts) - 1
         for payload in payloads:
             corner = payload["corner"]["name"]
@@ -58,14 +68,16 @@ class FakeJobs:
             path = self.tmp_path / "build" / "tables" / corner / f"{CELL}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             delay, middle = self.delays.get(corner, (plane, None))
-            path.write_text(json.dumps(result(xs, ys, delay, middle)))
+            forced = (payload["histories"] or {}).get(ARC, {}).get(GROUP)
+            runs = forced or self.runs.get(corner, ("hold",))
+            path.write_text(json.dumps(result(xs, ys, delay, middle, runs)))
         return []
 
 
-def characterise(tmp_path, monkeypatch, grids, delays=None):
+def characterise(tmp_path, monkeypatch, grids, delays=None, runs=None):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
-    fake = FakeJobs(tmp_path, grids, delays)
+    fake = FakeJobs(tmp_path, grids, delays, runs)
     monkeypatch.setattr(cli, "_run", fake)
     cli.main(["characterise", "--corner", "ss_150C_1v60", "--shared", "ss_150C_1v60__auto15y",
               "--corners", str(corners.CORNERS_TOML), CELL])
@@ -83,6 +95,54 @@ def test_indices_that_differ_rerun_both_on_their_union(tmp_path, monkeypatch):
         written = json.loads((tmp_path / "build" / "tables" / corner / f"{CELL}.json").read_text())
         assert written["arcs"][0]["index_1"] == [0.01, 0.7, 1.5]
         assert written["shared_index"] == {"with": other, "rounds": 2, "delta_splits": 0}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_histories_that_differ_rerun_both_on_those_of_both(tmp_path, monkeypatch, swap):
+    grids = {corner: [([0.01, 1.5], [0.001, 0.1])]
+             for corner in ("ss_150C_1v60", "ss_150C_1v60__auto15y")}
+    runs = {"ss_150C_1v60": ("hold",), "ss_150C_1v60__auto15y": ("dc", "edge")}
+    if swap:
+        runs = dict(zip(runs, reversed(list(runs.values()))))
+    fake = characterise(tmp_path, monkeypatch, grids, runs=runs)
+    assert fake.histories[0] == [None, None]
+    assert fake.histories[1] == [{ARC: {GROUP: ["dc", "edge", "hold"]}}] * 2
+    assert len(fake.histories) == 2
+
+
+def test_later_rounds_get_the_points_of_the_last_one_at_the_pair_tolerance(tmp_path,
+                                                                         monkeypatch):
+    from ifaged.char.job import DELTA_RELTOL
+    grids = {"ss_150C_1v60": [([0.01, 1.5], [0.001, 0.1])],
+             "ss_150C_1v60__auto15y": [([0.01, 0.7, 1.5], [0.001, 0.1])]}
+    fake = characterise(tmp_path, monkeypatch, grids)
+    first, second = fake.payloads
+    assert all("known" not in payload for payload in first)
+    assert all(payload["reltol"] == DELTA_RELTOL for payload in first + second)
+    for payload in second:
+        kept = tmp_path / "build" / "runs" / payload["corner"]["name"] / CELL / "round1.json"
+        assert payload["known"] == str(kept.resolve()) and kept.is_file()
+
+
+def test_agreed_histories_keep_a_shared_choice():
+    same = {ARC: {GROUP: ["hold"]}}
+    assert shared.agreed_histories(same, same) == same
+
+
+@pytest.mark.parametrize("edit", ["drop", "garble"])
+def test_result_without_its_history_record_fails(edit):
+    found = result([0.01, 1.5], [0.001, 0.1])
+    if edit == "drop":
+        del found["arcs"][0]["histories"]
+    else:
+        found["arcs"][0]["histories"][GROUP] = "hold"
+    with pytest.raises(shared.SharedError, match="no record of set-up histories"):
+        shared.histories(found)
+
+
+def test_groups_that_differ_fail():
+    with pytest.raises(shared.SharedError, match="groups of plans differ"):
+        shared.agreed_histories({ARC: {GROUP: ["hold"]}}, {ARC: {"other": ["hold"]}})
 
 
 def test_indices_that_keep_moving_fail_by_count(tmp_path, monkeypatch):
@@ -211,3 +271,65 @@ def test_split_leaves_an_arc_without_misses_alone(monkeypatch):
     out = shared.split(common, misses)
     assert out[other] == common[other]
     assert out[ARC] == ([0.0, 0.5, 1.0, 3.0], [0.0, 0.05, 0.1])
+
+
+# split across the axis where the slowest side state changes
+
+RESET_ARC = "RESET_B to Q (clear)"
+
+
+def side_state_points(slower, xs=(0.01, 0.02), ys=(0.04, 0.08)):
+    """points of two clear plans (CLK low and high, two histories each); slower(x, y) names
+    the group that is slower at each grid point"""
+    points = []
+    for x in xs:
+        for y in ys:
+            for clock in (0, 1):
+                group = f"RESET_B->Q fall [CLK={clock} D=0]"
+                base = 0.6e-9 + (1e-12 if clock == slower(x, y) else 0.0)
+                for history, extra in (("edge", 0.0), ("hold", 2e-14)):
+                    points.append([f"{group} {history}", x * 1e-9, y * 1e-12, base + extra,
+                                   1e-10, 1e-9])
+    return {"corner": "case", "points": points}
+
+
+@pytest.mark.parametrize("slower, axes", [
+    (lambda x, y: 0 if y < 0.06 else 1, (False, True)),
+    (lambda x, y: 0 if x < 0.015 else 1, (True, False)),
+    (lambda x, y: 0, (True, True)),
+    (lambda x, y: 0 if (x < 0.015) == (y < 0.06) else 1, (True, True)),
+])
+def test_kink_axes_follow_the_change_of_the_slowest_side_state(slower, axes):
+    fresh = shared.slowest_groups(side_state_points(lambda x, y: 0))
+    aged = shared.slowest_groups(side_state_points(slower))
+    for order in ((fresh, aged), (aged, fresh)):
+        assert shared.kink_axes(list(order), RESET_ARC, "cell_fall", [0.01, 0.02],
+                                [0.04, 0.08], 0.015, 0.06) == axes
+
+
+def test_a_history_that_is_slower_is_no_change_of_side_state():
+    found = shared.slowest_groups(side_state_points(lambda x, y: 0))
+    assert set(found.values()) == {"RESET_B->Q fall [CLK=0 D=0]"}
+
+
+def test_kink_axes_without_the_corner_points_split_both():
+    found = shared.slowest_groups(side_state_points(lambda x, y: 0, xs=(0.01,)))
+    assert shared.kink_axes([found], RESET_ARC, "cell_fall", [0.01, 0.02], [0.04, 0.08],
+                            0.015, 0.06) == (True, True)
+
+
+def test_garbled_points_fail():
+    with pytest.raises(shared.SharedError, match="garbled points"):
+        shared.slowest_groups({"corner": "case", "points": [["RESET_B->Q fall", 1e-11]]})
+
+
+def test_split_adds_only_the_load_where_the_side_state_changes_across_load():
+    results = [side_state_points(lambda x, y: 0), side_state_points(lambda x, y: 0 if y < 0.06
+                                                                     else 1)]
+    misses = {RESET_ARC: [{"table": "cell_fall", "index_1": 0.015, "index_2": 0.06,
+                           "interpolated": 0.005, "direct": 0.006}]}
+    common = {RESET_ARC: ([0.01, 0.02], [0.04, 0.08])}
+    assert shared.split(common, misses, results) == {RESET_ARC: ([0.01, 0.02],
+                                                                 [0.04, 0.06, 0.08])}
+    assert shared.split(common, misses) == {RESET_ARC: ([0.01, 0.015, 0.02],
+                                                        [0.04, 0.06, 0.08])}

@@ -43,6 +43,13 @@ def walk(steps, clear=None):
     return history
 
 
+def toggles(steps, clear=None):
+    """steps after which the stored value changes from a known one"""
+    history = walk(steps, clear)
+    return [n for n in range(1, len(history))
+            if history[n - 1] is not None and history[n] != history[n - 1]]
+
+
 def check_plan(plan, clear=None):
     assert changed(plan.steps[-2], plan.steps[-1]) == {plan.pin}
     history = walk(plan.steps, clear)
@@ -53,14 +60,19 @@ def check_plan(plan, clear=None):
 
 # clock arc
 
-def test_clock_arc_gives_one_plan_per_output_sense(dfrtp):
+def test_clock_arc_gives_one_plan_per_output_sense_and_history(dfrtp):
     plans = plans_for(dfrtp, arc_to(dfrtp, "CLK"))
-    assert len(plans) == 2
     rising = [plan for plan in plans if plan.rising_output]
     falling = [plan for plan in plans if not plan.rising_output]
-    assert len(rising) == len(falling) == 1
-    assert rising[0].side == {"D": 1}
-    assert falling[0].side == {"D": 0}
+    # Q low can be written by a clock edge, a holding pulse after it, the clear pulse or the
+    # operating point with clear asserted; Q high by the first two only
+    assert sorted(plan.history for plan in rising) == ["clear", "dc", "edge", "hold"]
+    assert sorted(plan.history for plan in falling) == ["edge", "hold"]
+    assert {plan.group() for plan in rising} == {"CLK->Q rise [D=1]"}
+    assert {plan.group() for plan in falling} == {"CLK->Q fall [D=0]"}
+    assert all(plan.side == {"D": 1} for plan in rising)
+    assert all(plan.side == {"D": 0} for plan in falling)
+    assert len({plan.label() for plan in plans}) == len(plans)
     for plan in plans:
         assert (plan.pin, plan.output) == ("CLK", "Q")
         assert plan.rising_input
@@ -79,11 +91,12 @@ def test_clock_arc_keeps_reset_released_at_the_edge(dfrtp):
 
 # clear arc
 
-def test_clear_arc_covers_clock_and_data(dfrtp):
+def test_clear_arc_covers_clock_data_and_history(dfrtp):
     plans = plans_for(dfrtp, arc_to(dfrtp, "RESET_B"))
-    assert len(plans) == 4
-    assert sorted((plan.side["CLK"], plan.side["D"]) for plan in plans) == [
-        (0, 0), (0, 1), (1, 0), (1, 1)]
+    assert len(plans) == 8
+    assert sorted((plan.side["CLK"], plan.side["D"], plan.history) for plan in plans) == [
+        (clock, data, history) for clock in (0, 1) for data in (0, 1)
+        for history in ("edge", "hold")]
     for plan in plans:
         assert (plan.pin, plan.output) == ("RESET_B", "Q")
         assert not plan.rising_input
@@ -94,6 +107,65 @@ def test_clear_arc_covers_clock_and_data(dfrtp):
 def test_clear_arc_plans_store_before_and_after(dfrtp):
     for plan in plans_for(dfrtp, arc_to(dfrtp, "RESET_B")):
         check_plan(plan, clear="RESET_B")
+
+
+# histories of the stored state (review H2)
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_every_history_ends_in_its_state_with_the_clock_idle(dfrtp, state):
+    flop = FlipFlop(dfrtp)
+    for name, steps in flop.histories(state).items():
+        assert walk(steps, clear="RESET_B")[-1] == state, name
+        assert steps[-1]["CLK"] == 0 and steps[-1]["RESET_B"] == 1, name
+        # clear held at the operating point fixes every node before the first event
+        assert steps[0]["RESET_B"] == 0, name
+
+
+def test_edge_history_writes_the_state_with_a_toggling_clock_edge(dfrtp):
+    for state in (0, 1):
+        steps = FlipFlop(dfrtp).histories(state)["edge"]
+        last = toggles(steps, clear="RESET_B")[-1]
+        assert steps[last - 1]["CLK"] == 0 and steps[last]["CLK"] == 1
+
+
+def test_hold_history_adds_a_clock_pulse_that_keeps_the_state(dfrtp):
+    for state in (0, 1):
+        histories = FlipFlop(dfrtp).histories(state)
+        edge, hold = histories["edge"], histories["hold"]
+        assert hold[:len(edge)] == edge
+        extra = hold[len(edge) - 1:]
+        assert any(a["CLK"] == 0 and b["CLK"] == 1 for a, b in zip(extra, extra[1:]))
+        assert toggles(hold, clear="RESET_B") == toggles(edge, clear="RESET_B")
+
+
+def test_clear_history_writes_low_with_the_clear_pulse_and_dc_toggles_nothing(dfrtp):
+    histories = FlipFlop(dfrtp).histories(0)
+    last = toggles(histories["clear"], clear="RESET_B")[-1]
+    assert histories["clear"][last]["RESET_B"] == 0
+    assert toggles(histories["dc"], clear="RESET_B") == []
+    assert set(FlipFlop(dfrtp).histories(1)) == {"edge", "hold"}
+
+
+def test_flop_without_clear_has_edge_and_hold_histories_only(dff):
+    for state in (0, 1):
+        histories = FlipFlop(dff).histories(state)
+        assert set(histories) == {"edge", "hold"}
+        # the first capture settles whatever the operating point gave, the second toggles
+        assert toggles(histories["edge"])[-1] == len(histories["edge"]) - 2
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_states_follow_the_flop(dfrtp, state):
+    flop = FlipFlop(dfrtp)
+    for steps in flop.histories(state).values():
+        assert flop.states(steps) == walk(steps, clear="RESET_B")
+
+
+def test_states_are_unknown_until_the_flop_has_been_written(dff):
+    flop = FlipFlop(dff)
+    idle = flop.idle()
+    steps = [idle, dict(idle, D=1), dict(idle, D=1, CLK=1)]
+    assert flop.states(steps) == [None, None, 1]
 
 
 # quiet plans
@@ -113,8 +185,8 @@ def test_quiet_plans_hold_the_state(dfrtp, pin, states):
 
 def test_flop_without_clear_loads_its_clock_arc(dff):
     plans = plans_for(dff, arc_to(dff, "CLK"))
-    assert sorted((plan.before, plan.after, plan.side["D"]) for plan in plans) == [
-        (0, 1, 1), (1, 0, 0)]
+    assert sorted((plan.before, plan.after, plan.side["D"], plan.history) for plan in plans) == [
+        (0, 1, 1, "edge"), (0, 1, 1, "hold"), (1, 0, 0, "edge"), (1, 0, 0, "hold")]
     for plan in plans:
         check_plan(plan)
 

@@ -78,3 +78,79 @@ def test_zero_reference_fails():
 def test_no_rule_beside_its_halving_fails():
     with pytest.raises(StudyError, match="no rule"):
         choose([result(1, pair(1.0, 1.0)), result(4, pair(1.0, 1.0))])
+
+
+# aged-minus-fresh delay under each tightened setting (review P4)
+
+from ifaged.char import study as studies  # noqa: E402
+
+ARC = "CLK to Q (rising_edge)"
+
+
+def variant_runs(delta_ns, moves, reltol=1e-4):
+    """fresh at 2 ns, aged at 2 ns plus the delta, each variant's aged run moved by its move"""
+    runs = []
+    for variant in studies.VARIANTS:
+        move = moves.get(variant, 0.0)
+        for corner, value in (("fresh", 2.0), ("aged", 2.0 + delta_ns + move)):
+            runs.append({"variant": variant, "reltol": reltol, "corner": corner,
+                         "transients": 7,
+                         "values": {ARC: {"cell_rise": value, "point": [5.0, 0.375376]}}})
+    return runs
+
+
+@pytest.mark.parametrize("share, passes", [(0.099, True), (0.101, False)])
+@pytest.mark.parametrize("variant", ["step halved", "reltol / 10", "hold doubled"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_tightening_passes_up_to_a_tenth_of_the_bound(share, passes, variant, sign):
+    # a 40 ps delta has a bound of 8 ps, a tenth of it 0.8 ps
+    rows = studies.delta_moves(variant_runs(0.040, {variant: sign * share * 0.008}),
+                               "fresh", "aged")
+    assert len(rows) == 1 and rows[0]["passed"] == passes
+    assert rows[0]["bound"] == pytest.approx(0.008)
+
+
+def test_a_small_delta_is_held_to_a_tenth_of_a_picosecond():
+    rows = studies.delta_moves(variant_runs(0.002, {"step halved": 0.000099}), "fresh", "aged")
+    assert rows[0]["passed"]
+    rows = studies.delta_moves(variant_runs(0.002, {"step halved": 0.000101}), "fresh", "aged")
+    assert not rows[0]["passed"]
+
+
+@pytest.mark.parametrize("loose_move, chosen", [(0.0005, 1e-3), (0.0009, 1e-4)])
+def test_the_loosest_passing_tolerance_is_chosen(loose_move, chosen):
+    runs = variant_runs(0.040, {"step halved": loose_move}, reltol=1e-3) + \
+        variant_runs(0.040, {"step halved": 0.0002}, reltol=1e-4)
+    by_candidate, found = studies.choose_reltol(runs, "fresh", "aged")
+    assert found == chosen
+    text, failed = studies.render_deltas(by_candidate, found, runs, "fresh", "aged",
+                                         "sky130_fd_sc_hd__dfrtp_1")
+    from ifaged.char.job import DELTA_RELTOL
+    assert ("DELTA_RELTOL" in failed) == (chosen != DELTA_RELTOL)
+
+
+def test_no_passing_tolerance_fails():
+    runs = variant_runs(0.040, {"hold doubled": 0.001}, reltol=1e-3) + \
+        variant_runs(0.040, {"hold doubled": 0.001}, reltol=1e-4)
+    by_candidate, found = studies.choose_reltol(runs, "fresh", "aged")
+    assert found is None
+    assert studies.render_deltas(by_candidate, found, runs, "fresh", "aged", "c")[1] == \
+        ["no candidate"]
+
+
+def test_a_missing_candidate_fails():
+    with pytest.raises(StudyError, match="no runs at reltol 0.001"):
+        studies.choose_reltol(variant_runs(0.040, {}), "fresh", "aged")
+
+
+def test_a_missing_variant_run_fails():
+    runs = [run for run in variant_runs(0.040, {}) if run["variant"] != "hold doubled"]
+    with pytest.raises(StudyError, match="no hold doubled run"):
+        studies.delta_moves(runs, "fresh", "aged")
+
+
+def test_a_variant_without_the_table_fails():
+    runs = variant_runs(0.040, {})
+    runs[-1]["values"][ARC].pop("cell_rise")
+    with pytest.raises(StudyError, match="have no CLK to Q .* cell_rise"):
+        studies.delta_moves(runs, "fresh", "aged")

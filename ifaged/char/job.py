@@ -24,8 +24,20 @@ SETTLE = 0.6e-9
 FAST_RAMP = 20e-12
 # output level before the measured edge, as a share of the supply
 LEVEL_SHARE = 0.02
-# largest step: the smaller slew over this divisor (reports/step_study.md)
+# every net that the measured edge swings must start settled to this much delay at the
+# output's own 20% to 80% rate: a twentieth of the least delta bound (1 ps), so a fresh and an
+# aged run together stay within a tenth of it
+SETTLE_DELAY = 0.05e-12
+# histories of the stored state: all run at every entry where their spread at the index
+# corners passes this share of the least delta bound
+HISTORY_SHARE = 0.1
+DELTA_LEAST = 1e-12
+# largest step: the smaller slew over this divisor, and the simulator's relative tolerance,
+# tighter for the fresh and aged jobs of a shared index and their direct delta runs
+# (reports/step_study.md)
 STEP_DIVISOR = 1
+RELTOL = decks.RELTOL
+DELTA_RELTOL = 1e-4
 # a refined step leaves this margin, as a finer run reads a slightly faster edge
 STEP_MARGIN = 0.9
 # capacitance toggles: settling after each full ramp, the pin current left at the
@@ -37,6 +49,7 @@ CAPACITANCE_STEP_DIVISOR = 20
 TAIL_DOUBLINGS = 5
 STEP_REFINEMENTS = 3
 SETUP_DOUBLINGS = 4
+SETTLE_DOUBLINGS = 4
 CAPACITANCE_DOUBLINGS = 3
 # progress lines on stderr, every so many points
 PROGRESS_EVERY = 10
@@ -50,6 +63,40 @@ class CurrentUnsettled(JobError):
     pass
 
 
+def internal_nets(netlist, cell):
+    """nets of the cell's subcircuit that are not its ports"""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$(.*?)^\.ends",
+                      text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise JobError(f"{netlist}: no .subckt {cell} with its .ends")
+    ports = {port.lower() for port in match.group(1).split()}
+    nets = set()
+    for line in match.group(2).splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", "+")):
+            continue
+        terminals = {"x": 4, "m": 4, "v": 2, "r": 2, "c": 2}.get(fields[0][0].lower())
+        if terminals is None:
+            raise JobError(f"{netlist}: unexpected element '{fields[0]}' in {cell}")
+        nets.update(name.lower() for name in fields[1:1 + terminals])
+    return sorted(nets - ports - {"0"})
+
+
+def residual(levels, vdd):
+    """what a net may still move before the edge: the lesser of its distance from the nearer
+    rail and the geometric extrapolation of its last two moves (levels at -g/2, -g/4, 0)"""
+    early, middle, start = levels[:3]
+    rail = min(abs(start), abs(start - vdd))
+    first, second = middle - early, start - middle
+    if first != 0.0 and 0.0 <= second / first < 1.0:
+        ratio = second / first
+        moving = abs(second) * ratio / (1.0 - ratio)
+    else:
+        moving = abs(first) + abs(second) if second != 0.0 else 0.0
+    return min(rail, moving)
+
+
 def subckt_ports(netlist, cell):
     text = Path(netlist).read_text()
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text,
@@ -60,7 +107,8 @@ def subckt_ports(netlist, cell):
 
 
 class Job:
-    def __init__(self, cell, corner, netlist, run_dir, cache_dir, start_index=None):
+    def __init__(self, cell, corner, netlist, run_dir, cache_dir, start_index=None,
+                 histories=None, reltol=RELTOL, known=None):
         self.started = time.time()
         # refinement starts from these index values per arc where given, else the kit's
         self.start_index = start_index or {}
@@ -78,13 +126,25 @@ class Job:
         self.derate = float(self.header.slew_derate_from_library)
         self.run_dir = Path(run_dir)
         self.cache = Cache(cache_dir)
-        self.counts = {"sessions": 0, "transients": 0}
+        self.counts = {"sessions": 0, "transients": 0, "setup_reruns": 0, "settle_reruns": 0,
+                       "tail_reruns": 0, "step_reruns": 0}
         self.inputs = sorted(n for n, p in self.description["pins"].items()
                              if p["direction"] == "input")
         self.outputs = sorted(n for n, p in self.description["pins"].items()
                               if p["direction"] == "output")
         self.session = None
         self.step_divisor = STEP_DIVISOR
+        self.probes = []
+        # histories forced per arc and group, as the shared runner agrees them
+        self.forced_histories = histories or {}
+        self.reltol = reltol
+        # points measured by an earlier round of the same command, by plan, slew and load
+        self.known = known or {}
+        self.measured = {}
+        self.history_record = {}
+        # study settings: simulator options after the load and a factor on every set-up step
+        self.options = []
+        self.hold_factor = 1.0
 
     # deck and session
     def deck_text(self):
@@ -99,7 +159,7 @@ class Job:
             models=decks.model_lines(self.corner["process"]),
             temperature=self.corner["temperature"], vdd=self.vdd,
             netlist=self.netlist, ports=" ".join(p.lower() for p in ports), cell=self.cell,
-            sources=sources, loads=loads)
+            sources=sources, loads=loads, reltol=decks.tolerance(self.reltol))
 
     def open(self):
         self.run_dir.mkdir(parents=True, exist_ok=True)
@@ -110,8 +170,12 @@ class Job:
         (self.run_dir / "cell.sp").write_text(self.deck)
         self.session = Session()
         self.session.load(self.deck)
+        for option in self.options:
+            self.session.checked(option)
         self.counts["sessions"] += 1
-        self.key = deck_key(self.deck, spiceinit, self.session.version)
+        self.key = deck_key(self.deck + "".join(f"\n{o}" for o in self.options), spiceinit,
+                            self.session.version)
+        self.probes = internal_nets(self.netlist, self.cell)
 
     # waveforms
     @staticmethod
@@ -141,17 +205,24 @@ class Job:
         upper = self.thresholds["slew_upper"] / 100.0
         return slew * self.derate / (upper - lower)
 
-    def simulate(self, alters, step, stop, vectors):
-        """vectors of one transient, from the cache when ngspice has run it before"""
+    def simulate(self, alters, step, stop, vectors, samples=None):
+        """vectors of one transient, from the cache when ngspice has run it before; samples
+        names nets read only at given times and kept as 'level:NET'"""
         command = f"tran {step / 10:.6g} {stop:.6g} 0 {step:.6g}"
-        key = point_key(self.key, alters + [command] + sorted(vectors))
+        nets, times = samples or ([], [])
+        sampled = [f"level:{net} " + " ".join(f"{t:.9e}" for t in times) for net in nets]
+        key = point_key(self.key, alters + [command] + sorted(vectors) + sampled)
         data = self.cache.get(key)
         if data is not None:
             return data
         for alter in alters:
             self.session.checked(alter)
         self.counts["transients"] += 1
-        data = self.session.transient(step / 10, stop, step, vectors)
+        data = self.session.transient(step / 10, stop, step,
+                                      list(vectors) + [f"v(xdut.{net})" for net in nets])
+        for net in nets:
+            wave = data.pop(f"v(xdut.{net})")
+            data[f"level:{net}"] = np.append(np.interp(times, data["time"], wave), wave[-1])
         self.cache.put(key, data)
         return data
 
@@ -164,22 +235,32 @@ class Job:
         share = self.thresholds["input"] / 100.0
         out_slew = expected.get("transition", slew)
         tail = expected.get("tail", 1e-9)
-        settle = expected.get("settle", {}).get(load, SETTLE)
+        settle = settle_for(expected.get("settle", {}), load)
         step = min(slew, out_slew) / self.step_divisor
         output = f"v({plan.output.lower()})"
-        doublings = refinements = setups = 0
+        doublings = refinements = setups = settles = 0
+        flop = stimulus.FlipFlop(self.description)
+        states = flop.states(steps)
+        # long set-up steps only where the output moves, and before the measured edge
+        moves = [number for number in range(edge_step - 1)
+                 if number == 0 or states[number] != states[number - 1]]
         while True:
-            times = self.starts(len(steps), settle=settle)
+            long_gaps = {number: settle * self.hold_factor for number in moves + [edge_step - 1]}
+            times = self.starts(len(steps), long_gaps, settle=SETTLE * self.hold_factor)
             edge_start = times[edge_step]
+            gap = edge_start - times[edge_step - 1]
+            marks = [edge_start - gap / 2, edge_start - gap / 4, edge_start]
             input_middle = edge_start + full * (share if plan.rising_input else 1.0 - share)
             alters = [self.pwl(steps, pin, {edge_step: full}, times) for pin in self.inputs]
             alters.append(f"alter cload_{plan.output.lower()} = {load:.6e}")
-            data = self.simulate(alters, step, edge_start + full + tail, [output])
+            data = self.simulate(alters, step, edge_start + full + tail, [output],
+                                 (self.probes, marks))
             wave, run_times = data[output], data["time"]
 
             # a state still moving when the edge starts is given longer steps
             if self.level_error(run_times, wave, edge_start, plan) > LEVEL_SHARE * self.vdd:
                 setups += 1
+                self.count("setup_reruns")
                 if setups > SETUP_DOUBLINGS:
                     self.check_before(run_times, wave, edge_start, plan)
                 settle *= 2
@@ -189,19 +270,61 @@ class Job:
                                                   edge_start, self.out_thresholds(), self.derate)
             except measure.MeasureError as error:
                 doublings += 1
+                self.count("tail_reruns")
                 if doublings > TAIL_DOUBLINGS:
                     raise JobError(f"{plan.label()} at slew {slew:.4g} s, load {load:.4g} F: "
                                    f"{error} after {TAIL_DOUBLINGS} longer runs") from None
                 tail *= 2
                 continue
+            moving = self.unsettled(data, output, marks, transition)
+            if moving:
+                settles += 1
+                self.count("settle_reruns")
+                if settles > SETTLE_DOUBLINGS:
+                    net, left, limit = moving[0]
+                    raise JobError(f"{plan.label()} at slew {slew:.4g} s, load {load:.4g} F: "
+                                   f"{net} may still move {left * 1e6:.1f} uV before the edge, "
+                                   f"over {limit * 1e6:.1f} uV, after {SETTLE_DOUBLINGS} "
+                                   f"doublings of the set-up steps")
+                settle *= 2
+                continue
             if step > transition / self.step_divisor * (1 + 1e-9):
                 refinements += 1
+                self.count("step_reruns")
                 if refinements > STEP_REFINEMENTS:
                     raise JobError(f"{plan.label()} at slew {slew:.4g} s, load {load:.4g} F: "
                                    f"the step did not settle in {STEP_REFINEMENTS} reruns")
                 step = STEP_MARGIN * transition / self.step_divisor
                 continue
             return {"delay": middle - input_middle, "transition": transition, "settle": settle}
+
+    def count(self, name):
+        self.counts[name] = self.counts.get(name, 0) + 1
+
+    def settle_limit(self, transition):
+        """the level a net may still move for SETTLE_DELAY of delay at the output's rate"""
+        swing = (self.thresholds["slew_upper"] - self.thresholds["slew_lower"]) / 100.0
+        return SETTLE_DELAY * swing * self.vdd / (transition * self.derate)
+
+    def unsettled(self, data, output, marks, transition):
+        """nets that the edge swings and that may still move by more than the limit before it,
+        as (net, residual, limit), the output first"""
+        limit = self.settle_limit(transition)
+        levels = {output: np.append(np.interp(marks, data["time"], data[output]),
+                                    data[output][-1])}
+        for name, value in data.items():
+            if name.startswith("level:"):
+                levels[name.removeprefix("level:")] = value
+        found = []
+        for net, value in levels.items():
+            start, end = float(value[2]), float(value[-1])
+            near_rail = min(abs(start), abs(start - self.vdd)) <= LEVEL_SHARE * self.vdd
+            if not near_rail or abs(end - start) < 0.5 * self.vdd:
+                continue
+            left = residual(value, self.vdd)
+            if left > limit:
+                found.append((net, left, limit))
+        return found
 
     def out_thresholds(self):
         return {"output": self.thresholds["output"],
@@ -218,28 +341,91 @@ class Job:
             raise JobError(f"{plan.label()}: output at {level:.3f} V before the edge, "
                            f"state {plan.before} was not set up")
 
+    def point(self, plan, slew, load, hints):
+        """one plan at one point, once a command; hints carry by load to the next slew"""
+        key = (plan.label(), slew, load)
+        if key in self.known:
+            self.measured[key] = self.known[key]
+        if key not in self.measured:
+            hint = hints.setdefault(plan.label(), {})
+            # set-up steps found at a load serve every plan of the arc there and above it
+            hint["settle"] = hints.setdefault("settle", {})
+            by_load = hints.setdefault(f"{plan.label()} by load", {})
+            if by_load:
+                near = nearest(by_load, load)
+                transition, tail, full = by_load[near]
+                # a larger load or a longer ramp moves the edge later
+                hint["transition"] = transition
+                hint["tail"] = tail * max(1.0, load / near) \
+                    + max(0.0, self.full_ramp(slew) - full)
+            result = self.arc_point(plan, slew, load, hint)
+            by_load[load] = (result["transition"],
+                             1.5 * (result["delay"] + 2 * result["transition"]) + 0.1e-9,
+                             self.full_ramp(slew))
+            hint["settle"][load] = max(hint["settle"].get(load, SETTLE),
+                                       result.get("settle", SETTLE))
+            self.measured[key] = result
+        return self.measured[key]
+
     def worst(self, plans, slew, load, hints):
         """slowest side state: the greatest delay and the greatest transition"""
         delay = transition = None
         for plan in plans:
-            hint = hints.setdefault(plan.label(), {})
-            result = self.arc_point(plan, slew, load, hint)
-            hint["transition"] = result["transition"]
-            hint["tail"] = 1.5 * (result["delay"] + 2 * result["transition"]) + 0.1e-9
-            hint.setdefault("settle", {})[load] = result.get("settle", SETTLE)
+            result = self.point(plan, slew, load, hints)
             delay = result["delay"] if delay is None else max(delay, result["delay"])
             transition = (result["transition"] if transition is None
                           else max(transition, result["transition"]))
         return delay, transition
 
+    # histories of the stored state
+    def choose_histories(self, arc, plans, hints):
+        """per group of plans, the histories every entry runs: all of them where their delays
+        spread by more than HISTORY_SHARE of the least delta bound at a corner of the index,
+        else the one slowest over the corners"""
+        key = arc_key(arc)
+        index = self.start_index.get(key) or self.kit_index(arc)
+        corners = [(x, y) for x in (min(index[0]), max(index[0]))
+                   for y in (min(index[1]), max(index[1]))]
+        groups = {}
+        for plan in plans:
+            groups.setdefault(plan.group(), []).append(plan)
+        record = {}
+        for group, members in groups.items():
+            delays = {plan.history: [] for plan in members}
+            for x, y in corners:
+                for plan in members:
+                    delays[plan.history].append(self.point(plan, x * NS, y * PF, hints)["delay"])
+            spread = max(max(values[n] for values in delays.values())
+                         - min(values[n] for values in delays.values())
+                         for n in range(len(corners)))
+            slowest = max(delays, key=lambda name: (sum(delays[name]), name))
+            every = spread > HISTORY_SHARE * DELTA_LEAST
+            record[group] = {"spread_ps": round(spread * 1e12, 4), "slowest": slowest,
+                             "runs": sorted(delays) if every else [slowest]}
+        forced = self.forced_histories.get(key)
+        if forced is not None:
+            if set(forced) != set(record):
+                raise JobError(f"{key}: forced histories name groups {sorted(forced)}, the arc "
+                               f"has {sorted(record)}")
+            for group, names in forced.items():
+                unknown = set(names) - {plan.history for plan in groups[group]}
+                if unknown or not names:
+                    raise JobError(f"{key} {group}: forced histories {names} are not its own")
+                record[group]["runs"] = sorted(names)
+        self.history_record[key] = record
+        return {plan.label() for plan in plans if plan.history in record[plan.group()]["runs"]}
+
     # tables
-    def evaluator(self, arc):
+    def evaluator(self, arc, every_history=False):
         """delay and transition of both senses at one index point, in library units"""
         plans = stimulus.plans_for(self.description, arc)
+        hints = {}
+        if not every_history:
+            chosen = self.choose_histories(arc, plans, hints)
+            plans = [plan for plan in plans if plan.label() in chosen]
         senses = {}
         for plan in plans:
             senses.setdefault(plan.rising_output, []).append(plan)
-        hints = {}
 
         def evaluate(slew_ns, load_pf):
             values = {}
@@ -261,7 +447,8 @@ class Job:
                 "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
                 "index_1": refined.index_1, "index_2": refined.index_2,
                 "tables": refined.tables, "middles": refined.middles,
-                "refinement": refined.summary}
+                "refinement": refined.summary,
+                "histories": self.history_record.get(arc_key(arc), {})}
 
     def kit_index(self, arc):
         for entry in self.indices:
@@ -349,10 +536,13 @@ class Job:
             raise
         usage = resource.getrusage(resource.RUSAGE_SELF)
         result = {
-            "cell": self.cell, "corner": self.corner["name"],
+            "cell": self.cell, "corner": self.corner["name"], "reltol": self.reltol,
             "netlist": str(self.netlist),
             "units": {"time": "1ns", "capacitance": "1pf"},
             "pins": pins, "arcs": arcs,
+            "points": [[label, slew, load, values["delay"], values["transition"],
+                        values.get("settle", SETTLE)]
+                       for (label, slew, load), values in sorted(self.measured.items())],
             "summary": dict(self.counts, cache_hits=self.cache.hits,
                             core_seconds=round(usage.ru_utime + usage.ru_stime, 2),
                             wall_seconds=round(time.time() - self.started, 2)),
@@ -363,6 +553,22 @@ class Job:
 
 def arc_key(arc):
     return f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
+
+
+def nearest(known, load):
+    """the load of known that is load, else the nearest smaller one, else the least"""
+    if load in known:
+        return load
+    below = [other for other in known if other < load]
+    return max(below) if below else min(known)
+
+
+def settle_for(known, load):
+    """set-up step for a load: that found there, else that of the nearest smaller load"""
+    if load in known:
+        return known[load]
+    below = [value for other, value in known.items() if other < load]
+    return max(below) if below else SETTLE
 
 
 def compress(steps):
@@ -392,8 +598,21 @@ def thresholds(header):
             "slew_upper": values["slew_upper_threshold_pct_rise"]}
 
 
-def main_worker(cell, corner, netlist, run_dir, cache_dir, out_path, start_index=None):
-    job = Job(cell, corner, netlist, run_dir, cache_dir, start_index)
+def read_points(path):
+    """the measured points of an earlier result, as point() keeps them"""
+    try:
+        data = json.loads(Path(path).read_text())
+        return {(label, float(slew), float(load)):
+                {"delay": float(delay), "transition": float(transition), "settle": float(settle)}
+                for label, slew, load, delay, transition, settle in data["points"]}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise JobError(f"{path}: no readable points of an earlier round ({error})") from None
+
+
+def main_worker(cell, corner, netlist, run_dir, cache_dir, out_path, start_index=None,
+                histories=None, reltol=RELTOL, known=None):
+    job = Job(cell, corner, netlist, run_dir, cache_dir, start_index, histories, reltol,
+              read_points(known) if known else None)
     result = job.run()
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

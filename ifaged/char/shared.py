@@ -33,6 +33,30 @@ def union(first, second):
     return out
 
 
+def histories(result):
+    """per arc and group of plans, the set-up histories its entries ran"""
+    try:
+        return {arc_key(arc): {group: sorted(entry["runs"])
+                               for group, entry in arc["histories"].items()}
+                for arc in result["arcs"]}
+    except (KeyError, TypeError, AttributeError) as error:
+        raise SharedError(f"{result.get('corner', 'a job')}: no record of set-up histories "
+                          f"({error!r})") from None
+
+
+def agreed_histories(first, second):
+    """the histories that both jobs run: where they chose differently, those of both"""
+    if set(first) != set(second):
+        raise SharedError(f"arcs differ: {sorted(set(first) ^ set(second))}")
+    out = {}
+    for key in first:
+        if set(first[key]) != set(second[key]):
+            raise SharedError(f"{key}: groups of plans differ")
+        out[key] = {group: sorted(set(first[key][group]) | set(second[key][group]))
+                    for group in first[key]}
+    return out
+
+
 def delta_bound(direct):
     return max(DELTA_PERCENT / 100.0 * abs(direct), DELTA_NS)
 
@@ -95,14 +119,65 @@ def delta_misses(fresh, aged, margin=DELTA_MARGIN):
     return found
 
 
-def split(common, misses):
-    """the index of each arc with both axes split at every missed middle"""
+HISTORIES = ("edge", "hold", "clear", "preset", "dc")
+
+
+def slowest_groups(result):
+    """per arc prefix, sense and point (ns, pF), the group of plans with the greatest delay"""
+    best = {}
+    try:
+        for label, slew, load, delay, *_ in result["points"]:
+            head, _, last = label.rpartition(" ")
+            group = head if last in HISTORIES else label
+            where, sense = group.split(" ")[0], group.split(" ")[1]
+            point = (round(slew * 1e9, 9), round(load * 1e12, 9))
+            known = best.get((where, sense, point))
+            if known is None or delay > known[1]:
+                best[(where, sense, point)] = (group, delay)
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        raise SharedError(f"{result.get('corner', 'a job')}: garbled points ({error!r})") from None
+    return {key: group for key, (group, _) in best.items()}
+
+
+def kink_axes(slowest, key, table, xs, ys, x, y):
+    """the axes across which the slowest side state changes in the grid cell around the
+    middle (x, y), in either job; both where it changes across none"""
+    i = max(k for k in range(len(xs) - 1) if xs[k] < x)
+    j = max(k for k in range(len(ys) - 1) if ys[k] < y)
+    where = key.split(" ")[0] + "->" + key.split(" ")[2]
+    sense = "rise" if table == "cell_rise" else "fall"
+    along_load = along_slew = False
+    for found in slowest:
+        def at(a, b):
+            return found.get((where, sense, (round(a, 9), round(b, 9))))
+        corners = [[at(xs[i + p], ys[j + q]) for q in (0, 1)] for p in (0, 1)]
+        if any(value is None for row in corners for value in row):
+            return True, True
+        along_load |= corners[0][0] != corners[0][1] or corners[1][0] != corners[1][1]
+        along_slew |= corners[0][0] != corners[1][0] or corners[0][1] != corners[1][1]
+    if not along_load and not along_slew:
+        return True, True
+    return along_slew, along_load
+
+
+def split(common, misses, results=None):
+    """the index of each arc split at every missed middle: across the axes where the slowest
+    side state changes in that grid cell, else both"""
+    slowest = [slowest_groups(result) for result in results] if results else None
     out = {}
     for key, (xs, ys) in common.items():
+        grid_x, grid_y = sorted(xs), sorted(ys)
         xs, ys = set(xs), set(ys)
         for miss in misses.get(key, []):
-            xs.add(miss["index_1"])
-            ys.add(miss["index_2"])
+            if slowest is None:
+                across_x = across_y = True
+            else:
+                across_x, across_y = kink_axes(slowest, key, miss["table"], grid_x, grid_y,
+                                               miss["index_1"], miss["index_2"])
+            if across_x:
+                xs.add(miss["index_1"])
+            if across_y:
+                ys.add(miss["index_2"])
         if key in misses and (len(xs) > grid.MAX_POINTS or len(ys) > grid.MAX_POINTS):
             worst = max(misses[key], key=lambda m: abs(m["interpolated"] - m["direct"]))
             raise SharedError(

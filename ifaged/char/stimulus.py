@@ -16,6 +16,7 @@ class Plan:
     before: int
     after: int
     side: dict = field(default_factory=dict)
+    history: str = ""
 
     @property
     def rising_input(self):
@@ -28,7 +29,13 @@ class Plan:
     def label(self):
         side = " ".join(f"{name}={value}" for name, value in sorted(self.side.items()))
         sense = "rise" if self.rising_output else "fall"
-        return f"{self.pin}->{self.output} {sense} [{side}]"
+        label = f"{self.pin}->{self.output} {sense} [{side}]"
+        return f"{label} {self.history}" if self.history else label
+
+    def group(self):
+        """the plan without its history: one table entry takes the worst of a group"""
+        side = " ".join(f"{name}={value}" for name, value in sorted(self.side.items()))
+        return f"{self.pin}->{self.output} {'rise' if self.rising_output else 'fall'} [{side}]"
 
 
 def _pin_and_level(expression, where):
@@ -78,6 +85,25 @@ class FlipFlop:
                 return values
         raise StimulusError(f"no data input stores {target} through '{self.next_state}'")
 
+    def states(self, steps):
+        """stored state after every step: an asserted asynchronous pin forces it, an active
+        clock edge loads the next state; None until one of them has acted"""
+        state = None
+        found = []
+        for number, step in enumerate(steps):
+            if number and steps[number - 1][self.clock] != self.active \
+                    and step[self.clock] == self.active and state is not None:
+                state = self.stored(step, state)
+            elif number and steps[number - 1][self.clock] != self.active \
+                    and step[self.clock] == self.active:
+                loads = {self.stored(step, guess) for guess in (0, 1)}
+                state = loads.pop() if len(loads) == 1 else None
+            for pin, level, value in self.asynchronous.values():
+                if step[pin] == level:
+                    state = value
+            found.append(state)
+        return found
+
     def output_level(self, pin, state):
         function = self.description["pins"][pin]["function"]
         return cells.evaluate(function, {self.state: state, self.state_inverse: 1 - state})
@@ -94,21 +120,55 @@ class FlipFlop:
         clocked = dict(loaded, **{self.clock: self.active})
         return [loaded, clocked, dict(loaded)]
 
+    def capture(self, state, start):
+        loaded = dict(start, **self.data_for(state))
+        return [loaded, dict(loaded, **{self.clock: self.active}), dict(loaded)]
+
+    def known_start(self, state):
+        """steps from the operating point to state, where every node is set by the start or by
+        an edge that toggles the state: an asserted asynchronous pin fixes the operating point"""
+        idle = self.idle()
+        steps = []
+        held = None
+        for key in ("clear", "preset"):
+            if key in self.asynchronous:
+                pin, level, value = self.asynchronous[key]
+                steps, held = [dict(idle, **{pin: level}), dict(idle)], value
+                break
+        if held != state:
+            steps += self.capture(state, steps[-1] if steps else idle)
+        return steps
+
+    def histories(self, state):
+        """every way of writing state that the flop allows, by name: a capturing clock edge,
+        an extra holding clock pulse after it, the asynchronous pin, and the operating point
+        with that pin asserted"""
+        idle = self.idle()
+        edge = self.known_start(1 - state) + self.capture(state, idle)
+        found = {"edge": edge, "hold": edge + self.capture(state, idle)}
+        key = "clear" if state == 0 else "preset"
+        if key in self.asynchronous:
+            pin, level, _ = self.asynchronous[key]
+            pulse = [dict(idle, **{pin: level}), dict(idle)]
+            found[key] = self.known_start(1 - state) + pulse
+            found["dc"] = pulse
+        return found
+
     def edge_plans(self, output, related):
         if related != self.clock:
             raise StimulusError(f"{related} is not the clock of this flop")
         plans = []
         for before in (0, 1):
             after = 1 - before
-            steps = self.reach(before)
-            for side in cells.assignments(self.data):
-                if self.stored(side, before) != after:
-                    continue
-                ready = dict(steps[-1], **side)
-                fire = dict(ready, **{self.clock: self.active})
-                plans.append(Plan(steps + [ready, fire], related, output,
-                                  self.output_level(output, before),
-                                  self.output_level(output, after), side))
+            for history, steps in self.histories(before).items():
+                for side in cells.assignments(self.data):
+                    if self.stored(side, before) != after:
+                        continue
+                    ready = dict(steps[-1], **side)
+                    fire = dict(ready, **{self.clock: self.active})
+                    plans.append(Plan(steps + [ready, fire], related, output,
+                                      self.output_level(output, before),
+                                      self.output_level(output, after), side, history))
         return plans
 
     def asynchronous_plans(self, output, related, kind):
@@ -118,18 +178,18 @@ class FlipFlop:
         if pin != related:
             raise StimulusError(f"{kind} of this flop is {pin}, not {related}")
         before = 1 - value
-        steps = self.reach(before)
-        holding = dict(steps[-1], **self.data_for(before, before))
         plans = []
-        for clock in (1 - self.active, self.active):
-            clocked = dict(holding, **{self.clock: clock})
-            for side in cells.assignments(self.data):
-                ready = dict(clocked, **side)
-                fire = dict(ready, **{pin: level})
-                plans.append(Plan(steps + [holding, clocked, ready, fire], related, output,
-                                  self.output_level(output, before),
-                                  self.output_level(output, value),
-                                  dict(side, **{self.clock: clock})))
+        for history, steps in self.histories(before).items():
+            holding = dict(steps[-1], **self.data_for(before, before))
+            for clock in (1 - self.active, self.active):
+                clocked = dict(holding, **{self.clock: clock})
+                for side in cells.assignments(self.data):
+                    ready = dict(clocked, **side)
+                    fire = dict(ready, **{pin: level})
+                    plans.append(Plan(steps + [holding, clocked, ready, fire], related, output,
+                                      self.output_level(output, before),
+                                      self.output_level(output, value),
+                                      dict(side, **{self.clock: clock}), history))
         return plans
 
     def quiet_plans(self, pin):

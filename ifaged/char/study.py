@@ -9,10 +9,17 @@ import time
 from pathlib import Path
 
 from ifaged import cells, corners
+from ifaged.char.shared import DELAY_TABLES, delta_bound
 
 BUILD = Path("build")
 # halving the step may move a delay or transition by this much at the chosen rule
 MOVE_PERCENT = 0.5
+# the direct aged-minus-fresh delay at each arc's slowest grid corner, at the chosen settings
+# and with each tightened in turn: a tightening may move it by this share of its bound
+DELTA_SHARE = 0.1
+VARIANTS = ("chosen", "step halved", "reltol / 10", "hold doubled")
+# relative tolerances tried for the delta jobs, loosest first; the loosest that passes is chosen
+CANDIDATES = (1e-3, 1e-4)
 
 
 class StudyError(RuntimeError):
@@ -50,8 +57,129 @@ def run_divisor(cell, corner, netlist, divisor, run_dir, cache_dir):
             "wall_seconds": time.time() - started}
 
 
+def run_variant(cell, corner, netlist, variant, reltol, run_dir, cache_dir):
+    """delay tables of every arc at the slowest corner of its grid, every history, at a
+    candidate tolerance with one setting tightened"""
+    from ifaged.char import job as jobs
+    started = time.time()
+    run = jobs.Job(cell, corner, netlist, run_dir, cache_dir, reltol=reltol)
+    if variant == "step halved":
+        run.step_divisor = 2 * jobs.STEP_DIVISOR
+    elif variant == "reltol / 10":
+        run.options = [f"option reltol={reltol / 10:g}"]
+    elif variant == "hold doubled":
+        run.hold_factor = 2.0
+    elif variant != "chosen":
+        raise StudyError(f"unknown variant {variant}")
+    run.open()
+    values = {}
+    for arc in run.description.get("arc", []):
+        index_1, index_2 = run.kit_index(arc)
+        point = (max(index_1), max(index_2))
+        found = run.evaluator(arc, every_history=True)(*point)
+        values[jobs.arc_key(arc)] = dict({table: found[table] for table in DELAY_TABLES
+                                          if table in found}, point=list(point))
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return {"variant": variant, "reltol": reltol, "corner": corner["name"], "values": values,
+            "transients": run.counts["transients"],
+            "core_seconds": usage.ru_utime + usage.ru_stime,
+            "wall_seconds": time.time() - started}
+
+
 def _worker(payload):
+    if "variant" in payload:
+        return run_variant(**payload)
     return run_divisor(**payload)
+
+
+def delta_moves(results, fresh, aged):
+    """per arc and delay table: the delta, its bound and the move of each tightening, of one
+    candidate tolerance"""
+    found = {(r["variant"], r["corner"]): r["values"] for r in results}
+    for variant in VARIANTS:
+        for corner in (fresh, aged):
+            if (variant, corner) not in found:
+                raise StudyError(f"no {variant} run at {corner}")
+    rows = []
+    chosen = found[("chosen", fresh)]
+    for arc in sorted(chosen):
+        for table in DELAY_TABLES:
+            if table not in chosen[arc]:
+                continue
+
+            def delta(variant):
+                try:
+                    return found[(variant, aged)][arc][table] - found[(variant, fresh)][arc][table]
+                except KeyError:
+                    raise StudyError(f"the {variant} runs have no {arc} {table}") from None
+
+            base = delta("chosen")
+            bound = delta_bound(base)
+            moves = {variant: delta(variant) - base for variant in VARIANTS[1:]}
+            rows.append({"arc": arc, "table": table, "point": chosen[arc]["point"],
+                         "delta": base, "bound": bound, "moves": moves,
+                         "passed": all(abs(m) < DELTA_SHARE * bound for m in moves.values())})
+    if not rows:
+        raise StudyError("no delay table was run")
+    return rows
+
+
+def choose_reltol(results, fresh, aged):
+    """rows of every candidate tolerance and the loosest whose tightenings all pass"""
+    by_candidate = {}
+    for reltol in CANDIDATES:
+        runs = [r for r in results if r.get("reltol") == reltol]
+        if not runs:
+            raise StudyError(f"no runs at reltol {reltol:g}")
+        by_candidate[reltol] = delta_moves(runs, fresh, aged)
+    chosen = next((reltol for reltol in CANDIDATES
+                   if all(row["passed"] for row in by_candidate[reltol])), None)
+    return by_candidate, chosen
+
+
+def render_deltas(by_candidate, chosen, results, fresh, aged, cell):
+    from ifaged.char import job as jobs
+    lines = [
+        "## Aged-minus-fresh delay",
+        "",
+        f"The direct aged-minus-fresh delay of {cell} ({aged} less {fresh}) was run at the "
+        f"slowest corner of each arc's kit grid, in every set-up history, with a step of "
+        f"1/{jobs.STEP_DIVISOR} of the smaller slew and set-up steps by the settling rule, at "
+        f"each candidate relative tolerance and with each setting tightened in turn: the step "
+        f"halved, reltol divided by ten, every set-up step doubled. A tightening passes when it "
+        f"moves the delta by less than {DELTA_SHARE:g} of its bound (20% or 1 ps). The "
+        f"loosest candidate whose tightenings all pass is the tolerance of the fresh and aged "
+        f"jobs of a shared index and of the delta check's direct runs. Delays are in ns, the "
+        f"delta, its bound and the moves in ps.",
+        "",
+        "| reltol | arc | table | slew, load | delta | bound | step halved | reltol / 10 "
+        "| hold doubled | passes | transients |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for reltol, rows in by_candidate.items():
+        cost = sum(r["transients"] for r in results if r.get("reltol") == reltol)
+        for number, row in enumerate(rows):
+            moves = [f"{1000 * row['moves'][v]:+.3f}" for v in VARIANTS[1:]]
+            lines.append(f"| {reltol:g} | {row['arc']} | {row['table']} | {row['point'][0]:g}, "
+                         f"{row['point'][1]:g} | {1000 * row['delta']:.3f} | "
+                         f"{1000 * row['bound']:.3f} | " + " | ".join(moves)
+                         + f" | {'yes' if row['passed'] else 'no'} | "
+                         + (f"{cost} |" if number == 0 else " |"))
+    lines.append("")
+    failed = []
+    if chosen is None:
+        lines.append("No candidate passes, so no tolerance serves the delta check.")
+        failed.append("no candidate")
+    elif chosen != jobs.DELTA_RELTOL:
+        lines.append(f"The study chooses reltol {chosen:g}, but ifaged/char/job.py uses "
+                     f"DELTA_RELTOL = {jobs.DELTA_RELTOL:g}.")
+        failed.append("DELTA_RELTOL")
+    else:
+        lines.append(f"The loosest passing candidate is reltol {chosen:g}, which "
+                     f"ifaged/char/job.py uses as DELTA_RELTOL. The value tables of a corner "
+                     f"without an aged partner keep reltol {jobs.RELTOL:g}.")
+    lines.append("")
+    return "\n".join(lines), failed
 
 
 def largest_move(coarse, fine):
@@ -95,7 +223,7 @@ def _where(key):
     return f"{arc} {table}, {slew:g} ns, {load:g} pF"
 
 
-def render(results, rows, chosen, cell, corner, commit, cores):
+def render(results, rows, chosen, cell, corner, commit, cores, deltas=""):
     by_divisor = {r["divisor"]: r for r in results}
     lines = [
         "Generated by `make reports/step_study.md` (ifaged/char/study.py).",
@@ -142,7 +270,7 @@ def render(results, rows, chosen, cell, corner, commit, cores):
                      f"corner only. The halving test of tests/test_characterise.py guards the rule "
                      f"at two grid corners in every CI run.")
     lines.append("")
-    return "\n".join(lines)
+    return "\n".join(lines) + ("\n" + deltas if deltas else "")
 
 
 def main(argv=None):
@@ -152,6 +280,8 @@ def main(argv=None):
     parser.add_argument("--divisors", type=int, nargs="+", required=True)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--delta", nargs=2, metavar=("FRESH", "AGED"),
+                        help="also run the delta study on these mission corners")
     parser.add_argument("cell")
     args = parser.parse_args(argv)
 
@@ -167,10 +297,29 @@ def main(argv=None):
                  "run_dir": str(folder / f"runs_{divisor}"),
                  "cache_dir": str(folder / f"cache_{divisor}")}
                 for divisor in sorted(set(args.divisors), reverse=True)]
+    if args.delta:
+        for name in args.delta:
+            mission = corners.find_corner(name, args.corners)
+            path = (BUILD / "netlists" / name / f"{cell}.sp").resolve()
+            if not path.is_file():
+                raise SystemExit(f"ifaged.char.study: {path} missing (make the netlist first)")
+            for reltol in CANDIDATES:
+                for variant in VARIANTS:
+                    tag = f"{name}_{reltol:g}_" + variant.replace(" / ", "_").replace(" ", "_")
+                    payloads.append({"cell": cell, "corner": mission, "netlist": str(path),
+                                     "variant": variant, "reltol": reltol,
+                                     "run_dir": str(folder / f"runs_{tag}"),
+                                     "cache_dir": str(folder / f"cache_{tag}")})
     context = multiprocessing.get_context("spawn")
     with context.Pool(processes=min(args.jobs, len(payloads)), maxtasksperchild=1) as pool:
-        results = pool.map(_worker, payloads)
-    (folder / "results.json").write_text(json.dumps(results))
+        everything = pool.map(_worker, payloads)
+    (folder / "results.json").write_text(json.dumps(everything))
+    results = [r for r in everything if "divisor" in r]
+    deltas, failed = "", []
+    if args.delta:
+        variants = [r for r in everything if "variant" in r]
+        by_candidate, reltol = choose_reltol(variants, *args.delta)
+        deltas, failed = render_deltas(by_candidate, reltol, variants, *args.delta, cell)
 
     rows, chosen = choose(results)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
@@ -178,9 +327,9 @@ def main(argv=None):
     if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "ifaged"]).returncode != 0:
         commit += " with uncommitted changes to ifaged/"
     Path(args.out).write_text(render(results, rows, chosen, cell, args.corner, commit,
-                                     multiprocessing.cpu_count()))
+                                     multiprocessing.cpu_count(), deltas))
     print(f"wrote {args.out}; chosen divisor {chosen}", file=sys.stderr)
-    if chosen is None:
+    if chosen is None or failed:
         raise SystemExit(1)
 
 

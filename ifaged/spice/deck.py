@@ -12,8 +12,17 @@ _INCLUDE = re.compile(r"^\s*\.(include|inc)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNO
 _LIBRARY = re.compile(r"^\s*\.lib\s+(\"[^\"]+\"|'[^']+'|\S+)\s+\S+", re.IGNORECASE)
 
 
+# relative tolerance of a deck unless the caller tightens it
+RELTOL = 1e-3
+
+
 class DeckError(RuntimeError):
     pass
+
+
+def tolerance(value):
+    """a tolerance as the decks write it (1e-3)"""
+    return f"{value:.0e}".replace("e-0", "e-")
 
 
 def combined_dir():

@@ -3,6 +3,7 @@ aged runs between the grid (architecture, Verification), and direct deltas again
 committed reference that the planted faults must break"""
 import argparse
 import csv
+import json
 import math
 import multiprocessing
 import sys
@@ -16,10 +17,20 @@ from ifaged.liberty.table import interpolate
 
 BUILD = Path("build")
 COLUMNS = ["arc", "sense", "slew_ns", "load_pf", "fresh_ns", "aged_ns", "delta_ns", "run"]
-# check points as (slew interval, fraction, load interval, fraction) on the kit's index of
+# reference points as (slew interval, fraction, load interval, fraction) on the kit's index of
 # each arc; -1 is the last interval. no fraction is a dyadic one, so no split lands on them
 PLACES = [(1, 0.3, 1, 0.6), (3, 0.6, 3, 0.3), (-1, 0.45, 2, 0.45), (2, 0.45, -1, 0.45),
           (-1, 0.6, -1, 0.3)]
+# further reference points (ns, pF) of dfrtp_1 at the mission corner: log-uniform draws over the
+# grid (seed 20261220) and kit grid points where table deltas missed their direct runs
+FIXED = {
+    "CLK to Q (rising_edge)": [(0.0414, 0.34866), (0.0281727, 0.375376), (0.629961, 0.375376)],
+    "RESET_B to Q (clear)": [(0.0166, 0.09286), (0.0687, 0.32581), (0.0375, 0.2332),
+                             (0.01, 0.124514), (0.01, 0.375376)],
+}
+# accuracy points: point k of an arc lies in slew interval k and load interval k, each taken
+# modulo its count, at these fractions, alternating; neither is dyadic
+FRACTIONS = ((0.3, 0.6), (0.6, 0.3))
 # a point this close to an index value, as a share of the axis, counts as on the grid
 ON_GRID = 1e-6
 
@@ -39,6 +50,41 @@ def points(index_1, index_2, places=PLACES):
     return [(place(index_1, a, u), place(index_2, b, v)) for a, u, b, v in places]
 
 
+def accuracy_points(index_1, index_2):
+    """one point in every interval of each axis of a library's own index"""
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise DeltaError("an index has fewer than two points")
+    count = max(len(index_1), len(index_2)) - 1
+    found = []
+    for k in range(count):
+        u, v = FRACTIONS[k % len(FRACTIONS)]
+        found.append((place(index_1, k % (len(index_1) - 1), u),
+                      place(index_2, k % (len(index_2) - 1), v)))
+    return found
+
+
+def library_points(fresh_lib, aged_lib, cell):
+    """accuracy points of each arc on the index that the two libraries share"""
+    fresh_tables = reader.timing_tables(fresh_lib, cell)
+    aged_tables = reader.timing_tables(aged_lib, cell)
+    where = {}
+    for arc in sorted(fresh_tables):
+        if arc not in aged_tables:
+            raise DeltaError(f"{aged_lib}: {cell} has no {arc}")
+        indices = set()
+        for tables in (fresh_tables[arc], aged_tables[arc]):
+            for table in DELAY_TABLES:
+                if table in tables:
+                    index_1, index_2, _ = tables[table]
+                    indices.add((tuple(index_1), tuple(index_2)))
+        if len(indices) != 1:
+            raise DeltaError(f"{cell} {arc}: the fresh and aged delay tables do not share one "
+                             f"index")
+        index_1, index_2 = indices.pop()
+        where[arc] = accuracy_points(list(index_1), list(index_2))
+    return where
+
+
 def off_grid(value, index):
     span = index[-1] - index[0]
     return all(abs(value - mark) > ON_GRID * span for mark in index)
@@ -50,14 +96,17 @@ def sense(table):
 
 # direct runs, one worker process per corner
 def direct_worker(cell, corner, netlist, run_dir, cache_dir, where):
-    """delay of every delay table of the cell's arcs at the given points, in ns"""
-    from ifaged.char.job import Job, arc_key
-    job = Job(cell, corner, netlist, run_dir, cache_dir)
+    """delay of every delay table of the arcs in where at their points, in ns, in every set-up
+    history at the delta settings of a shared index"""
+    from ifaged.char.job import DELTA_RELTOL, Job, arc_key
+    job = Job(cell, corner, netlist, run_dir, cache_dir, reltol=DELTA_RELTOL)
     job.open()
     found = {}
     for arc in job.description.get("arc", []):
         key = arc_key(arc)
-        evaluate = job.evaluator(arc)
+        if key not in where:
+            continue
+        evaluate = job.evaluator(arc, every_history=True)
         found[key] = [[x, y, {name: value for name, value in evaluate(x, y).items()
                               if name in DELAY_TABLES}] for x, y in where[key]]
     job.cache.commit()
@@ -65,30 +114,34 @@ def direct_worker(cell, corner, netlist, run_dir, cache_dir, where):
 
 
 def direct(cell, fresh, aged, where, jobs=2, build=BUILD):
+    """direct runs of each corner and arc in a worker process of its own"""
     payloads = []
     for corner in (fresh, aged):
         netlist = (build / "netlists" / corner["name"] / f"{cell}.sp").resolve()
         if not netlist.is_file():
             raise DeltaError(f"{netlist}: netlist missing")
-        payloads.append({"cell": cell, "corner": corner, "netlist": str(netlist),
-                         "run_dir": str((build / "runs" / "deltas" / corner["name"] / cell)
-                                        .resolve()),
-                         "cache_dir": str((build / "cache").resolve()), "where": where})
+        for number, arc in enumerate(sorted(where)):
+            run_dir = build / "runs" / "deltas" / corner["name"] / cell / str(number)
+            payloads.append({"cell": cell, "corner": corner, "netlist": str(netlist),
+                             "run_dir": str(run_dir.resolve()),
+                             "cache_dir": str((build / "cache").resolve()),
+                             "where": {arc: where[arc]}})
     context = multiprocessing.get_context("spawn")
-    with context.Pool(processes=max(1, min(jobs, 2)), maxtasksperchild=1) as pool:
+    found = {fresh["name"]: {}, aged["name"]: {}}
+    counts = {fresh["name"]: 0, aged["name"]: 0}
+    with context.Pool(processes=max(1, jobs), maxtasksperchild=1) as pool:
         handles = [pool.apply_async(_worker, (payload,)) for payload in payloads]
-        results = []
         for payload, handle in zip(payloads, handles):
+            name = payload["corner"]["name"]
             try:
-                results.append(handle.get())
+                runs, transients = handle.get()
             except Exception as error:
-                raise DeltaError(f"{cell} at {payload['corner']['name']}: direct runs failed: "
-                                 f"{error}") from None
-    (first, fresh_count), (second, aged_count) = results
-    print(f"deltas: {cell}: {fresh_count} fresh and {aged_count} aged transients run, cached "
-          f"points aside",
-          file=sys.stderr)
-    return rows(first, second)
+                raise DeltaError(f"{cell} at {name}: direct runs failed: {error}") from None
+            found[name].update(runs)
+            counts[name] += transients
+    print(f"deltas: {cell}: {counts[fresh['name']]} fresh and {counts[aged['name']]} aged "
+          f"transients run, cached points aside", file=sys.stderr)
+    return rows(found[fresh["name"]], found[aged["name"]])
 
 
 def _worker(payload):
@@ -126,8 +179,9 @@ def miss(found, wanted):
     return abs(found - wanted) > delta_bound(wanted)
 
 
-def against_libraries(runs, fresh_lib, aged_lib, cell):
-    """each direct delta against the libraries' interpolated difference; lines and misses"""
+def against_libraries(runs, fresh_lib, aged_lib, cell, on_grid=()):
+    """each direct delta against the libraries' interpolated difference; lines and misses.
+    A point on a library's grid fails unless it is one of on_grid (arc, slew, load)"""
     fresh_tables = reader.timing_tables(fresh_lib, cell)
     aged_tables = reader.timing_tables(aged_lib, cell)
     lines, misses = [], []
@@ -140,10 +194,13 @@ def against_libraries(runs, fresh_lib, aged_lib, cell):
             if row["arc"] not in tables or table not in tables[row["arc"]]:
                 raise DeltaError(f"{path}: {cell} has no {row['arc']} {table}")
             index_1, index_2, values = tables[row["arc"]][table]
-            if not (off_grid(row["slew_ns"], index_1) and off_grid(row["load_pf"], index_2)):
+            allowed = any(_same_place(row, place) for place in on_grid)
+            if not allowed and not (off_grid(row["slew_ns"], index_1)
+                                    and off_grid(row["load_pf"], index_2)):
                 raise DeltaError(f"{path}: {label} lies on the grid")
             guesses.append(interpolate(index_1, index_2, values, row["slew_ns"], row["load_pf"]))
         interpolated = guesses[1] - guesses[0]
+        row["library_ns"] = interpolated
         missed = miss(interpolated, row["delta_ns"])
         lines.append(line(row, f"libraries {1000 * interpolated:.3f} ps, direct "
                           f"{1000 * row['delta_ns']:.3f} ps", delta_bound(row["delta_ns"]),
@@ -191,6 +248,12 @@ def read_reference(path):
     return out
 
 
+def _same_place(row, place):
+    arc, x, y = place
+    return row["arc"] == arc and math.isclose(row["slew_ns"], x, rel_tol=1e-6) and \
+        math.isclose(row["load_pf"], y, rel_tol=1e-6)
+
+
 def _same_point(row, other):
     return (row["arc"], row["sense"]) == (other["arc"], other["sense"]) and \
         math.isclose(row["slew_ns"], other["slew_ns"], rel_tol=1e-6) and \
@@ -233,8 +296,108 @@ def write_reference(runs, path, run):
                              f"{float(aged) - float(fresh):.6f}", run])
 
 
+def cost(build, cell, corners_used):
+    """counts of the jobs behind the libraries: transients, core-seconds, rounds, and the
+    factor that the set-up histories add to the measured points"""
+    out = []
+    for corner in corners_used:
+        path = Path(build) / "tables" / corner / f"{cell}.json"
+        try:
+            data = json.loads(path.read_text())
+            summary = data["summary"]
+            measured = len(data["points"])
+            groups = {(label.rsplit(" ", 1)[0] if label.endswith(HISTORY_NAMES) else label,
+                       slew, load) for label, slew, load, *_ in data["points"]}
+            histories = {f"{arc['related_pin']} to {arc['pin']} {group}": entry
+                         for arc in data["arcs"] for group, entry in arc["histories"].items()}
+            out.append({"corner": corner, "transients": summary["transients"],
+                        "core_seconds": summary["core_seconds"],
+                        "rounds": data["shared_index"]["rounds"],
+                        "splits": data["shared_index"]["delta_splits"],
+                        "factor": measured / len(groups), "histories": histories})
+        except (OSError, ValueError, KeyError, TypeError, ZeroDivisionError) as error:
+            raise DeltaError(f"{path}: no job record ({error!r})") from None
+    return out
+
+
+HISTORY_NAMES = ("edge", "hold", "clear", "preset", "dc")
+
+
+def render_report(runs, fixed_places, jobs, misses, cell, commit):
+    lines = [
+        f"Generated by `make reports/aged_deltas.md` (ifaged/verify/deltas.py) at {commit}.",
+        "",
+        "# Aged-minus-fresh delay",
+        "",
+        f"The direct aged-minus-fresh delay of {cell} was run at every check point, fresh and "
+        f"aged each in worker processes of their own, in every set-up history, and compared "
+        f"with the difference of the two mission libraries interpolated there. The bound is 20% "
+        f"of the direct delta or 1 ps. Accuracy points lie one in every interval of each axis "
+        f"of the libraries' own refined index, at 0.3 and 0.6 of the interval, alternating. "
+        f"Reference points are fixed: five fractions of the kit's ss_100C_1v60 intervals, "
+        f"four log-uniform draws over the grid (seed 20261220) and four kit grid points, where "
+        f"the library value is the table entry itself. The planted faults are judged on the "
+        f"reference points (reports/aged_deltas.csv). Delays are in ns, deltas in ps.",
+        "",
+        "## Method",
+        "",
+        "| Item | Before | Now |",
+        "|---|---|---|",
+        "| state before the measured edge | output within 2% of the supply | every net the "
+        "edge swings left with at most 0.05 ps of delay to move, at the output's own 20% to "
+        "80% rate (rail distance or geometric extrapolation of its last moves) |",
+        "| set-up steps | every step the same length | long steps only where the stored "
+        "state changes and before the edge |",
+        "| history of the stored state | as it came: the operating point, or a clock edge "
+        "that might not toggle | a side state: capturing clock edge, holding pulse, clear "
+        "pulse, operating point with clear asserted; every one where their spread at the "
+        "index corners passes 0.1 ps, else the slowest there |",
+        "| fresh and aged jobs | each chose its own start | the same histories, agreed "
+        "between rounds |",
+        "| relative tolerance of the pair | 1e-3 | 1e-4 (reports/step_study.md) |",
+        "| check points | five fixed points an arc | an accuracy point in every interval of "
+        "each axis, and thirteen to fifteen reference points an arc |",
+        "",
+        "## Points",
+        "",
+        "| arc | sense | slew | load | set | fresh | aged | direct delta | library delta "
+        "| bound | result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in runs:
+        fixed = any(_same_place(row, place) for place in fixed_places)
+        library = row.get("library_ns")
+        bound = delta_bound(row["delta_ns"])
+        verdict = "" if library is None else ("MISS" if miss(library, row["delta_ns"])
+                                              else "pass")
+        lines.append(
+            f"| {row['arc']} | {row['sense']} | {row['slew_ns']:.6g} | {row['load_pf']:.6g} | "
+            f"{'reference' if fixed else 'accuracy'} | {row['fresh_ns']:.6f} | "
+            f"{row['aged_ns']:.6f} | {1000 * row['delta_ns']:.3f} | "
+            + ("" if library is None else f"{1000 * library:.3f}")
+            + f" | {1000 * bound:.3f} | {verdict} |")
+    lines += ["", f"Misses: {len(misses)} of {len(runs)} points"
+              + (": " + "; ".join(misses) if misses else "") + ".", "",
+              "## Cost", "",
+              "| library | transients | core-seconds | rounds | middles split on the delta "
+              "| measured points per point of one history |",
+              "|---|---|---|---|---|---|"]
+    for job in jobs:
+        lines.append(f"| ifaged_hd__{job['corner']} | {job['transients']} | "
+                     f"{job['core_seconds']:.0f} | {job['rounds']} | {job['splits']} | "
+                     f"{job['factor']:.2f} |")
+    lines += ["", "| arc and group | spread of the histories at the index corners, ps | "
+              "histories run |", "|---|---|---|"]
+    for name, entry in jobs[0]["histories"].items():
+        lines.append(f"| {name} | {entry['spread_ps']:.3f} | {', '.join(entry['runs'])} |")
+    lines += ["", "The spread is that of the fresh job; both jobs run the histories agreed "
+              "between them. reports/ci_time.md gives the cost of the same jobs before the "
+              "method change.", ""]
+    return "\n".join(lines)
+
+
 def check_points(cell, corner):
-    """the fixed check points of each arc, on the kit's index of the corner"""
+    """the fixed reference points of each arc: on the kit's index of the corner, and FIXED"""
     from ifaged.char.job import arc_key
     description = cells.load(cell)
     path = kit.kit_lib_path(corner["kit_lib"])
@@ -245,7 +408,8 @@ def check_points(cell, corner):
             if (entry["pin"], entry["related_pin"], entry["timing_type"]) == \
                     (arc["pin"], arc["related_pin"], arc["timing_type"]) and entry["tables"]:
                 table = next(iter(entry["tables"].values()))
-                where[arc_key(arc)] = points(table["index_1"], table["index_2"])
+                key = arc_key(arc)
+                where[key] = points(table["index_1"], table["index_2"]) + FIXED.get(key, [])
                 break
         else:
             raise DeltaError(f"{path.name} has no {arc_key(arc)} table for {description['cell']}")
@@ -261,6 +425,7 @@ def main(argv=None):
                         help="check the libraries ifaged_hd__CORNER.lib in DIR")
     parser.add_argument("--against", metavar="CSV", help="check direct deltas against CSV")
     parser.add_argument("--write", metavar="CSV", help="write the direct deltas to CSV")
+    parser.add_argument("--report", metavar="MD", help="write the points and the job costs to MD")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("cell")
     args = parser.parse_args(argv)
@@ -271,16 +436,39 @@ def main(argv=None):
         aged = corners.find_corner(args.aged, args.corners)
         cell = cells.load(args.cell)["cell"]
         reference = read_reference(args.against) if args.against else None
-        runs = direct(cell, fresh, aged, check_points(cell, fresh), args.jobs)
+        fixed = check_points(cell, fresh)
+        where = {arc: list(places) for arc, places in fixed.items()}
+        if args.libs:
+            fresh_lib = Path(args.libs) / f"ifaged_hd__{fresh['name']}.lib"
+            aged_lib = Path(args.libs) / f"ifaged_hd__{aged['name']}.lib"
+            accuracy = library_points(fresh_lib, aged_lib, cell)
+            if set(accuracy) != set(fixed):
+                raise DeltaError(f"{fresh_lib}: arcs {sorted(accuracy)} are not those of "
+                                 f"{cell}'s description")
+            for arc, places in accuracy.items():
+                where[arc] += places
+        runs = direct(cell, fresh, aged, where, args.jobs)
+        every = runs
+        fixed_places = [(arc, x, y) for arc, places in fixed.items() for x, y in places]
+        at_reference = [row for row in runs if any(_same_place(row, p) for p in fixed_places)]
         misses = []
         if args.libs:
-            lines, found = against_libraries(
-                runs, Path(args.libs) / f"ifaged_hd__{fresh['name']}.lib",
-                Path(args.libs) / f"ifaged_hd__{aged['name']}.lib", cell)
+            lines, found = against_libraries(runs, fresh_lib, aged_lib, cell, fixed_places)
             print("\n".join(lines))
             print(f"deltas: libraries against direct runs: {len(runs) - len(found)} of "
-                  f"{len(runs)} within 20% or 1 ps")
+                  f"{len(runs)} within 20% or 1 ps ({len(runs) - len(at_reference)} at "
+                  f"accuracy points of the libraries' index, {len(at_reference)} at reference "
+                  f"points)")
             misses += found
+        if args.report:
+            if not args.libs:
+                raise DeltaError("--report needs --libs")
+            from ifaged import runs as run_names
+            Path(args.report).write_text(render_report(
+                every, fixed_places, cost(BUILD, cell, (fresh["name"], aged["name"])), misses,
+                cell, run_names.commit()))
+            print(f"wrote {args.report}")
+        runs = at_reference
         if reference is not None:
             lines, found = against_reference(runs, reference, cell, args.against)
             print("\n".join(lines))

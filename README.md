@@ -15,12 +15,13 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 |---|---|
 | `make lib/LIBRARY.lib` | refreshes a committed sample from the built library (signoff's rebuilt check compares the two) |
 | `make reports/corners.md` | rewrites the report of the kit's shipped corners |
-| `make reports/step_study.md` | reruns the convergence study of the transient step rule on the sample cell |
+| `make reports/step_study.md` | reruns the convergence study of the transient step rule on the sample cell, and the study of the direct aged-minus-fresh delay that sets the tolerance of the mission pair |
 | `make reports/solver.md` | reruns the checks of the threshold shift solver and times the default profile |
 | `make reports/stress.md` | rewrites the stress table (SP, kind and dVth of every PMOS) of the default profile |
 | `make calibrate` | bisects the calibration chain, writes reports/calibration.md and the prefactor A of coefficients/nbti.toml |
 | `make reports/paper.md` | recomputes the efficacy paper's figures on the calibration chain |
-| `make reports/aged_deltas.csv` | checks the mission libraries' aged-minus-fresh delay against direct runs and writes those direct deltas as the reference of the planted faults |
+| `make reports/aged_deltas.csv` | checks the mission libraries' aged-minus-fresh delay against direct runs and writes the direct deltas of the reference points as the reference of the planted faults |
+| `make reports/aged_deltas.md` | the same check against the committed reference, with every point and the cost of the jobs behind the libraries |
 | `make reports/faults.md` | applies each planted fault of signoff/ifaged.toml to a copy of the work tree and reports its move on the named arc |
 | `make deltas-reference` | direct deltas of dfrtp_1 against reports/aged_deltas.csv, the command of the [[fault]] entries |
 | `make clean` | removes build/, the cache with it |
@@ -116,11 +117,13 @@ One job is one cell at one corner. It runs in its own worker process and run fol
 | delay | input 50% to output 50% |
 | transition | output 20% to 80%, divided by slew_derate_from_library |
 | time step | at most the smaller of the input slew and the measured output slew divided by STEP_DIVISOR (now 1), the coarsest divisor at which halving the step moves no delay or transition by more than 0.5% (reports/step_study.md); a run that breaks this is repeated with the finer step |
+| tolerance | reltol 1e-3 for a corner alone; 1e-4 (DELTA_RELTOL) for the fresh and aged jobs of a shared index and the delta check's direct runs, the loosest tolerance at which halving the step, reltol divided by ten and doubled set-up steps each move the direct delta at the slowest grid corner of each arc by less than a tenth of its bound (reports/step_study.md) |
 | side state | every side state that gives the edge; each entry takes the greatest delay and the greatest transition |
-| state set-up | the stored state is set by clear, preset or a clock edge with fast edges (20 ps ramps) at least 0.6 ns apart. The output must be within 2% of the supply before the measured edge, and the set-up steps are doubled, at most four times, until it is |
+| history | how the stored state was written is a side state of its own: a clock edge that toggles it (edge), that edge and an extra clock pulse that holds it (hold), the clear or preset pulse (clear, preset) and the operating point with that pin asserted (dc). Every history starts from an operating point that an asserted clear or preset fixes, where the flop has one. The delays of all histories are run at the four corners of the arc's index. Where they spread by more than 0.1 ps (a tenth of the least delta bound) in a group of plans (sense and side state), every entry of that group runs every history; elsewhere the one slowest over the corners serves. The record is written to the job result |
+| state set-up | the stored state is set with fast edges (20 ps ramps). The step after the operating point, after every step that changes the stored state and before the measured edge lasts the set-up time (0.6 ns at first); the others 0.6 ns. The output must be within 2% of the supply before the measured edge, and every net of the cell that is within 2% of a rail before the edge and that the edge swings by half the supply (the output among them) may have left to move at most 0.05 ps of delay at the output's own 20% to 80% rate. What is left is the lesser of the distance to the rail and the geometric extrapolation of the net's moves over the last half and quarter of the step before the edge. The set-up time doubles, at most four times for each rule, until both hold; it is kept per load for the next plan and slew |
 | grid | index values from the kit's table of the same cell and corner (no table value is read). A run at the middle of every grid cell is compared with the bilinear value. Where it misses by more than 4% or 1.6 ps, the axis whose edge middle also misses is split, at most 4 rounds and 14 points an axis |
 | capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written. Each toggle has a window of its full ramp plus 0.6 ns of settling. Where the pin current at the window's end is above 1% of its peak, the settling time doubles, at most three times, and then the run is refused (dfrtp_1 at ss and 150 C needed one doubling in the CI run of 781ce21) |
-| shared index | `ifaged characterise --corner ss_150C_1v60 --shared ss_150C_1v60__auto15y` runs the fresh and aged jobs of a cell side by side. Where their refined indices differ, both run again from the union of the two, so the fresh and aged tables of an arc have the same index values. On a shared index, each grid cell's middle run of both jobs gives the direct aged-minus-fresh delay; where the two tables' bilinear difference misses it by more than 0.8 of its bound (20% or 1 ps, the bound of the delta check), both axes are split at that middle and both jobs run again. At most six rounds and 14 points an axis |
+| shared index | `ifaged characterise --corner ss_150C_1v60 --shared ss_150C_1v60__auto15y` runs the fresh and aged jobs of a cell side by side. Where their refined indices differ, both run again from the union of the two, so the fresh and aged tables of an arc have the same index values. On a shared index, each grid cell's middle run of both jobs gives the direct aged-minus-fresh delay; where the two tables' bilinear difference misses it by more than 0.8 of its bound (20% or 1 ps, the bound of the delta check), the grid is split at that middle and both jobs run again. The split is made across the axes along which the slowest side state of the table changes between the corners of that grid cell, in either job, and across both where it changes along neither: the slowest of several side states bends where another one takes over, and the fresh and aged tables bend at different loads. Where the two jobs chose different histories for a group, both run again with the histories of both. A later round measures only the points that an earlier one has not. At most six rounds and 14 points an axis |
 
 A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count, a state that is not set up within its doublings, a pin current that does not settle within the capacitance window after its doublings, a grid that does not converge within its rounds, or fresh and aged indices that still differ, or still split on the delay delta, after six rounds.
 
@@ -148,11 +151,11 @@ Each job prints its progress on stderr: corner, cell, arc, the points done of th
 | `ifaged.verify.tables` | a delay or transition does not grow with load, or a transition is not positive |
 | `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.CORNER.md |
 | `ifaged.verify.idvg` | an applied shift differs from its table value by more than the least of 2 mV and the greater of 1% of the shift and 1 uV, or cannot be read |
-| `ifaged.verify.deltas` | at a check point of dfrtp_1, the difference of the two mission libraries' interpolated delays misses the direct aged-minus-fresh delay by more than 20% of it or 1 ps, whichever is larger; or a direct delta misses its row of reports/aged_deltas.csv by the same bound; or a library, table, row or run is missing or garbled |
+| `ifaged.verify.deltas` | at a check point of dfrtp_1, the difference of the two mission libraries' interpolated delays misses the direct aged-minus-fresh delay by more than 20% of it or 1 ps, whichever is larger; or a direct delta at a reference point misses its row of reports/aged_deltas.csv by the same bound; or the two libraries do not share an index; or a library, table, row or run is missing or garbled |
 
 The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. A series source shifts exactly, so the limit is also 1% of the shift, but at least 1 uV for the reading (the largest error of the default build was 0.40 uV in the CI run of ab2d337), and a lost, mis-signed or swapped shift of 0.02 mV, the size of the default shifts before calibration (build of 5329e75), still fails. tests/test_idvg.py plants three faults (tests/faults/idvg_*.patch) on case tables of 40 to 105 mV and of 0.03 to 0.12 mV, and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
 
-The delta check runs the fresh and the aged netlist of dfrtp_1, each in its own worker process, at five fixed points of each arc: fractions of the kit's ss_100C_1v60 index intervals, none of them dyadic so that no split lands on one, off the grid on both axes, and three of them in the last interval of one or both axes. A point that lies on a library's grid fails the check. It covers the delay tables (cell_rise, cell_fall), the quantity of the specification's row; transition deltas are left to signoff's arcs check of each library. reports/aged_deltas.csv holds the direct fresh, aged and delta values in ns with the run that made them. The four [[fault]] entries of signoff/ifaged.toml (tests/faults/shift_on_nmos, inverted_probability, recovery_dropped and celsius_arrhenius) each remake the shift tables and aged netlists with `make aged` and must make `make deltas-reference` fail naming dfrtp_1's CLK to Q rise; reports/faults.md gives the predicted and measured moves.
+The delta check runs the fresh and the aged netlist of dfrtp_1, each corner and arc in a worker process of its own, in every set-up history at the tolerance of the mission pair. It has two sets of points. The accuracy points follow each build's own refined index: point k of an arc lies in slew interval k and load interval k, each taken modulo its count, at 0.3 and 0.6 of the two intervals, alternating, so every interval of each axis holds one and none lies on a grid that splits at middles. Such a point on a library's grid fails the check. The reference points are fixed: five fractions of the kit's ss_100C_1v60 index intervals (three of them in the last interval of one or both axes), four points drawn log-uniformly over the grid (seed 20261220) and four kit grid points, where the library value is the table entry. They reach the first and last slew intervals and the last load interval of each arc. The check covers the delay tables (cell_rise, cell_fall), the quantity of the specification's row; transition deltas are left to signoff's arcs check of each library. reports/aged_deltas.csv holds the direct fresh, aged and delta values in ns of the reference points with the run that made them, and reports/aged_deltas.md every point of a run with its library delta. The four [[fault]] entries of signoff/ifaged.toml (tests/faults/shift_on_nmos, inverted_probability, recovery_dropped and celsius_arrhenius) each remake the shift tables and aged netlists with `make aged` and must make `make deltas-reference` fail naming dfrtp_1's CLK to Q rise; reports/faults.md gives the predicted and measured moves.
 
 reports/ci_time.md records each item of a CI run on two cores and projects the cost of the six cells at the three corners.
 
