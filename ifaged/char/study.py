@@ -312,7 +312,8 @@ def main(argv=None):
                                      "cache_dir": str(folder / f"cache_{tag}")})
     context = multiprocessing.get_context("spawn")
     with context.Pool(processes=min(args.jobs, len(payloads)), maxtasksperchild=1) as pool:
-        everything = pool.map(_worker, payloads)
+        # one payload a worker process, as libngspice allows one session in each
+        everything = pool.map(_worker, payloads, chunksize=1)
     (folder / "results.json").write_text(json.dumps(everything))
     results = [r for r in everything if "divisor" in r]
     deltas, failed = "", []
