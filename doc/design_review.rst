@@ -372,6 +372,11 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
      - Fixed delta points on the kit grid reach one half of each split interval, where deltas missed, and a grid split differently is not reached at all.
      - Accuracy points from each build's own index, point k in slew interval k and load interval k, each modulo its count, at 0.3 and 0.6 of the interval. The fixed reference points of the faults stay and gain the four drawn and four grid points of the review.
      - tests/test_deltas.py (a point in every interval of each axis, both halves of a split interval, indices that differ, the reference points reaching the first and last slew and the last load interval, a reference point on the grid read as the entry); ``make checks``
+   * - S1
+     - serious
+     - Found in the build of this repair. The RESET_B to Q table takes the slowest of its side states, and CLK low is the slower below about 0.06 pF and CLK high above it. Ageing moves the CLK-low plans by about 6 ps and the CLK-high ones by 3 to 5 ps, so the fresh and aged tables change side state at different loads and their difference bends between grid points. Splitting both axes at every missed middle needed 15 by 10 points, past the limit of 14, and stopped the build.
+     - A missed middle splits only the axes along which the slowest side state changes between the corners of its grid cell, in either job, each leading by more than 0.1 ps at one end; where it changes along neither, both axes.
+     - tests/test_shared.py (a change across load, across slew, across both and across neither, in both job orders; a lead of 0.099 and 0.101 ps; missing corner points; garbled points); the build of reports/aged_deltas.md
    * - H3
      - minor
      - An extracted PMOS line continued on a '+' line of ad, pd, w and l had its shift source written between the two lines, so the continuation belonged to the source. The aged inv_1 read back with "X1 has no w", and ngspice refused it with "unknown parameter (ad)".

@@ -300,27 +300,40 @@ def side_state_points(slower, xs=(0.01, 0.02), ys=(0.04, 0.08)):
     (lambda x, y: 0 if (x < 0.015) == (y < 0.06) else 1, (True, True)),
 ])
 def test_kink_axes_follow_the_change_of_the_slowest_side_state(slower, axes):
-    fresh = shared.slowest_groups(side_state_points(lambda x, y: 0))
-    aged = shared.slowest_groups(side_state_points(slower))
+    fresh = shared.group_delays(side_state_points(lambda x, y: 0))
+    aged = shared.group_delays(side_state_points(slower))
     for order in ((fresh, aged), (aged, fresh)):
         assert shared.kink_axes(list(order), RESET_ARC, "cell_fall", [0.01, 0.02],
                                 [0.04, 0.08], 0.015, 0.06) == axes
 
 
+@pytest.mark.parametrize("lead, change", [(0.099e-12, False), (0.101e-12, True)])
+def test_a_side_state_must_lead_by_more_than_a_tie_to_take_over(lead, change):
+    first = {"CLK=0": 1e-9 + lead, "CLK=1": 1e-9}
+    second = {"CLK=0": 1e-9, "CLK=1": 1e-9 + lead}
+    assert shared.takes_over(first, second) == change
+    assert shared.takes_over(second, first) == change
+    assert not shared.takes_over(first, first)
+
+
 def test_a_history_that_is_slower_is_no_change_of_side_state():
-    found = shared.slowest_groups(side_state_points(lambda x, y: 0))
-    assert set(found.values()) == {"RESET_B->Q fall [CLK=0 D=0]"}
+    found = shared.group_delays(side_state_points(lambda x, y: 0))
+    assert {max(groups, key=groups.get) for groups in found.values()} == \
+        {"RESET_B->Q fall [CLK=0 D=0]"}
+    # the group takes its slower history
+    assert all(groups["RESET_B->Q fall [CLK=0 D=0]"] == pytest.approx(0.60102e-9)
+               for groups in found.values())
 
 
 def test_kink_axes_without_the_corner_points_split_both():
-    found = shared.slowest_groups(side_state_points(lambda x, y: 0, xs=(0.01,)))
+    found = shared.group_delays(side_state_points(lambda x, y: 0, xs=(0.01,)))
     assert shared.kink_axes([found], RESET_ARC, "cell_fall", [0.01, 0.02], [0.04, 0.08],
                             0.015, 0.06) == (True, True)
 
 
 def test_garbled_points_fail():
     with pytest.raises(shared.SharedError, match="garbled points"):
-        shared.slowest_groups({"corner": "case", "points": [["RESET_B->Q fall", 1e-11]]})
+        shared.group_delays({"corner": "case", "points": [["RESET_B->Q fall", 1e-11]]})
 
 
 def test_split_adds_only_the_load_where_the_side_state_changes_across_load():

@@ -122,24 +122,40 @@ def delta_misses(fresh, aged, margin=DELTA_MARGIN):
 HISTORIES = ("edge", "hold", "clear", "preset", "dc")
 
 
-def slowest_groups(result):
-    """per arc prefix, sense and point (ns, pF), the group of plans with the greatest delay"""
-    best = {}
+# side states whose delays lie within this of each other (seconds, as the points hold them)
+# are no change of the slowest one
+TIE = 0.1e-12
+
+
+def group_delays(result):
+    """per arc prefix, sense and point (ns, pF), the greatest delay of each group of plans"""
+    found = {}
     try:
         for label, slew, load, delay, *_ in result["points"]:
             head, _, last = label.rpartition(" ")
             group = head if last in HISTORIES else label
             where, sense = group.split(" ")[0], group.split(" ")[1]
             point = (round(slew * 1e9, 9), round(load * 1e12, 9))
-            known = best.get((where, sense, point))
-            if known is None or delay > known[1]:
-                best[(where, sense, point)] = (group, delay)
+            groups = found.setdefault((where, sense, point), {})
+            groups[group] = max(groups.get(group, delay), float(delay))
     except (KeyError, TypeError, ValueError, IndexError) as error:
         raise SharedError(f"{result.get('corner', 'a job')}: garbled points ({error!r})") from None
-    return {key: group for key, (group, _) in best.items()}
+    return found
 
 
-def kink_axes(slowest, key, table, xs, ys, x, y):
+def takes_over(first, second):
+    """the group slowest at the first point is overtaken at the second, each lead by more
+    than a tie"""
+    leader = max(first, key=first.get)
+    other = max(second, key=second.get)
+    if leader == other:
+        return False
+    if set(first) != set(second):
+        return True
+    return first[leader] - first[other] > TIE and second[other] - second[leader] > TIE
+
+
+def kink_axes(delays, key, table, xs, ys, x, y):
     """the axes across which the slowest side state changes in the grid cell around the
     middle (x, y), in either job; both where it changes across none"""
     i = max(k for k in range(len(xs) - 1) if xs[k] < x)
@@ -147,14 +163,16 @@ def kink_axes(slowest, key, table, xs, ys, x, y):
     where = key.split(" ")[0] + "->" + key.split(" ")[2]
     sense = "rise" if table == "cell_rise" else "fall"
     along_load = along_slew = False
-    for found in slowest:
+    for found in delays:
         def at(a, b):
             return found.get((where, sense, (round(a, 9), round(b, 9))))
         corners = [[at(xs[i + p], ys[j + q]) for q in (0, 1)] for p in (0, 1)]
         if any(value is None for row in corners for value in row):
             return True, True
-        along_load |= corners[0][0] != corners[0][1] or corners[1][0] != corners[1][1]
-        along_slew |= corners[0][0] != corners[1][0] or corners[0][1] != corners[1][1]
+        along_load |= takes_over(corners[0][0], corners[0][1]) or \
+            takes_over(corners[1][0], corners[1][1])
+        along_slew |= takes_over(corners[0][0], corners[1][0]) or \
+            takes_over(corners[0][1], corners[1][1])
     if not along_load and not along_slew:
         return True, True
     return along_slew, along_load
@@ -163,16 +181,16 @@ def kink_axes(slowest, key, table, xs, ys, x, y):
 def split(common, misses, results=None):
     """the index of each arc split at every missed middle: across the axes where the slowest
     side state changes in that grid cell, else both"""
-    slowest = [slowest_groups(result) for result in results] if results else None
+    delays = [group_delays(result) for result in results] if results else None
     out = {}
     for key, (xs, ys) in common.items():
         grid_x, grid_y = sorted(xs), sorted(ys)
         xs, ys = set(xs), set(ys)
         for miss in misses.get(key, []):
-            if slowest is None:
+            if delays is None:
                 across_x = across_y = True
             else:
-                across_x, across_y = kink_axes(slowest, key, miss["table"], grid_x, grid_y,
+                across_x, across_y = kink_axes(delays, key, miss["table"], grid_x, grid_y,
                                                miss["index_1"], miss["index_2"])
             if across_x:
                 xs.add(miss["index_1"])
