@@ -516,12 +516,14 @@ def test_long_setup_steps_follow_the_output_and_the_edge():
     run.arc_point(plan, 1e-10, 1e-15, hint)
     clock = next(a for a in alters[0] if a.startswith("alter @vclk[pwl]"))
     numbers = [float(n) for n in clock.split("= [")[1].rstrip(" ]").split()][0::2]
-    # the clock rises twice in the set-up steps: first where Q goes high, so a long step
-    # follows, then where Q goes low again, so another long step follows
+    # the clock rises twice in the set-up steps: first where Q goes high, followed by a short
+    # step, then where Q goes low again, the last change, followed by a long one
     rises = numbers[1:-1:2][0::2]
     steps = jobs.compress(plan.steps)
-    starts = run.starts(len(steps), {n: 4 * jobs.SETTLE for n in (0, 3, 6, len(steps) - 2)})
+    starts = run.starts(len(steps), {n: 4 * jobs.SETTLE for n in (6, len(steps) - 2)})
     assert rises[:2] == pytest.approx([starts[3], starts[6]])
+    assert starts[4] - starts[3] == pytest.approx(jobs.SETTLE)
+    assert starts[7] - starts[6] == pytest.approx(4 * jobs.SETTLE)
 
 
 @pytest.mark.parametrize("known, load, found", [

@@ -241,9 +241,11 @@ class Job:
         doublings = refinements = setups = settles = 0
         flop = stimulus.FlipFlop(self.description)
         states = flop.states(steps)
-        # long set-up steps only where the output moves, and before the measured edge
-        moves = [number for number in range(edge_step - 1)
-                 if number == 0 or states[number] != states[number - 1]]
+        # long set-up steps only after the last change of the stored state and before the
+        # measured edge; the operating point needs none, and an earlier change settles inside
+        # the later long steps
+        moves = [number for number in range(1, edge_step - 1)
+                 if states[number] != states[number - 1]][-1:]
         while True:
             long_gaps = {number: settle * self.hold_factor for number in moves + [edge_step - 1]}
             times = self.starts(len(steps), long_gaps, settle=SETTLE * self.hold_factor)
