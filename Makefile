@@ -15,7 +15,7 @@ CELL_FILES := $(wildcard cells/*.toml)
 SOURCES := $(shell find ifaged -name '*.py' -o -name '*.sp' -o -name spiceinit) corners.toml
 
 .PHONY: models test unit sample aged calibrate checks deltas-reference signoff clean
-STUDY_DIVISORS := 1 2 4 8 16
+STUDY_DIVISORS := 1 2 4
 .SECONDARY:
 
 models: sample aged

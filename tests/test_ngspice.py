@@ -96,3 +96,36 @@ def test_missing_libngspice_fails_the_test(monkeypatch, tmp_path, setting):
     monkeypatch.setattr(ctypes.util, "find_library", lambda name: None)
     with pytest.raises(pytest.fail.Exception, match="^libngspice cannot be loaded"):
         require("libngspice")
+
+
+SHORT_STOP = r"""
+import json, os, sys
+from ifaged.spice.ngspice import Session, SpiceError
+os.chdir(sys.argv[1])
+session = Session()
+session.load('''* rc with a stop time of more than six digits
+vin in 0 pwl(0 0 1e-12 1.8 1 1.8)
+r1 in out 1k
+c1 out 0 1p
+''')
+out = {}
+# 2.0000049e-11 goes to ngspice as 2e-11, 4.9e-17 s short of the time asked for, which is
+# more than half the largest step
+data = session.transient(1e-16, 2.0000049e-11, 5e-17, ["v(out)"])
+out["end"] = float(data["time"][-1])
+session.command("alter @vin[pwl] = [ 0 0 1e-12 1.8 1 1.8 ]")
+try:
+    session.transient(1e-12, 1e-9, 1e-12, ["v(nosuch)"])
+except SpiceError as error:
+    out["missing"] = str(error)
+print(json.dumps(out))
+"""
+
+
+def test_a_stop_time_rounded_to_six_digits_is_the_end_of_the_run(tmp_path):
+    require("libngspice")
+    done = run(SHORT_STOP, tmp_path)
+    assert done.returncode == 0, done.stderr
+    out = json.loads(done.stdout.splitlines()[-1])
+    assert out["end"] == pytest.approx(2e-11, rel=1e-9)
+    assert "no vector v(nosuch)" in out["missing"]

@@ -140,6 +140,8 @@ class Session:
 
     def transient(self, step, stop, max_step, vectors):
         self.command("destroy all")
+        # the end is judged against the stop time as the command gives it to six digits
+        stop = float(f"{stop:.6g}")
         self.checked(f"tran {step:.6g} {stop:.6g} 0 {max_step:.6g}")
         plot = self.lib.ngSpice_CurPlot().decode()
         if not plot.startswith("tran"):
