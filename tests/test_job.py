@@ -674,3 +674,44 @@ def test_garbled_points_of_an_earlier_round_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(jobs.JobError, match="no readable points"):
         jobs.read_points(path)
+
+
+# a transient whose step collapses
+
+class Collapsing:
+    """a clean edge after the set-up steps, but the first few runs stop with a collapsed step"""
+
+    def __init__(self, failures, message="doAnalyses: TRAN:  Timestep too small; time = 6e-09"):
+        self.failures, self.message, self.steps = failures, message, []
+
+    def __call__(self, alters, step, stop, vectors, samples=None):
+        self.steps.append(step)
+        if len(self.steps) <= self.failures:
+            raise jobs.SpiceError(f"'tran': {self.message}")
+        times = np.arange(0.0, stop + step / 2, step)
+        return {"time": times, "v(q)": ramp_wave(times, samples[1][-1] + 1e-10, 1e-10, True)}
+
+
+def test_a_collapsed_step_reruns_with_half_the_step():
+    run = bare_job()
+    run.simulate = Collapsing(failures=2)
+    result = run.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    steps = run.simulate.steps
+    assert steps[1] == pytest.approx(steps[0] / 2) and steps[2] == pytest.approx(steps[0] / 4)
+    assert run.counts["collapse_reruns"] == 2 and result["transition"] > 0
+
+
+def test_a_step_that_keeps_collapsing_fails_by_count():
+    run = bare_job()
+    run.simulate = Collapsing(failures=100)
+    with pytest.raises(jobs.JobError, match="collapsed in 3 runs"):
+        run.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    assert len(run.simulate.steps) == jobs.STEP_COLLAPSES + 1
+
+
+def test_another_simulator_error_is_not_retried():
+    run = bare_job()
+    run.simulate = Collapsing(failures=1, message="singular matrix")
+    with pytest.raises(jobs.SpiceError, match="singular matrix"):
+        run.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    assert len(run.simulate.steps) == 1

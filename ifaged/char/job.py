@@ -14,7 +14,7 @@ from ifaged.liberty import header as kit
 from ifaged.spice import deck as decks
 from ifaged.spice import measure
 from ifaged.spice.cache import Cache, deck_key, point_key
-from ifaged.spice.ngspice import Session
+from ifaged.spice.ngspice import Session, SpiceError
 
 NS = 1e-9
 PF = 1e-12
@@ -50,6 +50,8 @@ TAIL_DOUBLINGS = 5
 STEP_REFINEMENTS = 3
 SETUP_DOUBLINGS = 4
 SETTLE_DOUBLINGS = 4
+# a transient whose step collapses runs again with half the largest step, this many times
+STEP_COLLAPSES = 2
 CAPACITANCE_DOUBLINGS = 3
 # progress lines on stderr, every so many points
 PROGRESS_EVERY = 10
@@ -238,7 +240,7 @@ class Job:
         settle = settle_for(expected.get("settle", {}), load)
         step = min(slew, out_slew) / self.step_divisor
         output = f"v({plan.output.lower()})"
-        doublings = refinements = setups = settles = 0
+        doublings = refinements = setups = settles = collapses = 0
         flop = stimulus.FlipFlop(self.description)
         states = flop.states(steps)
         # long set-up steps only after the last change of the stored state and before the
@@ -255,8 +257,20 @@ class Job:
             input_middle = edge_start + full * (share if plan.rising_input else 1.0 - share)
             alters = [self.pwl(steps, pin, {edge_step: full}, times) for pin in self.inputs]
             alters.append(f"alter cload_{plan.output.lower()} = {load:.6e}")
-            data = self.simulate(alters, step, edge_start + full + tail, [output],
-                                 (self.probes, marks))
+            try:
+                data = self.simulate(alters, step, edge_start + full + tail, [output],
+                                     (self.probes, marks))
+            except SpiceError as error:
+                if "timestep too small" not in str(error).lower():
+                    raise
+                collapses += 1
+                self.count("collapse_reruns")
+                if collapses > STEP_COLLAPSES:
+                    raise JobError(f"{plan.label()} at slew {slew:.4g} s, load {load:.4g} F: "
+                                   f"the step collapsed in {STEP_COLLAPSES + 1} runs: "
+                                   f"{error}") from None
+                step /= 2
+                continue
             wave, run_times = data[output], data["time"]
 
             # a state still moving when the edge starts is given longer steps

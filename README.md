@@ -116,7 +116,7 @@ One job is one cell at one corner. It runs in its own worker process and run fol
 | input edge | the library's driver waveform, a straight ramp whose 20% to 80% time is the index slew |
 | delay | input 50% to output 50% |
 | transition | output 20% to 80%, divided by slew_derate_from_library |
-| time step | at most the smaller of the input slew and the measured output slew divided by STEP_DIVISOR (now 1), the coarsest divisor at which halving the step moves no delay or transition by more than 0.5% (reports/step_study.md); a run that breaks this is repeated with the finer step |
+| time step | at most the smaller of the input slew and the measured output slew divided by STEP_DIVISOR (now 1), the coarsest divisor at which halving the step moves no delay or transition by more than 0.5% (reports/step_study.md); a run that breaks this is repeated with the finer step, and a run whose step collapses (ngspice's "timestep too small") runs again with half the largest step, at most twice |
 | tolerance | reltol 1e-3 for a corner alone; 1e-4 (DELTA_RELTOL) for the fresh and aged jobs of a shared index and the delta check's direct runs, the loosest tolerance at which halving the step, reltol divided by ten and doubled set-up steps each move the direct delta at the slowest grid corner of each arc by less than a tenth of its bound (reports/step_study.md) |
 | side state | every side state that gives the edge; each entry takes the greatest delay and the greatest transition |
 | history | how the stored state was written is a side state of its own: a clock edge that toggles it (edge), that edge and an extra clock pulse that holds it (hold), the clear or preset pulse (clear, preset) and the operating point with that pin asserted (dc). Every history starts from an operating point that an asserted clear or preset fixes, where the flop has one. The delays of all histories are run at the four corners of the arc's index. Where they spread by more than 0.1 ps (a tenth of the least delta bound) in a group of plans (sense and side state), every entry of that group runs every history; elsewhere the one slowest over the corners serves. The record is written to the job result |
