@@ -365,7 +365,7 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
    * - P4
      - serious
      - A 0.5% rule on halving the step allows 15.5 ps on a 3.1 ns delay whose delta bound is 8 ps, and reltol = 1e-3 leaves about 1.6 mV of tolerance where 0.56 mV moves a delay by 1 ps.
-     - The study of reports/step_study.md runs the direct delta at the slowest grid corner of each arc at reltol 1e-3 and 1e-4, each with the step halved, reltol divided by ten and every set-up step doubled, and the loosest tolerance whose tightenings all move it by less than a tenth of its bound is chosen. At 1e-3 the CLK to Q fall moved 1.204 ps on halving the step and 1.041 ps on doubling the set-up steps against 0.712 ps, so the fresh and aged jobs of a shared index and the direct runs take reltol 1e-4. A corner alone keeps 1e-3.
+     - The study of reports/step_study.md runs the direct delta at the slowest grid corner of each arc at reltol 1e-3 and 1e-4, each with the step halved, reltol divided by ten and every set-up step doubled, and the loosest tolerance whose tightenings all move it by less than a tenth of its bound is chosen. In the study of d064b65 the CLK to Q fall at 1e-3 moved 1.355 ps when reltol was divided by ten, against 0.733 ps, and at 1e-4 no delta moved by more than 0.972 ps against a limit of 1.525 ps, so the fresh and aged jobs of a shared index and the direct runs take reltol 1e-4. A corner alone keeps 1e-3.
      - tests/test_study.py (a tightening at 0.099 and 0.101 of the bound in both signs, the 1 ps floor, the loosest passing tolerance chosen, no passing tolerance, missing runs); reports/step_study.md
    * - P5
      - serious
@@ -375,8 +375,8 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
    * - S1
      - serious
      - Found in the build of this repair. The RESET_B to Q table takes the slowest of its side states, and CLK low is the slower below about 0.06 pF and CLK high above it. Ageing moves the CLK-low plans by about 6 ps and the CLK-high ones by 3 to 5 ps, so the fresh and aged tables change side state at different loads and their difference bends between grid points. Splitting both axes at every missed middle needed 15 by 10 points, past the limit of 14, and stopped the build.
-     - A missed middle splits only the axes along which the slowest side state changes between the corners of its grid cell, in either job, each leading by more than 0.1 ps at one end; where it changes along neither, both axes.
-     - tests/test_shared.py (a change across load, across slew, across both and across neither, in both job orders; a lead of 0.099 and 0.101 ps; missing corner points; garbled points); the build of reports/aged_deltas.md
+     - A missed middle splits only the axes along which the slowest side state changes between the corners of its grid cell, in either job, each leading by more than 0.1 ps at one end; where it changes along neither, both axes. Across one axis alone the split goes where the two leading side states cross in each job, so the bend of each table lies on its grid.
+     - tests/test_shared.py (a change across load, across slew, across both and across neither, in both job orders; a lead of 0.099 and 0.101 ps; the crossing of each job placed, close crossings merged; missing corner points; garbled points); the build of reports/aged_deltas.md
    * - H3
      - minor
      - An extracted PMOS line continued on a '+' line of ad, pd, w and l had its shift source written between the two lines, so the continuation belonged to the source. The aged inv_1 read back with "X1 has no w", and ngspice refused it with "unknown parameter (ad)".

@@ -346,3 +346,45 @@ def test_split_adds_only_the_load_where_the_side_state_changes_across_load():
                                                                  [0.04, 0.06, 0.08])}
     assert shared.split(common, misses) == {RESET_ARC: ([0.01, 0.015, 0.02],
                                                         [0.04, 0.06, 0.08])}
+
+
+def crossing_points(cross_fresh, cross_aged):
+    """CLK low slower below the crossing load and CLK high above it, by 10 ps per 0.01 pF"""
+    results = []
+    for cross in (cross_fresh, cross_aged):
+        points = []
+        for x in (0.01, 0.02):
+            for y in (0.04, 0.08):
+                for clock in (0, 1):
+                    lead = (cross - y) * 1e-9 if clock == 0 else (y - cross) * 1e-9
+                    points.append([f"RESET_B->Q fall [CLK={clock} D=0] edge", x * 1e-9,
+                                   y * 1e-12, 0.6e-9 + lead / 2, 1e-10, 1e-9])
+        results.append({"corner": "case", "points": points})
+    return results
+
+
+def test_a_split_across_load_goes_where_each_job_changes_side_state():
+    results = crossing_points(0.055, 0.065)
+    delays = [shared.group_delays(result) for result in results]
+    found = shared.crossings(delays, RESET_ARC, "cell_fall", [0.01, 0.02], [0.04, 0.08],
+                             0.015, 0.06, True)
+    assert found == pytest.approx([0.055, 0.065])
+    misses = {RESET_ARC: [{"table": "cell_fall", "index_1": 0.015, "index_2": 0.06,
+                           "interpolated": 0.005, "direct": 0.006}]}
+    common = {RESET_ARC: ([0.01, 0.02], [0.04, 0.08])}
+    assert shared.split(common, misses, results)[RESET_ARC][1] == \
+        pytest.approx([0.04, 0.055, 0.065, 0.08])
+
+
+def test_crossings_close_together_are_one_split():
+    delays = [shared.group_delays(result) for result in crossing_points(0.060, 0.0615)]
+    found = shared.crossings(delays, RESET_ARC, "cell_fall", [0.01, 0.02], [0.04, 0.08],
+                             0.015, 0.06, True)
+    assert found == pytest.approx([0.06075])
+
+
+@pytest.mark.parametrize("root, kept", [(0.0609, False), (0.0611, True), (0.0591, False),
+                                        (0.0589, True)])
+def test_a_root_next_to_a_placed_point_is_not_placed_again(root, kept):
+    # 5% of the interval 0.06 to 0.08, or 0.04 to 0.06, is 0.001 pF
+    assert (shared.merge_new({0.04, 0.06, 0.08}, [root]) == [root]) == kept

@@ -178,6 +178,64 @@ def kink_axes(delays, key, table, xs, ys, x, y):
     return along_slew, along_load
 
 
+# roots within this share of their grid interval are merged into one split
+MERGE_SHARE = 0.05
+
+
+def crossings(delays, key, table, xs, ys, x, y, along_load):
+    """where the slowest side state changes along one axis of the grid cell around (x, y), in
+    either job: the root of the linear difference of the two groups that lead at its ends"""
+    i = max(k for k in range(len(xs) - 1) if xs[k] < x)
+    j = max(k for k in range(len(ys) - 1) if ys[k] < y)
+    where = key.split(" ")[0] + "->" + key.split(" ")[2]
+    sense = "rise" if table == "cell_rise" else "fall"
+    found = set()
+    for job in delays:
+        for across in (0, 1):
+            if along_load:
+                ends = [(xs[i + across], ys[j]), (xs[i + across], ys[j + 1])]
+                span = (ys[j], ys[j + 1])
+            else:
+                ends = [(xs[i], ys[j + across]), (xs[i + 1], ys[j + across])]
+                span = (xs[i], xs[i + 1])
+            first, second = (job.get((where, sense, (round(a, 9), round(b, 9))))
+                             for a, b in ends)
+            if not first or not second or not takes_over(first, second):
+                continue
+            leader, other = max(first, key=first.get), max(second, key=second.get)
+            low = first[leader] - first[other]
+            high = second[leader] - second[other]
+            root = span[0] + low / (low - high) * (span[1] - span[0])
+            if span[0] < root < span[1]:
+                found.add(root)
+    # roots of either job at either end that lie close together are one split
+    merged = []
+    for root in sorted(found):
+        if merged and root - merged[-1][-1] <= MERGE_SHARE * (span[1] - span[0]):
+            merged[-1].append(root)
+        else:
+            merged.append([root])
+    return [float(f"{sum(group) / len(group):.6g}") for group in merged]
+
+
+def merge_new(existing, roots):
+    """roots that a split of another middle has not already placed close by"""
+    points = sorted(existing)
+    out = []
+    for root in roots:
+        above = [p for p in points if p > root]
+        below = [p for p in points if p < root]
+        if not above or not below:
+            out.append(root)
+            continue
+        span = min(above) - max(below)
+        if min(min(above) - root, root - max(below)) > MERGE_SHARE * span:
+            out.append(root)
+            points.append(root)
+            points.sort()
+    return out
+
+
 def split(common, misses, results=None):
     """the index of each arc split at every missed middle: across the axes where the slowest
     side state changes in that grid cell, else both"""
@@ -192,10 +250,15 @@ def split(common, misses, results=None):
             else:
                 across_x, across_y = kink_axes(delays, key, miss["table"], grid_x, grid_y,
                                                miss["index_1"], miss["index_2"])
+            # a change of side state across one axis alone is split where it happens
+            roots = []
+            if delays is not None and across_x != across_y:
+                roots = crossings(delays, key, miss["table"], grid_x, grid_y,
+                                  miss["index_1"], miss["index_2"], across_y)
             if across_x:
-                xs.add(miss["index_1"])
+                xs.update(merge_new(xs, roots) if roots else [miss["index_1"]])
             if across_y:
-                ys.add(miss["index_2"])
+                ys.update(merge_new(ys, roots) if roots else [miss["index_2"]])
         if key in misses and (len(xs) > grid.MAX_POINTS or len(ys) > grid.MAX_POINTS):
             worst = max(misses[key], key=lambda m: abs(m["interpolated"] - m["direct"]))
             raise SharedError(
