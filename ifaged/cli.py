@@ -131,19 +131,36 @@ def _characterise_shared(args, fresh, names):
                     starts, histories = common, agreed
                     continue
                 misses = shared.delta_misses(*results)
+                residual = []
                 if misses:
                     count = sum(len(found) for found in misses.values())
-                    print(f"{name}: round {number}, the interpolated delay delta misses at "
-                          f"{count} middles of {', '.join(sorted(misses))}; both rerun with "
-                          f"those intervals split", file=sys.stderr)
-                    splits += count
-                    starts = shared.split(common, misses, results)
-                    continue
+                    try:
+                        if number == shared.ROUNDS:
+                            raise shared.PointLimit(f"{count} middles still miss after "
+                                                    f"{shared.ROUNDS} rounds")
+                        starts = shared.split(common, misses, results)
+                    except shared.PointLimit as limit:
+                        # past its limits the split stops, unless a middle misses the
+                        # bound itself, which the libraries would then miss there
+                        residual = shared.past_the_bound(misses)
+                        if residual:
+                            raise shared.SharedError(f"{limit}, and {len(residual)} miss the "
+                                                     f"bound itself: {residual[0]}") from None
+                        residual = shared.described(misses)
+                        print(f"{name}: round {number}, {limit}; the {count} middles left "
+                              f"miss 0.8 of the bound and lie within it, so the split stops",
+                              file=sys.stderr)
+                    else:
+                        print(f"{name}: round {number}, the interpolated delay delta misses "
+                              f"at {count} middles of {', '.join(sorted(misses))}; both rerun "
+                              f"with those intervals split", file=sys.stderr)
+                        splits += count
+                        continue
             except shared.SharedError as error:
                 raise SystemExit(f"ifaged: {name}: {error}")
             for path, result, other in zip(paths, results, (aged, fresh)):
                 result["shared_index"] = {"with": other["name"], "rounds": number,
-                                          "delta_splits": splits}
+                                          "delta_splits": splits, "within_bound": residual}
                 path.write_text(json.dumps(result, indent=1))
             print(f"{name}: {fresh['name']} and {aged['name']} share one index per arc "
                   f"after {number} rounds, {splits} middles split on the delay delta",

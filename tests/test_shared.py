@@ -94,7 +94,8 @@ def test_indices_that_differ_rerun_both_on_their_union(tmp_path, monkeypatch):
                           ("ss_150C_1v60__auto15y", "ss_150C_1v60")):
         written = json.loads((tmp_path / "build" / "tables" / corner / f"{CELL}.json").read_text())
         assert written["arcs"][0]["index_1"] == [0.01, 0.7, 1.5]
-        assert written["shared_index"] == {"with": other, "rounds": 2, "delta_splits": 0}
+        assert written["shared_index"] == {"with": other, "rounds": 2, "delta_splits": 0,
+                                           "within_bound": []}
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -388,3 +389,29 @@ def test_crossings_close_together_are_one_split():
 def test_a_root_next_to_a_placed_point_is_not_placed_again(root, kept):
     # 5% of the interval 0.06 to 0.08, or 0.04 to 0.06, is 0.001 pF
     assert (shared.merge_new({0.04, 0.06, 0.08}, [root]) == [root]) == kept
+
+
+@pytest.mark.parametrize("share, stops", [(0.9, True), (1.1, False)])
+def test_a_split_past_the_point_limit_stops_only_within_the_bound(tmp_path, monkeypatch, share,
+                                                                  stops):
+    # a 40 ps delta whose middle at (0.75, 0.05) stays off by a share of the bound taken on
+    # the direct delta there, 20% of 40 ps plus the offset
+    monkeypatch.setattr(shared.grid, "MAX_POINTS", 2)
+    offset = 0.2 * share * 0.040 / (1 - 0.2 * share)
+
+    def aged_middle(x, y):
+        return plane(x, y) + 0.040 + (offset if (x, y) == (0.75, 0.05) else 0.0)
+
+    grids = {"ss_150C_1v60": [([0.0, 1.5], [0.0, 0.1])],
+             "ss_150C_1v60__auto15y": [([0.0, 1.5], [0.0, 0.1])]}
+    delays = {"ss_150C_1v60__auto15y": (lambda x, y: plane(x, y) + 0.040, aged_middle)}
+    if not stops:
+        with pytest.raises(SystemExit, match="miss the bound itself: CLK to Q"):
+            characterise(tmp_path, monkeypatch, grids, delays)
+        return
+    fake = characterise(tmp_path, monkeypatch, grids, delays)
+    assert len(fake.starts) == 1
+    written = json.loads((tmp_path / "build" / "tables" / "ss_150C_1v60" / f"{CELL}.json")
+                         .read_text())
+    assert len(written["shared_index"]["within_bound"]) == 1
+    assert "0.75 ns, 0.05 pF" in written["shared_index"]["within_bound"][0]

@@ -16,6 +16,10 @@ class SharedError(RuntimeError):
     pass
 
 
+class PointLimit(SharedError):
+    pass
+
+
 def indices(result):
     return {arc_key(arc): (list(arc["index_1"]), list(arc["index_2"])) for arc in result["arcs"]}
 
@@ -236,6 +240,22 @@ def merge_new(existing, roots):
     return out
 
 
+def described(misses):
+    """each missed middle as a line of arc, table, point and both deltas in ps"""
+    return [f"{key} {miss['table']} at {miss['index_1']:.6g} ns, {miss['index_2']:.6g} pF: "
+            f"{1000 * miss['interpolated']:.3f} ps interpolated against "
+            f"{1000 * miss['direct']:.3f} ps direct, bound {1000 * delta_bound(miss['direct']):.3f} ps"
+            for key, found in sorted(misses.items()) for miss in found]
+
+
+def past_the_bound(misses):
+    """the missed middles whose interpolated delta misses the bound itself"""
+    return described({key: [miss for miss in found
+                            if abs(miss["interpolated"] - miss["direct"])
+                            > delta_bound(miss["direct"])]
+                      for key, found in misses.items()})
+
+
 def split(common, misses, results=None):
     """the index of each arc split at every missed middle: across the axes where the slowest
     side state changes in that grid cell, else both"""
@@ -261,7 +281,7 @@ def split(common, misses, results=None):
                 ys.update(merge_new(ys, roots) if roots else [miss["index_2"]])
         if key in misses and (len(xs) > grid.MAX_POINTS or len(ys) > grid.MAX_POINTS):
             worst = max(misses[key], key=lambda m: abs(m["interpolated"] - m["direct"]))
-            raise SharedError(
+            raise PointLimit(
                 f"{key}: splitting on the delay delta needs {len(xs)} by {len(ys)} points, past "
                 f"{grid.MAX_POINTS}; worst {worst['table']} at {worst['index_1']:g} ns, "
                 f"{worst['index_2']:g} pF: {1000 * worst['interpolated']:.3f} ps interpolated "
