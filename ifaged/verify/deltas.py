@@ -310,8 +310,8 @@ def cost(build, cell, corners_used):
                        slew, load) for label, slew, load, *_ in data["points"]}
             histories = {f"{arc['related_pin']} to {arc['pin']} {group}": entry
                          for arc in data["arcs"] for group, entry in arc["histories"].items()}
-            out.append({"corner": corner, "transients": summary["transients"],
-                        "core_seconds": summary["core_seconds"],
+            out.append({"corner": corner, "measured": measured, "single": len(groups),
+                        "sessions": summary["sessions"],
                         "rounds": data["shared_index"]["rounds"],
                         "splits": data["shared_index"]["delta_splits"],
                         "factor": measured / len(groups), "histories": histories})
@@ -346,8 +346,8 @@ def render_report(runs, fixed_places, jobs, misses, cell, commit):
         "| state before the measured edge | output within 2% of the supply | every net the "
         "edge swings left with at most 0.05 ps of delay to move, at the output's own 20% to "
         "80% rate (rail distance or geometric extrapolation of its last moves) |",
-        "| set-up steps | every step the same length | long steps only where the stored "
-        "state changes and before the edge |",
+        "| set-up steps | every step the same length | long steps only after the last "
+        "change of the stored state and before the edge |",
         "| history of the stored state | as it came: the operating point, or a clock edge "
         "that might not toggle | a side state: capturing clock edge, holding pulse, clear "
         "pulse, operating point with clear asserted; every one where their spread at the "
@@ -379,20 +379,21 @@ def render_report(runs, fixed_places, jobs, misses, cell, commit):
     lines += ["", f"Misses: {len(misses)} of {len(runs)} points"
               + (": " + "; ".join(misses) if misses else "") + ".", "",
               "## Cost", "",
-              "| library | transients | core-seconds | rounds | middles split on the delta "
-              "| measured points per point of one history |",
+              "| library | plan points measured | points of one history a group | factor "
+              "| rounds | middles split on the delta |",
               "|---|---|---|---|---|---|"]
     for job in jobs:
-        lines.append(f"| ifaged_hd__{job['corner']} | {job['transients']} | "
-                     f"{job['core_seconds']:.0f} | {job['rounds']} | {job['splits']} | "
-                     f"{job['factor']:.2f} |")
+        lines.append(f"| ifaged_hd__{job['corner']} | {job['measured']} | {job['single']} | "
+                     f"{job['factor']:.2f} | {job['rounds']} | {job['splits']} |")
     lines += ["", "| arc and group | spread of the histories at the index corners, ps | "
               "histories run |", "|---|---|---|"]
     for name, entry in jobs[0]["histories"].items():
         lines.append(f"| {name} | {entry['spread_ps']:.3f} | {', '.join(entry['runs'])} |")
     lines += ["", "The spread is that of the fresh job; both jobs run the histories agreed "
-              "between them. reports/ci_time.md gives the cost of the same jobs before the "
-              "method change.", ""]
+              "between them. A plan point is one side state in one history at one index "
+              "point, and the factor is what the histories multiply the points by. The "
+              "transients and core-seconds of these jobs, in a clean build on two cores, are "
+              "in reports/ci_time.md beside those of the jobs before the method change.", ""]
     return "\n".join(lines)
 
 
