@@ -374,7 +374,7 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
      - tests/test_deltas.py (a point in every interval of each axis, both halves of a split interval, indices that differ, the reference points reaching the first and last slew and the last load interval, a reference point on the grid read as the entry); ``make checks``
    * - S1
      - serious
-     - Found in the build of this repair. The RESET_B to Q table takes the slowest of its side states, and CLK low is the slower below about 0.06 pF and CLK high above it. Ageing moves the CLK-low plans by about 6 ps and the CLK-high ones by 3 to 5 ps, so the fresh and aged tables change side state at different loads and their difference bends between grid points. Splitting both axes at every missed middle needed 15 by 10 points, past the limit of 14, and stopped the build.
+     - Found in the build of this repair. The RESET_B to Q table takes the slowest of its side states, and below 0.03 ns CLK low is the slower under about 0.066 pF (fresh) or 0.072 pF (aged) and CLK high above. Ageing moves the CLK-low plans by about 6 ps and the CLK-high ones by 3.0 to 5.7 ps, so the two tables change side state at different loads and their difference bends between grid points (round tables of the build of 00b0120). Splitting both axes at every missed middle needed 15 by 10 points, past the limit of 14, and stopped a build of the tree after 0df1d1a.
      - A missed middle splits only the axes along which the slowest side state changes between the corners of its grid cell, in either job, each leading by more than 0.1 ps at one end; where it changes along neither, both axes. Across one axis alone the split goes where the two leading side states cross in each job, so the bend of each table lies on its grid. Where a split would still pass 14 points or six rounds, it stops if every middle left lies within the bound itself, which the job result lists, and the flow stops otherwise.
      - tests/test_shared.py (a change across load, across slew, across both and across neither, in both job orders; a lead of 0.099 and 0.101 ps; the crossing of each job placed, close crossings merged; missing corner points; garbled points; a middle left at 0.9 and at 1.1 of the bound past the point limit); the build of reports/aged_deltas.md
    * - H3
