@@ -374,7 +374,7 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
      - tests/test_deltas.py (a point in every interval of each axis, both halves of a split interval, indices that differ, the reference points reaching the first and last slew and the last load interval, a reference point on the grid read as the entry); ``make checks``
    * - S1
      - serious
-     - Found in the build of this repair. The RESET_B to Q table takes the slowest of its side states, and below 0.03 ns CLK low is the slower under about 0.066 pF (fresh) or 0.072 pF (aged) and CLK high above. Ageing moves the CLK-low plans by about 6 ps and the CLK-high ones by 3.0 to 5.7 ps, so the two tables change side state at different loads and their difference bends between grid points (round tables of the build of 00b0120). Splitting both axes at every missed middle needed 15 by 10 points, past the limit of 14, and stopped a build of the tree after 0df1d1a.
+     - Found in the build of this repair. The RESET_B to Q table takes the slowest of its side states, and below 0.03 ns CLK low is the slower under about 0.066 pF in one job and 0.072 pF in the other, and CLK high above. Ageing moves the CLK-low plans by about 6 ps and the CLK-high ones by 3.0 to 5.7 ps, so the two tables change side state at different loads and their difference bends between grid points (round tables of the build of 00b0120). Splitting both axes at every missed middle needed 15 by 10 points, past the limit of 14, and stopped a build of the tree after 0df1d1a.
      - A missed middle splits only the axes along which the slowest side state changes between the corners of its grid cell, in either job, each leading by more than 0.1 ps at one end; where it changes along neither, both axes. Across one axis alone the split goes where the two leading side states cross in each job, so the bend of each table lies on its grid. Where a split would still pass 14 points or six rounds, it stops if every middle left lies within the bound itself, which the job result lists, and the flow stops otherwise.
      - tests/test_shared.py (a change across load, across slew, across both and across neither, in both job orders; a lead of 0.099 and 0.101 ps; the crossing of each job placed, close crossings merged; missing corner points; garbled points; a middle left at 0.9 and at 1.1 of the bound past the point limit); the build of reports/aged_deltas.md
    * - H3
@@ -386,7 +386,7 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
      - minor
      - The faults report predicted the celsius_arrhenius shift ratio as 19^(1/4) = 2.088. The solver's own D(T) over the bins of the default profile makes the diffusion time 24.96 times as long, which gives 2.235, the ratio reports/faults.md measures (run of dc9b9cf). A ratio failed only below 0.95 of its prediction, so 1.051 of it passed.
      - Every predicted ratio is taken from the solver's scaling laws, its D(T) and the profile. The Celsius fault uses the diffusion time with the temperatures in Celsius taken as kelvin over that in kelvin, to the power 1/(2(S+1)). The inverted probability uses the SP of X6 from the profile's pins read both ways, and the dropped recovery uses that SP and the gated share. A measured ratio outside 0.95 to 1.05 of its prediction fails.
-     - tests/test_faults_report.py (test_device_ratio_just_past_either_end_of_its_band_is_short at 0.949, 0.951, 1.049 and 1.051 of the prediction; test_celsius_prediction_against_a_hand_calculation; test_predictions_follow_the_profile; test_celsius_prediction_of_a_bin_at_or_under_0_c_fails). reports/faults.md still gives the predictions of dc9b9cf until it is remade
+     - tests/test_faults_report.py (test_device_ratio_just_past_either_end_of_its_band_is_short at 0.949, 0.951, 1.049 and 1.051 of the prediction; test_celsius_prediction_against_a_hand_calculation; test_predictions_follow_the_profile; test_celsius_prediction_of_a_bin_at_or_under_0_c_fails); reports/faults.md of 037228f (Celsius ratio 2.235 measured against 2.235 predicted, every point of the named arc moved by 3.0 to 80.5 times its bound)
    * - H5
      - minor
      - The Stress step column of the hand values in reports/stress.md was the profile reader's own stationary P(Q = 1), the formula of the hand value itself, so a double count in the stress step (X6 at 0.0125 for 0.025, the case of T2) passed.
