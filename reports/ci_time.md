@@ -11,8 +11,8 @@ CI must end within 45 minutes on two cores. The figures below come from one run 
 | sample | extract, stress step, shift and aged netlists of the default profile, then dfrtp_1 at tt_025C_1v80 beside ss_150C_1v60 fresh and aged on one index, and their three libraries | 2578 s |
 | aged | the rest of the aged step and the shift tables of the calibration chain | 6 s |
 | checks | pending list, Id-Vg, the calibration chain rerun, the aged delta check (55 points against the libraries, 26 of them against reports/aged_deltas.csv), table shape and characterisation summaries | 261 s |
-| signoff | `signoff run signoff/ifaged.toml`, with the four [[fault]] entries | SIGNOFF |
-| whole run | .ci/run from start to end | WHOLE |
+| signoff | `signoff run signoff/ifaged.toml`: rebuilt 3 of 3, arcs 45 of 45, faults 4 of 4 (829 s), liberty open on the other cells' rows, verdict SIGNOFF OPEN; .ci/run exit 0 | 837 s |
+| whole run | .ci/run from start to end | 3976 s |
 
 | Job and round | Sessions | Transients | Cache hits | Core-seconds |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ CI must end within 45 minutes on two cores. The figures below come from one run 
 
 In round 4 a further split of RESET_B to Q would have needed 15 load points, past the limit of 14. Its two middles left lie within the delta bound (0.886 ps against 1.03 ps and 2.14 ps against 2.31 ps), so the split stopped there. The mission pair ran 5,983 transients in 4,152 core-seconds, and the tt job ran beside it on the same two cores.
 
-The whole run took WHOLE_MIN minutes, over the 45-minute budget of the plan. The row `project:budget:ci_time` of signoff/pending holds it.
+The whole run took 66 minutes, over the 45-minute budget of the plan and the 60 minutes of the developers' rule. The row `project:budget:ci_time` of signoff/pending holds it.
 
 ## What the repair of the second review costs
 
