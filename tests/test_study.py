@@ -117,9 +117,12 @@ def test_a_small_delta_is_held_to_a_tenth_of_a_picosecond():
     assert not rows[0]["passed"]
 
 
-@pytest.mark.parametrize("loose_move, chosen", [(0.0005, 1e-3), (0.0009, 1e-4)])
-def test_the_loosest_passing_tolerance_is_chosen(loose_move, chosen):
-    runs = variant_runs(0.040, {"step halved": loose_move}, reltol=1e-3) + \
+@pytest.mark.parametrize("moves, chosen", [((0.0005, 0.0009), 1e-3), ((0.0009, 0.0005), 3e-4),
+                                           ((0.0009, 0.0009), 1e-4)])
+def test_the_loosest_passing_tolerance_is_chosen(moves, chosen):
+    loose, middle = moves
+    runs = variant_runs(0.040, {"step halved": loose}, reltol=1e-3) + \
+        variant_runs(0.040, {"step halved": middle}, reltol=3e-4) + \
         variant_runs(0.040, {"step halved": 0.0002}, reltol=1e-4)
     by_candidate, found = studies.choose_reltol(runs, "fresh", "aged")
     assert found == chosen
@@ -130,8 +133,8 @@ def test_the_loosest_passing_tolerance_is_chosen(loose_move, chosen):
 
 
 def test_no_passing_tolerance_fails():
-    runs = variant_runs(0.040, {"hold doubled": 0.001}, reltol=1e-3) + \
-        variant_runs(0.040, {"hold doubled": 0.001}, reltol=1e-4)
+    runs = [run for reltol in studies.CANDIDATES
+            for run in variant_runs(0.040, {"hold doubled": 0.001}, reltol=reltol)]
     by_candidate, found = studies.choose_reltol(runs, "fresh", "aged")
     assert found is None
     assert studies.render_deltas(by_candidate, found, runs, "fresh", "aged", "c")[1] == \

@@ -19,7 +19,7 @@ MOVE_PERCENT = 0.5
 DELTA_SHARE = 0.1
 VARIANTS = ("chosen", "step halved", "reltol / 10", "hold doubled")
 # relative tolerances tried for the delta jobs, loosest first; the loosest that passes is chosen
-CANDIDATES = (1e-3, 1e-4)
+CANDIDATES = (1e-3, 3e-4, 1e-4)
 
 
 class StudyError(RuntimeError):
