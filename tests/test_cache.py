@@ -137,6 +137,24 @@ def test_edit_that_keeps_the_modification_time_changes_the_key(tree):
     assert key(tree) != before
 
 
+def test_a_copy_of_the_tree_gives_the_same_key(tree, tmp_path_factory):
+    import shutil
+    copy = tmp_path_factory.mktemp("copy") / "tree"
+    shutil.copytree(tree, copy)
+    assert key(copy) == key(tree)
+    absolute = DECK.replace(".INCLUDE dut.sp", f".INCLUDE {{}}")
+    assert key(tree, absolute.format(tree / "dut.sp")) == key(copy, absolute.format(copy / "dut.sp"))
+
+
+def test_two_files_that_swap_contents_change_the_key(tree):
+    deck = ".include dut.sp\n.include other.sp\n"
+    (tree / "other.sp").write_text(INNER)
+    before = key(tree, deck)
+    (tree / "dut.sp").write_text(INNER)
+    (tree / "other.sp").write_text(DUT)
+    assert key(tree, deck) != before
+
+
 @pytest.mark.parametrize("change", [
     {"deck": DECK.replace("xdut clk", "xdut clK")},
     {"spiceinit": SPICEINIT.replace("=1", "=2")},

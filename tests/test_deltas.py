@@ -370,3 +370,50 @@ def test_a_missing_or_garbled_job_record_fails(tmp_path, edit):
         path.write_text(json.dumps(data))
     with pytest.raises(deltas.DeltaError, match="no job record"):
         deltas.cost(tmp_path, CELL, ["fresh"])
+
+
+# batches of points run apart
+class RecordingPool:
+    payloads = []
+
+    def __init__(self, *args, **kwargs):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def apply_async(self, function, args):
+        payload = args[0]
+        RecordingPool.payloads.append(payload)
+        (arc, places), = payload["where"].items()
+        delay = 2.0 if "auto15y" in payload["corner"]["name"] else 1.0
+
+        class Handle:
+            def get(self):
+                return {arc: [[x, y, {"cell_rise": delay + x}] for x, y in places]}, len(places)
+        return Handle()
+
+
+def test_each_batch_runs_in_workers_of_its_own(tmp_path, monkeypatch):
+    fresh = {"name": "ss_150C_1v60"}
+    aged = {"name": "ss_150C_1v60__auto15y"}
+    for corner in (fresh, aged):
+        folder = tmp_path / "netlists" / corner["name"]
+        folder.mkdir(parents=True)
+        (folder / f"{CELL}.sp").write_text("* netlist\n")
+
+    class Context:
+        Pool = RecordingPool
+    monkeypatch.setattr(multiprocessing, "get_context", lambda method: Context)
+    RecordingPool.payloads = []
+    reference = {ARC: [(0.3, 0.02)]}
+    accuracy = {ARC: [(0.05, 0.1), (0.6, 0.3)]}
+    runs = deltas.direct(CELL, fresh, aged, [reference, accuracy], jobs=2, build=tmp_path)
+    batches = [p["where"] for p in RecordingPool.payloads if p["corner"] is fresh]
+    assert batches == [reference, accuracy]
+    assert len({p["run_dir"] for p in RecordingPool.payloads}) == 4
+    assert [(r["slew_ns"], r["load_pf"]) for r in runs] == [(0.3, 0.02), (0.05, 0.1), (0.6, 0.3)]
+    assert all(r["delta_ns"] == pytest.approx(1.0) for r in runs)

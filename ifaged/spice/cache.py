@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ifaged.spice.deck import file_digest, included_files
+from ifaged.spice.deck import file_digest, included_files, portable_text
 
 
 class CacheError(RuntimeError):
@@ -13,12 +13,15 @@ class CacheError(RuntimeError):
 
 
 def deck_key(deck_text, spiceinit, version, base=None):
+    """key of a loaded deck: its text with each included path replaced by the file's digest,
+    and the contents of every file it pulls in, so that the same deck in another copy of the
+    project finds the same runs"""
     digest = hashlib.sha256()
-    for part in ("deck", deck_text, "spiceinit", spiceinit, "ngspice", version):
+    for part in ("deck", portable_text(deck_text, base), "spiceinit", spiceinit,
+                 "ngspice", version):
         digest.update(part.encode())
         digest.update(b"\0")
     for path in included_files(deck_text, base):
-        digest.update(str(path).encode())
         digest.update(file_digest(path).encode())
     return digest.hexdigest()
 

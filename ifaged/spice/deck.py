@@ -74,21 +74,39 @@ def included_files(deck_text, base=None):
     pending = [(line, Path(base or ".")) for line in deck_text.splitlines()]
     while pending:
         line, directory = pending.pop(0)
-        match = _INCLUDE.match(line) or _LIBRARY.match(line)
-        if not match:
+        path = _included(line, directory)
+        if path is None or path in seen:
             continue
-        name = match.groups()[-1].strip("\"'")
-        path = Path(name) if os.path.isabs(name) else directory / name
-        path = path.resolve()
-        if path in seen:
-            continue
-        if not path.is_file():
-            raise DeckError(f"included file missing: {path}")
         seen.append(path)
         pending.extend((inner, path.parent)
                        for inner in path.read_text(errors="replace").splitlines())
     return seen
 
 
+def _included(line, directory):
+    """the file an include or library line names, or None for another line"""
+    match = _INCLUDE.match(line) or _LIBRARY.match(line)
+    if not match:
+        return None
+    name = match.groups()[-1].strip("\"'")
+    path = (Path(name) if os.path.isabs(name) else directory / name).resolve()
+    if not path.is_file():
+        raise DeckError(f"included file missing: {path}")
+    return path
+
+
 def file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def portable_text(deck_text, base=None):
+    """the deck's own include and library lines name their files by digest"""
+    lines = []
+    for line in deck_text.splitlines():
+        path = _included(line, Path(base or "."))
+        if path is not None:
+            match = _INCLUDE.match(line) or _LIBRARY.match(line)
+            start, end = match.span(len(match.groups()))
+            line = line[:start] + f"sha256:{file_digest(path)}" + line[end:]
+        lines.append(line)
+    return "\n".join(lines)

@@ -114,18 +114,22 @@ def direct_worker(cell, corner, netlist, run_dir, cache_dir, where):
 
 
 def direct(cell, fresh, aged, where, jobs=2, build=BUILD):
-    """direct runs of each corner and arc in a worker process of its own"""
+    """direct runs of each corner, arc and batch of points in a worker process of its own;
+    where is one mapping of arcs to points, or a list of them run apart, so that a batch
+    runs the same decks whatever else is checked beside it"""
+    batches = [where] if isinstance(where, dict) else list(where)
     payloads = []
     for corner in (fresh, aged):
         netlist = (build / "netlists" / corner["name"] / f"{cell}.sp").resolve()
         if not netlist.is_file():
             raise DeltaError(f"{netlist}: netlist missing")
-        for number, arc in enumerate(sorted(where)):
-            run_dir = build / "runs" / "deltas" / corner["name"] / cell / str(number)
-            payloads.append({"cell": cell, "corner": corner, "netlist": str(netlist),
-                             "run_dir": str(run_dir.resolve()),
-                             "cache_dir": str((build / "cache").resolve()),
-                             "where": {arc: where[arc]}})
+        for batch, places in enumerate(batches):
+            for number, arc in enumerate(sorted(places)):
+                run_dir = build / "runs" / "deltas" / corner["name"] / cell / f"{batch}_{number}"
+                payloads.append({"cell": cell, "corner": corner, "netlist": str(netlist),
+                                 "run_dir": str(run_dir.resolve()),
+                                 "cache_dir": str((build / "cache").resolve()),
+                                 "where": {arc: places[arc]}})
     context = multiprocessing.get_context("spawn")
     found = {fresh["name"]: {}, aged["name"]: {}}
     counts = {fresh["name"]: 0, aged["name"]: 0}
@@ -137,7 +141,8 @@ def direct(cell, fresh, aged, where, jobs=2, build=BUILD):
                 runs, transients = handle.get()
             except Exception as error:
                 raise DeltaError(f"{cell} at {name}: direct runs failed: {error}") from None
-            found[name].update(runs)
+            for key, values in runs.items():
+                found[name].setdefault(key, []).extend(values)
             counts[name] += transients
     print(f"deltas: {cell}: {counts[fresh['name']]} fresh and {counts[aged['name']]} aged "
           f"transients run, cached points aside", file=sys.stderr)
@@ -438,7 +443,9 @@ def main(argv=None):
         cell = cells.load(args.cell)["cell"]
         reference = read_reference(args.against) if args.against else None
         fixed = check_points(cell, fresh)
-        where = {arc: list(places) for arc, places in fixed.items()}
+        # the reference points run apart from the accuracy points, so the runs of the
+        # reference alone find them in the cache
+        where = [{arc: list(places) for arc, places in fixed.items()}]
         if args.libs:
             fresh_lib = Path(args.libs) / f"ifaged_hd__{fresh['name']}.lib"
             aged_lib = Path(args.libs) / f"ifaged_hd__{aged['name']}.lib"
@@ -446,8 +453,7 @@ def main(argv=None):
             if set(accuracy) != set(fixed):
                 raise DeltaError(f"{fresh_lib}: arcs {sorted(accuracy)} are not those of "
                                  f"{cell}'s description")
-            for arc, places in accuracy.items():
-                where[arc] += places
+            where.append(accuracy)
         runs = direct(cell, fresh, aged, where, args.jobs)
         every = runs
         fixed_places = [(arc, x, y) for arc, places in fixed.items() for x, y in places]
