@@ -53,7 +53,8 @@ def _job(payload):
     return job.main_worker(**payload)
 
 
-def _payload(cell, corner, start_index=None, histories=None, reltol=None, known=None):
+def _payload(cell, corner, start_index=None, histories=None, reltol=None, known=None,
+             trtol=None):
     return {"cell": cell, "corner": corner,
             "netlist": str((BUILD / "netlists" / corner["name"] / f"{cell}.sp").resolve()),
             "run_dir": str((BUILD / "runs" / corner["name"] / cell).resolve()),
@@ -61,6 +62,7 @@ def _payload(cell, corner, start_index=None, histories=None, reltol=None, known=
             "out_path": str((BUILD / "tables" / corner["name"] / f"{cell}.json").resolve()),
             "start_index": start_index, "histories": histories,
             **({"reltol": reltol} if reltol is not None else {}),
+            **({"trtol": trtol} if trtol is not None else {}),
             **({"known": known} if known is not None else {})}
 
 
@@ -107,7 +109,7 @@ def _characterise_shared(args, fresh, names):
         splits = 0
         for number in range(1, shared.ROUNDS + 1):
             failed = _run([_payload(name, corner, starts, histories, job.DELTA_RELTOL,
-                                    known.get(corner["name"]))
+                                    known.get(corner["name"]), job.DELTA_TRTOL)
                            for corner in (fresh, aged)], args.jobs)
             if failed:
                 raise SystemExit(f"ifaged: {len(failed)} jobs failed: {', '.join(failed)}")

@@ -87,13 +87,13 @@ from ifaged.char import study as studies  # noqa: E402
 ARC = "CLK to Q (rising_edge)"
 
 
-def variant_runs(delta_ns, moves, reltol=1e-4):
+def variant_runs(delta_ns, moves, reltol=1e-4, trtol=0.15):
     """fresh at 2 ns, aged at 2 ns plus the delta, each variant's aged run moved by its move"""
     runs = []
     for variant in studies.VARIANTS:
         move = moves.get(variant, 0.0)
         for corner, value in (("fresh", 2.0), ("aged", 2.0 + delta_ns + move)):
-            runs.append({"variant": variant, "reltol": reltol, "corner": corner,
+            runs.append({"variant": variant, "reltol": reltol, "trtol": trtol, "corner": corner,
                          "transients": 7,
                          "values": {ARC: {"cell_rise": value, "point": [5.0, 0.375376]}}})
     return runs
@@ -117,33 +117,53 @@ def test_a_small_delta_is_held_to_a_tenth_of_a_picosecond():
     assert not rows[0]["passed"]
 
 
-@pytest.mark.parametrize("moves, chosen", [((0.0005, 0.0009), 1e-3), ((0.0009, 0.0005), 3e-4),
-                                           ((0.0009, 0.0009), 1e-4)])
-def test_the_loosest_passing_tolerance_is_chosen(moves, chosen):
-    loose, middle = moves
-    runs = variant_runs(0.040, {"step halved": loose}, reltol=1e-3) + \
-        variant_runs(0.040, {"step halved": middle}, reltol=3e-4) + \
-        variant_runs(0.040, {"step halved": 0.0002}, reltol=1e-4)
-    by_candidate, found = studies.choose_reltol(runs, "fresh", "aged")
-    assert found == chosen
+def candidate_runs(moves):
+    """runs of every candidate, each with its step halved move"""
+    return [run for pair, move in zip(studies.CANDIDATES, moves)
+            for run in variant_runs(0.040, {"step halved": move}, *pair)]
+
+
+def test_candidates_run_loosest_first_by_the_product_of_reltol_and_trtol():
+    products = [reltol * trtol for reltol, trtol in studies.CANDIDATES]
+    assert products == sorted(products, reverse=True) and len(set(products)) == len(products)
+    assert (1e-4, 1.0) in studies.CANDIDATES and (1e-4, 0.15) in studies.CANDIDATES
+
+
+@pytest.mark.parametrize("passing", range(4))
+def test_the_loosest_passing_tolerance_is_chosen(passing):
+    # candidates before the passing one move by past a tenth of the 8 ps bound, later ones pass
+    moves = [0.0009] * passing + [0.0005] * (4 - passing)
+    runs = candidate_runs(moves)
+    by_candidate, found = studies.choose_tolerance(runs, "fresh", "aged")
+    assert found == studies.CANDIDATES[passing]
     text, failed = studies.render_deltas(by_candidate, found, runs, "fresh", "aged",
                                          "sky130_fd_sc_hd__dfrtp_1")
-    from ifaged.char.job import DELTA_RELTOL
-    assert ("DELTA_RELTOL" in failed) == (chosen != DELTA_RELTOL)
+    from ifaged.char.job import DELTA_RELTOL, DELTA_TRTOL
+    assert ("DELTA_RELTOL" in failed) == (found != (DELTA_RELTOL, DELTA_TRTOL))
+    assert f"| {found[0]:g} | {found[1]:g} |" in text
+
+
+def test_a_later_candidate_passing_alone_is_not_chosen_over_an_earlier_one():
+    runs = candidate_runs([0.0009, 0.0005, 0.0009, 0.0005])
+    assert studies.choose_tolerance(runs, "fresh", "aged")[1] == studies.CANDIDATES[1]
 
 
 def test_no_passing_tolerance_fails():
-    runs = [run for reltol in studies.CANDIDATES
-            for run in variant_runs(0.040, {"hold doubled": 0.001}, reltol=reltol)]
-    by_candidate, found = studies.choose_reltol(runs, "fresh", "aged")
+    runs = [run for pair in studies.CANDIDATES
+            for run in variant_runs(0.040, {"hold doubled": 0.001}, *pair)]
+    by_candidate, found = studies.choose_tolerance(runs, "fresh", "aged")
     assert found is None
     assert studies.render_deltas(by_candidate, found, runs, "fresh", "aged", "c")[1] == \
         ["no candidate"]
 
 
 def test_a_missing_candidate_fails():
-    with pytest.raises(StudyError, match="no runs at reltol 0.001"):
-        studies.choose_reltol(variant_runs(0.040, {}), "fresh", "aged")
+    with pytest.raises(StudyError, match="no runs at reltol 0.001, trtol 0.15"):
+        studies.choose_tolerance(variant_runs(0.040, {}), "fresh", "aged")
+    runs = candidate_runs([0.0005] * 4)
+    other = [run for run in runs if run["trtol"] != 1.0]
+    with pytest.raises(StudyError, match="no runs at reltol 0.0001, trtol 1"):
+        studies.choose_tolerance(other, "fresh", "aged")
 
 
 def test_a_missing_variant_run_fails():

@@ -32,12 +32,14 @@ SETTLE_DELAY = 0.05e-12
 # corners passes this share of the least delta bound
 HISTORY_SHARE = 0.1
 DELTA_LEAST = 1e-12
-# largest step: the smaller slew over this divisor, and the simulator's relative tolerance,
-# tighter for the fresh and aged jobs of a shared index and their direct delta runs
-# (reports/step_study.md)
+# largest step: the smaller slew over this divisor, and the simulator's relative tolerance and
+# truncation error factor, their own for the fresh and aged jobs of a shared index and their
+# direct delta runs (reports/step_study.md)
 STEP_DIVISOR = 1
 RELTOL = decks.RELTOL
+TRTOL = decks.TRTOL
 DELTA_RELTOL = 1e-4
+DELTA_TRTOL = 1.0
 # a refined step leaves this margin, as a finer run reads a slightly faster edge
 STEP_MARGIN = 0.9
 # capacitance toggles: settling after each full ramp, the pin current left at the
@@ -110,7 +112,7 @@ def subckt_ports(netlist, cell):
 
 class Job:
     def __init__(self, cell, corner, netlist, run_dir, cache_dir, start_index=None,
-                 histories=None, reltol=RELTOL, known=None):
+                 histories=None, reltol=RELTOL, known=None, trtol=TRTOL):
         self.started = time.time()
         # refinement starts from these index values per arc where given, else the kit's
         self.start_index = start_index or {}
@@ -140,6 +142,7 @@ class Job:
         # histories forced per arc and group, as the shared runner agrees them
         self.forced_histories = histories or {}
         self.reltol = reltol
+        self.trtol = trtol
         # points measured by an earlier round of the same command, by plan, slew and load
         self.known = known or {}
         self.measured = {}
@@ -161,7 +164,8 @@ class Job:
             models=decks.model_lines(self.corner["process"]),
             temperature=self.corner["temperature"], vdd=self.vdd,
             netlist=self.netlist, ports=" ".join(p.lower() for p in ports), cell=self.cell,
-            sources=sources, loads=loads, reltol=decks.tolerance(self.reltol))
+            sources=sources, loads=loads, reltol=decks.tolerance(self.reltol),
+            trtol=f"{self.trtol:g}")
 
     def open(self):
         self.run_dir.mkdir(parents=True, exist_ok=True)
@@ -553,6 +557,7 @@ class Job:
         usage = resource.getrusage(resource.RUSAGE_SELF)
         result = {
             "cell": self.cell, "corner": self.corner["name"], "reltol": self.reltol,
+            "trtol": self.trtol,
             "netlist": str(self.netlist),
             "units": {"time": "1ns", "capacitance": "1pf"},
             "pins": pins, "arcs": arcs,
@@ -626,9 +631,9 @@ def read_points(path):
 
 
 def main_worker(cell, corner, netlist, run_dir, cache_dir, out_path, start_index=None,
-                histories=None, reltol=RELTOL, known=None):
+                histories=None, reltol=RELTOL, known=None, trtol=TRTOL):
     job = Job(cell, corner, netlist, run_dir, cache_dir, start_index, histories, reltol,
-              read_points(known) if known else None)
+              read_points(known) if known else None, trtol)
     result = job.run()
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

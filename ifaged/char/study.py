@@ -18,8 +18,11 @@ MOVE_PERCENT = 0.5
 # and with each tightened in turn: a tightening may move it by this share of its bound
 DELTA_SHARE = 0.1
 VARIANTS = ("chosen", "step halved", "reltol / 10", "hold doubled")
-# relative tolerances tried for the delta jobs, loosest first; the loosest that passes is chosen
-CANDIDATES = (1e-3, 3e-4, 1e-4)
+# relative tolerance and truncation error factor tried for the delta jobs; ngspice's step
+# control holds the truncation error to trtol times a tolerance that grows with reltol, so a
+# candidate is looser by the greater product, and the loosest that passes is chosen
+CANDIDATES = tuple(sorted(((1e-3, 0.15), (3e-4, 0.15), (1e-4, 1.0), (1e-4, 0.15)),
+                          key=lambda pair: (-pair[0] * pair[1], -pair[0])))
 
 
 class StudyError(RuntimeError):
@@ -57,12 +60,12 @@ def run_divisor(cell, corner, netlist, divisor, run_dir, cache_dir):
             "wall_seconds": time.time() - started}
 
 
-def run_variant(cell, corner, netlist, variant, reltol, run_dir, cache_dir):
+def run_variant(cell, corner, netlist, variant, reltol, trtol, run_dir, cache_dir):
     """delay tables of every arc at the slowest corner of its grid, every history, at a
     candidate tolerance with one setting tightened"""
     from ifaged.char import job as jobs
     started = time.time()
-    run = jobs.Job(cell, corner, netlist, run_dir, cache_dir, reltol=reltol)
+    run = jobs.Job(cell, corner, netlist, run_dir, cache_dir, reltol=reltol, trtol=trtol)
     if variant == "step halved":
         run.step_divisor = 2 * jobs.STEP_DIVISOR
     elif variant == "reltol / 10":
@@ -80,7 +83,8 @@ def run_variant(cell, corner, netlist, variant, reltol, run_dir, cache_dir):
         values[jobs.arc_key(arc)] = dict({table: found[table] for table in DELAY_TABLES
                                           if table in found}, point=list(point))
     usage = resource.getrusage(resource.RUSAGE_SELF)
-    return {"variant": variant, "reltol": reltol, "corner": corner["name"], "values": values,
+    return {"variant": variant, "reltol": reltol, "trtol": trtol, "corner": corner["name"],
+            "values": values,
             "transients": run.counts["transients"],
             "core_seconds": usage.ru_utime + usage.ru_stime,
             "wall_seconds": time.time() - started}
@@ -124,16 +128,16 @@ def delta_moves(results, fresh, aged):
     return rows
 
 
-def choose_reltol(results, fresh, aged):
-    """rows of every candidate tolerance and the loosest whose tightenings all pass"""
+def choose_tolerance(results, fresh, aged):
+    """rows of every candidate (reltol, trtol) and the loosest whose tightenings all pass"""
     by_candidate = {}
-    for reltol in CANDIDATES:
-        runs = [r for r in results if r.get("reltol") == reltol]
+    for reltol, trtol in CANDIDATES:
+        runs = [r for r in results if (r.get("reltol"), r.get("trtol")) == (reltol, trtol)]
         if not runs:
-            raise StudyError(f"no runs at reltol {reltol:g}")
-        by_candidate[reltol] = delta_moves(runs, fresh, aged)
-    chosen = next((reltol for reltol in CANDIDATES
-                   if all(row["passed"] for row in by_candidate[reltol])), None)
+            raise StudyError(f"no runs at reltol {reltol:g}, trtol {trtol:g}")
+        by_candidate[(reltol, trtol)] = delta_moves(runs, fresh, aged)
+    chosen = next((pair for pair in CANDIDATES
+                   if all(row["passed"] for row in by_candidate[pair])), None)
     return by_candidate, chosen
 
 
@@ -145,39 +149,48 @@ def render_deltas(by_candidate, chosen, results, fresh, aged, cell):
         f"The direct aged-minus-fresh delay of {cell} ({aged} less {fresh}) was run at the "
         f"slowest corner of each arc's kit grid, in every set-up history, with a step of "
         f"1/{jobs.STEP_DIVISOR} of the smaller slew and set-up steps by the settling rule, at "
-        f"each candidate relative tolerance and with each setting tightened in turn: the step "
-        f"halved, reltol divided by ten, every set-up step doubled. A tightening passes when it "
-        f"moves the delta by less than {DELTA_SHARE:g} of its bound (20% or 1 ps). The "
-        f"loosest candidate whose tightenings all pass is the tolerance of the fresh and aged "
-        f"jobs of a shared index and of the delta check's direct runs. Delays are in ns, the "
-        f"delta, its bound and the moves in ps.",
+        f"each candidate relative tolerance (reltol) and truncation error factor (trtol), and "
+        f"with each setting tightened in turn: the step halved, reltol divided by ten, every "
+        f"set-up step doubled. ngspice holds the truncation error of a step to trtol times a "
+        f"tolerance that grows with reltol, so reltol divided by ten also tightens the step "
+        f"control tenfold, and a candidate is looser by the greater product of the two. A "
+        f"tightening passes when it moves the delta by less than {DELTA_SHARE:g} of its bound "
+        f"(20% or 1 ps). The loosest candidate whose tightenings all pass is the setting of the "
+        f"fresh and aged jobs of a shared index and of the delta check's direct runs. Delays "
+        f"are in ns, the delta, its bound and the moves in ps; core-s are those of the "
+        f"candidate's eight runs.",
         "",
-        "| reltol | arc | table | slew, load | delta | bound | step halved | reltol / 10 "
-        "| hold doubled | passes | transients |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| reltol | trtol | arc | table | slew, load | delta | bound | step halved "
+        "| reltol / 10 | hold doubled | passes | transients | core-s |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for reltol, rows in by_candidate.items():
-        cost = sum(r["transients"] for r in results if r.get("reltol") == reltol)
+    for (reltol, trtol), rows in by_candidate.items():
+        runs = [r for r in results if (r.get("reltol"), r.get("trtol")) == (reltol, trtol)]
+        cost = sum(r["transients"] for r in runs)
+        seconds = sum(r.get("core_seconds", 0.0) for r in runs)
         for number, row in enumerate(rows):
             moves = [f"{1000 * row['moves'][v]:+.3f}" for v in VARIANTS[1:]]
-            lines.append(f"| {reltol:g} | {row['arc']} | {row['table']} | {row['point'][0]:g}, "
+            lines.append(f"| {reltol:g} | {trtol:g} | {row['arc']} | {row['table']} | "
+                         f"{row['point'][0]:g}, "
                          f"{row['point'][1]:g} | {1000 * row['delta']:.3f} | "
                          f"{1000 * row['bound']:.3f} | " + " | ".join(moves)
                          + f" | {'yes' if row['passed'] else 'no'} | "
-                         + (f"{cost} |" if number == 0 else " |"))
+                         + (f"{cost} | {seconds:.0f} |" if number == 0 else " | |"))
     lines.append("")
     failed = []
     if chosen is None:
         lines.append("No candidate passes, so no tolerance serves the delta check.")
         failed.append("no candidate")
-    elif chosen != jobs.DELTA_RELTOL:
-        lines.append(f"The study chooses reltol {chosen:g}, but ifaged/char/job.py uses "
-                     f"DELTA_RELTOL = {jobs.DELTA_RELTOL:g}.")
+    elif chosen != (jobs.DELTA_RELTOL, jobs.DELTA_TRTOL):
+        lines.append(f"The study chooses reltol {chosen[0]:g} and trtol {chosen[1]:g}, but "
+                     f"ifaged/char/job.py uses DELTA_RELTOL = {jobs.DELTA_RELTOL:g} and "
+                     f"DELTA_TRTOL = {jobs.DELTA_TRTOL:g}.")
         failed.append("DELTA_RELTOL")
     else:
-        lines.append(f"The loosest passing candidate is reltol {chosen:g}, which "
-                     f"ifaged/char/job.py uses as DELTA_RELTOL. The value tables of a corner "
-                     f"without an aged partner keep reltol {jobs.RELTOL:g}.")
+        lines.append(f"The loosest passing candidate is reltol {chosen[0]:g} with trtol "
+                     f"{chosen[1]:g}, which ifaged/char/job.py uses as DELTA_RELTOL and "
+                     f"DELTA_TRTOL. The value tables of a corner without an aged partner keep "
+                     f"reltol {jobs.RELTOL:g} and trtol {jobs.TRTOL:g}.")
     lines.append("")
     return "\n".join(lines), failed
 
@@ -303,11 +316,12 @@ def main(argv=None):
             path = (BUILD / "netlists" / name / f"{cell}.sp").resolve()
             if not path.is_file():
                 raise SystemExit(f"ifaged.char.study: {path} missing (make the netlist first)")
-            for reltol in CANDIDATES:
+            for reltol, trtol in CANDIDATES:
                 for variant in VARIANTS:
-                    tag = f"{name}_{reltol:g}_" + variant.replace(" / ", "_").replace(" ", "_")
+                    tag = f"{name}_{reltol:g}_{trtol:g}_" + \
+                        variant.replace(" / ", "_").replace(" ", "_")
                     payloads.append({"cell": cell, "corner": mission, "netlist": str(path),
-                                     "variant": variant, "reltol": reltol,
+                                     "variant": variant, "reltol": reltol, "trtol": trtol,
                                      "run_dir": str(folder / f"runs_{tag}"),
                                      "cache_dir": str(folder / f"cache_{tag}")})
     context = multiprocessing.get_context("spawn")
@@ -319,8 +333,8 @@ def main(argv=None):
     deltas, failed = "", []
     if args.delta:
         variants = [r for r in everything if "variant" in r]
-        by_candidate, reltol = choose_reltol(variants, *args.delta)
-        deltas, failed = render_deltas(by_candidate, reltol, variants, *args.delta, cell)
+        by_candidate, chosen = choose_tolerance(variants, *args.delta)
+        deltas, failed = render_deltas(by_candidate, chosen, variants, *args.delta, cell)
 
     rows, chosen = choose(results)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,

@@ -12,8 +12,9 @@ _INCLUDE = re.compile(r"^\s*\.(include|inc)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNO
 _LIBRARY = re.compile(r"^\s*\.lib\s+(\"[^\"]+\"|'[^']+'|\S+)\s+\S+", re.IGNORECASE)
 
 
-# relative tolerance of a deck unless the caller tightens it
+# relative tolerance and truncation error factor of a deck unless the caller sets them
 RELTOL = 1e-3
+TRTOL = 0.15
 
 
 class DeckError(RuntimeError):
