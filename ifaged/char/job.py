@@ -39,7 +39,7 @@ STEP_DIVISOR = 1
 RELTOL = decks.RELTOL
 TRTOL = decks.TRTOL
 DELTA_RELTOL = 1e-4
-DELTA_TRTOL = 1.0
+DELTA_TRTOL = 0.15
 # a refined step leaves this margin, as a finer run reads a slightly faster edge
 STEP_MARGIN = 0.9
 # capacitance toggles: settling after each full ramp, the pin current left at the
