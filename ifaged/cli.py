@@ -54,7 +54,7 @@ def _job(payload):
 
 
 def _payload(cell, corner, start_index=None, histories=None, reltol=None, known=None,
-             trtol=None):
+             trtol=None, chgtol=None):
     return {"cell": cell, "corner": corner,
             "netlist": str((BUILD / "netlists" / corner["name"] / f"{cell}.sp").resolve()),
             "run_dir": str((BUILD / "runs" / corner["name"] / cell).resolve()),
@@ -63,6 +63,7 @@ def _payload(cell, corner, start_index=None, histories=None, reltol=None, known=
             "start_index": start_index, "histories": histories,
             **({"reltol": reltol} if reltol is not None else {}),
             **({"trtol": trtol} if trtol is not None else {}),
+            **({"chgtol": chgtol} if chgtol is not None else {}),
             **({"known": known} if known is not None else {})}
 
 
@@ -109,7 +110,8 @@ def _characterise_shared(args, fresh, names):
         splits = 0
         for number in range(1, shared.ROUNDS + 1):
             failed = _run([_payload(name, corner, starts, histories, job.DELTA_RELTOL,
-                                    known.get(corner["name"]), job.DELTA_TRTOL)
+                                    known.get(corner["name"]), job.DELTA_TRTOL,
+                                    job.DELTA_CHGTOL)
                            for corner in (fresh, aged)], args.jobs)
             if failed:
                 raise SystemExit(f"ifaged: {len(failed)} jobs failed: {', '.join(failed)}")

@@ -156,7 +156,7 @@ from ifaged import corners
 from ifaged.char import job
 corner = corners.find_corner('ss_150C_1v60', sys.argv[1])
 run = job.Job(sys.argv[2], corner, sys.argv[3], sys.argv[4], sys.argv[5],
-              reltol=job.DELTA_RELTOL, trtol=job.DELTA_TRTOL)
+              reltol=job.DELTA_RELTOL, trtol=job.DELTA_TRTOL, chgtol=job.DELTA_CHGTOL)
 run.open()
 found = {}
 for arc in run.description['arc']:

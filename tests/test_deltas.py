@@ -290,9 +290,10 @@ def test_committed_reference_reads():
 
 # direct runs against a hand difference
 def hand_delay(payload):
-    from ifaged.char.job import DELTA_RELTOL, DELTA_TRTOL, Job
+    from ifaged.char.job import DELTA_CHGTOL, DELTA_RELTOL, DELTA_TRTOL, Job
     job = Job(CELL, payload["corner"], payload["netlist"], payload["run_dir"],
-              payload["cache_dir"], reltol=DELTA_RELTOL, trtol=DELTA_TRTOL)
+              payload["cache_dir"], reltol=DELTA_RELTOL, trtol=DELTA_TRTOL,
+              chgtol=DELTA_CHGTOL)
     job.open()
     arc = next(a for a in job.description["arc"] if a["related_pin"] == "CLK")
     return job.evaluator(arc, every_history=True)(*payload["point"])["cell_rise"]

@@ -21,7 +21,7 @@ def bare_job():
     # a fine rule, so the step bound is easy to reach in the retry tests
     run.step_divisor = 20
     run.cache = jobs.Cache("/nonexistent")
-    run.counts = {"sessions": 1, "transients": 0}
+    run.counts = {"sessions": 1, "transients": 0, "time_points": 0}
     run.start_index = {}
     run.probes = []
     run.hold_factor = 1.0
@@ -267,13 +267,14 @@ def test_a_step_just_inside_the_bound_is_kept():
 
 class FakeSession:
     def __init__(self, out_width=1e-10):
-        self.out_width, self.transients, self.alters = out_width, 0, []
+        self.out_width, self.transients, self.alters, self.runs = out_width, 0, [], []
 
     def checked(self, text):
         self.alters.append(text)
 
     def transient(self, step, stop, max_step, vectors):
         self.transients += 1
+        self.runs.append((stop, max_step))
         times = np.arange(0.0, stop + max_step / 2, max_step)
         return {"time": times, "v(q)": ramp_wave(times, 4e-9, self.out_width, True)}
 
@@ -715,3 +716,16 @@ def test_another_simulator_error_is_not_retried():
     with pytest.raises(jobs.SpiceError, match="singular matrix"):
         run.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
     assert len(run.simulate.steps) == 1
+
+
+def test_time_points_count_the_simulated_steps_and_not_the_hits(tmp_path):
+    first = cached_job(tmp_path)
+    first.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    assert first.counts["time_points"] > 0
+    # by hand: the fake session steps at the largest step from 0 to the stop of each run
+    assert first.counts["time_points"] == sum(
+        len(np.arange(0.0, s + m / 2, m)) for s, m in first.session.runs)
+    first.cache.commit()
+    again = cached_job(tmp_path)
+    again.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    assert again.counts["time_points"] == 0 and again.cache.hits >= 1

@@ -113,7 +113,7 @@ def test_histories_that_differ_rerun_both_on_those_of_both(tmp_path, monkeypatch
 
 def test_later_rounds_get_the_points_of_the_last_one_at_the_pair_tolerance(tmp_path,
                                                                          monkeypatch):
-    from ifaged.char.job import DELTA_RELTOL, DELTA_TRTOL
+    from ifaged.char.job import DELTA_CHGTOL, DELTA_RELTOL, DELTA_TRTOL
     grids = {"ss_150C_1v60": [([0.01, 1.5], [0.001, 0.1])],
              "ss_150C_1v60__auto15y": [([0.01, 0.7, 1.5], [0.001, 0.1])]}
     fake = characterise(tmp_path, monkeypatch, grids)
@@ -121,6 +121,7 @@ def test_later_rounds_get_the_points_of_the_last_one_at_the_pair_tolerance(tmp_p
     assert all("known" not in payload for payload in first)
     assert all(payload["reltol"] == DELTA_RELTOL for payload in first + second)
     assert all(payload["trtol"] == DELTA_TRTOL for payload in first + second)
+    assert all(payload["chgtol"] == DELTA_CHGTOL for payload in first + second)
     for payload in second:
         kept = tmp_path / "build" / "runs" / payload["corner"]["name"] / CELL / "round1.json"
         assert payload["known"] == str(kept.resolve()) and kept.is_file()

@@ -87,14 +87,14 @@ from ifaged.char import study as studies  # noqa: E402
 ARC = "CLK to Q (rising_edge)"
 
 
-def variant_runs(delta_ns, moves, reltol=1e-4, trtol=0.15):
+def variant_runs(delta_ns, moves, reltol=1e-4, trtol=0.15, chgtol=1e-16, points=1000):
     """fresh at 2 ns, aged at 2 ns plus the delta, each variant's aged run moved by its move"""
     runs = []
     for variant in studies.VARIANTS:
         move = moves.get(variant, 0.0)
         for corner, value in (("fresh", 2.0), ("aged", 2.0 + delta_ns + move)):
-            runs.append({"variant": variant, "reltol": reltol, "trtol": trtol, "corner": corner,
-                         "transients": 7,
+            runs.append({"variant": variant, "reltol": reltol, "trtol": trtol, "chgtol": chgtol,
+                         "corner": corner, "transients": 7, "time_points": points,
                          "values": {ARC: {"cell_rise": value, "point": [5.0, 0.375376]}}})
     return runs
 
@@ -117,40 +117,57 @@ def test_a_small_delta_is_held_to_a_tenth_of_a_picosecond():
     assert not rows[0]["passed"]
 
 
-def candidate_runs(moves):
-    """runs of every candidate, each with its step halved move"""
-    return [run for pair, move in zip(studies.CANDIDATES, moves)
-            for run in variant_runs(0.040, {"step halved": move}, *pair)]
+def candidate_runs(moves, points=None):
+    """runs of every candidate, each with its step halved move and its time points"""
+    points = points or [1000] * len(studies.CANDIDATES)
+    return [run for candidate, move, count in zip(studies.CANDIDATES, moves, points)
+            for run in variant_runs(0.040, {"step halved": move}, *candidate, points=count)]
 
 
-def test_candidates_run_loosest_first_by_the_product_of_reltol_and_trtol():
-    products = [reltol * trtol for reltol, trtol in studies.CANDIDATES]
-    assert products == sorted(products, reverse=True) and len(set(products)) == len(products)
-    assert (1e-4, 1.0) in studies.CANDIDATES and (1e-4, 0.15) in studies.CANDIDATES
+def test_candidates_are_distinct_and_hold_the_settings_before_the_study():
+    assert len(set(studies.CANDIDATES)) == len(studies.CANDIDATES)
+    assert (1e-4, 0.15, 1e-16) in studies.CANDIDATES and (1e-4, 0.15, 1e-14) in studies.CANDIDATES
 
 
-@pytest.mark.parametrize("passing", range(4))
-def test_the_loosest_passing_tolerance_is_chosen(passing):
-    # candidates before the passing one move by past a tenth of the 8 ps bound, later ones pass
-    moves = [0.0009] * passing + [0.0005] * (4 - passing)
-    runs = candidate_runs(moves)
+@pytest.mark.parametrize("cheap", range(5))
+def test_the_passing_candidate_with_the_fewest_time_points_is_chosen(cheap):
+    # every candidate passes; the cheap one takes 10 fewer points than the rest
+    points = [5000] * 5
+    points[cheap] = 4990
+    runs = candidate_runs([0.0005] * 5, points)
     by_candidate, found = studies.choose_tolerance(runs, "fresh", "aged")
-    assert found == studies.CANDIDATES[passing]
+    assert found == studies.CANDIDATES[cheap]
     text, failed = studies.render_deltas(by_candidate, found, runs, "fresh", "aged",
                                          "sky130_fd_sc_hd__dfrtp_1")
-    from ifaged.char.job import DELTA_RELTOL, DELTA_TRTOL
-    assert ("DELTA_RELTOL" in failed) == (found != (DELTA_RELTOL, DELTA_TRTOL))
-    assert f"| {found[0]:g} | {found[1]:g} |" in text
+    from ifaged.char.job import DELTA_CHGTOL, DELTA_RELTOL, DELTA_TRTOL
+    assert ("DELTA_RELTOL" in failed) == (found != (DELTA_RELTOL, DELTA_TRTOL, DELTA_CHGTOL))
+    assert "| {:g} | {:g} | {:g} |".format(*found) in text
+    assert "| 9980 |" in text
 
 
-def test_a_later_candidate_passing_alone_is_not_chosen_over_an_earlier_one():
-    runs = candidate_runs([0.0009, 0.0005, 0.0009, 0.0005])
+@pytest.mark.parametrize("order", [(1000, 2000), (2000, 1000)])
+def test_a_cheaper_candidate_that_fails_is_not_chosen(order):
+    # the first two candidates in either cost order, the first failing a tightening
+    points = list(order) + [3000] * 3
+    runs = candidate_runs([0.0009, 0.0005, 0.0005, 0.0005, 0.0005], points)
     assert studies.choose_tolerance(runs, "fresh", "aged")[1] == studies.CANDIDATES[1]
 
 
+def test_a_tie_takes_the_earlier_candidate():
+    runs = candidate_runs([0.0009, 0.0005, 0.0005, 0.0005, 0.0005])
+    assert studies.choose_tolerance(runs, "fresh", "aged")[1] == studies.CANDIDATES[1]
+
+
+def test_a_run_without_its_time_points_fails():
+    runs = candidate_runs([0.0005] * 5)
+    del runs[0]["time_points"]
+    with pytest.raises(StudyError, match="time points"):
+        studies.choose_tolerance(runs, "fresh", "aged")
+
+
 def test_no_passing_tolerance_fails():
-    runs = [run for pair in studies.CANDIDATES
-            for run in variant_runs(0.040, {"hold doubled": 0.001}, *pair)]
+    runs = [run for candidate in studies.CANDIDATES
+            for run in variant_runs(0.040, {"hold doubled": 0.001}, *candidate)]
     by_candidate, found = studies.choose_tolerance(runs, "fresh", "aged")
     assert found is None
     assert studies.render_deltas(by_candidate, found, runs, "fresh", "aged", "c")[1] == \
@@ -158,11 +175,11 @@ def test_no_passing_tolerance_fails():
 
 
 def test_a_missing_candidate_fails():
-    with pytest.raises(StudyError, match="no runs at reltol 0.001, trtol 0.15"):
+    with pytest.raises(StudyError, match="no runs at reltol 0.001, trtol 0.15, chgtol 1e-16"):
         studies.choose_tolerance(variant_runs(0.040, {}), "fresh", "aged")
-    runs = candidate_runs([0.0005] * 4)
-    other = [run for run in runs if run["trtol"] != 1.0]
-    with pytest.raises(StudyError, match="no runs at reltol 0.0001, trtol 1"):
+    runs = candidate_runs([0.0005] * 5)
+    other = [run for run in runs if run["chgtol"] != 1e-14]
+    with pytest.raises(StudyError, match="no runs at reltol 0.0001, trtol 0.15, chgtol 1e-14"):
         studies.choose_tolerance(other, "fresh", "aged")
 
 

@@ -32,14 +32,16 @@ SETTLE_DELAY = 0.05e-12
 # corners passes this share of the least delta bound
 HISTORY_SHARE = 0.1
 DELTA_LEAST = 1e-12
-# largest step: the smaller slew over this divisor, and the simulator's relative tolerance and
-# truncation error factor, their own for the fresh and aged jobs of a shared index and their
-# direct delta runs (reports/step_study.md)
+# largest step: the smaller slew over this divisor, and the simulator's relative tolerance,
+# truncation error factor and least charge tolerance, their own for the fresh and aged jobs of
+# a shared index and their direct delta runs (reports/step_study.md)
 STEP_DIVISOR = 1
 RELTOL = decks.RELTOL
 TRTOL = decks.TRTOL
+CHGTOL = decks.CHGTOL
 DELTA_RELTOL = 1e-4
 DELTA_TRTOL = 0.15
+DELTA_CHGTOL = 1e-16
 # a refined step leaves this margin, as a finer run reads a slightly faster edge
 STEP_MARGIN = 0.9
 # capacitance toggles: settling after each full ramp, the pin current left at the
@@ -112,7 +114,7 @@ def subckt_ports(netlist, cell):
 
 class Job:
     def __init__(self, cell, corner, netlist, run_dir, cache_dir, start_index=None,
-                 histories=None, reltol=RELTOL, known=None, trtol=TRTOL):
+                 histories=None, reltol=RELTOL, known=None, trtol=TRTOL, chgtol=CHGTOL):
         self.started = time.time()
         # refinement starts from these index values per arc where given, else the kit's
         self.start_index = start_index or {}
@@ -130,8 +132,8 @@ class Job:
         self.derate = float(self.header.slew_derate_from_library)
         self.run_dir = Path(run_dir)
         self.cache = Cache(cache_dir)
-        self.counts = {"sessions": 0, "transients": 0, "setup_reruns": 0, "settle_reruns": 0,
-                       "tail_reruns": 0, "step_reruns": 0}
+        self.counts = {"sessions": 0, "transients": 0, "time_points": 0, "setup_reruns": 0,
+                       "settle_reruns": 0, "tail_reruns": 0, "step_reruns": 0}
         self.inputs = sorted(n for n, p in self.description["pins"].items()
                              if p["direction"] == "input")
         self.outputs = sorted(n for n, p in self.description["pins"].items()
@@ -143,6 +145,7 @@ class Job:
         self.forced_histories = histories or {}
         self.reltol = reltol
         self.trtol = trtol
+        self.chgtol = chgtol
         # points measured by an earlier round of the same command, by plan, slew and load
         self.known = known or {}
         self.measured = {}
@@ -165,7 +168,7 @@ class Job:
             temperature=self.corner["temperature"], vdd=self.vdd,
             netlist=self.netlist, ports=" ".join(p.lower() for p in ports), cell=self.cell,
             sources=sources, loads=loads, reltol=decks.tolerance(self.reltol),
-            trtol=f"{self.trtol:g}")
+            trtol=f"{self.trtol:g}", chgtol=f"{self.chgtol:g}")
 
     def open(self):
         self.run_dir.mkdir(parents=True, exist_ok=True)
@@ -226,6 +229,7 @@ class Job:
         self.counts["transients"] += 1
         data = self.session.transient(step / 10, stop, step,
                                       list(vectors) + [f"v(xdut.{net})" for net in nets])
+        self.counts["time_points"] += len(data["time"])
         for net in nets:
             wave = data.pop(f"v(xdut.{net})")
             data[f"level:{net}"] = np.append(np.interp(times, data["time"], wave), wave[-1])
@@ -557,7 +561,7 @@ class Job:
         usage = resource.getrusage(resource.RUSAGE_SELF)
         result = {
             "cell": self.cell, "corner": self.corner["name"], "reltol": self.reltol,
-            "trtol": self.trtol,
+            "trtol": self.trtol, "chgtol": self.chgtol,
             "netlist": str(self.netlist),
             "units": {"time": "1ns", "capacitance": "1pf"},
             "pins": pins, "arcs": arcs,
@@ -631,9 +635,9 @@ def read_points(path):
 
 
 def main_worker(cell, corner, netlist, run_dir, cache_dir, out_path, start_index=None,
-                histories=None, reltol=RELTOL, known=None, trtol=TRTOL):
+                histories=None, reltol=RELTOL, known=None, trtol=TRTOL, chgtol=CHGTOL):
     job = Job(cell, corner, netlist, run_dir, cache_dir, start_index, histories, reltol,
-              read_points(known) if known else None, trtol)
+              read_points(known) if known else None, trtol, chgtol)
     result = job.run()
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

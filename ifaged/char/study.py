@@ -18,11 +18,11 @@ MOVE_PERCENT = 0.5
 # and with each tightened in turn: a tightening may move it by this share of its bound
 DELTA_SHARE = 0.1
 VARIANTS = ("chosen", "step halved", "reltol / 10", "hold doubled")
-# relative tolerance and truncation error factor tried for the delta jobs; ngspice's step
-# control holds the truncation error to trtol times a tolerance that grows with reltol, so a
-# candidate is looser by the greater product, and the loosest that passes is chosen
-CANDIDATES = tuple(sorted(((1e-3, 0.15), (3e-4, 0.15), (1e-4, 1.0), (1e-4, 0.15)),
-                          key=lambda pair: (-pair[0] * pair[1], -pair[0])))
+# relative tolerance, truncation error factor and least charge tolerance (C) tried for the
+# delta jobs; of those whose tightenings all pass, the one whose runs take the fewest time
+# points is chosen
+CANDIDATES = ((1e-3, 0.15, 1e-16), (3e-4, 0.15, 1e-16), (1e-4, 1.0, 1e-16),
+              (1e-4, 0.15, 1e-14), (1e-4, 0.15, 1e-16))
 
 
 class StudyError(RuntimeError):
@@ -60,12 +60,13 @@ def run_divisor(cell, corner, netlist, divisor, run_dir, cache_dir):
             "wall_seconds": time.time() - started}
 
 
-def run_variant(cell, corner, netlist, variant, reltol, trtol, run_dir, cache_dir):
+def run_variant(cell, corner, netlist, variant, reltol, trtol, chgtol, run_dir, cache_dir):
     """delay tables of every arc at the slowest corner of its grid, every history, at a
     candidate tolerance with one setting tightened"""
     from ifaged.char import job as jobs
     started = time.time()
-    run = jobs.Job(cell, corner, netlist, run_dir, cache_dir, reltol=reltol, trtol=trtol)
+    run = jobs.Job(cell, corner, netlist, run_dir, cache_dir, reltol=reltol, trtol=trtol,
+                   chgtol=chgtol)
     if variant == "step halved":
         run.step_divisor = 2 * jobs.STEP_DIVISOR
     elif variant == "reltol / 10":
@@ -83,9 +84,9 @@ def run_variant(cell, corner, netlist, variant, reltol, trtol, run_dir, cache_di
         values[jobs.arc_key(arc)] = dict({table: found[table] for table in DELAY_TABLES
                                           if table in found}, point=list(point))
     usage = resource.getrusage(resource.RUSAGE_SELF)
-    return {"variant": variant, "reltol": reltol, "trtol": trtol, "corner": corner["name"],
-            "values": values,
-            "transients": run.counts["transients"],
+    return {"variant": variant, "reltol": reltol, "trtol": trtol, "chgtol": chgtol,
+            "corner": corner["name"], "values": values,
+            "transients": run.counts["transients"], "time_points": run.counts["time_points"],
             "core_seconds": usage.ru_utime + usage.ru_stime,
             "wall_seconds": time.time() - started}
 
@@ -128,16 +129,32 @@ def delta_moves(results, fresh, aged):
     return rows
 
 
+def candidate_runs(results, candidate):
+    return [r for r in results
+            if (r.get("reltol"), r.get("trtol"), r.get("chgtol")) == tuple(candidate)]
+
+
+def time_points(runs):
+    """time points of a candidate's runs at its own settings, the cost it would bring"""
+    chosen = [r for r in runs if r["variant"] == "chosen"]
+    try:
+        return sum(int(r["time_points"]) for r in chosen)
+    except (KeyError, TypeError, ValueError):
+        raise StudyError("a chosen run has no count of time points") from None
+
+
 def choose_tolerance(results, fresh, aged):
-    """rows of every candidate (reltol, trtol) and the loosest whose tightenings all pass"""
+    """rows of every candidate (reltol, trtol, chgtol), and of those whose tightenings all
+    pass the one whose runs take the fewest time points, the earlier in CANDIDATES on a tie"""
     by_candidate = {}
-    for reltol, trtol in CANDIDATES:
-        runs = [r for r in results if (r.get("reltol"), r.get("trtol")) == (reltol, trtol)]
+    for candidate in CANDIDATES:
+        runs = candidate_runs(results, candidate)
         if not runs:
-            raise StudyError(f"no runs at reltol {reltol:g}, trtol {trtol:g}")
-        by_candidate[(reltol, trtol)] = delta_moves(runs, fresh, aged)
-    chosen = next((pair for pair in CANDIDATES
-                   if all(row["passed"] for row in by_candidate[pair])), None)
+            raise StudyError("no runs at reltol {:g}, trtol {:g}, chgtol {:g}".format(*candidate))
+        by_candidate[candidate] = delta_moves(runs, fresh, aged)
+    passing = [candidate for candidate in CANDIDATES
+               if all(row["passed"] for row in by_candidate[candidate])]
+    chosen = min(passing, key=lambda c: time_points(candidate_runs(results, c)), default=None)
     return by_candidate, chosen
 
 
@@ -149,48 +166,55 @@ def render_deltas(by_candidate, chosen, results, fresh, aged, cell):
         f"The direct aged-minus-fresh delay of {cell} ({aged} less {fresh}) was run at the "
         f"slowest corner of each arc's kit grid, in every set-up history, with a step of "
         f"1/{jobs.STEP_DIVISOR} of the smaller slew and set-up steps by the settling rule, at "
-        f"each candidate relative tolerance (reltol) and truncation error factor (trtol), and "
-        f"with each setting tightened in turn: the step halved, reltol divided by ten, every "
-        f"set-up step doubled. ngspice holds the truncation error of a step to trtol times a "
-        f"tolerance that grows with reltol, so reltol divided by ten also tightens the step "
-        f"control tenfold, and a candidate is looser by the greater product of the two. A "
-        f"tightening passes when it moves the delta by less than {DELTA_SHARE:g} of its bound "
-        f"(20% or 1 ps). The loosest candidate whose tightenings all pass is the setting of the "
-        f"fresh and aged jobs of a shared index and of the delta check's direct runs. Delays "
-        f"are in ns, the delta, its bound and the moves in ps; core-s are those of the "
-        f"candidate's eight runs.",
+        f"each candidate setting of the relative tolerance (reltol), the truncation error "
+        f"factor (trtol) and the least charge tolerance (chgtol, C), and with each setting "
+        f"tightened in turn: the step halved, reltol divided by ten, every set-up step doubled. "
+        f"ngspice holds the truncation error of a step to trtol times reltol times the greater "
+        f"of a charge and chgtol, so reltol divided by ten tightens the step control tenfold as "
+        f"well as the Newton tolerance. A tightening passes when it moves the delta by less "
+        f"than {DELTA_SHARE:g} of its bound (20% or 1 ps). Of the candidates whose tightenings "
+        f"all pass, the one whose runs at its own settings take the fewest time points is the "
+        f"setting of the fresh and aged jobs of a shared index and of the delta check's direct "
+        f"runs. Delays are in ns, the delta, its bound and the moves in ps; time points are "
+        f"those of the candidate's fresh and aged runs at its own settings, core-s those of its "
+        f"eight runs.",
         "",
-        "| reltol | trtol | arc | table | slew, load | delta | bound | step halved "
-        "| reltol / 10 | hold doubled | passes | transients | core-s |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| reltol | trtol | chgtol | arc | table | slew, load | delta | bound | step halved "
+        "| reltol / 10 | hold doubled | passes | transients | time points | core-s |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for (reltol, trtol), rows in by_candidate.items():
-        runs = [r for r in results if (r.get("reltol"), r.get("trtol")) == (reltol, trtol)]
+    for candidate, rows in by_candidate.items():
+        reltol, trtol, chgtol = candidate
+        runs = candidate_runs(results, candidate)
         cost = sum(r["transients"] for r in runs)
+        points = time_points(runs)
         seconds = sum(r.get("core_seconds", 0.0) for r in runs)
         for number, row in enumerate(rows):
             moves = [f"{1000 * row['moves'][v]:+.3f}" for v in VARIANTS[1:]]
-            lines.append(f"| {reltol:g} | {trtol:g} | {row['arc']} | {row['table']} | "
-                         f"{row['point'][0]:g}, "
+            lines.append(f"| {reltol:g} | {trtol:g} | {chgtol:g} | {row['arc']} | "
+                         f"{row['table']} | {row['point'][0]:g}, "
                          f"{row['point'][1]:g} | {1000 * row['delta']:.3f} | "
                          f"{1000 * row['bound']:.3f} | " + " | ".join(moves)
                          + f" | {'yes' if row['passed'] else 'no'} | "
-                         + (f"{cost} | {seconds:.0f} |" if number == 0 else " | |"))
+                         + (f"{cost} | {points} | {seconds:.0f} |" if number == 0
+                            else " | | |"))
     lines.append("")
     failed = []
     if chosen is None:
         lines.append("No candidate passes, so no tolerance serves the delta check.")
         failed.append("no candidate")
-    elif chosen != (jobs.DELTA_RELTOL, jobs.DELTA_TRTOL):
-        lines.append(f"The study chooses reltol {chosen[0]:g} and trtol {chosen[1]:g}, but "
-                     f"ifaged/char/job.py uses DELTA_RELTOL = {jobs.DELTA_RELTOL:g} and "
-                     f"DELTA_TRTOL = {jobs.DELTA_TRTOL:g}.")
+    elif chosen != (jobs.DELTA_RELTOL, jobs.DELTA_TRTOL, jobs.DELTA_CHGTOL):
+        lines.append("The study chooses reltol {:g}, trtol {:g} and chgtol {:g}, but "
+                     "ifaged/char/job.py uses DELTA_RELTOL = {:g}, DELTA_TRTOL = {:g} and "
+                     "DELTA_CHGTOL = {:g}.".format(*chosen, jobs.DELTA_RELTOL, jobs.DELTA_TRTOL,
+                                                   jobs.DELTA_CHGTOL))
         failed.append("DELTA_RELTOL")
     else:
-        lines.append(f"The loosest passing candidate is reltol {chosen[0]:g} with trtol "
-                     f"{chosen[1]:g}, which ifaged/char/job.py uses as DELTA_RELTOL and "
-                     f"DELTA_TRTOL. The value tables of a corner without an aged partner keep "
-                     f"reltol {jobs.RELTOL:g} and trtol {jobs.TRTOL:g}.")
+        lines.append("The passing candidate with the fewest time points is reltol {:g}, trtol "
+                     "{:g} and chgtol {:g}, which ifaged/char/job.py uses as DELTA_RELTOL, "
+                     "DELTA_TRTOL and DELTA_CHGTOL. The value tables of a corner without an "
+                     "aged partner keep reltol {:g}, trtol {:g} and chgtol {:g}.".format(
+                         *chosen, jobs.RELTOL, jobs.TRTOL, jobs.CHGTOL))
     lines.append("")
     return "\n".join(lines), failed
 
@@ -316,12 +340,13 @@ def main(argv=None):
             path = (BUILD / "netlists" / name / f"{cell}.sp").resolve()
             if not path.is_file():
                 raise SystemExit(f"ifaged.char.study: {path} missing (make the netlist first)")
-            for reltol, trtol in CANDIDATES:
+            for reltol, trtol, chgtol in CANDIDATES:
                 for variant in VARIANTS:
-                    tag = f"{name}_{reltol:g}_{trtol:g}_" + \
+                    tag = f"{name}_{reltol:g}_{trtol:g}_{chgtol:g}_" + \
                         variant.replace(" / ", "_").replace(" ", "_")
                     payloads.append({"cell": cell, "corner": mission, "netlist": str(path),
                                      "variant": variant, "reltol": reltol, "trtol": trtol,
+                                     "chgtol": chgtol,
                                      "run_dir": str(folder / f"runs_{tag}"),
                                      "cache_dir": str(folder / f"cache_{tag}")})
     context = multiprocessing.get_context("spawn")

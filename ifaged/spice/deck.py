@@ -12,9 +12,11 @@ _INCLUDE = re.compile(r"^\s*\.(include|inc)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNO
 _LIBRARY = re.compile(r"^\s*\.lib\s+(\"[^\"]+\"|'[^']+'|\S+)\s+\S+", re.IGNORECASE)
 
 
-# relative tolerance and truncation error factor of a deck unless the caller sets them
+# relative tolerance, truncation error factor and least charge tolerance (C) of a deck unless
+# the caller sets them
 RELTOL = 1e-3
 TRTOL = 0.15
+CHGTOL = 1e-16
 
 
 class DeckError(RuntimeError):

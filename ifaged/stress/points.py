@@ -120,7 +120,8 @@ def operating_points(description, netlist_path, combinations, supply, temperatur
         temperature=temperature, vdd=supply, netlist=netlist.path.resolve(),
         ports=" ".join(port.lower() for port in netlist.ports), cell=cell,
         sources="\n".join(f"v{name.lower()} {name.lower()} 0 pwl(0 0 1 0)" for name in inputs),
-        loads="", reltol=decks.tolerance(decks.RELTOL), trtol=f"{decks.TRTOL:g}")
+        loads="", reltol=decks.tolerance(decks.RELTOL), trtol=f"{decks.TRTOL:g}",
+        chgtol=f"{decks.CHGTOL:g}")
     (run_dir / "points.sp").write_text(text)
     session = Session()
     session.load(text)

@@ -98,8 +98,9 @@ def sense(table):
 def direct_worker(cell, corner, netlist, run_dir, cache_dir, where):
     """delay of every delay table of the arcs in where at their points, in ns, in every set-up
     history at the delta settings of a shared index"""
-    from ifaged.char.job import DELTA_RELTOL, DELTA_TRTOL, Job, arc_key
-    job = Job(cell, corner, netlist, run_dir, cache_dir, reltol=DELTA_RELTOL, trtol=DELTA_TRTOL)
+    from ifaged.char.job import DELTA_CHGTOL, DELTA_RELTOL, DELTA_TRTOL, Job, arc_key
+    job = Job(cell, corner, netlist, run_dir, cache_dir, reltol=DELTA_RELTOL, trtol=DELTA_TRTOL,
+              chgtol=DELTA_CHGTOL)
     job.open()
     found = {}
     for arc in job.description.get("arc", []):

@@ -16,5 +16,5 @@ vvpb vpb 0 {vdd}
 vvpwr vpwr 0 {vdd}
 {sources}
 {loads}
-.option noinit klu method=gear reltol={reltol} chgtol=1e-16 trtol={trtol} abstol=1.8e-09
+.option noinit klu method=gear reltol={reltol} chgtol={chgtol} trtol={trtol} abstol=1.8e-09
 .end
