@@ -67,22 +67,53 @@ def _payload(cell, corner, start_index=None, histories=None, reltol=None, known=
             **({"known": known} if known is not None else {})}
 
 
+def _split(payload):
+    """the payloads of a job's parts, each with a run folder and result of its own"""
+    from ifaged.char import job
+    out = []
+    for part in job.parts(cells.load(payload["cell"])):
+        run_dir = Path(payload["run_dir"]) / part["name"]
+        out_path = run_dir / "result.json"
+        out.append(dict(payload, part=part, run_dir=str(run_dir), out_path=str(out_path)))
+    return out
+
+
 def _run(payloads, jobs):
-    """every job in its own worker process; the names of those that failed"""
+    """the parts of every job, each in its own worker process, merged into the job's result;
+    the names of the jobs that failed"""
+    from ifaged.char import job
     context = multiprocessing.get_context("spawn")
     failed = []
-    with context.Pool(processes=max(1, min(jobs, len(payloads))), maxtasksperchild=1) as pool:
-        pending = [(p, pool.apply_async(_job, (p,))) for p in payloads]
-        for payload, handle in pending:
+    split = [(payload, _split(payload)) for payload in payloads]
+    count = sum(len(parts) for _, parts in split)
+    with context.Pool(processes=max(1, min(jobs, count)), maxtasksperchild=1) as pool:
+        pending = [(payload, [(part, pool.apply_async(_job, (part,))) for part in parts])
+                   for payload, parts in split]
+        for payload, handles in pending:
             label = f"{payload['cell']} at {payload['corner']['name']}"
-            try:
-                summary = handle.get()
-            except Exception as error:
+            broken = False
+            for part, handle in handles:
+                try:
+                    handle.get()
+                except Exception as error:
+                    broken = True
+                    print(f"ifaged: {label}, {part['part']['name']} failed: {error}",
+                          file=sys.stderr)
+            if broken:
                 failed.append(label)
-                print(f"ifaged: {label} failed: {error}", file=sys.stderr)
                 continue
+            try:
+                results = [json.loads(Path(part["out_path"]).read_text()) for part, _ in handles]
+                merged = job.merge(results, cells.load(payload["cell"]))
+            except (OSError, ValueError, job.JobError) as error:
+                failed.append(label)
+                print(f"ifaged: {label}: the parts do not merge: {error}", file=sys.stderr)
+                continue
+            out_path = Path(payload["out_path"])
+            out_path.parent.mkdir(parents=True, exist_ok=True)
+            out_path.write_text(json.dumps(merged, indent=1))
             print(f"{payload['corner']['name']} {payload['cell']}: "
-                  + ", ".join(f"{k} {v}" for k, v in summary.items()), file=sys.stderr)
+                  + ", ".join(f"{k} {v}" for k, v in merged["summary"].items()), file=sys.stderr)
     return failed
 
 

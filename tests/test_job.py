@@ -729,3 +729,70 @@ def test_time_points_count_the_simulated_steps_and_not_the_hits(tmp_path):
     again = cached_job(tmp_path)
     again.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
     assert again.counts["time_points"] == 0 and again.cache.hits >= 1
+
+
+# parts of a job
+def part_result(arcs, pins=None, points=None, wall=10.0, transients=5, reltol=1e-4):
+    return {"cell": "sky130_fd_sc_hd__dfrtp_1", "corner": "ss_150C_1v60", "reltol": reltol,
+            "trtol": 0.15, "chgtol": 1e-16, "netlist": "n.sp", "units": {"time": "1ns"},
+            "pins": pins or {}, "arcs": arcs, "points": points or [],
+            "summary": {"sessions": 1, "transients": transients, "core_seconds": 2.5,
+                        "wall_seconds": wall}}
+
+
+def arc_entry(related, timing_type, pin="Q"):
+    return {"pin": pin, "related_pin": related, "timing_type": timing_type}
+
+
+DFRTP = {"cell": "sky130_fd_sc_hd__dfrtp_1",
+         "arc": [arc_entry("CLK", "rising_edge"), arc_entry("RESET_B", "clear")]}
+
+
+def test_a_job_has_a_part_for_each_arc_and_one_for_the_pins():
+    found = jobs.parts(DFRTP)
+    assert [p["arcs"] for p in found] == [[0], [1], []]
+    assert [p["pins"] for p in found] == [False, False, True]
+    assert len({p["name"] for p in found}) == 3
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_parts_merge_in_the_description_order_whatever_order_they_come(order):
+    parts = [part_result([arc_entry("CLK", "rising_edge")], points=[["b", 2.0]], wall=30.0),
+             part_result([arc_entry("RESET_B", "clear")], points=[["a", 1.0]], wall=50.0,
+                         transients=7),
+             part_result([], pins={"CLK": {"rise_capacitance": 0.002}}, wall=20.0)]
+    merged = jobs.merge([parts[k] for k in order], DFRTP)
+    assert [a["related_pin"] for a in merged["arcs"]] == ["CLK", "RESET_B"]
+    assert merged["pins"] == {"CLK": {"rise_capacitance": 0.002}}
+    assert merged["points"] == [["a", 1.0], ["b", 2.0]]
+    assert merged["summary"]["transients"] == 17
+    assert merged["summary"]["core_seconds"] == pytest.approx(7.5)
+    assert merged["summary"]["wall_seconds"] == 50.0
+    assert merged["summary"]["parts"] == 3
+
+
+def test_parts_that_miss_or_repeat_an_arc_or_a_pin_fail():
+    clock = part_result([arc_entry("CLK", "rising_edge")])
+    clear = part_result([arc_entry("RESET_B", "clear")], pins={"D": {}})
+    with pytest.raises(jobs.JobError, match="description has"):
+        jobs.merge([clock], DFRTP)
+    with pytest.raises(jobs.JobError, match="description has"):
+        jobs.merge([clock, clock, clear], DFRTP)
+    with pytest.raises(jobs.JobError, match="capacitance of"):
+        jobs.merge([clock, clear, part_result([], pins={"D": {}})], DFRTP)
+    with pytest.raises(jobs.JobError, match="no parts"):
+        jobs.merge([], DFRTP)
+
+
+def test_parts_run_at_different_tolerances_do_not_merge():
+    clock = part_result([arc_entry("CLK", "rising_edge")])
+    clear = part_result([arc_entry("RESET_B", "clear")], reltol=1e-3)
+    with pytest.raises(jobs.JobError, match="differ in reltol"):
+        jobs.merge([clock, clear], DFRTP)
+
+
+def test_a_part_past_the_cell_arcs_fails_before_any_run():
+    run = bare_job()
+    run.cell = DESCRIPTION["cell"]
+    with pytest.raises(jobs.JobError, match="asks for arcs"):
+        run.run({"name": "arc9", "arcs": [9], "pins": False})

@@ -550,11 +550,19 @@ class Job:
             raise CurrentUnsettled(f"{pin} current is {left:.3g} A at the end of its "
                            f"{(stop - start) * 1e12:.0f} ps window, against a peak of {peak:.3g} A")
 
-    def run(self):
+    def run(self, part=None):
+        """the tables of every arc and the pin capacitances, or of one part: the arcs of the
+        given numbers, and the pins where asked"""
+        every = self.description.get("arc", [])
+        numbers = range(len(every)) if part is None else part["arcs"]
+        if any(not 0 <= number < len(every) for number in numbers):
+            raise JobError(f"{self.cell}: the part asks for arcs {list(numbers)}, the cell has "
+                           f"{len(every)}")
         self.open()
         try:
-            arcs = [self.arc_tables(arc) for arc in self.description.get("arc", [])]
-            pins = {pin: self.capacitance(pin) for pin in self.inputs}
+            arcs = [self.arc_tables(every[number]) for number in numbers]
+            pins = {pin: self.capacitance(pin) for pin in self.inputs} \
+                if part is None or part["pins"] else {}
         except Exception:
             self.cache.discard()
             raise
@@ -634,11 +642,54 @@ def read_points(path):
         raise JobError(f"{path}: no readable points of an earlier round ({error})") from None
 
 
+def parts(description):
+    """one part of a job for each arc and one for the pin capacitances, each run in a worker
+    process of its own so that the arcs of one cell share the cores"""
+    count = len(description.get("arc", []))
+    return [{"name": f"arc{number}", "arcs": [number], "pins": False}
+            for number in range(count)] + [{"name": "pins", "arcs": [], "pins": True}]
+
+
+def merge(results, description):
+    """the job result of a cell from the results of its parts"""
+    if not results:
+        raise JobError(f"{description['cell']}: no parts to merge")
+    first = results[0]
+    for result in results[1:]:
+        for key in ("cell", "corner", "reltol", "trtol", "chgtol", "netlist", "units"):
+            if result.get(key) != first.get(key):
+                raise JobError(f"{first.get('cell')}: parts differ in {key}")
+    arcs = [arc for result in results for arc in result["arcs"]]
+    order = [arc_key(arc) for arc in description.get("arc", [])]
+    found = sorted(arc_key(arc) for arc in arcs)
+    if found != sorted(order):
+        raise JobError(f"{first['cell']}: parts give arcs {found}, the description has "
+                       f"{sorted(order)}")
+    arcs.sort(key=lambda arc: order.index(arc_key(arc)))
+    pins = {}
+    for result in results:
+        if set(pins) & set(result["pins"]):
+            raise JobError(f"{first['cell']}: two parts give the capacitance of "
+                           f"{sorted(set(pins) & set(result['pins']))}")
+        pins.update(result["pins"])
+    summary = {}
+    for result in results:
+        for key, value in result["summary"].items():
+            if key == "wall_seconds":
+                summary[key] = max(summary.get(key, 0.0), value)
+            else:
+                summary[key] = round(summary.get(key, 0) + value, 2)
+    summary["parts"] = len(results)
+    points = sorted(point for result in results for point in result["points"])
+    return dict(first, pins=pins, arcs=arcs, points=points, summary=summary)
+
+
 def main_worker(cell, corner, netlist, run_dir, cache_dir, out_path, start_index=None,
-                histories=None, reltol=RELTOL, known=None, trtol=TRTOL, chgtol=CHGTOL):
+                histories=None, reltol=RELTOL, known=None, trtol=TRTOL, chgtol=CHGTOL,
+                part=None):
     job = Job(cell, corner, netlist, run_dir, cache_dir, start_index, histories, reltol,
               read_points(known) if known else None, trtol, chgtol)
-    result = job.run()
+    result = job.run(part)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(json.dumps(result, indent=1))
