@@ -85,6 +85,10 @@ def _run(payloads, jobs):
     context = multiprocessing.get_context("spawn")
     failed = []
     split = [(payload, _split(payload)) for payload in payloads]
+    # a result left by an earlier command is never merged
+    for _, parts in split:
+        for part in parts:
+            Path(part["out_path"]).unlink(missing_ok=True)
     count = sum(len(parts) for _, parts in split)
     with context.Pool(processes=max(1, min(jobs, count)), maxtasksperchild=1) as pool:
         pending = [(payload, [(part, pool.apply_async(_job, (part,))) for part in parts])

@@ -268,6 +268,10 @@ def test_a_step_just_inside_the_bound_is_kept():
 class FakeSession:
     def __init__(self, out_width=1e-10):
         self.out_width, self.transients, self.alters, self.runs = out_width, 0, [], []
+        self.loads = 0
+
+    def load(self, deck):
+        self.loads += 1
 
     def checked(self, text):
         self.alters.append(text)
@@ -732,10 +736,10 @@ def test_time_points_count_the_simulated_steps_and_not_the_hits(tmp_path):
 
 
 # parts of a job
-def part_result(arcs, pins=None, points=None, wall=10.0, transients=5, reltol=1e-4):
-    return {"cell": "sky130_fd_sc_hd__dfrtp_1", "corner": "ss_150C_1v60", "reltol": reltol,
-            "trtol": 0.15, "chgtol": 1e-16, "netlist": "n.sp", "units": {"time": "1ns"},
-            "pins": pins or {}, "arcs": arcs, "points": points or [],
+def part_result(arcs, pins=None, points=None, start=100.0, wall=10.0, transients=5, reltol=1e-4):
+    return {"started_at": start, "cell": "sky130_fd_sc_hd__dfrtp_1", "corner": "ss_150C_1v60",
+            "reltol": reltol, "trtol": 0.15, "chgtol": 1e-16, "netlist": "n.sp",
+            "units": {"time": "1ns"}, "pins": pins or {}, "arcs": arcs, "points": points or [],
             "summary": {"sessions": 1, "transients": transients, "core_seconds": 2.5,
                         "wall_seconds": wall}}
 
@@ -745,7 +749,18 @@ def arc_entry(related, timing_type, pin="Q"):
 
 
 DFRTP = {"cell": "sky130_fd_sc_hd__dfrtp_1",
+         "pins": {"CLK": {"direction": "input"}, "D": {"direction": "input"},
+                  "RESET_B": {"direction": "input"}, "Q": {"direction": "output"}},
          "arc": [arc_entry("CLK", "rising_edge"), arc_entry("RESET_B", "clear")]}
+CAPACITANCES = {pin: {"rise_capacitance": 0.002} for pin in ("CLK", "D", "RESET_B")}
+
+
+def three_parts():
+    return [part_result([arc_entry("CLK", "rising_edge")], points=[["b", 2.0, 1.0]],
+                        start=100.0, wall=30.0),
+            part_result([arc_entry("RESET_B", "clear")], points=[["a", 1.0, 1.0]],
+                        start=100.0, wall=50.0, transients=7),
+            part_result([], pins=dict(CAPACITANCES), start=130.0, wall=40.0)]
 
 
 def test_a_job_has_a_part_for_each_arc_and_one_for_the_pins():
@@ -757,38 +772,52 @@ def test_a_job_has_a_part_for_each_arc_and_one_for_the_pins():
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_parts_merge_in_the_description_order_whatever_order_they_come(order):
-    parts = [part_result([arc_entry("CLK", "rising_edge")], points=[["b", 2.0]], wall=30.0),
-             part_result([arc_entry("RESET_B", "clear")], points=[["a", 1.0]], wall=50.0,
-                         transients=7),
-             part_result([], pins={"CLK": {"rise_capacitance": 0.002}}, wall=20.0)]
+    parts = three_parts()
     merged = jobs.merge([parts[k] for k in order], DFRTP)
     assert [a["related_pin"] for a in merged["arcs"]] == ["CLK", "RESET_B"]
-    assert merged["pins"] == {"CLK": {"rise_capacitance": 0.002}}
-    assert merged["points"] == [["a", 1.0], ["b", 2.0]]
+    assert merged["pins"] == CAPACITANCES
+    assert merged["points"] == [["a", 1.0, 1.0], ["b", 2.0, 1.0]]
     assert merged["summary"]["transients"] == 17
     assert merged["summary"]["core_seconds"] == pytest.approx(7.5)
-    assert merged["summary"]["wall_seconds"] == 50.0
+    # by hand: the first parts start at 100 s, the pins part ends at 130 + 40 s
+    assert merged["summary"]["wall_seconds"] == pytest.approx(70.0)
     assert merged["summary"]["parts"] == 3
 
 
 def test_parts_that_miss_or_repeat_an_arc_or_a_pin_fail():
-    clock = part_result([arc_entry("CLK", "rising_edge")])
-    clear = part_result([arc_entry("RESET_B", "clear")], pins={"D": {}})
+    clock, clear, pins = three_parts()
     with pytest.raises(jobs.JobError, match="description has"):
-        jobs.merge([clock], DFRTP)
+        jobs.merge([clock, pins], DFRTP)
     with pytest.raises(jobs.JobError, match="description has"):
-        jobs.merge([clock, clock, clear], DFRTP)
+        jobs.merge([clock, clock, clear, pins], DFRTP)
     with pytest.raises(jobs.JobError, match="capacitance of"):
-        jobs.merge([clock, clear, part_result([], pins={"D": {}})], DFRTP)
+        jobs.merge([clock, clear, pins, part_result([], pins={"D": {}})], DFRTP)
+    short = dict(pins, pins={k: v for k, v in CAPACITANCES.items() if k != "RESET_B"})
+    with pytest.raises(jobs.JobError, match="inputs are"):
+        jobs.merge([clock, clear, short], DFRTP)
     with pytest.raises(jobs.JobError, match="no parts"):
         jobs.merge([], DFRTP)
 
 
+def test_one_point_measured_by_two_parts_fails():
+    clock, clear, pins = three_parts()
+    clear["points"] = [["b", 2.0, 1.0, 7.0]]
+    with pytest.raises(jobs.JobError, match="one plan at one point"):
+        jobs.merge([clock, clear, pins], DFRTP)
+
+
+def test_a_part_without_its_start_fails():
+    clock, clear, pins = three_parts()
+    del pins["started_at"]
+    with pytest.raises(jobs.JobError, match="start time"):
+        jobs.merge([clock, clear, pins], DFRTP)
+
+
 def test_parts_run_at_different_tolerances_do_not_merge():
-    clock = part_result([arc_entry("CLK", "rising_edge")])
-    clear = part_result([arc_entry("RESET_B", "clear")], reltol=1e-3)
+    clock, clear, pins = three_parts()
+    clear["reltol"] = 1e-3
     with pytest.raises(jobs.JobError, match="differ in reltol"):
-        jobs.merge([clock, clear], DFRTP)
+        jobs.merge([clock, clear, pins], DFRTP)
 
 
 def test_a_part_past_the_cell_arcs_fails_before_any_run():
@@ -796,3 +825,17 @@ def test_a_part_past_the_cell_arcs_fails_before_any_run():
     run.cell = DESCRIPTION["cell"]
     with pytest.raises(jobs.JobError, match="asks for arcs"):
         run.run({"name": "arc9", "arcs": [9], "pins": False})
+
+
+def test_the_deck_loads_at_the_first_transient_and_once(tmp_path):
+    first = cached_job(tmp_path)
+    first.deck, first.options, first.loaded = "deck", [], False
+    first.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    first.arc_point(rising_plan(), 2e-10, 1e-15, dict(HINT))
+    assert first.session.loads == 1 and first.counts["sessions"] == 2
+    first.cache.commit()
+    # every run a hit: no deck is loaded
+    again = cached_job(tmp_path)
+    again.deck, again.options, again.loaded = "deck", [], False
+    again.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    assert again.session.loads == 0 and again.cache.hits >= 1

@@ -41,7 +41,7 @@ TRTOL = decks.TRTOL
 CHGTOL = decks.CHGTOL
 DELTA_RELTOL = 1e-4
 DELTA_TRTOL = 0.15
-DELTA_CHGTOL = 1e-16
+DELTA_CHGTOL = 1e-14
 # a refined step leaves this margin, as a finer run reads a slightly faster edge
 STEP_MARGIN = 0.9
 # capacitance toggles: settling after each full ramp, the pin current left at the
@@ -178,13 +178,21 @@ class Job:
         self.deck = self.deck_text()
         (self.run_dir / "cell.sp").write_text(self.deck)
         self.session = Session()
+        self.loaded = False
+        self.key = deck_key(self.deck + "".join(f"\n{o}" for o in self.options), spiceinit,
+                            self.session.version)
+        self.probes = internal_nets(self.netlist, self.cell)
+
+    def load(self):
+        """the deck is loaded at the first transient, so a part whose points are all known
+        from an earlier round loads none"""
+        if getattr(self, "loaded", True):
+            return
         self.session.load(self.deck)
         for option in self.options:
             self.session.checked(option)
         self.counts["sessions"] += 1
-        self.key = deck_key(self.deck + "".join(f"\n{o}" for o in self.options), spiceinit,
-                            self.session.version)
-        self.probes = internal_nets(self.netlist, self.cell)
+        self.loaded = True
 
     # waveforms
     @staticmethod
@@ -224,6 +232,7 @@ class Job:
         data = self.cache.get(key)
         if data is not None:
             return data
+        self.load()
         for alter in alters:
             self.session.checked(alter)
         self.counts["transients"] += 1
@@ -568,6 +577,7 @@ class Job:
             raise
         usage = resource.getrusage(resource.RUSAGE_SELF)
         result = {
+            "started_at": round(self.started, 3),
             "cell": self.cell, "corner": self.corner["name"], "reltol": self.reltol,
             "trtol": self.trtol, "chgtol": self.chgtol,
             "netlist": str(self.netlist),
@@ -672,16 +682,31 @@ def merge(results, description):
             raise JobError(f"{first['cell']}: two parts give the capacitance of "
                            f"{sorted(set(pins) & set(result['pins']))}")
         pins.update(result["pins"])
+    inputs = sorted(name for name, pin in description.get("pins", {}).items()
+                    if pin.get("direction") == "input")
+    if sorted(pins) != inputs:
+        raise JobError(f"{first['cell']}: parts give the capacitance of {sorted(pins)}, the "
+                       f"description's inputs are {inputs}")
+    points = sorted(point for result in results for point in result["points"])
+    places = [tuple(point[:3]) for point in points]
+    if len(set(places)) != len(places):
+        raise JobError(f"{first['cell']}: two parts measured one plan at one point")
+    # counts and core-seconds add up; the job's wall time runs from its first part's start
+    # to its last part's end
     summary = {}
     for result in results:
         for key, value in result["summary"].items():
-            if key == "wall_seconds":
-                summary[key] = max(summary.get(key, 0.0), value)
-            else:
+            if key != "wall_seconds":
                 summary[key] = round(summary.get(key, 0) + value, 2)
+    try:
+        ends = [r["started_at"] + r["summary"]["wall_seconds"] for r in results]
+        starts = [r["started_at"] for r in results]
+    except (KeyError, TypeError):
+        raise JobError(f"{first['cell']}: a part has no start time or wall time") from None
+    summary["wall_seconds"] = round(max(ends) - min(starts), 2)
     summary["parts"] = len(results)
-    points = sorted(point for result in results for point in result["points"])
-    return dict(first, pins=pins, arcs=arcs, points=points, summary=summary)
+    return dict(first, started_at=min(starts), pins=pins, arcs=arcs, points=points,
+                summary=summary)
 
 
 def main_worker(cell, corner, netlist, run_dir, cache_dir, out_path, start_index=None,

@@ -109,7 +109,7 @@ reports/paper.md (`make reports/paper.md`) recomputes the efficacy paper's avera
 
 ## Characterisation
 
-One job is one cell at one corner. It runs in its own worker process and run folder (build/runs/CORNER/CELL), loads its deck once with num_threads=1 and alters sources and loads between points. The deck template is ifaged/spice/decks/cell.sp, and it serves the delay and slew runs and the capacitance runs alike, because both are made in the one session of the job. The device models are the corner's files of libs.tech/combined and the .spiceinit settings are those of signoff's decks.
+One job is one cell at one corner. It runs as parts, one for each timing arc and one for the pin capacitances, each in its own worker process and run folder (build/runs/CORNER/CELL/PART), so that the arcs of one cell share the cores. A part loads its deck once with num_threads=1 and alters sources and loads between points; the hints it carries from point to point (expected transition, tail and set-up time) never leave an arc, so a part runs the same transients as the arc would in one process. When every part has succeeded, their results are merged into build/tables/CORNER/CELL.json: the arcs in the description's order, the pins, the measured points and the summed counts. Parts that disagree in cell, corner, tolerances or netlist, or that miss or repeat an arc or a pin, fail the job. The deck template is ifaged/spice/decks/cell.sp, and it serves the delay and slew runs and the capacitance runs alike. The device models are the corner's files of libs.tech/combined and the .spiceinit settings are those of signoff's decks.
 
 | Item | Method |
 |---|---|
@@ -137,7 +137,7 @@ A job that cannot finish stops the flow with a non-zero exit and a message namin
 
 Within these limits no table of a cell, or of a cell it drives, is read beyond its last point.
 
-The cache in build/cache holds the vectors that ngspice produced, keyed by the SHA-256 of the deck, of every file it includes (followed through nested includes), the .spiceinit, the ngspice version and the alter and tran commands of the run. Every measurement and check runs again on a hit, so a change to the thresholds or to the measuring code reaches the Liberty without `make clean`. A job's runs reach the cache only when the whole job has succeeded, so a failed run leaves nothing there and is never given a default value.
+The cache in build/cache holds the vectors that ngspice produced, keyed by the SHA-256 of the deck (its include and library lines naming their files by digest rather than by path), of every file it includes (followed through nested includes), the .spiceinit, the ngspice version and the alter and tran commands of the run. The key holds no path, so a copy of the project, such as one in which signoff plants a fault, finds the runs of its unchanged netlists. Every measurement and check runs again on a hit, so a change to the thresholds or to the measuring code reaches the Liberty without `make clean`. A part's runs reach the cache only when the whole part has succeeded, so a failed run leaves nothing there and is never given a default value.
 
 Each job prints its progress on stderr: corner, cell, arc, the points done of those planned so far and the transients run, every tenth point and at the end of each refinement round.
 
@@ -155,7 +155,7 @@ Each job prints its progress on stderr: corner, cell, arc, the points done of th
 
 The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. A series source shifts exactly, so the limit is also 1% of the shift, but at least 1 uV for the reading (the largest error of the default build was 0.40 uV in the CI run of ab2d337), and a lost, mis-signed or swapped shift of 0.02 mV, the size of the default shifts before calibration (build of 5329e75), still fails. tests/test_idvg.py plants three faults (tests/faults/idvg_*.patch) on case tables of 40 to 105 mV and of 0.03 to 0.12 mV, and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
 
-The delta check runs the fresh and the aged netlist of dfrtp_1, each corner and arc in a worker process of its own, in every set-up history at the tolerance of the mission pair. It has two sets of points. The accuracy points follow each build's own refined index: point k of an arc lies in slew interval k and load interval k, each taken modulo its count, at 0.3 and 0.6 of the two intervals, alternating, so every interval of each axis holds one and none lies on a grid that splits at middles. Such a point on a library's grid fails the check. The reference points are fixed: five fractions of the kit's ss_100C_1v60 index intervals (three of them in the last interval of one or both axes), four points drawn log-uniformly over the grid (seed 20261220) and four kit grid points, where the library value is the table entry. They reach the first and last slew intervals and the last load interval of each arc. The check covers the delay tables (cell_rise, cell_fall), the quantity of the specification's row; transition deltas are left to signoff's arcs check of each library. reports/aged_deltas.csv holds the direct fresh, aged and delta values in ns of the reference points with the run that made them, and reports/aged_deltas.md every point of a run with its library delta. The four [[fault]] entries of signoff/ifaged.toml (tests/faults/shift_on_nmos, inverted_probability, recovery_dropped and celsius_arrhenius) each remake the shift tables and aged netlists with `make aged` and must make `make deltas-reference` fail naming dfrtp_1's CLK to Q rise; reports/faults.md gives the predicted and measured moves.
+The delta check runs the fresh and the aged netlist of dfrtp_1, each corner, arc and set of points in a worker process of its own, in every set-up history at the tolerance of the mission pair. It has two sets of points, run apart, so that `make deltas-reference` runs the same decks as the reference points of `make checks` and finds them in the cache. The accuracy points follow each build's own refined index: point k of an arc lies in slew interval k and load interval k, each taken modulo its count, at 0.3 and 0.6 of the two intervals, alternating, so every interval of each axis holds one and none lies on a grid that splits at middles. Such a point on a library's grid fails the check. The reference points are fixed: five fractions of the kit's ss_100C_1v60 index intervals (three of them in the last interval of one or both axes), four points drawn log-uniformly over the grid (seed 20261220) and four kit grid points, where the library value is the table entry. They reach the first and last slew intervals and the last load interval of each arc. The check covers the delay tables (cell_rise, cell_fall), the quantity of the specification's row; transition deltas are left to signoff's arcs check of each library. reports/aged_deltas.csv holds the direct fresh, aged and delta values in ns of the reference points with the run that made them, and reports/aged_deltas.md every point of a run with its library delta. The four [[fault]] entries of signoff/ifaged.toml (tests/faults/shift_on_nmos, inverted_probability, recovery_dropped and celsius_arrhenius) each remake the shift tables and aged netlists with `make aged` and must make `make deltas-reference` fail naming dfrtp_1's CLK to Q rise; reports/faults.md gives the predicted and measured moves.
 
 reports/ci_time.md records each item of a CI run on two cores and projects the cost of the six cells at the three corners.
 
