@@ -402,3 +402,75 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
      - The chain check wrote its inv_1 with zero shifts and altered the shifts in, so the aged netlist writer was never run with a shift. A writer that gave the shift in mV or with the wrong sign passed.
      - The chain's inv_1 is written by the age step with the shifts of the chain tables, once for the odd stages and once for the even ones, and the aged run comes before any alter. Calibration still bisects by alter on the same netlist.
      - tests/test_calibration.py (test_planted_writer_fault_fails_the_chain_rerun with tests/faults/idvg_sign, a falling-edge rise of -7.85% in a run on the tree after 9883c1f, and with idvg_millivolts, where the chain no longer switches; test_chain_rerun_meets_the_calibrated_rise; test_chain_netlist_holds_the_table_shifts_as_the_age_step_writes_them)
+
+Review of job parts
+-------------------
+
+To share two cores between the arcs of one cell, a characterisation job now runs as parts, one worker process for each timing arc and one for the pin capacitances, merged into the job result. This changes the plan's rule that a job is one cell at one corner in one worker process with one loaded session. One reviewer, who saw only the requirements and the plan with this change and not the code, found the rows below. The rows give the reviewer's cases; the fixes and the runs that cover them are this project's.
+
+Plan sentences that change: job control is a pool of processes over the parts of the jobs and a merge of each job's parts; a job is one cell at one corner and runs as parts, each in a new process with its own run folder build/runs/CORNER/CELL/PART and one session; a part loads its deck at its first transient; the tables use one session per part, the stress step and the shift checks one per cell and corner; a job's wall time runs from the start of its first part to the end of its last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - J1
+     - serious
+     - The CI run of 037228f took 66 minutes. An idle core of about 400 s at the end of the first round is worth at most 200 s, so parts alone leave CI past the limit.
+     - The fresh and aged pair and the delta runs take chgtol 1e-14, which the step study chooses as the passing candidate with the fewest time points (reports/step_study.md), and the cache key names included files by digest, so signoff's copies for the planted faults find the runs of their unchanged netlists.
+     - reports/ci_time.md (the CI run of this change, two cores)
+   * - J2
+     - minor
+     - One session per part and round adds loads: in a later round an arc with no new points still loads its deck.
+     - A part loads its deck at its first transient, so a part whose points are all known from an earlier round, or all in the cache, loads none. Parts stay one for each arc.
+     - tests/test_job.py (test_the_deck_loads_at_the_first_transient_and_once)
+   * - J3
+     - serious
+     - A pool that keeps its workers runs several parts in one libngspice, whose state is global, so options and circuits of one part reach the next.
+     - None needed: the pool replaces each worker after one task (maxtasksperchild=1), and a second session in one process is refused with an error, so a reused process fails its part rather than giving a wrong table.
+     - tests/test_ngspice.py (one session per process)
+   * - J4
+     - serious
+     - Two parts that make one cache key at once could read a half-written entry.
+     - None needed: an entry is written to a temporary file and renamed into place. Runs and cache hits are counted apart.
+     - no test writes one key from two processes; tests/test_cache.py covers staging and commit in one
+   * - J5
+     - minor
+     - A capacitance part that leaves out a pin merges, and points of two parts with one key come out in completion order.
+     - The merge needs every arc of the description and every input pin exactly once, and fails on one plan measured at one point by two parts. A result left by an earlier command is removed before the parts start.
+     - tests/test_job.py (test_parts_that_miss_or_repeat_an_arc_or_a_pin_fail, test_one_point_measured_by_two_parts_fails, test_parts_merge_in_the_description_order_whatever_order_they_come in both orders)
+   * - J6
+     - minor
+     - A part killed in a later round leaves the result of an earlier round in its folder, which the merge then reads.
+     - Each part's result file is removed before the parts start, and a result is read only from a part whose worker returned. Folders are named by the arc's position in the description.
+     - tests/test_job.py (test_a_job_has_a_part_for_each_arc_and_one_for_the_pins)
+   * - J7
+     - minor
+     - The greatest part time is reported as the job's wall time, which reads low when parts queue.
+     - The job's wall time runs from its first part's start to its last part's end. Only counts and core-seconds are summed.
+     - tests/test_job.py (70 s from parts of 30, 50 and 40 s, by hand; a part without its start fails)
+   * - J8
+     - minor
+     - Parts start in the description's order, so a long part can start last and run alone.
+     - Not fixed: a part's size is not known before its first round. reports/ci_time.md gives the wall and core-seconds of each job.
+     - reports/ci_time.md
+   * - J9
+     - minor
+     - The pin capacitances once ran after the last arc in the same session, so a load that they did not set would hold that arc's value.
+     - None needed: every run alters the ramp of every input and the load of every output.
+     - a run of ``ifaged characterise --corner tt_025C_1v80`` at 9012707, as three parts, wrote a library of dfrtp_1 equal in every line but the header to lib/ifaged_hd__tt_025C_1v80.lib, built in one process
+   * - J10
+     - minor
+     - Options sent to a session after its deck could be left out of the cache key, so a study run at another reltol would hit the normal run's entry.
+     - None needed: the options are part of the deck key.
+     - tests/test_study.py; reports/step_study.md (each candidate's runs in a cache of their own)
+   * - J11
+     - minor
+     - A worker that dies in libngspice (a crash, not an error) leaves multiprocessing.Pool waiting for its result.
+     - Not fixed, and not new with parts: the flow then stops at CI's time limit, never with a table. An error raised in a part names the cell, corner and part.
+     - not covered by a test

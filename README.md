@@ -117,7 +117,7 @@ One job is one cell at one corner. It runs as parts, one for each timing arc and
 | delay | input 50% to output 50% |
 | transition | output 20% to 80%, divided by slew_derate_from_library |
 | time step | at most the smaller of the input slew and the measured output slew divided by STEP_DIVISOR (now 1), the coarsest divisor at which halving the step moves no delay or transition by more than 0.5% (reports/step_study.md); a run that breaks this is repeated with the finer step, and a run whose step collapses (ngspice's "timestep too small") runs again with half the largest step, at most twice |
-| tolerance | reltol 1e-3 for a corner alone; 1e-4 (DELTA_RELTOL) for the fresh and aged jobs of a shared index and the delta check's direct runs, the loosest tolerance at which halving the step, reltol divided by ten and doubled set-up steps each move the direct delta at the slowest grid corner of each arc by less than a tenth of its bound (reports/step_study.md) |
+| tolerance | reltol 1e-3, trtol 0.15 and chgtol 1e-16 for a corner alone. For the fresh and aged jobs of a shared index and the delta check's direct runs, reltol 1e-4, trtol 0.15 and chgtol 1e-14 (DELTA_RELTOL, DELTA_TRTOL, DELTA_CHGTOL): of the candidate settings at which halving the step, reltol divided by ten and doubled set-up steps each move the direct delta at the slowest grid corner of each arc by less than a tenth of its bound, the one whose runs take the fewest time points (reports/step_study.md) |
 | side state | every side state that gives the edge; each entry takes the greatest delay and the greatest transition |
 | history | how the stored state was written is a side state of its own: a clock edge that toggles it (edge), that edge and an extra clock pulse that holds it (hold), the clear or preset pulse (clear, preset) and the operating point with that pin asserted (dc). Every history starts from an operating point that an asserted clear or preset fixes, where the flop has one. The delays of all histories are run at the four corners of the arc's index. Where they spread by more than 0.1 ps (a tenth of the least delta bound) in a group of plans (sense and side state), every entry of that group runs every history; elsewhere the one slowest over the corners serves. The record is written to the job result |
 | state set-up | the stored state is set with fast edges (20 ps ramps). The step after the last change of the stored state and the step before the measured edge last the set-up time (0.6 ns at first); the others 0.6 ns, because an earlier change settles inside the later long steps and the operating point needs none. The output must be within 2% of the supply before the measured edge, and every net of the cell that is within 2% of a rail before the edge and that the edge swings by half the supply (the output among them) may have left to move at most 0.05 ps of delay at the output's own 20% to 80% rate. What is left is the lesser of the distance to the rail and the geometric extrapolation of the net's moves over the last half and quarter of the step before the edge. The set-up time doubles, at most four times for each rule, until both hold; it is kept per load for the next plan and slew |
