@@ -365,8 +365,8 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
    * - P4
      - serious
      - A 0.5% rule on halving the step allows 15.5 ps on a 3.1 ns delay whose delta bound is 8 ps, and reltol = 1e-3 leaves about 1.6 mV of tolerance where 0.56 mV moves a delay by 1 ps.
-     - The study of reports/step_study.md runs the direct delta at the slowest grid corner of each arc at reltol 1e-3 and 1e-4, each with the step halved, reltol divided by ten and every set-up step doubled, and the loosest tolerance whose tightenings all move it by less than a tenth of its bound is chosen. In the study of d064b65 the CLK to Q fall at 1e-3 moved 1.355 ps when reltol was divided by ten, against 0.733 ps, and at 1e-4 no delta moved by more than 0.972 ps against a limit of 1.525 ps, so the fresh and aged jobs of a shared index and the direct runs take reltol 1e-4. A corner alone keeps 1e-3.
-     - tests/test_study.py (a tightening at 0.099 and 0.101 of the bound in both signs, the 1 ps floor, the loosest passing tolerance chosen, no passing tolerance, missing runs); reports/step_study.md
+     - The study of reports/step_study.md runs the direct delta at the slowest grid corner of each arc at reltol 1e-3 and 1e-4, each with the step halved, reltol divided by ten and every set-up step doubled, and the loosest tolerance whose tightenings all move it by less than a tenth of its bound is chosen. In the study of d064b65 the CLK to Q fall at 1e-3 moved 1.355 ps when reltol was divided by ten, against 0.733 ps, and at 1e-4 no delta moved by more than 0.972 ps against a limit of 1.525 ps, so the fresh and aged jobs of a shared index and the direct runs take reltol 1e-4. A corner alone keeps 1e-3. The CI run of 037228f then took 66 minutes, so the study of d42d3be tries the truncation error factor (trtol) and the least charge tolerance (chgtol) as well, and of the passing candidates chooses the one whose runs take the fewest time points. At trtol 1, halving the step moved the RESET_B to Q delta by 2.007 ps against 1.116 ps. At chgtol 1e-14, the ngspice default, in place of 1e-16 no move passed 0.510 ps against limits of 0.710 to 1.558 ps, with 66,282 time points against 219,906, so the pair and the direct runs take reltol 1e-4, trtol 0.15 and chgtol 1e-14. Reltol 3e-4 failed at chgtol 1e-16 (CLK to Q fall 0.865 ps against 0.691 ps).
+     - tests/test_study.py (a tightening at 0.099 and 0.101 of the bound in both signs, the 1 ps floor, the passing candidate with the fewest time points chosen in either cost order, a tie, a failing cheaper candidate, no passing candidate, missing runs and time points); reports/step_study.md
    * - P5
      - serious
      - Fixed delta points on the kit grid reach one half of each split interval, where deltas missed, and a grid split differently is not reached at all.
