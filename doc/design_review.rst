@@ -386,7 +386,7 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
      - minor
      - The faults report predicted the celsius_arrhenius shift ratio as 19^(1/4) = 2.088. The solver's own D(T) over the bins of the default profile makes the diffusion time 24.96 times as long, which gives 2.235, the ratio reports/faults.md measures (run of dc9b9cf). A ratio failed only below 0.95 of its prediction, so 1.051 of it passed.
      - Every predicted ratio is taken from the solver's scaling laws, its D(T) and the profile. The Celsius fault uses the diffusion time with the temperatures in Celsius taken as kelvin over that in kelvin, to the power 1/(2(S+1)). The inverted probability uses the SP of X6 from the profile's pins read both ways, and the dropped recovery uses that SP and the gated share. A measured ratio outside 0.95 to 1.05 of its prediction fails.
-     - tests/test_faults_report.py (test_device_ratio_just_past_either_end_of_its_band_is_short at 0.949, 0.951, 1.049 and 1.051 of the prediction; test_celsius_prediction_against_a_hand_calculation; test_predictions_follow_the_profile; test_celsius_prediction_of_a_bin_at_or_under_0_c_fails); reports/faults.md of 037228f (Celsius ratio 2.235 measured against 2.235 predicted, every point of the named arc moved by 3.0 to 80.5 times its bound)
+     - tests/test_faults_report.py (test_device_ratio_just_past_either_end_of_its_band_is_short at 0.949, 0.951, 1.049 and 1.051 of the prediction; test_celsius_prediction_against_a_hand_calculation; test_predictions_follow_the_profile; test_celsius_prediction_of_a_bin_at_or_under_0_c_fails); reports/faults.md of b84bd05 (Celsius ratio 2.235 measured against 2.235 predicted, every point of the named arc moved by 2.9 to 80.0 times its bound)
    * - H5
      - minor
      - The Stress step column of the hand values in reports/stress.md was the profile reader's own stationary P(Q = 1), the formula of the hand value itself, so a double count in the stress step (X6 at 0.0125 for 0.025, the case of T2) passed.
