@@ -423,7 +423,7 @@ Plan sentences that change: job control is a pool of processes over the parts of
      - serious
      - The CI run of 037228f took 66 minutes. An idle core of about 400 s at the end of the first round is worth at most 200 s, so parts alone leave CI past the limit.
      - The fresh and aged pair and the delta runs take chgtol 1e-14, which the step study chooses as the passing candidate with the fewest time points (reports/step_study.md), and the cache key names included files by digest, so signoff's copies for the planted faults find the runs of their unchanged netlists.
-     - reports/ci_time.md (the CI run of this change, two cores)
+     - reports/ci_time.md (CI run of 5814c1c on two cores: 2089 s, sample 1386 s, faults 322 s)
    * - J2
      - minor
      - One session per part and round adds loads: in a later round an arc with no new points still loads its deck.
@@ -473,4 +473,4 @@ Plan sentences that change: job control is a pool of processes over the parts of
      - minor
      - A worker that dies in libngspice (a crash, not an error) leaves multiprocessing.Pool waiting for its result.
      - Not fixed, and not new with parts: the flow then stops at CI's time limit, never with a table. An error raised in a part names the cell, corner and part.
-     - not covered by a test
+     - not covered by a test; signoff/pending row project:case:worker_crash
