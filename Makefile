@@ -14,7 +14,7 @@ DELTA_NETLISTS := $(foreach c,$(MISSION_CORNER) $(AGED_CORNER),build/netlists/$(
 CELL_FILES := $(wildcard cells/*.toml)
 SOURCES := $(shell find ifaged -name '*.py' -o -name '*.sp' -o -name spiceinit) corners.toml
 
-.PHONY: models test unit sample aged calibrate checks deltas-reference signoff clean
+.PHONY: models test unit sample aged calibrate checks deltas-reference signoff clean constraints
 STUDY_DIVISORS := 1 2 4
 .SECONDARY:
 
@@ -61,8 +61,18 @@ build/tables/$(MISSION_CORNER)/%.json build/tables/$(AGED_CORNER)/%.json: \
 	$(PYTHON) -m ifaged characterise --corner $(MISSION_CORNER) --shared $(AGED_CORNER) \
 	  --jobs $(JOBS) $*
 
+# constraint tables are committed under constraints/ by `make constraints` (their refined
+# bisections take core-hours) and read back here; a file built from other inputs is refused.
+# the mission corners have none yet and leave their constraint arcs out (signoff/pending)
+CONSTRAINT_CORNERS := $(SAMPLE_CORNER)
+
+build/lib/ifaged_hd__$(SAMPLE_CORNER).lib: $(foreach c,$(SAMPLE_CELLS),build/tables/$(SAMPLE_CORNER)/$(c).json constraints/$(SAMPLE_CORNER)/$(c).json)
+	$(PYTHON) -m ifaged write --corner $(SAMPLE_CORNER) --out $@ \
+	  --constraints constraints/$(SAMPLE_CORNER) \
+	  --command "make build/lib/ifaged_hd__$(SAMPLE_CORNER).lib" $(SAMPLE_CELLS)
+
 build/lib/ifaged_hd__%.lib: $(foreach c,$(SAMPLE_CELLS),build/tables/%/$(c).json)
-	$(PYTHON) -m ifaged write --corner $* --out $@ \
+	$(PYTHON) -m ifaged write --corner $* --out $@ --without-constraints \
 	  --command "make build/lib/ifaged_hd__$*.lib" $(SAMPLE_CELLS)
 
 SAMPLE_FILES := $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) \
@@ -74,6 +84,18 @@ sample:
 
 lib/%.lib: build/lib/%.lib
 	cp $< $@
+
+# setup, hold, recovery, removal and pulse widths of the sample cells at the three corners,
+# the mission pair on one index per arc with the aged searches seeded by the fresh ones
+constraints: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) $(DELTA_NETLISTS)
+	$(PYTHON) -m ifaged characterise --constraints --corner $(SAMPLE_CORNER) --jobs $(JOBS) \
+	  $(SAMPLE_CELLS)
+	$(PYTHON) -m ifaged characterise --constraints --corner $(MISSION_CORNER) \
+	  --shared $(AGED_CORNER) --jobs $(JOBS) $(SAMPLE_CELLS)
+	for corner in $(SAMPLE_CORNER) $(MISSION_CORNER) $(AGED_CORNER); do \
+	  mkdir -p constraints/$$corner && \
+	  for cell in $(SAMPLE_CELLS); do cp build/constraints/$$corner/$$cell.json constraints/$$corner/; done; \
+	done
 
 # convergence study of the transient step rule on the sample cell
 reports/step_study.md: $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp) \
@@ -138,6 +160,15 @@ reports/faults.md: $(SHIFT_TABLES) $(DELTA_NETLISTS) tests/faults/*.patch
 deltas-reference: $(DELTA_NETLISTS)
 	$(PYTHON) -m ifaged.verify.deltas --against reports/aged_deltas.csv --jobs $(JOBS) $(DELTA_CELL)
 
+# cost, kit comparison and check points of the committed constraint tables, and the sweep of
+# one bisected setup; the check rows come from the last make checks
+reports/constraints.md: $(wildcard constraints/*/*.json) build/reports/constraint_check.csv \
+  $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp)
+	$(PYTHON) -m ifaged.verify.constraint_report --constraints constraints \
+	  --check build/reports/constraint_check.csv \
+	  --netlist build/netlists/$(SAMPLE_CORNER)/$(DELTA_CELL).sp \
+	  $(foreach c,$(CONSTRAINT_CORNERS),--corner $(c)) --out $@ $(DELTA_CELL)
+
 reports/corners.md: corners.toml .venv/done
 	$(PYTHON) -m ifaged.corners $@
 
@@ -147,6 +178,12 @@ checks: sample aged
 	$(PYTHON) -m ifaged.verify.chain
 	$(PYTHON) -m ifaged.verify.deltas --libs build/lib --against reports/aged_deltas.csv \
 	  --jobs $(JOBS) $(DELTA_CELL)
+	$(PYTHON) -m ifaged.verify.constraints --tables constraints --jobs $(JOBS) \
+	  $(foreach c,$(CONSTRAINT_CORNERS),--corner $(c)) \
+	  --csv build/reports/constraint_check.csv $(SAMPLE_CELLS)
+	for corner in $(CONSTRAINT_CORNERS); do \
+	  $(PYTHON) -m ifaged.verify.tables constraints/$$corner || exit 1; \
+	done
 	for corner in $(SAMPLE_CORNER) $(MISSION_CORNER) $(AGED_CORNER); do \
 	  $(PYTHON) -m ifaged.verify.tables build/tables/$$corner && \
 	  $(PYTHON) -m ifaged.verify.summary build/tables/$$corner \

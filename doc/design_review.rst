@@ -56,7 +56,7 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - The kit's constraint grids bend by 25 to 49 ps between points, so an 8 ps check fails on most interval middles.
      - Delay and slew intervals are split where a middle run misses by 4% or 1.6 ps, constraint intervals at 6 ps.
-     - delay half: ifaged/char/grid.py with tests/test_grid.py, signoff arcs between points on dfrtp_1 at tt; constraint half not built: ``project:check:constraints``
+     - delay half: ifaged/char/grid.py with tests/test_grid.py, signoff arcs between points on dfrtp_1 at tt; constraint half: ifaged/char/constraints.py (refine_line, and grid.refine with the 6 ps rule) with tests/test_constraints.py (a bend of 5.9 and 6.1 ps, a line that never agrees), ifaged.verify.constraints in ``make checks`` (two points off the grid of each 2-D table and one of each 1-D table at the three corners, bisected afresh from the wide bracket, within 8 ps) and tests/test_constraint_check.py; the bisection counts of every table in reports/constraints.md
    * - L4
      - serious
      - A cache keyed by deck text misses a changed netlist that the deck includes by path, so a planted fault hits clean results.
@@ -106,12 +106,12 @@ The findings of the plan's design review, made before design work, fall into ord
      - serious
      - Each constraint and pulse width is bisected in one data case, so the easier of two stored values can ship (sdfxtp_2 SCE selecting a 1 or a 0).
      - Every constraint and pulse width is bisected in each side state and stored value that its condition allows, and the greatest is written. The own constraint check covers the same states.
-     - not built: ``project:case:constraint_side_states``
+     - tests/test_constraints.py (setup and hold of D in both stored values, recovery and removal only with data that would change the cleared state, clock pulses in both stored values, the clear pulse in both clock and data levels, histories as searches of their own); the searches an entry of every table in reports/constraints.md
    * - C2
      - serious
      - The clock-gate rule "a whole pulse or none" passes a trial that loses the enabled pulse, and a trial with no output edge has no bound.
      - Each trial has one expected output: a full edge or pulse within the 10% pushout, or no excursion beyond a stated share of the supply. Anything else fails.
-     - not built: ``project:case:expected_output``
+     - ifaged.char.constraints.judge with tests/test_constraints.py (a pushout of 1.099 and 1.101 of the undisturbed delay, a falling edge read in its own sense and not in the other, an edge that does not stay, an excursion of 0.099 and 0.101 of the supply from either rail, an excursion before the window, garbled waves); tests/test_constraint_sweep.py (the data edge swept in 1 ps steps across one bisected setup, with the pushout read apart from the judge)
    * - C3
      - serious
      - Fresh and aged tables refined apart can differ by interpolation error of about twice the real ageing, and the derate then divides entries at unequal slews and loads.
@@ -362,6 +362,16 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
      - Four histories at every entry would cost about 3.7 times the transients of dfrtp_1.
      - The delays of all histories are run at the four corners of each arc's index. A group of plans (sense and side state) runs every history at every entry where they spread by more than 0.1 ps, else the slowest over the corners. A later round of the shared index measures only points that an earlier round has not.
      - tests/test_job.py (a spread of 0.099 and 0.101 ps, the slowest history in either order, forced histories and forced histories that do not fit); reports/aged_deltas.md (spreads, histories run and the measured factor); reports/ci_time.md
+   * - P2
+     - serious
+     - The plan's 411 constraint bisections are one an entry, where side states and stored values make about 2.8, so refined constraints at ss cost about 60 core-minutes fresh and 37 aged.
+     - Entries, searches an entry, bisections, trials and core-seconds are counted per table in each job's record. The measured cost put the constraint characterisation out of CI (Review of the constraint build, K3): ``make constraints`` builds it, and CI rechecks the committed tables.
+     - reports/constraints.md (every table of the build behind the committed tables); reports/ci_time.md (the constraint check in CI); signoff/pending row project:sample:constraints
+   * - P3
+     - serious
+     - An aged search seeded at the fresh result with a fixed 4 ps bracket needs 5 runs at best and 13 when ageing moves the value by 50 to 60 ps, and a change can be negative.
+     - The aged search starts at the fresh value of the same search and point plus the aged-minus-fresh change of the nearest point already solved, with a half bracket of the larger of 4 ps and half that change, widened both ways by doubling steps.
+     - tests/test_constraints.py (the seed and bracket from the neighbour's change, a change of -60 and +60 ps, widening both ways, the widening count, no seed where the fresh job has no value of that search at the point). In the first ``make constraints`` run of this change, the aged parts of the mission pair that finished took 5.1 to 9.7 runs a seeded search against 7.2 to 12.2 a fresh search in the same arcs of the fresh job; the aged setup part failed at a search seeded from a fresh value 1.4 ns away, the case now tested, and the pair has not been rerun (signoff/pending)
    * - P4
      - serious
      - A 0.5% rule on halving the step allows 15.5 ps on a 3.1 ns delay whose delta bound is 8 ps, and reltol = 1e-3 leaves about 1.6 mV of tolerance where 0.56 mV moves a delay by 1 ps.
@@ -474,3 +484,80 @@ Plan sentences that change: job control is a pool of processes over the parts of
      - A worker that dies in libngspice (a crash, not an error) leaves multiprocessing.Pool waiting for its result.
      - Not fixed, and not new with parts: the flow then stops at CI's time limit, never with a table. An error raised in a part names the cell, corner and part.
      - not covered by a test; signoff/pending row project:case:worker_crash
+
+Review of the constraint build
+------------------------------
+
+The first build of the constraint search at tt_025C_1v80 cost about 0.5 core-seconds a trial, 9 to 10 trials a search and thousands of trials an arc, because the 6 ps split grows each 3 by 3 kit grid and recovery and removal run four histories at every entry. The constraint tables therefore leave CI: ``make constraints`` builds them at the three corners and commits constraints/CORNER/CELL.json, ``ifaged write`` reads those files into the libraries beside the delay tables that CI characterises, and CI rechecks them. One reviewer, who saw only the requirements (issue 16), the plan and a statement of this change with the measured costs, and not the code, found the rows below. The rows give the reviewer's cases; the fixes and what covers them are this project's.
+
+Plan sentences that change: the constraint tables of the sample cell are built by ``make constraints``, not by the CI sample; each file names what it was built from and is refused when that differs from what CI builds; CI rechecks the committed values at points off the grid and by replaying the grid corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - serious
+     - A digest of the netlist and the cell description alone lets a stale table through a change of the model files, the ngspice version, .spiceinit, the deck, the kit header, the corner row or a search setting.
+     - Each file records the deck key of its job (deck text, every file it includes with the model files, .spiceinit, ngspice version), the digest of the kit file, the corner row and every setting of the search and its retries. ``ifaged write`` stops on any difference, naming the file and the input. A change of the search code alone is noted and left to the checks.
+     - tests/test_constraint_flow.py (another netlist, deck key, kit digest and settings each refused; other code noted; missing, garbled and misplaced files refused); signoff/pending row project:case:constraint_code
+   * - K2
+     - serious
+     - If a planted fault's build wrote the aged library, the digest stop would fail every fault for the wrong reason.
+     - None needed: the fault entries build with ``make aged`` and run ``make deltas-reference``, neither of which writes a library.
+     - signoff faults in the CI run of reports/ci_time.md
+   * - K3
+     - serious
+     - The change takes the constraints of all three corners out of CI, where issue 16 allows only the tt corner's to leave, and the mission pair alone is past the 60-minute limit on two cores.
+     - Taken as stated: the shortfall stands on signoff/pending, and ``make library`` (not built yet) is to run ``make constraints`` under its own sign-off. The tt tables alone took 17,899 transients and 5,898 core-seconds; the fresh mission job ran 62,000 transients in its first round alone.
+     - signoff/pending rows project:sample:constraints, project:library:full and the rows of the mission corners; reports/constraints.md
+   * - K4
+     - serious
+     - signoff's rebuilt check compares libraries written from the same committed tables, so it says nothing about their values.
+     - ifaged.verify.constraints replays the committed value at the corner entries of every table (four of a 2-D table, two of a 1-D one): every kept search must pass at the value and one must fail 1 ps below it; a pulse at its own ramp is exempt from the lower trial.
+     - tests/test_constraint_check.py (a value that holds, one failing in one search, one still passing 1 ps below, the floor exemption, a garbled solved list); ``make checks``
+   * - K5
+     - serious
+     - One fixed point per table samples 3 to 6% of a refined grid and misses errors that scale with the value.
+     - Two points per 2-D table, one in the first and one in the last interval of index_1 and both ends of index_2 between them, and one per 1-D table, at 0.29, 0.37, 0.63 or 0.71 of an interval.
+     - tests/test_constraint_check.py (every point strictly inside an interval at a fraction that is not dyadic, both ends of both axes reached)
+   * - K6
+     - serious
+     - Bisecting every side state and history from the wide bracket at every point costs about 1,900 trials at three corners, 8 to 13 minutes of two cores.
+     - The search that is the most demanding at the nearest grid point is bisected from the wide bracket; every other kept search is tried once at the table value plus 8 ps, where a failure is a miss.
+     - tests/test_constraint_check.py (the most demanding search picked with unequal values in both orders, another search failing at the table plus 8 ps, a bisection 8 ps out and just inside); reports/ci_time.md
+   * - K7
+     - serious
+     - An arc left out of a library when its grid does not converge leaves OpenSTA checking nothing on that pin.
+     - Not taken: the project's rule leaves a model that misses out of the library and lists it by name, corner and error. ``ifaged write`` leaves out an arc whose worst middle is past 8 ps, naming it, and writes one that stopped within 8 ps with a note. Every arc of the committed tt tables converged.
+     - tests/test_constraint_flow.py (an arc that stopped at 9.5 ps left out and named, one at 7.9 ps kept with a note)
+   * - K8
+     - serious
+     - Nothing ties the fresh and aged files of the mission pair together, so one can be rebuilt alone onto another index.
+     - ``ifaged write`` reads the partner that a file's shared_index names and stops unless every arc has the same index in both. The tt tables are not on a shared index.
+     - tests/test_constraint_flow.py (a partner with another index, an equal one, a missing one)
+   * - K9
+     - serious
+     - Aged splits of their own need fresh runs, a seed from the written maximum can start up to 84.8 ps off, and a 4 ps bracket needs at least 6 runs, more than the plan's 5.
+     - Both jobs rerun on the union of their indices and histories, as the delay tables do; every search is seeded from the fresh value of the same side state, stored value and history; the cost is the measured one.
+     - tests/test_constraints.py (seeds by search label, and none from another point); signoff/pending rows of the mission corners, whose pair is not yet rerun
+   * - K10
+     - minor
+     - Any change to the text of the aged netlist, down to a last digit of a shift, stops the write and forces hours of ``make constraints``.
+     - Not taken: the netlists are written by the project's own writer, and a stop is the intended outcome of a changed netlist.
+     - tests/test_constraint_flow.py (another netlist refused)
+   * - K11
+     - minor
+     - The 1 ps sweep across a bisected setup was left out of the change.
+     - The sweep runs in ``make test`` and in the report.
+     - tests/test_constraint_sweep.py; reports/constraints.md (Second simulation)
+   * - K12
+     - minor
+     - signoff's trial 30% short of a table value sits on the wrong side or within noise of a negative or near-zero value.
+     - Not the project's to change: signoff's rule is the tool's. Its constraint items passed at tt with holds of -138.2 and -330.8 ps and a recovery of -351.8 ps in a probe run of this build.
+     - signoff arcs in the CI run of reports/ci_time.md

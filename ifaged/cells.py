@@ -9,10 +9,13 @@ _TOP_KEYS = {"cell", "footprint", "ff", "latch", "pins", "arc", "pg_pins"}
 _FF_KEYS = {"state", "clocked_on", "next_state", "clear", "preset"}
 _LATCH_KEYS = {"state", "enable", "data_in", "clear", "preset"}
 _PIN_KEYS = {"direction", "clock", "function"}
-_ARC_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when"}
+_ARC_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when", "related_output_pin"}
 _PG_KEYS = {"pg_type", "related_bias_pin"}
 _PG_TYPES = {"primary_power", "primary_ground", "nwell", "pwell"}
-_TIMING_TYPES = {"rising_edge", "falling_edge", "clear", "preset", "combinational"}
+DELAY_TYPES = frozenset({"rising_edge", "falling_edge", "clear", "preset", "combinational"})
+CONSTRAINT_TYPES = frozenset({"setup_rising", "setup_falling", "hold_rising", "hold_falling",
+                              "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+                              "min_pulse_width"})
 _SENSES = {"positive_unate", "negative_unate", "non_unate"}
 
 
@@ -82,19 +85,47 @@ def check(data, path):
         if "function" in pin:
             _names_known(pin["function"], pins, state, f"pins.{name}.function", path)
     for number, arc in enumerate(data.get("arc", [])):
-        where = f"arc {number + 1}"
-        _unknown(arc, _ARC_KEYS, where, path)
-        for key in ("pin", "related_pin", "timing_type", "timing_sense"):
-            if key not in arc:
-                raise CellError(f"{path}: {where} needs {key}")
-        if arc["pin"] not in pins or pins[arc["pin"]]["direction"] != "output":
+        _check_arc(arc, f"arc {number + 1}", pins, path)
+
+
+def _direction(pins, name):
+    return pins[name].get("direction") if name in pins else None
+
+
+def _check_arc(arc, where, pins, path):
+    _unknown(arc, _ARC_KEYS, where, path)
+    for key in ("pin", "related_pin", "timing_type"):
+        if key not in arc:
+            raise CellError(f"{path}: {where} needs {key}")
+    timing_type = arc["timing_type"]
+    if timing_type not in DELAY_TYPES | CONSTRAINT_TYPES:
+        raise CellError(f"{path}: {where} timing_type {timing_type} is not supported")
+    if _direction(pins, arc["related_pin"]) != "input":
+        raise CellError(f"{path}: {where} related_pin {arc['related_pin']} is not an input")
+
+    # delay arc
+    if timing_type in DELAY_TYPES:
+        if "timing_sense" not in arc:
+            raise CellError(f"{path}: {where} needs timing_sense")
+        if _direction(pins, arc["pin"]) != "output":
             raise CellError(f"{path}: {where} pin {arc['pin']} is not an output")
-        if arc["related_pin"] not in pins or pins[arc["related_pin"]]["direction"] != "input":
-            raise CellError(f"{path}: {where} related_pin {arc['related_pin']} is not an input")
-        if arc["timing_type"] not in _TIMING_TYPES:
-            raise CellError(f"{path}: {where} timing_type {arc['timing_type']} is not supported")
         if arc["timing_sense"] not in _SENSES:
             raise CellError(f"{path}: {where} timing_sense {arc['timing_sense']} is not known")
+        if "related_output_pin" in arc:
+            raise CellError(f"{path}: {where} related_output_pin is only for constraint arcs, "
+                            f"not {timing_type}")
+        return
+
+    # constraint arc
+    if "timing_sense" in arc:
+        raise CellError(f"{path}: {where} timing_sense is not allowed on a {timing_type} arc")
+    if _direction(pins, arc["pin"]) != "input":
+        raise CellError(f"{path}: {where} pin {arc['pin']} is not an input")
+    if timing_type == "min_pulse_width" and arc["related_pin"] != arc["pin"]:
+        raise CellError(f"{path}: {where} related_pin {arc['related_pin']} of a min_pulse_width arc "
+                        f"must be its pin {arc['pin']}")
+    if "related_output_pin" in arc and _direction(pins, arc["related_output_pin"]) != "output":
+        raise CellError(f"{path}: {where} related_output_pin {arc['related_output_pin']} is not an output")
 
 
 def _names_known(expression, pins, state, where, path):

@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import json
 import multiprocessing
 import shutil
@@ -53,13 +54,17 @@ def _job(payload):
     return job.main_worker(**payload)
 
 
+OUTPUTS = {"delays": "tables", "constraints": "constraints"}
+
+
 def _payload(cell, corner, start_index=None, histories=None, reltol=None, known=None,
-             trtol=None, chgtol=None):
+             trtol=None, chgtol=None, kind="delays"):
     return {"cell": cell, "corner": corner,
             "netlist": str((BUILD / "netlists" / corner["name"] / f"{cell}.sp").resolve()),
             "run_dir": str((BUILD / "runs" / corner["name"] / cell).resolve()),
             "cache_dir": str((BUILD / "cache").resolve()),
-            "out_path": str((BUILD / "tables" / corner["name"] / f"{cell}.json").resolve()),
+            "out_path": str((BUILD / OUTPUTS[kind] / corner["name"] / f"{cell}.json").resolve()),
+            "kind": kind,
             "start_index": start_index, "histories": histories,
             **({"reltol": reltol} if reltol is not None else {}),
             **({"trtol": trtol} if trtol is not None else {}),
@@ -71,17 +76,18 @@ def _split(payload):
     """the payloads of a job's parts, each with a run folder and result of its own"""
     from ifaged.char import job
     out = []
-    for part in job.parts(cells.load(payload["cell"])):
+    for part in job.parts(cells.load(payload["cell"]), payload["kind"]):
         run_dir = Path(payload["run_dir"]) / part["name"]
         out_path = run_dir / "result.json"
         out.append(dict(payload, part=part, run_dir=str(run_dir), out_path=str(out_path)))
     return out
 
 
-def _run(payloads, jobs):
+def _run(payloads, jobs, seeded=None):
     """the parts of every job, each in its own worker process, merged into the job's result;
-    the names of the jobs that failed"""
-    from ifaged.char import job
+    the names of the jobs that failed. With seeded (aged, fresh) given, each constraint part of
+    the aged job waits for the same part of the fresh job and starts from its values."""
+    from ifaged.char import constraints, job
     context = multiprocessing.get_context("spawn")
     failed = []
     split = [(payload, _split(payload)) for payload in payloads]
@@ -89,9 +95,32 @@ def _run(payloads, jobs):
     for _, parts in split:
         for part in parts:
             Path(part["out_path"]).unlink(missing_ok=True)
+    waiting = {}
+    if seeded is not None:
+        aged, fresh = (next(parts for item, parts in split if item is payload)
+                       for payload in seeded)
+        description = cells.load(seeded[0]["cell"])
+        by_name = {part["part"]["name"]: part for part in fresh}
+        for part in aged:
+            arcs = [description["arc"][n] for n in part["part"]["arcs"]]
+            if arcs and all(arc["timing_type"] in constraints.KINDS for arc in arcs):
+                before = by_name[part["part"]["name"]]["out_path"]
+                part["seeds"] = before
+                waiting.setdefault(before, []).append(part)
     count = sum(len(parts) for _, parts in split)
+    held = {id(part) for parts in waiting.values() for part in parts}
+    session = None
     with context.Pool(processes=max(1, min(jobs, count)), maxtasksperchild=1) as pool:
-        pending = [(payload, [(part, pool.apply_async(_job, (part,))) for part in parts])
+        handles = {id(part): pool.apply_async(_job, (part,))
+                   for _, parts in split for part in parts if id(part) not in held}
+        by_path = {part["out_path"]: id(part) for _, parts in split for part in parts}
+        # a seeded part starts once the part it is seeded by has ended, passed or failed
+        while waiting:
+            for before in [path for path in waiting if handles[by_path[path]].ready()]:
+                for part in waiting.pop(before):
+                    handles[id(part)] = pool.apply_async(_job, (part,))
+            time.sleep(0.5)
+        pending = [(payload, [(part, handles[id(part)]) for part in parts])
                    for payload, parts in split]
         for payload, handles in pending:
             label = f"{payload['cell']} at {payload['corner']['name']}"
@@ -108,11 +137,16 @@ def _run(payloads, jobs):
                 continue
             try:
                 results = [json.loads(Path(part["out_path"]).read_text()) for part, _ in handles]
-                merged = job.merge(results, cells.load(payload["cell"]))
+                merged = job.merge(results, cells.load(payload["cell"]), payload["kind"])
             except (OSError, ValueError, job.JobError) as error:
                 failed.append(label)
                 print(f"ifaged: {label}: the parts do not merge: {error}", file=sys.stderr)
                 continue
+            if payload["kind"] == "constraints":
+                if session is None:
+                    from ifaged.spice.ngspice import Session
+                    session = Session()
+                merged = _stamp(merged, payload, session)
             out_path = Path(payload["out_path"])
             out_path.parent.mkdir(parents=True, exist_ok=True)
             out_path.write_text(json.dumps(merged, indent=1))
@@ -128,7 +162,7 @@ def _characterise(args):
     if args.shared:
         _characterise_shared(args, corner, names)
     else:
-        failed = _run([_payload(name, corner) for name in names], args.jobs)
+        failed = _run([_payload(name, corner, kind=args.kind) for name in names], args.jobs)
         if failed:
             raise SystemExit(f"ifaged: {len(failed)} jobs failed: {', '.join(failed)}")
     print(f"{args.corner}: {len(names)} cells in {time.time() - started:.1f} s", file=sys.stderr)
@@ -144,17 +178,19 @@ def _characterise_shared(args, fresh, names):
         known = {}
         splits = 0
         for number in range(1, shared.ROUNDS + 1):
-            failed = _run([_payload(name, corner, starts, histories, job.DELTA_RELTOL,
-                                    known.get(corner["name"]), job.DELTA_TRTOL,
-                                    job.DELTA_CHGTOL)
-                           for corner in (fresh, aged)], args.jobs)
+            payloads = [_payload(name, corner, starts, histories, job.DELTA_RELTOL,
+                                 known.get(corner["name"]), job.DELTA_TRTOL, job.DELTA_CHGTOL,
+                                 args.kind)
+                        for corner in (fresh, aged)]
+            failed = _run(payloads, args.jobs, seeded=(payloads[1], payloads[0]))
             if failed:
                 raise SystemExit(f"ifaged: {len(failed)} jobs failed: {', '.join(failed)}")
-            paths = [BUILD / "tables" / c["name"] / f"{name}.json" for c in (fresh, aged)]
+            paths = [BUILD / OUTPUTS[args.kind] / c["name"] / f"{name}.json"
+                     for c in (fresh, aged)]
             results = [json.loads(path.read_text()) for path in paths]
             # a later round measures only the points this one has not
             for corner, path in zip((fresh, aged), paths):
-                kept = BUILD / "runs" / corner["name"] / name / f"round{number}.json"
+                kept = BUILD / "runs" / corner["name"] / name / f"{args.kind}_round{number}.json"
                 kept.parent.mkdir(parents=True, exist_ok=True)
                 shutil.copyfile(path, kept)
                 known[corner["name"]] = str(kept.resolve())
@@ -210,18 +246,128 @@ def _characterise_shared(args, fresh, names):
                              f"{aged['name']} after {shared.ROUNDS} rounds")
 
 
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def _stamp(result, payload, session=None):
+    """constraint tables name what they were built from, so that a stale file is refused"""
+    from ifaged.char import job
+    cell, corner = payload["cell"], payload["corner"]
+    netlist = BUILD / "netlists" / corner["name"] / f"{cell}.sp"
+    inputs, code = job.constraint_inputs(cell, corner, netlist, result["reltol"],
+                                         result["trtol"], result["chgtol"], session)
+    result["netlist"] = str(Path("build") / "netlists" / corner["name"] / f"{cell}.sp")
+    result["inputs"] = {"netlist_sha256": digest(netlist),
+                        "description_sha256": digest(cells.cell_file(cell)), **inputs,
+                        "code_sha256": code, "generated_by": "make constraints"}
+    return result
+
+
+def _constraint_arcs(args, corner, description, session=None):
+    """the constraint arcs of a cell from its committed tables, refused where anything they
+    were built from differs from what is now built; arcs whose grid did not converge are left
+    out, named"""
+    from ifaged.char import constraints, job
+    cell = description["cell"]
+    if not args.constraints:
+        raise SystemExit(f"ifaged: {cell} has constraint arcs and no --constraints folder")
+    path = Path(args.constraints) / f"{cell}.json"
+    try:
+        found = json.loads(path.read_text())
+        inputs = found["inputs"]
+        arcs = found["arcs"]
+        tolerances = [found[key] for key in ("reltol", "trtol", "chgtol")]
+        if (found["cell"], found["corner"]) != (cell, corner["name"]):
+            raise ValueError(f"tables of {found['cell']} at {found['corner']}")
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"ifaged: {path}: no constraint tables of {cell} at "
+                         f"{corner['name']} ({error})") from None
+    netlist = BUILD / "netlists" / corner["name"] / f"{cell}.sp"
+    now, code = job.constraint_inputs(cell, corner, netlist, *tolerances, session)
+    now.update({"netlist_sha256": digest(netlist),
+                "description_sha256": digest(cells.cell_file(cell))})
+    for name in ("netlist_sha256", "description_sha256", "deck_key", "kit_sha256", "corner",
+                 "settings"):
+        if inputs.get(name) != now[name]:
+            raise SystemExit(f"ifaged: {path}: built with another {name} than the one now "
+                             f"in force; run make constraints")
+    if inputs.get("code_sha256") != code:
+        print(f"ifaged: note: {path} was built by other search code than this tree's; the "
+              f"constraint check decides whether its values still hold", file=sys.stderr)
+    _check_partner(path, found)
+    kept = []
+    for arc in arcs:
+        if arc["timing_type"] not in cells.CONSTRAINT_TYPES:
+            continue
+        refinement = arc.get("refinement", {})
+        if refinement.get("converged") is False:
+            worst = refinement.get("worst_middle_ps")
+            if not isinstance(worst, (int, float)) or worst > 1000 * constraints.BOUND:
+                print(f"ifaged: {cell} {job.arc_key(arc)} at {corner['name']} is left out: its "
+                      f"grid still misses by {worst} ps at a middle, past "
+                      f"{1000 * constraints.BOUND:g} ps", file=sys.stderr)
+                continue
+            print(f"ifaged: note: {cell} {job.arc_key(arc)} at {corner['name']} stopped "
+                  f"splitting at its limits with its worst middle {worst} ps, within "
+                  f"{1000 * constraints.BOUND:g} ps", file=sys.stderr)
+        kept.append(arc)
+    return kept
+
+
+def _check_partner(path, found):
+    """the fresh and aged tables of a shared index must have the same index for every arc"""
+    partner = found.get("shared_index", {}).get("with")
+    if partner is None:
+        return
+    other = path.parent.parent / partner / path.name
+    try:
+        theirs = {job_key(arc): (arc["index_1"], arc.get("index_2"))
+                  for arc in json.loads(other.read_text())["arcs"]}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"ifaged: {path}: its partner {other} of the shared index cannot be "
+                         f"read ({error})") from None
+    mine = {job_key(arc): (arc["index_1"], arc.get("index_2")) for arc in found["arcs"]}
+    if mine != theirs:
+        raise SystemExit(f"ifaged: {path} and {other} do not share one index per arc")
+
+
+def job_key(arc):
+    return f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
+
+
 def _write(args):
     from ifaged.liberty import header as kit
     from ifaged.liberty import writer
     corner = corners.find_corner(args.corner, args.corners)
     header = kit.read_header(kit.kit_lib_path(corner["kit_lib"]))
     entries = []
+    session = None
     for cell in args.cells:
         description = cells.load(cell)
         path = BUILD / "tables" / args.corner / f"{description['cell']}.json"
         if not path.is_file():
             raise SystemExit(f"ifaged: {path} missing (characterise first)")
-        entries.append((description, json.loads(path.read_text())))
+        tables = json.loads(path.read_text())
+        if args.without_constraints:
+            for arc in description["arc"]:
+                if arc["timing_type"] in cells.CONSTRAINT_TYPES:
+                    print(f"ifaged: {description['cell']} {job_key(arc)} at {corner['name']} is "
+                          f"left out: no constraint tables at this corner", file=sys.stderr)
+            description = dict(description, arc=[
+                arc for arc in description["arc"]
+                if arc["timing_type"] not in cells.CONSTRAINT_TYPES])
+        elif any(arc["timing_type"] in cells.CONSTRAINT_TYPES for arc in description["arc"]):
+            if session is None:
+                from ifaged.spice.ngspice import Session
+                session = Session()
+            kept = _constraint_arcs(args, corner, description, session)
+            tables["arcs"] = tables["arcs"] + kept
+            written = {job_key(arc) for arc in kept}
+            description = dict(description, arc=[
+                arc for arc in description["arc"]
+                if arc["timing_type"] not in cells.CONSTRAINT_TYPES or job_key(arc) in written])
+        entries.append((description, tables))
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     writer.write_library(out, corner, header, entries, command=args.command)
@@ -244,6 +390,9 @@ def main(argv=None):
     characterise.add_argument("--jobs", type=int, default=2)
     characterise.add_argument("--shared", metavar="AGED_CORNER",
                               help="characterise this aged corner too, on one index per arc")
+    characterise.add_argument("--constraints", dest="kind", action="store_const",
+                              const="constraints", default="delays",
+                              help="the constraint arcs alone, into build/constraints")
     characterise.add_argument("cells", nargs="+")
     characterise.set_defaults(run=_characterise)
 
@@ -252,6 +401,11 @@ def main(argv=None):
     write.add_argument("--corners", default=corners.CORNERS_TOML)
     write.add_argument("--out", required=True)
     write.add_argument("--command", default="make models")
+    tables = write.add_mutually_exclusive_group()
+    tables.add_argument("--constraints", metavar="DIR",
+                        help="the constraint tables of the corner's cells, CELL.json each")
+    tables.add_argument("--without-constraints", action="store_true",
+                        help="leave every constraint arc out, naming each")
     write.add_argument("cells", nargs="+")
     write.set_defaults(run=_write)
 

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from ifaged.cells import CellError, assignments, check, evaluate, load, parse, variables
+from ifaged.cells import (CONSTRAINT_TYPES, CellError, assignments, check, evaluate, load, parse,
+                          variables)
 
 CASES = Path(__file__).parent / "cases" / "cells"
 
@@ -128,8 +129,20 @@ def test_real_cell_loads(name):
     description = load(name)
     assert description["cell"] == "sky130_fd_sc_hd__dfrtp_1"
     assert description["ff"]["clear"] == "!RESET_B"
-    assert [arc["related_pin"] for arc in description["arc"]] == ["CLK", "RESET_B"]
+    delay = [arc for arc in description["arc"] if arc["timing_type"] not in CONSTRAINT_TYPES]
+    assert [arc["related_pin"] for arc in delay] == ["CLK", "RESET_B"]
     assert set(description["pg_pins"]) == {"VGND", "VNB", "VPB", "VPWR"}
+
+
+def test_real_cell_has_the_constraint_arcs_of_the_kit():
+    from ifaged.liberty.header import kit_lib_path, read_cell_indices
+    description = load("dfrtp_1")
+    records = read_cell_indices(kit_lib_path("sky130_fd_sc_hd__tt_025C_1v80"), description["cell"])
+    kit = sorted((record["pin"], record["related_pin"], record["timing_type"], record["related_output_pin"])
+                 for record in records if record["timing_type"] in CONSTRAINT_TYPES)
+    described = sorted((arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("related_output_pin"))
+                       for arc in description["arc"] if arc["timing_type"] in CONSTRAINT_TYPES)
+    assert described == kit
 
 
 def test_small_flop_loads():
@@ -141,7 +154,7 @@ def test_small_flop_loads():
     ("unknown_top_key", ["unknown key area"]),
     ("output_no_function", ["pins.Q", "no function"]),
     ("arc_on_input", ["arc 1", "pin D", "not an output"]),
-    ("unknown_timing_type", ["arc 1", "timing_type setup_rising"]),
+    ("unknown_timing_type", ["arc 1", "timing_type nochange_high_high"]),
     ("next_state_unknown_pin", ["ff.next_state", "SCE"]),
     ("missing_pg_pins", ["missing key pg_pins"]),
 ])
@@ -187,6 +200,63 @@ def test_check_names_the_bad_key(change, words):
         check(data, "case.toml")
     for word in words:
         assert word in str(caught.value)
+
+
+# constraint arcs
+
+def constraint_description():
+    return load(CASES / "nokit_dfrtp_constraints.toml")
+
+
+def test_constraint_arcs_load():
+    description = constraint_description()
+    kinds = [(arc["pin"], arc["timing_type"]) for arc in description["arc"]]
+    assert kinds[1:] == [("D", "setup_rising"), ("D", "hold_rising"), ("RESET_B", "recovery_rising"),
+                         ("RESET_B", "removal_rising"), ("CLK", "min_pulse_width"),
+                         ("RESET_B", "min_pulse_width")]
+    assert description["arc"][-1]["related_output_pin"] == "Q"
+
+
+@pytest.mark.parametrize("timing_type", sorted(CONSTRAINT_TYPES - {"min_pulse_width"}))
+def test_every_constraint_type_is_accepted(timing_type):
+    data = constraint_description()
+    data["arc"][1]["timing_type"] = timing_type
+    check(data, "case.toml")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: data["arc"][1].update(timing_sense="non_unate"),
+     ["arc 2 timing_sense is not allowed on a setup_rising arc"]),
+    (lambda data: data["arc"][5].update(timing_sense="positive_unate"),
+     ["arc 6 timing_sense is not allowed on a min_pulse_width arc"]),
+    (lambda data: data["arc"][1].update(pin="Q"), ["arc 2 pin Q is not an input"]),
+    (lambda data: data["arc"][1].update(related_pin="Q"), ["arc 2 related_pin Q is not an input"]),
+    (lambda data: data["arc"][5].update(related_output_pin="D"), ["arc 6 related_output_pin D is not an output"]),
+    (lambda data: data["arc"][5].update(related_output_pin="QX"),
+     ["arc 6 related_output_pin QX is not an output"]),
+    (lambda data: data["arc"][0].update(related_output_pin="Q"),
+     ["arc 1 related_output_pin is only for constraint arcs"]),
+    (lambda data: data["arc"][5].update(related_pin="RESET_B"), ["arc 6 related_pin RESET_B", "min_pulse_width"]),
+    (lambda data: data["arc"][1].pop("timing_type"), ["arc 2 needs timing_type"]),
+    (lambda data: data["arc"][1].update(timing_type="setup"), ["arc 2 timing_type setup is not supported"]),
+    (lambda data: data["arc"][1].update(related_output="Q"), ["unknown key related_output", "arc 2"]),
+])
+def test_garbled_constraint_arc_fails(change, words):
+    data = constraint_description()
+    change(data)
+    with pytest.raises(CellError) as caught:
+        check(data, "case.toml")
+    for word in ["case.toml"] + words:
+        assert word in str(caught.value)
+
+
+def test_constraint_arc_with_timing_sense_names_the_file(tmp_path):
+    path = tmp_path / "nokit_dfrtp.toml"
+    text = (CASES / "nokit_dfrtp_constraints.toml").read_text()
+    path.write_text(text.replace('timing_type = "hold_rising"\n', 'timing_type = "hold_rising"\n'
+                                 'timing_sense = "non_unate"\n'))
+    with pytest.raises(CellError, match=f"{path}: arc 3 timing_sense is not allowed on a hold_rising arc"):
+        load(path)
 
 
 # latch group

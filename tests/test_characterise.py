@@ -79,6 +79,8 @@ run.open()
 slews, loads = run.kit_index(run.description['arc'][0])
 results = {}
 for arc in run.description['arc']:
+    if 'timing_sense' not in arc:
+        continue
     for plan in stimulus.plans_for(run.description, arc):
         if plan.history != 'edge':
             continue

@@ -4,7 +4,8 @@ import time
 
 import pytest
 
-from ifaged.liberty.header import KitError, kit_lib_path, read_cell_indices, read_header
+from ifaged.liberty.header import (KitError, kit_lib_path, read_cell_indices, read_header,
+                                   read_violation_delay_degrade_pct)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 TT = "sky130_fd_sc_hd__tt_025C_1v80"
@@ -246,7 +247,8 @@ def test_cell_indices_carry_no_values():
 def test_pin_without_timing_is_listed():
     records = read_cell_indices(CASES / "kit_small.lib", "nokit_buf_1")
     assert records[0] == {"pin": "A", "direction": "input", "internal_power": [], "related_pin": None,
-                          "timing_type": None, "timing_sense": None, "when": None, "tables": {}}
+                          "timing_type": None, "timing_sense": None, "when": None,
+                          "related_output_pin": None, "tables": {}}
     assert records[1]["tables"] == {"cell_rise": {"template": "del_1_2_3", "index_1": [0.02, 2.0],
                                                   "index_2": [0.001, 0.01, 0.1]}}
 
@@ -346,3 +348,84 @@ def test_kit_header_with_bad_load_unit(tmp_path, line):
 def test_cell_indices_missing_file():
     with pytest.raises(KitError, match="nokit_tt_025C_1v80.lib"):
         read_cell_indices(CASES / "nokit_tt_025C_1v80.lib", "nokit_inv_1")
+
+
+# constraint groups
+
+FLOP = "nokit_dfxtp_1"
+
+
+def test_dfrtp_constraint_indices_and_related_output_pin():
+    records = read_cell_indices(kit_lib_path(TT), DFRTP)
+    for pin, timing_type, tables in (("D", "setup_rising", ["fall_constraint", "rise_constraint"]),
+                                     ("D", "hold_rising", ["fall_constraint", "rise_constraint"]),
+                                     ("RESET_B", "recovery_rising", ["rise_constraint"]),
+                                     ("RESET_B", "removal_rising", ["rise_constraint"])):
+        arc = find_arc(records, pin, "CLK", timing_type)
+        assert sorted(arc["tables"]) == tables and arc["related_output_pin"] is None
+        for table in arc["tables"].values():
+            assert table == {"template": "vio_3_3_1", "index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5]}
+    for pin, tables in (("CLK", ["fall_constraint", "rise_constraint"]), ("RESET_B", ["fall_constraint"])):
+        pulse = find_arc(records, pin, pin, "min_pulse_width")
+        assert pulse["related_output_pin"] == "Q" and sorted(pulse["tables"]) == tables
+        for table in pulse["tables"].values():
+            assert table == {"template": "constraint_3_0_1", "index_1": [0.01, 0.5, 1.5]}
+    assert find_arc(records, "Q", "CLK", "rising_edge")["related_output_pin"] is None
+
+
+def test_case_flop_constraint_indices():
+    records = read_cell_indices(CASES / "kit_flop.lib", FLOP)
+    assert [(record["pin"], record["timing_type"], record["related_output_pin"]) for record in records] == [
+        ("CLK", "min_pulse_width", "Q"), ("D", "setup_rising", None), ("D", "hold_rising", None),
+        ("Q", "rising_edge", None)]
+    assert records[0]["tables"]["rise_constraint"] == {"template": "constraint_2_0_1", "index_1": [0.02, 2.0]}
+    assert records[2]["tables"] == {"rise_constraint": {"template": "vio_2_2_1", "index_1": [0.02, 2.0],
+                                                        "index_2": [0.03, 1.0]}}
+    assert "values" not in set(all_keys(records))
+
+
+@pytest.mark.parametrize("kit_lib", [TT, SS])
+def test_dfrtp_violation_delay_degrade_pct(kit_lib):
+    assert read_violation_delay_degrade_pct(kit_lib_path(kit_lib), DFRTP) == 10.0
+
+
+def test_case_flop_violation_delay_degrade_pct():
+    assert read_violation_delay_degrade_pct(CASES / "kit_flop.lib", FLOP) == 12.5
+
+
+def flop_case(tmp_path, new):
+    # the last group of the case cell is the hold check of D
+    head, old, tail = (CASES / "kit_flop.lib").read_text().rpartition("violation_delay_degrade_pct : 12.5;\n")
+    path = tmp_path / "nokit_garbled.lib"
+    path.write_text(head + new + tail)
+    return path
+
+
+def test_violation_pct_missing_in_one_group_fails(tmp_path):
+    path = flop_case(tmp_path, "")
+    with pytest.raises(KitError, match=r"violation_delay_degrade_pct missing in the timing group "
+                                       r'CLK to D \(hold_rising\) of cell "nokit_dfxtp_1" in .*nokit_garbled\.lib'):
+        read_violation_delay_degrade_pct(path, FLOP)
+
+
+def test_violation_pct_differing_between_groups_fails(tmp_path):
+    path = flop_case(tmp_path, "violation_delay_degrade_pct : 10.0;\n")
+    with pytest.raises(KitError, match=r'differs .* of cell "nokit_dfxtp_1" in .*nokit_garbled\.lib: '
+                                       r"12.5 \(CLK to CLK \(min_pulse_width\)\), 10 \(CLK to D \(hold_rising\)\)"):
+        read_violation_delay_degrade_pct(path, FLOP)
+
+
+def test_violation_pct_that_is_not_a_number_fails(tmp_path):
+    path = flop_case(tmp_path, 'violation_delay_degrade_pct : "ten";\n')
+    with pytest.raises(KitError, match=r"degrade_pct ten is not a number in the timing group CLK to D \(hold_rising\)"):
+        read_violation_delay_degrade_pct(path, FLOP)
+
+
+def test_violation_pct_of_a_cell_without_constraints_fails():
+    with pytest.raises(KitError, match=r'"nokit_buf_1" has no constraint timing group in .*kit_small\.lib'):
+        read_violation_delay_degrade_pct(CASES / "kit_small.lib", "nokit_buf_1")
+
+
+def test_violation_pct_of_an_unknown_cell_fails():
+    with pytest.raises(KitError, match=rf'"nokit_dff_1".*{TT}\.lib'):
+        read_violation_delay_degrade_pct(kit_lib_path(TT), "nokit_dff_1")

@@ -793,7 +793,7 @@ def test_parts_that_miss_or_repeat_an_arc_or_a_pin_fail():
     with pytest.raises(jobs.JobError, match="capacitance of"):
         jobs.merge([clock, clear, pins, part_result([], pins={"D": {}})], DFRTP)
     short = dict(pins, pins={k: v for k, v in CAPACITANCES.items() if k != "RESET_B"})
-    with pytest.raises(jobs.JobError, match="inputs are"):
+    with pytest.raises(jobs.JobError, match="job needs"):
         jobs.merge([clock, clear, short], DFRTP)
     with pytest.raises(jobs.JobError, match="no parts"):
         jobs.merge([], DFRTP)
@@ -839,3 +839,33 @@ def test_the_deck_loads_at_the_first_transient_and_once(tmp_path):
     again.deck, again.options, again.loaded = "deck", [], False
     again.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
     assert again.session.loads == 0 and again.cache.hits >= 1
+
+
+# constraint parts
+WITH_CONSTRAINTS = dict(DFRTP, arc=DFRTP["arc"] + [
+    {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"},
+    {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width"}])
+
+
+def test_constraint_arcs_are_a_job_of_their_own():
+    delays = jobs.parts(WITH_CONSTRAINTS)
+    found = jobs.parts(WITH_CONSTRAINTS, "constraints")
+    assert [p["arcs"] for p in delays] == [[0], [1], []]
+    assert [p["arcs"] for p in found] == [[2], [3]]
+    assert not any(p["pins"] for p in found)
+    with pytest.raises(jobs.JobError, match="unknown kind"):
+        jobs.parts(WITH_CONSTRAINTS, "power")
+
+
+def test_constraint_parts_merge_without_pins_and_refuse_a_delay_arc():
+    setup = part_result([arc_entry("CLK", "setup_rising", pin="D")], start=100.0)
+    pulse = part_result([arc_entry("CLK", "min_pulse_width", pin="CLK")], start=120.0)
+    merged = jobs.merge([pulse, setup], WITH_CONSTRAINTS, "constraints")
+    assert [a["timing_type"] for a in merged["arcs"]] == ["setup_rising", "min_pulse_width"]
+    assert merged["pins"] == {}
+    clock = part_result([arc_entry("CLK", "rising_edge")])
+    with pytest.raises(jobs.JobError, match="description has"):
+        jobs.merge([setup, pulse, clock], WITH_CONSTRAINTS, "constraints")
+    with pytest.raises(jobs.JobError, match="capacitance of"):
+        jobs.merge([setup, pulse, part_result([], pins=dict(CAPACITANCES))],
+                   WITH_CONSTRAINTS, "constraints")

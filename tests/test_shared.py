@@ -55,7 +55,7 @@ class FakeJobs:
         self.delays = delays or {}
         self.runs, self.histories, self.payloads = runs or {}, [], []
 
-    def __call__(self, payloads, jobs):
+    def __call__(self, payloads, jobs, seeded=None):
         self.starts.append([p["start_index"] for p in payloads])
         self.histories.append([p["histories"] for p in payloads])
         self.payloads.append(payloads)
@@ -123,7 +123,7 @@ def test_later_rounds_get_the_points_of_the_last_one_at_the_pair_tolerance(tmp_p
     assert all(payload["trtol"] == DELTA_TRTOL for payload in first + second)
     assert all(payload["chgtol"] == DELTA_CHGTOL for payload in first + second)
     for payload in second:
-        kept = tmp_path / "build" / "runs" / payload["corner"]["name"] / CELL / "round1.json"
+        kept = tmp_path / "build" / "runs" / payload["corner"]["name"] / CELL / "delays_round1.json"
         assert payload["known"] == str(kept.resolve()) and kept.is_file()
 
 
@@ -417,3 +417,16 @@ def test_a_split_past_the_point_limit_stops_only_within_the_bound(tmp_path, monk
                          .read_text())
     assert len(written["shared_index"]["within_bound"]) == 1
     assert "0.75 ns, 0.05 pF" in written["shared_index"]["within_bound"][0]
+
+
+def test_union_of_constraint_indices_may_pass_the_point_limit():
+    from ifaged.char import grid
+    many = [0.01 * (k + 1) for k in range(grid.MAX_POINTS)]
+    first = {"CLK to D (setup_rising)": (many, many), "CLK to CLK (min_pulse_width)": (many, None)}
+    second = {"CLK to D (setup_rising)": ([0.001] + many, many),
+              "CLK to CLK (min_pulse_width)": ([0.001] + many, None)}
+    found = shared.union(first, second)
+    assert len(found["CLK to D (setup_rising)"][0]) == grid.MAX_POINTS + 1
+    assert found["CLK to CLK (min_pulse_width)"][1] is None
+    with pytest.raises(shared.SharedError, match="a table of one axis in one job"):
+        shared.union(first, {**second, "CLK to CLK (min_pulse_width)": (many, many)})

@@ -19,7 +19,8 @@ def dff():
 
 
 def arc_to(description, related_pin):
-    found = [arc for arc in description["arc"] if arc["related_pin"] == related_pin]
+    found = [arc for arc in description["arc"]
+             if arc["related_pin"] == related_pin and "timing_sense" in arc]
     assert len(found) == 1
     return found[0]
 

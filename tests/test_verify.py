@@ -66,7 +66,7 @@ def test_summary_row_carries_counts_and_grid(tmp_path):
     row = rows[0]
     assert (row["grid"], row["added"], row["runs"]) == ("8x7", "1+0", 99)
     assert (row["sessions"], row["transients"], row["core_seconds"]) == (1, 675, 344.2)
-    assert "| 8x7 | 1+0 | 1.50 | 99 | 1 | 675 |" in summary.render(rows)
+    assert "| 8x7 | 1+0 | 1.50 |  | 99 | 1 | 675 |" in summary.render(rows)
 
 
 def test_summary_of_an_empty_folder_fails(tmp_path):
@@ -124,3 +124,126 @@ def test_an_empty_or_garbled_folder_fails(tmp_path):
     assert tables.main([str(tmp_path)]) == 1
     (tmp_path / "a.json").write_text('{"cell": "x"}')
     assert tables.main([str(tmp_path)]) == 1
+
+
+# constraint tables
+
+def setup_arc(values=None):
+    return {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+            "index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5],
+            "tables": {"rise_constraint": values or [[0.08, 0.14], [0.05, 0.11], [-0.01, 0.05]],
+                       "fall_constraint": [[0.16, 0.2], [0.13, 0.17], [0.07, 0.11]]}}
+
+
+def pulse_arc(values=None):
+    return {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "related_output_pin": "Q",
+            "index_1": [0.01, 0.5, 1.5], "index_2": None,
+            "tables": {"rise_constraint": values or [0.14, 0.22, 0.38]}}
+
+
+def test_constraint_tables_pass_with_negative_values():
+    assert tables.check_arc("c", setup_arc()) == []
+    assert tables.check_arc("c", setup_arc([[-0.3, -0.2], [-0.4, -0.5], [-0.1, -0.6]])) == []
+    assert tables.check_arc("c", pulse_arc()) == []
+    arc = pulse_arc()
+    del arc["index_2"]
+    assert tables.check_arc("c", arc) == []
+
+
+CONSTRAINT_DAMAGE = {
+    "short 1-D table": (lambda: pulse_arc([0.14, 0.22]), r"CLK to CLK \(min_pulse_width\) rise_constraint: size"),
+    "long 1-D table": (lambda: pulse_arc([0.14, 0.22, 0.38, 0.5]), "rise_constraint: size"),
+    "1-D table given as rows": (lambda: pulse_arc([[0.14], [0.22], [0.38]]), "is not a number"),
+    "short 2-D row": (lambda: setup_arc([[0.08, 0.14], [0.05], [-0.01, 0.05]]),
+                      r"CLK to D \(setup_rising\) rise_constraint: size"),
+    "missing 2-D row": (lambda: setup_arc([[0.08, 0.14], [0.05, 0.11]]), "rise_constraint: size"),
+    "text value": (lambda: setup_arc([[0.08, "0.14"], [0.05, 0.11], [-0.01, 0.05]]), "'0.14' is not a number"),
+    "nan": (lambda: setup_arc([[0.08, float("nan")], [0.05, 0.11], [-0.01, 0.05]]), "nan is not a number"),
+    "pulse with index_2": (lambda: {**pulse_arc(), "index_2": [0.01, 0.5]}, "min_pulse_width table has no index_2"),
+    "no constraint table": (lambda: {**setup_arc(), "tables": {}}, "no rise_constraint or fall_constraint"),
+    "no tables": (lambda: {key: value for key, value in setup_arc().items() if key != "tables"},
+                  "no rise_constraint or fall_constraint"),
+    "delay table on a constraint arc": (lambda: {**setup_arc(), "tables": {"cell_rise": [[0.1, 0.2]] * 3}},
+                                        "no rise_constraint"),
+    "extra delay table": (lambda: {**setup_arc(), "tables": {**setup_arc()["tables"], "cell_rise": [[0.1, 0.2]] * 3}},
+                          "cell_rise: not a table of a constraint arc"),
+    "no index_1": (lambda: {key: value for key, value in setup_arc().items() if key != "index_1"},
+                   "index_1 is missing, garbled"),
+    "garbled index_2": (lambda: {**setup_arc(), "index_2": [0.01]}, "index_2 is missing, garbled"),
+    "index_1 not increasing": (lambda: {**setup_arc(), "index_1": [0.01, 1.5, 0.5]}, "index_1 .* not increasing"),
+}
+
+
+@pytest.mark.parametrize("case", CONSTRAINT_DAMAGE)
+def test_a_damaged_constraint_table_fails(case):
+    build, message = CONSTRAINT_DAMAGE[case]
+    with pytest.raises(tables.TableError, match=message):
+        tables.check_arc("c", build())
+
+
+def test_a_damaged_constraint_table_names_file_and_arc(tmp_path, capsys):
+    data = {"cell": "sky130_fd_sc_hd__dfrtp_1", "arcs": [arc([[0.1, 0.2, 0.9], [0.2, 0.3, 1.0]]),
+                                                          setup_arc(), pulse_arc([0.14, 0.22])]}
+    write_job(tmp_path, data, "dfrtp_1.json")
+    assert tables.main([str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "dfrtp_1.json" in error and "CLK to CLK (min_pulse_width) rise_constraint: size" in error
+
+
+def test_a_folder_with_constraint_tables_passes(tmp_path, capsys):
+    data = {"cell": "sky130_fd_sc_hd__dfrtp_1", "arcs": [arc([[0.1, 0.2, 0.9], [0.2, 0.3, 1.0]]),
+                                                          setup_arc(), pulse_arc()]}
+    write_job(tmp_path, data)
+    assert tables.main([str(tmp_path)]) == 0
+    assert "every constraint table fits its index" in capsys.readouterr().out
+
+
+# summary of constraint arcs
+
+def constraint_job():
+    data = job()
+    data["arcs"] += [
+        {**setup_arc(), "refinement": {"rounds": 1, "points": [4, 3], "added": [1, 0], "runs": 17,
+                                       "worst_middle_ps": 3.2}},
+        {**pulse_arc(), "refinement": {"rounds": 0, "points": [3], "added": [0], "runs": 5,
+                                       "worst_middle_ps": 0.86}}]
+    return data
+
+
+def test_summary_rows_of_constraint_arcs(tmp_path):
+    write_job(tmp_path, constraint_job())
+    rows = summary.rows(tmp_path)
+    assert [(row["arc"], row["grid"], row["added"], row["middle"], row["middle_ps"]) for row in rows] == [
+        ("CLK to Q (rising_edge)", "8x7", "1+0", 1.5, None),
+        ("CLK to D (setup_rising)", "4x3", "1+0", None, 3.2),
+        ("CLK to CLK (min_pulse_width)", "3", "0", None, 0.86)]
+    text = summary.render(rows)
+    assert "| CLK to Q (rising_edge) | 8x7 | 1+0 | 1.50 |  | 99 |" in text
+    assert "| CLK to D (setup_rising) | 4x3 | 1+0 |  | 3.2 | 17 |" in text
+    assert "| CLK to CLK (min_pulse_width) | 3 | 0 |  | 0.9 | 5 |" in text
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda refinement: refinement.pop("worst_middle_ps"), r"CLK to D \(setup_rising\) refinement worst_middle_ps"),
+    (lambda refinement: refinement.update(worst_middle_ps=-1.0), "worst_middle_ps is missing or garbled"),
+    (lambda refinement: refinement.update(worst_middle_ps="3.2"), "worst_middle_ps is missing or garbled"),
+    (lambda refinement: refinement.update(worst_middle_ps=float("nan")), "worst_middle_ps"),
+    (lambda refinement: refinement.update(points=[4, 3, 2]), "points is not one count per index"),
+    (lambda refinement: refinement.update(added=[1]), "points and added differ"),
+    (lambda refinement: refinement.pop("runs"), "runs is missing"),
+    (lambda refinement: refinement.clear(), "points is not one count per index"),
+])
+def test_summary_of_a_damaged_constraint_record_fails(tmp_path, damage, message):
+    data = constraint_job()
+    damage(data["arcs"][1]["refinement"])
+    write_job(tmp_path, data, "dfrtp_1.json")
+    with pytest.raises(summary.SummaryError, match=rf"dfrtp_1\.json: .*{message}"):
+        summary.rows(tmp_path)
+
+
+def test_summary_of_a_constraint_arc_without_refinement_fails(tmp_path, capsys):
+    data = constraint_job()
+    del data["arcs"][2]["refinement"]
+    write_job(tmp_path, data, "dfrtp_1.json")
+    assert summary.main([str(tmp_path)]) == 1
+    assert "dfrtp_1.json: CLK to CLK (min_pulse_width) has no refinement record" in capsys.readouterr().err

@@ -1,6 +1,7 @@
 import copy
 import json
 import pathlib
+import re
 import subprocess
 import tomllib
 
@@ -8,7 +9,9 @@ import pytest
 from conftest import require
 from liberty.parser import parse_liberty
 
-from ifaged.liberty.header import KitError, kit_lib_path, read_header
+from ifaged.cells import CONSTRAINT_TYPES
+from ifaged.liberty.header import KitError, kit_lib_path, read_cell_indices, read_header
+from ifaged.liberty.reader import timing_tables
 from ifaged.liberty.writer import cell_area, write_library
 
 ROOT = pathlib.Path(__file__).parents[1]
@@ -24,7 +27,10 @@ def headers():
 
 
 def description():
-    return tomllib.loads((ROOT / "cells" / "dfrtp_1.toml").read_text())
+    # delay arcs only, as in tables_example.json; with_constraints adds the constraint arcs
+    cell = tomllib.loads((ROOT / "cells" / "dfrtp_1.toml").read_text())
+    cell["arc"] = [arc for arc in cell["arc"] if arc["timing_type"] not in CONSTRAINT_TYPES]
+    return cell
 
 
 def example(corner="tt_025C_1v80"):
@@ -617,3 +623,278 @@ def test_kit_without_a_default_max_transition_fails(tmp_path, headers):
     del header.defaults["default_max_transition"]
     with pytest.raises(KitError, match="default_max_transition missing"):
         write(tmp_path, {header.library: header})
+
+
+# constraint arcs
+
+SETUP = r"cell sky130_fd_sc_hd__dfrtp_1 arc CLK -> D \(setup_rising\)"
+HOLD = r"cell sky130_fd_sc_hd__dfrtp_1 arc CLK -> D \(hold_rising\)"
+RECOVERY = r"cell sky130_fd_sc_hd__dfrtp_1 arc CLK -> RESET_B \(recovery_rising\)"
+PULSE = r"cell sky130_fd_sc_hd__dfrtp_1 arc CLK -> CLK \(min_pulse_width\)"
+DESCRIBED = ("pin", "related_pin", "timing_type", "related_output_pin")
+
+
+def with_constraints(delay_arcs=2):
+    """dfrtp with its first delay arcs and the constraint arcs of the case file, in the order
+    clock, clear, setup, hold, recovery, removal, clock pulse, reset pulse"""
+    cell, tables = description(), example()
+    constraints = json.loads((CASES / "tables_constraints.json").read_text())["arcs"]
+    cell["arc"] = cell["arc"][:delay_arcs] + [{key: arc[key] for key in DESCRIBED if key in arc}
+                                              for arc in constraints]
+    tables["arcs"] = tables["arcs"][:delay_arcs] + constraints
+    return cell, tables
+
+
+def attributes(group):
+    return {attribute.name: text_of(attribute.value) for attribute in group.attributes
+            if not attribute.name.startswith("index_")}
+
+
+def result_arc(tables, pin, timing_type):
+    return next(arc for arc in tables["arcs"] if (arc["pin"], arc["timing_type"]) == (pin, timing_type))
+
+
+def test_constraint_groups_sit_on_the_constrained_pin(tmp_path, headers):
+    cell, tables = with_constraints()
+    _, library = write(tmp_path, headers, cells=[(cell, tables)])
+    written = {}
+    for pin in ("CLK", "D", "RESET_B"):
+        for group in timing_groups(library, pin):
+            written[(pin, text_of(group["related_pin"]), text_of(group["timing_type"]))] = group
+    assert list(written) == [
+        ("CLK", "CLK", "min_pulse_width"), ("D", "CLK", "setup_rising"), ("D", "CLK", "hold_rising"),
+        ("RESET_B", "CLK", "recovery_rising"), ("RESET_B", "CLK", "removal_rising"),
+        ("RESET_B", "RESET_B", "min_pulse_width")]
+
+    for arc in tables["arcs"][2:]:
+        group = written[(arc["pin"], arc["related_pin"], arc["timing_type"])]
+        expected = {"related_pin": arc["related_pin"], "timing_type": arc["timing_type"]}
+        if "related_output_pin" in arc:
+            expected["related_output_pin"] = arc["related_output_pin"]
+        assert attributes(group) == expected
+        assert [table.group_name for table in group.groups] == sorted(arc["tables"])
+        for name, values in arc["tables"].items():
+            table = group.get_group(name)
+            assert table.get_array("index_1")[0].tolist() == arc["index_1"]
+            if arc.get("index_2") is None:
+                assert text_of(table.args[0]) == "constraint_3_0_1"
+                assert table.get_attribute("index_2") is None
+                assert table.get_array("values")[0].tolist() == values
+            else:
+                assert text_of(table.args[0]) == "vio_3_3_1"
+                assert table.get_array("index_2")[0].tolist() == arc["index_2"]
+                assert table.get_array("values").tolist() == values
+
+    templates = {text_of(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    assert sorted(templates) == ["constraint_3_0_1", "del_1_3_3", "driver_waveform_template", "vio_3_3_1"]
+    assert attributes(templates["vio_3_3_1"]) == {"variable_1": "related_pin_transition",
+                                                  "variable_2": "constrained_pin_transition"}
+    assert attributes(templates["constraint_3_0_1"]) == {"variable_1": "related_pin_transition"}
+    assert templates["constraint_3_0_1"].get_attribute("index_2") is None
+
+
+@pytest.mark.parametrize("rows, columns, name", [
+    (5, 4, "vio_5_4_1"), (4, 5, "vio_4_5_1"), (9, 9, "vio_9_9_1"), (4, None, "constraint_4_0_1"),
+    (13, None, "constraint_13_0_1"), (2, None, "constraint_2_0_1"),
+])
+def test_constraint_template_naming(tmp_path, headers, rows, columns, name):
+    cell, tables = with_constraints()
+    arc = result_arc(tables, "D", "setup_rising") if columns else result_arc(tables, "CLK", "min_pulse_width")
+    arc["index_1"] = [round(0.01 * 1.5 ** k, 6) for k in range(rows)]
+    if columns:
+        # the constrained pin's limit is the last index_2 point, so the grid ends at 1.5 ns
+        arc["index_2"] = [round(0.01 * 150 ** (k / (columns - 1)), 6) for k in range(columns)]
+        table = [[0.1 - 0.01 * i + 0.02 * j for j in range(columns)] for i in range(rows)]
+    else:
+        table = [0.2 + 0.01 * i for i in range(rows)]
+    arc["tables"] = {"rise_constraint": table, "fall_constraint": table}
+    _, library = write(tmp_path, headers, cells=[(cell, tables)])
+    template = library.get_group("lu_table_template", name)
+    assert list(template.get_array("index_1")[0]) == list(range(1, rows + 1))
+    if columns:
+        assert list(template.get_array("index_2")[0]) == list(range(1, columns + 1))
+    else:
+        assert template.get_attribute("index_2") is None
+    group = timing_groups(library, arc["pin"])[0]
+    assert {text_of(table.args[0]) for table in group.groups} == {name}
+
+
+def test_template_sizes_are_swapped_as_whole_fields(headers):
+    from ifaged.liberty.writer import _template_name
+    header = copy.deepcopy(headers["sky130_fd_sc_hd__tt_025C_1v80"])
+    header.templates["pulse_30_3_1"] = header.templates.pop("constraint_3_0_1")
+    assert _template_name(header, "rise_constraint", (4,)) == ("pulse_30_4_1", ("related_pin_transition",))
+
+
+def test_constraint_arcs_leave_the_delay_pin_limits(tmp_path, headers):
+    def limits(cells):
+        cell = write(tmp_path, headers, cells=cells)[1].get_group("cell", DFRTP)
+        return {name: {key: cell.get_group("pin", name).get_attribute(key)
+                       for key in ("max_transition", "max_capacitance")}
+                for name in ("CLK", "D", "Q", "RESET_B")}
+
+    plain = limits([(description(), example())])
+    cell, tables = with_constraints()
+    for arc in tables["arcs"][2:]:
+        arc["index_1"] = [0.01, 0.5, 1.2]
+    found = limits([(cell, tables)])
+    # D, read by no delay arc, takes the last index_2 point of its setup and hold tables
+    assert plain["D"]["max_transition"] is None and found["D"]["max_transition"] == 1.5
+    assert {k: v for k, v in found.items() if k != "D"} == \
+        {k: v for k, v in plain.items() if k != "D"}
+    assert plain["CLK"]["max_transition"] == plain["RESET_B"]["max_transition"] == 1.5
+
+
+def test_pin_related_only_to_constraint_arcs_takes_their_limit(tmp_path, headers):
+    cell, tables = with_constraints(delay_arcs=1)
+    result_arc(tables, "RESET_B", "min_pulse_width")["index_1"] = [0.01, 0.5, 1.2]
+    _, library = write(tmp_path, headers, cells=[(cell, tables)])
+    pins = library.get_group("cell", DFRTP)
+    assert float(pins.get_group("pin", "RESET_B")["max_transition"]) == 1.2
+    assert float(pins.get_group("pin", "CLK")["max_transition"]) == 1.5
+    # the library limit is the smallest input limit, so the output follows
+    assert float(pins.get_group("pin", "Q")["max_transition"]) == 1.2
+
+
+def _arc(tables, number):
+    return tables["arcs"][number]
+
+
+CONSTRAINT_GARBLED = {
+    "short 1-D table": (lambda t, c: _arc(t, 6)["tables"]["rise_constraint"].pop(),
+                        PULSE + " table rise_constraint: 2 values for 3 points of index_1"),
+    "long 1-D table": (lambda t, c: _arc(t, 6)["tables"]["fall_constraint"].append(0.5),
+                       PULSE + " table fall_constraint: 4 values for 3 points of index_1"),
+    "1-D table given as rows": (lambda t, c: _arc(t, 6)["tables"].update(rise_constraint=[[0.1], [0.2], [0.3]]),
+                                PULSE + r" table rise_constraint: value \[0.1\] is missing"),
+    "min_pulse_width with index_2": (lambda t, c: _arc(t, 6).update(index_2=[0.01, 0.5, 1.5]),
+                                     PULSE + ": a min_pulse_width table has one index"),
+    "short 2-D row": (lambda t, c: _arc(t, 2)["tables"]["rise_constraint"][1].pop(),
+                      SETUP + " table rise_constraint.*index_2"),
+    "missing 2-D row": (lambda t, c: _arc(t, 3)["tables"]["fall_constraint"].pop(),
+                        HOLD + " table fall_constraint: 2 rows for 3"),
+    "nan constraint": (lambda t, c: _arc(t, 4)["tables"]["rise_constraint"][0].__setitem__(1, float("nan")),
+                       RECOVERY + " table rise_constraint.*nan"),
+    "text constraint": (lambda t, c: _arc(t, 2)["tables"]["fall_constraint"][0].__setitem__(0, "0.1"),
+                        SETUP + " table fall_constraint"),
+    "index_1 not increasing": (lambda t, c: _arc(t, 6).update(index_1=[0.01, 1.5, 0.5]), PULSE + ": index_1"),
+    "delay table on a constraint arc": (lambda t, c: _arc(t, 2)["tables"].update(cell_rise=[[0.1] * 3] * 3),
+                                        SETUP + " table cell_rise: not a table of a setup_rising arc"),
+    "constraint table on a delay arc": (lambda t, c: _arc(t, 0)["tables"].update(rise_constraint=[[0.1] * 3] * 3),
+                                        ARC_CLOCK + " table rise_constraint: not a table of a rising_edge arc"),
+    "no constraint tables": (lambda t, c: _arc(t, 4).update(tables={}), RECOVERY + ": no tables"),
+    "constraint arc without tables": (lambda t, c: t["arcs"].pop(3), HOLD + ": no tables for this arc"),
+    "constraint arc not described": (lambda t, c: c["arc"].pop(2), SETUP + ": not in the cell description"),
+    "timing sense on a constraint": (lambda t, c: _arc(t, 2).update(timing_sense="non_unate"),
+                                     SETUP + ": timing_sense non_unate differs"),
+    "related output pin missing": (lambda t, c: _arc(t, 6).pop("related_output_pin"),
+                                   PULSE + ": related_output_pin None differs from Q"),
+    "related output pin differs": (lambda t, c: _arc(t, 6).update(related_output_pin="D"),
+                                   PULSE + ": related_output_pin D differs from Q"),
+    "related output pin unknown": (lambda t, c: c["arc"][6].update(related_output_pin="QX"),
+                                   PULSE + ": unknown pin QX"),
+}
+
+
+@pytest.mark.parametrize("case", CONSTRAINT_GARBLED)
+def test_garbled_constraint_input_fails(tmp_path, headers, case):
+    change, message = CONSTRAINT_GARBLED[case]
+    cell, tables = with_constraints()
+    change(tables, cell)
+    row = CORNERS["tt_025C_1v80"]
+    path = tmp_path / "garbled.lib"
+    with pytest.raises(ValueError, match=message):
+        write_library(path, row, headers[row["kit_lib"]], [(cell, tables)])
+    assert not path.exists()
+
+
+def run_sta_script(tmp_path, text):
+    script = tmp_path / "check.tcl"
+    script.write_text(text)
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def small_constraint_library(tmp_path, headers):
+    # the clock-to-Q arc and every kind of constraint arc, with the hold check refined to 5x4
+    # and the clock pulse to 4 points so that derived templates are read too
+    cell, tables = with_constraints(delay_arcs=1)
+    hold = result_arc(tables, "D", "hold_rising")
+    hold["index_1"], hold["index_2"] = [0.01, 0.1, 0.5, 1.0, 1.5], [0.01, 0.2, 0.5, 1.5]
+    hold["tables"] = {"rise_constraint": [[-0.041 + 0.03 * i, -0.07 + 0.03 * i, -0.098 + 0.03 * i,
+                                           -0.265 + 0.03 * i] for i in range(5)],
+                      "fall_constraint": [[-0.072 + 0.03 * i, -0.1 + 0.03 * i, -0.119 + 0.03 * i,
+                                           -0.287 + 0.03 * i] for i in range(5)]}
+    pulse = result_arc(tables, "CLK", "min_pulse_width")
+    pulse["index_1"] = [0.01, 0.2, 0.5, 1.5]
+    pulse["tables"] = {"rise_constraint": [0.142, 0.19, 0.218, 0.377],
+                       "fall_constraint": [0.231, 0.26, 0.296, 0.455]}
+    return write(tmp_path, headers, cells=[(cell, tables)])[0]
+
+
+STA_DESIGN = """read_liberty {library}
+read_verilog {netlist}
+link_design top
+create_clock -name clk -period 10 [get_ports clk]
+set_clock_transition 0.01 [get_clocks clk]
+set_input_delay 1 -clock clk [get_ports {{d reset_b}}]
+set_input_transition 0.5 [get_ports {{d reset_b}}]
+set_output_delay 1 -clock clk [get_ports q]
+report_checks -path_delay max -to flop/D -digits 4
+report_checks -path_delay min -to flop/D -digits 4
+report_checks -path_delay max -to flop/RESET_B -digits 4
+report_checks -path_delay min -to flop/RESET_B -digits 4
+report_check_types -min_pulse_width -verbose -digits 4
+"""
+
+STA_NETLIST = """module top (clk, d, reset_b, q);
+  input clk, d, reset_b;
+  output q;
+  sky130_fd_sc_hd__dfrtp_1 flop (.CLK(clk), .D(d), .RESET_B(reset_b), .Q(q));
+endmodule
+"""
+
+
+def test_opensta_reads_constraint_arcs(tmp_path, headers):
+    require("sta")
+    path = small_constraint_library(tmp_path, headers)
+    code, output = run_sta(tmp_path, path, f"ifaged_hd__tt_025C_1v80/{DFRTP}")
+    assert code == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    for arc in ("CLK -> CLK", "CLK -> D", "CLK -> Q", "CLK -> RESET_B", "RESET_B -> RESET_B"):
+        assert arc in output, output
+    for check in ("width", "setup", "hold", "recovery", "removal"):
+        assert f"\n  {check}\n" in output, output
+
+    # every check reads its table at a clock slew of 0.01 ns and a data slew of 0.5 ns
+    netlist = tmp_path / "top.v"
+    netlist.write_text(STA_NETLIST)
+    code, output = run_sta_script(tmp_path, STA_DESIGN.format(library=path, netlist=netlist))
+    assert code == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    for value, check in (("-0.2050", "library setup time"), ("-0.0980", "library hold time"),
+                         ("0.0830", "library recovery time"), ("0.1310", "library removal time"),
+                         ("0.2310", "required pulse width (low)")):
+        assert re.search(rf"^\s*{re.escape(value)}\s.*{re.escape(check)}$", output, re.MULTILINE), output
+
+
+def test_project_readers_read_constraint_arcs(tmp_path, headers):
+    path = small_constraint_library(tmp_path, headers)
+    arcs = timing_tables(path, DFRTP)
+    assert sorted(arcs["CLK to Q (rising_edge)"]) == sorted(DELAY_ORDER)
+    for key in ("CLK to D (setup_rising)", "CLK to D (hold_rising)", "CLK to RESET_B (recovery_rising)",
+                "CLK to RESET_B (removal_rising)", "CLK to CLK (min_pulse_width)",
+                "RESET_B to RESET_B (min_pulse_width)"):
+        assert arcs[key] == {}
+
+    records = read_cell_indices(path, DFRTP)
+    found = {(record["pin"], record["related_pin"], record["timing_type"]): record for record in records}
+    hold = found[("D", "CLK", "hold_rising")]
+    assert hold["tables"]["rise_constraint"] == {"template": "vio_5_4_1", "index_1": [0.01, 0.1, 0.5, 1.0, 1.5],
+                                                 "index_2": [0.01, 0.2, 0.5, 1.5]}
+    pulse = found[("CLK", "CLK", "min_pulse_width")]
+    assert pulse["related_output_pin"] == "Q"
+    assert pulse["tables"]["fall_constraint"] == {"template": "constraint_4_0_1", "index_1": [0.01, 0.2, 0.5, 1.5]}
+    assert found[("RESET_B", "RESET_B", "min_pulse_width")]["related_output_pin"] == "Q"
+    assert found[("D", "CLK", "setup_rising")]["related_output_pin"] is None

@@ -31,8 +31,10 @@ def misses(simulated, interpolated):
     return abs(interpolated - simulated) > max(SPLIT_PERCENT / 100.0 * abs(simulated), SPLIT_NS)
 
 
-def refine(index_1, index_2, evaluate, progress=None):
-    """tables on a grid that gains points until every cell's middle agrees"""
+def refine(index_1, index_2, evaluate, progress=None, rule=misses, strict=True):
+    """tables on a grid that gains points until every cell's middle agrees, by the rule
+    rule(simulated, interpolated); with strict off, a grid past its limits is returned with
+    converged false rather than refused"""
     if len(index_1) < 2 or len(index_2) < 2:
         raise GridError("a grid needs two points or more on each axis")
     points = {}
@@ -64,13 +66,14 @@ def refine(index_1, index_2, evaluate, progress=None):
         missed = False
         for name, values in tables.items():
             guess = interpolate(xs, ys, values, x, y)
-            if misses(found[name], guess):
+            if rule(found[name], guess):
                 missed = True
             worst = max(worst, abs(guess - found[name]) / max(abs(found[name]), 1e-12))
         return missed, worst
 
     xs, ys = sorted(index_1), sorted(index_2)
     rounds = 0
+    converged = True
     while True:
         plan(xs, ys)
         tables = tables_on(xs, ys)
@@ -94,6 +97,10 @@ def refine(index_1, index_2, evaluate, progress=None):
         rounds += 1
         if rounds > MAX_ROUNDS or len(xs) + len(split_x) > MAX_POINTS \
                 or len(ys) + len(split_y) > MAX_POINTS:
+            if not strict:
+                rounds -= 1
+                converged = False
+                break
             raise GridError(f"grid still misses after {rounds - 1} rounds "
                             f"({len(xs)} by {len(ys)} points, worst {100 * worst:.1f}%)")
         xs = sorted(set(xs) | split_x)
@@ -104,4 +111,5 @@ def refine(index_1, index_2, evaluate, progress=None):
     return Refined(xs, ys, tables, {
         "rounds": rounds, "points": [len(xs), len(ys)],
         "added": [len(xs) - len(index_1), len(ys) - len(index_2)],
-        "runs": len(points), "worst_middle_percent": round(100 * worst, 3)}, middles)
+        "runs": len(points), "worst_middle_percent": round(100 * worst, 3),
+        "converged": converged}, middles)

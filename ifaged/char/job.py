@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ifaged import cells
-from ifaged.char import grid, stimulus
+from ifaged.char import constraints, grid, stimulus
 from ifaged.liberty import header as kit
 from ifaged.spice import deck as decks
 from ifaged.spice import measure
@@ -114,7 +114,8 @@ def subckt_ports(netlist, cell):
 
 class Job:
     def __init__(self, cell, corner, netlist, run_dir, cache_dir, start_index=None,
-                 histories=None, reltol=RELTOL, known=None, trtol=TRTOL, chgtol=CHGTOL):
+                 histories=None, reltol=RELTOL, known=None, trtol=TRTOL, chgtol=CHGTOL,
+                 seeds=None, known_searches=None):
         self.started = time.time()
         # refinement starts from these index values per arc where given, else the kit's
         self.start_index = start_index or {}
@@ -153,6 +154,9 @@ class Job:
         # study settings: simulator options after the load and a factor on every set-up step
         self.options = []
         self.hold_factor = 1.0
+        # constraint searches: fresh values seeding an aged job, values of an earlier round
+        self.seeds = seeds or {}
+        self.known_searches = known_searches or {}
 
     # deck and session
     def deck_text(self):
@@ -483,6 +487,34 @@ class Job:
                 "refinement": refined.summary,
                 "histories": self.history_record.get(arc_key(arc), {})}
 
+    def tables_of(self, arc):
+        if arc["timing_type"] not in constraints.KINDS:
+            return self.arc_tables(arc)
+        before = resource.getrusage(resource.RUSAGE_SELF)
+        found = constraints.arc_tables(self, arc, self.seeds.get(arc_key(arc)),
+                                       self.known_searches.get(arc_key(arc)))
+        after = resource.getrusage(resource.RUSAGE_SELF)
+        found["search"]["core_seconds"] = round(after.ru_utime + after.ru_stime
+                                                - before.ru_utime - before.ru_stime, 2)
+        return found
+
+    @property
+    def degrade(self):
+        """the kit's pushout of a constraint trial, percent of the undisturbed delay"""
+        if not hasattr(self, "_degrade"):
+            self._degrade = kit.read_violation_delay_degrade_pct(self.kit_path, self.cell)
+        return self._degrade
+
+    @property
+    def constraint_load(self):
+        """constraint trials drive the least load of the kit's index of the cell's first
+        delay arc"""
+        arcs = [arc for arc in self.description.get("arc", [])
+                if arc["timing_type"] not in constraints.KINDS]
+        if not arcs:
+            raise JobError(f"{self.cell}: no delay arc gives a load for constraint trials")
+        return min(self.kit_index(arcs[0])[1]) * PF
+
     def kit_index(self, arc):
         for entry in self.indices:
             if (entry["pin"], entry["related_pin"], entry["timing_type"]) == \
@@ -569,7 +601,7 @@ class Job:
                            f"{len(every)}")
         self.open()
         try:
-            arcs = [self.arc_tables(every[number]) for number in numbers]
+            arcs = [self.tables_of(every[number]) for number in numbers]
             pins = {pin: self.capacitance(pin) for pin in self.inputs} \
                 if part is None or part["pins"] else {}
         except Exception:
@@ -652,15 +684,24 @@ def read_points(path):
         raise JobError(f"{path}: no readable points of an earlier round ({error})") from None
 
 
-def parts(description):
-    """one part of a job for each arc and one for the pin capacitances, each run in a worker
-    process of its own so that the arcs of one cell share the cores"""
-    count = len(description.get("arc", []))
-    return [{"name": f"arc{number}", "arcs": [number], "pins": False}
-            for number in range(count)] + [{"name": "pins", "arcs": [], "pins": True}]
+def is_constraint(arc):
+    return arc["timing_type"] in constraints.KINDS
 
 
-def merge(results, description):
+def parts(description, kind="delays"):
+    """one part of a job for each arc of the kind and, for delays, one for the pin
+    capacitances, each run in a worker process of its own so that the arcs of one cell share
+    the cores"""
+    if kind not in ("delays", "constraints"):
+        raise JobError(f"unknown kind of job {kind!r}")
+    wanted = kind == "constraints"
+    found = [{"name": f"arc{number}", "arcs": [number], "pins": False}
+             for number, arc in enumerate(description.get("arc", []))
+             if is_constraint(arc) == wanted]
+    return found + ([{"name": "pins", "arcs": [], "pins": True}] if not wanted else [])
+
+
+def merge(results, description, kind="delays"):
     """the job result of a cell from the results of its parts"""
     if not results:
         raise JobError(f"{description['cell']}: no parts to merge")
@@ -670,7 +711,8 @@ def merge(results, description):
             if result.get(key) != first.get(key):
                 raise JobError(f"{first.get('cell')}: parts differ in {key}")
     arcs = [arc for result in results for arc in result["arcs"]]
-    order = [arc_key(arc) for arc in description.get("arc", [])]
+    wanted = kind == "constraints"
+    order = [arc_key(arc) for arc in description.get("arc", []) if is_constraint(arc) == wanted]
     found = sorted(arc_key(arc) for arc in arcs)
     if found != sorted(order):
         raise JobError(f"{first['cell']}: parts give arcs {found}, the description has "
@@ -683,10 +725,10 @@ def merge(results, description):
                            f"{sorted(set(pins) & set(result['pins']))}")
         pins.update(result["pins"])
     inputs = sorted(name for name, pin in description.get("pins", {}).items()
-                    if pin.get("direction") == "input")
+                    if pin.get("direction") == "input") if not wanted else []
     if sorted(pins) != inputs:
         raise JobError(f"{first['cell']}: parts give the capacitance of {sorted(pins)}, the "
-                       f"description's inputs are {inputs}")
+                       f"job needs {inputs}")
     points = sorted(point for result in results for point in result["points"])
     places = [tuple(point[:3]) for point in points]
     if len(set(places)) != len(places):
@@ -709,11 +751,66 @@ def merge(results, description):
                 summary=summary)
 
 
+def constraint_inputs(cell, corner, netlist, reltol, trtol, chgtol, session=None):
+    """what a constraint table depends on beyond its netlist: the deck key of the job (deck
+    text, every included file, .spiceinit, ngspice version), the kit file, the corner row and
+    every setting of the search; and, reported apart, the digest of the search's code"""
+    import hashlib
+    import tempfile
+    with tempfile.TemporaryDirectory() as scratch:
+        run = Job(cell, corner, netlist, scratch, scratch, reltol=reltol, trtol=trtol,
+                  chgtol=chgtol)
+        version = (session or Session()).version
+        key = deck_key(run.deck_text(), decks.spiceinit_text(), version)
+        settings = {name: getattr(constraints, name) for name in (
+            "RESOLUTION", "FRESH_HALF", "AGED_HALF", "WIDENINGS", "WINDOW", "EXCURSION_SHARE",
+            "QUIET_TAIL", "FINAL_SHARE", "SPLIT", "BOUND", "HISTORY_SHARE", "LINE_ROUNDS")}
+        settings.update({name: globals()[name] for name in (
+            "SETTLE", "FAST_RAMP", "LEVEL_SHARE", "SETTLE_DELAY", "STEP_DIVISOR",
+            "SETUP_DOUBLINGS", "TAIL_DOUBLINGS", "STEP_COLLAPSES")})
+        settings.update({"MAX_ROUNDS": grid.MAX_ROUNDS, "MAX_POINTS": grid.MAX_POINTS,
+                         "degrade_pct": run.degrade, "load": run.constraint_load,
+                         "reltol": reltol, "trtol": trtol, "chgtol": chgtol})
+        kit_digest = hashlib.sha256(run.kit_path.read_bytes()).hexdigest()
+    code = hashlib.sha256()
+    for name in ("constraints.py", "stimulus.py", "job.py", "grid.py"):
+        code.update((Path(__file__).parent / name).read_bytes())
+    return {"deck_key": key, "kit_sha256": kit_digest, "corner": dict(corner),
+            "settings": settings}, code.hexdigest()
+
+
+def read_searches(path):
+    """the solved constraint searches of an earlier result, per arc, by label and point, in
+    seconds"""
+    try:
+        data = json.loads(Path(path).read_text())
+        found = {}
+        for arc in data["arcs"]:
+            if arc["timing_type"] not in constraints.KINDS:
+                continue
+            found[arc_key(arc)] = {(label, float(x), float(y)): float(value) * NS
+                                   for label, x, y, value in arc["solved"]}
+        return found
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise JobError(f"{path}: no readable constraint searches ({error})") from None
+
+
+def seeds_from(path):
+    """fresh values of the constraint searches, per arc and label, by point"""
+    found = {}
+    for key, values in read_searches(path).items():
+        for (label, x, y), value in values.items():
+            found.setdefault(key, {}).setdefault(label, {})[(x, y)] = value
+    return found
+
+
 def main_worker(cell, corner, netlist, run_dir, cache_dir, out_path, start_index=None,
                 histories=None, reltol=RELTOL, known=None, trtol=TRTOL, chgtol=CHGTOL,
-                part=None):
+                part=None, seeds=None, kind="delays"):
     job = Job(cell, corner, netlist, run_dir, cache_dir, start_index, histories, reltol,
-              read_points(known) if known else None, trtol, chgtol)
+              read_points(known) if known else None, trtol, chgtol,
+              seeds_from(seeds) if seeds else None,
+              read_searches(known) if known else None)
     result = job.run(part)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

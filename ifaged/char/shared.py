@@ -10,6 +10,10 @@ DELTA_NS = 0.001
 # a middle is split where its interpolated delta misses by more than this share of the bound
 DELTA_MARGIN = 0.8
 DELAY_TABLES = ("cell_rise", "cell_fall")
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling",
+                    "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+                    "min_pulse_width")
+CONSTRAINT_KEYS = tuple(f"({name})" for name in CONSTRAINT_TYPES)
 
 
 class SharedError(RuntimeError):
@@ -21,17 +25,28 @@ class PointLimit(SharedError):
 
 
 def indices(result):
-    return {arc_key(arc): (list(arc["index_1"]), list(arc["index_2"])) for arc in result["arcs"]}
+    """per arc its index, a 1-D constraint table's second axis None"""
+    return {arc_key(arc): (list(arc["index_1"]),
+                           list(arc["index_2"]) if arc.get("index_2") is not None else None)
+            for arc in result["arcs"]}
 
 
 def union(first, second):
     """per arc, the union of both index sets"""
     if set(first) != set(second):
         raise SharedError(f"arcs differ: {sorted(set(first) ^ set(second))}")
-    out = {key: (sorted(set(first[key][0]) | set(second[key][0])),
-                 sorted(set(first[key][1]) | set(second[key][1]))) for key in first}
+    out = {}
+    for key in first:
+        if (first[key][1] is None) != (second[key][1] is None):
+            raise SharedError(f"{key}: a table of one axis in one job, two in the other")
+        out[key] = (sorted(set(first[key][0]) | set(second[key][0])),
+                    None if first[key][1] is None
+                    else sorted(set(first[key][1]) | set(second[key][1])))
     for key, (xs, ys) in out.items():
-        if len(xs) > grid.MAX_POINTS or len(ys) > grid.MAX_POINTS:
+        # a constraint table past the limit stops splitting and reports its worst middle
+        if ys is None or key.endswith(CONSTRAINT_KEYS):
+            continue
+        if len(xs) > grid.MAX_POINTS or len(ys or ()) > grid.MAX_POINTS:
             raise SharedError(f"{key}: the union of the fresh and aged indices has {len(xs)} by "
                               f"{len(ys)} points, past {grid.MAX_POINTS}")
     return out
@@ -94,6 +109,9 @@ def delta_misses(fresh, aged, margin=DELTA_MARGIN):
     found = {}
     for key in sorted(fresh_arcs):
         first, second = fresh_arcs[key], aged_arcs[key]
+        if first["timing_type"] in CONSTRAINT_TYPES and second["timing_type"] in CONSTRAINT_TYPES:
+            # a constraint's delta has no bound of its own; its tables split at 6 ps each
+            continue
         xs, ys = first["index_1"], first["index_2"]
         if (xs, ys) != (second["index_1"], second["index_2"]):
             raise SharedError(f"{key}: fresh and aged indices differ")

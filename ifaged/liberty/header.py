@@ -1,9 +1,12 @@
+import math
 import os
 import pathlib
 import re
 from dataclasses import dataclass
 
 from liberty.parser import parse_liberty
+
+from ifaged.cells import CONSTRAINT_TYPES
 
 
 class KitError(Exception):
@@ -14,8 +17,8 @@ THRESHOLDS = tuple(f"{kind}_pct_{edge}"
                    for kind in ("input_threshold", "output_threshold",
                                 "slew_lower_threshold", "slew_upper_threshold")
                    for edge in ("rise", "fall"))
-TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                 "rise_constraint", "fall_constraint")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition") + CONSTRAINT_TABLES
 
 UNIT_SUFFIXES = {"time_unit": "s", "voltage_unit": "V", "current_unit": "A",
                  "leakage_power_unit": "W", "pulling_resistance_unit": "ohm"}
@@ -299,25 +302,33 @@ def _table_indices(group):
     return entry
 
 
-def read_cell_indices(path, cell):
+def _cell_group(path, cell):
     path = pathlib.Path(path)
     text = _read_text(path)
     library = _parse(_header_text(text, path) + _cell_text(text, path, cell) + "\n}\n", path)
     cell_group = library.get_groups("cell")[0]
     if cell_group.get_groups("cell"):
         raise KitError(f'unbalanced braces in cell "{cell}" of {path}: it holds another cell')
+    return cell_group
 
+
+def _text_attribute(group, name):
+    value = group.get_attribute(name)
+    return None if value is None else str(_plain(value))
+
+
+def read_cell_indices(path, cell):
     records = []
-    for pin in cell_group.get_groups("pin"):
+    for pin in _cell_group(path, cell).get_groups("pin"):
         name = str(_plain(pin.args[0]))
         direction = pin.get_attribute("direction")
         if direction is None:
             raise KitError(f'pin {name} of cell "{cell}" has no direction in {path}')
         power = []
         for group in pin.get_groups("internal_power"):
-            related = group.get_attribute("related_pin")
+            related = _text_attribute(group, "related_pin")
             for table in group.groups:
-                power.append({"related_pin": None if related is None else str(_plain(related)),
+                power.append({"related_pin": related,
                               "table": table.group_name,
                               "template": str(_plain(table.args[0])) if table.args else None,
                               "index_1": _numbers(table.get_attribute("index_1"))})
@@ -325,14 +336,43 @@ def read_cell_indices(path, cell):
 
         timings = pin.get_groups("timing")
         if not timings:
-            records.append({**base, "related_pin": None, "timing_type": None,
-                            "timing_sense": None, "when": None, "tables": {}})
+            records.append({**base, "related_pin": None, "timing_type": None, "timing_sense": None,
+                            "when": None, "related_output_pin": None, "tables": {}})
         for timing in timings:
-            fields = {}
-            for key in ("related_pin", "timing_type", "timing_sense", "when"):
-                value = timing.get_attribute(key)
-                fields[key] = None if value is None else str(_plain(value))
+            fields = {key: _text_attribute(timing, key)
+                      for key in ("related_pin", "timing_type", "timing_sense", "when", "related_output_pin")}
             tables = {table.group_name: _table_indices(table) for table in timing.groups
                       if table.group_name in TIMING_TABLES}
             records.append({**base, **fields, "tables": tables})
     return records
+
+
+def read_violation_delay_degrade_pct(path, cell):
+    found = {}
+    for pin in _cell_group(path, cell).get_groups("pin"):
+        name = str(_plain(pin.args[0]))
+        for timing in pin.get_groups("timing"):
+            timing_type = _text_attribute(timing, "timing_type")
+            if timing_type not in CONSTRAINT_TYPES and not any(
+                    table.group_name in CONSTRAINT_TABLES for table in timing.groups):
+                continue
+            label = f'{_text_attribute(timing, "related_pin")} to {name} ({timing_type})'
+            where = f'timing group {label} of cell "{cell}" in {path}'
+            value = timing.get_attribute("violation_delay_degrade_pct")
+            if value is None:
+                raise KitError(f"violation_delay_degrade_pct missing in the {where}")
+            try:
+                value = float(_plain(value))
+            except (TypeError, ValueError):
+                raise KitError(f"violation_delay_degrade_pct {_plain(value)} is not a number "
+                               f"in the {where}") from None
+            if not (math.isfinite(value) and value > 0):
+                raise KitError(f"violation_delay_degrade_pct {value:g} is not positive in the {where}")
+            found.setdefault(value, label)
+    if not found:
+        raise KitError(f'cell "{cell}" has no constraint timing group in {path}')
+    if len(found) > 1:
+        values = ", ".join(f"{value:g} ({label})" for value, label in found.items())
+        raise KitError(f'violation_delay_degrade_pct differs between the constraint timing groups of '
+                       f'cell "{cell}" in {path}: {values}')
+    return next(iter(found))

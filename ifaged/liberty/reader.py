@@ -1,9 +1,11 @@
-"""timing tables of one cell of a library this project wrote, values included"""
+"""timing tables of one cell of a library, values included: a library this project wrote, or
+the kit's for the comparison of a report"""
 import pathlib
 
 from ifaged.liberty import header as kit
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 
 class ReaderError(RuntimeError):
@@ -20,8 +22,9 @@ def _floats(attribute, where):
     return values
 
 
-def timing_tables(path, cell):
-    """{arc key: {table: (index_1, index_2, rows)}} of every timing group of the cell"""
+def timing_tables(path, cell, names=TABLES):
+    """{arc key: {table: (index_1, index_2, rows)}} of every timing group of the cell; a 1-D
+    constraint table has index_2 None and one row"""
     path = pathlib.Path(path)
     if not path.is_file():
         raise ReaderError(f"{path}: no such library")
@@ -45,15 +48,21 @@ def timing_tables(path, cell):
                 raise ReaderError(f"{path}: {cell} {key} appears twice")
             tables = {}
             for group in timing.groups:
-                if group.group_name not in TABLES:
+                if group.group_name not in names:
                     continue
                 where = f"{path}: {cell} {key} {group.group_name}"
                 index_1 = _floats(group.get_attribute("index_1"), f"{where} index_1")
-                index_2 = _floats(group.get_attribute("index_2"), f"{where} index_2")
                 rows = group.get_attribute("values")
                 if rows is None:
                     raise ReaderError(f"{where}: no values")
                 rows = [_floats([row], f"{where} values") for row in rows]
+                if group.get_attribute("index_2") is None and \
+                        group.group_name in CONSTRAINT_TABLES:
+                    if len(rows) != 1 or len(rows[0]) != len(index_1):
+                        raise ReaderError(f"{where}: values are not one row of {len(index_1)}")
+                    tables[group.group_name] = (index_1, None, rows)
+                    continue
+                index_2 = _floats(group.get_attribute("index_2"), f"{where} index_2")
                 if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
                     raise ReaderError(f"{where}: values are not {len(index_1)} rows of "
                                       f"{len(index_2)}")

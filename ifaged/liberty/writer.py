@@ -5,6 +5,8 @@ import re
 
 import numpy as np
 
+from ifaged.cells import CONSTRAINT_TYPES
+
 from .header import THRESHOLDS, KitError, pdk_dir
 
 DELAY_TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
@@ -78,6 +80,10 @@ def _check_arc(label, arc):
                 or any(high <= low for low, high in zip(index, index[1:]))):
             raise ValueError(f"{label}: {axis} must be at least two finite, strictly increasing numbers")
 
+    constraint = arc.get("timing_type") in CONSTRAINT_TYPES
+    if arc.get("timing_type") == "min_pulse_width" and index_2 is not None:
+        raise ValueError(f"{label}: a min_pulse_width table has one index, so index_2 must be absent")
+
     tables = arc.get("tables")
     if not tables:
         raise ValueError(f"{label}: no tables")
@@ -85,9 +91,12 @@ def _check_arc(label, arc):
         where = f"{label} table {name}"
         if name not in DELAY_TABLES + CONSTRAINT_TABLES:
             raise ValueError(f"{where}: unknown table")
+        if (name in CONSTRAINT_TABLES) != constraint:
+            raise ValueError(f"{where}: not a table of a {arc.get('timing_type')} arc")
         rows = [values] if index_2 is None else values
         if not isinstance(values, list) or len(values) != len(index_1):
-            raise ValueError(f"{where}: {len(values) if isinstance(values, list) else 'no'} rows "
+            count = len(values) if isinstance(values, list) else "no"
+            raise ValueError(f"{where}: {count} {'values' if index_2 is None else 'rows'} "
                              f"for {len(index_1)} points of index_1")
         for row in rows:
             if index_2 is not None and (not isinstance(row, list) or len(row) != len(index_2)):
@@ -110,11 +119,17 @@ def _template_name(header, table, sizes):
         if kit_sizes == list(sizes):
             return name, variables
 
-    # derive the name from a kit template by swapping its sizes (del_1_7_7 -> del_1_9_8)
+    # derive the name from a kit template by swapping its sizes (del_1_7_7 -> del_1_9_8,
+    # constraint_3_0_1 -> constraint_4_0_1); sizes are matched as whole fields, so 3 never matches 30
     name, kit_sizes = candidates[0]
-    pattern = "_" + "_".join(map(str, kit_sizes))
-    derived = name.replace(pattern, "_" + "_".join(map(str, sizes)), 1)
-    if pattern not in name or derived in header.templates:
+    fields, old = name.split("_"), [str(size) for size in kit_sizes]
+    for start in range(1, len(fields) - len(old) + 1):
+        if fields[start:start + len(old)] == old:
+            derived = "_".join(fields[:start] + [str(size) for size in sizes] + fields[start + len(old):])
+            break
+    else:
+        derived = None
+    if derived is None or derived in header.templates:
         raise KitError(f"cannot derive a template name for {table} {sizes} from {name} in {header.path}")
     return derived, variables
 
@@ -159,12 +174,17 @@ def _check_cell(corner, header, description, tables):
         for key in ("pin", "related_pin"):
             if _field(arc, key, label) not in pins:
                 raise ValueError(f"{label}: unknown pin {arc.get(key)}")
+        if "related_output_pin" in arc and arc["related_output_pin"] not in pins:
+            raise ValueError(f"{label}: unknown pin {arc['related_output_pin']}")
         _field(arc, "timing_type", label)
         result = arcs.pop(_arc_key(arc), None)
         if result is None:
             raise ValueError(f"{label}: no tables for this arc")
         if result.get("timing_sense", arc.get("timing_sense")) != arc.get("timing_sense"):
             raise ValueError(f"{label}: timing_sense {result['timing_sense']} differs from the cell description")
+        if result.get("related_output_pin") != arc.get("related_output_pin"):
+            raise ValueError(f"{label}: related_output_pin {result.get('related_output_pin')} differs from "
+                             f"{arc.get('related_output_pin')} of the cell description")
         matched.append((arc, result))
     if arcs:
         raise ValueError(f"{_arc_label(cell, next(iter(arcs.values())))}: not in the cell description")
@@ -186,19 +206,27 @@ def ramp_values(header, waveform):
 
 
 def _input_slews(pins, arcs):
-    slews = {}
+    # a pin read by no delay arc takes its limit from the constraint indices that read its
+    # transition: index_1 where it is the related pin, index_2 where it is constrained
+    delay, constraint = {}, {}
     for arc, result in arcs:
-        name = arc["related_pin"]
-        if pins[name].get("direction") in ("input", "inout"):
-            slews[name] = min(slews.get(name, math.inf), max(result["index_1"]))
-    return slews
+        reads = [(arc["related_pin"], result["index_1"])]
+        slews = delay
+        if arc["timing_type"] in CONSTRAINT_TYPES:
+            slews = constraint
+            if result.get("index_2") is not None:
+                reads.append((arc["pin"], result["index_2"]))
+        for name, index in reads:
+            if pins[name].get("direction") in ("input", "inout"):
+                slews[name] = min(slews.get(name, math.inf), max(index))
+    return {**constraint, **delay}
 
 
 def _output_load_limit(cell, name, arcs, slew_limit):
     # worst transition over every arc and row, on the union of the load grids
     rows = []
     for arc, result in arcs:
-        if arc["pin"] != name:
+        if arc["pin"] != name or arc["timing_type"] in CONSTRAINT_TYPES:
             continue
         label = _arc_label(cell, arc)
         needed = [f"{edge}_transition" for edge in ("fall", "rise") if f"cell_{edge}" in result["tables"]]
@@ -312,6 +340,8 @@ def _write_cell(put, header, templates, description, tables, pins, arcs, slew_li
                 continue
             put(3, "timing () {")
             put(4, f'related_pin : "{arc["related_pin"]}";')
+            if arc.get("related_output_pin"):
+                put(4, f'related_output_pin : "{arc["related_output_pin"]}";')
             if arc.get("timing_sense"):
                 put(4, f'timing_sense : "{arc["timing_sense"]}";')
             put(4, f'timing_type : "{arc["timing_type"]}";')

@@ -413,6 +413,8 @@ def check_points(cell, corner):
     records = kit.read_cell_indices(path, description["cell"])
     where = {}
     for arc in description.get("arc", []):
+        if arc["timing_type"] in cells.CONSTRAINT_TYPES:
+            continue
         for entry in records:
             if (entry["pin"], entry["related_pin"], entry["timing_type"]) == \
                     (arc["pin"], arc["related_pin"], arc["timing_type"]) and entry["tables"]:

@@ -1,7 +1,9 @@
 import json
+import math
 import sys
 from pathlib import Path
 
+from ifaged.cells import CONSTRAINT_TYPES
 from ifaged.char.grid import SPLIT_NS, SPLIT_PERCENT
 
 _COUNTS = ("sessions", "transients", "cache_hits", "core_seconds", "wall_seconds")
@@ -9,6 +11,38 @@ _COUNTS = ("sessions", "transients", "cache_hits", "core_seconds", "wall_seconds
 
 class SummaryError(RuntimeError):
     pass
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _check_refinement(path, arc):
+    label = f"{arc.get('related_pin')} to {arc.get('pin')} ({arc.get('timing_type')})"
+    refinement = arc.get("refinement")
+    if refinement is None:
+        raise SummaryError(f"{path}: {label} has no refinement record")
+    if not isinstance(refinement, dict):
+        raise SummaryError(f"{path}: {label} refinement record is garbled")
+    points, added = refinement.get("points"), refinement.get("added")
+    for key, counts in (("points", points), ("added", added)):
+        if (not isinstance(counts, list) or len(counts) not in (1, 2)
+                or not all(isinstance(count, int) for count in counts)):
+            raise SummaryError(f"{path}: {label} refinement {key} is not one count per index")
+    if len(points) != len(added):
+        raise SummaryError(f"{path}: {label} refinement points and added differ in length")
+    if not isinstance(refinement.get("runs"), int):
+        raise SummaryError(f"{path}: {label} refinement runs is missing or garbled")
+
+    # constraint arcs give their worst middle in ps, delay arcs in percent
+    if arc.get("timing_type") in CONSTRAINT_TYPES:
+        worst, limit = refinement.get("worst_middle_ps"), math.inf
+        key = "worst_middle_ps"
+    else:
+        worst, limit = refinement.get("worst_middle_percent"), 100.0
+        key = "worst_middle_percent"
+    if not _number(worst) or not 0 <= worst <= limit:
+        raise SummaryError(f"{path}: {label} refinement {key} is missing or garbled ({worst!r})")
 
 
 def read_job(path):
@@ -26,11 +60,7 @@ def read_job(path):
     if data["summary"]["sessions"] < 1:
         raise SummaryError(f"{path}: no ngspice session was loaded")
     for arc in data["arcs"]:
-        refinement = arc.get("refinement")
-        if refinement is None:
-            raise SummaryError(f"{path}: {arc['related_pin']} to {arc['pin']} has no refinement record")
-        if refinement["worst_middle_percent"] > 100.0:
-            raise SummaryError(f"{path}: refinement record is garbled")
+        _check_refinement(path, arc)
     return data
 
 
@@ -50,23 +80,30 @@ def rows(folder):
                 "arc": f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})",
                 "grid": "x".join(str(n) for n in refinement["points"]),
                 "added": "+".join(str(n) for n in refinement["added"]),
-                "middle": refinement["worst_middle_percent"],
+                "middle": refinement.get("worst_middle_percent"),
+                "middle_ps": refinement.get("worst_middle_ps"),
                 "runs": refinement["runs"], **{k: summary[k] for k in _COUNTS}})
     return out
 
 
+def _figure(value, digits):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
 def render(table):
-    head = ("| cell | corner | arc | grid | added | worst middle % | points run "
+    head = ("| cell | corner | arc | grid | added | worst middle % | worst middle ps | points run "
             "| sessions | transients | cache hits | core-s | wall-s |")
-    lines = [head, "|" + "---|" * 12]
+    lines = [head, "|" + "---|" * 13]
     for row in table:
-        lines.append("| {cell} | {corner} | {arc} | {grid} | {added} | {middle:.2f} | {runs} "
+        lines.append("| {cell} | {corner} | {arc} | {grid} | {added} | {percent} | {ps} | {runs} "
                      "| {sessions} | {transients} | {cache_hits} | {core_seconds} "
-                     "| {wall_seconds} |".format(**row))
+                     "| {wall_seconds} |".format(percent=_figure(row["middle"], 2),
+                                                 ps=_figure(row["middle_ps"], 1), **row))
     lines.append("")
-    lines.append(f"A table interval is split where a run at its middle misses by more than "
+    lines.append(f"A delay table interval is split where a run at its middle misses by more than "
                  f"{SPLIT_PERCENT:g}% or {SPLIT_NS * 1000:g} ps. The worst middle is the largest "
-                 "relative miss left after the last round.")
+                 "miss left after the last round, relative for a delay arc and in ps for a "
+                 "constraint arc.")
     return "\n".join(lines) + "\n"
 
 

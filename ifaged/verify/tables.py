@@ -1,18 +1,62 @@
 import json
+import math
 import sys
 from pathlib import Path
 
+from ifaged.cells import CONSTRAINT_TYPES
+
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 
 class TableError(ValueError):
     pass
 
 
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _index(label, arc, axis):
+    index = arc.get(axis)
+    if (not isinstance(index, list) or len(index) < 2 or not all(_number(point) for point in index)
+            or any(high <= low for low, high in zip(index, index[1:]))):
+        raise TableError(f"{label}: {axis} is missing, garbled or not increasing")
+    return index
+
+
+def check_constraint(label, arc):
+    """a constraint table is 1-D or 2-D and may be negative, so only its shape is checked"""
+    index_1 = _index(label, arc, "index_1")
+    index_2 = None if arc.get("index_2") is None else _index(label, arc, "index_2")
+    if arc["timing_type"] == "min_pulse_width" and index_2 is not None:
+        raise TableError(f"{label}: a min_pulse_width table has no index_2")
+    tables = arc.get("tables")
+    if not isinstance(tables, dict) or not any(name in tables for name in CONSTRAINT_TABLES):
+        raise TableError(f"{label}: no rise_constraint or fall_constraint table")
+    for name, values in tables.items():
+        if name not in CONSTRAINT_TABLES:
+            raise TableError(f"{label} {name}: not a table of a constraint arc")
+        rows = [values] if index_2 is None else values
+        if (not isinstance(values, list) or len(values) != len(index_1)
+                or (index_2 is not None and any(not isinstance(row, list) or len(row) != len(index_2)
+                                                for row in rows))):
+            raise TableError(f"{label} {name}: size does not match its index")
+        for row in rows:
+            for value in row:
+                if not _number(value):
+                    raise TableError(f"{label} {name}: value {value!r} is not a number")
+
+
 def check_arc(cell, arc):
     """delay and transition must grow with load, and transitions stay positive"""
     faults = []
-    label = f"{cell} {arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
+    label = f"{cell} {arc.get('related_pin')} to {arc.get('pin')} ({arc.get('timing_type')})"
+    if arc.get("timing_type") in CONSTRAINT_TYPES:
+        check_constraint(label, arc)
+        return faults
+    if not isinstance(arc.get("tables"), dict):
+        raise TableError(f"{label}: no tables")
     for name, values in arc["tables"].items():
         if name not in DELAY_TABLES:
             continue
@@ -41,7 +85,10 @@ def check_folder(folder):
         except (OSError, json.JSONDecodeError, KeyError) as error:
             raise TableError(f"{path}: {error}") from None
         for arc in arcs:
-            faults += check_arc(cell, arc)
+            try:
+                faults += check_arc(cell, arc)
+            except TableError as error:
+                raise TableError(f"{path}: {error}") from None
     return faults
 
 
@@ -59,7 +106,8 @@ def main(argv=None):
         print(f"tables: {fault}", file=sys.stderr)
     if faults:
         return 1
-    print(f"tables: every delay and transition of {argv[0]} grows with load")
+    print(f"tables: every delay and transition of {argv[0]} grows with load, "
+          f"and every constraint table fits its index")
     return 0
 
 

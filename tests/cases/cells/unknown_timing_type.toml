@@ -24,7 +24,7 @@ function = "IQ"
 [[arc]]
 pin = "Q"
 related_pin = "CLK"
-timing_type = "setup_rising"
+timing_type = "nochange_high_high"
 timing_sense = "non_unate"
 
 [[arc]]

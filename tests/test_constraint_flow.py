@@ -1,0 +1,186 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import extracted_netlist, require
+from ifaged import cells, cli
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+CORNER = "tt_025C_1v80"
+
+# the stamp and the write load libngspice for its version, one session a process
+STAMP = """
+import json, sys
+from pathlib import Path
+from ifaged import cli, corners
+corner = corners.find_corner(sys.argv[1], sys.argv[2])
+result = json.loads(Path(sys.argv[3]).read_text())
+stamped = cli._stamp(result, {'cell': sys.argv[4], 'corner': corner})
+Path(sys.argv[3]).write_text(json.dumps(stamped))
+"""
+
+
+def run(tree, *args, code=None):
+    command = [sys.executable, "-c", code, *args] if code else \
+        [sys.executable, "-m", "ifaged", *args]
+    return subprocess.run(command, cwd=tree, capture_output=True, text=True, timeout=300,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)))
+
+
+@pytest.fixture
+def tree(tmp_path):
+    require("libngspice")
+    netlist = tmp_path / "build" / "netlists" / CORNER / f"{CELL}.sp"
+    netlist.parent.mkdir(parents=True)
+    shutil.copyfile(extracted_netlist(CELL), netlist)
+    tables = tmp_path / "build" / "tables" / CORNER / f"{CELL}.json"
+    tables.parent.mkdir(parents=True)
+    tables.write_text((CASES / "tables_example.json").read_text())
+    folder = tmp_path / "constraints" / CORNER
+    folder.mkdir(parents=True)
+    arcs = json.loads((CASES / "tables_constraints.json").read_text())["arcs"]
+    path = folder / f"{CELL}.json"
+    path.write_text(json.dumps({"cell": CELL, "corner": CORNER, "arcs": arcs, "reltol": 1e-3,
+                                "trtol": 0.15, "chgtol": 1e-16}))
+    done = run(tmp_path, CORNER, str(ROOT / "corners.toml"), str(path), CELL, code=STAMP)
+    assert done.returncode == 0, done.stderr
+    return tmp_path
+
+
+def write(tree, *extra):
+    return run(tree, "write", "--corner", CORNER, "--corners", str(ROOT / "corners.toml"),
+               "--out", str(tree / "out.lib"), *extra, CELL)
+
+
+def folder(tree):
+    return str(tree / "constraints" / CORNER)
+
+
+def test_committed_constraint_tables_reach_the_library(tree):
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode == 0, done.stderr
+    text = (tree / "out.lib").read_text()
+    for kind in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                 "min_pulse_width"):
+        assert f'timing_type : "{kind}";' in text
+    assert 'related_output_pin : "Q";' in text
+
+
+def test_a_library_without_its_constraint_folder_is_refused(tree):
+    done = write(tree)
+    assert done.returncode != 0 and "no --constraints folder" in done.stderr
+
+
+def test_tables_of_another_netlist_are_refused(tree):
+    netlist = tree / "build" / "netlists" / CORNER / f"{CELL}.sp"
+    netlist.write_text(netlist.read_text() + "* another netlist\n")
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode != 0 and "another netlist_sha256" in done.stderr
+
+
+@pytest.mark.parametrize("key, value", [("deck_key", "0" * 64), ("kit_sha256", "0" * 64),
+                                        ("settings", {"RESOLUTION": 1e-12})])
+def test_tables_of_another_deck_kit_or_search_are_refused(tree, key, value):
+    path = tree / "constraints" / CORNER / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    data["inputs"][key] = value
+    path.write_text(json.dumps(data))
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode != 0 and f"another {key}" in done.stderr
+
+
+def test_other_search_code_is_noted_and_left_to_the_check(tree):
+    path = tree / "constraints" / CORNER / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    data["inputs"]["code_sha256"] = "0" * 64
+    path.write_text(json.dumps(data))
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode == 0 and "other search code" in done.stderr
+
+
+def test_an_arc_whose_grid_did_not_converge_is_left_out_named(tree):
+    path = tree / "constraints" / CORNER / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    data["arcs"][1]["refinement"] = {"converged": False, "worst_middle_ps": 9.5}
+    path.write_text(json.dumps(data))
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode == 0, done.stderr
+    assert "hold_rising) at tt_025C_1v80 is left out" in done.stderr and "9.5 ps" in done.stderr
+    text = (tree / "out.lib").read_text()
+    assert "hold_rising" not in text and "setup_rising" in text
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "corner", "no inputs"])
+def test_missing_or_garbled_constraint_tables_are_refused(tree, damage):
+    path = tree / "constraints" / CORNER / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text("{ not json")
+    elif damage == "corner":
+        path.write_text(json.dumps(dict(data, corner="ss_150C_1v60")))
+    else:
+        del data["inputs"]
+        path.write_text(json.dumps(data))
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode != 0 and "no constraint tables" in done.stderr
+
+
+def test_partners_of_a_shared_index_must_share_it(tree):
+    path = tree / "constraints" / CORNER / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    data["shared_index"] = {"with": "ss_150C_1v60__auto15y"}
+    path.write_text(json.dumps(data))
+    partner = tree / "constraints" / "ss_150C_1v60__auto15y" / f"{CELL}.json"
+    partner.parent.mkdir(parents=True)
+    other = json.loads(json.dumps(data))
+    other["arcs"][0]["index_1"] = other["arcs"][0]["index_1"] + [2.0]
+    partner.write_text(json.dumps(other))
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode != 0 and "do not share one index" in done.stderr
+    partner.write_text(json.dumps(data))
+    assert write(tree, "--constraints", folder(tree)).returncode == 0
+    partner.unlink()
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode != 0 and "cannot be read" in done.stderr
+
+
+def test_stamp_names_netlist_description_deck_and_code(tree):
+    data = json.loads((tree / "constraints" / CORNER / f"{CELL}.json").read_text())
+    inputs = data["inputs"]
+    assert data["netlist"] == f"build/netlists/{CORNER}/{CELL}.sp"
+    assert inputs["netlist_sha256"] == cli.digest(tree / data["netlist"])
+    assert inputs["description_sha256"] == cli.digest(cells.cell_file(CELL))
+    assert inputs["settings"]["degrade_pct"] == 10.0
+    assert inputs["settings"]["load"] == pytest.approx(0.0005e-12)
+    assert len(inputs["deck_key"]) == 64 and len(inputs["code_sha256"]) == 64
+
+
+def test_an_arc_that_stopped_splitting_within_the_bound_is_kept_with_a_note(tree):
+    path = tree / "constraints" / CORNER / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    data["arcs"][1]["refinement"] = {"converged": False, "worst_middle_ps": 7.9}
+    path.write_text(json.dumps(data))
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode == 0, done.stderr
+    assert "stopped splitting at its limits" in done.stderr and "7.9 ps" in done.stderr
+    assert "hold_rising" in (tree / "out.lib").read_text()
+
+
+def test_a_corner_without_constraint_tables_leaves_every_constraint_arc_out_named(tree):
+    done = write(tree, "--without-constraints")
+    assert done.returncode == 0, done.stderr
+    for kind in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising"):
+        assert f"({kind}) at tt_025C_1v80 is left out: no constraint tables" in done.stderr
+    text = (tree / "out.lib").read_text()
+    assert "setup_rising" not in text and "rising_edge" in text
+    both = write(tree, "--without-constraints", "--constraints", folder(tree))
+    assert both.returncode != 0

@@ -1,0 +1,82 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from ifaged.liberty import header as kit
+from ifaged.liberty import reader
+from ifaged.verify import constraint_report as report
+
+CASES = Path(__file__).parent / "cases"
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+
+
+def kit_tables():
+    return reader.timing_tables(kit.kit_lib_path("sky130_fd_sc_hd__tt_025C_1v80"), CELL,
+                                reader.CONSTRAINT_TABLES)
+
+
+def shifted(offset_ns):
+    """a result whose tables are the kit's plus offset on every kit point, on an index with
+    one more point in every interval, so that interpolation at a kit point is exact"""
+    arcs = []
+    for key, tables in kit_tables().items():
+        if not tables:
+            continue
+        related, pin = key.split(" to ")[0], key.split(" to ")[1].split(" (")[0]
+        kind = key.split("(")[1].rstrip(")")
+        index_1, index_2, rows = next(iter(tables.values()))
+        arc = {"pin": pin, "related_pin": related, "timing_type": kind, "index_1": index_1,
+               "index_2": index_2, "tables": {}}
+        for name, (_, _, values) in tables.items():
+            arc["tables"][name] = ([v + offset_ns for v in values[0]] if index_2 is None
+                                   else [[v + offset_ns for v in row] for row in values])
+        arcs.append(arc)
+    return {"corner": "tt_025C_1v80", "arcs": arcs, "inputs": {}}
+
+
+@pytest.mark.parametrize("offset", [0.005, -0.012])
+def test_kit_difference_is_this_table_minus_the_kit_in_ps(offset):
+    found = report.kit_differences(shifted(offset), CELL)
+    for name in report.CLASSES:
+        assert found[name], name
+        assert all(value == pytest.approx(1000 * offset, abs=1e-6) for value in found[name])
+    # by hand: setup and hold have two 3x3 tables each, removal one, pulse widths 3 + 3 + 3
+    assert [len(found[name]) for name in report.CLASSES] == [18, 18, 9, 9, 9]
+
+
+def test_an_arc_the_kit_lacks_fails():
+    data = shifted(0.0)
+    data["arcs"][0]["timing_type"] = "setup_falling"
+    with pytest.raises(report.ReportError, match="the kit has no"):
+        report.kit_differences(data, CELL)
+
+
+def test_cost_rows_need_the_search_record():
+    arcs = json.loads((CASES / "tables_constraints.json").read_text())["arcs"]
+    with pytest.raises(report.ReportError, match="no search record"):
+        report.cost_rows({"corner": "tt_025C_1v80", "arcs": arcs})
+
+
+def test_cost_rows_per_table():
+    arc = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+           "refinement": {"points": [4, 3], "converged": True, "worst_middle_ps": 4.2},
+           "search": {"tables": {
+               "rise_constraint": {"entries": 12, "states": 2, "bisections": 30, "trials": 200,
+                                   "fresh_runs": 90, "fresh_searches": 10, "seeded_runs": 0,
+                                   "seeded_searches": 0, "core_seconds": 80.0},
+               "fall_constraint": {"entries": 12, "states": 2, "bisections": 20, "trials": 120,
+                                   "seeded_runs": 60, "seeded_searches": 12,
+                                   "core_seconds": 50.0}}}}
+    rows = {row["table"]: row for row in report.cost_rows({"arcs": [arc]})}
+    assert rows["rise_constraint"]["fresh"] == 9.0 and rows["rise_constraint"]["seeded"] is None
+    assert rows["fall_constraint"]["seeded"] == 5.0 and rows["fall_constraint"]["fresh"] is None
+    assert rows["fall_constraint"]["grid"] == "4x3"
+
+
+def test_unreadable_tables_fail(tmp_path):
+    (tmp_path / "x.json").write_text("{")
+    with pytest.raises(report.ReportError):
+        report.read(tmp_path / "x.json")
+    with pytest.raises(report.ReportError):
+        report.read(tmp_path / "missing.json")

@@ -1,0 +1,344 @@
+import numpy as np
+import pytest
+
+from ifaged import cells
+from ifaged.char import constraints
+from ifaged.char.constraints import ConstraintError, Searcher, judge, searches_for
+from ifaged.char.grid import GridError
+
+PS = 1e-12
+VDD = 1.8
+THRESHOLDS = {"output": 50.0, "slew_lower": 20.0, "slew_upper": 80.0}
+
+
+@pytest.fixture(scope="module")
+def dfrtp():
+    return cells.load("dfrtp_1")
+
+
+def arc_of(description, pin, related, kind):
+    return next(arc for arc in description["arc"]
+                if (arc["pin"], arc["related_pin"], arc["timing_type"]) == (pin, related, kind))
+
+
+def groups(found):
+    return {(s.group(), s.expect, s.target) for s in found}
+
+
+# side states, stored values and expected outputs
+def test_setup_of_d_runs_both_stored_values(dfrtp):
+    arc = arc_of(dfrtp, "D", "CLK", "setup_rising")
+    rise = searches_for(dfrtp, arc, "rise_constraint")
+    # stored 0 must rise to 1 in the pushout; stored 1 must not move
+    assert groups(rise) == {("D rise_constraint [] stored=0", "edge", 1),
+                            ("D rise_constraint [] stored=1", "quiet", 1)}
+    fall = searches_for(dfrtp, arc, "fall_constraint")
+    assert groups(fall) == {("D fall_constraint [] stored=1", "edge", 0),
+                            ("D fall_constraint [] stored=0", "quiet", 0)}
+
+
+def test_hold_of_d_keeps_the_old_value(dfrtp):
+    arc = arc_of(dfrtp, "D", "CLK", "hold_rising")
+    rise = searches_for(dfrtp, arc, "rise_constraint")
+    # D was 0 before its rising edge, so the flop must capture 0
+    assert groups(rise) == {("D rise_constraint [] stored=1", "edge", 0),
+                            ("D rise_constraint [] stored=0", "quiet", 0)}
+
+
+def test_every_search_starts_with_the_constrained_pin_before_its_edge(dfrtp):
+    for arc in dfrtp["arc"]:
+        if arc["timing_type"] not in constraints.KINDS:
+            continue
+        for table in ("rise_constraint", "fall_constraint"):
+            try:
+                found = searches_for(dfrtp, arc, table)
+            except ConstraintError:
+                continue
+            for search in found:
+                ready = search.steps[-1]
+                assert ready[search.pin] == 1 - search.level, search.label()
+
+
+def test_recovery_and_removal_need_data_that_would_change_the_state(dfrtp):
+    recovery = searches_for(dfrtp, arc_of(dfrtp, "RESET_B", "CLK", "recovery_rising"),
+                            "rise_constraint")
+    removal = searches_for(dfrtp, arc_of(dfrtp, "RESET_B", "CLK", "removal_rising"),
+                           "rise_constraint")
+    assert groups(recovery) == {("RESET_B rise_constraint [D=1] stored=0", "edge", 1)}
+    assert groups(removal) == {("RESET_B rise_constraint [D=1] stored=0", "quiet", 0)}
+    for search in recovery + removal:
+        assert search.steps[-1]["RESET_B"] == 0
+
+
+def test_recovery_on_the_asserting_edge_is_refused(dfrtp):
+    with pytest.raises(ConstraintError, match="asserts"):
+        searches_for(dfrtp, arc_of(dfrtp, "RESET_B", "CLK", "recovery_rising"),
+                     "fall_constraint")
+
+
+def test_clock_pulses_capture_on_the_active_edge(dfrtp):
+    arc = arc_of(dfrtp, "CLK", "CLK", "min_pulse_width")
+    high = searches_for(dfrtp, arc, "rise_constraint")
+    low = searches_for(dfrtp, arc, "fall_constraint")
+    assert {s.capture for s in high} == {0} and {s.capture for s in low} == {1}
+    # a low pulse waits with the clock high and the new data already applied
+    for search in low:
+        assert search.steps[-1]["CLK"] == 1
+        assert search.steps[-1]["D"] == search.target
+    assert {(s.stored, s.target) for s in high} == {(0, 1), (1, 0)}
+
+
+def test_clear_pulse_runs_every_clock_level_and_data(dfrtp):
+    arc = arc_of(dfrtp, "RESET_B", "RESET_B", "min_pulse_width")
+    found = searches_for(dfrtp, arc, "fall_constraint")
+    assert {tuple(sorted(s.side.items())) for s in found} == {
+        (("CLK", c), ("D", d)) for c in (0, 1) for d in (0, 1)}
+    assert {(s.stored, s.target, s.expect) for s in found} == {(1, 0, "edge")}
+    with pytest.raises(ConstraintError, match="assert"):
+        searches_for(dfrtp, arc, "rise_constraint")
+
+
+def test_histories_are_side_states_of_their_own(dfrtp):
+    found = searches_for(dfrtp, arc_of(dfrtp, "D", "CLK", "setup_rising"), "rise_constraint")
+    stored_zero = {s.history for s in found if s.stored == 0}
+    assert stored_zero == {"edge", "hold", "clear", "dc"}
+    assert len({s.label() for s in found}) == len(found)
+
+
+def test_unknown_table_and_kind_fail(dfrtp):
+    arc = arc_of(dfrtp, "D", "CLK", "setup_rising")
+    with pytest.raises(ConstraintError):
+        searches_for(dfrtp, arc, "cell_rise")
+    with pytest.raises(ConstraintError):
+        searches_for(dfrtp, dict(arc, timing_type="rising_edge"), "rise_constraint")
+    with pytest.raises(ConstraintError):
+        searches_for(dfrtp, dict(arc, related_pin="RESET_B"), "rise_constraint")
+
+
+# the judge of one trial
+def edge_wave(cross, rising=True, final=None):
+    times = np.linspace(0.0, 2e-9, 2001)
+    wave = np.where(times < cross, 0.0, VDD) if rising else np.where(times < cross, VDD, 0.0)
+    wave = np.convolve(wave, np.ones(21) / 21, mode="same")
+    wave[:20] = wave[20]
+    wave[-20:] = VDD if rising else 0.0
+    if final is not None:
+        wave[-20:] = final
+    return times, wave
+
+
+@pytest.mark.parametrize("pushout, passes", [(1.099, True), (1.101, False)])
+def test_edge_just_past_the_pushout_fails(pushout, passes):
+    delay = 300 * PS
+    times, wave = edge_wave(0.5e-9 + pushout * delay)
+    assert judge(times, wave, VDD, "edge", 1, 0.5e-9, 0.2e-9, delay, 1.10, THRESHOLDS) is passes
+
+
+def test_falling_edge_is_judged_on_its_own_sense():
+    delay = 300 * PS
+    times, wave = edge_wave(0.5e-9 + 1.05 * delay, rising=False)
+    assert judge(times, wave, VDD, "edge", 0, 0.5e-9, 0.2e-9, delay, 1.10, THRESHOLDS)
+    # the same wave read as a rising edge has none
+    assert not judge(times, wave, VDD, "edge", 1, 0.5e-9, 0.2e-9, delay, 1.10, THRESHOLDS)
+
+
+def test_edge_that_does_not_stay_fails():
+    delay = 300 * PS
+    times, wave = edge_wave(0.5e-9 + delay, final=0.85 * VDD)
+    assert not judge(times, wave, VDD, "edge", 1, 0.5e-9, 0.2e-9, delay, 1.10, THRESHOLDS)
+
+
+@pytest.mark.parametrize("peak, passes", [(0.099, True), (0.101, False)])
+def test_excursion_just_past_its_share_fails(peak, passes):
+    times = np.linspace(0.0, 2e-9, 2001)
+    wave = np.zeros_like(times)
+    wave[1200:1210] = peak * VDD
+    assert judge(times, wave, VDD, "quiet", 0, 0.5e-9, 0.2e-9, None, 1.10,
+                 THRESHOLDS) is passes
+    # from the upper rail in the other sense
+    assert judge(times, VDD - wave, VDD, "quiet", 1, 0.5e-9, 0.2e-9, None, 1.10,
+                 THRESHOLDS) is passes
+
+
+def test_excursion_before_the_window_is_not_judged():
+    times = np.linspace(0.0, 2e-9, 2001)
+    wave = np.zeros_like(times)
+    wave[100:110] = VDD
+    assert judge(times, wave, VDD, "quiet", 0, 0.5e-9, 0.2e-9, None, 1.10, THRESHOLDS)
+
+
+def test_garbled_trial_fails():
+    times = np.linspace(0.0, 2e-9, 11)
+    with pytest.raises(ConstraintError):
+        judge(times, np.zeros(10), VDD, "quiet", 0, 0.5e-9, 0.2e-9, None, 1.1, THRESHOLDS)
+    with pytest.raises(ConstraintError):
+        judge(times, np.zeros(11), VDD, "maybe", 0, 0.5e-9, 0.2e-9, None, 1.1, THRESHOLDS)
+    with pytest.raises(ConstraintError):
+        judge(times, np.zeros(11), VDD, "edge", 0, 0.5e-9, 0.2e-9, None, 1.1, THRESHOLDS)
+    with pytest.raises(ConstraintError):
+        judge(times, np.zeros(11), VDD, "quiet", 0, 0.5e-9, 3e-9, None, 1.1, THRESHOLDS)
+
+
+# bisection on a stand-in trial
+class Boundary(Searcher):
+    """a searcher whose trials pass at or above a fixed boundary"""
+
+    def __init__(self, boundary, kind="lead", limits=(-2e-9, 2e-9, 2e-9)):
+        self.kind = kind
+        self.boundary = boundary
+        self.window = limits
+        self.arc = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"}
+        self.job = type("J", (), {"cell": "cell"})()
+        self.seeds, self.known, self.wide = {}, {}, False
+        self.solved, self.references = {}, {}
+        self.runs = {"fresh": [], "seeded": [], "wide": []}
+        self.counts = {"bisections": 0, "trials": 0, "references": 0, "widenings": 0,
+                       "known": 0}
+        self.tables = {}
+        self.tried = []
+
+    def limits(self, x, y):
+        return self.window
+
+    def ramps(self, x, y):
+        return 0.1e-9, 0.1e-9
+
+    def reference(self, search, x, y):
+        return {}
+
+    def passes(self, search, x, y, value, reference):
+        self.tried.append(value)
+        return value >= self.boundary
+
+
+SEARCH = constraints.Search("rise_constraint", "lead", "D", "CLK", "Q", [{}], {}, 0, "edge", 1)
+
+
+@pytest.mark.parametrize("boundary", [37.3 * PS, -112.6 * PS, 401.2 * PS])
+def test_bisection_ends_within_the_resolution_above_the_boundary(boundary):
+    searcher = Boundary(boundary)
+    value, runs = searcher.bisect(SEARCH, 0.01, 0.01, 0.0, 16 * PS)
+    assert boundary <= value <= boundary + constraints.RESOLUTION
+    assert runs == len(set(searcher.tried)) + 1
+
+
+def test_bracket_widens_both_ways():
+    below = Boundary(-300 * PS)
+    assert below.bisect(SEARCH, 0.01, 0.01, 0.0, 16 * PS)[0] >= -300 * PS
+    assert below.counts["widenings"] > 0
+    above = Boundary(300 * PS)
+    assert above.bisect(SEARCH, 0.01, 0.01, 0.0, 16 * PS)[0] >= 300 * PS
+    assert above.counts["widenings"] > 0
+
+
+def test_bracket_that_never_passes_names_the_point():
+    searcher = Boundary(5e-9)
+    with pytest.raises(ConstraintError, match=r"cell CLK to D \(setup_rising\).*no passing"):
+        searcher.bisect(SEARCH, 0.01, 0.02, 0.0, 16 * PS)
+
+
+def test_bracket_that_always_passes_is_an_error_unless_at_a_pulse_floor():
+    searcher = Boundary(-5e-9)
+    with pytest.raises(ConstraintError, match="every trial passes"):
+        searcher.bisect(SEARCH, 0.01, 0.01, 0.0, 16 * PS)
+    near = Boundary(-5e-9, limits=(-0.2e-9, 2e-9, 2e-9))
+    with pytest.raises(ConstraintError, match="window's end"):
+        near.bisect(SEARCH, 0.01, 0.01, 0.0, 16 * PS)
+    pulse = Boundary(-5e-9, kind="pulse", limits=(0.2e-9, 2e-9, 2e-9))
+    pulse.arc = {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width"}
+    assert pulse.bisect(SEARCH, 0.1, 0.1, 0.3e-9, 0.5e-9)[0] == pytest.approx(0.2e-9)
+
+
+def test_widenings_are_limited_by_count():
+    searcher = Boundary(1.9e-9)
+    with pytest.raises(ConstraintError, match=f"after {constraints.WIDENINGS} widenings"):
+        searcher.bisect(SEARCH, 0.01, 0.01, 0.0, 0.1 * PS)
+
+
+def test_aged_search_starts_from_fresh_plus_the_neighbours_change():
+    searcher = Boundary(0.0)
+    fresh = {(0.01, 0.01): 50 * PS, (0.5, 0.01): 80 * PS}
+    searcher.seeds = {SEARCH.label(): fresh}
+    searcher.solved = {SEARCH.label(): {(0.01, 0.01): 70 * PS}}
+    searcher.boundary = 100.2 * PS
+    searcher.solve(SEARCH, 0.5, 0.01)
+    # seed 80 + 20 ps with a half bracket of the larger of 4 ps and half the change
+    assert searcher.tried[:2] == [pytest.approx(110 * PS), pytest.approx(90 * PS)]
+    assert searcher.runs["seeded"]
+
+
+@pytest.mark.parametrize("change", [-60 * PS, 60 * PS])
+def test_aged_bracket_is_half_a_large_change_in_either_sign(change):
+    searcher = Boundary(0.0)
+    searcher.seeds = {SEARCH.label(): {(0.01, 0.01): 50 * PS, (0.5, 0.01): 80 * PS}}
+    searcher.solved = {SEARCH.label(): {(0.01, 0.01): 50 * PS + change}}
+    searcher.boundary = 80 * PS + change
+    value = searcher.solve(SEARCH, 0.5, 0.01)
+    assert searcher.tried[0] == pytest.approx(80 * PS + change + abs(change) / 2)
+    assert searcher.boundary <= value <= searcher.boundary + constraints.RESOLUTION
+
+
+def test_fresh_search_starts_from_its_nearest_neighbour():
+    searcher = Boundary(63.1 * PS)
+    searcher.solved = {SEARCH.label(): {(0.01, 0.01): 60 * PS, (1.5, 1.5): 500 * PS}}
+    searcher.solve(SEARCH, 0.02, 0.01)
+    assert searcher.tried[0] == pytest.approx(60 * PS + constraints.FRESH_HALF)
+
+
+def test_known_value_runs_nothing():
+    searcher = Boundary(0.0)
+    searcher.known = {(SEARCH.label(), 0.01, 0.01): 42 * PS}
+    assert searcher.solve(SEARCH, 0.01, 0.01) == 42 * PS
+    assert searcher.tried == []
+
+
+# one-axis refinement
+def test_line_splits_where_the_middle_misses_by_more_than_six_ps():
+    def evaluate(x):
+        return {"rise_constraint": 0.1 + 0.2 * x * x}
+    refined = constraints.refine_line([0.01, 0.5, 1.5], evaluate)
+    for (x, values) in refined.middles:
+        guess = np.interp(x, refined.index_1, refined.tables["rise_constraint"])
+        assert abs(guess - values["rise_constraint"]) <= constraints.SPLIT
+    assert len(refined.index_1) > 3
+
+
+@pytest.mark.parametrize("bend, splits", [(0.0059, False), (0.0061, True)])
+def test_line_split_just_past_the_limit(bend, splits):
+    def evaluate(x):
+        return {"fall_constraint": 0.2 + (bend if x == 0.255 else 0.0) + 0.1 * x}
+    refined = constraints.refine_line([0.01, 0.5], evaluate)
+    assert (len(refined.index_1) > 2) is splits
+
+
+def test_line_that_never_agrees_fails():
+    def evaluate(x):
+        # a fixed scatter of 40 ps, no interpolation can follow it
+        seed = int(round(x * 1e9))
+        return {"rise_constraint": float(np.random.default_rng(seed).uniform(-0.02, 0.02))}
+    with pytest.raises(GridError):
+        constraints.refine_line([0.01, 1.5], evaluate)
+
+
+def test_fresh_search_between_solved_points_starts_from_their_bilinear_value():
+    searcher = Boundary(75.2 * PS)
+    searcher.solved = {SEARCH.label(): {(0.01, 0.01): 60 * PS, (0.01, 1.5): 100 * PS,
+                                        (1.5, 0.01): 80 * PS, (1.5, 1.5): 140 * PS}}
+    # by hand at a quarter of each interval: 0.5625 * 60 + 0.1875 * 100 + 0.1875 * 80
+    # + 0.0625 * 140 = 75.5 ps
+    x, y = 0.01 + 0.25 * 1.49, 0.01 + 0.25 * 1.49
+    searcher.solve(SEARCH, x, y)
+    assert searcher.tried[0] == pytest.approx(75.5 * PS + constraints.FRESH_HALF / 2)
+    assert Searcher.between({(0.01, 0.01): 1.0}, 0.5, 0.5) is None
+
+
+def test_aged_search_without_a_fresh_value_here_is_not_seeded_from_a_far_corner():
+    # the fresh job ran this history only at the index corners (ss_150C_1v60, D fall_constraint,
+    # stored 0, edge history: 97.7 ps at 0.01 ns, 0.01 ns and 1475.7 ps at 0.01 ns, 5.0 ns)
+    searcher = Boundary(150.2 * PS)
+    searcher.seeds = {SEARCH.label(): {(0.01, 0.01): 97.7 * PS, (0.01, 5.0): 1475.7 * PS}}
+    searcher.solved = {SEARCH.label(): {(0.01, 0.01): 99.0 * PS}}
+    value = searcher.solve(SEARCH, 0.01, 0.32125)
+    assert searcher.tried[0] == pytest.approx(99.0 * PS + constraints.FRESH_HALF)
+    assert searcher.boundary <= value <= searcher.boundary + constraints.RESOLUTION
+    assert not searcher.runs["seeded"]

@@ -22,6 +22,8 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 | `make reports/paper.md` | recomputes the efficacy paper's figures on the calibration chain |
 | `make reports/aged_deltas.csv` | checks the mission libraries' aged-minus-fresh delay against direct runs and writes the direct deltas of the reference points as the reference of the planted faults |
 | `make reports/aged_deltas.md` | the same check against the committed reference, with every point and the cost of the jobs behind the libraries |
+| `make constraints` | characterises the constraint tables of the sample cell at the three corners (core-hours, not in CI) and copies them to constraints/CORNER/CELL.json, which is committed |
+| `make reports/constraints.md` | the cost of every constraint table, the comparison with the kit's tables at tt, the rows of the last constraint check and a sweep of one bisected setup |
 | `make reports/faults.md` | applies each planted fault of signoff/ifaged.toml to a copy of the work tree and reports its move on the named arc |
 | `make deltas-reference` | direct deltas of dfrtp_1 against reports/aged_deltas.csv, the command of the [[fault]] entries |
 | `make clean` | removes build/, the cache with it |
@@ -127,6 +129,30 @@ One job is one cell at one corner. It runs as parts, one for each timing arc and
 
 A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count, a state that is not set up within its doublings, a pin current that does not settle within the capacitance window after its doublings, a grid that does not converge within its rounds, or fresh and aged indices that still differ, or still split on the delay delta, after six rounds.
 
+## Constraints
+
+Setup and hold of D, recovery and removal of RESET_B and the minimum pulse widths of CLK (high and low) and RESET_B (low, with related_output_pin Q) are found by bisection on the time of the constrained edge against the related edge (ifaged/char/constraints.py). Each table entry takes the most demanding value over every side state and stored value that the flop's condition allows and over the set-up histories kept for it. The values are the least that pass, to the resolution below.
+
+| Item | Rule |
+|---|---|
+| value | setup and recovery: related 50% minus constrained 50%; hold and removal: constrained 50% minus related 50%; pulse width: 50% to 50% of the pulse |
+| edges | the library's driver ramp at the index transitions (index_1 related, index_2 constrained); a pulse has the related transition on both edges and is never shorter than its full ramp, so at slow slews the width is the ramp itself |
+| load | the least load of the kit's index of the cell's first delay arc (0.0005 pF for dfrtp_1) |
+| expected output | each trial names one: a full output edge to the stored value that the trial must give, at most 10% later than the undisturbed delay (the kit's violation_delay_degrade_pct of the cell) and ending within 10% of its rail; or no excursion of the output by more than 10% of the supply from the window's opening to 2 ns after the last input edge. Anything else fails |
+| undisturbed delay | a far trial, with the constrained edge 1 ns and two full ramps away from the related one, once per search and related transition; it must pass, and it sets the set-up step by the settling rules of the delay tables (output within 2% of its rail, every swung net within 0.05 ps of delay) |
+| side states | setup and hold: both stored values where the data pin decides the captured value; recovery and removal: data that would change the cleared state; clock pulses: both stored values with the data that changes them; clear pulse: both clock levels and both data levels |
+| histories | as for the delay tables (edge, hold, clear, dc), each bisected at the corners of the table's index; where they spread by more than 0.8 ps (a tenth of the 8 ps bound) in a group, every entry runs all of them, elsewhere the most demanding at the corners |
+| bracket | from the wide bracket (plus and minus half the two full ramps and 0.25 ns) at the first point of a search; between solved points, their bilinear value plus and minus 8 ps; elsewhere the nearest solved point plus and minus 16 ps; a second history at a point, the first one's value plus and minus 4 ps |
+| aged search | the fresh value of the same search at the point plus the aged-minus-fresh change of the nearest point already solved, with a half bracket of the larger of 4 ps and half that change |
+| widening | the failing end moves outward by a doubling step, at most 8 times; a bracket that never holds a pass and a fail is an error naming cell, arc, search and point |
+| resolution | 0.5 ps |
+| grid | the kit's index of the same cell and corner (ss_100C_1v60 for the mission corners); an interval is split where a bisection at its middle misses the interpolated value by more than 6 ps, at most 4 rounds and 14 points an axis for a table and 8 rounds for a pulse-width line, whose bend where the pulse's own ramp takes over moves into a half of its interval each round. A table past those limits is kept with converged false and its worst middle. `ifaged write` writes it, with a note, where that middle is within the 8 ps bound, and otherwise leaves the arc out, naming it and its error |
+| shared index | the mission pair runs as for the delay tables: each aged part waits for the fresh part of the same arc and starts from its values, and both run again on the union of their indices and histories. The 14-point limit does not stop a union of constraint indices, whose refinement reports its own convergence |
+
+The constraint tables cost core-hours (reports/constraints.md), so they are not rebuilt in CI. `make constraints` characterises them at the three corners into build/constraints and copies them to constraints/CORNER/CELL.json, which is committed. Each file records what it was built from: the digests of the netlist and of the cell description, the key of the deck (its text, every file it includes, .spiceinit and the ngspice version), the digest of the kit file, the corner row and every setting of the search, and, apart, the digest of the search code. `ifaged write --constraints` reads the file into the library beside the delay tables that CI has just characterised, and stops, naming the file and the input, where anything but the code differs from what is now built; other code is noted and left to the checks. The fresh and aged files of the mission pair must have the same index for every arc.
+
+constraints/ holds the tables of tt_025C_1v80 only (reports/constraints.md). The mission libraries are written with `--without-constraints`, which leaves every constraint arc out and names it, because the first `make constraints` run of the mission pair ended without tables; signoff/pending gives each corner's state.
+
 ## Liberty limits
 
 | Pin | Attribute | Value |
@@ -148,9 +174,10 @@ Each job prints its progress on stderr: corner, cell, arc, the points done of th
 | Check | Fails when |
 |---|---|
 | `ifaged.verify.pending` | a row of signoff/pending would waive an accuracy gate (signoff arcs, reference or rebuilt) or has no reason of three words |
-| `ifaged.verify.tables` | a delay or transition does not grow with load, or a transition is not positive |
+| `ifaged.verify.tables` | a delay or transition does not grow with load, a transition is not positive, or a constraint table does not fit its index |
 | `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.CORNER.md |
 | `ifaged.verify.idvg` | an applied shift differs from its table value by more than the least of 2 mV and the greater of 1% of the shift and 1 uV, or cannot be read |
+| `ifaged.verify.constraints` | at two points off the grid of every 2-D constraint table and one of every 1-D table, at each of the three corners, the most demanding search bisected afresh from the wide bracket misses the interpolated table by more than 8 ps, or another kept search fails at the table value plus 8 ps; or, at the corner entries of a table, a kept search fails at the committed value or none fails 1 ps below it (a pulse at its own ramp is exempt from the lower trial); or a file, record or run is missing or garbled |
 | `ifaged.verify.deltas` | at a check point of dfrtp_1, the difference of the two mission libraries' interpolated delays misses the direct aged-minus-fresh delay by more than 20% of it or 1 ps, whichever is larger; or a direct delta at a reference point misses its row of reports/aged_deltas.csv by the same bound; or the two libraries do not share an index; or a library, table, row or run is missing or garbled |
 
 The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. A series source shifts exactly, so the limit is also 1% of the shift, but at least 1 uV for the reading (the largest error of the default build was 0.40 uV in the CI run of ab2d337), and a lost, mis-signed or swapped shift of 0.02 mV, the size of the default shifts before calibration (build of 5329e75), still fails. tests/test_idvg.py plants three faults (tests/faults/idvg_*.patch) on case tables of 40 to 105 mV and of 0.03 to 0.12 mV, and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
@@ -180,6 +207,7 @@ corners.toml holds the library corners. Operating conditions and voltage_map are
 | cells/ | cell descriptions (pins, ff or latch group, functions, arcs, pg_pin groups) |
 | corners.toml | library corners |
 | signoff/ | ifaged.toml and pending |
+| constraints/ | committed constraint tables, CORNER/CELL.json, written by `make constraints` |
 | lib/ | committed Liberty samples, each naming the command that made it |
 | reports/ | short reports, each naming its run |
 | doc/ | design_review.rst |
