@@ -371,7 +371,7 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
      - serious
      - An aged search seeded at the fresh result with a fixed 4 ps bracket needs 5 runs at best and 13 when ageing moves the value by 50 to 60 ps, and a change can be negative.
      - The aged search starts at the fresh value of the same search and point plus the aged-minus-fresh change of the nearest point already solved, with a half bracket of the larger of 4 ps and half that change, widened both ways by doubling steps.
-     - tests/test_constraints.py (the seed and bracket from the neighbour's change, a change of -60 and +60 ps, widening both ways, the widening count, no seed where the fresh job has no value of that search at the point). In the first ``make constraints`` run of this change, the aged parts of the mission pair that finished took 5.1 to 9.7 runs a seeded search against 7.2 to 12.2 a fresh search in the same arcs of the fresh job; the aged setup part failed at a search seeded from a fresh value 1.4 ns away, the case now tested, and the pair has not been rerun (signoff/pending)
+     - tests/test_constraints.py (the seed and bracket from the neighbour's change, a change of -60 and +60 ps, widening both ways, the widening count, no seed where the fresh job has no value of that search at the point). In the first ``make constraints`` run of this change (on the tree of ec4a402 before its seed repair), the aged parts of the mission pair that finished took 5.1 to 9.7 runs a seeded search against 7.2 to 12.2 a fresh search in the same arcs of the fresh job; the aged setup part failed at a search seeded from a fresh value 1.4 ns away, the case now tested, and the pair has not been rerun (signoff/pending)
    * - P4
      - serious
      - A 0.5% rule on halving the step allows 15.5 ps on a 3.1 ns delay whose delta bound is 8 ps, and reltol = 1e-3 leaves about 1.6 mV of tolerance where 0.56 mV moves a delay by 1 ps.
@@ -488,7 +488,7 @@ Plan sentences that change: job control is a pool of processes over the parts of
 Review of the constraint build
 ------------------------------
 
-The first build of the constraint search at tt_025C_1v80 cost about 0.5 core-seconds a trial, 9 to 10 trials a search and thousands of trials an arc, because the 6 ps split grows each 3 by 3 kit grid and recovery and removal run four histories at every entry. The constraint tables therefore leave CI: ``make constraints`` builds them at the three corners and commits constraints/CORNER/CELL.json, ``ifaged write`` reads those files into the libraries beside the delay tables that CI characterises, and CI rechecks them. One reviewer, who saw only the requirements (issue 16), the plan and a statement of this change with the measured costs, and not the code, found the rows below. The rows give the reviewer's cases; the fixes and what covers them are this project's.
+The first build of the constraint search at tt_025C_1v80, on the tree of this change before ec4a402, cost about 0.5 core-seconds a trial, 9 to 10 trials a search and thousands of trials an arc, because the 6 ps split grows each 3 by 3 kit grid and recovery and removal run four histories at every entry. The constraint tables therefore leave CI: ``make constraints`` builds them at the three corners and commits constraints/CORNER/CELL.json, ``ifaged write`` reads those files into the libraries beside the delay tables that CI characterises, and CI rechecks them. One reviewer, who saw only the requirements (issue 16), the plan and a statement of this change with the measured costs, and not the code, found the rows below. The rows give the reviewer's cases; the fixes and what covers them are this project's.
 
 Plan sentences that change: the constraint tables of the sample cell are built by ``make constraints``, not by the CI sample; each file names what it was built from and is refused when that differs from what CI builds; CI rechecks the committed values at points off the grid and by replaying the grid corners.
 
@@ -514,7 +514,7 @@ Plan sentences that change: the constraint tables of the sample cell are built b
    * - K3
      - serious
      - The change takes the constraints of all three corners out of CI, where issue 16 allows only the tt corner's to leave, and the mission pair alone is past the 60-minute limit on two cores.
-     - Taken as stated: the shortfall stands on signoff/pending, and ``make library`` (not built yet) is to run ``make constraints`` under its own sign-off. The tt tables alone took 17,899 transients and 5,898 core-seconds; the fresh mission job ran 62,000 transients in its first round alone.
+     - Taken as stated: the shortfall stands on signoff/pending, and ``make library`` (not built yet) is to run ``make constraints`` under its own sign-off. In the first ``make constraints`` run of this change, the tt tables took 17,899 transients and 5,898 core-seconds (the record that constraints/ holds, whose tables ec4a402 reproduces), and the fresh mission job ran 61,603 transients and 11,964 core-seconds in its first round alone.
      - signoff/pending rows project:sample:constraints, project:library:full and the rows of the mission corners; reports/constraints.md
    * - K4
      - serious
@@ -559,5 +559,5 @@ Plan sentences that change: the constraint tables of the sample cell are built b
    * - K12
      - minor
      - signoff's trial 30% short of a table value sits on the wrong side or within noise of a negative or near-zero value.
-     - Not the project's to change: signoff's rule is the tool's. Its constraint items passed at tt with holds of -138.2 and -330.8 ps and a recovery of -351.8 ps in a probe run of this build.
+     - Not the project's to change: signoff's rule is the tool's. Its constraint items passed at tt with holds of -138.2 and -330.8 ps and a recovery of -351.8 ps in a run of ``signoff run --only arcs`` on the tt library of this change before ec4a402.
      - signoff arcs in the CI run of reports/ci_time.md
