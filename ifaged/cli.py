@@ -1,6 +1,7 @@
 import argparse
 import hashlib
 import json
+import math
 import multiprocessing
 import shutil
 import sys
@@ -301,15 +302,21 @@ def _constraint_arcs(args, corner, description, session=None):
         if arc["timing_type"] not in cells.CONSTRAINT_TYPES:
             continue
         refinement = arc.get("refinement", {})
+        worst = refinement.get("worst_run_ps")
+        if not isinstance(worst, (int, float)) or isinstance(worst, bool) \
+                or not math.isfinite(worst) or worst < 0:
+            raise SystemExit(f"ifaged: {path}: {job.arc_key(arc)} has no worst_run_ps in its "
+                             f"refinement record ({worst!r})")
+        # every run off the final grid counts, edge middles of a split along the other axis
+        # among them, as they can miss past the bound where each cell middle agrees
+        if worst > 1000 * constraints.BOUND:
+            print(f"ifaged: {cell} {job.arc_key(arc)} at {corner['name']} is left out: a run "
+                  f"off its grid misses the table by {worst} ps, past "
+                  f"{1000 * constraints.BOUND:g} ps", file=sys.stderr)
+            continue
         if refinement.get("converged") is False:
-            worst = refinement.get("worst_middle_ps")
-            if not isinstance(worst, (int, float)) or worst > 1000 * constraints.BOUND:
-                print(f"ifaged: {cell} {job.arc_key(arc)} at {corner['name']} is left out: its "
-                      f"grid still misses by {worst} ps at a middle, past "
-                      f"{1000 * constraints.BOUND:g} ps", file=sys.stderr)
-                continue
             print(f"ifaged: note: {cell} {job.arc_key(arc)} at {corner['name']} stopped "
-                  f"splitting at its limits with its worst middle {worst} ps, within "
+                  f"splitting at its limits with its worst run off the grid {worst} ps, within "
                   f"{1000 * constraints.BOUND:g} ps", file=sys.stderr)
         kept.append(arc)
     return kept

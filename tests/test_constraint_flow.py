@@ -105,16 +105,33 @@ def test_other_search_code_is_noted_and_left_to_the_check(tree):
     assert done.returncode == 0 and "other search code" in done.stderr
 
 
-def test_an_arc_whose_grid_did_not_converge_is_left_out_named(tree):
+@pytest.mark.parametrize("converged", [False, True])
+def test_an_arc_with_a_run_off_its_grid_past_the_bound_is_left_out_named(tree, converged):
+    # review M4: a converged grid whose cell middles all agree can still hold an edge middle
+    # of an earlier split that misses past the bound
     path = tree / "constraints" / CORNER / f"{CELL}.json"
     data = json.loads(path.read_text())
-    data["arcs"][1]["refinement"] = {"converged": False, "worst_middle_ps": 9.5}
+    data["arcs"][1]["refinement"] = {"converged": converged, "worst_middle_ps": 6.75,
+                                     "worst_run_ps": 8.001}
     path.write_text(json.dumps(data))
     done = write(tree, "--constraints", folder(tree))
     assert done.returncode == 0, done.stderr
-    assert "hold_rising) at tt_025C_1v80 is left out" in done.stderr and "9.5 ps" in done.stderr
+    assert "hold_rising) at tt_025C_1v80 is left out" in done.stderr and "8.001 ps" in done.stderr
     text = (tree / "out.lib").read_text()
     assert "hold_rising" not in text and "setup_rising" in text
+
+
+@pytest.mark.parametrize("worst", [None, "7.9", -1.0, float("nan"), True])
+def test_an_arc_without_a_readable_worst_run_is_refused(tree, worst):
+    path = tree / "constraints" / CORNER / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    refinement = data["arcs"][1]["refinement"]
+    refinement.pop("worst_run_ps", None)
+    if worst is not None:
+        refinement["worst_run_ps"] = worst
+    path.write_text(json.dumps(data))
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode != 0 and "worst_run_ps" in done.stderr
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "corner", "no inputs"])
@@ -167,11 +184,12 @@ def test_stamp_names_netlist_description_deck_and_code(tree):
 def test_an_arc_that_stopped_splitting_within_the_bound_is_kept_with_a_note(tree):
     path = tree / "constraints" / CORNER / f"{CELL}.json"
     data = json.loads(path.read_text())
-    data["arcs"][1]["refinement"] = {"converged": False, "worst_middle_ps": 7.9}
+    data["arcs"][1]["refinement"] = {"converged": False, "worst_middle_ps": 7.9,
+                                     "worst_run_ps": 7.999}
     path.write_text(json.dumps(data))
     done = write(tree, "--constraints", folder(tree))
     assert done.returncode == 0, done.stderr
-    assert "stopped splitting at its limits" in done.stderr and "7.9 ps" in done.stderr
+    assert "stopped splitting at its limits" in done.stderr and "7.999 ps" in done.stderr
     assert "hold_rising" in (tree / "out.lib").read_text()
 
 

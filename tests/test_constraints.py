@@ -101,7 +101,8 @@ def test_clear_pulse_runs_every_clock_level_and_data(dfrtp):
 def test_histories_are_side_states_of_their_own(dfrtp):
     found = searches_for(dfrtp, arc_of(dfrtp, "D", "CLK", "setup_rising"), "rise_constraint")
     stored_zero = {s.history for s in found if s.stored == 0}
-    assert stored_zero == {"edge", "hold", "clear", "dc"}
+    assert stored_zero == {"edge", "hold"} | {f"{way}_D{level}{pulse}" for way in ("clear", "dc")
+                                             for level in (0, 1) for pulse in ("", "_pulsed")}
     assert len({s.label() for s in found}) == len(found)
 
 
@@ -342,3 +343,65 @@ def test_aged_search_without_a_fresh_value_here_is_not_seeded_from_a_far_corner(
     assert searcher.tried[0] == pytest.approx(99.0 * PS + constraints.FRESH_HALF)
     assert searcher.boundary <= value <= searcher.boundary + constraints.RESOLUTION
     assert not searcher.runs["seeded"]
+
+
+# floating nets of the history record (review M7)
+class Levels:
+    """a searcher whose far trials give each net a level by history and corner"""
+
+    def __init__(self, levels):
+        self.levels = levels
+
+    def reference(self, search, x, y):
+        return {"levels": {net: by_history[search.history][(x, y)]
+                           for net, by_history in self.levels.items()}}
+
+
+def history_search(history):
+    return constraints.Search("rise_constraint", "lag", "RESET_B", "CLK", "Q", [{}], {"D": 1}, 0,
+                              "quiet", 0, history)
+
+
+CORNERS = [(0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5)]
+
+
+def spread_levels(low, high, other=0.5):
+    """two histories at low and high at the first corner and at other elsewhere"""
+    return {"edge": {point: low if point == CORNERS[0] else other for point in CORNERS},
+            "clear_D1": {point: high if point == CORNERS[0] else other for point in CORNERS}}
+
+
+@pytest.mark.parametrize("share, listed", [(0.0199, False), (0.0201, True)])
+def test_net_whose_level_differs_between_histories_past_the_share_is_floating(share, listed):
+    searcher = Levels({"a_805_47": spread_levels(0.2, 0.2 + share * VDD)})
+    members = [history_search("edge"), history_search("clear_D1")]
+    found = constraints.floating_nets(searcher, members, CORNERS, VDD)
+    assert ("a_805_47" in found) == listed
+    if listed:
+        assert found["a_805_47"]["edge"] == [0.2, 0.5]
+        assert found["a_805_47"]["clear_D1"] == [pytest.approx(0.2 + share * VDD, abs=1e-4), 0.5]
+
+
+@pytest.mark.parametrize("first, second", [(-0.14, 1.0), (1.0, -0.14)])
+def test_floating_levels_span_every_history_in_either_order(first, second):
+    searcher = Levels({"a_805_47": spread_levels(first, second)})
+    members = [history_search("edge"), history_search("clear_D1")]
+    found = constraints.floating_nets(searcher, members, CORNERS, VDD)["a_805_47"]
+    assert min(low for low, _ in found.values()) == -0.14
+    assert max(high for _, high in found.values()) == 1.0
+
+
+def test_net_that_moves_with_the_corner_alone_is_driven():
+    # a driven net may differ between corners, never between histories at one corner
+    moving = {point: 0.1 * number for number, point in enumerate(CORNERS)}
+    searcher = Levels({"q_n": {"edge": moving, "clear_D1": dict(moving)}})
+    members = [history_search("edge"), history_search("clear_D1")]
+    assert constraints.floating_nets(searcher, members, CORNERS, VDD) == {}
+
+
+def test_far_trial_without_levels_fails():
+    class Bare:
+        def reference(self, search, x, y):
+            return {"delay": 1e-10}
+    with pytest.raises(ConstraintError, match="read no net levels"):
+        constraints.floating_nets(Bare(), [history_search("edge")], CORNERS, VDD)

@@ -89,7 +89,7 @@ class Recorder:
 
 def rising_plan():
     # the operating point writes the state, so the edge comes after three set-up steps
-    return [p for p in clock_plans() if p.after == 1 and p.history == "dc"][0]
+    return [p for p in clock_plans() if p.after == 1 and p.history == "dc_D0"][0]
 
 
 def test_a_short_tail_is_doubled_and_the_run_repeated():
@@ -573,21 +573,27 @@ def test_internal_nets_of_a_garbled_netlist_fail(tmp_path, text, words):
 # histories at the index corners (review H2, P1)
 
 def history_job(delays):
-    """a job whose plans give a delay by history alone, in seconds"""
+    """a job whose plans give a delay by history alone, in seconds; a history the dict does
+    not name gives the least of them"""
     run = bare_job()
     run.kit_index = lambda arc: ([0.01, 1.5], [0.0005, 0.1])
-    run.point = lambda plan, slew, load, hints: {"delay": delays[plan.history]}
+    least = min(delays.values())
+    run.point = lambda plan, slew, load, hints: {"delay": delays.get(plan.history, least)}
     return run
+
+
+CLEARED = sorted(["edge", "hold"] + [f"{way}_D{level}{pulse}" for way in ("clear", "dc")
+                                     for level in (0, 1) for pulse in ("", "_pulsed")])
 
 
 @pytest.mark.parametrize("spread, every", [(0.099e-12, False), (0.101e-12, True)])
 def test_histories_run_at_every_entry_where_their_spread_passes_a_tenth(spread, every):
-    run = history_job({"edge": 1e-9, "hold": 1e-9 + spread / 2, "clear": 1e-9 + spread,
-                       "dc": 1e-9 + spread / 3})
+    run = history_job({"edge": 1e-9, "hold": 1e-9 + spread / 2, "clear_D1": 1e-9 + spread,
+                       "dc_D0": 1e-9 + spread / 3})
     arc = DESCRIPTION["arc"][0]
     chosen = run.choose_histories(arc, clock_plans(), {})
     record = run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]
-    assert record["runs"] == (["clear", "dc", "edge", "hold"] if every else ["clear"])
+    assert record["runs"] == (CLEARED if every else ["clear_D1"])
     assert record["spread_ps"] == pytest.approx(spread * 1e12, abs=1e-4)
     assert ("CLK->Q rise [D=1] edge" in chosen) == every
 
@@ -595,8 +601,8 @@ def test_histories_run_at_every_entry_where_their_spread_passes_a_tenth(spread, 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_the_slowest_history_serves_where_the_spread_is_small(order):
     values = [1e-9, 1.00005e-9]
-    run = history_job({"edge": values[order[0]], "hold": values[order[1]], "clear": 0.99999e-9,
-                       "dc": 0.99999e-9})
+    run = history_job({"edge": values[order[0]], "hold": values[order[1]],
+                       "dc_D0": 0.99999e-9})
     arc = DESCRIPTION["arc"][0]
     run.choose_histories(arc, clock_plans(), {})
     record = run.history_record[jobs.arc_key(arc)]
@@ -605,22 +611,22 @@ def test_the_slowest_history_serves_where_the_spread_is_small(order):
 
 
 def test_forced_histories_replace_the_choice():
-    run = history_job({"edge": 1e-9, "hold": 1e-9, "clear": 1e-9, "dc": 1e-9})
+    run = history_job({"edge": 1e-9})
     arc = DESCRIPTION["arc"][0]
-    run.forced_histories = {jobs.arc_key(arc): {"CLK->Q rise [D=1]": ["dc", "edge"],
+    run.forced_histories = {jobs.arc_key(arc): {"CLK->Q rise [D=1]": ["dc_D1", "edge"],
                                                 "CLK->Q fall [D=0]": ["hold"]}}
     chosen = run.choose_histories(arc, clock_plans(), {})
-    assert chosen == {"CLK->Q rise [D=1] dc", "CLK->Q rise [D=1] edge",
+    assert chosen == {"CLK->Q rise [D=1] dc_D1", "CLK->Q rise [D=1] edge",
                       "CLK->Q fall [D=0] hold"}
 
 
 @pytest.mark.parametrize("forced, words", [
-    ({"CLK->Q rise [D=1]": ["dc"]}, "forced histories name groups"),
+    ({"CLK->Q rise [D=1]": ["dc_D0"]}, "forced histories name groups"),
     ({"CLK->Q rise [D=1]": ["preset"], "CLK->Q fall [D=0]": ["hold"]}, "are not its own"),
     ({"CLK->Q rise [D=1]": [], "CLK->Q fall [D=0]": ["hold"]}, "are not its own"),
 ])
 def test_forced_histories_that_do_not_fit_the_arc_fail(forced, words):
-    run = history_job({"edge": 1e-9, "hold": 1e-9, "clear": 1e-9, "dc": 1e-9})
+    run = history_job({"edge": 1e-9})
     arc = DESCRIPTION["arc"][0]
     run.forced_histories = {jobs.arc_key(arc): forced}
     with pytest.raises(jobs.JobError, match=words):

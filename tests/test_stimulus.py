@@ -18,6 +18,11 @@ def dff():
     return cells.load(CASES / "nokit_dff.toml")
 
 
+@pytest.fixture(scope="module")
+def edff():
+    return cells.load(CASES / "nokit_edff.toml")
+
+
 def arc_to(description, related_pin):
     found = [arc for arc in description["arc"]
              if arc["related_pin"] == related_pin and "timing_sense" in arc]
@@ -66,8 +71,9 @@ def test_clock_arc_gives_one_plan_per_output_sense_and_history(dfrtp):
     rising = [plan for plan in plans if plan.rising_output]
     falling = [plan for plan in plans if not plan.rising_output]
     # Q low can be written by a clock edge, a holding pulse after it, the clear pulse or the
-    # operating point with clear asserted; Q high by the first two only
-    assert sorted(plan.history for plan in rising) == ["clear", "dc", "edge", "hold"]
+    # operating point with clear asserted, the last two with D at either level and the clock
+    # stopped or pulsing; Q high by the first two only
+    assert sorted(plan.history for plan in rising) == sorted(CLEARED)
     assert sorted(plan.history for plan in falling) == ["edge", "hold"]
     assert {plan.group() for plan in rising} == {"CLK->Q rise [D=1]"}
     assert {plan.group() for plan in falling} == {"CLK->Q fall [D=0]"}
@@ -139,12 +145,63 @@ def test_hold_history_adds_a_clock_pulse_that_keeps_the_state(dfrtp):
         assert toggles(hold, clear="RESET_B") == toggles(edge, clear="RESET_B")
 
 
-def test_clear_history_writes_low_with_the_clear_pulse_and_dc_toggles_nothing(dfrtp):
-    histories = FlipFlop(dfrtp).histories(0)
-    last = toggles(histories["clear"], clear="RESET_B")[-1]
-    assert histories["clear"][last]["RESET_B"] == 0
-    assert toggles(histories["dc"], clear="RESET_B") == []
-    assert set(FlipFlop(dfrtp).histories(1)) == {"edge", "hold"}
+CLEARED = ["edge", "hold"] + [f"{way}_D{level}{pulse}" for way in ("clear", "dc")
+                               for level in (0, 1) for pulse in ("", "_pulsed")]
+
+
+def test_history_set_is_the_product_of_the_write_and_the_other_inputs(dfrtp):
+    flop = FlipFlop(dfrtp)
+    assert sorted(flop.histories(0)) == sorted(CLEARED)
+    assert set(flop.histories(1)) == {"edge", "hold"}
+
+
+@pytest.mark.parametrize("way", ["clear", "dc"])
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("pulsed", [False, True])
+def test_clear_writes_hold_their_data_level_and_clock(dfrtp, way, level, pulsed):
+    name = f"{way}_D{level}" + ("_pulsed" if pulsed else "")
+    steps = FlipFlop(dfrtp).histories(0)[name]
+    first = [n for n, step in enumerate(steps) if step["RESET_B"] == 0][-1]
+    start = first
+    while start and steps[start - 1]["RESET_B"] == 0:
+        start -= 1
+    asserted = steps[start:first + 1]
+    # the data level holds from the clear's assertion to the end, and the clock pulses inside
+    # the clear only when the name says so
+    assert all(step["D"] == level for step in steps[start:])
+    clocks = [step["CLK"] for step in asserted]
+    assert clocks == ([0, 1, 0] if pulsed else [0])
+    assert steps[-1]["RESET_B"] == 1
+    toggled = toggles(steps, clear="RESET_B")
+    if way == "dc":
+        assert start == 0 and toggled == []
+    else:
+        # the clear pulse writes low from a stored high
+        assert steps[toggled[-1]]["RESET_B"] == 0 and start > 0
+
+
+def test_operating_point_write_is_held_into_an_asserting_caller(dfrtp):
+    flop = FlipFlop(dfrtp)
+    released, held = flop.histories(0), flop.histories(0, held="RESET_B")
+    for name in CLEARED:
+        if name.startswith("dc"):
+            assert held[name] == released[name][:-1]
+            assert all(step["RESET_B"] == 0 for step in held[name])
+        else:
+            assert held[name] == released[name]
+
+
+def test_every_data_level_that_keeps_the_state_is_a_hold_history(edff):
+    # with DE low any D keeps the state, so the holding pulse runs with each; DE high with D
+    # at the state keeps it too
+    flop = FlipFlop(edff)
+    for state in (0, 1):
+        holds = {name for name in flop.histories(state) if name.startswith("hold")}
+        keeping = [values for values in cells.assignments(flop.data)
+                   if flop.stored(values, state) == state]
+        assert len(holds) == len(keeping) == 3
+        edges = {name for name in flop.histories(state) if name.startswith("edge")}
+        assert edges == {"edge"}
 
 
 def test_flop_without_clear_has_edge_and_hold_histories_only(dff):

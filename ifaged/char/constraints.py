@@ -150,7 +150,7 @@ def searches_for(description, arc, table):
             continue
         wanted = captured if timing.startswith("recovery") else forced
         expect = "edge" if wanted != forced else "quiet"
-        for history, steps in flop.histories(forced).items():
+        for history, steps in flop.histories(forced, held=pin).items():
             ready = dict(steps[-1], **side, **{pin: asserted})
             found.append(Search(table, kind, pin, related, output, steps + [ready], side,
                                 forced, expect, flop.output_level(output, wanted), history,
@@ -391,6 +391,9 @@ class Searcher:
             found = {"delay": delay, "transition": transition, "settle": settle,
                      "tail": 1.5 * (delay + 2 * transition) + 0.1e-9}
             break
+        if found is not None:
+            found["levels"] = {name.removeprefix("level:"): float(value[2])
+                               for name, value in data.items() if name.startswith("level:")}
         if found is None:
             raise ConstraintError(f"{self.where(search, x, y)}: the far trial gave no settled "
                                   f"start and full edge")
@@ -587,7 +590,9 @@ def arc_tables(job, arc, seeds=None, known=None):
                if arc.get("related_output_pin") else {}),
             "index_1": refined.index_1, "index_2": refined.index_2,
             "tables": refined.tables, "middles": refined.middles,
-            "refinement": dict(refined.summary, worst_middle_ps=worst_ps(refined, index_2)),
+            "refinement": dict(refined.summary,
+                               worst_middle_ps=worst_ps(refined, index_2, refined.middles),
+                               worst_run_ps=worst_ps(refined, index_2, refined.off_grid)),
             "histories": record,
             "search": dict(searcher.counts, **{f"{how}_runs": sum(found)
                                                for how, found in runs.items()},
@@ -612,9 +617,10 @@ def missed(simulated, interpolated):
     return abs(interpolated - simulated) > SPLIT
 
 
-def worst_ps(refined, index_2):
+def worst_ps(refined, index_2, runs):
+    """the greatest miss of the final tables' interpolation at the given runs, in ps"""
     worst = 0.0
-    for entry in refined.middles:
+    for entry in runs:
         x, y, values = entry if index_2 is not None else (entry[0], None, entry[1])
         for name, value in values.items():
             guess = interpolate(refined.index_1, refined.index_2, refined.tables[name], x, y)
@@ -661,10 +667,11 @@ def refine_line(index, evaluate, progress=None, strict=True):
                                  f"({len(xs)} points)")
         xs = sorted(set(xs) | split)
     middles = [[(low + high) / 2, at((low + high) / 2)] for low, high in zip(xs, xs[1:])]
+    off_grid = [[x, values] for x, values in sorted(points.items()) if x not in xs]
     return grid.Refined(xs, None, tables, {"rounds": rounds, "points": [len(xs)],
                                            "added": [len(xs) - len(index)],
                                            "runs": len(points), "converged": converged},
-                         middles)
+                         middles, off_grid)
 
 
 def choose_histories(job, searcher, searches, index_1, index_2, key):
@@ -698,7 +705,8 @@ def choose_histories(job, searcher, searches, index_1, index_2, key):
                                           f"{forced.get(group)} are not its own")
                 runs = sorted(forced[group])
             record[group] = {"spread_ps": round(spread / PS, 4), "slowest": harshest,
-                             "runs": runs}
+                             "runs": runs,
+                             "floating": floating_nets(searcher, members, corners, job.vdd)}
             print(f"{job.corner['name']} {job.cell} {key} {group}: histories spread "
                   f"{spread / PS:.2f} ps at the corners, {len(runs)} kept, "
                   f"{job.counts['transients']} transients", file=sys.stderr, flush=True)
@@ -707,3 +715,29 @@ def choose_histories(job, searcher, searches, index_1, index_2, key):
         raise ConstraintError(f"{key}: forced histories name groups {sorted(forced)}, the arc "
                               f"has {sorted(record)}")
     return chosen, record
+
+
+def floating_nets(searcher, members, corners, vdd):
+    """nets whose level before the constrained edge differs between histories by more than
+    the set-up share of the supply at a corner of the index: every driven net settles to one
+    level under the same inputs, so these are held by charge alone. Per net and history the
+    least and greatest level over the corners, in volts"""
+    levels = {}
+    for x, y in corners:
+        y = x if y is None else y
+        for search in members:
+            reference = searcher.reference(search, x, y)
+            if not reference.get("levels"):
+                raise ConstraintError(f"{search.label()} at {x:g} ns, {y:g} ns: the far trial "
+                                      f"read no net levels")
+            for net, level in reference["levels"].items():
+                levels.setdefault(net, {}).setdefault(search.history, []).append(level)
+    found = {}
+    for net, by_history in sorted(levels.items()):
+        spread = max(max(values[n] for values in by_history.values())
+                     - min(values[n] for values in by_history.values())
+                     for n in range(len(corners)))
+        if len(by_history) > 1 and spread > jobs.LEVEL_SHARE * vdd:
+            found[net] = {history: [round(min(values), 4), round(max(values), 4)]
+                          for history, values in sorted(by_history.items())}
+    return found

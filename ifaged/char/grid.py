@@ -23,6 +23,8 @@ class Refined:
     summary: dict = field(default_factory=dict)
     # every middle of the final grid with its run, as [index_1, index_2, values]
     middles: list = field(default_factory=list)
+    # every run off the final grid, middles and edge middles alike, in the same form
+    off_grid: list = field(default_factory=list)
 
 
 def misses(simulated, interpolated):
@@ -108,8 +110,10 @@ def refine(index_1, index_2, evaluate, progress=None, rule=misses, strict=True):
     middles = [[(xs[i] + xs[i + 1]) / 2, (ys[j] + ys[j + 1]) / 2,
                 at((xs[i] + xs[i + 1]) / 2, (ys[j] + ys[j + 1]) / 2)]
                for i in range(len(xs) - 1) for j in range(len(ys) - 1)]
+    off_grid = [[x, y, values] for (x, y), values in sorted(points.items())
+                if x not in xs or y not in ys]
     return Refined(xs, ys, tables, {
         "rounds": rounds, "points": [len(xs), len(ys)],
         "added": [len(xs) - len(index_1), len(ys) - len(index_2)],
         "runs": len(points), "worst_middle_percent": round(100 * worst, 3),
-        "converged": converged}, middles)
+        "converged": converged}, middles, off_grid)

@@ -1,4 +1,4 @@
-from ifaged.char import grid
+from ifaged.char import grid, stimulus
 from ifaged.char.job import arc_key
 from ifaged.liberty.table import interpolate
 
@@ -141,9 +141,6 @@ def delta_misses(fresh, aged, margin=DELTA_MARGIN):
     return found
 
 
-HISTORIES = ("edge", "hold", "clear", "preset", "dc")
-
-
 # side states whose delays lie within this of each other (seconds, as the points hold them)
 # are no change of the slowest one
 TIE = 0.1e-12
@@ -155,7 +152,7 @@ def group_delays(result):
     try:
         for label, slew, load, delay, *_ in result["points"]:
             head, _, last = label.rpartition(" ")
-            group = head if last in HISTORIES else label
+            group = head if stimulus.is_history(last) else label
             where, sense = group.split(" ")[0], group.split(" ")[1]
             point = (round(slew * 1e9, 9), round(load * 1e12, 9))
             groups = found.setdefault((where, sense, point), {})

@@ -3,8 +3,17 @@ from dataclasses import dataclass, field
 from ifaged import cells
 
 
+# how a stored state is written; a history's name is one of these with the levels it was
+# written with (clear_D1_pulsed)
+WAYS = ("edge", "hold", "clear", "preset", "dc")
+
+
 class StimulusError(ValueError):
     pass
+
+
+def is_history(word):
+    return word.split("_")[0] in WAYS
 
 
 @dataclass
@@ -120,8 +129,8 @@ class FlipFlop:
         clocked = dict(loaded, **{self.clock: self.active})
         return [loaded, clocked, dict(loaded)]
 
-    def capture(self, state, start):
-        loaded = dict(start, **self.data_for(state))
+    def capture(self, state, start, values=None):
+        loaded = dict(start, **(values if values is not None else self.data_for(state)))
         return [loaded, dict(loaded, **{self.clock: self.active}), dict(loaded)]
 
     def known_start(self, state):
@@ -139,19 +148,38 @@ class FlipFlop:
             steps += self.capture(state, steps[-1] if steps else idle)
         return steps
 
-    def histories(self, state):
-        """every way of writing state that the flop allows, by name: a capturing clock edge,
-        an extra holding clock pulse after it, the asynchronous pin, and the operating point
-        with that pin asserted"""
+    def histories(self, state, held=None):
+        """every way of writing state, by name: how it is written (a capturing clock edge, an
+        extra holding clock pulse, the asynchronous pin from the other state, the operating
+        point with that pin asserted) times the levels of the other inputs while it is written
+        (each data assignment that writes it; for the asynchronous pin also the clock stopped
+        or pulsing). held names an asynchronous pin that the caller asserts next, into which
+        the operating-point write is held rather than released"""
         idle = self.idle()
-        edge = self.known_start(1 - state) + self.capture(state, idle)
-        found = {"edge": edge, "hold": edge + self.capture(state, idle)}
+        every = list(cells.assignments(self.data))
+        toggling = [values for values in every if self.stored(values, 1 - state) == state]
+        keeping = [values for values in every if self.stored(values, state) == state]
+        start = self.known_start(1 - state)
+        found = {}
+        for values in toggling:
+            name = "edge" + _levels(values, toggling)
+            found[name] = start + self.capture(state, idle, values)
+        edge = start + self.capture(state, idle)
+        for values in keeping:
+            found["hold" + _levels(values, keeping)] = edge + self.capture(state, idle, values)
         key = "clear" if state == 0 else "preset"
         if key in self.asynchronous:
             pin, level, _ = self.asynchronous[key]
-            pulse = [dict(idle, **{pin: level}), dict(idle)]
-            found[key] = self.known_start(1 - state) + pulse
-            found["dc"] = pulse
+            for values in every:
+                asserted = dict(idle, **values, **{pin: level})
+                released = dict(idle, **values)
+                for pulsed in (False, True):
+                    write = [asserted]
+                    if pulsed:
+                        write += [dict(asserted, **{self.clock: self.active}), asserted]
+                    suffix = _levels(values, every) + ("_pulsed" if pulsed else "")
+                    found[key + suffix] = self.known_start(1 - state) + write + [released]
+                    found["dc" + suffix] = write + ([] if held == pin else [released])
         return found
 
     def edge_plans(self, output, related):
@@ -212,6 +240,13 @@ class FlipFlop:
             if candidate == pin:
                 return value
         raise StimulusError(f"{pin} is not asynchronous")
+
+
+def _levels(values, choices):
+    """a history's name suffix for the data levels it is written with, where it has a choice"""
+    if len(choices) < 2:
+        return ""
+    return "".join(f"_{pin}{level}" for pin, level in sorted(values.items()))
 
 
 def plans_for(description, arc):

@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from ifaged import cells, corners
+from ifaged.char import stimulus
 from ifaged.char.shared import DELAY_TABLES, delta_bound
 from ifaged.liberty import header as kit
 from ifaged.liberty import reader
@@ -312,7 +313,8 @@ def cost(build, cell, corners_used):
             data = json.loads(path.read_text())
             summary = data["summary"]
             measured = len(data["points"])
-            groups = {(label.rsplit(" ", 1)[0] if label.endswith(HISTORY_NAMES) else label,
+            groups = {(label.rsplit(" ", 1)[0] if stimulus.is_history(label.rsplit(" ", 1)[-1])
+                       else label,
                        slew, load) for label, slew, load, *_ in data["points"]}
             histories = {f"{arc['related_pin']} to {arc['pin']} {group}": entry
                          for arc in data["arcs"] for group, entry in arc["histories"].items()}
@@ -324,9 +326,6 @@ def cost(build, cell, corners_used):
         except (OSError, ValueError, KeyError, TypeError, ZeroDivisionError) as error:
             raise DeltaError(f"{path}: no job record ({error!r})") from None
     return out
-
-
-HISTORY_NAMES = ("edge", "hold", "clear", "preset", "dc")
 
 
 def render_report(runs, fixed_places, jobs, misses, cell, commit):
