@@ -27,6 +27,7 @@ def bare_job():
     run.hold_factor = 1.0
     run.forced_histories = {}
     run.history_record = {}
+    run.earlier_floating = {}
     run.known, run.measured = {}, {}
     return run
 
@@ -578,7 +579,8 @@ def history_job(delays):
     run = bare_job()
     run.kit_index = lambda arc: ([0.01, 1.5], [0.0005, 0.1])
     least = min(delays.values())
-    run.point = lambda plan, slew, load, hints: {"delay": delays.get(plan.history, least)}
+    run.point = lambda plan, slew, load, hints: {"delay": delays.get(plan.history, least),
+                                                 "levels": {"a_1217_47": 0.5}}
     return run
 
 
@@ -875,3 +877,63 @@ def test_constraint_parts_merge_without_pins_and_refuse_a_delay_arc():
     with pytest.raises(jobs.JobError, match="capacitance of"):
         jobs.merge([setup, pulse, part_result([], pins=dict(CAPACITANCES))],
                    WITH_CONSTRAINTS, "constraints")
+
+
+# floating nets of the history record (review M7)
+def level_job(levels):
+    """a job whose plans give one delay and a level of a_805_47 by history and corner"""
+    run = history_job({"edge": 1e-9})
+    corners = [(0.01, 0.0005), (0.01, 0.1), (1.5, 0.0005), (1.5, 0.1)]
+    run.point = lambda plan, slew, load, hints: {
+        "delay": 1e-9, "levels": {"a_805_47": levels(plan.history, corners.index(
+            (round(slew / jobs.NS, 9), round(load / jobs.PF, 9)))), "q_n": 0.0}}
+    return run
+
+
+@pytest.mark.parametrize("share, listed", [(0.0199, False), (0.0201, True)])
+def test_delay_record_lists_a_net_past_the_share_between_histories(share, listed):
+    vdd = bare_job().vdd
+    run = level_job(lambda history, corner: 0.3 + (share * vdd if history == "dc_D1" and
+                                                   corner == 2 else 0.0))
+    arc = DESCRIPTION["arc"][0]
+    run.choose_histories(arc, clock_plans(), {})
+    floating = run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]["floating"]
+    assert ("a_805_47" in floating) == listed and "q_n" not in floating
+    if listed:
+        assert floating["a_805_47"]["dc_D1"] == [0.3, pytest.approx(0.3 + share * vdd, abs=1e-4)]
+        assert floating["a_805_47"]["edge"] == [0.3, 0.3]
+
+
+@pytest.mark.parametrize("first, second", [("edge", "dc_D1"), ("dc_D1", "edge")])
+def test_delay_record_spans_the_lowest_and_highest_history_in_either_order(first, second):
+    run = level_job(lambda history, corner: {first: -0.14, second: 1.0}.get(history, 0.5))
+    arc = DESCRIPTION["arc"][0]
+    run.choose_histories(arc, clock_plans(), {})
+    floating = run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]["floating"]
+    assert floating["a_805_47"][first] == [-0.14, -0.14]
+    assert floating["a_805_47"][second] == [1.0, 1.0]
+
+
+def test_known_corner_points_take_the_earlier_record_or_fail():
+    run = history_job({"edge": 1e-9})
+    run.point = lambda plan, slew, load, hints: {"delay": 1e-9}
+    arc = DESCRIPTION["arc"][0]
+    with pytest.raises(jobs.JobError, match="no earlier record of its floating nets"):
+        run.choose_histories(arc, clock_plans(), {})
+    earlier = {"a_805_47": {"edge": [0.7, 0.7], "clear_D1": [-0.1, -0.1]}}
+    run.earlier_floating = {jobs.arc_key(arc): {"CLK->Q rise [D=1]": earlier,
+                                                "CLK->Q fall [D=0]": {}}}
+    run.choose_histories(arc, clock_plans(), {})
+    assert run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]["floating"] == earlier
+
+
+def test_floating_levels_refuse_a_corner_without_levels():
+    with pytest.raises(jobs.JobError, match="no net levels at corner 1"):
+        jobs.floating_levels({"edge": [{"a": 0.1}, {}], "hold": [{"a": 0.1}, {"a": 0.1}]}, 1.8)
+
+
+def test_earlier_record_that_cannot_be_read_fails(tmp_path):
+    path = tmp_path / "earlier.json"
+    path.write_text("{ not json")
+    with pytest.raises(jobs.JobError, match="no readable history record"):
+        jobs.earlier_floating(path)

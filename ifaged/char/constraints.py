@@ -718,26 +718,15 @@ def choose_histories(job, searcher, searches, index_1, index_2, key):
 
 
 def floating_nets(searcher, members, corners, vdd):
-    """nets whose level before the constrained edge differs between histories by more than
-    the set-up share of the supply at a corner of the index: every driven net settles to one
-    level under the same inputs, so these are held by charge alone. Per net and history the
-    least and greatest level over the corners, in volts"""
+    """the nets held by charge alone before the constrained edge, from the far trials of each
+    history at the corners of the index (job.floating_levels)"""
     levels = {}
-    for x, y in corners:
-        y = x if y is None else y
-        for search in members:
+    for search in members:
+        for x, y in corners:
+            y = x if y is None else y
             reference = searcher.reference(search, x, y)
             if not reference.get("levels"):
                 raise ConstraintError(f"{search.label()} at {x:g} ns, {y:g} ns: the far trial "
                                       f"read no net levels")
-            for net, level in reference["levels"].items():
-                levels.setdefault(net, {}).setdefault(search.history, []).append(level)
-    found = {}
-    for net, by_history in sorted(levels.items()):
-        spread = max(max(values[n] for values in by_history.values())
-                     - min(values[n] for values in by_history.values())
-                     for n in range(len(corners)))
-        if len(by_history) > 1 and spread > jobs.LEVEL_SHARE * vdd:
-            found[net] = {history: [round(min(values), 4), round(max(values), 4)]
-                          for history, values in sorted(by_history.items())}
-    return found
+            levels.setdefault(search.history, []).append(reference["levels"])
+    return jobs.floating_levels(levels, vdd)

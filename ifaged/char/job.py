@@ -157,6 +157,8 @@ class Job:
         # constraint searches: fresh values seeding an aged job, values of an earlier round
         self.seeds = seeds or {}
         self.known_searches = known_searches or {}
+        # floating nets recorded by an earlier round, per arc and group
+        self.earlier_floating = {}
 
     # deck and session
     def deck_text(self):
@@ -333,7 +335,9 @@ class Job:
                                    f"the step did not settle in {STEP_REFINEMENTS} reruns")
                 step = STEP_MARGIN * transition / self.step_divisor
                 continue
-            return {"delay": middle - input_middle, "transition": transition, "settle": settle}
+            return {"delay": middle - input_middle, "transition": transition, "settle": settle,
+                    "levels": {name.removeprefix("level:"): float(value[2])
+                               for name, value in data.items() if name.startswith("level:")}}
 
     def count(self, name):
         self.counts[name] = self.counts.get(name, 0) + 1
@@ -437,8 +441,20 @@ class Job:
                          for n in range(len(corners)))
             slowest = max(delays, key=lambda name: (sum(delays[name]), name))
             every = spread > HISTORY_SHARE * DELTA_LEAST
+            levels = {plan.history: [self.point(plan, x * NS, y * PF, hints).get("levels")
+                                     for x, y in corners] for plan in members}
+            if all(all(found is not None for found in by) for by in levels.values()):
+                floating = floating_levels(levels, self.vdd)
+            else:
+                # corner points known from an earlier round carry no levels; that round's record
+                # of the same group stands
+                floating = self.earlier_floating.get(key, {}).get(group)
+                if floating is None:
+                    raise JobError(f"{key} {group}: corner points without net levels and no "
+                                   f"earlier record of its floating nets")
             record[group] = {"spread_ps": round(spread * 1e12, 4), "slowest": slowest,
-                             "runs": sorted(delays) if every else [slowest]}
+                             "runs": sorted(delays) if every else [slowest],
+                             "floating": floating}
         forced = self.forced_histories.get(key)
         if forced is not None:
             if set(forced) != set(record):
@@ -684,6 +700,52 @@ def read_points(path):
         raise JobError(f"{path}: no readable points of an earlier round ({error})") from None
 
 
+def floating_levels(levels, vdd):
+    """nets whose level before the measured edge differs between histories by more than the
+    set-up share of the supply at one index corner, per net and history with the least and
+    greatest level over the corners in volts. levels holds per history a dict of net levels
+    for each corner. A driven net settles to one level under the same inputs, so these are
+    held by charge alone"""
+    nets = {}
+    for history, by_corner in levels.items():
+        for number, found in enumerate(by_corner):
+            if not found:
+                raise JobError(f"history {history}: no net levels at corner {number}")
+            for net, level in found.items():
+                nets.setdefault(net, {}).setdefault(history, {})[number] = level
+    corners = {len(by_corner) for by_corner in levels.values()}
+    if len(corners) != 1:
+        raise JobError("histories measured at differing numbers of corners")
+    count = corners.pop()
+    floating = {}
+    for net, by_history in sorted(nets.items()):
+        if len(by_history) < 2:
+            continue
+        if any(len(values) != count for values in by_history.values()):
+            raise JobError(f"{net}: levels missing at a corner")
+        spread = max(max(values[n] for values in by_history.values())
+                     - min(values[n] for values in by_history.values())
+                     for n in range(count))
+        if spread > LEVEL_SHARE * vdd:
+            floating[net] = {history: [round(min(values.values()), 4),
+                                       round(max(values.values()), 4)]
+                             for history, values in sorted(by_history.items())}
+    return floating
+
+
+def earlier_floating(path):
+    """the floating nets recorded by an earlier result, per arc and group"""
+    try:
+        data = json.loads(Path(path).read_text())
+        return {arc_key(arc): {group: entry["floating"]
+                               for group, entry in arc.get("histories", {}).items()
+                               if "floating" in entry}
+                for arc in data["arcs"]}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise JobError(f"{path}: no readable history record of an earlier round "
+                       f"({error})") from None
+
+
 def is_constraint(arc):
     return arc["timing_type"] in constraints.KINDS
 
@@ -811,6 +873,8 @@ def main_worker(cell, corner, netlist, run_dir, cache_dir, out_path, start_index
               read_points(known) if known else None, trtol, chgtol,
               seeds_from(seeds) if seeds else None,
               read_searches(known) if known else None)
+    if known:
+        job.earlier_floating = earlier_floating(known)
     result = job.run(part)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
