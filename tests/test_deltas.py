@@ -126,6 +126,51 @@ def test_library_points_follow_the_shared_index():
     assert where == {ARC: deltas.accuracy_points(XS, YS)}
 
 
+SETUP = """
+        pin ("D") {
+            direction : "input";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("c") {
+                    index_1 ("0.01, 0.5, 1.5");
+                    index_2 ("0.01, 0.5, 1.5");
+                    values ("0.1, 0.2, 0.3", "0.15, 0.25, 0.35", "0.2, 0.3, 0.45");
+                }
+            }
+        }
+    }
+}
+"""
+
+
+def with_setup(name, tmp_path, delays=True):
+    """a case library with a setup arc of D; without delays, the clock arc keeps its
+    transition tables alone"""
+    text = (CASES / name).read_text()
+    text = text[:text.rindex("}", 0, text.rindex("}"))].rstrip() + "\n" + SETUP
+    if not delays:
+        text = text.replace("cell_rise", "rise_transition").replace("cell_fall", "fall_transition")
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_library_points_pass_over_constraint_arcs(tmp_path):
+    # review M3: constraint groups come back with no delay table
+    fresh, aged = with_setup("fresh.lib", tmp_path), with_setup("aged.lib", tmp_path)
+    where = deltas.library_points(fresh, aged, CELL)
+    assert where == {ARC: deltas.accuracy_points(XS, YS)}
+
+
+def test_delay_tables_in_one_library_only_fail(tmp_path):
+    fresh = with_setup("fresh.lib", tmp_path)
+    (tmp_path / "other").mkdir()
+    aged = with_setup("aged.lib", tmp_path / "other", delays=False)
+    with pytest.raises(deltas.DeltaError, match="in one of the two libraries only"):
+        deltas.library_points(fresh, aged, CELL)
+
+
 def test_library_points_of_indices_that_differ_fail(tmp_path):
     text = (CASES / "aged.lib").read_text().replace('"0.1, 0.5, 1.0"', '"0.1, 0.6, 1.0"', 1)
     (tmp_path / "aged.lib").write_text(text)

@@ -72,6 +72,13 @@ def library_points(fresh_lib, aged_lib, cell):
     for arc in sorted(fresh_tables):
         if arc not in aged_tables:
             raise DeltaError(f"{aged_lib}: {cell} has no {arc}")
+        # constraint arcs carry no delay table and have no delta to check
+        delays = [any(table in tables for table in DELAY_TABLES)
+                  for tables in (fresh_tables[arc], aged_tables[arc])]
+        if not any(delays):
+            continue
+        if not all(delays):
+            raise DeltaError(f"{cell} {arc}: delay tables in one of the two libraries only")
         indices = set()
         for tables in (fresh_tables[arc], aged_tables[arc]):
             for table in DELAY_TABLES:

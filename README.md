@@ -121,7 +121,8 @@ One job is one cell at one corner. It runs as parts, one for each timing arc and
 | time step | at most the smaller of the input slew and the measured output slew divided by STEP_DIVISOR (now 1), the coarsest divisor at which halving the step moves no delay or transition by more than 0.5% (reports/step_study.md); a run that breaks this is repeated with the finer step, and a run whose step collapses (ngspice's "timestep too small") runs again with half the largest step, at most twice |
 | tolerance | reltol 1e-3, trtol 0.15 and chgtol 1e-16 for a corner alone. For the fresh and aged jobs of a shared index and the delta check's direct runs, reltol 1e-4, trtol 0.15 and chgtol 1e-14 (DELTA_RELTOL, DELTA_TRTOL, DELTA_CHGTOL): of the candidate settings at which halving the step, reltol divided by ten and doubled set-up steps each move the direct delta at the slowest grid corner of each arc by less than a tenth of its bound, the one whose runs take the fewest time points (reports/step_study.md) |
 | side state | every side state that gives the edge; each entry takes the greatest delay and the greatest transition |
-| history | how the stored state was written is a side state of its own: a clock edge that toggles it (edge), that edge and an extra clock pulse that holds it (hold), the clear or preset pulse (clear, preset) and the operating point with that pin asserted (dc). Every history starts from an operating point that an asserted clear or preset fixes, where the flop has one. The delays of all histories are run at the four corners of the arc's index. Where they spread by more than 0.1 ps (a tenth of the least delta bound) in a group of plans (sense and side state), every entry of that group runs every history; elsewhere the one slowest over the corners serves. The record is written to the job result |
+| history | how the stored state was written is a side state of its own. A history is one way of writing it, a clock edge that toggles it (edge), that edge and an extra clock pulse that holds it (hold), the clear or preset pulse from the other state (clear, preset) and the operating point with that pin asserted (dc), taken with each level of the other inputs while it is written: every data assignment that writes or keeps the state, and for clear, preset and dc every data assignment with the clock stopped or pulsing once during the assertion. The name carries the levels where there is a choice (clear_D1_pulsed: the clear with D held at 1 and one clock pulse inside it). The data keep their level after the write until the measured step sets the side state. dfrtp_1 has ten histories of Q low and two of Q high. Every history starts from an operating point that an asserted clear or preset fixes, where the flop has one. The delays of all histories are run at the four corners of the arc's index. Where they spread by more than 0.1 ps (a tenth of the least delta bound) in a group of plans (sense and side state), every entry of that group runs every history; elsewhere the one slowest over the corners serves. The record is written to the job result, with the floating nets below |
+| floating nets | a net whose level at the start of the measured step differs between the histories of a group by more than 2% of the supply at one index corner is held by charge alone, as every driven net settles to one level under the same inputs. The record lists each such net with its least and greatest level under each history over the corners (in dfrtp_1, the stack node a_805_47 of the master latch's clear feedback, from -0.14 V after a clear with D held at 1 to 0.98 V after a clear held from the operating point with one clock pulse) |
 | state set-up | the stored state is set with fast edges (20 ps ramps). The step after the last change of the stored state and the step before the measured edge last the set-up time (0.6 ns at first); the others 0.6 ns, because an earlier change settles inside the later long steps and the operating point needs none. The output must be within 2% of the supply before the measured edge, and every net of the cell that is within 2% of a rail before the edge and that the edge swings by half the supply (the output among them) may have left to move at most 0.05 ps of delay at the output's own 20% to 80% rate. What is left is the lesser of the distance to the rail and the geometric extrapolation of the net's moves over the last half and quarter of the step before the edge. The set-up time doubles, at most four times for each rule, until both hold; it is kept per load for the next plan and slew |
 | grid | index values from the kit's table of the same cell and corner (no table value is read). A run at the middle of every grid cell is compared with the bilinear value. Where it misses by more than 4% or 1.6 ps, the axis whose edge middle also misses is split, at most 4 rounds and 14 points an axis |
 | capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written. Each toggle has a window of its full ramp plus 0.6 ns of settling. Where the pin current at the window's end is above 1% of its peak, the settling time doubles, at most three times, and then the run is refused (dfrtp_1 at ss and 150 C needed one doubling in the CI run of 781ce21) |
@@ -141,12 +142,12 @@ Setup and hold of D, recovery and removal of RESET_B and the minimum pulse width
 | expected output | each trial names one: a full output edge to the stored value that the trial must give, at most 10% later than the undisturbed delay (the kit's violation_delay_degrade_pct of the cell) and ending within 10% of its rail; or no excursion of the output by more than 10% of the supply from the window's opening to 2 ns after the last input edge. Anything else fails |
 | undisturbed delay | a far trial, with the constrained edge 1 ns and two full ramps away from the related one, once per search and related transition; it must pass, and it sets the set-up step by the settling rules of the delay tables (output within 2% of its rail, every swung net within 0.05 ps of delay) |
 | side states | setup and hold: both stored values where the data pin decides the captured value; recovery and removal: data that would change the cleared state; clock pulses: both stored values with the data that changes them; clear pulse: both clock levels and both data levels |
-| histories | as for the delay tables (edge, hold, clear, dc), each bisected at the corners of the table's index; where they spread by more than 0.8 ps (a tenth of the 8 ps bound) in a group, every entry runs all of them, elsewhere the most demanding at the corners |
+| histories | as for the delay tables, each bisected at the corners of the table's index; where they spread by more than 0.8 ps (a tenth of the 8 ps bound) in a group, every entry runs all of them, elsewhere the most demanding at the corners. Recovery and removal assert the asynchronous pin before the constrained edge, so a dc history there holds it from the operating point to that edge rather than releasing it and asserting it again. The floating nets of each group are read from the far trials at the corners |
 | bracket | from the wide bracket (plus and minus half the two full ramps and 0.25 ns) at the first point of a search; between solved points, their bilinear value plus and minus 8 ps; elsewhere the nearest solved point plus and minus 16 ps; a second history at a point, the first one's value plus and minus 4 ps |
 | aged search | the fresh value of the same search at the point plus the aged-minus-fresh change of the nearest point already solved, with a half bracket of the larger of 4 ps and half that change |
 | widening | the failing end moves outward by a doubling step, at most 8 times; a bracket that never holds a pass and a fail is an error naming cell, arc, search and point |
 | resolution | 0.5 ps |
-| grid | the kit's index of the same cell and corner (ss_100C_1v60 for the mission corners); an interval is split where a bisection at its middle misses the interpolated value by more than 6 ps, at most 4 rounds and 14 points an axis for a table and 8 rounds for a pulse-width line, whose bend where the pulse's own ramp takes over moves into a half of its interval each round. A table past those limits is kept with converged false and its worst middle. `ifaged write` writes it, with a note, where that middle is within the 8 ps bound, and otherwise leaves the arc out, naming it and its error |
+| grid | the kit's index of the same cell and corner (ss_100C_1v60 for the mission corners); an interval is split where a bisection at its middle misses the interpolated value by more than 6 ps, at most 4 rounds and 14 points an axis for a table and 8 rounds for a pulse-width line, whose bend where the pulse's own ramp takes over moves into a half of its interval each round. A table past those limits is kept with converged false. The record gives the worst cell middle (worst_middle_ps) and the worst of every run off the final grid against the final table (worst_run_ps), edge middles that an earlier round ran for its split among them. `ifaged write` leaves out an arc whose worst run misses by more than the 8 ps bound, converged or not, naming it and its error, and writes one that stopped at its limits within the bound with a note |
 | shared index | the mission pair runs as for the delay tables: each aged part waits for the fresh part of the same arc and starts from its values, and both run again on the union of their indices and histories. The 14-point limit does not stop a union of constraint indices, whose refinement reports its own convergence |
 
 The constraint tables cost core-hours (reports/constraints.md), so they are not rebuilt in CI. `make constraints` characterises them at the three corners into build/constraints and copies them to constraints/CORNER/CELL.json, which is committed. Each file records what it was built from: the digests of the netlist and of the cell description, the key of the deck (its text, every file it includes, .spiceinit and the ngspice version), the digest of the kit file, the corner row and every setting of the search, and, apart, the digest of the search code. `ifaged write --constraints` reads the file into the library beside the delay tables that CI has just characterised, and stops, naming the file and the input, where anything but the code differs from what is now built; other code is noted and left to the checks. The fresh and aged files of the mission pair must have the same index for every arc.
@@ -177,7 +178,7 @@ Each job prints its progress on stderr: corner, cell, arc, the points done of th
 | `ifaged.verify.tables` | a delay or transition does not grow with load, a transition is not positive, or a constraint table does not fit its index |
 | `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.CORNER.md |
 | `ifaged.verify.idvg` | an applied shift differs from its table value by more than the least of 2 mV and the greater of 1% of the shift and 1 uV, or cannot be read |
-| `ifaged.verify.constraints` | at two points off the grid of every 2-D constraint table and one of every 1-D table, at each of the three corners, the most demanding search bisected afresh from the wide bracket misses the interpolated table by more than 8 ps, or another kept search fails at the table value plus 8 ps; or, at the corner entries of a table, a kept search fails at the committed value or none fails 1 ps below it (a pulse at its own ramp is exempt from the lower trial); or a file, record or run is missing or garbled |
+| `ifaged.verify.constraints` | at two points off the grid of every 2-D constraint table and one of every 1-D table, at each corner whose tables are committed (tt_025C_1v80 alone until the mission pair is built; CONSTRAINT_CORNERS of the Makefile), the most demanding search bisected afresh from the wide bracket misses the interpolated table by more than 8 ps, or another kept search fails at the table value plus 8 ps; or, at the corner entries of a table, a kept search fails at the committed value or none fails 1 ps below it (a pulse at its own ramp is exempt from the lower trial); or a file, record or run is missing or garbled |
 | `ifaged.verify.deltas` | at a check point of dfrtp_1, the difference of the two mission libraries' interpolated delays misses the direct aged-minus-fresh delay by more than 20% of it or 1 ps, whichever is larger; or a direct delta at a reference point misses its row of reports/aged_deltas.csv by the same bound; or the two libraries do not share an index; or a library, table, row or run is missing or garbled |
 
 The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. A series source shifts exactly, so the limit is also 1% of the shift, but at least 1 uV for the reading (the largest error of the default build was 0.40 uV in the CI run of ab2d337), and a lost, mis-signed or swapped shift of 0.02 mV, the size of the default shifts before calibration (build of 5329e75), still fails. tests/test_idvg.py plants three faults (tests/faults/idvg_*.patch) on case tables of 40 to 105 mV and of 0.03 to 0.12 mV, and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
