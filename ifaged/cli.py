@@ -1,6 +1,7 @@
 import argparse
 import hashlib
 import json
+import math
 import multiprocessing
 import shutil
 import sys
@@ -70,6 +71,16 @@ def _payload(cell, corner, start_index=None, histories=None, reltol=None, known=
             **({"trtol": trtol} if trtol is not None else {}),
             **({"chgtol": chgtol} if chgtol is not None else {}),
             **({"known": known} if known is not None else {})}
+
+
+def _tolerances(shared):
+    """reltol, trtol and chgtol of a corner's jobs: the pair's own where the corner shares its
+    index with an aged partner"""
+    from ifaged.char import job
+    if shared:
+        return {"reltol": job.DELTA_RELTOL, "trtol": job.DELTA_TRTOL,
+                "chgtol": job.DELTA_CHGTOL}
+    return {"reltol": job.RELTOL, "trtol": job.TRTOL, "chgtol": job.CHGTOL}
 
 
 def _split(payload):
@@ -162,7 +173,8 @@ def _characterise(args):
     if args.shared:
         _characterise_shared(args, corner, names)
     else:
-        failed = _run([_payload(name, corner, kind=args.kind) for name in names], args.jobs)
+        failed = _run([_payload(name, corner, kind=args.kind, **_tolerances(False))
+                       for name in names], args.jobs)
         if failed:
             raise SystemExit(f"ifaged: {len(failed)} jobs failed: {', '.join(failed)}")
     print(f"{args.corner}: {len(names)} cells in {time.time() - started:.1f} s", file=sys.stderr)
@@ -171,16 +183,15 @@ def _characterise(args):
 def _characterise_shared(args, fresh, names):
     """fresh and aged jobs of a cell refined on one index per arc, the union of both, split
     further where the interpolated aged-minus-fresh delay misses its bound at a middle"""
-    from ifaged.char import job, shared
+    from ifaged.char import shared
     aged = corners.find_corner(args.shared, args.corners)
     for name in names:
         starts = histories = None
         known = {}
         splits = 0
         for number in range(1, shared.ROUNDS + 1):
-            payloads = [_payload(name, corner, starts, histories, job.DELTA_RELTOL,
-                                 known.get(corner["name"]), job.DELTA_TRTOL, job.DELTA_CHGTOL,
-                                 args.kind)
+            payloads = [_payload(name, corner, starts, histories, known=known.get(corner["name"]),
+                                 kind=args.kind, **_tolerances(True))
                         for corner in (fresh, aged)]
             failed = _run(payloads, args.jobs, seeded=(payloads[1], payloads[0]))
             if failed:
@@ -277,14 +288,29 @@ def _constraint_arcs(args, corner, description, session=None):
         found = json.loads(path.read_text())
         inputs = found["inputs"]
         arcs = found["arcs"]
-        tolerances = [found[key] for key in ("reltol", "trtol", "chgtol")]
         if (found["cell"], found["corner"]) != (cell, corner["name"]):
             raise ValueError(f"tables of {found['cell']} at {found['corner']}")
+        shared = "shared_index" in found
+        if shared and not isinstance(found["shared_index"]["with"], str):
+            raise ValueError("a shared_index that names no partner")
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise SystemExit(f"ifaged: {path}: no constraint tables of {cell} at "
                          f"{corner['name']} ({error})") from None
+
+    # tolerances as characterise would choose them for this corner now
+    wanted = _tolerances(shared)
+    for name, value in wanted.items():
+        built = found.get(name)
+        if isinstance(built, bool) or not isinstance(built, (int, float)) \
+                or not math.isfinite(built):
+            raise SystemExit(f"ifaged: {path}: {name} is missing or not a number ({built!r})")
+        if built != value:
+            kind = "of a shared index" if shared else "of a corner alone"
+            raise SystemExit(f"ifaged: {path}: built with {name} {built!r}, and the {name} "
+                             f"{kind} is now {value!r}; run make constraints")
+
     netlist = BUILD / "netlists" / corner["name"] / f"{cell}.sp"
-    now, code = job.constraint_inputs(cell, corner, netlist, *tolerances, session)
+    now, code = job.constraint_inputs(cell, corner, netlist, session=session, **wanted)
     now.update({"netlist_sha256": digest(netlist),
                 "description_sha256": digest(cells.cell_file(cell))})
     for name in ("netlist_sha256", "description_sha256", "deck_key", "kit_sha256", "corner",

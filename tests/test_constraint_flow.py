@@ -9,6 +9,7 @@ import pytest
 
 from conftest import extracted_netlist, require
 from ifaged import cells, cli
+from ifaged.char import job
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -25,6 +26,18 @@ result = json.loads(Path(sys.argv[3]).read_text())
 stamped = cli._stamp(result, {'cell': sys.argv[4], 'corner': corner})
 Path(sys.argv[3]).write_text(json.dumps(stamped))
 """
+
+# the write with one of job's tolerances set otherwise, as a tree that changed it would have
+TOLERANCE = """
+import sys
+from ifaged import cli
+from ifaged.char import job
+setattr(job, sys.argv[1], float(sys.argv[2]))
+cli.main(sys.argv[3:])
+"""
+PLAIN = {"reltol": 1e-3, "trtol": 0.15, "chgtol": 1e-16}
+DELTA = {"reltol": 1e-4, "trtol": 0.15, "chgtol": 1e-14}
+PARTNER = "ss_150C_1v60__auto15y"
 
 
 def run(tree, *args, code=None):
@@ -47,16 +60,28 @@ def tree(tmp_path):
     folder.mkdir(parents=True)
     arcs = json.loads((CASES / "tables_constraints.json").read_text())["arcs"]
     path = folder / f"{CELL}.json"
-    path.write_text(json.dumps({"cell": CELL, "corner": CORNER, "arcs": arcs, "reltol": 1e-3,
-                                "trtol": 0.15, "chgtol": 1e-16}))
-    done = run(tmp_path, CORNER, str(ROOT / "corners.toml"), str(path), CELL, code=STAMP)
-    assert done.returncode == 0, done.stderr
+    path.write_text(json.dumps({"cell": CELL, "corner": CORNER, "arcs": arcs, **PLAIN}))
+    stamp(tmp_path, path)
     return tmp_path
 
 
+def stamp(tree, path):
+    done = run(tree, CORNER, str(ROOT / "corners.toml"), str(path), CELL, code=STAMP)
+    assert done.returncode == 0, done.stderr
+
+
 def write(tree, *extra):
-    return run(tree, "write", "--corner", CORNER, "--corners", str(ROOT / "corners.toml"),
-               "--out", str(tree / "out.lib"), *extra, CELL)
+    return run(tree, *arguments(tree, *extra))
+
+
+def write_with(tree, constant, value):
+    return run(tree, constant, repr(value), *arguments(tree, "--constraints", folder(tree)),
+               code=TOLERANCE)
+
+
+def arguments(tree, *extra):
+    return ["write", "--corner", CORNER, "--corners", str(ROOT / "corners.toml"),
+            "--out", str(tree / "out.lib"), *extra, CELL]
 
 
 def folder(tree):
@@ -135,12 +160,9 @@ def test_missing_or_garbled_constraint_tables_are_refused(tree, damage):
 
 
 def test_partners_of_a_shared_index_must_share_it(tree):
-    path = tree / "constraints" / CORNER / f"{CELL}.json"
+    path = share(tree, DELTA)
     data = json.loads(path.read_text())
-    data["shared_index"] = {"with": "ss_150C_1v60__auto15y"}
-    path.write_text(json.dumps(data))
-    partner = tree / "constraints" / "ss_150C_1v60__auto15y" / f"{CELL}.json"
-    partner.parent.mkdir(parents=True)
+    partner = tree / "constraints" / PARTNER / f"{CELL}.json"
     other = json.loads(json.dumps(data))
     other["arcs"][0]["index_1"] = other["arcs"][0]["index_1"] + [2.0]
     partner.write_text(json.dumps(other))
@@ -162,6 +184,7 @@ def test_stamp_names_netlist_description_deck_and_code(tree):
     assert inputs["settings"]["degrade_pct"] == 10.0
     assert inputs["settings"]["load"] == pytest.approx(0.0005e-12)
     assert len(inputs["deck_key"]) == 64 and len(inputs["code_sha256"]) == 64
+    assert inputs["code_sha256"] == job.code_digest()
 
 
 def test_an_arc_that_stopped_splitting_within_the_bound_is_kept_with_a_note(tree):
@@ -184,3 +207,121 @@ def test_a_corner_without_constraint_tables_leaves_every_constraint_arc_out_name
     assert "setup_rising" not in text and "rising_edge" in text
     both = write(tree, "--without-constraints", "--constraints", folder(tree))
     assert both.returncode != 0
+
+
+# tolerances of the tree against those of the file
+def committed(tree):
+    path = tree / "constraints" / CORNER / f"{CELL}.json"
+    shutil.copyfile(ROOT / "constraints" / CORNER / f"{CELL}.json", path)
+    return path
+
+
+def test_committed_tt_tables_are_written_at_the_tree_tolerances(tree):
+    committed(tree)
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode == 0, done.stderr
+
+
+@pytest.mark.parametrize("constant, key, value", [("RELTOL", "reltol", 1e-4),
+                                                  ("TRTOL", "trtol", 0.3),
+                                                  ("CHGTOL", "chgtol", 1e-14)])
+def test_committed_tt_tables_are_refused_when_a_tree_tolerance_changes(tree, constant, key,
+                                                                       value):
+    path = committed(tree)
+    done = write_with(tree, constant, value)
+    assert done.returncode != 0
+    assert str(path) in done.stderr
+    assert f"built with {key} {PLAIN[key]!r}" in done.stderr and f"now {value!r}" in done.stderr
+
+
+def share(tree, tolerances):
+    """the fixture's tables as one half of the mission pair, stamped at the given tolerances"""
+    path = tree / "constraints" / CORNER / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    del data["inputs"]
+    data.update(tolerances, shared_index={"with": PARTNER})
+    path.write_text(json.dumps(data))
+    stamp(tree, path)
+    partner = tree / "constraints" / PARTNER / f"{CELL}.json"
+    partner.parent.mkdir(parents=True)
+    shutil.copyfile(path, partner)
+    return path
+
+
+def test_tables_of_a_shared_index_are_compared_with_the_pair_tolerances(tree):
+    share(tree, DELTA)
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode == 0, done.stderr
+    done = write_with(tree, "DELTA_CHGTOL", 1e-16)
+    assert done.returncode != 0
+    assert "built with chgtol 1e-14" in done.stderr and "now 1e-16" in done.stderr
+
+
+def test_tables_of_a_shared_index_at_the_plain_tolerances_are_refused(tree):
+    path = share(tree, PLAIN)
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode != 0 and str(path) in done.stderr
+    assert "built with reltol 0.001, and the reltol of a shared index is now 0.0001" \
+        in done.stderr
+
+
+def test_tables_of_a_corner_alone_at_the_pair_tolerances_are_refused(tree):
+    path = tree / "constraints" / CORNER / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    del data["inputs"]
+    data.update(DELTA)
+    path.write_text(json.dumps(data))
+    stamp(tree, path)
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode != 0 and str(path) in done.stderr
+    assert "built with reltol 0.0001, and the reltol of a corner alone is now 0.001" \
+        in done.stderr
+
+
+@pytest.mark.parametrize("key", ["reltol", "trtol", "chgtol"])
+@pytest.mark.parametrize("damage", ["missing", "text", "null"])
+def test_a_missing_or_garbled_tolerance_is_refused_naming_it(tree, key, damage):
+    path = tree / "constraints" / CORNER / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    if damage == "missing":
+        del data[key]
+    else:
+        data[key] = str(PLAIN[key]) if damage == "text" else None
+    path.write_text(json.dumps(data))
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode != 0 and str(path) in done.stderr
+    assert f"{key} is missing or not a number" in done.stderr
+
+
+def test_a_shared_index_that_names_no_partner_is_refused(tree):
+    path = tree / "constraints" / CORNER / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    data.update(DELTA, shared_index={"rounds": 2})
+    path.write_text(json.dumps(data))
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode != 0 and "no constraint tables" in done.stderr
+
+
+# digest of the search code
+def package_copy(tmp_path):
+    copy = tmp_path / "ifaged"
+    shutil.copytree(job.PACKAGE, copy, ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+@pytest.mark.parametrize("name", ["spice/deck.py", "spice/measure.py", "cells.py",
+                                  "liberty/table.py", "char/constraints.py", "char/stimulus.py",
+                                  "char/job.py", "char/grid.py"])
+def test_code_digest_follows_every_module_of_the_search(tmp_path, name):
+    copy = package_copy(tmp_path)
+    assert job.code_digest(copy) == job.code_digest()
+    module = copy / name
+    module.write_bytes(module.read_bytes() + b"\n")
+    assert job.code_digest(copy) != job.code_digest()
+
+
+def test_code_digest_of_a_missing_module_fails_naming_it(tmp_path):
+    copy = package_copy(tmp_path)
+    (copy / "liberty" / "table.py").unlink()
+    with pytest.raises(job.JobError, match="liberty/table.py"):
+        job.code_digest(copy)

@@ -59,6 +59,10 @@ STEP_COLLAPSES = 2
 CAPACITANCE_DOUBLINGS = 3
 # progress lines on stderr, every so many points
 PROGRESS_EVERY = 10
+# modules whose bytes make the digest of the constraint search code, from the package folder
+PACKAGE = Path(__file__).resolve().parent.parent
+SEARCH_CODE = ("char/constraints.py", "char/stimulus.py", "char/job.py", "char/grid.py",
+               "spice/deck.py", "spice/measure.py", "cells.py", "liberty/table.py")
 
 
 class JobError(RuntimeError):
@@ -772,11 +776,20 @@ def constraint_inputs(cell, corner, netlist, reltol, trtol, chgtol, session=None
                          "degrade_pct": run.degrade, "load": run.constraint_load,
                          "reltol": reltol, "trtol": trtol, "chgtol": chgtol})
         kit_digest = hashlib.sha256(run.kit_path.read_bytes()).hexdigest()
-    code = hashlib.sha256()
-    for name in ("constraints.py", "stimulus.py", "job.py", "grid.py"):
-        code.update((Path(__file__).parent / name).read_bytes())
     return {"deck_key": key, "kit_sha256": kit_digest, "corner": dict(corner),
-            "settings": settings}, code.hexdigest()
+            "settings": settings}, code_digest()
+
+
+def code_digest(package=PACKAGE):
+    """digest of the modules that a constraint search runs"""
+    import hashlib
+    code = hashlib.sha256()
+    for name in SEARCH_CODE:
+        try:
+            code.update((Path(package) / name).read_bytes())
+        except OSError as error:
+            raise JobError(f"search code {name} cannot be read ({error})") from None
+    return code.hexdigest()
 
 
 def read_searches(path):
