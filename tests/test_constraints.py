@@ -3,6 +3,7 @@ import pytest
 
 from ifaged import cells
 from ifaged.char import constraints
+from ifaged.char import job as jobs
 from ifaged.char.constraints import ConstraintError, Searcher, judge, searches_for
 from ifaged.char.grid import GridError
 
@@ -177,6 +178,63 @@ def test_garbled_trial_fails():
         judge(times, np.zeros(11), VDD, "edge", 0, 0.5e-9, 0.2e-9, None, 1.1, THRESHOLDS)
     with pytest.raises(ConstraintError):
         judge(times, np.zeros(11), VDD, "quiet", 0, 0.5e-9, 3e-9, None, 1.1, THRESHOLDS)
+
+
+# edges of a trial on a stand-in job
+class Ramps:
+    """the parts of a job that a trial's timeline reads"""
+
+    starts = staticmethod(jobs.Job.starts)
+
+    def __init__(self, description):
+        self.description = description
+        self.inputs = sorted(name for name, pin in description["pins"].items()
+                             if pin["direction"] == "input")
+        self.hold_factor = 1.0
+
+    def full_ramp(self, slew):
+        return slew / 0.6
+
+
+def crossing(edge):
+    start, _, ramp = edge
+    return start + ramp / 2
+
+
+EDGES = [(0.05, 0.4), (0.4, 0.05)]
+
+
+@pytest.mark.parametrize("x, y", EDGES)
+@pytest.mark.parametrize("value", [37 * PS, -25 * PS])
+@pytest.mark.parametrize("pin, related, kind, sign", [
+    ("D", "CLK", "setup_rising", -1), ("RESET_B", "CLK", "recovery_rising", -1),
+    ("D", "CLK", "hold_rising", 1), ("RESET_B", "CLK", "removal_rising", 1)])
+def test_constrained_edge_is_the_value_from_the_related_edge_at_the_origin(
+        dfrtp, x, y, value, pin, related, kind, sign):
+    job = Ramps(dfrtp)
+    searcher = Searcher(job, arc_of(dfrtp, pin, related, kind))
+    search = searches_for(dfrtp, searcher.arc, "rise_constraint")[0]
+    _, changes, origin, _, _, _ = searcher.timeline(search, x, y, value, 0.6e-9)
+    clock, data = changes[related][-1], changes[pin][-1]
+    assert (clock[2], data[2]) == (job.full_ramp(x * 1e-9), job.full_ramp(y * 1e-9))
+    assert crossing(clock) == pytest.approx(origin, abs=1e-18)
+    assert crossing(data) == pytest.approx(origin + sign * value, abs=1e-18)
+
+
+@pytest.mark.parametrize("x", [0.05, 0.4])
+@pytest.mark.parametrize("pin, table", [("CLK", "rise_constraint"), ("CLK", "fall_constraint"),
+                                        ("RESET_B", "fall_constraint")])
+def test_pulse_is_its_width_from_one_crossing_to_the_other(dfrtp, x, pin, table):
+    job = Ramps(dfrtp)
+    searcher = Searcher(job, arc_of(dfrtp, pin, pin, "min_pulse_width"))
+    value = 900 * PS
+    for search in searches_for(dfrtp, searcher.arc, table):
+        _, changes, origin, _, _, _ = searcher.timeline(search, x, 0.0, value, 0.6e-9)
+        first, second = changes[pin][-2:]
+        assert (first[1], second[1]) == (search.level, 1 - search.level)
+        assert first[2] == second[2] == job.full_ramp(x * 1e-9)
+        assert crossing(second) - crossing(first) == pytest.approx(value, abs=1e-18)
+        assert origin == pytest.approx(crossing(second if search.capture else first), abs=1e-18)
 
 
 # bisection on a stand-in trial

@@ -278,6 +278,39 @@ def test_garbled_reference_fails(tmp_path, edit, words):
         deltas.read_reference(path)
 
 
+def reference_row(tmp_path, fresh, aged, delta):
+    path = tmp_path / "ref.csv"
+    path.write_text(",".join(deltas.COLUMNS) + "\n"
+                    + f"{ARC},rise,0.3,0.037,{fresh},{aged},{delta},test\n")
+    return path
+
+
+# each field rounded apart to six places (ns): the tolerance on aged minus fresh is 1e-6 ns,
+# one unit of the last place, and its relative part is 1e-10 ns near zero
+@pytest.mark.parametrize("fresh, aged, delta", [
+    ("0.634718", "0.634718", "0.000001"),   # 0.6347176, 0.6347184, 0.0000008
+    ("0.634718", "0.634718", "-0.000001"),  # 0.6347184, 0.6347176, -0.0000008
+    ("0.002004", "0.002005", "0.000000"),   # 0.0020044, 0.0020046, 0.0000002
+])
+def test_reference_row_rounded_apart_near_zero_reads(tmp_path, fresh, aged, delta):
+    reference = deltas.read_reference(reference_row(tmp_path, fresh, aged, delta))
+    assert reference[0]["delta_ns"] == float(delta)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: aged minus fresh of unequal six-place "
+                   "values carries float noise, so a row rounded apart by exactly one unit can "
+                   "land 3e-17 ns past the 1e-6 ns tolerance")
+def test_reference_row_rounded_apart_with_unequal_delays_reads(tmp_path):
+    # 0.5690164, 0.5690166, 0.0000002
+    deltas.read_reference(reference_row(tmp_path, "0.569016", "0.569017", "0.000000"))
+
+
+@pytest.mark.parametrize("delta", ["0.0000011", "-0.0000011", "0.000002"])
+def test_reference_row_just_past_the_absolute_tolerance_fails(tmp_path, delta):
+    with pytest.raises(deltas.DeltaError, match="line 2 delta is not aged minus fresh"):
+        deltas.read_reference(reference_row(tmp_path, "0.634718", "0.634718", delta))
+
+
 def test_missing_reference_fails(tmp_path):
     with pytest.raises(deltas.DeltaError, match="reference missing"):
         deltas.read_reference(tmp_path / "none.csv")
