@@ -370,6 +370,19 @@ def test_line_split_just_past_the_limit(bend, splits):
     assert (len(refined.index_1) > 2) is splits
 
 
+@pytest.mark.parametrize("first, second", [(0.0135, 0.00675), (0.00675, 0.0135)])
+def test_worst_run_of_a_line_stopped_at_its_rounds_is_the_greatest_middle(monkeypatch, first,
+                                                                           second):
+    monkeypatch.setattr(constraints, "LINE_ROUNDS", 0)
+    middles = {0.5: first, 1.5: second}
+    refined = constraints.refine_line([0.0, 1.0, 2.0], lambda x: {"rise_constraint":
+                                                                   middles.get(x, 0.0)},
+                                      strict=False)
+    assert refined.summary["converged"] is False
+    assert [x for x, _ in refined.off_grid] == [0.5, 1.5]
+    assert constraints.worst_ps(refined, None, refined.off_grid) == 13.5
+
+
 def test_line_that_never_agrees_fails():
     def evaluate(x):
         # a fixed scatter of 40 ps, no interpolation can follow it

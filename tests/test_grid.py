@@ -222,3 +222,45 @@ def test_nan_run_fails():
     delay = lambda x, y: math.nan if (x, y) == (2, 1) else 1 + 0.1 * x + 0.2 * y
     with pytest.raises((GridError, ValueError)):
         refine([0, 2], [0, 1], Surface(delay, flat))
+
+
+# runs off the final grid (review M4)
+def edge_bump(edge_ps, middle_ps):
+    """flat at the corners of [0, 1] x [0, 1], with a run at (0.5, 0) and at the middle"""
+    def evaluate(x, y):
+        value = 0.0
+        if (x, y) == (0.5, 0.0):
+            value = edge_ps / 1000
+        elif (x, y) == (0.5, 0.5):
+            value = middle_ps / 1000
+        return {"rise_constraint": value}
+    return evaluate
+
+
+@pytest.mark.parametrize("edge_ps, middle_ps", [(13.5, 6.75), (6.75, 13.5)])
+def test_every_run_off_a_grid_stopped_at_its_limit_is_kept(monkeypatch, edge_ps, middle_ps):
+    from ifaged.char import constraints
+    monkeypatch.setattr("ifaged.char.grid.MAX_ROUNDS", 0)
+    refined = refine([0.0, 1.0], [0.0, 1.0], edge_bump(edge_ps, middle_ps), rule=constraints.missed,
+                     strict=False)
+    assert refined.summary["converged"] is False
+    places = {(x, y) for x, y, _ in refined.off_grid}
+    assert places == {(0.5, 0.5), (0.5, 0.0), (0.0, 0.5)}
+    assert [(x, y) for x, y, _ in refined.middles] == [(0.5, 0.5)]
+    assert constraints.worst_ps(refined, [0.0, 1.0], refined.middles) == middle_ps
+    assert constraints.worst_ps(refined, [0.0, 1.0], refined.off_grid) == max(edge_ps, middle_ps)
+
+
+def test_an_edge_middle_left_off_by_a_split_of_the_other_axis_counts():
+    from ifaged.char import constraints
+
+    # the middle and the edge middle along x miss, so x is split at 0.5 and the edge middle
+    # along y, run to choose the axis, stays off the grid
+    def evaluate(x, y):
+        along_x = 0.02 * math.sin(math.pi * x)
+        return {"rise_constraint": along_x + (0.005 if (x, y) == (0.0, 0.5) else 0.0)}
+
+    refined = refine([0.0, 1.0], [0.0, 1.0], evaluate, rule=constraints.missed, strict=False)
+    assert (0.0, 0.5) in {(x, y) for x, y, _ in refined.off_grid}
+    assert 0.5 not in refined.index_2
+    assert constraints.worst_ps(refined, [0.0, 1.0], refined.off_grid) >= 5.0
