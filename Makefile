@@ -182,10 +182,10 @@ checks: sample aged
 	  $(foreach c,$(CONSTRAINT_CORNERS),--corner $(c)) \
 	  --csv build/reports/constraint_check.csv $(SAMPLE_CELLS)
 	for corner in $(CONSTRAINT_CORNERS); do \
-	  $(PYTHON) -m ifaged.verify.tables constraints/$$corner || exit 1; \
+	  $(PYTHON) -m ifaged.verify.tables --corner $$corner constraints/$$corner || exit 1; \
 	done
 	for corner in $(SAMPLE_CORNER) $(MISSION_CORNER) $(AGED_CORNER); do \
-	  $(PYTHON) -m ifaged.verify.tables build/tables/$$corner && \
+	  $(PYTHON) -m ifaged.verify.tables --corner $$corner build/tables/$$corner && \
 	  $(PYTHON) -m ifaged.verify.summary build/tables/$$corner \
 	    build/reports/characterisation.$$corner.md || exit 1; \
 	done

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from ifaged import corners
 from ifaged.verify import pending, summary, tables
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -121,12 +122,17 @@ def test_a_table_of_the_wrong_size_fails():
 
 
 def test_an_empty_or_garbled_folder_fails(tmp_path):
-    assert tables.main([str(tmp_path)]) == 1
+    assert tables.main(["--corner", CORNER, str(tmp_path)]) == 1
     (tmp_path / "a.json").write_text('{"cell": "x"}')
-    assert tables.main([str(tmp_path)]) == 1
+    assert tables.main(["--corner", CORNER, str(tmp_path)]) == 1
 
 
 # constraint tables
+
+CORNER = "tt_025C_1v80"
+# the tt header's thresholds (20% and 80%) and derate (1.0): a full ramp is the slew over 0.6
+TT_RAMP = tables.Ramp({"input": 50.0, "output": 50.0, "slew_lower": 20.0, "slew_upper": 80.0},
+                      1.0)
 
 def setup_arc(values=None):
     return {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
@@ -138,16 +144,16 @@ def setup_arc(values=None):
 def pulse_arc(values=None):
     return {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "related_output_pin": "Q",
             "index_1": [0.01, 0.5, 1.5], "index_2": None,
-            "tables": {"rise_constraint": values or [0.14, 0.22, 0.38]}}
+            "tables": {"rise_constraint": values or [0.14, 0.86, 2.52]}}
 
 
 def test_constraint_tables_pass_with_negative_values():
     assert tables.check_arc("c", setup_arc()) == []
     assert tables.check_arc("c", setup_arc([[-0.3, -0.2], [-0.4, -0.5], [-0.1, -0.6]])) == []
-    assert tables.check_arc("c", pulse_arc()) == []
+    assert tables.check_arc("c", pulse_arc(), TT_RAMP) == []
     arc = pulse_arc()
     del arc["index_2"]
-    assert tables.check_arc("c", arc) == []
+    assert tables.check_arc("c", arc, TT_RAMP) == []
 
 
 CONSTRAINT_DAMAGE = {
@@ -178,24 +184,149 @@ CONSTRAINT_DAMAGE = {
 def test_a_damaged_constraint_table_fails(case):
     build, message = CONSTRAINT_DAMAGE[case]
     with pytest.raises(tables.TableError, match=message):
-        tables.check_arc("c", build())
+        tables.check_arc("c", build(), TT_RAMP)
 
 
 def test_a_damaged_constraint_table_names_file_and_arc(tmp_path, capsys):
-    data = {"cell": "sky130_fd_sc_hd__dfrtp_1", "arcs": [arc([[0.1, 0.2, 0.9], [0.2, 0.3, 1.0]]),
-                                                          setup_arc(), pulse_arc([0.14, 0.22])]}
+    data = {"cell": "sky130_fd_sc_hd__dfrtp_1", "corner": CORNER,
+            "arcs": [arc([[0.1, 0.2, 0.9], [0.2, 0.3, 1.0]]), setup_arc(),
+                     pulse_arc([0.14, 0.22])]}
     write_job(tmp_path, data, "dfrtp_1.json")
-    assert tables.main([str(tmp_path)]) == 1
+    assert tables.main(["--corner", CORNER, str(tmp_path)]) == 1
     error = capsys.readouterr().err
     assert "dfrtp_1.json" in error and "CLK to CLK (min_pulse_width) rise_constraint: size" in error
 
 
 def test_a_folder_with_constraint_tables_passes(tmp_path, capsys):
-    data = {"cell": "sky130_fd_sc_hd__dfrtp_1", "arcs": [arc([[0.1, 0.2, 0.9], [0.2, 0.3, 1.0]]),
-                                                          setup_arc(), pulse_arc()]}
+    data = {"cell": "sky130_fd_sc_hd__dfrtp_1", "corner": CORNER,
+            "arcs": [arc([[0.1, 0.2, 0.9], [0.2, 0.3, 1.0]]), setup_arc(), pulse_arc()]}
     write_job(tmp_path, data)
-    assert tables.main([str(tmp_path)]) == 0
-    assert "every constraint table fits its index" in capsys.readouterr().out
+    assert tables.main(["--corner", CORNER, str(tmp_path)]) == 0
+    assert "no pulse is shorter than its own full ramp" in capsys.readouterr().out
+
+
+# pulse floor
+
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+CLK_PULSE = "CLK to CLK (min_pulse_width)"
+RESET_PULSE = "RESET_B to RESET_B (min_pulse_width)"
+
+
+def committed():
+    root = CASES.parent.parent
+    return json.loads((root / "constraints" / CORNER / f"{CELL}.json").read_text())
+
+
+def pulse_record(data, key):
+    return next(record for record in data["arcs"]
+                if f"{record['related_pin']} to {record['pin']} ({record['timing_type']})" == key)
+
+
+def clk_high_short(data):
+    # the CLK high pulse at 0.07125 ns, 66 ps short and below its full ramp of 0.11875 ns
+    record = pulse_record(data, CLK_PULSE)
+    assert record["index_1"][1] == pytest.approx(0.07125)
+    assert record["tables"]["rise_constraint"][1] == pytest.approx(0.16583, abs=1e-5)
+    record["tables"]["rise_constraint"][1] = 0.100
+    return f"{CELL} {CLK_PULSE} rise_constraint[1] at 0.07125 ns = 0.1 ns lies below its own " \
+           f"full ramp of 0.11875 ns"
+
+
+def reset_low_short(data):
+    # the RESET_B low pulse at 0.255 ns, 116 ps short and below its full ramp of 0.425 ns
+    record = pulse_record(data, RESET_PULSE)
+    assert record["index_1"][2] == 0.255
+    record["tables"]["fall_constraint"][2] -= 0.116
+    return f"{CELL} {RESET_PULSE} fall_constraint[2] at 0.255 ns = 0.334824 ns lies below its " \
+           f"own full ramp of 0.425 ns"
+
+
+def test_the_committed_pulse_widths_pass(tmp_path, capsys):
+    write_job(tmp_path, committed(), f"{CELL}.json")
+    assert tables.main(["--corner", CORNER, str(tmp_path)]) == 0
+    assert "no pulse is shorter than its own full ramp" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("corrupt", [clk_high_short, reset_low_short])
+def test_a_committed_pulse_below_its_full_ramp_fails_naming_the_entry(tmp_path, capsys, corrupt):
+    data = committed()
+    line = corrupt(data)
+    write_job(tmp_path, data, f"{CELL}.json")
+    assert tables.main(["--corner", CORNER, str(tmp_path)]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"tables: {line}"]
+
+
+def test_a_pulse_one_resolution_below_its_full_ramp_fails_and_one_at_it_passes():
+    ramp = 0.5 / 0.6
+    assert tables.check_arc("c", pulse_arc([0.14, ramp, 2.5]), TT_RAMP) == []
+    faults = tables.check_arc("c", pulse_arc([0.14, ramp - 0.0005, 2.5]), TT_RAMP)
+    assert faults == ["c CLK to CLK (min_pulse_width) rise_constraint[1] at 0.5 ns = 0.832833 ns "
+                      "lies below its own full ramp of 0.833333 ns"]
+
+
+def test_every_pulse_below_its_full_ramp_is_named():
+    faults = tables.check_arc("c", pulse_arc([0.0162, 0.86, 2.4995]), TT_RAMP)
+    assert [fault.split(" at ")[0] for fault in faults] == [
+        "c CLK to CLK (min_pulse_width) rise_constraint[0]",
+        "c CLK to CLK (min_pulse_width) rise_constraint[2]"]
+
+
+def test_the_full_ramp_is_read_from_the_corners_kit_header():
+    ramp = tables.kit_ramp(corners.find_corner(CORNER))
+    assert ramp.full_ramp(0.87) == pytest.approx(1.45, abs=1e-12)
+    assert tables.kit_ramp(corners.find_corner("ss_150C_1v60")).full_ramp(1.5) > 0
+
+
+def test_a_pulse_without_a_header_fails():
+    with pytest.raises(tables.TableError, match="no kit header for the pulse floor"):
+        tables.check_arc("c", pulse_arc())
+
+
+def nokit_corners(tmp_path, kit_lib):
+    text = (CASES.parent.parent / "corners.toml").read_text()
+    path = tmp_path / "corners.toml"
+    path.write_text(text.replace('kit_lib = "sky130_fd_sc_hd__tt_025C_1v80"',
+                                 f'kit_lib = "{kit_lib}"'))
+    return path
+
+
+def test_a_missing_kit_header_fails(tmp_path, capsys):
+    write_job(tmp_path / "tables", committed(), f"{CELL}.json")
+    corners_toml = nokit_corners(tmp_path, "nokit")
+    assert tables.main(["--corner", CORNER, "--corners", str(corners_toml),
+                        str(tmp_path / "tables")]) == 1
+    error = capsys.readouterr().err
+    assert "no kit header for the pulse floor" in error and "nokit.lib" in error
+
+
+def test_a_garbled_kit_header_fails(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "pdk" / "nokit" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    folder.mkdir(parents=True)
+    (folder / "nokit_unbalanced.lib").write_text((CASES / "kit_unbalanced.lib").read_text())
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setenv("PDK", "nokit")
+    write_job(tmp_path / "tables", committed(), f"{CELL}.json")
+    corners_toml = nokit_corners(tmp_path, "nokit_unbalanced")
+    assert tables.main(["--corner", CORNER, "--corners", str(corners_toml),
+                        str(tmp_path / "tables")]) == 1
+    assert "unbalanced braces" in capsys.readouterr().err
+
+
+def test_an_unknown_corner_fails(tmp_path, capsys):
+    write_job(tmp_path, committed(), f"{CELL}.json")
+    assert tables.main(["--corner", "nokit", str(tmp_path)]) == 1
+    assert "unknown corner nokit" in capsys.readouterr().err
+
+
+def test_results_of_another_corner_fail(tmp_path, capsys):
+    write_job(tmp_path, committed(), f"{CELL}.json")
+    assert tables.main(["--corner", "ss_150C_1v60", str(tmp_path)]) == 1
+    assert "the result is of corner tt_025C_1v80, not ss_150C_1v60" in capsys.readouterr().err
+
+
+def test_a_folder_without_a_corner_is_refused():
+    with pytest.raises(SystemExit):
+        tables.main([str(CASES)])
 
 
 # summary of constraint arcs
