@@ -1,15 +1,18 @@
 import copy
 import csv
 import json
+import shutil
 from pathlib import Path
 
 import pytest
 
+from conftest import extracted_netlist, require
 from ifaged import cells
 from ifaged.char import constraints as char
 from ifaged.char import job as jobs
 from ifaged.liberty.table import interpolate
 from ifaged.verify import constraints as verify
+from ifaged.verify import tables as shapes
 
 CASES = Path(__file__).resolve().parent / "cases" / "constraint_check"
 DESCRIPTION = CASES / "nokit_dfrtp.toml"
@@ -17,6 +20,9 @@ CORNER = "tt_025C_1v80"
 # each kept search of a table lies this far below the one before it, in ns
 STEP = 0.002
 TOLERANCES = {"reltol": 1e-3, "trtol": 0.15, "chgtol": 1e-14}
+# a made-up header whose full ramp is half the slew, below every pulse entry of the case
+NOKIT_RAMP = shapes.Ramp({"input": 50.0, "output": 50.0, "slew_lower": 20.0,
+                          "slew_upper": 80.0}, 0.3)
 
 
 def description():
@@ -169,6 +175,7 @@ def stand_ins(monkeypatch, data, least=None, shift_ps=0.0, floor=0.0, extra=()):
     monkeypatch.setattr(StandInSearcher, "shift", shift_ps / 1000.0)
     monkeypatch.setattr(StandInSearcher, "floor", floor)
     monkeypatch.setattr(StandInSearcher, "calls", [])
+    monkeypatch.setattr(shapes, "kit_ramp", lambda corner: NOKIT_RAMP)
 
 
 def in_process(failing=None):
@@ -190,7 +197,7 @@ def judged_rows(monkeypatch, key, data=None, least=None, replay=True, **settings
     record = record_of(data, key)
     stand_ins(monkeypatch, data, least, **settings)
     arc = arc_of(key)
-    items = verify.plan_arc(description(), arc, record, 0, replay)
+    items = verify.plan_arc(description(), arc, record, 0, NOKIT_RAMP, replay)
     outcome = verify.arc_worker(str(DESCRIPTION), {"name": CORNER}, "nokit.sp", "run", "cache",
                                 arc, record, items, TOLERANCES)
     rows = [dict(item, corner=CORNER, cell="nokit_dfrtp", arc=key, result="ERROR",
@@ -288,7 +295,8 @@ def test_a_two_dimensional_table_is_interpolated_in_its_last_interval():
     record["solved"] = [[label, x, y, value] for label in labels_of(record, "rise_constraint")
                         for x, y, value in grid_values(record, "rise_constraint")]
     # the second pair: 0.71 of the last index_1 interval, 0.63 of the last index_2 interval
-    point = verify.plan_arc(description(), arc_of("CLK to D (hold_rising)"), record, 1)[0]
+    point = verify.plan_arc(description(), arc_of("CLK to D (hold_rising)"), record, 1,
+                            NOKIT_RAMP)[0]
     assert point["part"] == "off-grid"
     assert point["x"] == pytest.approx(0.5 + 0.71 * 1.0)
     assert point["y"] == pytest.approx(0.5 + 0.63 * 1.0)
@@ -302,10 +310,138 @@ def test_a_one_dimensional_table_is_interpolated_in_its_last_interval():
     data = result()
     record = record_of(data, "RESET_B to RESET_B (min_pulse_width)")
     point = verify.plan_arc(description(), arc_of("RESET_B to RESET_B (min_pulse_width)"),
-                            record, 0)[0]
+                            record, 0, NOKIT_RAMP)[0]
     assert point["y"] is None
     assert point["x"] == pytest.approx(0.5 + 0.37 * 1.0)
     assert point["table_ns"] == pytest.approx(0.433 + 0.37 * (0.887 - 0.433), abs=1e-12)
+
+
+# places on pulse-width lines
+
+PULSE_LINE = "RESET_B to RESET_B (min_pulse_width)"
+# the tt header's thresholds (20% and 80%) and derate (1.0): a full ramp is the slew over 0.6
+TT_RAMP = shapes.Ramp({"input": 50.0, "output": 50.0, "slew_lower": 20.0, "slew_upper": 80.0},
+                      1.0)
+
+
+def line_record(index, values):
+    """the case's RESET_B pulse line on another index, solved at the table in every search"""
+    record = record_of(result(), PULSE_LINE)
+    record["index_1"] = index
+    record["tables"] = {"fall_constraint": values}
+    record["solved"] = [[label, x, x, value] for label in labels_of(record, "fall_constraint")
+                        for x, _, value in grid_values(record, "fall_constraint")]
+    return record
+
+
+def line_point(record, number, ramp=TT_RAMP):
+    [point] = verify.plan_arc(description(), arc_of(PULSE_LINE), record, number, ramp,
+                              replay=False)
+    return point
+
+
+# the committed tt CLK high pulse: three entries above the full ramp, the slower ones on it
+FAST_END = ([0.01, 0.07125, 0.101875, 0.1325, 0.19375, 0.255, 0.5, 1.5],
+            [0.15924, 0.16583, 0.17417, 0.1325 / 0.6, 0.19375 / 0.6, 0.255 / 0.6, 0.5 / 0.6,
+             1.5 / 0.6])
+# the other way round: the fast entries on the full ramp, the two slowest above it
+SLOW_END = ([0.01, 0.1325, 0.255, 0.5, 1.5], [0.01 / 0.6, 0.1325 / 0.6, 0.255 / 0.6, 0.9, 2.6])
+
+
+@pytest.mark.parametrize("line, places", [
+    (FAST_END, [(2, 0.37), (0, 0.63), (2, 0.71), (0, 0.29)]),
+    (SLOW_END, [(3, 0.37), (2, 0.63), (3, 0.71), (2, 0.29)])])
+def test_a_line_point_lies_inside_an_interval_with_an_end_above_the_full_ramp(line, places):
+    index, values = line
+    above = [value > TT_RAMP.full_ramp(slew) + shapes.FLOOR_MATCH
+             for slew, value in zip(index, values)]
+    for number, (interval, fraction) in enumerate(places):
+        point = line_point(line_record(index, values), number)
+        found, part = fraction_of(index, point["x"])
+        assert (found, part) == (interval, pytest.approx(fraction))
+        assert above[found] or above[found + 1]
+        assert not dyadic(part) and not point["at_floor"]
+
+
+def test_a_line_with_every_entry_at_its_floor_takes_the_place_of_its_number():
+    index = [0.01, 0.5, 1.5]
+    record = line_record(index, [slew / 0.6 for slew in index])
+    assert [line_point(record, number)["x"] for number in range(4)] == pytest.approx(
+        [0.5 + 0.37, 0.01 + 0.63 * 0.49, 0.5 + 0.71, 0.01 + 0.29 * 0.49])
+    assert all(line_point(record, number)["at_floor"] for number in range(4))
+
+
+def test_a_line_at_its_floor_is_bisected_and_replayed_and_says_so(monkeypatch):
+    data = result()
+    index = record_of(data, PULSE_LINE)["index_1"]
+    record_of(data, PULSE_LINE)["tables"]["fall_constraint"] = [NOKIT_RAMP.full_ramp(slew)
+                                                                for slew in index]
+    rows = judged_rows(monkeypatch, PULSE_LINE, data)
+    assert [row["part"] for row in rows] == ["off-grid", "replay", "replay", "replay"]
+    assert rows[0]["x"] == pytest.approx(0.87)
+    assert rows[0]["note"] == "every entry of the line sits at its floor"
+    assert all(row["result"] == "pass" for row in rows)
+    assert [row["entry"] for row in rows[1:]] == [[0], [1], [2]]
+
+
+def test_an_entry_below_its_floor_gives_no_interval():
+    index, values = FAST_END
+    values = list(values)
+    # the corrupted CLK high pulse at 0.07125 ns: 0.100 ns against a full ramp of 0.11875 ns
+    values[1] = 0.100
+    assert verify.line_intervals(index, values, TT_RAMP) == [0, 1, 2]
+    values[0] = 0.01
+    assert verify.line_intervals(index, values, TT_RAMP) == [1, 2]
+
+
+def test_a_pulse_point_below_its_floor_is_trialled_at_the_floor(monkeypatch):
+    data = result()
+    least = model(data)
+    x = 0.87
+    table = interpolate([0.01, 0.5, 1.5], None, [0.214, 0.433, 0.887], x)
+    floor = table + 0.020
+    # every search needs the floor, which lies 12 ps past the table plus the bound
+    least[PULSE_LINE] = {label: (lambda x, y: floor) for label in least[PULSE_LINE]}
+    rows = judged_rows(monkeypatch, PULSE_LINE, data, least, replay=False,
+                       floor=floor * char.NS)
+    assert rows[0]["x"] == pytest.approx(x)
+    assert rows[0]["result"] == "MISS" and rows[0]["difference_ps"] == pytest.approx(20.0)
+    trials = [call[4] for call in StandInSearcher.calls if call[0] == "passes"]
+    assert len(trials) == rows[0]["trialled"] == 3
+    assert trials == pytest.approx([floor] * 3, abs=1e-12)
+
+
+def test_an_arc_checked_alone_keeps_its_place(tmp_path, monkeypatch):
+    data = result()
+    stand_ins(monkeypatch, data)
+    monkeypatch.setattr(verify, "run_workers", in_process())
+    write_result(tmp_path, data)
+    rows, failures = verify.check(DESCRIPTION, [CORNER], tmp_path / "tables",
+                                  tmp_path / "build", replay=False, only=[PULSE_LINE])
+    assert failures == []
+    assert [(row["arc"], row["x"]) for row in rows] == [(PULSE_LINE, pytest.approx(1.21))]
+
+
+def test_an_arc_the_cell_lacks_fails(tmp_path, monkeypatch):
+    data = result()
+    stand_ins(monkeypatch, data)
+    write_result(tmp_path, data)
+    with pytest.raises(verify.CheckError, match="are not its own"):
+        verify.check(DESCRIPTION, [CORNER], tmp_path / "tables", tmp_path / "build",
+                     only=["nokit to nokit (min_pulse_width)"])
+
+
+def test_a_corner_whose_kit_header_cannot_be_read_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(verify, "run_workers", in_process())
+    write_result(tmp_path, result())
+    corners_toml = tmp_path / "corners.toml"
+    corners_toml.write_text((Path(__file__).resolve().parent.parent / "corners.toml").read_text()
+                            .replace('kit_lib = "sky130_fd_sc_hd__tt_025C_1v80"',
+                                     'kit_lib = "nokit"'))
+    assert run_main(tmp_path, "--corners", str(corners_toml)) == 1
+    out = capsys.readouterr().out
+    assert f"{CORNER} nokit_dfrtp: ERROR {CORNER}: no kit header for the pulse floor" in out
+    assert out.rstrip().endswith("FAIL")
 
 
 # the most demanding search
@@ -423,7 +559,7 @@ def test_the_worst_point_is_the_greatest_absolute_difference(pair):
 def test_a_one_dimensional_search_runs_at_its_slew_on_both_axes(monkeypatch):
     rows = judged_rows(monkeypatch, "RESET_B to RESET_B (min_pulse_width)")
     assert all(row["result"] == "pass" for row in rows)
-    assert [row["part"] for row in rows] == ["off-grid", "replay", "replay"]
+    assert [row["part"] for row in rows] == ["off-grid", "replay", "replay", "replay"]
     assert all(call[2] == call[3] for call in StandInSearcher.calls)
     assert rows[0]["trialled"] == 3
 
@@ -433,7 +569,8 @@ def test_a_history_that_is_not_the_groups_own_fails():
     record = record_of(data, "CLK to RESET_B (removal_rising)")
     record["histories"]["RESET_B rise_constraint [D=1] stored=0"]["runs"] = ["edge", "nokit"]
     with pytest.raises(verify.CheckError, match="not its own"):
-        verify.plan_arc(description(), arc_of("CLK to RESET_B (removal_rising)"), record, 0)
+        verify.plan_arc(description(), arc_of("CLK to RESET_B (removal_rising)"), record, 0,
+                        NOKIT_RAMP)
 
 
 def test_a_table_the_kit_has_and_the_result_lacks_fails(monkeypatch):
@@ -486,7 +623,7 @@ def test_a_value_failing_in_one_search_is_a_miss(monkeypatch, tmp_path, capsys):
     assert missed[0].startswith(f"{CORNER} nokit_dfrtp {SETUP} rise_constraint replay of "
                                 f"entry [0][4] at 0.01 ns, 1.5 ns")
     assert f"fails at the committed value in {second}" in missed[0]
-    assert out.rstrip().endswith("29 of 30 replayed entries hold, FAIL")
+    assert out.rstrip().endswith("34 of 35 replayed entries hold, FAIL")
 
 
 def test_a_value_still_passing_just_below_is_a_miss(monkeypatch):
@@ -510,9 +647,9 @@ def test_a_pulse_at_its_floor_needs_no_failing_trial(monkeypatch, capsys):
     value = record_of(data, PULSE)["tables"]["fall_constraint"][0]
     rows = entry_rows(judged_rows(monkeypatch, PULSE, data, floor=value * char.NS + 4e-16),
                       "fall_constraint")
-    assert [row["result"] for row in rows] == ["pass", "pass"]
+    assert [row["result"] for row in rows] == ["pass", "pass", "pass"]
     assert "at its floor" in rows[0]["note"] and rows[0]["search"] == ""
-    assert "fails 1 ps below" in rows[1]["note"]
+    assert all("fails 1 ps below" in row["note"] for row in rows[1:])
     below = [call for call in StandInSearcher.calls
              if call[0] == "passes" and call[2] == 0.01 and call[4] < value - 1e-9]
     assert below == []
@@ -524,7 +661,7 @@ def test_a_pulse_just_above_its_floor_is_trialled_at_the_floor(monkeypatch):
     value = record_of(data, PULSE)["tables"]["fall_constraint"][0]
     floor = (value - 0.0004) * char.NS
     rows = entry_rows(judged_rows(monkeypatch, PULSE, data, floor=floor), "fall_constraint")
-    assert [row["result"] for row in rows] == ["pass", "pass"]
+    assert [row["result"] for row in rows] == ["pass", "pass", "pass"]
     below = [call[4] for call in StandInSearcher.calls
              if call[0] == "passes" and call[2] == 0.01 and call[4] < value - 1e-9]
     assert below and all(found == pytest.approx(value - 0.0004, abs=1e-12) for found in below)
@@ -592,7 +729,7 @@ def test_a_cell_whose_rows_all_pass_passes_and_writes_them(tmp_path, monkeypatch
     assert run_main(tmp_path, "--csv", str(tmp_path / "check.csv")) == 0
     out = capsys.readouterr().out
     assert "15 of 15 off-grid points within 8 ps, worst -7.50 ps" in out
-    assert out.rstrip().endswith("30 of 30 replayed entries hold, PASS")
+    assert out.rstrip().endswith("35 of 35 replayed entries hold, PASS")
     # four points: one bisection and one trial of the other search each
     assert f"{SETUP} off-grid: 4 bisections, 60 trials, 60 transients" in out
     # four entries of two tables: two searches at the value and one just below each
@@ -600,10 +737,10 @@ def test_a_cell_whose_rows_all_pass_passes_and_writes_them(tmp_path, monkeypatch
     with (tmp_path / "check.csv").open(newline="") as handle:
         table = list(csv.reader(handle))
     assert table[0] == verify.COLUMNS
-    assert len(table) == 46
+    assert len(table) == 51
     assert all(line[verify.COLUMNS.index("result")] == "pass" for line in table[1:])
     parts = [line[verify.COLUMNS.index("kind")] for line in table[1:]]
-    assert parts.count("off-grid") == 15 and parts.count("replay") == 30
+    assert parts.count("off-grid") == 15 and parts.count("replay") == 35
 
 
 def test_without_replay_only_the_off_grid_points_run(tmp_path, monkeypatch, capsys):
@@ -697,7 +834,7 @@ def test_a_worker_that_raises_fails_the_rows_of_its_arc(tmp_path, monkeypatch, c
     failed = [line for line in out.splitlines() if ": ERROR worker failed" in line]
     assert len(failed) == 4 + 8
     assert all(line.startswith(f"{CORNER} nokit_dfrtp CLK to D (hold_rising) ") for line in failed)
-    assert "11 of 15 off-grid points" in out and "22 of 30 replayed entries hold" in out
+    assert "11 of 15 off-grid points" in out and "27 of 35 replayed entries hold" in out
 
 
 def test_a_search_that_fails_at_one_point_fails_that_row_alone(monkeypatch):
@@ -725,7 +862,7 @@ def test_an_outcome_for_another_point_fails(monkeypatch):
     record = record_of(data, SETUP)
     stand_ins(monkeypatch, data)
     arc = arc_of(SETUP)
-    items = verify.plan_arc(description(), arc, record, 0)
+    items = verify.plan_arc(description(), arc, record, 0, NOKIT_RAMP)
     outcome = verify.arc_worker(str(DESCRIPTION), {"name": CORNER}, "nokit.sp", "run", "cache",
                                 arc, record, items, TOLERANCES)
     outcome = copy.deepcopy(outcome)
@@ -743,5 +880,68 @@ def test_a_worker_process_that_raises_fails(tmp_path, capsys):
     write_result(tmp_path, data)
     assert run_main(tmp_path, "--jobs", "2") == 1
     out = capsys.readouterr().out
-    assert out.count("ERROR worker failed: JobError: netlist missing") == 11 + 22
+    assert out.count("ERROR worker failed: JobError: netlist missing") == 11 + 27
     assert f"{SETUP}: ERROR no arc record" in out
+
+
+# the committed tt tables with one pulse made short, on ngspice
+
+TT_CELL = "sky130_fd_sc_hd__dfrtp_1"
+CLK_PULSE = "CLK to CLK (min_pulse_width)"
+COMMITTED = Path(__file__).resolve().parent.parent / "constraints" / CORNER / f"{TT_CELL}.json"
+BELOW_RAMP = "the value lies below the pulse's own full ramp"
+SHORT_PULSES = {
+    # the CLK high pulse at 0.07125 ns set from 0.166 to 0.100 ns, under its ramp of 0.119 ns
+    "clk_high_below_ramp": (CLK_PULSE, "rise_constraint", 1, lambda value: 0.100, BELOW_RAMP),
+    # the RESET_B low pulse at 0.255 ns 116 ps short, under its ramp of 0.425 ns
+    "reset_low_below_ramp": (PULSE_LINE, "fall_constraint", 2, lambda value: value - 0.116,
+                             BELOW_RAMP),
+    # the RESET_B low pulse at 0.1325 ns 116 ps short, still above its ramp of 0.221 ns, so
+    # only the simulation can tell
+    "reset_low_above_ramp": (PULSE_LINE, "fall_constraint", 1, lambda value: value - 0.116,
+                             "fails at the committed value in RESET_B fall_constraint"),
+}
+
+
+@pytest.fixture(scope="module")
+def tt_build(tmp_path_factory):
+    """a build folder with the fresh tt netlist, whose cache the cases share"""
+    require("libngspice")
+    build = tmp_path_factory.mktemp("tt") / "build"
+    netlist = build / "netlists" / CORNER / f"{TT_CELL}.sp"
+    netlist.parent.mkdir(parents=True)
+    shutil.copyfile(extracted_netlist(TT_CELL), netlist)
+    return build
+
+
+@pytest.mark.parametrize("case", SHORT_PULSES)
+def test_a_short_committed_pulse_fails_naming_its_entry(tt_build, tmp_path, capsys, case):
+    key, table, position, change, reason = SHORT_PULSES[case]
+    data = json.loads(COMMITTED.read_text())
+    record = record_of(data, key)
+    values = record["tables"][table]
+    values[position] = change(values[position])
+    folder = tmp_path / "tables" / CORNER
+    folder.mkdir(parents=True)
+    (folder / f"{TT_CELL}.json").write_text(json.dumps(data))
+    slew = record["index_1"][position]
+
+    # the table check sees a pulse under its ramp alone
+    below = values[position] < slew / 0.6
+    assert shapes.main(["--corner", CORNER, str(folder)]) == (1 if below else 0)
+    if below:
+        assert f"tables: {TT_CELL} {key} {table}[{position}] at {slew:.6g} ns = " \
+               f"{values[position]:.6g} ns lies below its own full ramp of " \
+               f"{slew / 0.6:.6g} ns" in capsys.readouterr().err
+
+    assert verify.main(["--tables", str(tmp_path / "tables"), "--build", str(tt_build),
+                        "--corner", CORNER, "--jobs", "1", "--arc", key, TT_CELL]) == 1
+    out = capsys.readouterr().out
+    missed = [line for line in out.splitlines() if " replay of entry " in line and "MISS" in line]
+    assert len(missed) == 1
+    assert missed[0].startswith(f"{CORNER} {TT_CELL} {key} {table} replay of entry "
+                                f"[{position}] at {slew:.6g} ns: {values[position]:.5f} ns")
+    assert reason in missed[0]
+    entries = [line for line in out.splitlines() if " replay of entry " in line]
+    assert len(entries) == 8 * len(record["tables"])
+    assert out.rstrip().endswith("FAIL")

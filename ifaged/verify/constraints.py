@@ -10,6 +10,7 @@ from ifaged import cells, corners
 from ifaged.char import constraints
 from ifaged.char import job as jobs
 from ifaged.liberty.table import interpolate
+from ifaged.verify import tables as shapes
 from ifaged.verify.tables import TableError, check_constraint
 
 BUILD = Path("build")
@@ -19,8 +20,7 @@ PS = constraints.PS
 BOUND = constraints.BOUND
 # a replayed value must fail this far below itself in one search, twice the resolution
 BELOW = 2 * constraints.RESOLUTION
-# a pulse this close to its own full ramp is at its floor
-FLOOR_MATCH = 1e-15
+FLOOR_MATCH = shapes.FLOOR_MATCH * NS
 TOLERANCES = ("reltol", "trtol", "chgtol")
 PARTS = ("off-grid", "replay")
 COLUMNS = ["corner", "cell", "arc", "table", "kind", "entry", "index_1_ns", "index_2_ns",
@@ -29,7 +29,9 @@ COLUMNS = ["corner", "cell", "arc", "table", "kind", "entry", "index_1_ns", "ind
 # off-grid places as (index_1 interval, fraction, index_2 interval, fraction), -1 being the
 # last interval. a 2-D table takes a pair of GRID_PLACES and a 1-D table one of LINE_PLACES,
 # in turn by its number among the cell's tables of its shape. no fraction is dyadic, so no
-# split of the refinement lands on a point
+# split of the refinement lands on a point. a pulse-width line counts only the intervals with
+# an end above the pulse's own full ramp, because between two entries at their floor the
+# bisection can give nothing but the interpolation
 GRID_PLACES = (((-1, 0.37, 0, 0.71), (0, 0.63, -1, 0.29)),
                ((-1, 0.71, -1, 0.63), (0, 0.29, 0, 0.37)))
 LINE_PLACES = ((-1, 0.37), (0, 0.63), (-1, 0.71), (0, 0.29))
@@ -47,23 +49,36 @@ def place(index, interval, fraction):
     return index[interval] + fraction * (index[interval + 1] - index[interval])
 
 
-def check_points(index_1, index_2, number):
-    """the off-grid points of table number of its shape; y is None for a 1-D table"""
+def check_points(index_1, index_2, number, intervals=None):
+    """the off-grid points of table number of its shape; y is None for a 1-D table, whose
+    first or last interval is taken from intervals where given"""
     if index_2 is None:
         interval, fraction = LINE_PLACES[number % len(LINE_PLACES)]
+        if intervals:
+            interval = intervals[interval]
         return [(place(index_1, interval, fraction), None)]
     return [(place(index_1, first, u), place(index_2, second, v))
             for first, u, second, v in GRID_PLACES[number % len(GRID_PLACES)]]
+
+
+def line_intervals(index, values, ramp):
+    """the intervals of a pulse-width line with an end above the pulse's own full ramp; none
+    where every entry sits at its floor"""
+    above = [value > ramp.full_ramp(slew) + shapes.FLOOR_MATCH
+             for slew, value in zip(index, values)]
+    return [interval for interval in range(len(index) - 1)
+            if above[interval] or above[interval + 1]]
 
 
 def nearest(index, value):
     return min(range(len(index)), key=lambda position: (abs(index[position] - value), position))
 
 
-def corner_entries(record):
+def replayed_entries(record):
+    """every entry of a line, the four corners of a grid"""
     last_1 = len(record["index_1"]) - 1
     if record["index_2"] is None:
-        return [(0,), (last_1,)]
+        return [(position,) for position in range(last_1 + 1)]
     last_2 = len(record["index_2"]) - 1
     return [(0, 0), (0, last_2), (last_1, 0), (last_1, last_2)]
 
@@ -146,14 +161,17 @@ def ranked(solved, labels, x, y):
     return sorted(labels, key=lambda label: (values[label], label), reverse=True)
 
 
-def plan_arc(description, arc, record, number, replay=True):
+def plan_arc(description, arc, record, number, ramp, replay=True):
     """the off-grid points of the arc's tables, numbered on from number among the tables of
-    their shape, then the replayed corner entries; each with its table value and its kept
-    searches, the most demanding at the nearest grid point first"""
+    their shape, then the replayed entries; each with its table value and its kept searches,
+    the most demanding at the nearest grid point first. ramp gives a pulse's floor"""
     try:
         check_constraint(jobs.arc_key(arc), record)
     except TableError as error:
         raise CheckError(str(error)) from None
+    pulse = constraints.KINDS[arc["timing_type"]] == "pulse"
+    if pulse and ramp is None:
+        raise CheckError("no full ramp to place the points of a pulse-width line")
     solved = read_solved(record)
     index_1, index_2 = record["index_1"], record["index_2"]
     names = [table for table in constraints.TABLES if table in record["tables"]]
@@ -162,16 +180,18 @@ def plan_arc(description, arc, record, number, replay=True):
     points, entries = [], []
     for table in names:
         values = record["tables"][table]
-        for x, y in check_points(index_1, index_2, number):
+        intervals = line_intervals(index_1, values, ramp) if pulse else None
+        for x, y in check_points(index_1, index_2, number, intervals):
             grid_x = index_1[nearest(index_1, x)]
             grid_y = grid_x if y is None else index_2[nearest(index_2, y)]
             points.append({"part": "off-grid", "table": table, "x": x, "y": y, "entry": None,
                            "table_ns": interpolate(index_1, index_2, values, x, y),
-                           "searches": ranked(solved, labels[table], grid_x, grid_y)})
+                           "searches": ranked(solved, labels[table], grid_x, grid_y),
+                           "at_floor": pulse and not intervals})
         number += 1
         if not replay:
             continue
-        for entry in corner_entries(record):
+        for entry in replayed_entries(record):
             x = index_1[entry[0]]
             y = None if index_2 is None else index_2[entry[1]]
             value = values[entry[0]] if index_2 is None else values[entry[0]][entry[1]]
@@ -200,13 +220,17 @@ def read_result(path, corner, cell):
 
 
 # trials
-def off_grid(searcher, searches, item):
+def off_grid(searcher, searches, item, pulse):
     """the bisected value of the most demanding search and the others failing at the table
     value plus the bound"""
     x, y = item["x"], item["x"] if item["y"] is None else item["y"]
     worst, *others = searches
     value = searcher.solve(worst, x, y) / NS
     limit = (item["table_ns"] + BOUND) * NS
+    if pulse:
+        # a line below its floor here would overlap the pulse's two edges; the bisected value
+        # already misses it
+        limit = max(limit, searcher.limits(x, x)[0])
     failed = [search.label() for search in others
               if not searcher.passes(search, x, y, limit, searcher.reference(search, x, y))]
     return {"bisected_ns": value, "search": worst.label(), "trialled": len(others),
@@ -271,7 +295,7 @@ def arc_worker(cell, corner, netlist, run_dir, cache_dir, arc, record, items, to
             before = tally(searcher, job)
             try:
                 if item["part"] == "off-grid":
-                    outcome = off_grid(searcher, searches, item)
+                    outcome = off_grid(searcher, searches, item, pulse)
                 else:
                     outcome = replayed(searcher, searches, item, pulse)
             except constraints.ConstraintError as error:
@@ -340,7 +364,10 @@ def judge_point(row, found):
         return
     row["difference_ps"] = (value - row["table_ns"]) * 1000.0
     row["result"] = "pass" if close and not failed else "MISS"
-    row["note"] = f"fails at table + {BOUND * 1000:g} ps in {', '.join(failed)}" if failed else ""
+    notes = [f"fails at table + {BOUND * 1000:g} ps in {', '.join(failed)}"] if failed else []
+    if row.get("at_floor"):
+        notes.append("every entry of the line sits at its floor")
+    row["note"] = ", ".join(notes)
 
 
 def judge_entry(row, found):
@@ -393,9 +420,9 @@ def fill(rows, outcome):
 
 
 def check(cell, corner_names, tables=COMMITTED, build=BUILD, workers=2,
-          corners_toml=corners.CORNERS_TOML, replay=True):
+          corners_toml=corners.CORNERS_TOML, replay=True, only=None):
     """the rows of every off-grid point and replayed entry of the cell at the corners, and
-    the failures that name no row"""
+    the failures that name no row; only names the arcs to run, which keep their places"""
     description = cells.load(cell)
     name = description["cell"]
     arcs = constraint_arcs(description)
@@ -403,13 +430,17 @@ def check(cell, corner_names, tables=COMMITTED, build=BUILD, workers=2,
         raise CheckError(f"{name}: no constraint arcs to check")
     if not corner_names:
         raise CheckError("no corner to check")
+    keys = [jobs.arc_key(arc) for arc in arcs]
+    if only is not None and (not only or set(only) - set(keys)):
+        raise CheckError(f"{name}: arcs {sorted(set(only) - set(keys))} are not its own")
     tables, build = Path(tables), Path(build)
     rows, failures, payloads, batches = [], [], [], []
     for corner_name in corner_names:
         corner = corners.find_corner(corner_name, corners_toml)
         try:
             result = read_result(tables / corner_name / f"{name}.json", corner_name, name)
-        except CheckError as error:
+            ramp = shapes.kit_ramp(corner)
+        except (CheckError, TableError) as error:
             failures.append(f"{corner_name} {name}: ERROR {error}")
             continue
         netlist = build / "netlists" / corner_name / f"{name}.sp"
@@ -419,11 +450,15 @@ def check(cell, corner_names, tables=COMMITTED, build=BUILD, workers=2,
             try:
                 record = find_record(result, arc)
                 shape = "line" if record.get("index_2") is None else "grid"
-                items = plan_arc(description, arc, record, numbers[shape], replay)
+                number = numbers[shape]
+                named = record["tables"] if isinstance(record.get("tables"), dict) else {}
+                numbers[shape] += sum(table in named for table in constraints.TABLES)
+                if only is not None and key not in only:
+                    continue
+                items = plan_arc(description, arc, record, number, ramp, replay)
             except CheckError as error:
                 failures.append(f"{corner_name} {name} {key}: ERROR {error}")
                 continue
-            numbers[shape] += sum(table in record["tables"] for table in constraints.TABLES)
             batch = [dict(item, corner=corner_name, cell=name, arc=key, result="ERROR",
                           note="not run") for item in items]
             rows += batch
@@ -521,7 +556,7 @@ def write_csv(rows, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="constraint tables against a fresh bisection from the wide bracket at "
-                    "off-grid points, and a replay of their corner entries")
+                    "off-grid points, and a replay of their entries")
     parser.add_argument("--tables", default=str(COMMITTED),
                         help="folder of the constraint tables, CORNER/CELL.json each")
     parser.add_argument("--build", default=str(BUILD),
@@ -530,13 +565,17 @@ def main(argv=None):
     parser.add_argument("--corners", default=str(corners.CORNERS_TOML))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--replay", action=argparse.BooleanOptionalAction, default=True,
-                        help="replay the corner entries of every table (default on)")
+                        help="replay the corner entries of every grid and every entry of "
+                             "every line (default on)")
+    parser.add_argument("--arc", action="append", metavar="KEY",
+                        help="check this arc alone, as 'CLK to CLK (min_pulse_width)'; "
+                             "repeatable")
     parser.add_argument("--csv", metavar="PATH", help="write every row to PATH")
     parser.add_argument("cell")
     args = parser.parse_args(argv)
     try:
         rows, failures = check(args.cell, args.corner, args.tables, args.build, args.jobs,
-                               args.corners, args.replay)
+                               args.corners, args.replay, args.arc)
     except (CheckError, cells.CellError, corners.CornerError) as error:
         print(f"constraint check: FAIL, {error}", file=sys.stderr)
         return 1
