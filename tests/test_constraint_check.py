@@ -411,6 +411,40 @@ def test_a_pulse_point_below_its_floor_is_trialled_at_the_floor(monkeypatch):
     assert trials == pytest.approx([floor] * 3, abs=1e-12)
 
 
+# places by the number of a table among its shape
+
+PULSE_FIRST = CASES / "nokit_pulse_first.toml"
+
+
+def line_places(tmp_path, monkeypatch, cell_path):
+    data = result()
+    data["cell"] = cells.load(cell_path)["cell"]
+    stand_ins(monkeypatch, data)
+    monkeypatch.setattr(verify, "run_workers", in_process())
+    folder = tmp_path / "tables" / CORNER
+    folder.mkdir(parents=True)
+    (folder / f"{data['cell']}.json").write_text(json.dumps(data))
+    rows, failures = verify.check(cell_path, [CORNER], tmp_path / "tables", tmp_path / "build",
+                                  replay=False)
+    assert failures == [] and all(row["result"] == "pass" for row in rows)
+    return {(row["arc"], row["table"]): row["x"] for row in rows if row["y"] is None}
+
+
+@pytest.mark.parametrize("cell_path, places", [
+    # the first line arc has one table: RESET_B low 0, CLK high 1, CLK low 2
+    (PULSE_FIRST, {(PULSE_LINE, "fall_constraint"): 0.5 + 0.37,
+                   ("CLK to CLK (min_pulse_width)", "rise_constraint"): 0.01 + 0.63 * 0.245,
+                   ("CLK to CLK (min_pulse_width)", "fall_constraint"): 0.5 + 0.71}),
+    # the first line arc has two tables: CLK high 0, CLK low 1, RESET_B low 2
+    (DESCRIPTION, {("CLK to CLK (min_pulse_width)", "rise_constraint"): 0.5 + 0.37,
+                   ("CLK to CLK (min_pulse_width)", "fall_constraint"): 0.01 + 0.63 * 0.245,
+                   (PULSE_LINE, "fall_constraint"): 0.5 + 0.71})])
+def test_each_line_table_takes_the_place_of_its_number_among_the_cells_lines(
+        tmp_path, monkeypatch, cell_path, places):
+    found = line_places(tmp_path, monkeypatch, cell_path)
+    assert found == pytest.approx(places)
+
+
 def test_an_arc_checked_alone_keeps_its_place(tmp_path, monkeypatch):
     data = result()
     stand_ins(monkeypatch, data)
