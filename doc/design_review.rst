@@ -561,3 +561,80 @@ Plan sentences that change: the constraint tables of the sample cell are built b
      - signoff's trial 30% short of a table value sits on the wrong side or within noise of a negative or near-zero value.
      - Not the project's to change: signoff's rule is the tool's. Its constraint items passed at tt with holds of -138.2 and -330.8 ps and a recovery of -351.8 ps in a run of ``signoff run --only arcs`` on the tt library of this change before ec4a402.
      - signoff arcs in the CI run of reports/ci_time.md
+
+Third review: constraints at tt and their cost
+----------------------------------------------
+
+The constraint tables of dfrtp_1 at tt_025C_1v80 (built at ec4a402) were probed with bisection decks written apart from the project, with the same 10% pushout, 0.5 fF load, sense and sign, by small probes of the checks and by a seeded mutation draw (seed 20261221, three mutants a file). One reviewer read the plan's changes to the constraint search and the engine. Setup and hold held at every point tried (32 of 32 within 8 ps, grid entries within 0.31 ps). The rows give the review's cases; the fixes and what covers them are this project's. Q1 to Q5 are built by later issues, named in their rows, and stand here with the rule until they land.
+
+Plan sentences that change: the history set is the product of how the stored state is written (edge, holding pulse, clear, dc) and the levels of the other inputs while it is written (each data assignment, and the clock stopped or pulsing during a clear), for the delay and the constraint tables alike; a recovery or removal search holds a dc write into its own assertion of the pin; the record lists the nets that float before the measured edge with their level under each history; an arc is written only where every run off its final grid lies within the 8 ps bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - serious
+     - The one off-grid point of each pulse-width line lay in its last interval, where both ends sit at the pulse's own ramp (0.87 ns gives 1.45 = 0.87 / 0.6), so the bisection could only return the interpolated value. The CLK high-pulse entry at 0.07125 ns set from 0.166 to 0.100 ns, below its own ramp, and a RESET_B entry set 116 ps short both passed the constraint check, the table check and the write.
+     - ``ifaged.verify.constraints`` replays every entry of a pulse-width line (eight at tt) and places the line's off-grid point, at the fraction of its number, in the first or last interval with an end above the pulse's own full ramp; a line wholly at its floor keeps its place over every interval and says so; a trial at the table value plus 8 ps is held at the floor. ``ifaged.verify.tables`` reads the kit header of its corner and fails an entry below its full ramp, naming cell, arc, table, entry and both values.
+     - tests/test_constraint_check.py (on ngspice: the tt CLK high pulse at 0.07125 ns set to 0.100 ns, and the RESET_B low pulse at 0.255 ns and at 0.1325 ns set 116 ps short, each failing and named; lines with the fast or the slow end above the ramp; a line wholly at its floor; a trial held at the floor); tests/test_verify.py (0.5 ps below the ramp fails and at it passes; the corrupted files; a missing or garbled header, an unknown corner, a result of another corner)
+   * - M2
+     - serious
+     - With the tree's tt reltol changed from 1e-3 to 1e-4, ``ifaged write --constraints`` accepted the committed tables without a word, because the inputs it compared were rebuilt from the file's own tolerances, and deck.py, measure.py, cells.py and liberty/table.py were not in the code digest.
+     - The write compares the file's reltol, trtol and chgtol with those that characterise now chooses for the corner (the mission pair's for a file with a shared_index, a lone corner's otherwise), stops naming the file, the tolerance and both values, and rebuilds the compared inputs from the tree's tolerances. The code digest covers those four modules beside the four of the search.
+     - tests/test_constraint_flow.py (the committed tt tables refused with RELTOL, TRTOL or CHGTOL changed alone; a shared file compared with the pair's tolerances and refused at a lone corner's, a lone file refused at the pair's; a missing or garbled tolerance named; the digest changes with each of the eight modules and fails on a missing one)
+   * - M3
+     - medium
+     - ``deltas.library_points`` on a pair of libraries that carries constraint arcs raised "the fresh and aged delay tables do not share one index", because constraint groups have no delay table. The mission libraries will carry constraint arcs once their tables are built.
+     - Arcs with no delay table in either library are passed over; an arc with delay tables in one library only fails, named.
+     - tests/test_deltas.py (case libraries with a setup arc of D give the clock arc's points alone; delay tables in one library only fail)
+   * - M4
+     - serious
+     - A refinement that stops at its point limit reported the worst cell middle (6.75 ps) while a run at an edge middle had missed by 13.50 ps, and the arc was written "within 8 ps".
+     - The record gives worst_run_ps, the worst of every run off the final grid against the final table, edge middles included, beside the worst cell middle. ``ifaged write`` leaves out an arc whose worst run is past 8 ps, converged or not, naming it and its error, and refuses a file whose record lacks the figure.
+     - tests/test_grid.py and tests/test_constraints.py (an edge middle of an earlier split, off the final grid, counted in the worst run of a table and of a line); tests/test_constraint_flow.py (an arc at 8.001 ps left out converged or not, one stopped at 7.999 ps kept with a note, a missing or garbled figure refused); the rebuilt tt tables of reports/constraints.md
+   * - M5
+     - minor
+     - The README said the constraint check runs at each of the three corners; the Makefile runs it at tt only.
+     - The README says that the check runs at each corner whose tables are committed, tt_025C_1v80 alone until the mission pair is built.
+     - README (Own checks)
+   * - M6
+     - minor
+     - Mutants that survived the unit tests: the related edge's 50% point moved by its whole ramp (caught only by the ngspice check, 2274 ps off); the place rotation of 1-D check points negated (no effect while dfrtp_1 is the only cell); the reference reader's absolute tolerance set to zero.
+     - A unit test fixes the related edge's 50% crossing at the origin, the constrained one the value before (setup, recovery) or after it (hold, removal), and a pulse's two crossings its width apart. A case cell whose first pulse-width arc has one table fixes the place of every line table. Reference rows rounded apart near zero test the absolute tolerance.
+     - tests/test_constraints.py (the trial timeline of every kind, with either ramp the longer); tests/test_constraint_check.py (tests/cases/constraint_check/nokit_pulse_first.toml and nokit_dfrtp, every line's place by its number among the cell's lines); tests/test_deltas.py (rows one unit of the sixth decimal off read, 1.1e-6 and 2e-6 ns off fail; listed miss: a row of unequal six-place delays one unit off, refused by 3e-17 ns of rounding)
+   * - M7
+     - serious
+     - Bisections with decks written apart from the project found the tt removal of RESET_B at (0.01 ns, 0.01 ns) 26.5 ps more demanding after a clear pulse with D held at 1 (290.31 ps against the table's 263.81 ps) and 13.1 ps after a clear held from the operating point with the clock stopped. The stack node a_805_47 of the master latch's clear feedback floats while RESET_B and CLK are low and keeps the charge of its last event (-0.14 to 1.00 V across histories); the project's clear history returned D to 0. Recovery was 7.8 ps more demanding after a clear held from the operating point with one clock pulse.
+     - The history set is the product of how the state is written and the levels of the other inputs while it is written: ten histories of Q low for dfrtp_1 (edge, hold, and clear and dc each with D at 0 and 1 and the clock stopped or pulsing) and two of Q high. A recovery or removal search holds a dc write into its own assertion of RESET_B. The record lists each floating net with its level under each history. The tt constraint tables are rebuilt on the new set.
+     - tests/test_constraint_histories.py (the three rows, tests/cases/histories/dfrtp_1_tt.toml: each history bisected by the project within 1 ps of the review's value and a_805_47 within 0.05 V of its level; the committed table at least as demanding as each, to the 0.5 ps resolution; the record of the rebuilt removal table spans a_805_47 from below -0.1 V to above 0.95 V); tests/test_stimulus.py (the product set, the data level and clock pulse of every clear and dc write, the held dc write); tests/test_constraints.py and tests/test_job.py (floating nets just past and inside 2% of the supply, either order, a driven net moving with the corner alone, missing levels); reports/constraints.md
+   * - Q1
+     - serious
+     - A process pool that reports a lost worker (Python's) fails every pending job unnamed when one worker crashes, so one cell that crashes every time blocks the whole library.
+     - One worker process a part, at most one a core; the parent reads each exit code and fails that part alone by name. Built by issue 25.
+     - signoff/pending row project:case:worker_crash until issue 25 lands
+   * - Q2
+     - serious
+     - Cached a run at a time, a resumed session sends no alters for the hits, so the first miss after them runs at the deck's template slew (115 ps off in the D setup at 1.5 ns) and is cached under a correct key.
+     - Every run sends, and its key holds, the absolute value of every altered source, load, offset and option. Built by issue 25.
+     - signoff/pending row project:case:part_failure_discards until issue 25 lands
+   * - Q3
+     - serious
+     - The union of kept side states across separate fresh and aged jobs needs an exchange both ways; with two workers taking two fresh jobs first, both wait for partners queued behind them.
+     - The mission pair of a cell is one job on the aged netlist, its gate offsets altered to zero for the fresh run and to the shifts for the aged one. Built by issue 25.
+     - signoff/pending rows project:constraints:sky130_fd_sc_hd__dfrtp_1/ss_150C_1v60 and ss_150C_1v60__auto15y, whose pair is not rebuilt until issue 25 lands
+   * - Q4
+     - serious
+     - The plan's 49 minutes for six cells' constraints at ss is below the 11,964 core-seconds that dfrtp_1's fresh job took alone, so refined constraints cannot stay in CI.
+     - Refined tables are built by ``make constraints`` and committed; CI rereads them, refuses stale ones and rechecks the corner entries and the off-grid points. The cost target of pruned histories and seeds is issue 26's.
+     - reports/ci_time.md; signoff/pending row project:sample:constraints
+   * - Q5
+     - minor
+     - A half bracket of a quarter of the extrapolated change costs 6 to 9 runs on straight rows and still widens in bent intervals.
+     - The half bracket is one and a half times the last interpolation miss along the row or column, at least 4 ps. Built by issue 26.
+     - the runs a search of reports/constraints.md, against 10.0 today, until issue 26 lands
