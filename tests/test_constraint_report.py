@@ -60,7 +60,8 @@ def test_cost_rows_need_the_search_record():
 
 def test_cost_rows_per_table():
     arc = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
-           "refinement": {"points": [4, 3], "converged": True, "worst_middle_ps": 4.2},
+           "refinement": {"points": [4, 3], "converged": True, "worst_middle_ps": 4.2,
+                          "worst_run_ps": 5.1},
            "search": {"tables": {
                "rise_constraint": {"entries": 12, "states": 2, "bisections": 30, "trials": 200,
                                    "fresh_runs": 90, "fresh_searches": 10, "seeded_runs": 0,
@@ -72,6 +73,32 @@ def test_cost_rows_per_table():
     assert rows["rise_constraint"]["fresh"] == 9.0 and rows["rise_constraint"]["seeded"] is None
     assert rows["fall_constraint"]["seeded"] == 5.0 and rows["fall_constraint"]["fresh"] is None
     assert rows["fall_constraint"]["grid"] == "4x3"
+    assert rows["fall_constraint"]["worst_run_ps"] == 5.1
+
+
+def floating_arc(levels):
+    return {"pin": "RESET_B", "related_pin": "CLK", "timing_type": "removal_rising",
+            "histories": {"RESET_B rise_constraint [D=1] stored=0": {
+                "runs": ["edge"], "floating": {"a_805_47": levels}}}}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_floating_rows_give_the_least_and_greatest_level_with_their_history(order):
+    levels = {"edge": [0.70, 0.74], "clear_D1": [-0.14, -0.13], "dc_D1_pulsed": [0.98, 1.0]}
+    if order:
+        levels = dict(reversed(list(levels.items())))
+    [row] = report.floating_rows({"arcs": [floating_arc(levels)]})
+    assert (row["least"], row["least_history"]) == (-0.14, "clear_D1")
+    assert (row["greatest"], row["greatest_history"]) == (1.0, "dc_D1_pulsed")
+
+
+@pytest.mark.parametrize("levels", [None, {"edge": [0.7]}, {"edge": "0.7"}])
+def test_floating_rows_of_a_missing_or_garbled_record_fail(levels):
+    arc = floating_arc(levels)
+    if levels is None:
+        del arc["histories"]["RESET_B rise_constraint [D=1] stored=0"]["floating"]
+    with pytest.raises(report.ReportError, match="floating nets"):
+        report.floating_rows({"corner": "tt_025C_1v80", "arcs": [arc]})
 
 
 def test_unreadable_tables_fail(tmp_path):

@@ -57,10 +57,34 @@ def cost_rows(data):
                     "seeded": counts.get("seeded_runs", 0) / seeded if seeded else None,
                     "core_seconds": counts.get("core_seconds", 0.0),
                     "converged": arc["refinement"].get("converged", True),
-                    "worst_ps": arc["refinement"].get("worst_middle_ps")})
+                    "worst_ps": arc["refinement"].get("worst_middle_ps"),
+                    "worst_run_ps": arc["refinement"]["worst_run_ps"]})
         except (KeyError, TypeError) as error:
             raise ReportError(f"{data.get('corner')}: {arc_label(arc)} has no search record "
                               f"({error!r})") from None
+    return rows
+
+
+def floating_rows(data):
+    """per arc, group and floating net, the least and greatest level over its histories"""
+    rows = []
+    for arc in data["arcs"]:
+        try:
+            for group, entry in sorted(arc["histories"].items()):
+                for net, by_history in sorted(entry["floating"].items()):
+                    if not by_history or any(
+                            not isinstance(pair, list) or len(pair) != 2
+                            or not all(isinstance(v, (int, float)) for v in pair)
+                            for pair in by_history.values()):
+                        raise ValueError(f"{net}: levels {by_history!r}")
+                    least = min(by_history, key=lambda history: (by_history[history][0], history))
+                    most = max(by_history, key=lambda history: (by_history[history][1], history))
+                    rows.append({"arc": arc_label(arc), "group": group, "net": net,
+                                 "least": by_history[least][0], "least_history": least,
+                                 "greatest": by_history[most][1], "greatest_history": most})
+        except (KeyError, TypeError, ValueError, IndexError) as error:
+            raise ReportError(f"{data.get('corner')}: {arc_label(arc)} has no record of its "
+                              f"floating nets ({error!r})") from None
     return rows
 
 
@@ -142,8 +166,8 @@ def render(results, kit_found, checks, swept, commit):
     lines += ["", "## Cost per table", "",
               "| Corner | Arc | Table | Grid | Entries | Searches an entry | Bisections "
               "| Trials | Runs a fresh search | Runs a seeded search | Core-s | Converged "
-              "| Worst middle ps |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| Worst middle ps | Worst run off the grid ps |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     totals = {}
     for corner, data in results.items():
         for row in cost_rows(data):
@@ -157,7 +181,7 @@ def render(results, kit_found, checks, swept, commit):
                 f"| {corner} | {row['arc']} | {row['table']} | {row['grid']} | {row['entries']} "
                 f"| {row['states']} | {row['bisections']} | {row['trials']} | {fresh} "
                 f"| {seeded} | {row['core_seconds']:.0f} | {'yes' if row['converged'] else 'no'} "
-                f"| {row['worst_ps']} |")
+                f"| {row['worst_ps']} | {row['worst_run_ps']} |")
     lines += ["", "The plan budgets about 2.8 searches an entry, 8 runs a fresh bisection and 5 an "
               "aged one. A run here is a trial transient of the bisection, with the far trial "
               "of a search's first point.", "",
@@ -178,6 +202,19 @@ def render(results, kit_found, checks, swept, commit):
             f"| {corner} | {total['entries']} | {states:.2f} | {total['bisections']} "
             f"| {total['trials']} | {per(fresh, fresh_searches)} | {per(seeded, seeded_searches)} "
             f"| {total['core_seconds']:.0f} |")
+
+    lines += ["", "## Floating nets", "",
+              "Nets whose level before the constrained edge differs between the histories of a "
+              "group by more than 2% of the supply at a corner of the table's index, from the "
+              "far trials there: the least and the greatest level over the histories and the "
+              "corners, with the history that gives each.", "",
+              "| Corner | Arc | Group | Net | Least V | History | Greatest V | History |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner, data in results.items():
+        for row in floating_rows(data):
+            lines.append(f"| {corner} | {row['arc']} | {row['group']} | {row['net']} "
+                         f"| {row['least']:.3f} | {row['least_history']} "
+                         f"| {row['greatest']:.3f} | {row['greatest_history']} |")
 
     lines += ["", "## Against the kit at tt_025C_1v80", "",
               "This project's table, interpolated at each grid point of the kit's own table, "
