@@ -582,7 +582,7 @@ Plan sentences that change: the history set is the product of how the stored sta
      - serious
      - The one off-grid point of each pulse-width line lay in its last interval, where both ends sit at the pulse's own ramp (0.87 ns gives 1.45 = 0.87 / 0.6), so the bisection could only return the interpolated value. The CLK high-pulse entry at 0.07125 ns set from 0.166 to 0.100 ns, below its own ramp, and a RESET_B entry set 116 ps short both passed the constraint check, the table check and the write.
      - ``ifaged.verify.constraints`` replays every entry of a pulse-width line (eight at tt) and places the line's off-grid point, at the fraction of its number, in the first or last interval with an end above the pulse's own full ramp; a line wholly at its floor keeps its place over every interval and says so; a trial at the table value plus 8 ps is held at the floor. ``ifaged.verify.tables`` reads the kit header of its corner and fails an entry below its full ramp, naming cell, arc, table, entry and both values.
-     - tests/test_constraint_check.py (on ngspice: the tt CLK high pulse at 0.07125 ns set to 0.100 ns, and the RESET_B low pulse at 0.255 ns and at 0.1325 ns set 116 ps short, each failing and named; lines with the fast or the slow end above the ramp; a line wholly at its floor; a trial held at the floor); tests/test_verify.py (0.5 ps below the ramp fails and at it passes; the corrupted files; a missing or garbled header, an unknown corner, a result of another corner)
+     - tests/test_constraint_check.py (on ngspice: the tt CLK high pulse at 0.07125 ns set to 0.100 ns, and the RESET_B low pulse at 0.255 ns and at 0.1325 ns set 116 ps short, each failing and named; lines with the fast or the slow end above the ramp; a line wholly at its floor; a trial held at the floor); tests/test_verify.py (0.5 ps below the ramp fails and at it passes; the corrupted files; a missing or garbled header, an unknown corner, a result of another corner); reports/constraints.md of 140916c (every entry of the three lines replayed at tt and held)
    * - M2
      - serious
      - With the tree's tt reltol changed from 1e-3 to 1e-4, ``ifaged write --constraints`` accepted the committed tables without a word, because the inputs it compared were rebuilt from the file's own tolerances, and deck.py, measure.py, cells.py and liberty/table.py were not in the code digest.
@@ -597,7 +597,7 @@ Plan sentences that change: the history set is the product of how the stored sta
      - serious
      - A refinement that stops at its point limit reported the worst cell middle (6.75 ps) while a run at an edge middle had missed by 13.50 ps, and the arc was written "within 8 ps".
      - The record gives worst_run_ps, the worst of every run off the final grid against the final table, edge middles included, beside the worst cell middle. ``ifaged write`` leaves out an arc whose worst run is past 8 ps, converged or not, naming it and its error, and refuses a file whose record lacks the figure.
-     - tests/test_grid.py and tests/test_constraints.py (an edge middle of an earlier split, off the final grid, counted in the worst run of a table and of a line); tests/test_constraint_flow.py (an arc at 8.001 ps left out converged or not, one stopped at 7.999 ps kept with a note, a missing or garbled figure refused); the rebuilt tt tables of reports/constraints.md
+     - tests/test_grid.py and tests/test_constraints.py (an edge middle of an earlier split, off the final grid, counted in the worst run of a table and of a line); tests/test_constraint_flow.py (an arc at 8.001 ps left out converged or not, one stopped at 7.999 ps kept with a note, a missing or garbled figure refused); reports/constraints.md of 140916c (every tt table converged, worst run off the grid 7.13 ps in the hold tables)
    * - M5
      - minor
      - The README said the constraint check runs at each of the three corners; the Makefile runs it at tt only.
@@ -612,7 +612,7 @@ Plan sentences that change: the history set is the product of how the stored sta
      - serious
      - Bisections with decks written apart from the project found the tt removal of RESET_B at (0.01 ns, 0.01 ns) 26.5 ps more demanding after a clear pulse with D held at 1 (290.31 ps against the table's 263.81 ps) and 13.1 ps after a clear held from the operating point with the clock stopped. The stack node a_805_47 of the master latch's clear feedback floats while RESET_B and CLK are low and keeps the charge of its last event (-0.14 to 1.00 V across histories); the project's clear history returned D to 0. Recovery was 7.8 ps more demanding after a clear held from the operating point with one clock pulse.
      - The history set is the product of how the state is written and the levels of the other inputs while it is written: ten histories of Q low for dfrtp_1 (edge, hold, and clear and dc each with D at 0 and 1 and the clock stopped or pulsing) and two of Q high. A recovery or removal search holds a dc write into its own assertion of RESET_B. The record lists each floating net with its level under each history. The tt constraint tables are rebuilt on the new set.
-     - tests/test_constraint_histories.py (the three rows, tests/cases/histories/dfrtp_1_tt.toml: each history bisected by the project within 1 ps of the review's value and a_805_47 within 0.05 V of its level; the committed table at least as demanding as each, to the 0.5 ps resolution; the record of the rebuilt removal table spans a_805_47 from below -0.1 V to above 0.95 V); tests/test_stimulus.py (the product set, the data level and clock pulse of every clear and dc write, the held dc write); tests/test_constraints.py and tests/test_job.py (floating nets just past and inside 2% of the supply, either order, a driven net moving with the corner alone, missing levels); reports/constraints.md
+     - tests/test_constraint_histories.py (the three rows, tests/cases/histories/dfrtp_1_tt.toml: each history bisected by the project within 1 ps of the review's value and a_805_47 within 0.05 V of its level; the committed table at least as demanding as each, to the 0.5 ps resolution; the record of the rebuilt removal table spans a_805_47 from below -0.1 V to above 0.95 V); tests/test_stimulus.py (the product set, the data level and clock pulse of every clear and dc write, the held dc write); tests/test_constraints.py and tests/test_job.py (floating nets just past and inside 2% of the supply, either order, a driven net moving with the corner alone, missing levels); reports/constraints.md of 140916c (the tables rebuilt on the product set: removal at 0.01 ns, 0.01 ns 289.81 ps from clear_D1, recovery there -174.79 ps from dc_D1_pulsed; the constraint check 15 of 15 off-grid points within 8 ps, worst -5.26 ps in removal, and 48 of 48 replayed entries)
    * - Q1
      - serious
      - A process pool that reports a lost worker (Python's) fails every pending job unnamed when one worker crashes, so one cell that crashes every time blocks the whole library.
