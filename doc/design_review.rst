@@ -360,8 +360,8 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
    * - P1
      - serious
      - Four histories at every entry would cost about 3.7 times the transients of dfrtp_1.
-     - The delays of all histories are run at the four corners and the centre of each arc's index. A group of plans (sense and side state) keeps the fewest histories that give the greatest delay and transition within 0.1 ps at each of the five points, the slowest alone where all lie within 0.1 ps. A later round of the shared index measures only points that an earlier round has not. The first rule, every history at every entry where they spread by more than 0.1 ps, gave way to this one with the product history set of M7, under which the CLK to Q rise of dfrtp_1 runs ten histories: every history at every entry took the tt job from 1050 to 1632 transients, and the first round of the fresh mission job from 1643 to 2230.
-     - tests/test_job.py (two histories each slowest at a corner of its own by 0.099 and 0.101 ps, a history slowest at the centre alone, one with the greatest transition alone, the slowest in either order, forced histories and forced histories that do not fit); reports/aged_deltas.md (histories run and the measured factor); reports/ci_time.md
+     - The delays of all histories are run at the four corners of each arc's index. A group of plans (sense and side state) runs every history at every entry where they spread by more than 0.1 ps, else the slowest over the corners. A later round of the shared index measures only points that an earlier round has not.
+     - tests/test_job.py (a spread of 0.099 and 0.101 ps, the slowest history in either order, forced histories and forced histories that do not fit); reports/aged_deltas.md (spreads, histories run and the measured factor); reports/ci_time.md
    * - P2
      - serious
      - The plan's 411 constraint bisections are one an entry, where side states and stored values make about 2.8, so refined constraints at ss cost about 60 core-minutes fresh and 37 aged.
