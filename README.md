@@ -121,7 +121,7 @@ One job is one cell at one corner. It runs as parts, one for each timing arc and
 | time step | at most the smaller of the input slew and the measured output slew divided by STEP_DIVISOR (now 1), the coarsest divisor at which halving the step moves no delay or transition by more than 0.5% (reports/step_study.md); a run that breaks this is repeated with the finer step, and a run whose step collapses (ngspice's "timestep too small") runs again with half the largest step, at most twice |
 | tolerance | reltol 1e-3, trtol 0.15 and chgtol 1e-16 for a corner alone. For the fresh and aged jobs of a shared index and the delta check's direct runs, reltol 1e-4, trtol 0.15 and chgtol 1e-14 (DELTA_RELTOL, DELTA_TRTOL, DELTA_CHGTOL): of the candidate settings at which halving the step, reltol divided by ten and doubled set-up steps each move the direct delta at the slowest grid corner of each arc by less than a tenth of its bound, the one whose runs take the fewest time points (reports/step_study.md) |
 | side state | every side state that gives the edge; each entry takes the greatest delay and the greatest transition |
-| history | how the stored state was written is a side state of its own. A history is one way of writing it, a clock edge that toggles it (edge), that edge and an extra clock pulse that holds it (hold), the clear or preset pulse from the other state (clear, preset) and the operating point with that pin asserted (dc), taken with each level of the other inputs while it is written: every data assignment that writes or keeps the state, and for clear, preset and dc every data assignment with the clock stopped or pulsing once during the assertion. The name carries the levels where there is a choice (clear_D1_pulsed: the clear with D held at 1 and one clock pulse inside it). The data keep their level after the write until the measured step sets the side state. dfrtp_1 has ten histories of Q low and two of Q high. Every history starts from an operating point that an asserted clear or preset fixes, where the flop has one. Every history of a group of plans (sense and side state) is run at the four corners and the centre of the arc's index (the middle point of each axis). The fewest histories that give, at each of the five points, a delay and a transition within 0.1 ps (a tenth of the least delta bound) of the greatest there are kept, and every other entry of the group runs only those; where all lie within 0.1 ps, the one slowest over the points serves alone. The delta check still runs every history at its own points. The record is written to the job result, with the floating nets below |
+| history | how the stored state was written is a side state of its own. A history is one way of writing it, a clock edge that toggles it (edge), that edge and an extra clock pulse that holds it (hold), the clear or preset pulse from the other state (clear, preset) and the operating point with that pin asserted (dc), taken with each level of the other inputs while it is written: every data assignment that writes or keeps the state, and for clear, preset and dc every data assignment with the clock stopped or pulsing once during the assertion. The name carries the levels where there is a choice (clear_D1_pulsed: the clear with D held at 1 and one clock pulse inside it). The data keep their level after the write until the measured step sets the side state. dfrtp_1 has ten histories of Q low and two of Q high. Every history starts from an operating point that an asserted clear or preset fixes, where the flop has one. The delays of all histories are run at the four corners of the arc's index. Where they spread by more than 0.1 ps (a tenth of the least delta bound) in a group of plans (sense and side state), every entry of that group runs every history; elsewhere the one slowest over the corners serves. The record is written to the job result, with the floating nets below |
 | floating nets | a net whose level at the start of the measured step differs between the histories of a group by more than 2% of the supply at one index corner is held by charge alone, as every driven net settles to one level under the same inputs. The record lists each such net with its least and greatest level under each history over the corners (in dfrtp_1, the stack node a_805_47 of the master latch's clear feedback, from -0.14 V after a clear with D held at 1 to 0.98 V after a clear held from the operating point with one clock pulse) |
 | state set-up | the stored state is set with fast edges (20 ps ramps). The step after the last change of the stored state and the step before the measured edge last the set-up time (0.6 ns at first); the others 0.6 ns, because an earlier change settles inside the later long steps and the operating point needs none. The output must be within 2% of the supply before the measured edge, and every net of the cell that is within 2% of a rail before the edge and that the edge swings by half the supply (the output among them) may have left to move at most 0.05 ps of delay at the output's own 20% to 80% rate. What is left is the lesser of the distance to the rail and the geometric extrapolation of the net's moves over the last half and quarter of the step before the edge. The set-up time doubles, at most four times for each rule, until both hold; it is kept per load for the next plan and slew |
 | grid | index values from the kit's table of the same cell and corner (no table value is read). A run at the middle of every grid cell is compared with the bilinear value. Where it misses by more than 4% or 1.6 ps, the axis whose edge middle also misses is split, at most 4 rounds and 14 points an axis |
