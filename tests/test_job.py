@@ -573,64 +573,31 @@ def test_internal_nets_of_a_garbled_netlist_fail(tmp_path, text, words):
 
 # histories at the index corners (review H2, P1)
 
-def history_job(delays, transitions=None, at=None):
-    """a job whose plans give a delay and a transition by history, in seconds; a history the
-    dicts do not name gives the least of them. at, where given, maps a history to the one
-    point (slew ns, load pF) where its delay is the given one, elsewhere the least"""
+def history_job(delays):
+    """a job whose plans give a delay by history alone, in seconds; a history the dict does
+    not name gives the least of them"""
     run = bare_job()
-    run.kit_index = lambda arc: ([0.01, 0.5, 1.5], [0.0005, 0.01, 0.1])
+    run.kit_index = lambda arc: ([0.01, 1.5], [0.0005, 0.1])
     least = min(delays.values())
-    transitions = transitions or {}
-
-    def point(plan, slew, load, hints):
-        where = (round(slew / jobs.NS, 9), round(load / jobs.PF, 9))
-        delay = delays.get(plan.history, least)
-        if at and plan.history in at and at[plan.history] != where:
-            delay = least
-        return {"delay": delay, "transition": transitions.get(plan.history, 1e-10),
-                "levels": {"a_1217_47": 0.5}}
-
-    run.point = point
+    run.point = lambda plan, slew, load, hints: {"delay": delays.get(plan.history, least),
+                                                 "levels": {"a_1217_47": 0.5}}
     return run
 
 
 CLEARED = sorted(["edge", "hold"] + [f"{way}_D{level}{pulse}" for way in ("clear", "dc")
                                      for level in (0, 1) for pulse in ("", "_pulsed")])
-CORNERS = [(0.01, 0.0005), (0.01, 0.1), (1.5, 0.0005), (1.5, 0.1)]
-CENTRE = (0.5, 0.01)
 
 
-@pytest.mark.parametrize("gap, both", [(0.099e-12, False), (0.101e-12, True)])
-def test_histories_slowest_at_their_own_corner_past_a_tenth_are_both_kept(gap, both):
-    run = history_job({"hold": 1e-9, "edge": 1e-9 + gap, "clear_D1": 1e-9 + gap},
-                      at={"edge": CORNERS[0], "clear_D1": CORNERS[3]})
+@pytest.mark.parametrize("spread, every", [(0.099e-12, False), (0.101e-12, True)])
+def test_histories_run_at_every_entry_where_their_spread_passes_a_tenth(spread, every):
+    run = history_job({"edge": 1e-9, "hold": 1e-9 + spread / 2, "clear_D1": 1e-9 + spread,
+                       "dc_D0": 1e-9 + spread / 3})
     arc = DESCRIPTION["arc"][0]
     chosen = run.choose_histories(arc, clock_plans(), {})
     record = run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]
-    # within a tenth of a picosecond one of the two slower ones serves every point
-    if both:
-        assert record["runs"] == ["clear_D1", "edge"]
-    else:
-        assert len(record["runs"]) == 1 and record["runs"][0] in ("clear_D1", "edge")
-    assert record["spread_ps"] == pytest.approx(gap * 1e12, abs=1e-4)
-    assert sum(label.startswith("CLK->Q rise [D=1] ") for label in chosen) == (2 if both else 1)
-
-
-@pytest.mark.parametrize("point", [CENTRE, CORNERS[0]])
-def test_the_centre_of_the_index_counts_as_a_corner_does(point):
-    run = history_job({"edge": 1e-9, "dc_D0_pulsed": 1.0005e-9}, at={"dc_D0_pulsed": point})
-    arc = DESCRIPTION["arc"][0]
-    run.choose_histories(arc, clock_plans(), {})
-    record = run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]
-    assert "dc_D0_pulsed" in record["runs"]
-
-
-def test_a_history_with_the_greatest_transition_alone_is_kept():
-    run = history_job({"edge": 1e-9}, transitions={"dc_D1": 1.002e-10})
-    arc = DESCRIPTION["arc"][0]
-    run.choose_histories(arc, clock_plans(), {})
-    record = run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]
-    assert record["runs"] == ["dc_D1"]
+    assert record["runs"] == (CLEARED if every else ["clear_D1"])
+    assert record["spread_ps"] == pytest.approx(spread * 1e12, abs=1e-4)
+    assert ("CLK->Q rise [D=1] edge" in chosen) == every
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -643,15 +610,6 @@ def test_the_slowest_history_serves_where_the_spread_is_small(order):
     record = run.history_record[jobs.arc_key(arc)]
     slower = "hold" if order[1] == 1 else "edge"
     assert record["CLK->Q fall [D=0]"]["runs"] == [slower]
-
-
-@pytest.mark.parametrize("first, second", [("edge", "clear_D1"), ("clear_D1", "edge")])
-def test_the_history_slowest_at_every_point_serves_alone_in_either_order(first, second):
-    run = history_job({"hold": 1e-9, first: 1.001e-9, second: 1.002e-9})
-    arc = DESCRIPTION["arc"][0]
-    run.choose_histories(arc, clock_plans(), {})
-    record = run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]
-    assert record["runs"] == [second] and record["slowest"] == second
 
 
 def test_forced_histories_replace_the_choice():
@@ -925,15 +883,10 @@ def test_constraint_parts_merge_without_pins_and_refuse_a_delay_arc():
 def level_job(levels):
     """a job whose plans give one delay and a level of a_805_47 by history and corner"""
     run = history_job({"edge": 1e-9})
-
-    def point(plan, slew, load, hints):
-        where = (round(slew / jobs.NS, 9), round(load / jobs.PF, 9))
-        # the centre of the index chooses histories but gives no floating record
-        level = levels(plan.history, CORNERS.index(where)) if where in CORNERS else 5.0
-        return {"delay": 1e-9, "transition": 1e-10,
-                "levels": {"a_805_47": level, "q_n": 0.0}}
-
-    run.point = point
+    corners = [(0.01, 0.0005), (0.01, 0.1), (1.5, 0.0005), (1.5, 0.1)]
+    run.point = lambda plan, slew, load, hints: {
+        "delay": 1e-9, "levels": {"a_805_47": levels(plan.history, corners.index(
+            (round(slew / jobs.NS, 9), round(load / jobs.PF, 9)))), "q_n": 0.0}}
     return run
 
 
@@ -963,7 +916,7 @@ def test_delay_record_spans_the_lowest_and_highest_history_in_either_order(first
 
 def test_known_corner_points_take_the_earlier_record_or_fail():
     run = history_job({"edge": 1e-9})
-    run.point = lambda plan, slew, load, hints: {"delay": 1e-9, "transition": 1e-10}
+    run.point = lambda plan, slew, load, hints: {"delay": 1e-9}
     arc = DESCRIPTION["arc"][0]
     with pytest.raises(jobs.JobError, match="no earlier record of its floating nets"):
         run.choose_histories(arc, clock_plans(), {})

@@ -424,34 +424,30 @@ class Job:
 
     # histories of the stored state
     def choose_histories(self, arc, plans, hints):
-        """per group of plans, the histories every entry runs: those that give the greatest
-        delay or the greatest transition, within HISTORY_SHARE of the least delta bound, at one
-        of the four corners and the centre of the index, fewest first"""
+        """per group of plans, the histories every entry runs: all of them where their delays
+        spread by more than HISTORY_SHARE of the least delta bound at a corner of the index,
+        else the one slowest over the corners"""
         key = arc_key(arc)
         index = self.start_index.get(key) or self.kit_index(arc)
-        points = [(x, y) for x in (min(index[0]), max(index[0]))
-                  for y in (min(index[1]), max(index[1]))]
-        centre = (sorted(index[0])[len(index[0]) // 2], sorted(index[1])[len(index[1]) // 2])
-        if centre not in points:
-            points.append(centre)
-        corners = points[:4]
+        corners = [(x, y) for x in (min(index[0]), max(index[0]))
+                   for y in (min(index[1]), max(index[1]))]
         groups = {}
         for plan in plans:
             groups.setdefault(plan.group(), []).append(plan)
         record = {}
         for group, members in groups.items():
-            found = {plan.history: [self.point(plan, x * NS, y * PF, hints) for x, y in points]
-                     for plan in members}
-            delays = {name: [result["delay"] for result in results]
-                      for name, results in found.items()}
+            delays = {plan.history: [] for plan in members}
+            for x, y in corners:
+                for plan in members:
+                    delays[plan.history].append(self.point(plan, x * NS, y * PF, hints)["delay"])
             spread = max(max(values[n] for values in delays.values())
                          - min(values[n] for values in delays.values())
-                         for n in range(len(points)))
+                         for n in range(len(corners)))
             slowest = max(delays, key=lambda name: (sum(delays[name]), name))
-            runs = covering(found, HISTORY_SHARE * DELTA_LEAST)
-            levels = {name: [result.get("levels") for result in results[:len(corners)]]
-                      for name, results in found.items()}
-            if all(all(level is not None for level in by) for by in levels.values()):
+            every = spread > HISTORY_SHARE * DELTA_LEAST
+            levels = {plan.history: [self.point(plan, x * NS, y * PF, hints).get("levels")
+                                     for x, y in corners] for plan in members}
+            if all(all(found is not None for found in by) for by in levels.values()):
                 floating = floating_levels(levels, self.vdd)
             else:
                 # corner points known from an earlier round carry no levels; that round's record
@@ -461,7 +457,8 @@ class Job:
                     raise JobError(f"{key} {group}: corner points without net levels and no "
                                    f"earlier record of its floating nets")
             record[group] = {"spread_ps": round(spread * 1e12, 4), "slowest": slowest,
-                             "runs": runs, "floating": floating}
+                             "runs": sorted(delays) if every else [slowest],
+                             "floating": floating}
         forced = self.forced_histories.get(key)
         if forced is not None:
             if set(forced) != set(record):
@@ -705,28 +702,6 @@ def read_points(path):
                 for label, slew, load, delay, transition, settle in data["points"]}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise JobError(f"{path}: no readable points of an earlier round ({error})") from None
-
-
-def covering(found, tie):
-    """the fewest histories that give, at every point, a delay and a transition within tie of
-    the greatest there; found holds per history its results at the points in one order"""
-    names = sorted(found)
-    count = len(next(iter(found.values())))
-    needed = set()
-    for number in range(count):
-        for quantity in ("delay", "transition"):
-            top = max(found[name][number][quantity] for name in names)
-            needed.add((number, quantity, frozenset(
-                name for name in names if found[name][number][quantity] >= top - tie)))
-    chosen = []
-    while needed:
-        # the history that serves most of what is left, the slowest overall on a tie
-        best = max(names, key=lambda name: (sum(name in serving for *_, serving in needed),
-                                            sum(result["delay"] for result in found[name]),
-                                            name))
-        chosen.append(best)
-        needed = {entry for entry in needed if best not in entry[2]}
-    return sorted(chosen)
 
 
 def floating_levels(levels, vdd):
