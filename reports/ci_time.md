@@ -1,54 +1,53 @@
 # CI time
 
-CI must end within 45 minutes on two cores. The figures below come from one run of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit ec4a402, on an 8-core machine held to two cores by taskset. A `make constraints` run of the mission pair was running on cores 2 to 7 at the same time. The item times are those that `make test` prints (`time:` lines), and the job counts are those of the characterisation summary. The run took 2257 s (37.6 minutes) and exited 0. `signoff run` gave SIGNOFF OPEN, open only on the other cells' liberty rows of signoff/pending.
+CI must end within 45 minutes on two cores, and the limit is 60. It does not meet either since the product history set of review M7: signoff/pending holds the row project:budget:ci_two_cores. The figures below come from one run of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit e136b28, on an 8-core machine held to two cores by taskset. Other work ran on cores 2 to 7 during it (a cached rerun of the tt constraint search, a sample build and signoff run, a unit-test run). The item times are those that `make test` prints (`time:` lines), and the job counts are those of the characterisation summary. The run was stopped after 4199 s, during the faults item of `signoff run`. By then every item had passed, and the signoff items before faults had passed or stood open on the other cells' liberty rows (rebuilt 3 of 3, reference 1 of 1, logic 3 of 3, arcs 54 of 54).
+
+A second run on the same tree (06c08b0, tree equal to e136b28), with nothing else on the machine, took 52 s for the environment and 636 s for the unit tests. Its sample item had not finished when this report was written.
 
 ## Measured
 
 | Item | What it does | Time |
 |---|---|---|
-| .venv/done | virtual environment and pip installs, with an empty pip cache | 36 s |
-| unit | pytest on two workers (pytest-xdist), 1257 passed and 6 expected failures, including the ngspice tests, the constraint sweep and the solver's fifteen-year runs | 267 s |
-| sample | extract, stress step, shift and aged netlists of the default profile; then dfrtp_1 at tt_025C_1v80 beside ss_150C_1v60 fresh and aged on one index; then their three libraries, the tt one with the committed constraint tables | 1467 s |
-| aged | the rest of the aged step and the shift tables of the calibration chain | 7 s |
-| checks | the pending list, Id-Vg, the calibration chain rerun, the aged delta check (55 points against the libraries, 26 of them against reports/aged_deltas.csv), the constraint check at tt_025C_1v80 (15 off-grid points and 30 replayed entries, 15 bisections, 448 transients), and the table shape checks and characterisation summaries | 192 s |
-| signoff | `signoff run signoff/ifaged.toml`: rebuilt 3 of 3, arcs 54 of 54 (the 9 constraint items of tt among them), faults 4 of 4 (280 s), liberty open on the other cells' rows, verdict SIGNOFF OPEN | 288 s |
-| whole run | .ci/run from start to end | 2257 s |
+| .venv/done | virtual environment and pip installs, with an empty pip cache | 55 s |
+| unit | pytest on two workers (pytest-xdist), 1385 passed and 7 expected failures, including the ngspice tests, the constraint sweep, the review's history rows, the short committed pulses and the solver's fifteen-year runs | 632 s |
+| sample | extract, stress step, shift and aged netlists of the default profile; then dfrtp_1 at tt_025C_1v80 beside ss_150C_1v60 fresh and aged on one index; then their three libraries, the tt one with the committed constraint tables | 2952 s |
+| aged | the rest of the aged step and the shift tables of the calibration chain | 12 s |
+| checks | the pending list, Id-Vg, the calibration chain rerun, the aged delta check (55 points against the libraries, 26 of them against reports/aged_deltas.csv, 403 fresh and 402 aged transients), the constraint check at tt_025C_1v80 (15 off-grid points and 48 replayed entries), and the table shape checks and characterisation summaries | 548 s |
+| signoff | `signoff run signoff/ifaged.toml`, stopped in its faults item | not measured |
 
 Each delay job ran as three parts (CLK to Q, RESET_B to Q, pin capacitances). Core-seconds are summed over the parts. A job's wall time runs from its first part's start to its last part's end.
 
 | Job and round | Deck loads | Transients | Time points | Cache hits | Core-seconds | Wall seconds |
 |---|---|---|---|---|---|---|
-| dfrtp_1 at tt_025C_1v80 | 3 | 1050 | 1,622,678 | 0 | 406 | 408 |
-| dfrtp_1 at ss_150C_1v60, round 1 | 3 | 1643 | 2,722,924 | 0 | 624 | 501 |
-| dfrtp_1 at ss_150C_1v60__auto15y, round 1 | 3 | 1496 | 2,588,449 | 0 | 674 | 449 |
-| ss_150C_1v60, round 2 (histories of both jobs) | 0 | 0 | 0 | 6 | 5 | 2 |
-| ss_150C_1v60__auto15y, round 2 | 1 | 122 | 81,262 | 6 | 26 | 24 |
-| ss_150C_1v60, round 3 (5 middles split) | 2 | 684 | 517,112 | 6 | 145 | 73 |
-| ss_150C_1v60__auto15y, round 3 | 2 | 675 | 516,922 | 6 | 153 | 80 |
-| ss_150C_1v60, round 4 (1 middle split) | 1 | 460 | 345,885 | 6 | 107 | 103 |
-| ss_150C_1v60__auto15y, round 4 | 1 | 461 | 344,335 | 6 | 103 | 102 |
-| ss_150C_1v60, round 5 (2 middles split) | 1 | 1170 | 719,295 | 6 | 197 | 194 |
-| ss_150C_1v60__auto15y, round 5 | 1 | 1153 | 711,831 | 6 | 216 | 215 |
+| dfrtp_1 at tt_025C_1v80 | 3 | 1632 | 2,318,154 | 0 | 1003 | 1064 |
+| dfrtp_1 at ss_150C_1v60, round 1 | 3 | 2230 | 3,574,694 | 0 | 1315 | 1164 |
+| dfrtp_1 at ss_150C_1v60__auto15y, round 1 | 3 | 2080 | 3,443,873 | 0 | 1313 | 793 |
+| ss_150C_1v60, round 2 (histories of both jobs) | 0 | 0 | 0 | 6 | 6 | 3 |
+| ss_150C_1v60__auto15y, round 2 | 1 | 122 | 81,262 | 6 | 45 | 41 |
+| ss_150C_1v60, round 3 (5 middles split) | 2 | 1093 | 762,798 | 6 | 376 | 255 |
+| ss_150C_1v60__auto15y, round 3 | 2 | 1078 | 759,459 | 6 | 394 | 268 |
+| ss_150C_1v60, round 4 (1 middle split) | 1 | 460 | 345,885 | 6 | 168 | 164 |
+| ss_150C_1v60__auto15y, round 4 | 1 | 461 | 344,335 | 6 | 179 | 179 |
+| ss_150C_1v60, round 5 (2 middles split) | 1 | 1170 | 719,295 | 6 | 373 | 377 |
+| ss_150C_1v60__auto15y, round 5 | 1 | 1153 | 711,831 | 6 | 401 | 407 |
 
-The transient counts equal those of the run of 5814c1c. The core-seconds run from 1% lower to 12% higher, with the constraint build running on the other cores.
-
-## Constraints
-
-The constraint tables are not characterised in CI. The tt tables alone took 17,899 transients and 5,898 core-seconds in the `make constraints` run whose record constraints/ holds (reports/constraints.md of ec4a402), about 49 minutes of two cores. The fresh job of the mission pair took 61,603 transients and 11,964 core-seconds in its first round. CI writes the committed tables into the tt library and rechecks them. The check took about 100 s of the checks item against the run of 5814c1c, and its 448 transients were all run, as a clean clone has no cache. signoff's arcs check simulated the nine constraint items of tt within the signoff item.
-
-## What changed since the run of 5814c1c
+## What changed since the run of ec4a402
 
 | Change | Effect in this run |
 |---|---|
-| constraint check at tt_025C_1v80 in `make checks` | checks 192 s against 90 s |
-| constraint groups in the tt library | arcs 54 items against 45; signoff 288 s against 334 s, within the spread of the faults item (280 s against 322 s) |
-| unit tests of the constraint search, check, flow, report and sweep | unit 267 s against 237 s |
+| the product history set (review M7): ten histories of Q low, every one at every entry of the CLK to Q rise tables, as their spread passes 0.1 ps | transients of the tt job 1632 against 1050, of the first mission round 2230 and 2080 against 1643 and 1496, of the third 1093 and 1078 against 684 and 675; sample 2952 s against 1467 s |
+| unit tests of the repairs (the short committed pulses and the history rows on ngspice, the write's tolerances in subprocesses), and the tests that run every history | unit 632 s against 267 s |
+| every entry of a pulse-width line replayed, ten histories in the constraint check's kept searches, every history in the delta check | checks 548 s against 192 s |
 
-The run of 037228f took 3976 s and was past the budget. The repairs that brought CI under it are described in the run of 5814c1c: chgtol 1e-14 for the pair, cache keys without paths, delta reference points run apart, and job parts.
+A first try at pruning the delay histories (26c0563), keeping at each arc the fewest histories that give the greatest delay and transition within 0.1 ps at the four corners and the centre of its index, cut the tt job to 726 transients and the first fresh mission round to 1308, and moved no tt entry by more than 1.15 ps (rise_transition). It stopped the mission pair after four rounds, because RESET_B to Q then needed 11 by 15 points with a middle past the delta bound. It was reverted, and the pruning stays with issue 26.
+
+## Constraints
+
+The constraint tables are not characterised in CI. The tt tables on the product history set took 50,634 transients, 21,450 core-seconds and 5,940 s on six workers in the `make constraints` run whose record constraints/ holds (reports/constraints.md of 140916c), about three hours of two cores; the tables of the first history set had taken 17,899 transients and 5,898 core-seconds. CI writes the committed tables into the tt library and rechecks them.
 
 ## Threshold shift
 
-The stress step ran each cell in one transient: 12 combinations of dfrtp_1, 6 of dlxtp_1 and 2 of inv_1. The fifteen-year solve of their 11 classes, all at once and every cycle explicit, took 284,904 steps in 10,958 phases and 43.2 s in this run. The target is under one minute.
+The stress step ran each cell in one transient: 12 combinations of dfrtp_1, 6 of dlxtp_1 and 2 of inv_1. The fifteen-year solve of their 11 classes, all at once and every cycle explicit, took 284,904 steps in 10,958 phases and 71.8 s in this run, with other work on the machine, against 43.2 s in the run of ec4a402. The target is under one minute.
 
 ## Step rule
 
@@ -56,4 +55,4 @@ The largest transient step is the smaller of the input and output slews (reports
 
 ## Projection for the six cells at the three corners
 
-At the rates of the run of 5814c1c, the mission pair of one cell costs about 2,100 core-seconds and a tt job about 400. The six cells' delay and slew tables at the three corners therefore need about 4 core-hours before any constraint, and the constraints of dfrtp_1 took about 5 core-hours at tt and in the first round of the fresh mission job alone. The full set is built by `make library` only (not built yet), and the CI sample holds dfrtp_1 alone. About 7 minutes of the 45 remain for what the sample still has to gain.
+At the rates of this run, the mission pair of one cell costs about 4,400 core-seconds and a tt job about 1,000, and the constraints of dfrtp_1 took about 6 core-hours at tt alone. The full set is built by `make library` only (not built yet), and the CI sample holds dfrtp_1 alone. Nothing of the 45 minutes remains for what the sample still has to gain until the histories are pruned (issue 26).
