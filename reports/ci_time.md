@@ -55,4 +55,4 @@ The largest transient step is the smaller of the input and output slews (reports
 
 ## Projection for the six cells at the three corners
 
-At the rates of this run, the mission pair of one cell costs about 4,400 core-seconds and a tt job about 1,000, and the constraints of dfrtp_1 took about 6 core-hours at tt alone. The full set is built by `make library` only (not built yet), and the CI sample holds dfrtp_1 alone. Nothing of the 45 minutes remains for what the sample still has to gain until the histories are pruned (issue 26).
+At the rates of this run, the mission pair of one cell costs about 4,600 core-seconds and a tt job about 1,000, and the constraints of dfrtp_1 took about 6 core-hours at tt alone. The full set is built by `make library` only (not built yet), and the CI sample holds dfrtp_1 alone. Nothing of the 45 minutes remains for what the sample still has to gain until the histories are pruned (issue 26).
