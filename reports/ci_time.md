@@ -2,7 +2,7 @@
 
 CI must end within 45 minutes on two cores, and the limit is 60. It does not meet either since the product history set of review M7: signoff/pending holds the row project:budget:ci_two_cores. The figures below come from one run of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit e136b28, on an 8-core machine held to two cores by taskset. Other work ran on cores 2 to 7 during it (a cached rerun of the tt constraint search, a sample build and signoff run, a unit-test run). The item times are those that `make test` prints (`time:` lines), and the job counts are those of the characterisation summary. The run was stopped after 4199 s, during the faults item of `signoff run`. By then every item had passed, and the signoff items before faults had passed or stood open on the other cells' liberty rows (rebuilt 3 of 3, reference 1 of 1, logic 3 of 3, arcs 54 of 54).
 
-A second run on the same tree (06c08b0, tree equal to e136b28), with nothing else on the machine, took 52 s for the environment and 636 s for the unit tests. Its sample item had not finished when this report was written.
+A second run on the same tree (06c08b0, tree equal to e136b28), held to cores 0 and 1 with nothing else on the machine for its first 30 minutes and a CI run of 48d01a7 on cores 2 to 7 after them, exited 0 after 4571 s: environment 52 s, unit 636 s, sample 2888 s, aged 11 s, checks 498 s, signoff 485 s (faults 4 of 4 in 466 s), SIGNOFF OPEN on the other cells' liberty rows only. The run of 48d01a7 on six cores (JOBS=6) exited 0 after 2545 s.
 
 ## Measured
 
