@@ -202,32 +202,21 @@ def same(left, right):
     return left.keys() == right.keys() and all(np.array_equal(left[k], right[k]) for k in left)
 
 
-def test_put_is_not_on_disk_before_commit(tmp_path):
+def test_each_run_is_on_disk_as_it_is_put(tmp_path):
     cache = Cache(tmp_path / "cache")
     cache.put("ab12", run())
-    assert files_under(tmp_path) == []
-    assert Cache(tmp_path / "cache").get("ab12") is None
-    assert same(cache.get("ab12"), run())
-
-
-def test_commit_writes_every_staged_run(tmp_path):
-    cache = Cache(tmp_path / "cache")
-    cache.put("ab12", run())
+    assert files_under(tmp_path) == [tmp_path / "cache" / "ab" / "ab12.npz"]
     cache.put("cd34", run(1e-9, 7))
-    assert cache.commit() == 2
-    assert files_under(tmp_path) == [tmp_path / "cache" / "ab" / "ab12.npz",
-                                     tmp_path / "cache" / "cd" / "cd34.npz"]
-    fresh = Cache(tmp_path / "cache")
-    assert same(fresh.get("ab12"), run())
-    assert same(fresh.get("cd34"), run(1e-9, 7))
-    assert cache.commit() == 0
+    other = Cache(tmp_path / "cache")
+    assert same(other.get("ab12"), run())
+    assert same(other.get("cd34"), run(1e-9, 7))
+    assert cache.written == 2
 
 
 def test_stored_vectors_keep_full_precision(tmp_path):
     cache = Cache(tmp_path / "cache")
     times = np.array([0.0, 1.0000000000001e-9, 1.0000000000002e-9])
     cache.put("ab12", {"time": times})
-    cache.commit()
     assert np.array_equal(Cache(tmp_path / "cache").get("ab12")["time"], times)
 
 
@@ -238,22 +227,12 @@ def test_a_get_cannot_change_the_stored_run(tmp_path):
     assert same(cache.get("ab12"), run())
 
 
-def test_failed_run_leaves_nothing_in_the_cache(tmp_path):
+def test_no_partial_file_is_left_beside_an_entry(tmp_path):
     cache = Cache(tmp_path / "cache")
     cache.put("ab12", run())
-    cache.discard()
-    assert cache.commit() == 0
-    assert files_under(tmp_path) == []
-    assert cache.get("ab12") is None
-
-
-def test_discard_keeps_earlier_commits(tmp_path):
-    cache = Cache(tmp_path / "cache")
-    cache.put("ab12", run())
-    cache.commit()
-    cache.put("cd34", run(1e-9))
-    cache.discard()
+    cache.put("ab12", run(2e-9))
     assert files_under(tmp_path) == [tmp_path / "cache" / "ab" / "ab12.npz"]
+    assert same(Cache(tmp_path / "cache").get("ab12"), run(2e-9))
 
 
 @pytest.mark.parametrize("value", [
@@ -267,7 +246,6 @@ def test_value_that_is_not_simulator_vectors_is_refused(tmp_path, value):
     cache = Cache(tmp_path / "cache")
     with pytest.raises(TypeError):
         cache.put("ab12", value)
-    assert cache.commit() == 0
     assert files_under(tmp_path) == []
 
 
@@ -280,11 +258,10 @@ def test_garbled_entry_fails_naming_the_file(tmp_path, content):
         Cache(tmp_path / "cache").get("ab12")
 
 
-def test_hits_count_staged_and_committed_runs(tmp_path):
+def test_hits_count_runs_read_back(tmp_path):
     cache = Cache(tmp_path / "cache")
     assert cache.get("ab12") is None
     cache.put("ab12", run())
     cache.get("ab12")
-    cache.commit()
     cache.get("ab12")
     assert cache.hits == 2

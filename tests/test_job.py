@@ -5,6 +5,7 @@ import pytest
 from ifaged import cells
 from ifaged.char import job as jobs
 from ifaged.char import stimulus
+from ifaged.spice.cache import Cache
 
 DESCRIPTION = cells.load("sky130_fd_sc_hd__dfrtp_1")
 VDD = 1.8
@@ -20,7 +21,7 @@ def bare_job():
     run.outputs = ["Q"]
     # a fine rule, so the step bound is easy to reach in the retry tests
     run.step_divisor = 20
-    run.cache = jobs.Cache("/nonexistent")
+    run.cache = Cache("/nonexistent")
     run.counts = {"sessions": 1, "transients": 0, "time_points": 0}
     run.start_index = {}
     run.probes = []
@@ -29,6 +30,8 @@ def bare_job():
     run.history_record = {}
     run.earlier_floating = {}
     run.known, run.measured = {}, {}
+    run.hints = {}
+    run.offsets, run.aged = {}, True
     return run
 
 
@@ -80,7 +83,7 @@ class Recorder:
     def __init__(self, run, finish_after, out_width):
         self.run, self.finish_after, self.out_width, self.calls = run, finish_after, out_width, []
 
-    def __call__(self, alters, step, stop, vectors, samples=None):
+    def __call__(self, alters, loads, step, stop, vectors, samples=None):
         self.calls.append((step, stop))
         times = np.arange(0.0, stop + step / 2, step)
         edge = stop - 1e-9 if len(self.calls) <= self.finish_after else 1e-9
@@ -137,7 +140,7 @@ class PinModel:
         self.decay = decay
         self.calls = []
 
-    def __call__(self, alters, step, stop, vectors, samples=None):
+    def __call__(self, alters, loads, step, stop, vectors, samples=None):
         rise, fall = self.capacitances[min(len(self.calls), len(self.capacitances) - 1)]
         self.calls.append((step, stop))
         text = next(a for a in alters if a.startswith(f"alter @v{self.pin.lower()}[pwl]"))
@@ -224,7 +227,7 @@ def test_capacitance_with_a_moving_output_fails():
     run = bare_job()
     run.kit_index = slews_with_middle(0.1)
 
-    def moving(alters, step, stop, vectors, samples=None):
+    def moving(alters, loads, step, stop, vectors, samples=None):
         times = np.linspace(0, stop, 1001)
         return {"time": times, "v(q)": ramp_wave(times, stop / 2, 1e-10, True),
                 "i(vd)": np.zeros_like(times)}
@@ -240,7 +243,7 @@ class StepBound:
     def __init__(self, multiple):
         self.multiple, self.calls = multiple, []
 
-    def __call__(self, alters, step, stop, vectors, samples=None):
+    def __call__(self, alters, loads, step, stop, vectors, samples=None):
         self.calls.append(step)
         times = np.arange(0.0, stop + step / 2, step)
         width = self.multiple * step / 0.6
@@ -287,7 +290,7 @@ class FakeSession:
 def cached_job(cache_dir, output_threshold=50.0):
     run = bare_job()
     run.thresholds = dict(run.thresholds, output=output_threshold)
-    run.cache = jobs.Cache(cache_dir)
+    run.cache = Cache(cache_dir)
     run.key = "deck"
     run.session = FakeSession()
     return run
@@ -299,7 +302,6 @@ HINT = {"tail": 4e-9, "transition": 1e-10}
 def test_a_changed_threshold_is_measured_again_on_a_hit(tmp_path):
     first = cached_job(tmp_path)
     before = first.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
-    first.cache.commit()
 
     again = cached_job(tmp_path, output_threshold=30.0)
     hit = again.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
@@ -314,7 +316,6 @@ def test_a_changed_threshold_is_measured_again_on_a_hit(tmp_path):
 def test_a_replaced_measurement_is_used_on_a_hit(tmp_path, monkeypatch):
     first = cached_job(tmp_path)
     first.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
-    first.cache.commit()
 
     real = jobs.measure.edge
     monkeypatch.setattr(jobs.measure, "edge", lambda *a, **k: (real(*a, **k)[0] + 1e-11,
@@ -330,7 +331,6 @@ def test_a_replaced_measurement_is_used_on_a_hit(tmp_path, monkeypatch):
 def test_a_hit_is_judged_again(tmp_path):
     first = cached_job(tmp_path)
     first.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
-    first.cache.commit()
 
     # the stored output now sits at 5% of the supply before the edge
     for path in tmp_path.rglob("*.npz"):
@@ -353,7 +353,7 @@ class SlowState:
     def __init__(self, unsettled_runs, offset=0.5):
         self.unsettled_runs, self.offset, self.calls = unsettled_runs, offset, []
 
-    def __call__(self, alters, step, stop, vectors, samples=None):
+    def __call__(self, alters, loads, step, stop, vectors, samples=None):
         self.calls.append(stop)
         times = np.arange(0.0, stop + step / 2, step)
         wave = ramp_wave(times, stop - 3.5e-9, 1e-10, True)
@@ -474,7 +474,7 @@ class MovingNet:
     def __init__(self, unsettled_runs):
         self.unsettled_runs, self.calls = unsettled_runs, []
 
-    def __call__(self, alters, step, stop, vectors, samples=None):
+    def __call__(self, alters, loads, step, stop, vectors, samples=None):
         nets, marks = samples
         self.calls.append(marks[-1])
         times = np.arange(0.0, stop + step / 2, step)
@@ -697,7 +697,7 @@ class Collapsing:
     def __init__(self, failures, message="doAnalyses: TRAN:  Timestep too small; time = 6e-09"):
         self.failures, self.message, self.steps = failures, message, []
 
-    def __call__(self, alters, step, stop, vectors, samples=None):
+    def __call__(self, alters, loads, step, stop, vectors, samples=None):
         self.steps.append(step)
         if len(self.steps) <= self.failures:
             raise jobs.SpiceError(f"'tran': {self.message}")
@@ -737,7 +737,6 @@ def test_time_points_count_the_simulated_steps_and_not_the_hits(tmp_path):
     # by hand: the fake session steps at the largest step from 0 to the stop of each run
     assert first.counts["time_points"] == sum(
         len(np.arange(0.0, s + m / 2, m)) for s, m in first.session.runs)
-    first.cache.commit()
     again = cached_job(tmp_path)
     again.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
     assert again.counts["time_points"] == 0 and again.cache.hits >= 1
@@ -841,7 +840,6 @@ def test_the_deck_loads_at_the_first_transient_and_once(tmp_path):
     first.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
     first.arc_point(rising_plan(), 2e-10, 1e-15, dict(HINT))
     assert first.session.loads == 1 and first.counts["sessions"] == 2
-    first.cache.commit()
     # every run a hit: no deck is loaded
     again = cached_job(tmp_path)
     again.deck, again.options, again.loaded = "deck", [], False

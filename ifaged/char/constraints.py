@@ -7,7 +7,7 @@ import numpy as np
 
 from ifaged import cells
 from ifaged.char import grid, stimulus
-from ifaged.char import job as jobs
+from ifaged.char import bench
 from ifaged.liberty.table import interpolate
 from ifaged.spice import measure
 from ifaged.spice.ngspice import SpiceError
@@ -277,18 +277,18 @@ class Searcher:
         time the output delay counts from, the last input edge's end, and the window's opening
         with the set-up step before it"""
         job = self.job
-        steps = jobs.compress(search.steps)
+        steps = bench.compress(search.steps)
         states = stimulus.FlipFlop(job.description).states(steps)
         moves = [n for n in range(1, len(steps)) if states[n] != states[n - 1]][-1:]
         gap = settle * job.hold_factor
         gaps = {n: gap for n in moves + [len(steps) - 1]}
-        times = job.starts(len(steps), gaps, settle=jobs.SETTLE * job.hold_factor)
+        times = job.starts(len(steps), gaps, settle=bench.SETTLE * job.hold_factor)
         opening = times[-1] + gap
         changes = {pin: [] for pin in job.inputs}
         for number in range(1, len(steps)):
             for pin in job.inputs:
                 if steps[number][pin] != steps[number - 1][pin]:
-                    changes[pin].append((times[number], steps[number][pin], jobs.FAST_RAMP))
+                    changes[pin].append((times[number], steps[number][pin], bench.FAST_RAMP))
         related, constrained = self.ramps(x, y)
         middle = opening + WINDOW + related + constrained
         if self.kind == "pulse":
@@ -330,18 +330,18 @@ class Searcher:
     def run(self, search, x, y, value, settle, tail):
         job = self.job
         first, changes, origin, final, opening, gap = self.timeline(search, x, y, value, settle)
-        alters = [self.pwl(pin, first[pin], changes[pin]) for pin in job.inputs]
-        alters.append(f"alter cload_{search.output.lower()} = {job.constraint_load:.6e}")
+        sources = [self.pwl(pin, first[pin], changes[pin]) for pin in job.inputs]
+        loads = {name: job.constraint_load for name in job.outputs}
         step = (x if self.kind == "pulse" else min(x, y)) * NS / job.step_divisor
         marks = [opening - gap / 2, opening - gap / 4, opening]
         output = f"v({search.output.lower()})"
-        for collapse in range(jobs.STEP_COLLAPSES + 1):
+        for collapse in range(bench.STEP_COLLAPSES + 1):
             try:
-                data = job.simulate(alters, step, final + tail, [output], (job.probes, marks))
+                data = job.simulate(sources, loads, step, final + tail, [output], (job.probes, marks))
                 break
             except SpiceError as error:
                 if "timestep too small" not in str(error).lower() \
-                        or collapse == jobs.STEP_COLLAPSES:
+                        or collapse == bench.STEP_COLLAPSES:
                     raise ConstraintError(f"{self.where(search, x, y)} at {value / PS:.2f} "
                                           f"ps: {error}") from None
                 step /= 2
@@ -358,16 +358,16 @@ class Searcher:
             return self.references[key]
         job = self.job
         far = self.limits(x, y)[2]
-        settle = jobs.SETTLE
+        settle = bench.SETTLE
         tail = 1e-9 if search.expect == "edge" else QUIET_TAIL
         before_level = (1 - search.target) if search.expect == "edge" else search.target
         found = None
-        for _ in range(jobs.SETUP_DOUBLINGS + jobs.TAIL_DOUBLINGS + 1):
+        for _ in range(bench.SETUP_DOUBLINGS + bench.TAIL_DOUBLINGS + 1):
             data, output, origin, opening, marks = self.run(search, x, y, far, settle, tail)
             self.count(search, "references")
             times, wave = data["time"], data[output]
             before = float(np.interp(opening, times, wave))
-            if abs(before - before_level * job.vdd) > jobs.LEVEL_SHARE * job.vdd:
+            if abs(before - before_level * job.vdd) > bench.LEVEL_SHARE * job.vdd:
                 settle *= 2
                 continue
             if search.expect == "quiet":
@@ -563,7 +563,7 @@ def kit_index(job, arc):
 def arc_tables(job, arc, seeds=None, known=None):
     """the constraint tables of one arc on an index refined to SPLIT at every middle"""
     names, kit_1, kit_2 = kit_index(job, arc)
-    key = jobs.arc_key(arc)
+    key = bench.arc_key(arc)
     start = job.start_index.get(key)
     index_1, index_2 = (start[0], start[1]) if start else (kit_1, kit_2)
     searcher = Searcher(job, arc, seeds, known)
@@ -729,4 +729,4 @@ def floating_nets(searcher, members, corners, vdd):
                 raise ConstraintError(f"{search.label()} at {x:g} ns, {y:g} ns: the far trial "
                                       f"read no net levels")
             levels.setdefault(search.history, []).append(reference["levels"])
-    return jobs.floating_levels(levels, vdd)
+    return bench.floating_levels(levels, vdd)

@@ -1,44 +1,27 @@
 import json
-import os
-import re
 import resource
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from ifaged import cells
 from ifaged.char import constraints, grid, stimulus
-from ifaged.liberty import header as kit
+from ifaged.char.bench import (CHGTOL, FAST_RAMP, LEVEL_SHARE, NS, PF, PROGRESS_EVERY,  # noqa: F401
+                               RELTOL, SETTLE, SETTLE_DELAY, SETTLE_DOUBLINGS, SETUP_DOUBLINGS,
+                               STEP_COLLAPSES, STEP_DIVISOR, TAIL_DOUBLINGS, TRTOL, Bench,
+                               JobError, arc_key, compress, floating_levels, internal_nets,
+                               residual, subckt_ports, thresholds)
 from ifaged.spice import deck as decks
 from ifaged.spice import measure
-from ifaged.spice.cache import Cache, deck_key, point_key
+from ifaged.spice.cache import deck_key
 from ifaged.spice.ngspice import Session, SpiceError
 
-NS = 1e-9
-PF = 1e-12
-
-# preamble steps: least settle time each and the full ramp of their edges
-SETTLE = 0.6e-9
-FAST_RAMP = 20e-12
-# output level before the measured edge, as a share of the supply
-LEVEL_SHARE = 0.02
-# every net that the measured edge swings must start settled to this much delay at the
-# output's own 20% to 80% rate: a twentieth of the least delta bound (1 ps), so a fresh and an
-# aged run together stay within a tenth of it
-SETTLE_DELAY = 0.05e-12
 # histories of the stored state: all run at every entry where their spread at the index
 # corners passes this share of the least delta bound
 HISTORY_SHARE = 0.1
 DELTA_LEAST = 1e-12
-# largest step: the smaller slew over this divisor, and the simulator's relative tolerance,
-# truncation error factor and least charge tolerance, their own for the fresh and aged jobs of
-# a shared index and their direct delta runs (reports/step_study.md)
-STEP_DIVISOR = 1
-RELTOL = decks.RELTOL
-TRTOL = decks.TRTOL
-CHGTOL = decks.CHGTOL
+# the simulator's relative tolerance, truncation error factor and least charge tolerance of
+# a mission pair and its direct delta runs (reports/step_study.md)
 DELTA_RELTOL = 1e-4
 DELTA_TRTOL = 0.15
 DELTA_CHGTOL = 1e-14
@@ -50,210 +33,39 @@ CAPACITANCE_SETTLE = 0.6e-9
 CAPACITANCE_TAIL_SHARE = 0.01
 CAPACITANCE_STEP_DIVISOR = 20
 # bounded retries, by count
-TAIL_DOUBLINGS = 5
 STEP_REFINEMENTS = 3
-SETUP_DOUBLINGS = 4
-SETTLE_DOUBLINGS = 4
-# a transient whose step collapses runs again with half the largest step, this many times
-STEP_COLLAPSES = 2
 CAPACITANCE_DOUBLINGS = 3
-# progress lines on stderr, every so many points
-PROGRESS_EVERY = 10
 # modules whose bytes make the digest of the constraint search code, from the package folder
 PACKAGE = Path(__file__).resolve().parent.parent
-SEARCH_CODE = ("char/constraints.py", "char/stimulus.py", "char/job.py", "char/grid.py",
-               "spice/deck.py", "spice/measure.py", "cells.py", "liberty/table.py")
-
-
-class JobError(RuntimeError):
-    pass
+SEARCH_CODE = ("char/constraints.py", "char/bench.py", "char/stimulus.py", "char/job.py",
+               "char/grid.py", "spice/deck.py", "spice/measure.py", "cells.py",
+               "liberty/table.py")
 
 
 class CurrentUnsettled(JobError):
     pass
 
 
-def internal_nets(netlist, cell):
-    """nets of the cell's subcircuit that are not its ports"""
-    text = Path(netlist).read_text()
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$(.*?)^\.ends",
-                      text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise JobError(f"{netlist}: no .subckt {cell} with its .ends")
-    ports = {port.lower() for port in match.group(1).split()}
-    nets = set()
-    for line in match.group(2).splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith(("*", "+")):
-            continue
-        terminals = {"x": 4, "m": 4, "v": 2, "r": 2, "c": 2}.get(fields[0][0].lower())
-        if terminals is None:
-            raise JobError(f"{netlist}: unexpected element '{fields[0]}' in {cell}")
-        nets.update(name.lower() for name in fields[1:1 + terminals])
-    return sorted(nets - ports - {"0"})
-
-
-def residual(levels, vdd):
-    """what a net may still move before the edge: the lesser of its distance from the nearer
-    rail and the geometric extrapolation of its last two moves (levels at -g/2, -g/4, 0)"""
-    early, middle, start = levels[:3]
-    rail = min(abs(start), abs(start - vdd))
-    first, second = middle - early, start - middle
-    if first != 0.0 and 0.0 <= second / first < 1.0:
-        ratio = second / first
-        moving = abs(second) * ratio / (1.0 - ratio)
-    else:
-        moving = abs(first) + abs(second) if second != 0.0 else 0.0
-    return min(rail, moving)
-
-
-def subckt_ports(netlist, cell):
-    text = Path(netlist).read_text()
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text,
-                      re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise JobError(f"{netlist}: no .subckt {cell}")
-    return match.group(1).split()
-
-
-class Job:
+class Job(Bench):
     def __init__(self, cell, corner, netlist, run_dir, cache_dir, start_index=None,
                  histories=None, reltol=RELTOL, known=None, trtol=TRTOL, chgtol=CHGTOL,
                  seeds=None, known_searches=None):
-        self.started = time.time()
+        super().__init__(cell, corner, netlist, run_dir, cache_dir, reltol, trtol, chgtol)
         # refinement starts from these index values per arc where given, else the kit's
         self.start_index = start_index or {}
-        self.description = cells.load(cell)
-        self.cell = self.description["cell"]
-        self.corner = corner
-        self.netlist = Path(netlist).resolve()
-        if not self.netlist.is_file():
-            raise JobError(f"netlist missing: {self.netlist}")
-        self.kit_path = kit.kit_lib_path(corner["kit_lib"])
-        self.header = kit.read_header(self.kit_path)
-        self.indices = kit.read_cell_indices(self.kit_path, self.cell)
-        self.vdd = float(corner["voltage"])
-        self.thresholds = thresholds(self.header)
-        self.derate = float(self.header.slew_derate_from_library)
-        self.run_dir = Path(run_dir)
-        self.cache = Cache(cache_dir)
-        self.counts = {"sessions": 0, "transients": 0, "time_points": 0, "setup_reruns": 0,
-                       "settle_reruns": 0, "tail_reruns": 0, "step_reruns": 0}
-        self.inputs = sorted(n for n, p in self.description["pins"].items()
-                             if p["direction"] == "input")
-        self.outputs = sorted(n for n, p in self.description["pins"].items()
-                              if p["direction"] == "output")
-        self.session = None
-        self.step_divisor = STEP_DIVISOR
-        self.probes = []
         # histories forced per arc and group, as the shared runner agrees them
         self.forced_histories = histories or {}
-        self.reltol = reltol
-        self.trtol = trtol
-        self.chgtol = chgtol
         # points measured by an earlier round of the same command, by plan, slew and load
         self.known = known or {}
         self.measured = {}
         self.history_record = {}
-        # study settings: simulator options after the load and a factor on every set-up step
-        self.options = []
-        self.hold_factor = 1.0
         # constraint searches: fresh values seeding an aged job, values of an earlier round
         self.seeds = seeds or {}
         self.known_searches = known_searches or {}
         # floating nets recorded by an earlier round, per arc and group
         self.earlier_floating = {}
-
-    # deck and session
-    def deck_text(self):
-        ports = subckt_ports(self.netlist, self.cell)
-        pins = set(self.description["pins"]) | set(self.description["pg_pins"])
-        if set(ports) != pins:
-            raise JobError(f"{self.netlist}: ports {ports} differ from the description's pins")
-        sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.inputs)
-        loads = "\n".join(f"cload_{pin.lower()} {pin.lower()} 0 1f" for pin in self.outputs)
-        return decks.render(
-            "cell.sp", title=f"{self.cell} at {self.corner['name']}",
-            models=decks.model_lines(self.corner["process"]),
-            temperature=self.corner["temperature"], vdd=self.vdd,
-            netlist=self.netlist, ports=" ".join(p.lower() for p in ports), cell=self.cell,
-            sources=sources, loads=loads, reltol=decks.tolerance(self.reltol),
-            trtol=f"{self.trtol:g}", chgtol=f"{self.chgtol:g}")
-
-    def open(self):
-        self.run_dir.mkdir(parents=True, exist_ok=True)
-        os.chdir(self.run_dir)
-        spiceinit = decks.spiceinit_text()
-        (self.run_dir / ".spiceinit").write_text(spiceinit)
-        self.deck = self.deck_text()
-        (self.run_dir / "cell.sp").write_text(self.deck)
-        self.session = Session()
-        self.loaded = False
-        self.key = deck_key(self.deck + "".join(f"\n{o}" for o in self.options), spiceinit,
-                            self.session.version)
-        self.probes = internal_nets(self.netlist, self.cell)
-
-    def load(self):
-        """the deck is loaded at the first transient, so a part whose points are all known
-        from an earlier round loads none"""
-        if getattr(self, "loaded", True):
-            return
-        self.session.load(self.deck)
-        for option in self.options:
-            self.session.checked(option)
-        self.counts["sessions"] += 1
-        self.loaded = True
-
-    # waveforms
-    @staticmethod
-    def starts(count, gaps=None, settle=SETTLE):
-        """start time of each step; gaps holds the time after a step where it is not settle"""
-        gaps = gaps or {}
-        times = [0.0]
-        for number in range(1, count):
-            times.append(times[-1] + gaps.get(number - 1, settle))
-        return times
-
-    def pwl(self, steps, pin, ramps, times):
-        level = steps[0][pin]
-        points = [(0.0, level)]
-        for number, step in enumerate(steps[1:], start=1):
-            if step[pin] == level:
-                continue
-            start = times[number]
-            ramp = ramps.get(number, FAST_RAMP)
-            points += [(start, level), (start + ramp, step[pin])]
-            level = step[pin]
-        text = " ".join(f"{t:.9e} {v * self.vdd:.6g}" for t, v in points)
-        return f"alter @v{pin.lower()}[pwl] = [ {text} 1 {level * self.vdd:.6g} ]"
-
-    def full_ramp(self, slew):
-        lower = self.thresholds["slew_lower"] / 100.0
-        upper = self.thresholds["slew_upper"] / 100.0
-        return slew * self.derate / (upper - lower)
-
-    def simulate(self, alters, step, stop, vectors, samples=None):
-        """vectors of one transient, from the cache when ngspice has run it before; samples
-        names nets read only at given times and kept as 'level:NET'"""
-        command = f"tran {step / 10:.6g} {stop:.6g} 0 {step:.6g}"
-        nets, times = samples or ([], [])
-        sampled = [f"level:{net} " + " ".join(f"{t:.9e}" for t in times) for net in nets]
-        key = point_key(self.key, alters + [command] + sorted(vectors) + sampled)
-        data = self.cache.get(key)
-        if data is not None:
-            return data
-        self.load()
-        for alter in alters:
-            self.session.checked(alter)
-        self.counts["transients"] += 1
-        data = self.session.transient(step / 10, stop, step,
-                                      list(vectors) + [f"v(xdut.{net})" for net in nets])
-        self.counts["time_points"] += len(data["time"])
-        for net in nets:
-            wave = data.pop(f"v(xdut.{net})")
-            data[f"level:{net}"] = np.append(np.interp(times, data["time"], wave), wave[-1])
-        self.cache.put(key, data)
-        return data
+        # expected transition, tail and set-up steps per arc, carried from point to point
+        self.hints = {}
 
     # one arc point
     def arc_point(self, plan, slew, load, expected):
@@ -282,10 +94,11 @@ class Job:
             gap = edge_start - times[edge_step - 1]
             marks = [edge_start - gap / 2, edge_start - gap / 4, edge_start]
             input_middle = edge_start + full * (share if plan.rising_input else 1.0 - share)
-            alters = [self.pwl(steps, pin, {edge_step: full}, times) for pin in self.inputs]
-            alters.append(f"alter cload_{plan.output.lower()} = {load:.6e}")
+            sources = [self.pwl(steps, pin, {edge_step: full}, times) for pin in self.inputs]
+            loads = {name: load if name == plan.output else self.constraint_load
+                     for name in self.outputs}
             try:
-                data = self.simulate(alters, step, edge_start + full + tail, [output],
+                data = self.simulate(sources, loads, step, edge_start + full + tail, [output],
                                      (self.probes, marks))
             except SpiceError as error:
                 if "timestep too small" not in str(error).lower():
@@ -342,39 +155,6 @@ class Job:
             return {"delay": middle - input_middle, "transition": transition, "settle": settle,
                     "levels": {name.removeprefix("level:"): float(value[2])
                                for name, value in data.items() if name.startswith("level:")}}
-
-    def count(self, name):
-        self.counts[name] = self.counts.get(name, 0) + 1
-
-    def settle_limit(self, transition):
-        """the level a net may still move for SETTLE_DELAY of delay at the output's rate"""
-        swing = (self.thresholds["slew_upper"] - self.thresholds["slew_lower"]) / 100.0
-        return SETTLE_DELAY * swing * self.vdd / (transition * self.derate)
-
-    def unsettled(self, data, output, marks, transition):
-        """nets that the edge swings and that may still move by more than the limit before it,
-        as (net, residual, limit), the output first"""
-        limit = self.settle_limit(transition)
-        levels = {output: np.append(np.interp(marks, data["time"], data[output]),
-                                    data[output][-1])}
-        for name, value in data.items():
-            if name.startswith("level:"):
-                levels[name.removeprefix("level:")] = value
-        found = []
-        for net, value in levels.items():
-            start, end = float(value[2]), float(value[-1])
-            near_rail = min(abs(start), abs(start - self.vdd)) <= LEVEL_SHARE * self.vdd
-            if not near_rail or abs(end - start) < 0.5 * self.vdd:
-                continue
-            left = residual(value, self.vdd)
-            if left > limit:
-                found.append((net, left, limit))
-        return found
-
-    def out_thresholds(self):
-        return {"output": self.thresholds["output"],
-                "slew_lower": self.thresholds["slew_lower"],
-                "slew_upper": self.thresholds["slew_upper"]}
 
     def level_error(self, times, wave, edge_start, plan):
         level = float(wave[max(0, times.searchsorted(edge_start) - 1)])
@@ -473,12 +253,14 @@ class Job:
         return {plan.label() for plan in plans if plan.history in record[plan.group()]["runs"]}
 
     # tables
-    def evaluator(self, arc, every_history=False):
-        """delay and transition of both senses at one index point, in library units"""
+    def evaluator(self, arc, every_history=False, chosen=None):
+        """delay and transition of both senses at one index point, in library units; chosen
+        names the plans to run where the caller has agreed them"""
         plans = stimulus.plans_for(self.description, arc)
-        hints = {}
-        if not every_history:
+        hints = self.hints.setdefault(arc_key(arc), {})
+        if chosen is None and not every_history:
             chosen = self.choose_histories(arc, plans, hints)
+        if chosen is not None:
             plans = [plan for plan in plans if plan.label() in chosen]
         senses = {}
         for plan in plans:
@@ -495,17 +277,20 @@ class Job:
 
         return evaluate
 
-    def arc_tables(self, arc):
-        index = self.start_index.get(arc_key(arc)) or self.kit_index(arc)
-        label = f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
-        refined = grid.refine(index[0], index[1], self.evaluator(arc),
-                              progress=lambda done, total: self.progress(label, done, total))
+    def arc_entry(self, arc, refined):
         return {"pin": arc["pin"], "related_pin": arc["related_pin"],
                 "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
                 "index_1": refined.index_1, "index_2": refined.index_2,
                 "tables": refined.tables, "middles": refined.middles,
                 "refinement": refined.summary,
                 "histories": self.history_record.get(arc_key(arc), {})}
+
+    def arc_tables(self, arc):
+        index = self.start_index.get(arc_key(arc)) or self.kit_index(arc)
+        label = f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
+        refined = grid.refine(index[0], index[1], self.evaluator(arc),
+                              progress=lambda done, total: self.progress(label, done, total))
+        return self.arc_entry(arc, refined)
 
     def tables_of(self, arc):
         if arc["timing_type"] not in constraints.KINDS:
@@ -517,39 +302,6 @@ class Job:
         found["search"]["core_seconds"] = round(after.ru_utime + after.ru_stime
                                                 - before.ru_utime - before.ru_stime, 2)
         return found
-
-    @property
-    def degrade(self):
-        """the kit's pushout of a constraint trial, percent of the undisturbed delay"""
-        if not hasattr(self, "_degrade"):
-            self._degrade = kit.read_violation_delay_degrade_pct(self.kit_path, self.cell)
-        return self._degrade
-
-    @property
-    def constraint_load(self):
-        """constraint trials drive the least load of the kit's index of the cell's first
-        delay arc"""
-        arcs = [arc for arc in self.description.get("arc", [])
-                if arc["timing_type"] not in constraints.KINDS]
-        if not arcs:
-            raise JobError(f"{self.cell}: no delay arc gives a load for constraint trials")
-        return min(self.kit_index(arcs[0])[1]) * PF
-
-    def kit_index(self, arc):
-        for entry in self.indices:
-            if (entry["pin"], entry["related_pin"], entry["timing_type"]) == \
-                    (arc["pin"], arc["related_pin"], arc["timing_type"]):
-                for table in ("cell_rise", "cell_fall"):
-                    if table in entry["tables"]:
-                        found = entry["tables"][table]
-                        return list(found["index_1"]), list(found["index_2"])
-        raise JobError(f"{self.kit_path.name} has no {arc['related_pin']} to {arc['pin']} "
-                       f"{arc['timing_type']} table for {self.cell}")
-
-    def progress(self, what, done, total):
-        if done % PROGRESS_EVERY == 0 or done == total:
-            print(f"{self.corner['name']} {self.cell} {what}: {done} of {total} points, "
-                  f"{self.counts['transients']} transients", file=sys.stderr, flush=True)
 
     # pin capacitance
     def capacitance(self, pin):
@@ -576,15 +328,14 @@ class Job:
             last = len(steps) - 1
             times = self.starts(len(steps), {last - 1: window})
             ramps = {last - 1: full, last: full}
-            alters = [self.pwl(steps, name, ramps, times) for name in self.inputs]
-            for output in self.outputs:
-                alters.append(f"alter cload_{output.lower()} = 1e-15")
+            sources = [self.pwl(steps, name, ramps, times) for name in self.inputs]
+            loads = {output: 1e-15 for output in self.outputs}
             current = f"i(v{pin.lower()})"
             vectors = [current] + [f"v({o.lower()})" for o in self.outputs]
             first, second = times[last - 1], times[last]
             # the run goes a little past the second window, so its end is inside the data
-            data = self.simulate(alters, full / CAPACITANCE_STEP_DIVISOR, second + 1.1 * window,
-                                 vectors)
+            data = self.simulate(sources, loads, full / CAPACITANCE_STEP_DIVISOR,
+                                 second + 1.1 * window, vectors)
             for output in self.outputs:
                 wave = data[f"v({output.lower()})"]
                 level = flop.output_level(output, state) * self.vdd
@@ -614,21 +365,17 @@ class Job:
     def run(self, part=None):
         """the tables of every arc and the pin capacitances, or of one part: the arcs of the
         given numbers, and the pins where asked"""
-        every = self.description.get("arc", [])
-        numbers = range(len(every)) if part is None else part["arcs"]
-        if any(not 0 <= number < len(every) for number in numbers):
-            raise JobError(f"{self.cell}: the part asks for arcs {list(numbers)}, the cell has "
-                           f"{len(every)}")
+        numbers, pins = part_arcs(self.description, part)
         self.open()
-        try:
-            arcs = [self.tables_of(every[number]) for number in numbers]
-            pins = {pin: self.capacitance(pin) for pin in self.inputs} \
-                if part is None or part["pins"] else {}
-        except Exception:
-            self.cache.discard()
-            raise
-        usage = resource.getrusage(resource.RUSAGE_SELF)
-        result = {
+        arcs = [self.tables_of(self.description["arc"][number]) for number in numbers]
+        return self.result(arcs, {pin: self.capacitance(pin) for pin in self.inputs}
+                           if pins else {})
+
+    def result(self, arcs, pins, core_seconds=None):
+        if core_seconds is None:
+            usage = resource.getrusage(resource.RUSAGE_SELF)
+            core_seconds = usage.ru_utime + usage.ru_stime
+        return {
             "started_at": round(self.started, 3),
             "cell": self.cell, "corner": self.corner["name"], "reltol": self.reltol,
             "trtol": self.trtol, "chgtol": self.chgtol,
@@ -639,15 +386,21 @@ class Job:
                         values.get("settle", SETTLE)]
                        for (label, slew, load), values in sorted(self.measured.items())],
             "summary": dict(self.counts, cache_hits=self.cache.hits,
-                            core_seconds=round(usage.ru_utime + usage.ru_stime, 2),
+                            core_seconds=round(core_seconds, 2),
                             wall_seconds=round(time.time() - self.started, 2)),
         }
-        self.cache.commit()
-        return result
 
 
-def arc_key(arc):
-    return f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
+def part_arcs(description, part):
+    """the arc numbers of a part and whether it takes the pin capacitances"""
+    every = description.get("arc", [])
+    if part is None:
+        return list(range(len(every))), True
+    numbers = part["arcs"]
+    if any(not 0 <= number < len(every) for number in numbers):
+        raise JobError(f"{description['cell']}: the part asks for arcs {list(numbers)}, the "
+                       f"cell has {len(every)}")
+    return list(numbers), bool(part["pins"])
 
 
 def nearest(known, load):
@@ -666,33 +419,6 @@ def settle_for(known, load):
     return max(below) if below else SETTLE
 
 
-def compress(steps):
-    out = [steps[0]]
-    for step in steps[1:]:
-        if step != out[-1]:
-            out.append(step)
-    return out
-
-
-def thresholds(header):
-    values = {name: float(getattr(header, name)) for name in (
-        "input_threshold_pct_rise", "input_threshold_pct_fall",
-        "output_threshold_pct_rise", "output_threshold_pct_fall",
-        "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-        "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")}
-    for sense in ("rise", "fall"):
-        if values[f"input_threshold_pct_{sense}"] != values["input_threshold_pct_rise"] or \
-                values[f"output_threshold_pct_{sense}"] != values["output_threshold_pct_rise"]:
-            raise JobError("rise and fall thresholds differ; not supported")
-    if values["slew_lower_threshold_pct_rise"] != values["slew_lower_threshold_pct_fall"] or \
-            values["slew_upper_threshold_pct_rise"] != values["slew_upper_threshold_pct_fall"]:
-        raise JobError("rise and fall slew thresholds differ; not supported")
-    return {"input": values["input_threshold_pct_rise"],
-            "output": values["output_threshold_pct_rise"],
-            "slew_lower": values["slew_lower_threshold_pct_rise"],
-            "slew_upper": values["slew_upper_threshold_pct_rise"]}
-
-
 def read_points(path):
     """the measured points of an earlier result, as point() keeps them"""
     try:
@@ -702,39 +428,6 @@ def read_points(path):
                 for label, slew, load, delay, transition, settle in data["points"]}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise JobError(f"{path}: no readable points of an earlier round ({error})") from None
-
-
-def floating_levels(levels, vdd):
-    """nets whose level before the measured edge differs between histories by more than the
-    set-up share of the supply at one index corner, per net and history with the least and
-    greatest level over the corners in volts. levels holds per history a dict of net levels
-    for each corner. A driven net settles to one level under the same inputs, so these are
-    held by charge alone"""
-    nets = {}
-    for history, by_corner in levels.items():
-        for number, found in enumerate(by_corner):
-            if not found:
-                raise JobError(f"history {history}: no net levels at corner {number}")
-            for net, level in found.items():
-                nets.setdefault(net, {}).setdefault(history, {})[number] = level
-    corners = {len(by_corner) for by_corner in levels.values()}
-    if len(corners) != 1:
-        raise JobError("histories measured at differing numbers of corners")
-    count = corners.pop()
-    floating = {}
-    for net, by_history in sorted(nets.items()):
-        if len(by_history) < 2:
-            continue
-        if any(len(values) != count for values in by_history.values()):
-            raise JobError(f"{net}: levels missing at a corner")
-        spread = max(max(values[n] for values in by_history.values())
-                     - min(values[n] for values in by_history.values())
-                     for n in range(count))
-        if spread > LEVEL_SHARE * vdd:
-            floating[net] = {history: [round(min(values.values()), 4),
-                                       round(max(values.values()), 4)]
-                             for history, values in sorted(by_history.items())}
-    return floating
 
 
 def earlier_floating(path):

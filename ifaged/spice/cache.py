@@ -47,23 +47,21 @@ def _vectors(value):
 
 
 class Cache:
-    """vectors that ngspice produced, staged until the job ends cleanly
+    """vectors that ngspice produced, each written as its run ends, so that a stopped or
+    failed part resumes from its last run
 
     Only simulator output is kept, so every measurement and check runs again on a hit.
     """
 
     def __init__(self, root):
         self.root = Path(root)
-        self.staged = {}
         self.hits = 0
+        self.written = 0
 
     def _path(self, key):
         return self.root / key[:2] / f"{key}.npz"
 
     def get(self, key):
-        if key in self.staged:
-            self.hits += 1
-            return {name: vector.copy() for name, vector in self.staged[key].items()}
         path = self._path(key)
         if not path.is_file():
             return None
@@ -77,18 +75,11 @@ class Cache:
         return value
 
     def put(self, key, value):
-        self.staged[key] = _vectors(value)
-
-    def commit(self):
-        for key, value in self.staged.items():
-            path = self._path(key)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            temporary = path.with_name(f"{key}.{os.getpid()}.tmp.npz")
-            np.savez_compressed(temporary, **value)
-            os.replace(temporary, path)
-        count = len(self.staged)
-        self.staged = {}
-        return count
-
-    def discard(self):
-        self.staged = {}
+        value = _vectors(value)
+        path = self._path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        # written aside and renamed, so a reader or a killed writer never sees half a file
+        temporary = path.with_name(f"{key}.{os.getpid()}.tmp.npz")
+        np.savez_compressed(temporary, **value)
+        os.replace(temporary, path)
+        self.written += 1

@@ -310,7 +310,6 @@ def arc_worker(cell, corner, netlist, run_dir, cache_dir, arc, record, items, to
     except Exception:
         job.cache.discard()
         raise
-    job.cache.commit()
     return {"items": found, "counts": counts}
 
 

@@ -118,7 +118,6 @@ def direct_worker(cell, corner, netlist, run_dir, cache_dir, where):
         evaluate = job.evaluator(arc, every_history=True)
         found[key] = [[x, y, {name: value for name, value in evaluate(x, y).items()
                               if name in DELAY_TABLES}] for x, y in where[key]]
-    job.cache.commit()
     return found, job.counts["transients"]
 
 
