@@ -51,6 +51,9 @@ def _netlists(args):
 
 
 def _job(payload):
+    if "aged" in payload:
+        from ifaged.char import pair
+        return pair.main_worker(**payload)
     from ifaged.char import job
     return job.main_worker(**payload)
 
@@ -58,19 +61,16 @@ def _job(payload):
 OUTPUTS = {"delays": "tables", "constraints": "constraints"}
 
 
-def _payload(cell, corner, start_index=None, histories=None, reltol=None, known=None,
-             trtol=None, chgtol=None, kind="delays"):
+def _payload(cell, corner, kind="delays", aged=None, **tolerances):
+    """one job: a corner alone, or a fresh corner with its aged partner on the aged netlist"""
+    netlist = (aged or corner)["name"]
     return {"cell": cell, "corner": corner,
-            "netlist": str((BUILD / "netlists" / corner["name"] / f"{cell}.sp").resolve()),
+            **({"aged": aged} if aged is not None else {}),
+            "netlist": str((BUILD / "netlists" / netlist / f"{cell}.sp").resolve()),
             "run_dir": str((BUILD / "runs" / corner["name"] / cell).resolve()),
             "cache_dir": str((BUILD / "cache").resolve()),
             "out_path": str((BUILD / OUTPUTS[kind] / corner["name"] / f"{cell}.json").resolve()),
-            "kind": kind,
-            "start_index": start_index, "histories": histories,
-            **({"reltol": reltol} if reltol is not None else {}),
-            **({"trtol": trtol} if trtol is not None else {}),
-            **({"chgtol": chgtol} if chgtol is not None else {}),
-            **({"known": known} if known is not None else {})}
+            "kind": kind, **tolerances}
 
 
 def _tolerances(shared):
@@ -94,183 +94,113 @@ def _split(payload):
     return out
 
 
-def _run(payloads, jobs, seeded=None):
-    """the parts of every job, each in its own worker process, merged into the job's result;
-    the names of the jobs that failed. With seeded (aged, fresh) given, each constraint part of
-    the aged job waits for the same part of the fresh job and starts from its values."""
-    from ifaged.char import constraints, job
-    context = multiprocessing.get_context("spawn")
-    failed = []
+def _run(payloads, jobs):
+    """the parts of every job, each in a worker process of its own, merged into the job's
+    results (a pair's fresh and aged one each); the names of the jobs that failed. A part that
+    fails or whose worker dies fails its job by name while the other parts go on"""
+    from ifaged import workers
+    from ifaged.char import job
     split = [(payload, _split(payload)) for payload in payloads]
     # a result left by an earlier command is never merged
     for _, parts in split:
         for part in parts:
             Path(part["out_path"]).unlink(missing_ok=True)
-    waiting = {}
-    if seeded is not None:
-        aged, fresh = (next(parts for item, parts in split if item is payload)
-                       for payload in seeded)
-        description = cells.load(seeded[0]["cell"])
-        by_name = {part["part"]["name"]: part for part in fresh}
-        for part in aged:
-            arcs = [description["arc"][n] for n in part["part"]["arcs"]]
-            if arcs and all(arc["timing_type"] in constraints.KINDS for arc in arcs):
-                before = by_name[part["part"]["name"]]["out_path"]
-                part["seeds"] = before
-                waiting.setdefault(before, []).append(part)
-    count = sum(len(parts) for _, parts in split)
-    held = {id(part) for parts in waiting.values() for part in parts}
+    tasks = [(f"{payload['cell']} at {payload['corner']['name']}"
+              + (f" and {payload['aged']['name']}" if "aged" in payload else "")
+              + f", {part['part']['name']}", _job, (part,))
+             for payload, parts in split for part in parts]
+    outcomes = iter(workers.run(tasks, jobs))
+    failed = []
     session = None
-    with context.Pool(processes=max(1, min(jobs, count)), maxtasksperchild=1) as pool:
-        handles = {id(part): pool.apply_async(_job, (part,))
-                   for _, parts in split for part in parts if id(part) not in held}
-        by_path = {part["out_path"]: id(part) for _, parts in split for part in parts}
-        # a seeded part starts once the part it is seeded by has ended, passed or failed
-        while waiting:
-            for before in [path for path in waiting if handles[by_path[path]].ready()]:
-                for part in waiting.pop(before):
-                    handles[id(part)] = pool.apply_async(_job, (part,))
-            time.sleep(0.5)
-        pending = [(payload, [(part, handles[id(part)]) for part in parts])
-                   for payload, parts in split]
-        for payload, handles in pending:
-            label = f"{payload['cell']} at {payload['corner']['name']}"
-            broken = False
-            for part, handle in handles:
-                try:
-                    handle.get()
-                except Exception as error:
-                    broken = True
-                    print(f"ifaged: {label}, {part['part']['name']} failed: {error}",
-                          file=sys.stderr)
-            if broken:
-                failed.append(label)
-                continue
-            try:
-                results = [json.loads(Path(part["out_path"]).read_text()) for part, _ in handles]
-                merged = job.merge(results, cells.load(payload["cell"]), payload["kind"])
-            except (OSError, ValueError, job.JobError) as error:
-                failed.append(label)
-                print(f"ifaged: {label}: the parts do not merge: {error}", file=sys.stderr)
-                continue
+    for payload, parts in split:
+        corners_of = [payload["corner"]] + ([payload["aged"]] if "aged" in payload else [])
+        label = " and ".join(f"{payload['cell']} at {corner['name']}" for corner in corners_of)
+        done = [next(outcomes) for _ in parts]
+        if not all(outcome.ok for outcome in done):
+            failed.append(label)
+            continue
+        try:
+            found = [job.read_results(part["out_path"], len(corners_of)) for part in parts]
+            description = cells.load(payload["cell"])
+            merged = [job.merge([results[number] for results in found], description,
+                                payload["kind"])
+                      for number in range(len(corners_of))]
+        except (OSError, ValueError, job.JobError) as error:
+            failed.append(label)
+            print(f"ifaged: {label}: the parts do not merge: {error}", file=sys.stderr)
+            continue
+        if len(merged) == 2:
+            _share(merged, corners_of)
+        for corner, result in zip(corners_of, merged):
             if payload["kind"] == "constraints":
                 if session is None:
                     from ifaged.spice.ngspice import Session
                     session = Session()
-                merged = _stamp(merged, payload, session)
-            out_path = Path(payload["out_path"])
+                result = _stamp(result, payload, corner, session)
+            out_path = BUILD / OUTPUTS[payload["kind"]] / corner["name"] / f"{payload['cell']}.json"
             out_path.parent.mkdir(parents=True, exist_ok=True)
-            out_path.write_text(json.dumps(merged, indent=1))
-            print(f"{payload['corner']['name']} {payload['cell']}: "
-                  + ", ".join(f"{k} {v}" for k, v in merged["summary"].items()), file=sys.stderr)
+            out_path.write_text(json.dumps(result, indent=1))
+            print(f"{corner['name']} {payload['cell']}: "
+                  + ", ".join(f"{k} {v}" for k, v in result["summary"].items()), file=sys.stderr)
     return failed
+
+
+def _share(results, corners_of):
+    """the record of a pair's shared index: its partner, and the delta rounds and splits of
+    its arcs"""
+    arcs = [arc.get("refinement", {}) for arc in results[0]["arcs"]]
+    rounds = max([entry.get("delta_rounds", 1) for entry in arcs] or [1])
+    splits = sum(entry.get("delta_splits", 0) for entry in arcs)
+    within = [line for entry in arcs for line in entry.get("within_bound", [])]
+    for result, other in zip(results, corners_of[::-1]):
+        result["shared_index"] = {"with": other["name"], "one_job": True, "rounds": rounds,
+                                  "delta_splits": splits, "within_bound": within}
 
 
 def _characterise(args):
     corner = corners.find_corner(args.corner, args.corners)
     names = [cells.load(cell)["cell"] for cell in args.cells]
     started = time.time()
-    if args.shared:
-        _characterise_shared(args, corner, names)
-    else:
-        failed = _run([_payload(name, corner, kind=args.kind, **_tolerances(False))
-                       for name in names], args.jobs)
-        if failed:
-            raise SystemExit(f"ifaged: {len(failed)} jobs failed: {', '.join(failed)}")
+    aged = corners.find_corner(args.shared, args.corners) if args.shared else None
+    if aged is not None and (corner["age"] != "fresh" or aged["age"] == "fresh"):
+        raise SystemExit(f"ifaged: --shared pairs a fresh corner with an aged one, not "
+                         f"{corner['name']} with {aged['name']}")
+    failed = _run([_payload(name, corner, kind=args.kind, aged=aged,
+                            **_tolerances(aged is not None)) for name in names], args.jobs)
+    if failed:
+        raise SystemExit(f"ifaged: {len(failed)} jobs failed: {', '.join(failed)}")
     print(f"{args.corner}: {len(names)} cells in {time.time() - started:.1f} s", file=sys.stderr)
-
-
-def _characterise_shared(args, fresh, names):
-    """fresh and aged jobs of a cell refined on one index per arc, the union of both, split
-    further where the interpolated aged-minus-fresh delay misses its bound at a middle"""
-    from ifaged.char import shared
-    aged = corners.find_corner(args.shared, args.corners)
-    for name in names:
-        starts = histories = None
-        known = {}
-        splits = 0
-        for number in range(1, shared.ROUNDS + 1):
-            payloads = [_payload(name, corner, starts, histories, known=known.get(corner["name"]),
-                                 kind=args.kind, **_tolerances(True))
-                        for corner in (fresh, aged)]
-            failed = _run(payloads, args.jobs, seeded=(payloads[1], payloads[0]))
-            if failed:
-                raise SystemExit(f"ifaged: {len(failed)} jobs failed: {', '.join(failed)}")
-            paths = [BUILD / OUTPUTS[args.kind] / c["name"] / f"{name}.json"
-                     for c in (fresh, aged)]
-            results = [json.loads(path.read_text()) for path in paths]
-            # a later round measures only the points this one has not
-            for corner, path in zip((fresh, aged), paths):
-                kept = BUILD / "runs" / corner["name"] / name / f"{args.kind}_round{number}.json"
-                kept.parent.mkdir(parents=True, exist_ok=True)
-                shutil.copyfile(path, kept)
-                known[corner["name"]] = str(kept.resolve())
-            try:
-                first, second = (shared.indices(result) for result in results)
-                common = shared.union(first, second)
-                runs = [shared.histories(result) for result in results]
-                agreed = shared.agreed_histories(*runs)
-                if first != common or second != common or runs[0] != agreed \
-                        or runs[1] != agreed:
-                    print(f"{name}: round {number}, fresh and aged indices or set-up histories "
-                          f"differ; both rerun on their union", file=sys.stderr)
-                    starts, histories = common, agreed
-                    continue
-                misses = shared.delta_misses(*results)
-                residual = []
-                if misses:
-                    count = sum(len(found) for found in misses.values())
-                    try:
-                        if number == shared.ROUNDS:
-                            raise shared.PointLimit(f"{count} middles still miss after "
-                                                    f"{shared.ROUNDS} rounds")
-                        starts = shared.split(common, misses, results)
-                    except shared.PointLimit as limit:
-                        # past its limits the split stops, unless a middle misses the
-                        # bound itself, which the libraries would then miss there
-                        residual = shared.past_the_bound(misses)
-                        if residual:
-                            raise shared.SharedError(f"{limit}, and {len(residual)} miss the "
-                                                     f"bound itself: {residual[0]}") from None
-                        residual = shared.described(misses)
-                        print(f"{name}: round {number}, {limit}; the {count} middles left "
-                              f"miss 0.8 of the bound and lie within it, so the split stops",
-                              file=sys.stderr)
-                    else:
-                        print(f"{name}: round {number}, the interpolated delay delta misses "
-                              f"at {count} middles of {', '.join(sorted(misses))}; both rerun "
-                              f"with those intervals split", file=sys.stderr)
-                        splits += count
-                        continue
-            except shared.SharedError as error:
-                raise SystemExit(f"ifaged: {name}: {error}")
-            for path, result, other in zip(paths, results, (aged, fresh)):
-                result["shared_index"] = {"with": other["name"], "rounds": number,
-                                          "delta_splits": splits, "within_bound": residual}
-                path.write_text(json.dumps(result, indent=1))
-            print(f"{name}: {fresh['name']} and {aged['name']} share one index per arc "
-                  f"after {number} rounds, {splits} middles split on the delay delta",
-                  file=sys.stderr)
-            break
-        else:
-            raise SystemExit(f"ifaged: {name}: no shared index of {fresh['name']} and "
-                             f"{aged['name']} after {shared.ROUNDS} rounds")
 
 
 def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def _stamp(result, payload, session=None):
+def _built_from(cell, corner, partner=None):
+    """the netlist and deck corner of a corner's tables, and the gate offsets its runs hold:
+    a pair runs on the aged netlist and deck, its fresh half with every offset at zero"""
+    if partner is None:
+        return BUILD / "netlists" / corner["name"] / f"{cell}.sp", corner, None
+    aged = corner if corner["age"] != "fresh" else partner
+    offsets = "shifts" if corner is aged else "zero"
+    return BUILD / "netlists" / aged["name"] / f"{cell}.sp", aged, offsets
+
+
+def _stamp(result, payload, corner, session=None):
     """constraint tables name what they were built from, so that a stale file is refused"""
     from ifaged.char import job
-    cell, corner = payload["cell"], payload["corner"]
-    netlist = BUILD / "netlists" / corner["name"] / f"{cell}.sp"
+    cell = payload["cell"]
+    partner = None
+    if "aged" in payload:
+        partner = payload["aged"] if corner is payload["corner"] else payload["corner"]
+    netlist, deck_corner, offsets = _built_from(cell, corner, partner)
     inputs, code = job.constraint_inputs(cell, corner, netlist, result["reltol"],
-                                         result["trtol"], result["chgtol"], session)
-    result["netlist"] = str(Path("build") / "netlists" / corner["name"] / f"{cell}.sp")
+                                         result["trtol"], result["chgtol"], session,
+                                         deck_corner=deck_corner)
+    result["netlist"] = str(netlist)
     result["inputs"] = {"netlist_sha256": digest(netlist),
                         "description_sha256": digest(cells.cell_file(cell)), **inputs,
+                        **({"gate_offsets": offsets} if offsets else {}),
                         "code_sha256": code, "generated_by": "make constraints"}
     return result
 
@@ -309,12 +239,20 @@ def _constraint_arcs(args, corner, description, session=None):
             raise SystemExit(f"ifaged: {path}: built with {name} {built!r}, and the {name} "
                              f"{kind} is now {value!r}; run make constraints")
 
-    netlist = BUILD / "netlists" / corner["name"] / f"{cell}.sp"
-    now, code = job.constraint_inputs(cell, corner, netlist, session=session, **wanted)
+    partner = None
+    if shared:
+        try:
+            partner = corners.find_corner(found["shared_index"]["with"], args.corners)
+        except corners.CornerError as error:
+            raise SystemExit(f"ifaged: {path}: {error}") from None
+    netlist, deck_corner, offsets = _built_from(cell, corner, partner)
+    now, code = job.constraint_inputs(cell, corner, netlist, session=session,
+                                      deck_corner=deck_corner, **wanted)
     now.update({"netlist_sha256": digest(netlist),
-                "description_sha256": digest(cells.cell_file(cell))})
+                "description_sha256": digest(cells.cell_file(cell)),
+                "gate_offsets": offsets})
     for name in ("netlist_sha256", "description_sha256", "deck_key", "kit_sha256", "corner",
-                 "settings"):
+                 "settings", "gate_offsets"):
         if inputs.get(name) != now[name]:
             raise SystemExit(f"ifaged: {path}: built with another {name} than the one now "
                              f"in force; run make constraints")

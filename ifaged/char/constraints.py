@@ -560,29 +560,35 @@ def kit_index(job, arc):
     return sorted(tables), list(index_1), list(index_2) or None
 
 
-def arc_tables(job, arc, seeds=None, known=None):
-    """the constraint tables of one arc on an index refined to SPLIT at every middle"""
+def prepare(job, arc, seeds=None, known=None):
+    """the tables, start index, searcher and searches of one constraint arc"""
     names, kit_1, kit_2 = kit_index(job, arc)
-    key = bench.arc_key(arc)
-    start = job.start_index.get(key)
+    start = job.start_index.get(bench.arc_key(arc))
     index_1, index_2 = (start[0], start[1]) if start else (kit_1, kit_2)
     searcher = Searcher(job, arc, seeds, known)
     searches = {name: searches_for(job.description, arc, name) for name in names}
-    chosen, record = choose_histories(job, searcher, searches, index_1, index_2, key)
-    label = f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
+    return names, index_1, index_2, searcher, searches
 
+
+def evaluator(searcher, names, chosen, prefix=""):
+    """the most demanding value of each table at one point, in ns"""
     def evaluate(x, y=None):
-        values = {}
-        for name in names:
-            values[name] = max(searcher.solve(search, x, y if y is not None else x) / NS
-                               for search in chosen[name])
-        return values
+        return {f"{prefix}{name}": max(searcher.solve(search, x, y if y is not None else x) / NS
+                                       for search in chosen[name])
+                for name in names}
+    return evaluate
 
+
+def refine(job, arc, index_1, index_2, evaluate):
+    label = f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
     progress = (lambda done, total: job.progress(label, done, total))
     if index_2 is None:
-        refined = refine_line(index_1, evaluate, progress, strict=False)
-    else:
-        refined = grid.refine(index_1, index_2, evaluate, progress, rule=missed, strict=False)
+        return refine_line(index_1, evaluate, progress, strict=False)
+    return grid.refine(index_1, index_2, evaluate, progress, rule=missed, strict=False)
+
+
+def entry(arc, refined, index_2, searcher, names, chosen, record):
+    """the record of one constraint arc from its refined tables"""
     runs = searcher.runs
     return {"pin": arc["pin"], "related_pin": arc["related_pin"],
             "timing_type": arc["timing_type"],
@@ -605,6 +611,15 @@ def arc_tables(job, arc, seeds=None, known=None):
                                    for name in names}),
             "solved": [[label_, x, y, value / NS] for label_, points in
                        sorted(searcher.solved.items()) for (x, y), value in sorted(points.items())]}
+
+
+def arc_tables(job, arc, seeds=None, known=None):
+    """the constraint tables of one arc on an index refined to SPLIT at every middle"""
+    names, index_1, index_2, searcher, searches = prepare(job, arc, seeds, known)
+    chosen, record = choose_histories(job, searcher, searches, index_1, index_2,
+                                      bench.arc_key(arc))
+    refined = refine(job, arc, index_1, index_2, evaluator(searcher, names, chosen))
+    return entry(arc, refined, index_2, searcher, names, chosen, record)
 
 
 def table_entries(values):

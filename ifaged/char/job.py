@@ -510,15 +510,16 @@ def merge(results, description, kind="delays"):
                 summary=summary)
 
 
-def constraint_inputs(cell, corner, netlist, reltol, trtol, chgtol, session=None):
+def constraint_inputs(cell, corner, netlist, reltol, trtol, chgtol, session=None,
+                      deck_corner=None):
     """what a constraint table depends on beyond its netlist: the deck key of the job (deck
     text, every included file, .spiceinit, ngspice version), the kit file, the corner row and
     every setting of the search; and, reported apart, the digest of the search's code"""
     import hashlib
     import tempfile
     with tempfile.TemporaryDirectory() as scratch:
-        run = Job(cell, corner, netlist, scratch, scratch, reltol=reltol, trtol=trtol,
-                  chgtol=chgtol)
+        run = Job(cell, deck_corner or corner, netlist, scratch, scratch, reltol=reltol,
+                  trtol=trtol, chgtol=chgtol)
         version = (session or Session()).version
         key = deck_key(run.deck_text(), decks.spiceinit_text(), version)
         settings = {name: getattr(constraints, name) for name in (
@@ -581,8 +582,23 @@ def main_worker(cell, corner, netlist, run_dir, cache_dir, out_path, start_index
               read_searches(known) if known else None)
     if known:
         job.earlier_floating = earlier_floating(known)
-    result = job.run(part)
+    return write_results([job.run(part)], out_path)
+
+
+def write_results(results, out_path):
+    """a part's results, one a corner, as the parent reads them"""
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(json.dumps(result, indent=1))
-    return result["summary"]
+    out_path.write_text(json.dumps({"results": results}, indent=1))
+    return [result["summary"] for result in results]
+
+
+def read_results(path, count):
+    """the results a part wrote"""
+    try:
+        results = json.loads(Path(path).read_text())["results"]
+        if not isinstance(results, list) or len(results) != count:
+            raise ValueError(f"{len(results)} results where {count} were due")
+        return results
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise JobError(f"{path}: no results of the part ({error})") from None

@@ -10,6 +10,9 @@ DELTA_NS = 0.001
 # a middle is split where its interpolated delta misses by more than this share of the bound
 DELTA_MARGIN = 0.8
 DELAY_TABLES = ("cell_rise", "cell_fall")
+# tables whose aged-minus-fresh change is bounded, with the sense of each
+DELTA_TABLES = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise",
+                "fall_transition": "fall"}
 CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling",
                     "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
                     "min_pulse_width")
@@ -101,8 +104,8 @@ def _middles(arc, key, what):
 
 
 def delta_misses(fresh, aged, margin=DELTA_MARGIN):
-    """per arc, the middles where the two tables' interpolated aged-minus-fresh delay misses
-    margin times its bound, against the runs at that middle"""
+    """per arc, the middles where the two tables' interpolated aged-minus-fresh delay or
+    transition misses margin times its bound, against the runs at that middle"""
     fresh_arcs, aged_arcs = _arcs(fresh, "fresh"), _arcs(aged, "aged")
     if set(fresh_arcs) != set(aged_arcs):
         raise SharedError(f"arcs differ: {sorted(set(fresh_arcs) ^ set(aged_arcs))}")
@@ -121,8 +124,8 @@ def delta_misses(fresh, aged, margin=DELTA_MARGIN):
         for name, points in zip(("fresh", "aged"), middles):
             if set(points) != expected:
                 raise SharedError(f"{name}: {key} middles are not those of its index")
-        tables = [t for t in DELAY_TABLES if t in first["tables"] or t in second["tables"]]
-        if not tables:
+        tables = [t for t in DELTA_TABLES if t in first["tables"] or t in second["tables"]]
+        if not any(t in DELAY_TABLES for t in tables):
             raise SharedError(f"{key}: no delay table")
         for table in tables:
             if table not in first["tables"] or table not in second["tables"]:
@@ -146,11 +149,14 @@ def delta_misses(fresh, aged, margin=DELTA_MARGIN):
 TIE = 0.1e-12
 
 
-def group_delays(result):
-    """per arc prefix, sense and point (ns, pF), the greatest delay of each group of plans"""
+def group_delays(result, column="delay"):
+    """per arc prefix, sense and point (ns, pF), the greatest delay (or transition) of each
+    group of plans"""
     found = {}
     try:
-        for label, slew, load, delay, *_ in result["points"]:
+        for label, slew, load, delay, transition, *_ in result["points"]:
+            if column == "transition":
+                delay = transition
             head, _, last = label.rpartition(" ")
             group = head if stimulus.is_history(last) else label
             where, sense = group.split(" ")[0], group.split(" ")[1]
@@ -180,7 +186,7 @@ def kink_axes(delays, key, table, xs, ys, x, y):
     i = max(k for k in range(len(xs) - 1) if xs[k] < x)
     j = max(k for k in range(len(ys) - 1) if ys[k] < y)
     where = key.split(" ")[0] + "->" + key.split(" ")[2]
-    sense = "rise" if table == "cell_rise" else "fall"
+    sense = DELTA_TABLES[table]
     along_load = along_slew = False
     for found in delays:
         def at(a, b):
@@ -207,7 +213,7 @@ def crossings(delays, key, table, xs, ys, x, y, along_load):
     i = max(k for k in range(len(xs) - 1) if xs[k] < x)
     j = max(k for k in range(len(ys) - 1) if ys[k] < y)
     where = key.split(" ")[0] + "->" + key.split(" ")[2]
-    sense = "rise" if table == "cell_rise" else "fall"
+    sense = DELTA_TABLES[table]
     found = set()
     for job in delays:
         for across in (0, 1):
@@ -274,12 +280,15 @@ def past_the_bound(misses):
 def split(common, misses, results=None):
     """the index of each arc split at every missed middle: across the axes where the slowest
     side state changes in that grid cell, else both"""
-    delays = [group_delays(result) for result in results] if results else None
+    by_column = {column: [group_delays(result, column) for result in results]
+                 for column in ("delay", "transition")} if results else None
     out = {}
     for key, (xs, ys) in common.items():
         grid_x, grid_y = sorted(xs), sorted(ys)
         xs, ys = set(xs), set(ys)
         for miss in misses.get(key, []):
+            delays = None if by_column is None else \
+                by_column["delay" if miss["table"] in DELAY_TABLES else "transition"]
             if delays is None:
                 across_x = across_y = True
             else:
