@@ -198,3 +198,44 @@ def test_entries_at_the_review_grid_points_start_settled(tmp_path):
         # 2 ps is the absolute floor of signoff's arcs check; the entries of the review were
         # 21.0, 9.2 and 2.35 ps fast
         assert values[table] == pytest.approx(float(row["fresh_direct_ns"]), abs=0.002), row
+
+
+# each run cached as it ends, on ngspice
+
+def measured_points(run_dir, cache_dir, netlist, slews):
+    """each slew's delay and transition of one clock plan on a new session, with its counts;
+    run in a process of its own, as libngspice allows one session a process"""
+    from ifaged import cells, corners
+    from ifaged.char import job, stimulus
+    corner = corners.find_corner("tt_025C_1v80", corners.CORNERS_TOML)
+    run = job.Job(CELL, corner, netlist, run_dir, cache_dir)
+    run.open()
+    description = cells.load(CELL)
+    plan = [plan for plan in stimulus.plans_for(description, description["arc"][0])
+            if plan.history == "edge"][0]
+    found = [run.arc_point(plan, slew, 5e-15, {}) for slew in slews]
+    return [(value["delay"], value["transition"]) for value in found], dict(run.counts)
+
+
+def in_process(*args):
+    import multiprocessing
+    with multiprocessing.get_context("spawn").Pool(1) as pool:
+        return pool.apply(measured_points, args)
+
+
+def test_a_reloaded_deck_gives_the_cached_run_alone_and_then_a_true_miss(tmp_path):
+    require("libngspice")
+    netlist = extracted(tmp_path)
+    cache = tmp_path / "cache"
+    first, _ = in_process(tmp_path / "first", cache, netlist, [1.5e-9, 0.05e-9])
+    # a new session asks for the second point alone: every run is a hit
+    hit, counts = in_process(tmp_path / "again", cache, netlist, [0.05e-9])
+    assert counts["transients"] == 0 and counts["sessions"] == 0
+    assert hit[0] == first[1]
+    # the first miss after a string of hits runs at its own slew, not at the deck's template
+    found, counts = in_process(tmp_path / "again", cache, netlist, [0.05e-9, 1.5e-9, 1.2e-9])
+    alone, _ = in_process(tmp_path / "alone", tmp_path / "empty", netlist, [1.2e-9])
+    assert counts["transients"] >= 1
+    assert found[:2] == first[::-1]
+    assert found[2] == pytest.approx(alone[0], abs=1e-15)
+    assert abs(found[2][0] - first[0][0]) > 1e-12

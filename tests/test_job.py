@@ -935,3 +935,62 @@ def test_earlier_record_that_cannot_be_read_fails(tmp_path):
     path.write_text("{ not json")
     with pytest.raises(jobs.JobError, match="no readable history record"):
         jobs.earlier_floating(path)
+
+
+# each run cached as it ends
+
+class StoppingSession(FakeSession):
+    """a session that stops the part after a set count of transients"""
+
+    def __init__(self, stop_after):
+        super().__init__()
+        self.stop_after = stop_after
+
+    def transient(self, step, stop, max_step, vectors):
+        if self.transients == self.stop_after:
+            raise KeyboardInterrupt
+        return super().transient(step, stop, max_step, vectors)
+
+
+SLEWS = (1e-10, 2e-10, 3e-10, 4e-10)
+
+
+def measure_all(run):
+    return [run.arc_point(rising_plan(), slew, 1e-15, dict(HINT)) for slew in SLEWS]
+
+
+@pytest.mark.parametrize("stop_after", [1, 3])
+def test_a_stopped_part_resumes_from_its_last_run(tmp_path, stop_after):
+    whole = cached_job(tmp_path / "clean")
+    clean = measure_all(whole)
+    stopped = cached_job(tmp_path / "cache")
+    stopped.session = StoppingSession(stop_after)
+    with pytest.raises(KeyboardInterrupt):
+        measure_all(stopped)
+    resumed = cached_job(tmp_path / "cache")
+    found = measure_all(resumed)
+    assert resumed.cache.hits == stop_after
+    assert resumed.session.transients == whole.session.transients - stop_after
+    assert [(r["delay"], r["transition"]) for r in found] == \
+        [(r["delay"], r["transition"]) for r in clean]
+
+
+def test_a_failed_run_is_not_cached(tmp_path):
+    run = cached_job(tmp_path)
+    run.session = StoppingSession(0)
+    run.session.transient = lambda *a: (_ for _ in ()).throw(jobs.SpiceError("'tran': no"))
+    with pytest.raises(jobs.SpiceError):
+        run.arc_point(rising_plan(), 1e-10, 1e-15, dict(HINT))
+    assert list(tmp_path.rglob("*.npz")) == []
+
+
+def test_every_run_sends_every_alter_after_a_string_of_hits(tmp_path):
+    measure_all(cached_job(tmp_path))
+    again = cached_job(tmp_path)
+    again.arc_point(rising_plan(), SLEWS[0], 1e-15, dict(HINT))
+    again.arc_point(rising_plan(), SLEWS[1], 1e-15, dict(HINT))
+    assert again.session.alters == []
+    again.arc_point(rising_plan(), 5e-10, 1e-15, dict(HINT))
+    first = again.session.alters[:4]
+    assert [a.split("[")[0] for a in first[:3]] == ["alter @vclk", "alter @vd", "alter @vreset_b"]
+    assert first[3] == "alter cload_q = 1.000000e-15"

@@ -1,8 +1,7 @@
-import json
 
 import pytest
 
-from ifaged import cli, corners
+
 from ifaged.char import shared
 
 CELL = "sky130_fd_sc_hd__dfrtp_1"
@@ -29,130 +28,6 @@ def result(index_1, index_2, delay=plane, middle=None, runs=("hold",)):
                                             "runs": list(runs)}}}],
             "points": [[f"{GROUP} {runs[0]}", x * 1e-9, y * 1e-12, delay(x, y) * 1e-9, 1e-10, 6e-10]
                        for x in index_1 for y in index_2]}
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_union_of_two_indices_in_either_order(swap):
-    first = shared.indices(result([0.01, 0.5, 1.5], [0.001, 0.1]))
-    second = shared.indices(result([0.01, 0.25, 1.5], [0.001, 0.05, 0.1]))
-    if swap:
-        first, second = second, first
-    assert shared.union(first, second) == {ARC: ([0.01, 0.25, 0.5, 1.5], [0.001, 0.05, 0.1])}
-
-
-def test_union_of_different_arcs_fails():
-    other = {"arcs": [dict(result([0, 1], [0, 1])["arcs"][0], related_pin="RESET_B",
-                           timing_type="clear")]}
-    with pytest.raises(shared.SharedError, match="arcs differ"):
-        shared.union(shared.indices(result([0, 1], [0, 1])), shared.indices(other))
-
-
-class FakeJobs:
-    """jobs that refine to a set grid per corner and round, writing their tables"""
-
-    def __init__(self, tmp_path, grids, delays=None, runs=None):
-        self.tmp_path, self.grids, self.starts = tmp_path, grids, []
-        self.delays = delays or {}
-        self.runs, self.histories, self.payloads = runs or {}, [], []
-
-    def __call__(self, payloads, jobs, seeded=None):
-        self.starts.append([p["start_index"] for p in payloads])
-        self.histories.append([p["histories"] for p in payloads])
-        self.payloads.append(payloads)
-        round_number = len(self.starts) - 1
-        for payload in payloads:
-            corner = payload["corner"]["name"]
-            xs, ys = self.grids[corner][min(round_number, len(self.grids[corner]) - 1)]
-            start = (payload["start_index"] or {}).get(ARC, ([], []))
-            xs, ys = sorted(set(xs) | set(start[0])), sorted(set(ys) | set(start[1]))
-            path = self.tmp_path / "build" / "tables" / corner / f"{CELL}.json"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            delay, middle = self.delays.get(corner, (plane, None))
-            forced = (payload["histories"] or {}).get(ARC, {}).get(GROUP)
-            runs = forced or self.runs.get(corner, ("hold",))
-            path.write_text(json.dumps(result(xs, ys, delay, middle, runs)))
-        return []
-
-
-def characterise(tmp_path, monkeypatch, grids, delays=None, runs=None):
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
-    fake = FakeJobs(tmp_path, grids, delays, runs)
-    monkeypatch.setattr(cli, "_run", fake)
-    cli.main(["characterise", "--corner", "ss_150C_1v60", "--shared", "ss_150C_1v60__auto15y",
-              "--corners", str(corners.CORNERS_TOML), CELL])
-    return fake
-
-
-def test_indices_that_differ_rerun_both_on_their_union(tmp_path, monkeypatch):
-    grids = {"ss_150C_1v60": [([0.01, 1.5], [0.001, 0.1])],
-             "ss_150C_1v60__auto15y": [([0.01, 0.7, 1.5], [0.001, 0.1])]}
-    fake = characterise(tmp_path, monkeypatch, grids)
-    assert fake.starts[0] == [None, None]
-    assert fake.starts[1] == [{ARC: ([0.01, 0.7, 1.5], [0.001, 0.1])}] * 2
-    for corner, other in (("ss_150C_1v60", "ss_150C_1v60__auto15y"),
-                          ("ss_150C_1v60__auto15y", "ss_150C_1v60")):
-        written = json.loads((tmp_path / "build" / "tables" / corner / f"{CELL}.json").read_text())
-        assert written["arcs"][0]["index_1"] == [0.01, 0.7, 1.5]
-        assert written["shared_index"] == {"with": other, "rounds": 2, "delta_splits": 0,
-                                           "within_bound": []}
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_histories_that_differ_rerun_both_on_those_of_both(tmp_path, monkeypatch, swap):
-    grids = {corner: [([0.01, 1.5], [0.001, 0.1])]
-             for corner in ("ss_150C_1v60", "ss_150C_1v60__auto15y")}
-    runs = {"ss_150C_1v60": ("hold",), "ss_150C_1v60__auto15y": ("dc", "edge")}
-    if swap:
-        runs = dict(zip(runs, reversed(list(runs.values()))))
-    fake = characterise(tmp_path, monkeypatch, grids, runs=runs)
-    assert fake.histories[0] == [None, None]
-    assert fake.histories[1] == [{ARC: {GROUP: ["dc", "edge", "hold"]}}] * 2
-    assert len(fake.histories) == 2
-
-
-def test_later_rounds_get_the_points_of_the_last_one_at_the_pair_tolerance(tmp_path,
-                                                                         monkeypatch):
-    from ifaged.char.job import DELTA_CHGTOL, DELTA_RELTOL, DELTA_TRTOL
-    grids = {"ss_150C_1v60": [([0.01, 1.5], [0.001, 0.1])],
-             "ss_150C_1v60__auto15y": [([0.01, 0.7, 1.5], [0.001, 0.1])]}
-    fake = characterise(tmp_path, monkeypatch, grids)
-    first, second = fake.payloads
-    assert all("known" not in payload for payload in first)
-    assert all(payload["reltol"] == DELTA_RELTOL for payload in first + second)
-    assert all(payload["trtol"] == DELTA_TRTOL for payload in first + second)
-    assert all(payload["chgtol"] == DELTA_CHGTOL for payload in first + second)
-    for payload in second:
-        kept = tmp_path / "build" / "runs" / payload["corner"]["name"] / CELL / "delays_round1.json"
-        assert payload["known"] == str(kept.resolve()) and kept.is_file()
-
-
-def test_agreed_histories_keep_a_shared_choice():
-    same = {ARC: {GROUP: ["hold"]}}
-    assert shared.agreed_histories(same, same) == same
-
-
-@pytest.mark.parametrize("edit", ["drop", "garble"])
-def test_result_without_its_history_record_fails(edit):
-    found = result([0.01, 1.5], [0.001, 0.1])
-    if edit == "drop":
-        del found["arcs"][0]["histories"]
-    else:
-        found["arcs"][0]["histories"][GROUP] = "hold"
-    with pytest.raises(shared.SharedError, match="no record of set-up histories"):
-        shared.histories(found)
-
-
-def test_groups_that_differ_fail():
-    with pytest.raises(shared.SharedError, match="groups of plans differ"):
-        shared.agreed_histories({ARC: {GROUP: ["hold"]}}, {ARC: {"other": ["hold"]}})
-
-
-def test_indices_that_keep_moving_fail_by_count(tmp_path, monkeypatch):
-    grids = {"ss_150C_1v60": [([0.01, 1.4 - k * 0.1], [0.001, 0.1]) for k in range(6)],
-             "ss_150C_1v60__auto15y": [([0.01, 1.5], [0.001, 0.1])]}
-    with pytest.raises(SystemExit, match="no shared index .* after 6 rounds"):
-        characterise(tmp_path, monkeypatch, grids)
 
 
 # delay delta split (review C3): the fresh plane is exact; the aged one adds a delta whose
@@ -240,30 +115,6 @@ def test_delay_table_in_one_job_only_fails():
     aged["arcs"][0]["tables"]["cell_fall"] = aged["arcs"][0]["tables"]["cell_rise"]
     with pytest.raises(shared.SharedError, match="cell_fall in one job only"):
         shared.delta_misses(fresh, aged)
-
-
-def test_delta_miss_splits_and_reruns_both_jobs(tmp_path, monkeypatch):
-    # the aged middle at (0.75, 0.05) sits 12 ps off a 40 ps delta until that interval is split
-    def aged_middle(x, y):
-        return plane(x, y) + 0.040 + (0.012 if (x, y) == (0.75, 0.05) else 0.0)
-
-    grids = {"ss_150C_1v60": [([0.0, 1.5], [0.0, 0.1])],
-             "ss_150C_1v60__auto15y": [([0.0, 1.5], [0.0, 0.1])]}
-    delays = {"ss_150C_1v60__auto15y": (lambda x, y: plane(x, y) + 0.040, aged_middle)}
-    fake = characterise(tmp_path, monkeypatch, grids, delays)
-    assert fake.starts[1] == [{ARC: ([0.0, 0.75, 1.5], [0.0, 0.05, 0.1])}] * 2
-    written = json.loads((tmp_path / "build" / "tables" / "ss_150C_1v60" / f"{CELL}.json")
-                         .read_text())
-    assert written["shared_index"]["delta_splits"] == 1
-    assert written["shared_index"]["rounds"] == 2
-
-
-def test_union_past_the_point_limit_fails_naming_the_arc(monkeypatch):
-    monkeypatch.setattr(shared.grid, "MAX_POINTS", 3)
-    first = shared.indices(result([0.0, 1.0, 3.0], [0.0, 0.1]))
-    second = shared.indices(result([0.0, 2.0, 3.0], [0.0, 0.1]))
-    with pytest.raises(shared.SharedError, match="CLK to Q .* 4 by 2 points, past 3"):
-        shared.union(first, second)
 
 
 def test_split_leaves_an_arc_without_misses_alone(monkeypatch):
@@ -393,40 +244,30 @@ def test_a_root_next_to_a_placed_point_is_not_placed_again(root, kept):
     assert (shared.merge_new({0.04, 0.06, 0.08}, [root]) == [root]) == kept
 
 
-@pytest.mark.parametrize("share, stops", [(0.9, True), (1.1, False)])
-def test_a_split_past_the_point_limit_stops_only_within_the_bound(tmp_path, monkeypatch, share,
-                                                                  stops):
-    # a 40 ps delta whose middle at (0.75, 0.05) stays off by a share of the bound taken on
-    # the direct delta there, 20% of 40 ps plus the offset
-    monkeypatch.setattr(shared.grid, "MAX_POINTS", 2)
-    offset = 0.2 * share * 0.040 / (1 - 0.2 * share)
-
-    def aged_middle(x, y):
-        return plane(x, y) + 0.040 + (offset if (x, y) == (0.75, 0.05) else 0.0)
-
-    grids = {"ss_150C_1v60": [([0.0, 1.5], [0.0, 0.1])],
-             "ss_150C_1v60__auto15y": [([0.0, 1.5], [0.0, 0.1])]}
-    delays = {"ss_150C_1v60__auto15y": (lambda x, y: plane(x, y) + 0.040, aged_middle)}
-    if not stops:
-        with pytest.raises(SystemExit, match="miss the bound itself: CLK to Q"):
-            characterise(tmp_path, monkeypatch, grids, delays)
-        return
-    fake = characterise(tmp_path, monkeypatch, grids, delays)
-    assert len(fake.starts) == 1
-    written = json.loads((tmp_path / "build" / "tables" / "ss_150C_1v60" / f"{CELL}.json")
-                         .read_text())
-    assert len(written["shared_index"]["within_bound"]) == 1
-    assert "0.75 ns, 0.05 pF" in written["shared_index"]["within_bound"][0]
 
 
-def test_union_of_constraint_indices_may_pass_the_point_limit():
-    from ifaged.char import grid
-    many = [0.01 * (k + 1) for k in range(grid.MAX_POINTS)]
-    first = {"CLK to D (setup_rising)": (many, many), "CLK to CLK (min_pulse_width)": (many, None)}
-    second = {"CLK to D (setup_rising)": ([0.001] + many, many),
-              "CLK to CLK (min_pulse_width)": ([0.001] + many, None)}
-    found = shared.union(first, second)
-    assert len(found["CLK to D (setup_rising)"][0]) == grid.MAX_POINTS + 1
-    assert found["CLK to CLK (min_pulse_width)"][1] is None
-    with pytest.raises(shared.SharedError, match="a table of one axis in one job"):
-        shared.union(first, {**second, "CLK to CLK (min_pulse_width)": (many, many)})
+# transition deltas
+
+@pytest.mark.parametrize("off_share, missed", [(0.95, False), (1.05, True)])
+def test_a_transition_delta_is_judged_as_a_delay_delta_is(off_share, missed):
+    fresh, aged = aged_pair(0.040, 0.0)
+    other = aged_pair(0.040, off_share)[1]
+    for found, source in ((fresh, fresh), (aged, other)):
+        arc = found["arcs"][0]
+        arc["tables"]["fall_transition"] = source["arcs"][0]["tables"]["cell_rise"]
+        for entry, wanted in zip(arc["middles"], source["arcs"][0]["middles"]):
+            entry[2]["fall_transition"] = wanted[2]["cell_rise"]
+    misses = shared.delta_misses(fresh, aged)
+    assert [miss["table"] for miss in misses.get(ARC, [])] == (["fall_transition"] if missed
+                                                               else [])
+
+
+def test_group_transitions_are_read_from_their_own_column():
+    points = {"corner": "case", "points": [["CLK->Q rise [D=1] edge", 1e-10, 1e-14, 2e-10, 5e-11,
+                                            1e-9],
+                                           ["CLK->Q rise [D=1] hold", 1e-10, 1e-14, 1e-10, 7e-11,
+                                            1e-9]]}
+    point = (0.1, 0.01)
+    assert shared.group_delays(points)[("CLK->Q", "rise", point)] == {"CLK->Q rise [D=1]": 2e-10}
+    assert shared.group_delays(points, "transition")[("CLK->Q", "rise", point)] == \
+        {"CLK->Q rise [D=1]": 7e-11}

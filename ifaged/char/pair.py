@@ -50,6 +50,37 @@ def union_runs(records):
             for group in groups[0]}
 
 
+def delta_rounds(key, index, evaluate, results_of, progress=None, where=""):
+    """both ages refined on one grid, split again where the interpolated aged-minus-fresh
+    delay or transition misses at a middle; the results of both ages, the rounds, the middles
+    split, and the middles left within the bound past the limits"""
+    splits = 0
+    for number in range(1, shared.ROUNDS + 1):
+        refined = grid.refine(index[0], index[1], evaluate, progress=progress)
+        results = results_of(refined)
+        misses = shared.delta_misses(*results)
+        if not misses:
+            return results, number, splits, []
+        count = sum(len(found) for found in misses.values())
+        try:
+            if number == shared.ROUNDS:
+                raise shared.PointLimit(f"{key}: {count} middles still miss after "
+                                        f"{shared.ROUNDS} rounds")
+            index = shared.split({key: (refined.index_1, refined.index_2)}, misses,
+                                 results)[key]
+        except shared.PointLimit as limit:
+            # past its limits the split stops, unless a middle misses the bound itself
+            residual = shared.past_the_bound(misses)
+            if residual:
+                raise JobError(f"{limit}, and {len(residual)} miss the bound itself: "
+                               f"{residual[0]}") from None
+            return results, number, splits, shared.described(misses)
+        splits += count
+        print(f"{where}: round {number}, the interpolated delta misses at {count} middles, "
+              f"split", file=sys.stderr, flush=True)
+    raise JobError(f"{key}: no rounds")
+
+
 class Pair:
     """the fresh and aged tables of a mission corner as one job on the aged netlist: every
     point runs with its gate offsets at zero and at their shifts on one loaded session"""
@@ -121,37 +152,19 @@ class Pair:
                             for age in AGES))
         index = fresh.start_index.get(key) or fresh.kit_index(arc)
         label = f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
-        splits = 0
-        residual = []
-        for number in range(1, shared.ROUNDS + 1):
-            refined = grid.refine(index[0], index[1], evaluate,
-                                  progress=lambda done, total: aged.progress(label, done, total))
+
+        def results_of(refined):
             entries = {age: self.jobs[age].arc_entry(arc, part_of(refined, age)) for age in AGES}
-            results = [{"corner": self.jobs[age].corner["name"], "arcs": [entries[age]],
-                        "points": self.jobs[age].result([], {}, 0.0)["points"]} for age in AGES]
-            misses = shared.delta_misses(*results)
-            if not misses:
-                break
-            count = sum(len(found) for found in misses.values())
-            try:
-                if number == shared.ROUNDS:
-                    raise shared.PointLimit(f"{key}: {count} middles still miss after "
-                                            f"{shared.ROUNDS} rounds")
-                index = shared.split({key: (refined.index_1, refined.index_2)}, misses,
-                                     results)[key]
-            except shared.PointLimit as limit:
-                # past its limits the split stops, unless a middle misses the bound itself
-                residual = shared.past_the_bound(misses)
-                if residual:
-                    raise JobError(f"{limit}, and {len(residual)} miss the bound itself: "
-                                   f"{residual[0]}") from None
-                residual = shared.described(misses)
-                break
-            splits += count
-            print(f"{aged.corner['name']} {aged.cell} {label}: round {number}, the interpolated "
-                  f"delta misses at {count} middles, split", file=sys.stderr, flush=True)
+            return [{"corner": self.jobs[age].corner["name"], "arcs": [entries[age]],
+                     "points": self.jobs[age].result([], {}, 0.0)["points"]} for age in AGES]
+
+        results, rounds, splits, residual = delta_rounds(
+            key, index, evaluate, results_of,
+            progress=lambda done, total: aged.progress(label, done, total),
+            where=f"{aged.corner['name']} {aged.cell} {label}")
+        entries = {age: result["arcs"][0] for age, result in zip(AGES, results)}
         for age in AGES:
-            entries[age]["refinement"].update(delta_rounds=number, delta_splits=splits,
+            entries[age]["refinement"].update(delta_rounds=rounds, delta_splits=splits,
                                               within_bound=residual)
         return entries
 

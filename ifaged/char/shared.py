@@ -27,58 +27,6 @@ class PointLimit(SharedError):
     pass
 
 
-def indices(result):
-    """per arc its index, a 1-D constraint table's second axis None"""
-    return {arc_key(arc): (list(arc["index_1"]),
-                           list(arc["index_2"]) if arc.get("index_2") is not None else None)
-            for arc in result["arcs"]}
-
-
-def union(first, second):
-    """per arc, the union of both index sets"""
-    if set(first) != set(second):
-        raise SharedError(f"arcs differ: {sorted(set(first) ^ set(second))}")
-    out = {}
-    for key in first:
-        if (first[key][1] is None) != (second[key][1] is None):
-            raise SharedError(f"{key}: a table of one axis in one job, two in the other")
-        out[key] = (sorted(set(first[key][0]) | set(second[key][0])),
-                    None if first[key][1] is None
-                    else sorted(set(first[key][1]) | set(second[key][1])))
-    for key, (xs, ys) in out.items():
-        # a constraint table past the limit stops splitting and reports its worst middle
-        if ys is None or key.endswith(CONSTRAINT_KEYS):
-            continue
-        if len(xs) > grid.MAX_POINTS or len(ys or ()) > grid.MAX_POINTS:
-            raise SharedError(f"{key}: the union of the fresh and aged indices has {len(xs)} by "
-                              f"{len(ys)} points, past {grid.MAX_POINTS}")
-    return out
-
-
-def histories(result):
-    """per arc and group of plans, the set-up histories its entries ran"""
-    try:
-        return {arc_key(arc): {group: sorted(entry["runs"])
-                               for group, entry in arc["histories"].items()}
-                for arc in result["arcs"]}
-    except (KeyError, TypeError, AttributeError) as error:
-        raise SharedError(f"{result.get('corner', 'a job')}: no record of set-up histories "
-                          f"({error!r})") from None
-
-
-def agreed_histories(first, second):
-    """the histories that both jobs run: where they chose differently, those of both"""
-    if set(first) != set(second):
-        raise SharedError(f"arcs differ: {sorted(set(first) ^ set(second))}")
-    out = {}
-    for key in first:
-        if set(first[key]) != set(second[key]):
-            raise SharedError(f"{key}: groups of plans differ")
-        out[key] = {group: sorted(set(first[key][group]) | set(second[key][group]))
-                    for group in first[key]}
-    return out
-
-
 def delta_bound(direct):
     return max(DELTA_PERCENT / 100.0 * abs(direct), DELTA_NS)
 

@@ -147,8 +147,6 @@ def sweep(corners_toml, cell, netlist, run_dir, cache_dir, step_ps=1.0, steps=5)
                      "delay": None if crossing is None else crossing - origin,
                      "passed": bool(searcher.passes(search, x, y, trial, reference)),
                      "final": float(wave[-1])})
-    cache = run.cache
-    cache.commit()
     return {"value": value, "delay": reference["delay"], "rows": rows}
 
 

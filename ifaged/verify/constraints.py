@@ -285,31 +285,27 @@ def arc_worker(cell, corner, netlist, run_dir, cache_dir, arc, record, items, to
     where = f"{corner['name']} {job.cell} {jobs.arc_key(arc)}"
     counts = {part: {"bisections": 0, "trials": 0, "transients": 0} for part in PARTS}
     found = []
-    try:
-        for item in items:
-            own = sorted(label for table, label in kept if table == item["table"])
-            if sorted(item["searches"]) != own:
-                raise CheckError(f"{item['table']}: searches {item['searches']} are not the "
-                                 f"kept ones")
-            searches = [kept[(item["table"], label)] for label in item["searches"]]
-            before = tally(searcher, job)
-            try:
-                if item["part"] == "off-grid":
-                    outcome = off_grid(searcher, searches, item, pulse)
-                else:
-                    outcome = replayed(searcher, searches, item, pulse)
-            except constraints.ConstraintError as error:
-                outcome = {"error": str(error)}
-            after = tally(searcher, job)
-            for name in after:
-                counts[item["part"]][name] += after[name] - before[name]
-            found.append(dict(outcome, **{field: item[field]
-                                          for field in ("part", "table", "x", "y")}))
-            print(f"constraint check: {where} {item['part']} {item['table']} at "
-                  f"{point_text(item['x'], item['y'])} done", file=sys.stderr, flush=True)
-    except Exception:
-        job.cache.discard()
-        raise
+    for item in items:
+        own = sorted(label for table, label in kept if table == item["table"])
+        if sorted(item["searches"]) != own:
+            raise CheckError(f"{item['table']}: searches {item['searches']} are not the "
+                             f"kept ones")
+        searches = [kept[(item["table"], label)] for label in item["searches"]]
+        before = tally(searcher, job)
+        try:
+            if item["part"] == "off-grid":
+                outcome = off_grid(searcher, searches, item, pulse)
+            else:
+                outcome = replayed(searcher, searches, item, pulse)
+        except constraints.ConstraintError as error:
+            outcome = {"error": str(error)}
+        after = tally(searcher, job)
+        for name in after:
+            counts[item["part"]][name] += after[name] - before[name]
+        found.append(dict(outcome, **{field: item[field]
+                                      for field in ("part", "table", "x", "y")}))
+        print(f"constraint check: {where} {item['part']} {item['table']} at "
+              f"{point_text(item['x'], item['y'])} done", file=sys.stderr, flush=True)
     return {"items": found, "counts": counts}
 
 

@@ -1,0 +1,199 @@
+import pytest
+
+from ifaged.char import bench, grid, pair, shared
+from ifaged.char.bench import JobError
+
+ARC = "CLK to Q (rising_edge)"
+XS, YS = [0.0, 1.5], [0.0, 0.1]
+
+
+def plane(x, y):
+    return 0.1 + 0.3 * x + 2.0 * y
+
+
+def evaluator(delta_ns, bump=0.0, at=(0.75, 0.05)):
+    """a fresh plane and an aged one delta_ns above it, with bump on the aged delay at one
+    point"""
+    def evaluate(x, y):
+        aged = plane(x, y) + delta_ns + (bump if (x, y) == at else 0.0)
+        return {"fresh cell_rise": plane(x, y), "aged cell_rise": aged}
+    return evaluate
+
+
+def results_of(refined):
+    found = []
+    for age in pair.AGES:
+        own = pair.part_of(refined, age)
+        found.append({"corner": age, "points": [],
+                      "arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+                                "index_1": own.index_1, "index_2": own.index_2,
+                                "tables": own.tables, "middles": own.middles}]})
+    return found
+
+
+# delta rounds
+
+def test_a_delta_miss_splits_the_shared_grid_and_both_ages_follow():
+    # 12 ps off a 40 ps delta at the middle, within the 4% rule of each table alone
+    results, rounds, splits, residual = pair.delta_rounds(ARC, (XS, YS), evaluator(0.040, 0.012),
+                                                          results_of)
+    assert (rounds, splits, residual) == (2, 1, [])
+    for result in results:
+        assert result["arcs"][0]["index_1"] == [0.0, 0.75, 1.5]
+        assert result["arcs"][0]["index_2"] == [0.0, 0.05, 0.1]
+
+
+def test_a_delta_within_the_margin_leaves_the_grid_alone():
+    # 0.8 of the bound on 40 ps is 6.4 ps
+    results, rounds, splits, _ = pair.delta_rounds(ARC, (XS, YS), evaluator(0.040, 0.0063),
+                                                   results_of)
+    assert (rounds, splits) == (1, 0)
+    assert results[0]["arcs"][0]["index_1"] == XS
+
+
+@pytest.mark.parametrize("bump, stops", [(0.0095, True), (0.0105, False)])
+def test_past_the_point_limit_the_split_stops_only_within_the_bound(monkeypatch, bump, stops):
+    # the bound at the middle is 20% of the direct delta, 40 ps plus the bump
+    monkeypatch.setattr(grid, "MAX_POINTS", 2)
+    monkeypatch.setattr(shared.grid, "MAX_POINTS", 2)
+    if not stops:
+        with pytest.raises(JobError, match="miss the bound itself: CLK to Q"):
+            pair.delta_rounds(ARC, (XS, YS), evaluator(0.040, bump), results_of)
+        return
+    _, rounds, splits, residual = pair.delta_rounds(ARC, (XS, YS), evaluator(0.040, bump),
+                                                    results_of)
+    assert (rounds, splits) == (1, 0)
+    assert len(residual) == 1 and "0.75 ns, 0.05 pF" in residual[0]
+
+
+def test_a_transition_delta_splits_as_a_delay_delta_does():
+    def evaluate(x, y):
+        aged = plane(x, y) + 0.040 + (0.012 if (x, y) == (0.75, 0.05) else 0.0)
+        return {"fresh cell_rise": plane(x, y), "aged cell_rise": plane(x, y) + 0.040,
+                "fresh rise_transition": plane(x, y), "aged rise_transition": aged}
+    _, rounds, splits, _ = pair.delta_rounds(ARC, (XS, YS), evaluate, results_of)
+    assert (rounds, splits) == (2, 1)
+
+
+def test_rounds_are_counted(monkeypatch):
+    # every middle of the first two grids sits 20 ps off, so the second round still misses,
+    # past the bound; the delay is 1 ns up so the 4% rule of each table stays quiet
+    monkeypatch.setattr(shared, "ROUNDS", 2)
+    middles = {(0.75, 0.05), (0.375, 0.025), (0.375, 0.075), (1.125, 0.025), (1.125, 0.075)}
+
+    def evaluate(x, y):
+        off = 0.02 if (x, y) in middles else 0.0
+        return {"fresh cell_rise": 1.0 + plane(x, y),
+                "aged cell_rise": 1.0 + plane(x, y) + 0.04 + off}
+    with pytest.raises(JobError, match=r"middles still miss after 2 rounds, and \d+ miss the bound itself"):
+        pair.delta_rounds(ARC, (XS, YS), evaluate, results_of)
+
+
+# both ages on one grid
+
+def test_part_of_keeps_each_age_alone():
+    refined = grid.Refined([0, 1], [0, 1], {"fresh cell_rise": [[1, 2], [3, 4]],
+                                            "aged cell_rise": [[5, 6], [7, 8]]},
+                           {"rounds": 0}, [[0.5, 0.5, {"fresh cell_rise": 2.5,
+                                                        "aged cell_rise": 6.5}]], [])
+    fresh, aged = pair.part_of(refined, "fresh"), pair.part_of(refined, "aged")
+    assert fresh.tables == {"cell_rise": [[1, 2], [3, 4]]}
+    assert aged.tables == {"cell_rise": [[5, 6], [7, 8]]}
+    assert aged.middles == [[0.5, 0.5, {"cell_rise": 6.5}]]
+    fresh.summary["rounds"] = 3
+    assert aged.summary["rounds"] == 0
+
+
+def test_fresh_runs_before_aged_at_each_point():
+    order = []
+
+    def one(age):
+        def evaluate(x, y):
+            order.append(age)
+            return {"cell_rise": 1.0}
+        return evaluate
+    values = pair.joined(one("fresh"), one("aged"))(0.1, 0.2)
+    assert order == ["fresh", "aged"]
+    assert values == {"fresh cell_rise": 1.0, "aged cell_rise": 1.0}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_both_ages_run_the_histories_either_keeps(swap):
+    records = [{"g": {"runs": ["hold"]}}, {"g": {"runs": ["dc", "edge"]}}]
+    if swap:
+        records.reverse()
+    assert pair.union_runs(records) == {"g": ["dc", "edge", "hold"]}
+
+
+def test_groups_that_differ_between_ages_fail():
+    with pytest.raises(JobError, match="differing groups"):
+        pair.union_runs([{"g": {"runs": ["hold"]}}, {"h": {"runs": ["hold"]}}])
+
+
+# gate offsets
+
+NETLIST = """* aged
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A__x0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+V_X0_dvth A__x0 A {value}
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+"""
+
+
+def write(tmp_path, value="0.0523", extra=""):
+    path = tmp_path / "inv.sp"
+    path.write_text(NETLIST.format(value=value).replace(".ends", extra + ".ends"))
+    return path
+
+
+def test_gate_offsets_are_read_by_their_name_inside_the_bench(tmp_path):
+    assert bench.gate_offsets(write(tmp_path), "sky130_fd_sc_hd__inv_1") == {"v_x0_dvth": 0.0523}
+
+
+def test_a_fresh_netlist_has_no_gate_offsets(tmp_path):
+    path = tmp_path / "inv.sp"
+    path.write_text(NETLIST.replace("A__x0", "A").replace("V_X0_dvth A A {value}\n", ""))
+    assert bench.gate_offsets(path, "sky130_fd_sc_hd__inv_1") == {}
+
+
+@pytest.mark.parametrize("value, extra, message", [
+    ("0.05x", "", "unreadable gate offset"),
+    ("", "", "unreadable gate offset"),
+    ("0.05", "V_X0_dvth A__x0 A 0.06\n", "given twice"),
+])
+def test_a_garbled_gate_offset_fails_naming_the_file(tmp_path, value, extra, message):
+    with pytest.raises(JobError, match=message):
+        bench.gate_offsets(write(tmp_path, value, extra), "sky130_fd_sc_hd__inv_1")
+
+
+def bare_bench(offsets, aged):
+    run = object.__new__(bench.Bench)
+    run.cell = "sky130_fd_sc_hd__dfrtp_1"
+    run.inputs = ["CLK", "D", "RESET_B"]
+    run.outputs = ["Q"]
+    run.offsets, run.aged = offsets, aged
+    return run
+
+
+SOURCES = [f"alter @v{pin}[pwl] = [ 0 0 1 0 ]" for pin in ("clk", "d", "reset_b")]
+
+
+@pytest.mark.parametrize("aged, values", [(True, ["0.05", "-0.01"]), (False, ["0", "0"])])
+def test_every_run_sets_every_offset_at_its_absolute_value(aged, values):
+    run = bare_bench({"v_x1_dvth": 0.05, "v_x2_dvth": -0.01}, aged)
+    alters = run.setting(SOURCES, {"Q": 2e-15})
+    assert alters[-2:] == [f"alter @v.xdut.v_x1_dvth[dc] = {values[0]}",
+                           f"alter @v.xdut.v_x2_dvth[dc] = {values[1]}"]
+    assert "alter cload_q = 2.000000e-15" in alters
+
+
+@pytest.mark.parametrize("sources, loads, message", [
+    (SOURCES[:2], {"Q": 1e-15}, "sets the sources"),
+    (SOURCES, {}, "sets the loads"),
+    (SOURCES, {"Q": 1e-15, "Q_N": 1e-15}, "sets the loads"),
+    (SOURCES[:2] + ["alter cload_q = 1e-15"], {"Q": 1e-15}, "not the waveform of an input"),
+])
+def test_a_run_that_leaves_a_source_or_load_unset_fails(sources, loads, message):
+    with pytest.raises(JobError, match=message):
+        bare_bench({}, True).setting(sources, loads)
