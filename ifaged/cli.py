@@ -186,10 +186,11 @@ def _built_from(cell, corner, partner=None):
     return BUILD / "netlists" / aged["name"] / f"{cell}.sp", aged, offsets
 
 
-def _stamp(result, payload, corner, session=None):
+def _stamp(result, payload, corner=None, session=None):
     """constraint tables name what they were built from, so that a stale file is refused"""
     from ifaged.char import job
     cell = payload["cell"]
+    corner = corner or payload["corner"]
     partner = None
     if "aged" in payload:
         partner = payload["aged"] if corner is payload["corner"] else payload["corner"]

@@ -23,7 +23,10 @@ from pathlib import Path
 from ifaged import cli, corners
 corner = corners.find_corner(sys.argv[1], sys.argv[2])
 result = json.loads(Path(sys.argv[3]).read_text())
-stamped = cli._stamp(result, {'cell': sys.argv[4], 'corner': corner})
+payload = {'cell': sys.argv[4], 'corner': corner}
+if len(sys.argv) > 5:
+    payload['aged'] = corners.find_corner(sys.argv[5], sys.argv[2])
+stamped = cli._stamp(result, payload, corner)
 Path(sys.argv[3]).write_text(json.dumps(stamped))
 """
 
@@ -65,8 +68,9 @@ def tree(tmp_path):
     return tmp_path
 
 
-def stamp(tree, path):
-    done = run(tree, CORNER, str(ROOT / "corners.toml"), str(path), CELL, code=STAMP)
+def stamp(tree, path, partner=None):
+    done = run(tree, CORNER, str(ROOT / "corners.toml"), str(path), CELL,
+               *([partner] if partner else []), code=STAMP)
     assert done.returncode == 0, done.stderr
 
 
@@ -253,13 +257,17 @@ def test_committed_tt_tables_are_refused_when_a_tree_tolerance_changes(tree, con
 
 
 def share(tree, tolerances):
-    """the fixture's tables as one half of the mission pair, stamped at the given tolerances"""
+    """the fixture's tables as the fresh half of the mission pair, built on the partner's
+    netlist and stamped at the given tolerances"""
     path = tree / "constraints" / CORNER / f"{CELL}.json"
     data = json.loads(path.read_text())
     del data["inputs"]
     data.update(tolerances, shared_index={"with": PARTNER})
     path.write_text(json.dumps(data))
-    stamp(tree, path)
+    aged = tree / "build" / "netlists" / PARTNER / f"{CELL}.sp"
+    aged.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(extracted_netlist(CELL), aged)
+    stamp(tree, path, PARTNER)
     partner = tree / "constraints" / PARTNER / f"{CELL}.json"
     partner.parent.mkdir(parents=True)
     shutil.copyfile(path, partner)
@@ -343,3 +351,14 @@ def test_code_digest_of_a_missing_module_fails_naming_it(tmp_path):
     (copy / "liberty" / "table.py").unlink()
     with pytest.raises(job.JobError, match="liberty/table.py"):
         job.code_digest(copy)
+
+
+def test_the_fresh_half_of_a_pair_names_the_aged_netlist_and_zero_offsets(tree):
+    path = share(tree, DELTA)
+    data = json.loads(path.read_text())
+    assert data["netlist"] == f"build/netlists/{PARTNER}/{CELL}.sp"
+    assert data["inputs"]["gate_offsets"] == "zero"
+    data["inputs"]["gate_offsets"] = "shifts"
+    path.write_text(json.dumps(data))
+    done = write(tree, "--constraints", folder(tree))
+    assert done.returncode != 0 and "built with another gate_offsets" in done.stderr

@@ -111,7 +111,9 @@ reports/paper.md (`make reports/paper.md`) recomputes the efficacy paper's avera
 
 ## Characterisation
 
-One job is one cell at one corner. It runs as parts, one for each timing arc and one for the pin capacitances, each in its own worker process and run folder (build/runs/CORNER/CELL/PART), so that the arcs of one cell share the cores. A part loads its deck once with num_threads=1 and alters sources and loads between points; the hints it carries from point to point (expected transition, tail and set-up time) never leave an arc, so a part runs the same transients as the arc would in one process. When every part has succeeded, their results are merged into build/tables/CORNER/CELL.json: the arcs in the description's order, the pins, the measured points and the summed counts. Parts that disagree in cell, corner, tolerances or netlist, or that miss or repeat an arc or a pin, fail the job. The deck template is ifaged/spice/decks/cell.sp, and it serves the delay and slew runs and the capacitance runs alike. The device models are the corner's files of libs.tech/combined and the .spiceinit settings are those of signoff's decks.
+One job is one cell at one corner, or the fresh and aged corners of the mission pair together. It runs as parts, one for each timing arc and one for the pin capacitances. Each part runs in a worker process of its own (ifaged/workers.py), at most one a core, with its own run folder (build/runs/CORNER/CELL/PART). The parent waits on the processes and reads each exit code, so a part whose worker raises, or dies inside libngspice without a result, fails at once on stderr by cell, corner and part, while the other parts go on and keep their results. The job then fails by name. A part loads its deck once with num_threads=1 and alters sources, loads and gate offsets between points; the hints it carries from point to point (expected transition, tail and set-up time) never leave an arc. When every part has succeeded, their results are merged into build/tables/CORNER/CELL.json: the arcs in the description's order, the pins, the measured points and the summed counts. Parts that disagree in cell, corner, tolerances or netlist, or that miss or repeat an arc or a pin, fail the job. The deck template is ifaged/spice/decks/cell.sp, and it serves the delay and slew runs and the capacitance runs alike. The device models are the corner's files of libs.tech/combined and the .spiceinit settings are those of signoff's decks.
+
+Every transient enters the cache (build/cache) as it ends, so a stopped command or a failed search resumes from its last run. The key is the SHA-256 of the deck text, every file it includes, .spiceinit, the ngspice version and the alter commands of the run. Because a hit sends nothing to ngspice, every run sends the absolute value of every input waveform, every output load and every gate offset of the netlist, and a run that leaves one out is refused (ifaged/char/bench.py). A failed run is never cached.
 
 | Item | Method |
 |---|---|
@@ -119,16 +121,16 @@ One job is one cell at one corner. It runs as parts, one for each timing arc and
 | delay | input 50% to output 50% |
 | transition | output 20% to 80%, divided by slew_derate_from_library |
 | time step | at most the smaller of the input slew and the measured output slew divided by STEP_DIVISOR (now 1), the coarsest divisor at which halving the step moves no delay or transition by more than 0.5% (reports/step_study.md); a run that breaks this is repeated with the finer step, and a run whose step collapses (ngspice's "timestep too small") runs again with half the largest step, at most twice |
-| tolerance | reltol 1e-3, trtol 0.15 and chgtol 1e-16 for a corner alone. For the fresh and aged jobs of a shared index and the delta check's direct runs, reltol 1e-4, trtol 0.15 and chgtol 1e-14 (DELTA_RELTOL, DELTA_TRTOL, DELTA_CHGTOL): of the candidate settings at which halving the step, reltol divided by ten and doubled set-up steps each move the direct delta at the slowest grid corner of each arc by less than a tenth of its bound, the one whose runs take the fewest time points (reports/step_study.md) |
+| tolerance | reltol 1e-3, trtol 0.15 and chgtol 1e-16 for a corner alone. For the mission pair and the delta check's direct runs, reltol 1e-4, trtol 0.15 and chgtol 1e-14 (DELTA_RELTOL, DELTA_TRTOL, DELTA_CHGTOL): of the candidate settings at which halving the step, reltol divided by ten and doubled set-up steps each move the direct delta at the slowest grid corner of each arc by less than a tenth of its bound, the one whose runs take the fewest time points (reports/step_study.md) |
 | side state | every side state that gives the edge; each entry takes the greatest delay and the greatest transition |
 | history | how the stored state was written is a side state of its own. A history is one way of writing it, a clock edge that toggles it (edge), that edge and an extra clock pulse that holds it (hold), the clear or preset pulse from the other state (clear, preset) and the operating point with that pin asserted (dc), taken with each level of the other inputs while it is written: every data assignment that writes or keeps the state, and for clear, preset and dc every data assignment with the clock stopped or pulsing once during the assertion. The name carries the levels where there is a choice (clear_D1_pulsed: the clear with D held at 1 and one clock pulse inside it). The data keep their level after the write until the measured step sets the side state. dfrtp_1 has ten histories of Q low and two of Q high. Every history starts from an operating point that an asserted clear or preset fixes, where the flop has one. The delays of all histories are run at the four corners of the arc's index. Where they spread by more than 0.1 ps (a tenth of the least delta bound) in a group of plans (sense and side state), every entry of that group runs every history; elsewhere the one slowest over the corners serves. The record is written to the job result, with the floating nets below |
 | floating nets | a net whose level at the start of the measured step differs between the histories of a group by more than 2% of the supply at one index corner is held by charge alone, as every driven net settles to one level under the same inputs. The record lists each such net with its least and greatest level under each history over the corners (in dfrtp_1, the stack node a_805_47 of the master latch's clear feedback, from -0.14 V after a clear with D held at 1 to 0.98 V after a clear held from the operating point with one clock pulse) |
 | state set-up | the stored state is set with fast edges (20 ps ramps). The step after the last change of the stored state and the step before the measured edge last the set-up time (0.6 ns at first); the others 0.6 ns, because an earlier change settles inside the later long steps and the operating point needs none. The output must be within 2% of the supply before the measured edge, and every net of the cell that is within 2% of a rail before the edge and that the edge swings by half the supply (the output among them) may have left to move at most 0.05 ps of delay at the output's own 20% to 80% rate. What is left is the lesser of the distance to the rail and the geometric extrapolation of the net's moves over the last half and quarter of the step before the edge. The set-up time doubles, at most four times for each rule, until both hold; it is kept per load for the next plan and slew |
 | grid | index values from the kit's table of the same cell and corner (no table value is read). A run at the middle of every grid cell is compared with the bilinear value. Where it misses by more than 4% or 1.6 ps, the axis whose edge middle also misses is split, at most 4 rounds and 14 points an axis |
 | capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written. Each toggle has a window of its full ramp plus 0.6 ns of settling. Where the pin current at the window's end is above 1% of its peak, the settling time doubles, at most three times, and then the run is refused (dfrtp_1 at ss and 150 C needed one doubling in the CI run of 781ce21) |
-| shared index | `ifaged characterise --corner ss_150C_1v60 --shared ss_150C_1v60__auto15y` runs the fresh and aged jobs of a cell side by side. Where their refined indices differ, both run again from the union of the two, so the fresh and aged tables of an arc have the same index values. On a shared index, each grid cell's middle run of both jobs gives the direct aged-minus-fresh delay; where the two tables' bilinear difference misses it by more than 0.8 of its bound (20% or 1 ps, the bound of the delta check), the grid is split at that middle and both jobs run again. The split is made across the axes along which the slowest side state of the table changes between the corners of that grid cell, in either job, each of the two leading by more than 0.1 ps at one end, and across both where it changes along neither. Where it changes across one axis alone, that axis is split where the two leading side states cross in each job (the root of their linear difference between the cell's corners, roots within 5% of the interval merged), not at the middle: the slowest of several side states bends where another one takes over, and the fresh and aged tables bend at different loads. Where the two jobs chose different histories for a group, both run again with the histories of both. A later round measures only the points that an earlier one has not. At most six rounds and 14 points an axis. Where a split would pass either limit, it stops if every middle still past 0.8 of the bound lies within the bound itself, and the job result lists those middles (shared_index, within_bound); a middle past the bound stops the flow |
+| mission pair | `ifaged characterise --corner ss_150C_1v60 --shared ss_150C_1v60__auto15y` runs one job on the aged netlist. Each PMOS shift sits in a DC source in series with its gate, and every point runs twice on one loaded session, with every such source altered to zero for the fresh table and to its shift for the aged one. The histories run at the index corners in both, and each group keeps those that either keeps. Both tables are refined on one grid, an interval splitting where either misses. At each grid cell's middle the runs give the direct aged-minus-fresh delay and transition. Where the two tables' bilinear difference misses it by more than 0.8 of its bound (20% or 1 ps, the bound of the delta check), the grid is split at that middle and refined again. The split is made across the axes along which the slowest side state of the table changes between the corners of that grid cell, in either age, each of the two leading by more than 0.1 ps at one end, and across both where it changes along neither. Where it changes across one axis alone, that axis is split where the two leading side states cross in each age (the root of their linear difference between the cell's corners, roots within 5% of the interval merged), not at the middle: the slowest of several side states bends where another one takes over, and the fresh and aged tables bend at different loads. Points already run are not run again. At most six rounds and 14 points an axis. Where a split would pass either limit, it stops if every middle still past 0.8 of the bound lies within the bound itself, and the arc's refinement record lists those middles (within_bound, gathered in shared_index of the job result); a middle past the bound fails the part. The zero-offset run equals a run of the fresh netlist within 0.1 ps at the slowest grid corner of each arc (reports/zero_offset.md) |
 
-A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count, a state that is not set up within its doublings, a pin current that does not settle within the capacitance window after its doublings, a grid that does not converge within its rounds, or fresh and aged indices that still differ, or still split on the delay delta, after six rounds.
+A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count, a state that is not set up within its doublings, a pin current that does not settle within the capacitance window after its doublings, a grid that does not converge within its rounds, or a mission pair that still splits on the delta after six rounds or past its limits with a middle past the bound.
 
 ## Constraints
 
@@ -148,9 +150,9 @@ Setup and hold of D, recovery and removal of RESET_B and the minimum pulse width
 | widening | the failing end moves outward by a doubling step, at most 8 times; a bracket that never holds a pass and a fail is an error naming cell, arc, search and point |
 | resolution | 0.5 ps |
 | grid | the kit's index of the same cell and corner (ss_100C_1v60 for the mission corners); an interval is split where a bisection at its middle misses the interpolated value by more than 6 ps, at most 4 rounds and 14 points an axis for a table and 8 rounds for a pulse-width line, whose bend where the pulse's own ramp takes over moves into a half of its interval each round. A table past those limits is kept with converged false. The record gives the worst cell middle (worst_middle_ps) and the worst of every run off the final grid against the final table (worst_run_ps), edge middles that an earlier round ran for its split among them. `ifaged write` leaves out an arc whose worst run misses by more than the 8 ps bound, converged or not, naming it and its error, and writes one that stopped at its limits within the bound with a note |
-| shared index | the mission pair runs as for the delay tables: each aged part waits for the fresh part of the same arc and starts from its values, and both run again on the union of their indices and histories. The 14-point limit does not stop a union of constraint indices, whose refinement reports its own convergence |
+| mission pair | one job on the aged netlist, as for the delay tables. At each point the fresh search runs first, and the aged search of the same point starts from its value. Each group keeps the histories that either age keeps, and both tables are refined on one grid |
 
-The constraint tables cost core-hours (reports/constraints.md), so they are not rebuilt in CI. `make constraints` characterises them at the three corners into build/constraints and copies them to constraints/CORNER/CELL.json, which is committed. Each file records what it was built from: the digests of the netlist and of the cell description, the key of the deck (its text, every file it includes, .spiceinit and the ngspice version), the digest of the kit file, the corner row, the simulator tolerances and every setting of the search. Apart from these it records the digest of the search code (ifaged/char/constraints.py, stimulus.py, job.py and grid.py, ifaged/spice/deck.py and measure.py, ifaged/cells.py and ifaged/liberty/table.py). `ifaged write --constraints` reads the file into the library beside the delay tables that CI has just characterised. It stops, naming the file and the tolerance with both values, where the file's reltol, trtol or chgtol differs from what characterise now uses for that corner. A file with a shared_index record is compared with the tolerances of the mission pair, and any other file with those of a corner alone. It also stops, naming the file and the input, where anything else but the code differs from what is now built. A missing or garbled tolerance, or a shared_index that names no partner, stops it as well. Other code is noted and left to the checks. The fresh and aged files of the mission pair must have the same index for every arc.
+The constraint tables cost core-hours (reports/constraints.md), so they are not rebuilt in CI. `make constraints` characterises them at the three corners into build/constraints and copies them to constraints/CORNER/CELL.json, which is committed. Each file records what it was built from: the digests of the netlist and of the cell description, the key of the deck (its text, every file it includes, .spiceinit and the ngspice version), the digest of the kit file, the corner row, the simulator tolerances and every setting of the search. The files of the mission pair name the aged netlist and deck, and whether the gate offsets were at zero or at their shifts (gate_offsets). Apart from these it records the digest of the search code (ifaged/char/constraints.py, bench.py, stimulus.py, job.py and grid.py, ifaged/spice/deck.py and measure.py, ifaged/cells.py and ifaged/liberty/table.py). `ifaged write --constraints` reads the file into the library beside the delay tables that CI has just characterised. It stops, naming the file and the tolerance with both values, where the file's reltol, trtol or chgtol differs from what characterise now uses for that corner. A file with a shared_index record is compared with the tolerances of the mission pair, and any other file with those of a corner alone. It also stops, naming the file and the input, where anything else but the code differs from what is now built. A missing or garbled tolerance, or a shared_index that names no partner, stops it as well. Other code is noted and left to the checks. The fresh and aged files of the mission pair must have the same index for every arc.
 
 constraints/ holds the tables of tt_025C_1v80 only (reports/constraints.md). The mission libraries are written with `--without-constraints`, which leaves every constraint arc out and names it, because the first `make constraints` run of the mission pair ended without tables; signoff/pending gives each corner's state.
 
