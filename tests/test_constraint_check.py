@@ -918,6 +918,18 @@ def test_a_worker_process_that_raises_fails(tmp_path, capsys):
     assert f"{SETUP}: ERROR no arc record" in out
 
 
+def test_a_worker_that_cannot_start_fails_by_its_arc(capsys):
+    # spawn pickles the payload, and a lambda cannot be pickled
+    payloads = [{"corner": {"name": CORNER}, "arc": arc_of(key), "cell": lambda: None}
+                for key in (SETUP, "CLK to D (hold_rising)")]
+    outcomes = verify.run_workers(payloads, 2)
+    assert all(isinstance(outcome, verify.CheckError) for outcome in outcomes)
+    assert all(str(outcome).startswith("worker failed: did not start (") for outcome in outcomes)
+    err = capsys.readouterr().err
+    assert f"constraint check: {CORNER} {SETUP} failed: did not start" in err
+    assert f"constraint check: {CORNER} CLK to D (hold_rising) failed: did not start" in err
+
+
 # the committed tt tables with one pulse made short, on ngspice
 
 TT_CELL = "sky130_fd_sc_hd__dfrtp_1"

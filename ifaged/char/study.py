@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from ifaged import cells, corners
+from ifaged import cells, corners, workers
 from ifaged.char.shared import DELAY_TABLES, delta_bound
 
 BUILD = Path("build")
@@ -349,10 +349,16 @@ def main(argv=None):
                                      "chgtol": chgtol,
                                      "run_dir": str(folder / f"runs_{tag}"),
                                      "cache_dir": str(folder / f"cache_{tag}")})
-    context = multiprocessing.get_context("spawn")
-    with context.Pool(processes=min(args.jobs, len(payloads)), maxtasksperchild=1) as pool:
-        # one payload a worker process, as libngspice allows one session in each
-        everything = pool.map(_worker, payloads, chunksize=1)
+    # one payload a worker process, as libngspice allows one session in each
+    tasks = [(f"{cell} at {payload['corner']['name']}, "
+              + (f"divisor {payload['divisor']}" if "divisor" in payload else
+                 f"{payload['variant']} at reltol {payload['reltol']:g}, trtol "
+                 f"{payload['trtol']:g}, chgtol {payload['chgtol']:g}"),
+              _worker, (payload,)) for payload in payloads]
+    try:
+        everything = workers.values(workers.run(tasks, args.jobs, "ifaged.char.study"))
+    except workers.WorkerError as error:
+        raise SystemExit(f"ifaged.char.study: {error}") from None
     (folder / "results.json").write_text(json.dumps(everything))
     results = [r for r in everything if "divisor" in r]
     deltas, failed = "", []

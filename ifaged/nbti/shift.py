@@ -145,8 +145,7 @@ def _stress_job(payload):
 
 
 def run_cells(args, profile, coefficients):
-    import multiprocessing
-    from ifaged import cells
+    from ifaged import cells, workers
 
     build = Path(args.build)
     payloads = []
@@ -158,19 +157,12 @@ def run_cells(args, profile, coefficients):
         payloads.append({"name": full, "profile_path": str(profile.path),
                          "netlist_path": str(netlist.resolve()),
                          "run_dir": str((build / "runs" / "stress" / full).resolve())})
-    context = multiprocessing.get_context("spawn")
-    results, failed = [], []
-    with context.Pool(processes=max(1, min(args.jobs, len(payloads))),
-                      maxtasksperchild=1) as pool:
-        handles = [(p["name"], pool.apply_async(_stress_job, (p,))) for p in payloads]
-        for name, handle in handles:
-            try:
-                results.append(handle.get())
-            except Exception as error:
-                failed.append(name)
-                print(f"ifaged shift: stress of {name} failed: {error}", file=sys.stderr)
+    outcomes = workers.run([(f"stress of {p['name']}", _stress_job, (p,)) for p in payloads],
+                           max(1, args.jobs), "ifaged shift")
+    failed = [p["name"] for p, outcome in zip(payloads, outcomes) if not outcome.ok]
     if failed:
         raise SystemExit(f"ifaged shift: stress failed for {' '.join(failed)}")
+    results = [outcome.value for outcome in outcomes]
 
     devices = [device for result in results for device in result["devices"]]
     classes, names = device_classes(devices)

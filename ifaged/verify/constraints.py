@@ -2,11 +2,11 @@ import argparse
 import csv
 import json
 import math
-import multiprocessing
 import sys
 from pathlib import Path
 
 from ifaged import cells, corners
+from ifaged import workers as processes
 from ifaged.char import constraints
 from ifaged.char import job as jobs
 from ifaged.liberty.table import interpolate
@@ -319,21 +319,17 @@ def _worker(payload):
 
 
 def run_workers(payloads, workers):
-    """one spawned worker process a payload; the outcome of each, or the error it raised"""
-    if not payloads:
-        return []
-    context = multiprocessing.get_context("spawn")
+    """one spawned worker process a payload; the outcome of each, or the error that failed it,
+    one that did not start among them"""
+    tasks = [(f"{payload['corner']['name']} {jobs.arc_key(payload['arc'])}", _worker,
+              (payload,)) for payload in payloads]
     outcomes = []
-    with context.Pool(processes=max(1, workers), maxtasksperchild=1) as pool:
-        handles = [pool.apply_async(_worker, (payload,)) for payload in payloads]
-        for payload, handle in zip(payloads, handles):
-            where = f"{payload['corner']['name']} {jobs.arc_key(payload['arc'])}"
-            try:
-                outcomes.append(handle.get())
-                print(f"constraint check: {where} done", file=sys.stderr, flush=True)
-            except Exception as error:
-                outcomes.append(CheckError(f"worker failed: {type(error).__name__}: {error}"))
-                print(f"constraint check: {where} failed", file=sys.stderr, flush=True)
+    for outcome in processes.run(tasks, max(1, workers), "constraint check"):
+        if outcome.ok:
+            outcomes.append(outcome.value)
+            print(f"constraint check: {outcome.label} done", file=sys.stderr, flush=True)
+        else:
+            outcomes.append(CheckError(f"worker failed: {outcome.error}"))
     return outcomes
 
 

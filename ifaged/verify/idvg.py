@@ -1,16 +1,15 @@
 import argparse
-import multiprocessing
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from ifaged import cells, corners
+from ifaged import cells, corners, workers
 from ifaged import netlist as netlists
 from ifaged.nbti import shift
 from ifaged.spice import deck as decks
-from ifaged.spice.ngspice import Session, SpiceError
+from ifaged.spice.ngspice import Session
 
 # constant-current criterion per square, drain bias and the shift tolerance. a series source
 # shifts exactly, so the limit is also held to a share of the shift with a floor for the
@@ -184,22 +183,18 @@ def main(argv=None):
             "netlist_path": str(build / "netlists" / args.corner / f"{name}.sp"),
             "table_path": str(build / "shift" / corner["age"] / f"{name}.csv"),
             "corner": corner, "run_dir": str(build / "runs" / "idvg" / args.corner / name)})
-    context = multiprocessing.get_context("spawn")
+    tasks = [(f"{Path(p['netlist_path']).stem} at {args.corner}", _job, (p,)) for p in payloads]
     misses, count = [], 0
-    with context.Pool(processes=max(1, min(args.jobs, len(payloads))),
-                      maxtasksperchild=1) as pool:
-        handles = [(p, pool.apply_async(_job, (p,))) for p in payloads]
-        for payload, handle in handles:
-            try:
-                rows, found = handle.get()
-            except (IdvgError, SpiceError, OSError) as error:
-                misses.append(f"{payload['netlist_path']}: check did not run ({error})")
-                continue
-            count += len(rows)
-            misses += found
-            worst = max((abs(row[3]) for row in rows), default=float("nan"))
-            print(f"idvg {Path(payload['netlist_path']).stem}: {len(rows)} PMOS, largest error "
-                  f"{worst * 1e6:.3f} uV", file=sys.stderr)
+    for payload, outcome in zip(payloads, workers.run(tasks, max(1, args.jobs), "idvg")):
+        if not outcome.ok:
+            misses.append(f"{payload['netlist_path']}: check did not run ({outcome.error})")
+            continue
+        rows, found = outcome.value
+        count += len(rows)
+        misses += found
+        worst = max((abs(row[3]) for row in rows), default=float("nan"))
+        print(f"idvg {Path(payload['netlist_path']).stem}: {len(rows)} PMOS, largest error "
+              f"{worst * 1e6:.3f} uV", file=sys.stderr)
     for miss in misses:
         print(f"idvg: {miss}", file=sys.stderr)
     if misses:
