@@ -2,7 +2,6 @@ import argparse
 import hashlib
 import json
 import math
-import multiprocessing
 import shutil
 import sys
 import time
@@ -94,10 +93,11 @@ def _split(payload):
     return out
 
 
-def _run(payloads, jobs):
+def _run(payloads, jobs, target=None):
     """the parts of every job, each in a worker process of its own, merged into the job's
     results (a pair's fresh and aged one each); the names of the jobs that failed. A part that
-    fails or whose worker dies fails its job by name while the other parts go on"""
+    fails or whose worker dies fails its job by name while the other parts go on. target runs
+    one part (_job unless given)"""
     from ifaged import workers
     from ifaged.char import job
     split = [(payload, _split(payload)) for payload in payloads]
@@ -107,7 +107,7 @@ def _run(payloads, jobs):
             Path(part["out_path"]).unlink(missing_ok=True)
     tasks = [(f"{payload['cell']} at {payload['corner']['name']}"
               + (f" and {payload['aged']['name']}" if "aged" in payload else "")
-              + f", {part['part']['name']}", _job, (part,))
+              + f", {part['part']['name']}", target or _job, (part,))
              for payload, parts in split for part in parts]
     outcomes = iter(workers.run(tasks, jobs))
     failed = []

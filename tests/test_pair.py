@@ -197,3 +197,42 @@ def test_every_run_sets_every_offset_at_its_absolute_value(aged, values):
 def test_a_run_that_leaves_a_source_or_load_unset_fails(sources, loads, message):
     with pytest.raises(JobError, match=message):
         bare_bench({}, True).setting(sources, loads)
+
+
+# the mission pair of two cells on two workers
+
+def characterise(tmp_path, monkeypatch, target):
+    from ifaged import cli, corners
+    import worker_tasks
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    fresh = corners.find_corner("ss_150C_1v60", corners.CORNERS_TOML)
+    aged = corners.find_corner("ss_150C_1v60__auto15y", corners.CORNERS_TOML)
+    payloads = [cli._payload(cell, fresh, aged=aged, **cli._tolerances(True))
+                for cell in ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_1")]
+    return cli._run(payloads, 2, getattr(worker_tasks, target)), tmp_path / "build" / "tables"
+
+
+def test_two_pairs_on_two_workers_need_no_partner(tmp_path, monkeypatch):
+    import json
+    failed, tables = characterise(tmp_path, monkeypatch, "pair_part")
+    assert failed == []
+    for cell in ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_1"):
+        for corner, other in (("ss_150C_1v60", "ss_150C_1v60__auto15y"),
+                              ("ss_150C_1v60__auto15y", "ss_150C_1v60")):
+            found = json.loads((tables / corner / f"{cell}.json").read_text())
+            assert found["corner"] == corner
+            assert found["shared_index"]["with"] == other
+            assert found["netlist"].endswith(f"netlists/ss_150C_1v60__auto15y/{cell}.sp")
+
+
+def test_a_part_whose_worker_dies_fails_its_pair_by_name_and_the_other_is_kept(tmp_path,
+                                                                                monkeypatch,
+                                                                                capfd):
+    failed, tables = characterise(tmp_path, monkeypatch, "pair_part_crashing")
+    assert failed == ["sky130_fd_sc_hd__inv_1 at ss_150C_1v60 and sky130_fd_sc_hd__inv_1 at "
+                      "ss_150C_1v60__auto15y"]
+    assert "inv_1 at ss_150C_1v60 and ss_150C_1v60__auto15y, pins failed: killed by SIGKILL" \
+        in capfd.readouterr().err
+    assert (tables / "ss_150C_1v60" / "sky130_fd_sc_hd__dfrtp_1.json").is_file()
+    assert not (tables / "ss_150C_1v60" / "sky130_fd_sc_hd__inv_1.json").exists()

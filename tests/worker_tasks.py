@@ -55,3 +55,34 @@ def unreadable():
 
 def unsendable():
     return lambda: 0
+
+
+def pair_part(payload, crash_cell=None):
+    """a part of a characterise job that writes a result for each of its corners without
+    running ngspice, or kills its process for the given cell's pins"""
+    import json
+    from ifaged import cells
+    description = cells.load(payload["cell"])
+    part = payload["part"]
+    if payload["cell"] == crash_cell and part["pins"]:
+        os.kill(os.getpid(), signal.SIGKILL)
+    inputs = sorted(name for name, pin in description["pins"].items()
+                    if pin["direction"] == "input")
+    results = []
+    for corner in [payload["corner"]] + ([payload["aged"]] if "aged" in payload else []):
+        arcs = [dict(description["arc"][number], index_1=[0.01, 1.0], index_2=[0.001, 0.1])
+                for number in part["arcs"]]
+        results.append({"started_at": 1.0, "cell": description["cell"], "corner": corner["name"],
+                        "reltol": payload["reltol"], "trtol": payload["trtol"],
+                        "chgtol": payload["chgtol"], "netlist": payload["netlist"],
+                        "units": {"time": "1ns"}, "arcs": arcs, "points": [],
+                        "pins": {pin: {"rise_capacitance": 0.001} for pin in inputs}
+                        if part["pins"] else {},
+                        "summary": {"transients": 1, "core_seconds": 0.5, "wall_seconds": 1.0}})
+    Path(payload["out_path"]).parent.mkdir(parents=True, exist_ok=True)
+    Path(payload["out_path"]).write_text(json.dumps({"results": results}))
+    return [result["summary"] for result in results]
+
+
+def pair_part_crashing(payload):
+    return pair_part(payload, crash_cell="sky130_fd_sc_hd__inv_1")
