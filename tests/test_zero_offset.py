@@ -261,6 +261,26 @@ def test_a_run_that_fails_stops_the_check_and_leaves_no_report(tmp_path, monkeyp
     assert not out.exists()
 
 
+def test_command_with_the_corners_swapped_fails(tmp_path):
+    out = tmp_path / "zero_offset.md"
+    arguments = command(build_with(tmp_path), out)
+    arguments[1], arguments[3] = AGED["name"], FRESH["name"]
+    with pytest.raises(SystemExit) as stopped:
+        zero_offset.main(arguments)
+    assert "must be a fresh corner" in str(stopped.value.code)
+
+
+def test_a_crash_of_the_runner_leaves_no_report(tmp_path, monkeypatch):
+    def crash(tasks, jobs, prefix="ifaged"):
+        raise RuntimeError("no process could be spawned")
+    monkeypatch.setattr(zero_offset.workers, "run", crash)
+    out = tmp_path / "zero_offset.md"
+    out.write_text("Result: pass\n")
+    with pytest.raises(RuntimeError, match="no process could be spawned"):
+        zero_offset.main(command(build_with(tmp_path), out))
+    assert not out.exists()
+
+
 def test_command_on_a_missing_netlist_fails(tmp_path):
     out = tmp_path / "zero_offset.md"
     with pytest.raises(SystemExit) as stopped:

@@ -273,6 +273,9 @@ def main(argv=None):
         # a report of an earlier run is removed, so a run that stopped leaves no pass behind
         out.unlink(missing_ok=True)
         raise SystemExit(f"zero_offset: {error}")
+    except Exception:
+        out.unlink(missing_ok=True)
+        raise
     from ifaged import runs as run_names
     command = shlex.join(["python", "-m", "ifaged.verify.zero_offset", *argv])
     out.parent.mkdir(parents=True, exist_ok=True)
