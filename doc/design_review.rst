@@ -565,7 +565,7 @@ Plan sentences that change: the constraint tables of the sample cell are built b
 Third review: constraints at tt and their cost
 ----------------------------------------------
 
-The constraint tables of dfrtp_1 at tt_025C_1v80 (built at ec4a402) were probed with bisection decks written apart from the project, with the same 10% pushout, 0.5 fF load, sense and sign, by small probes of the checks and by a seeded mutation draw (seed 20261221, three mutants a file). One reviewer read the plan's changes to the constraint search and the engine. Setup and hold held at every point tried (32 of 32 within 8 ps, grid entries within 0.31 ps). The rows give the review's cases; the fixes and what covers them are this project's. Q1 to Q5 are built by later issues, named in their rows, and stand here with the rule until they land.
+The constraint tables of dfrtp_1 at tt_025C_1v80 (built at ec4a402) were probed with bisection decks written apart from the project, with the same 10% pushout, 0.5 fF load, sense and sign, by small probes of the checks and by a seeded mutation draw (seed 20261221, three mutants a file). One reviewer read the plan's changes to the constraint search and the engine. Setup and hold held at every point tried (32 of 32 within 8 ps, grid entries within 0.31 ps). The rows give the review's cases; the fixes and what covers them are this project's. Q1 to Q3 were built by the engine issue after it; Q4 and Q5 by the cost issue, named in their rows, and stand here with the rule until it lands.
 
 Plan sentences that change: the history set is the product of how the stored state is written (edge, holding pulse, clear, dc) and the levels of the other inputs while it is written (each data assignment, and the clock stopped or pulsing during a clear), for the delay and the constraint tables alike; a recovery or removal search holds a dc write into its own assertion of the pin; the record lists the nets that float before the measured edge with their level under each history; an arc is written only where every run off its final grid lies within the 8 ps bound.
 
@@ -616,18 +616,18 @@ Plan sentences that change: the history set is the product of how the stored sta
    * - Q1
      - serious
      - A process pool that reports a lost worker (Python's) fails every pending job unnamed when one worker crashes, so one cell that crashes every time blocks the whole library.
-     - One worker process a part, at most one a core; the parent reads each exit code and fails that part alone by name. Built by issue 25.
-     - signoff/pending row project:case:worker_crash until issue 25 lands
+     - Every parallel step runs its tasks through ``ifaged.workers``: one spawned process a task, at most one a core, the parent waiting on the result pipes and process sentinels with no clock and reading each exit code. A task whose target raises, that cannot start, or whose process ends without a result or with a non-zero exit fails at once on stderr by its label (cell, corner and part for characterise), and the other tasks go on and keep their results. Characterise, the stress step, the Id-Vg check, the constraint check, the delta check and the step study use it.
+     - tests/test_workers.py (a task that kills itself with SIGKILL, first and last, on one and two workers; a raising task; os._exit(0) without a result; exit 3 after a result; an 8 MB result; a task that cannot start; unreadable and unsendable results; jobs 0 refused); tests/test_pair.py (two mission pairs on two workers, one of whose parts kills itself: that pair fails by name, the other is written); tests/test_constraint_check.py (a constraint worker that cannot start fails by its arc)
    * - Q2
      - serious
      - Cached a run at a time, a resumed session sends no alters for the hits, so the first miss after them runs at the deck's template slew (115 ps off in the D setup at 1.5 ns) and is cached under a correct key.
-     - Every run sends, and its key holds, the absolute value of every altered source, load, offset and option. Built by issue 25.
-     - signoff/pending row project:case:part_failure_discards until issue 25 lands
+     - Every run enters the cache as it ends, written aside and renamed. Every run sends, and its key holds, the absolute value of every input waveform, every output load and every gate offset of the netlist (``Bench.setting``), and a run that leaves one out is refused; simulator options are part of the deck key and are sent at the load. A failed run is never cached.
+     - tests/test_characterise.py (on ngspice: a reloaded deck asked for one cached point alone runs nothing and gives the cached values, and the first miss after a string of hits equals the same point run alone on an empty cache; it fails when the waveforms are not sent after a hit); tests/test_job.py (a part stopped after one and after three runs resumes with that many hits and the same values; a failed run leaves no entry; after hits a miss sends every waveform and the load); tests/test_pair.py (every run sets every offset at its absolute value, zero for the fresh run; a run without a source or a load is refused); tests/test_cache.py
    * - Q3
      - serious
      - The union of kept side states across separate fresh and aged jobs needs an exchange both ways; with two workers taking two fresh jobs first, both wait for partners queued behind them.
-     - The mission pair of a cell is one job on the aged netlist, its gate offsets altered to zero for the fresh run and to the shifts for the aged one. Built by issue 25.
-     - signoff/pending rows project:constraints:sky130_fd_sc_hd__dfrtp_1/ss_150C_1v60 and ss_150C_1v60__auto15y, whose pair is not rebuilt until issue 25 lands
+     - The mission pair of a cell is one job on the aged netlist (``ifaged.char.pair``): every point runs with its gate offsets altered to zero for the fresh table and to the shifts for the aged one, on one loaded session. The histories are chosen in both and each group keeps those that either keeps, both tables refine on one grid, the delay and transition delta splits run inside the part, and an aged constraint search starts from the fresh value of its own point. No job waits for another.
+     - tests/test_pair.py (two pairs on two workers finish with no partner; delta splits of delays and transitions, the point and round limits; the union of histories in either order; fresh runs first at each point); the mission pair build of the sample item in CI; reports/zero_offset.md (the zero-offset runs against the fresh netlist at the slowest grid corner of each arc)
    * - Q4
      - serious
      - The plan's 49 minutes for six cells' constraints at ss is below the 11,964 core-seconds that dfrtp_1's fresh job took alone, so refined constraints cannot stay in CI.

@@ -152,9 +152,11 @@ def _share(results, corners_of):
     rounds = max([entry.get("delta_rounds", 1) for entry in arcs] or [1])
     splits = sum(entry.get("delta_splits", 0) for entry in arcs)
     within = [line for entry in arcs for line in entry.get("within_bound", [])]
+    past = [line for entry in arcs for line in entry.get("past_bound", [])]
     for result, other in zip(results, corners_of[::-1]):
         result["shared_index"] = {"with": other["name"], "one_job": True, "rounds": rounds,
-                                  "delta_splits": splits, "within_bound": within}
+                                  "delta_splits": splits, "within_bound": within,
+                                  "past_bound": past}
 
 
 def _characterise(args):

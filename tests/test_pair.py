@@ -35,9 +35,9 @@ def results_of(refined):
 
 def test_a_delta_miss_splits_the_shared_grid_and_both_ages_follow():
     # 12 ps off a 40 ps delta at the middle, within the 4% rule of each table alone
-    results, rounds, splits, residual = pair.delta_rounds(ARC, (XS, YS), evaluator(0.040, 0.012),
-                                                          results_of)
-    assert (rounds, splits, residual) == (2, 1, [])
+    results, rounds, splits, residual, past = pair.delta_rounds(
+        ARC, (XS, YS), evaluator(0.040, 0.012), results_of)
+    assert (rounds, splits, residual, past) == (2, 1, [], [])
     for result in results:
         assert result["arcs"][0]["index_1"] == [0.0, 0.75, 1.5]
         assert result["arcs"][0]["index_2"] == [0.0, 0.05, 0.1]
@@ -45,25 +45,38 @@ def test_a_delta_miss_splits_the_shared_grid_and_both_ages_follow():
 
 def test_a_delta_within_the_margin_leaves_the_grid_alone():
     # 0.8 of the bound on 40 ps is 6.4 ps
-    results, rounds, splits, _ = pair.delta_rounds(ARC, (XS, YS), evaluator(0.040, 0.0063),
-                                                   results_of)
+    results, rounds, splits, _, _ = pair.delta_rounds(ARC, (XS, YS), evaluator(0.040, 0.0063),
+                                                      results_of)
     assert (rounds, splits) == (1, 0)
     assert results[0]["arcs"][0]["index_1"] == XS
 
 
-@pytest.mark.parametrize("bump, stops", [(0.0095, True), (0.0105, False)])
-def test_past_the_point_limit_the_split_stops_only_within_the_bound(monkeypatch, bump, stops):
+@pytest.mark.parametrize("bump, past", [(0.0095, False), (0.0105, True)])
+def test_past_the_point_limit_a_middle_past_the_bound_is_recorded(monkeypatch, bump, past):
     # the bound at the middle is 20% of the direct delta, 40 ps plus the bump
     monkeypatch.setattr(grid, "MAX_POINTS", 2)
     monkeypatch.setattr(shared.grid, "MAX_POINTS", 2)
-    if not stops:
-        with pytest.raises(JobError, match="miss the bound itself: CLK to Q"):
-            pair.delta_rounds(ARC, (XS, YS), evaluator(0.040, bump), results_of)
-        return
-    _, rounds, splits, residual = pair.delta_rounds(ARC, (XS, YS), evaluator(0.040, bump),
-                                                    results_of)
+    _, rounds, splits, within, beyond = pair.delta_rounds(ARC, (XS, YS), evaluator(0.040, bump),
+                                                          results_of)
     assert (rounds, splits) == (1, 0)
-    assert len(residual) == 1 and "0.75 ns, 0.05 pF" in residual[0]
+    assert (len(within), len(beyond)) == ((0, 1) if past else (1, 0))
+    assert "0.75 ns, 0.05 pF" in (beyond or within)[0]
+
+
+def test_a_split_that_fits_goes_first_and_the_rest_waits(monkeypatch):
+    # two middles miss; room for one more point an axis takes the worse one first
+    monkeypatch.setattr(shared.grid, "MAX_POINTS", 4)
+    xs, ys = [0.0, 1.0, 3.0], [0.0, 0.5, 1.0]
+
+    def evaluate(x, y):
+        bump = {(0.5, 0.25): 0.010, (2.0, 0.75): 0.020}.get((x, y), 0.0)
+        return {"fresh cell_rise": 1.0 + plane(x, y),
+                "aged cell_rise": 1.0 + plane(x, y) + 0.04 + bump}
+    refined = grid.refine(xs, ys, evaluate)
+    misses = shared.delta_misses(*results_of(refined))
+    assert len(misses[ARC]) == 2
+    assert shared.split({ARC: (xs, ys)}, misses) == {ARC: ([0.0, 1.0, 2.0, 3.0],
+                                                           [0.0, 0.5, 0.75, 1.0])}
 
 
 def test_a_transition_delta_splits_as_a_delay_delta_does():
@@ -71,7 +84,7 @@ def test_a_transition_delta_splits_as_a_delay_delta_does():
         aged = plane(x, y) + 0.040 + (0.012 if (x, y) == (0.75, 0.05) else 0.0)
         return {"fresh cell_rise": plane(x, y), "aged cell_rise": plane(x, y) + 0.040,
                 "fresh rise_transition": plane(x, y), "aged rise_transition": aged}
-    _, rounds, splits, _ = pair.delta_rounds(ARC, (XS, YS), evaluate, results_of)
+    _, rounds, splits, _, _ = pair.delta_rounds(ARC, (XS, YS), evaluate, results_of)
     assert (rounds, splits) == (2, 1)
 
 
@@ -85,8 +98,9 @@ def test_rounds_are_counted(monkeypatch):
         off = 0.02 if (x, y) in middles else 0.0
         return {"fresh cell_rise": 1.0 + plane(x, y),
                 "aged cell_rise": 1.0 + plane(x, y) + 0.04 + off}
-    with pytest.raises(JobError, match=r"middles still miss after 2 rounds, and \d+ miss the bound itself"):
-        pair.delta_rounds(ARC, (XS, YS), evaluate, results_of)
+    _, rounds, splits, within, past = pair.delta_rounds(ARC, (XS, YS), evaluate, results_of)
+    assert (rounds, splits) == (2, 1)
+    assert past and all("cell_rise" in line for line in past)
 
 
 # both ages on one grid

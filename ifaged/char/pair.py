@@ -53,14 +53,15 @@ def union_runs(records):
 def delta_rounds(key, index, evaluate, results_of, progress=None, where=""):
     """both ages refined on one grid, split again where the interpolated aged-minus-fresh
     delay or transition misses at a middle; the results of both ages, the rounds, the middles
-    split, and the middles left within the bound past the limits"""
+    split, the middles left past 0.8 of the bound at the limits, and those of them past the
+    bound itself"""
     splits = 0
     for number in range(1, shared.ROUNDS + 1):
         refined = grid.refine(index[0], index[1], evaluate, progress=progress)
         results = results_of(refined)
         misses = shared.delta_misses(*results)
         if not misses:
-            return results, number, splits, []
+            return results, number, splits, [], []
         count = sum(len(found) for found in misses.values())
         try:
             if number == shared.ROUNDS:
@@ -69,12 +70,13 @@ def delta_rounds(key, index, evaluate, results_of, progress=None, where=""):
             index = shared.split({key: (refined.index_1, refined.index_2)}, misses,
                                  results)[key]
         except shared.PointLimit as limit:
-            # past its limits the split stops, unless a middle misses the bound itself
-            residual = shared.past_the_bound(misses)
-            if residual:
-                raise JobError(f"{limit}, and {len(residual)} miss the bound itself: "
-                               f"{residual[0]}") from None
-            return results, number, splits, shared.described(misses)
+            # past its limits the split stops; a middle past the bound itself keeps the arc
+            # out of the aged library
+            past = shared.past_the_bound(misses)
+            print(f"{where}: {limit}; {len(past)} middles miss the bound itself"
+                  + (f", first {past[0]}" if past else ""), file=sys.stderr, flush=True)
+            within = [line for line in shared.described(misses) if line not in past]
+            return results, number, splits, within, past
         splits += count
         print(f"{where}: round {number}, the interpolated delta misses at {count} middles, "
               f"split", file=sys.stderr, flush=True)
@@ -158,14 +160,14 @@ class Pair:
             return [{"corner": self.jobs[age].corner["name"], "arcs": [entries[age]],
                      "points": self.jobs[age].result([], {}, 0.0)["points"]} for age in AGES]
 
-        results, rounds, splits, residual = delta_rounds(
+        results, rounds, splits, residual, past = delta_rounds(
             key, index, evaluate, results_of,
             progress=lambda done, total: aged.progress(label, done, total),
             where=f"{aged.corner['name']} {aged.cell} {label}")
         entries = {age: result["arcs"][0] for age, result in zip(AGES, results)}
         for age in AGES:
             entries[age]["refinement"].update(delta_rounds=rounds, delta_splits=splits,
-                                              within_bound=residual)
+                                              within_bound=residual, past_bound=past)
         return entries
 
     # constraint tables

@@ -225,16 +225,23 @@ def past_the_bound(misses):
                       for key, found in misses.items()})
 
 
+def severity(miss):
+    return abs(miss["interpolated"] - miss["direct"]) / delta_bound(miss["direct"])
+
+
 def split(common, misses, results=None):
-    """the index of each arc split at every missed middle: across the axes where the slowest
-    side state changes in that grid cell, else both"""
+    """the index of each arc split at the missed middles: across the axes where the slowest
+    side state changes in that grid cell, else both. The worst misses go first, and a miss
+    whose split would pass the point limit waits; where none fits the split stops"""
     by_column = {column: [group_delays(result, column) for result in results]
                  for column in ("delay", "transition")} if results else None
     out = {}
     for key, (xs, ys) in common.items():
         grid_x, grid_y = sorted(xs), sorted(ys)
         xs, ys = set(xs), set(ys)
-        for miss in misses.get(key, []):
+        wanted_x, wanted_y = set(xs), set(ys)
+        added = False
+        for miss in sorted(misses.get(key, []), key=severity, reverse=True):
             delays = None if by_column is None else \
                 by_column["delay" if miss["table"] in DELAY_TABLES else "transition"]
             if delays is None:
@@ -247,15 +254,20 @@ def split(common, misses, results=None):
             if delays is not None and across_x != across_y:
                 roots = crossings(delays, key, miss["table"], grid_x, grid_y,
                                   miss["index_1"], miss["index_2"], across_y)
-            if across_x:
-                xs.update(merge_new(xs, roots) if roots else [miss["index_1"]])
-            if across_y:
-                ys.update(merge_new(ys, roots) if roots else [miss["index_2"]])
-        if key in misses and (len(xs) > grid.MAX_POINTS or len(ys) > grid.MAX_POINTS):
-            worst = max(misses[key], key=lambda m: abs(m["interpolated"] - m["direct"]))
+            new_x = (merge_new(xs, roots) if roots else [miss["index_1"]]) if across_x else []
+            new_y = (merge_new(ys, roots) if roots else [miss["index_2"]]) if across_y else []
+            wanted_x.update(new_x)
+            wanted_y.update(new_y)
+            if len(xs | set(new_x)) > grid.MAX_POINTS or len(ys | set(new_y)) > grid.MAX_POINTS:
+                continue
+            added |= bool(set(new_x) - xs or set(new_y) - ys)
+            xs.update(new_x)
+            ys.update(new_y)
+        if key in misses and not added:
+            worst = max(misses[key], key=severity)
             raise PointLimit(
-                f"{key}: splitting on the delay delta needs {len(xs)} by {len(ys)} points, past "
-                f"{grid.MAX_POINTS}; worst {worst['table']} at {worst['index_1']:g} ns, "
+                f"{key}: splitting on the delta needs {len(wanted_x)} by {len(wanted_y)} points, "
+                f"past {grid.MAX_POINTS}; worst {worst['table']} at {worst['index_1']:g} ns, "
                 f"{worst['index_2']:g} pF: {1000 * worst['interpolated']:.3f} ps interpolated "
                 f"against {1000 * worst['direct']:.3f} ps direct")
         out[key] = (sorted(xs), sorted(ys))
