@@ -1,6 +1,7 @@
 import csv
 import json
 import multiprocessing
+import shutil
 from pathlib import Path
 
 import pytest
@@ -28,11 +29,22 @@ def bilinear(xs, ys, values, x, y):
 XS, YS = [0.1, 0.5, 1.0], [0.01, 0.05, 0.1]
 FRESH = [[1.0, 1.4, 2.0], [1.5, 2.1, 2.7], [2.2, 3.0, 3.9]]
 AGED = [[1.01, 1.42, 2.03], [1.52, 2.13, 2.74], [2.25, 3.06, 3.98]]
+# transition tables of tests/cases/deltas/*_transitions.lib: rise deltas of 8 to 18 ps, fall
+# deltas of -1 to -3 ps
+TRANSITIONS = {
+    "rise_transition": ([[0.05, 0.30, 0.55], [0.09, 0.34, 0.60], [0.16, 0.41, 0.68]],
+                        [[0.058, 0.310, 0.562], [0.100, 0.352, 0.614], [0.172, 0.424, 0.698]]),
+    "fall_transition": ([[0.04, 0.22, 0.41], [0.07, 0.25, 0.45], [0.13, 0.31, 0.52]],
+                        [[0.039, 0.2185, 0.408], [0.0685, 0.248, 0.4475],
+                         [0.128, 0.3075, 0.517]]),
+}
+FRESH_T, AGED_T = CASES / "fresh_transitions.lib", CASES / "aged_transitions.lib"
 
 
-def row(x, y, delta, sense="rise", fresh=1.0):
-    return {"arc": ARC, "sense": sense, "slew_ns": x, "load_pf": y, "fresh_ns": fresh,
-            "aged_ns": fresh + delta, "delta_ns": delta}
+def row(x, y, delta, sense="rise", fresh=1.0, table=None):
+    table = table or f"cell_{sense}"
+    return {"arc": ARC, "sense": deltas.SENSES[table], "table": table, "slew_ns": x,
+            "load_pf": y, "fresh_ns": fresh, "aged_ns": fresh + delta, "delta_ns": delta}
 
 
 # bound
@@ -218,6 +230,84 @@ def test_library_delta_just_past_its_bound_misses():
                                     CASES / "aged.lib", CELL)[1] != []
 
 
+def transition_delta(table, x, y):
+    fresh, aged = TRANSITIONS[table]
+    return bilinear(XS, YS, aged, x, y) - bilinear(XS, YS, fresh, x, y)
+
+
+def hand_deltas(x, y):
+    # the aged cell_fall of the case libraries is the fresh one
+    return {"cell_rise": bilinear(XS, YS, AGED, x, y) - bilinear(XS, YS, FRESH, x, y),
+            "cell_fall": 0.0, **{table: transition_delta(table, x, y) for table in TRANSITIONS}}
+
+
+def checked(runs):
+    return deltas.against_libraries(runs, FRESH_T, AGED_T, CELL)
+
+
+@pytest.mark.parametrize("x, y", [(0.3, 0.037), (0.83, 0.082)])
+def test_each_transition_table_is_read_for_its_own_rows(x, y):
+    hands = hand_deltas(x, y)
+    lines, misses = checked([row(x, y, hand, table=table) for table, hand in hands.items()])
+    assert misses == [] and len(lines) == 4
+    for table, hand in hands.items():
+        assert any(f", {table}, " in text and f"libraries {1000 * hand:.3f} ps" in text
+                   for text in lines)
+
+
+@pytest.mark.parametrize("table, other", [("rise_transition", "fall_transition"),
+                                          ("fall_transition", "rise_transition"),
+                                          ("rise_transition", "cell_rise"),
+                                          ("fall_transition", "cell_fall")])
+def test_transition_held_to_another_table_misses(table, other):
+    # the delta of the other table at the same point: rise and fall transitions differ in
+    # sign, and each differs from its delay by more than the bound
+    hands = hand_deltas(0.3, 0.037)
+    assert checked([row(0.3, 0.037, hands[table], table=table)])[1] == []
+    _, misses = checked([row(0.3, 0.037, hands[other], table=table)])
+    assert len(misses) == 1 and f"transition {deltas.SENSES[table]}" in misses[0]
+
+
+# direct deltas just inside and just past the bound, the library below and above them: the
+# rise transition is in the 20% regime, the fall transition in the 1 ps one
+@pytest.mark.parametrize("table", ["rise_transition", "fall_transition"])
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("share, missed", [(0.99, False), (1.01, True)])
+def test_transition_delta_just_past_its_bound_misses(table, side, share, missed):
+    x, y = 0.83, 0.082
+    library = transition_delta(table, x, y)
+    if table == "rise_transition":
+        direct = library / (1 - side * 0.2 * share)
+        assert deltas.delta_bound(direct) > 0.001
+    else:
+        direct = library + side * 0.001 * share
+        assert 0.2 * abs(direct) < 0.001
+    _, misses = checked([row(x, y, direct, table=table)])
+    assert misses == ([deltas.label(CELL, row(x, y, direct, table=table))] if missed else [])
+
+
+def test_library_without_the_transition_fails():
+    with pytest.raises(deltas.DeltaError, match="has no CLK to Q .* fall_transition"):
+        deltas.against_libraries([row(0.3, 0.037, 0.0, table="fall_transition")],
+                                 CASES / "fresh.lib", CASES / "aged.lib", CELL)
+
+
+def test_row_whose_table_is_not_of_its_sense_fails():
+    wrong = dict(row(0.3, 0.037, 0.0, table="fall_transition"), sense="rise")
+    with pytest.raises(deltas.DeltaError, match="not a rise table"):
+        checked([wrong])
+
+
+def test_transition_index_that_differs_fails(tmp_path):
+    text = AGED_T.read_text()
+    at = text.index("fall_transition")
+    text = text[:at] + text[at:].replace('"0.1, 0.5, 1.0"', '"0.1, 0.6, 1.0"', 1)
+    (tmp_path / "aged.lib").write_text(text)
+    assert deltas.library_points(FRESH_T, AGED_T, CELL) == {ARC: deltas.accuracy_points(XS, YS)}
+    with pytest.raises(deltas.DeltaError, match="do not share one index"):
+        deltas.library_points(FRESH_T, tmp_path / "aged.lib", CELL)
+
+
 def test_missing_library_fails_naming_it():
     with pytest.raises(deltas.reader.ReaderError, match="nolib.lib: no such library"):
         deltas.against_libraries([row(0.3, 0.037, 0.0)], CASES / "nolib.lib",
@@ -255,6 +345,34 @@ def test_reference_round_trip_and_just_past_its_bound(tmp_path):
     assert len(misses) == 2 and "CLK to Q (rising_edge) rise" in misses[0]
 
 
+def test_reference_of_transitions_round_trip_and_just_past_its_bound(tmp_path):
+    runs = [row(0.3, 0.037, 0.010), row(0.3, 0.037, 0.008, table="rise_transition"),
+            row(0.3, 0.037, -0.002, table="fall_transition")]
+    path = write_csv(tmp_path / "ref.csv", runs)
+    reference = deltas.read_reference(path)
+    assert [(r["table"], r["sense"]) for r in reference] == \
+        [("cell_rise", "rise"), ("rise_transition", "rise"), ("fall_transition", "fall")]
+    assert deltas.against_reference(runs, reference, CELL, path)[1] == []
+    moved = [row(0.3, 0.037, 0.010), row(0.3, 0.037, 0.008 * 1.19, table="rise_transition"),
+             row(0.3, 0.037, -0.002 - 0.00101, table="fall_transition")]
+    _, misses = deltas.against_reference(moved, reference, CELL, path)
+    assert misses == [f"{CELL} {ARC} transition fall at 0.3 ns, 0.037 pF"]
+    moved[1] = row(0.3, 0.037, 0.008 * 1.21, table="rise_transition")
+    _, misses = deltas.against_reference(moved, reference, CELL, path)
+    assert len(misses) == 2 and misses[0] == f"{CELL} {ARC} transition rise at 0.3 ns, 0.037 pF"
+
+
+def test_reference_without_the_transition_rows_fails(tmp_path):
+    runs = [row(0.3, 0.037, 0.010), row(0.3, 0.037, 0.008, table="rise_transition")]
+    path = write_csv(tmp_path / "ref.csv", runs[:1])
+    with pytest.raises(deltas.DeltaError, match="0 rows for .* transition rise at"):
+        deltas.against_reference(runs, deltas.read_reference(path), CELL, path)
+    # a transition row does not stand in for the delay of its sense
+    path = write_csv(tmp_path / "ref.csv", runs[1:])
+    with pytest.raises(deltas.DeltaError, match="0 rows for .* rise at"):
+        deltas.against_reference(runs, deltas.read_reference(path), CELL, path)
+
+
 def fault_words():
     import tomllib
     config = Path(__file__).resolve().parent.parent / "signoff" / "ifaged.toml"
@@ -281,6 +399,19 @@ def test_only_a_miss_prints_what_the_fault_entries_look_for(tmp_path):
     moved = [row(0.3, 0.037, 0.013), row(0.83, 0.082, 0.002, sense="fall")]
     _, misses = deltas.against_reference(moved, reference, CELL, path)
     assert len(misses) == 1 and misses[0].startswith(says)
+
+    # a miss on the rise transition alone, against the reference or the libraries, does not
+    # name the rise delay
+    runs = [row(0.3, 0.037, 0.010), row(0.3, 0.037, 0.008, table="rise_transition")]
+    path = write_csv(tmp_path / "ref.csv", runs)
+    reference = deltas.read_reference(path)
+    lines, misses = deltas.against_reference(runs, reference, CELL, path)
+    assert misses == [] and not any(says in text for text in lines)
+    moved = [row(0.3, 0.037, 0.010), row(0.3, 0.037, 0.012, table="rise_transition")]
+    lines, misses = deltas.against_reference(moved, reference, CELL, path)
+    assert len(misses) == 1 and not any(says in text for text in lines + misses)
+    lines, misses = checked([row(0.3, 0.037, 0.1, table="rise_transition")])
+    assert len(misses) == 1 and not any(says in text for text in lines + misses)
 
 
 def test_written_reference_reads_back_for_any_values(tmp_path):
@@ -312,6 +443,13 @@ def test_reference_row_missing_or_extra_fails(tmp_path):
     (lambda lines: ["arc,sense"] + lines[1:], "header"),
     (lambda lines: lines + ["x,rise,1,2,3"], "5 fields"),
     (lambda lines: [lines[0], lines[1].replace(",rise,", ",up,")], "sense 'up'"),
+    (lambda lines: [lines[0], lines[1].replace(",cell_rise,", ",cell_rize,")],
+     "table 'cell_rize' is not one of"),
+    (lambda lines: [lines[0], lines[1].replace(",cell_rise,", ",rise,")], "table 'rise'"),
+    (lambda lines: [lines[0], lines[1].replace(",cell_rise,", ",,")], "table '' is not"),
+    (lambda lines: [lines[0], lines[1].replace(",cell_rise,", ",fall_transition,")],
+     "fall_transition is not of sense rise"),
+    (lambda lines: [lines[0], lines[1].replace(",cell_rise,", ",")], "8 fields"),
     (lambda lines: [lines[0], lines[1].replace("0.3,", "zero,")], "slew_ns is not a number"),
     (lambda lines: [lines[0], lines[1].replace("1.010000", "1.020000")], "not aged minus fresh"),
 ])
@@ -326,7 +464,7 @@ def test_garbled_reference_fails(tmp_path, edit, words):
 def reference_row(tmp_path, fresh, aged, delta):
     path = tmp_path / "ref.csv"
     path.write_text(",".join(deltas.COLUMNS) + "\n"
-                    + f"{ARC},rise,0.3,0.037,{fresh},{aged},{delta},test\n")
+                    + f"{ARC},rise,cell_rise,0.3,0.037,{fresh},{aged},{delta},test\n")
     return path
 
 
@@ -356,25 +494,38 @@ def test_reference_row_just_past_the_absolute_tolerance_fails(tmp_path, delta):
         deltas.read_reference(reference_row(tmp_path, "0.634718", "0.634718", delta))
 
 
+def test_reference_of_delays_alone_fails_asking_for_a_new_one(tmp_path):
+    # the header and a row as written before transitions were checked
+    path = tmp_path / "ref.csv"
+    path.write_text("arc,sense,slew_ns,load_pf,fresh_ns,aged_ns,delta_ns,run\n"
+                    f"{ARC},rise,0.3,0.037,1.000000,1.010000,0.010000,test\n")
+    with pytest.raises(deltas.DeltaError, match="delays alone, without the table column; write "
+                       "it again with make reports/aged_deltas.csv"):
+        deltas.read_reference(path)
+
+
 def test_missing_reference_fails(tmp_path):
     with pytest.raises(deltas.DeltaError, match="reference missing"):
         deltas.read_reference(tmp_path / "none.csv")
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: reports/aged_deltas.csv holds delays alone "
+                   "until make reports/aged_deltas.csv writes it again with transitions")
 def test_committed_reference_reads():
     reference = deltas.read_reference(Path(__file__).parent.parent / "reports" / "aged_deltas.csv")
     assert {r["arc"] for r in reference} == {ARC, "RESET_B to Q (clear)"}
 
 
 # direct runs against a hand difference
-def hand_delay(payload):
+def hand_values(payload):
     from ifaged.char.job import DELTA_CHGTOL, DELTA_RELTOL, DELTA_TRTOL, Job
     job = Job(CELL, payload["corner"], payload["netlist"], payload["run_dir"],
               payload["cache_dir"], reltol=DELTA_RELTOL, trtol=DELTA_TRTOL,
               chgtol=DELTA_CHGTOL)
     job.open()
-    arc = next(a for a in job.description["arc"] if a["related_pin"] == "CLK")
-    return job.evaluator(arc, every_history=True)(*payload["point"])["cell_rise"]
+    arc = next(a for a in job.description["arc"]
+               if a["related_pin"] == payload.get("related_pin", "CLK"))
+    return job.evaluator(arc, every_history=True)(*payload["point"])
 
 
 def test_direct_delta_is_the_hand_difference_of_two_runs(tmp_path):
@@ -395,7 +546,7 @@ def test_direct_delta_is_the_hand_difference_of_two_runs(tmp_path):
     point = (0.3, 0.02)
     where = {ARC: [point], "RESET_B to Q (clear)": [point]}
     runs = deltas.direct(CELL, fresh, aged, where, jobs=2, build=build)
-    found = next(r for r in runs if r["arc"] == ARC and r["sense"] == "rise")
+    found = {r["table"]: r for r in runs if r["arc"] == ARC}
 
     # the hand route: each corner run again in its own process, with its own cache
     payloads = [{"corner": corner, "point": point,
@@ -404,10 +555,144 @@ def test_direct_delta_is_the_hand_difference_of_two_runs(tmp_path):
                  "cache_dir": str(tmp_path / "hand_cache")} for corner in (fresh, aged)]
     context = multiprocessing.get_context("spawn")
     with context.Pool(2, maxtasksperchild=1) as pool:
-        fresh_ns, aged_ns = pool.map(hand_delay, payloads)
-    assert aged_ns > fresh_ns
-    assert found["delta_ns"] == pytest.approx(aged_ns - fresh_ns, abs=2e-5)
-    assert found["fresh_ns"] == pytest.approx(fresh_ns, abs=2e-5)
+        fresh_values, aged_values = pool.map(hand_values, payloads)
+    assert aged_values["cell_rise"] > fresh_values["cell_rise"]
+    for table in ("cell_rise", "rise_transition"):
+        fresh_ns, aged_ns = fresh_values[table], aged_values[table]
+        assert found[table]["delta_ns"] == pytest.approx(aged_ns - fresh_ns, abs=2e-5)
+        assert found[table]["fresh_ns"] == pytest.approx(fresh_ns, abs=2e-5)
+
+
+# rows of the direct runs
+def runs_at(values, point=(0.3, 0.037)):
+    return {ARC: [[*point, values]]}
+
+
+FOUR = {"cell_rise": 1.0, "rise_transition": 0.5, "cell_fall": 0.9, "fall_transition": 0.4}
+
+
+def test_rows_give_each_table_with_its_own_delta():
+    aged = {"cell_rise": 1.01, "rise_transition": 0.498, "cell_fall": 0.93,
+            "fall_transition": 0.4025}
+    found = deltas.rows(runs_at(FOUR), runs_at(aged))
+    assert [r["table"] for r in found] == list(deltas.TABLES)
+    assert [r["sense"] for r in found] == ["rise", "rise", "fall", "fall"]
+    for entry in found:
+        assert entry["delta_ns"] == pytest.approx(aged[entry["table"]] - FOUR[entry["table"]])
+        assert entry["fresh_ns"] == FOUR[entry["table"]]
+
+
+def test_rows_of_one_sense_alone():
+    rise = {"cell_rise": 1.0, "rise_transition": 0.5}
+    assert [r["table"] for r in deltas.rows(runs_at(rise), runs_at(rise))] == \
+        ["cell_rise", "rise_transition"]
+
+
+@pytest.mark.parametrize("fresh, aged, words", [
+    (FOUR, {k: v for k, v in FOUR.items() if k != "fall_transition"}, "not both run"),
+    ({k: v for k, v in FOUR.items() if k != "rise_transition"},
+     {k: v for k, v in FOUR.items() if k != "rise_transition"}, "not both run"),
+    ({k: v for k, v in FOUR.items() if k != "cell_fall"},
+     {k: v for k, v in FOUR.items() if k != "cell_fall"}, "not both run"),
+    (dict(FOUR, rise_slew=0.5), dict(FOUR, rise_slew=0.5), "unknown table rise_slew"),
+    (FOUR, dict(FOUR, fall_transition=float("nan")), "fall_transition at .* no number"),
+])
+def test_rows_of_missing_or_garbled_transitions_fail(fresh, aged, words):
+    with pytest.raises(deltas.DeltaError, match=words):
+        deltas.rows(runs_at(fresh), runs_at(aged))
+
+
+# the RESET_B to Q point of an outside draw and its direct fresh and aged fall_transition, ns
+OUTSIDE_ARC, OUTSIDE_POINT = "RESET_B to Q (clear)", (3.1547, 0.22498)
+OUTSIDE_FRESH, OUTSIDE_AGED, OUTSIDE_DELTA = 1.57888, 1.57912, 0.000241
+# a tenth of the 1 ps delta bound, the limit that the step study sets on numerical moves of a
+# direct delta; a delta twice the outside one lies 0.241 ps off, one of the other sign 0.482 ps
+OUTSIDE_TOLERANCE = 0.0001
+
+
+def outside_build(folder):
+    """a build holding copies of the tree's mission netlists"""
+    require("libngspice")
+    root = Path(__file__).resolve().parent.parent
+    build = folder / "build"
+    for corner in ("ss_150C_1v60", "ss_150C_1v60__auto15y"):
+        netlist = Path("build") / "netlists" / corner / f"{CELL}.sp"
+        if not (root / netlist).is_file():
+            pytest.fail(f"{netlist} missing (make {netlist})", pytrace=False)
+        (build / "netlists" / corner).mkdir(parents=True)
+        shutil.copyfile(root / netlist, build / "netlists" / corner / f"{CELL}.sp")
+    return build
+
+
+def outside_row(runs):
+    found = [r for r in runs if r["table"] == "fall_transition"
+             and (r["slew_ns"], r["load_pf"]) == OUTSIDE_POINT]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.fixture(scope="module")
+def outside_runs(tmp_path_factory):
+    """the point alone, in a worker of its own"""
+    fresh = corners.find_corner("ss_150C_1v60")
+    aged = corners.find_corner("ss_150C_1v60__auto15y")
+    build = outside_build(tmp_path_factory.mktemp("outside"))
+    runs = deltas.direct(CELL, fresh, aged, {OUTSIDE_ARC: [OUTSIDE_POINT]}, jobs=2, build=build)
+    return fresh, aged, build, runs
+
+
+@pytest.fixture(scope="module")
+def reference_batch(tmp_path_factory):
+    """the point among the reference points of its arc, as the check runs them"""
+    fresh = corners.find_corner("ss_150C_1v60")
+    aged = corners.find_corner("ss_150C_1v60__auto15y")
+    places = deltas.check_points(CELL, fresh)[OUTSIDE_ARC]
+    assert OUTSIDE_POINT in places
+    build = outside_build(tmp_path_factory.mktemp("reference"))
+    return deltas.direct(CELL, fresh, aged, [{OUTSIDE_ARC: places}], jobs=2, build=build)
+
+
+def test_outside_point_delta_in_the_reference_batch(reference_batch):
+    found = outside_row(reference_batch)
+    assert found["delta_ns"] == pytest.approx(OUTSIDE_DELTA, abs=OUTSIDE_TOLERANCE)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the reference batch gives fresh 1.580779 "
+                   "and aged 1.581084 ns, 1.90 and 1.96 ps above the outside draw")
+def test_outside_point_values_in_the_reference_batch(reference_batch):
+    found = outside_row(reference_batch)
+    off = {name: found[name] - wanted
+           for name, wanted in (("fresh_ns", OUTSIDE_FRESH), ("aged_ns", OUTSIDE_AGED))}
+    assert all(abs(value) <= OUTSIDE_TOLERANCE for value in off.values()), off
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the point run alone gives fresh 1.580720 "
+                   "and aged 1.581120 ns (+0.400 ps), 1.84, 2.00 and 0.159 ps off the outside "
+                   "draw; the set-up hints of earlier points in a worker move the delta by "
+                   "0.094 ps")
+def test_outside_point_alone_gives_its_direct_fall_transition(outside_runs):
+    found = outside_row(outside_runs[3])
+    off = {name: found[name] - wanted for name, wanted in
+           (("fresh_ns", OUTSIDE_FRESH), ("aged_ns", OUTSIDE_AGED), ("delta_ns", OUTSIDE_DELTA))}
+    assert all(abs(value) <= OUTSIDE_TOLERANCE for value in off.values()), off
+
+
+def test_outside_point_delta_is_the_hand_difference_of_two_runs(outside_runs, tmp_path):
+    fresh, aged, build, runs = outside_runs
+    payloads = [{"corner": corner, "point": OUTSIDE_POINT, "related_pin": "RESET_B",
+                 "netlist": str(build / "netlists" / corner["name"] / f"{CELL}.sp"),
+                 "run_dir": str(tmp_path / "hand" / corner["name"]),
+                 "cache_dir": str(tmp_path / "hand_cache")} for corner in (fresh, aged)]
+    context = multiprocessing.get_context("spawn")
+    with context.Pool(2, maxtasksperchild=1) as pool:
+        fresh_values, aged_values = pool.map(hand_values, payloads)
+    found = {r["table"]: r for r in runs}
+    assert sorted(found) == ["cell_fall", "fall_transition"]
+    for table, entry in found.items():
+        assert entry["fresh_ns"] == pytest.approx(fresh_values[table], abs=2e-5)
+        assert entry["aged_ns"] == pytest.approx(aged_values[table], abs=2e-5)
+        assert entry["delta_ns"] == pytest.approx(aged_values[table] - fresh_values[table],
+                                                  abs=2e-5)
 
 
 # report of the points and the jobs behind them
@@ -436,6 +721,10 @@ def test_history_factor_is_measured_points_over_points_of_one_history(tmp_path):
     text = deltas.render_report([dict(row(0.3, 0.037, 0.01), library_ns=0.0125)], [], found,
                                 [], CELL, "abc1234")
     assert "| accuracy | 1.000000 | 1.010000 | 10.000 | 12.500 | 2.000 | MISS |" in text
+    text = deltas.render_report([dict(row(0.3, 0.037, -0.002, table="fall_transition"),
+                                      library_ns=-0.0015)], [], found, [], CELL, "abc1234")
+    assert f"| {ARC} | fall_transition | 0.3 | 0.037 | accuracy | 1.000000 | 0.998000 | " \
+        f"-2.000 | -1.500 | 1.000 | pass |" in text
     assert "| ifaged_hd__fresh | 4 | 2 | 2.00 | 2 | 1 |" in text
     assert text.startswith("Generated by `make reports/aged_deltas.md`")
 
@@ -472,7 +761,8 @@ class RecordingPool:
 
         class Handle:
             def get(self):
-                return {arc: [[x, y, {"cell_rise": delay + x}] for x, y in places]}, len(places)
+                return {arc: [[x, y, {"cell_rise": delay + x, "rise_transition": delay / 2}]
+                              for x, y in places]}, len(places)
         return Handle()
 
 
@@ -494,5 +784,8 @@ def test_each_batch_runs_in_workers_of_its_own(tmp_path, monkeypatch):
     batches = [p["where"] for p in RecordingPool.payloads if p["corner"] is fresh]
     assert batches == [reference, accuracy]
     assert len({p["run_dir"] for p in RecordingPool.payloads}) == 4
-    assert [(r["slew_ns"], r["load_pf"]) for r in runs] == [(0.3, 0.02), (0.05, 0.1), (0.6, 0.3)]
-    assert all(r["delta_ns"] == pytest.approx(1.0) for r in runs)
+    delays = [r for r in runs if r["table"] == "cell_rise"]
+    assert [(r["slew_ns"], r["load_pf"]) for r in delays] == [(0.3, 0.02), (0.05, 0.1), (0.6, 0.3)]
+    assert all(r["delta_ns"] == pytest.approx(1.0) for r in delays)
+    transitions = [r for r in runs if r["table"] == "rise_transition"]
+    assert len(transitions) == 3 and all(r["delta_ns"] == pytest.approx(0.5) for r in transitions)

@@ -1,6 +1,6 @@
-"""aged-minus-fresh delay: the two libraries' interpolated difference against direct fresh and
-aged runs between the grid (architecture, Verification), and direct deltas against the
-committed reference that the planted faults must break"""
+"""aged-minus-fresh delay and transition: the two libraries' interpolated difference against
+direct fresh and aged runs between the grid (architecture, Verification), and direct deltas
+against the committed reference that the planted faults must break"""
 import argparse
 import csv
 import json
@@ -17,17 +17,26 @@ from ifaged.liberty import reader
 from ifaged.liberty.table import interpolate
 
 BUILD = Path("build")
-COLUMNS = ["arc", "sense", "slew_ns", "load_pf", "fresh_ns", "aged_ns", "delta_ns", "run"]
+TRANSITION_TABLES = ("rise_transition", "fall_transition")
+# each sense's delay and transition, in the order the evaluator gives them
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+SENSES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall",
+          "fall_transition": "fall"}
+COLUMNS = ["arc", "sense", "table", "slew_ns", "load_pf", "fresh_ns", "aged_ns", "delta_ns",
+           "run"]
+# the header of a reference written before transitions were checked
+DELAY_COLUMNS = ["arc", "sense", "slew_ns", "load_pf", "fresh_ns", "aged_ns", "delta_ns", "run"]
 # reference points as (slew interval, fraction, load interval, fraction) on the kit's index of
 # each arc; -1 is the last interval. no fraction is a dyadic one, so no split lands on them
 PLACES = [(1, 0.3, 1, 0.6), (3, 0.6, 3, 0.3), (-1, 0.45, 2, 0.45), (2, 0.45, -1, 0.45),
           (-1, 0.6, -1, 0.3)]
 # further reference points (ns, pF) of dfrtp_1 at the mission corner: log-uniform draws over the
-# grid (seed 20261220) and kit grid points where table deltas missed their direct runs
+# grid (seed 20261220), kit grid points where table deltas missed their direct runs, and a
+# RESET_B to Q fall_transition point of an outside draw in the last slew interval
 FIXED = {
     "CLK to Q (rising_edge)": [(0.0414, 0.34866), (0.0281727, 0.375376), (0.629961, 0.375376)],
     "RESET_B to Q (clear)": [(0.0166, 0.09286), (0.0687, 0.32581), (0.0375, 0.2332),
-                             (0.01, 0.124514), (0.01, 0.375376)],
+                             (0.01, 0.124514), (0.01, 0.375376), (3.1547, 0.22498)],
 }
 # accuracy points: point k of an arc lies in slew interval k and load interval k, each taken
 # modulo its count, at these fractions, alternating; neither is dyadic
@@ -81,13 +90,13 @@ def library_points(fresh_lib, aged_lib, cell):
             raise DeltaError(f"{cell} {arc}: delay tables in one of the two libraries only")
         indices = set()
         for tables in (fresh_tables[arc], aged_tables[arc]):
-            for table in DELAY_TABLES:
+            for table in TABLES:
                 if table in tables:
                     index_1, index_2, _ = tables[table]
                     indices.add((tuple(index_1), tuple(index_2)))
         if len(indices) != 1:
-            raise DeltaError(f"{cell} {arc}: the fresh and aged delay tables do not share one "
-                             f"index")
+            raise DeltaError(f"{cell} {arc}: the fresh and aged delay and transition tables do "
+                             f"not share one index")
         index_1, index_2 = indices.pop()
         where[arc] = accuracy_points(list(index_1), list(index_2))
     return where
@@ -98,14 +107,17 @@ def off_grid(value, index):
     return all(abs(value - mark) > ON_GRID * span for mark in index)
 
 
-def sense(table):
-    return "rise" if table == "cell_rise" else "fall"
+def label(cell, row):
+    # a delay keeps the label that the fault entries look for; a transition puts its word
+    # before the sense, so its miss never reads as one of the delay
+    what = row["sense"] if row["table"] in DELAY_TABLES else f"transition {row['sense']}"
+    return f"{cell} {row['arc']} {what} at {row['slew_ns']:.6g} ns, {row['load_pf']:.6g} pF"
 
 
 # direct runs, one worker process per corner
 def direct_worker(cell, corner, netlist, run_dir, cache_dir, where):
-    """delay of every delay table of the arcs in where at their points, in ns, in every set-up
-    history at the delta settings of a shared index"""
+    """delay and transition of every sense of the arcs in where at their points, in ns, in every
+    set-up history at the delta settings of a shared index"""
     from ifaged.char.job import DELTA_CHGTOL, DELTA_RELTOL, DELTA_TRTOL, Job, arc_key
     job = Job(cell, corner, netlist, run_dir, cache_dir, reltol=DELTA_RELTOL, trtol=DELTA_TRTOL,
               chgtol=DELTA_CHGTOL)
@@ -117,7 +129,7 @@ def direct_worker(cell, corner, netlist, run_dir, cache_dir, where):
             continue
         evaluate = job.evaluator(arc, every_history=True)
         found[key] = [[x, y, {name: value for name, value in evaluate(x, y).items()
-                              if name in DELAY_TABLES}] for x, y in where[key]]
+                              if name in TABLES}] for x, y in where[key]]
     job.cache.commit()
     return found, job.counts["transients"]
 
@@ -163,7 +175,7 @@ def _worker(payload):
 
 
 def rows(fresh_runs, aged_runs):
-    """one row per arc, delay table and point, in ns"""
+    """one row per arc, table and point, in ns; a sense's delay comes with its transition"""
     out = []
     for key in sorted(fresh_runs):
         if key not in aged_runs or len(aged_runs[key]) != len(fresh_runs[key]):
@@ -171,7 +183,15 @@ def rows(fresh_runs, aged_runs):
         for (x, y, fresh), (ax, ay, aged) in zip(fresh_runs[key], aged_runs[key]):
             if (x, y) != (ax, ay):
                 raise DeltaError(f"{key}: fresh and aged runs differ in their points")
-            for table in DELAY_TABLES:
+            for values in (fresh, aged):
+                unknown = sorted(set(values) - set(TABLES))
+                if unknown:
+                    raise DeltaError(f"{key} at {x:g} ns, {y:g} pF: unknown table {unknown[0]}")
+                for delay, transition in zip(DELAY_TABLES, TRANSITION_TABLES):
+                    if (delay in values) != (transition in values):
+                        raise DeltaError(f"{key} at {x:g} ns, {y:g} pF: {delay} and "
+                                         f"{transition} not both run")
+            for table in TABLES:
                 if (table in fresh) != (table in aged):
                     raise DeltaError(f"{key}: {table} in one run only")
                 if table not in fresh:
@@ -179,8 +199,8 @@ def rows(fresh_runs, aged_runs):
                 for value in (fresh[table], aged[table]):
                     if not math.isfinite(value):
                         raise DeltaError(f"{key} {table} at {x:g} ns, {y:g} pF: no number")
-                out.append({"arc": key, "sense": sense(table), "slew_ns": x, "load_pf": y,
-                            "fresh_ns": fresh[table], "aged_ns": aged[table],
+                out.append({"arc": key, "sense": SENSES[table], "table": table, "slew_ns": x,
+                            "load_pf": y, "fresh_ns": fresh[table], "aged_ns": aged[table],
                             "delta_ns": aged[table] - fresh[table]})
     return out
 
@@ -200,9 +220,10 @@ def against_libraries(runs, fresh_lib, aged_lib, cell, on_grid=()):
     aged_tables = reader.timing_tables(aged_lib, cell)
     lines, misses = [], []
     for row in runs:
-        table = "cell_rise" if row["sense"] == "rise" else "cell_fall"
-        label = f"{cell} {row['arc']} {row['sense']} at {row['slew_ns']:.6g} ns, " \
-                f"{row['load_pf']:.6g} pF"
+        table = row["table"]
+        if SENSES.get(table) != row["sense"]:
+            raise DeltaError(f"{cell} {row['arc']}: {table!r} is not a {row['sense']} table")
+        name = label(cell, row)
         guesses = []
         for path, tables in ((fresh_lib, fresh_tables), (aged_lib, aged_tables)):
             if row["arc"] not in tables or table not in tables[row["arc"]]:
@@ -211,7 +232,7 @@ def against_libraries(runs, fresh_lib, aged_lib, cell, on_grid=()):
             allowed = any(_same_place(row, place) for place in on_grid)
             if not allowed and not (off_grid(row["slew_ns"], index_1)
                                     and off_grid(row["load_pf"], index_2)):
-                raise DeltaError(f"{path}: {label} lies on the grid")
+                raise DeltaError(f"{path}: {table} of {name} lies on the grid")
             guesses.append(interpolate(index_1, index_2, values, row["slew_ns"], row["load_pf"]))
         interpolated = guesses[1] - guesses[0]
         row["library_ns"] = interpolated
@@ -220,14 +241,14 @@ def against_libraries(runs, fresh_lib, aged_lib, cell, on_grid=()):
                           f"{1000 * row['delta_ns']:.3f} ps", delta_bound(row["delta_ns"]),
                           missed))
         if missed:
-            misses.append(label)
+            misses.append(name)
     return lines, misses
 
 
 def line(row, figures, bound, missed):
     # the cell-prefixed label of a miss is what the fault entries look for, so a passing
     # point is printed without it
-    return (f"  {row['arc']}, {row['sense']}, {row['slew_ns']:.6g} ns, {row['load_pf']:.6g} pF: "
+    return (f"  {row['arc']}, {row['table']}, {row['slew_ns']:.6g} ns, {row['load_pf']:.6g} pF: "
             f"{figures}, bound {1000 * bound:.3f} ps, {'MISS' if missed else 'pass'}")
 
 
@@ -237,6 +258,9 @@ def read_reference(path):
         raise DeltaError(f"{path}: reference missing")
     with path.open(newline="") as handle:
         table = list(csv.reader(handle))
+    if table and table[0] == DELAY_COLUMNS:
+        raise DeltaError(f"{path}: a reference of delays alone, without the table column; "
+                         f"write it again with make reports/aged_deltas.csv")
     if not table or table[0] != COLUMNS:
         raise DeltaError(f"{path}: header is not {','.join(COLUMNS)}")
     out = []
@@ -253,6 +277,12 @@ def read_reference(path):
             raise DeltaError(f"{path}: line {number} {name} is not a number") from None
         if row["sense"] not in ("rise", "fall"):
             raise DeltaError(f"{path}: line {number} sense {row['sense']!r} is not rise or fall")
+        if row["table"] not in TABLES:
+            raise DeltaError(f"{path}: line {number} table {row['table']!r} is not one of "
+                             f"{', '.join(TABLES)}")
+        if SENSES[row["table"]] != row["sense"]:
+            raise DeltaError(f"{path}: line {number} table {row['table']} is not of sense "
+                             f"{row['sense']}")
         if not math.isclose(row["aged_ns"] - row["fresh_ns"], row["delta_ns"],
                             rel_tol=1e-4, abs_tol=1e-6):
             raise DeltaError(f"{path}: line {number} delta is not aged minus fresh")
@@ -269,7 +299,9 @@ def _same_place(row, place):
 
 
 def _same_point(row, other):
-    return (row["arc"], row["sense"]) == (other["arc"], other["sense"]) and \
+    # a row without a table, as the faults report's tests build them, matches on the sense
+    return (row["arc"], row["sense"], row.get("table")) == \
+        (other["arc"], other["sense"], other.get("table")) and \
         math.isclose(row["slew_ns"], other["slew_ns"], rel_tol=1e-6) and \
         math.isclose(row["load_pf"], other["load_pf"], rel_tol=1e-6)
 
@@ -278,21 +310,20 @@ def against_reference(runs, reference, cell, path):
     """each direct delta against the committed one at the same point; lines and misses"""
     lines, misses = [], []
     for row in runs:
-        label = f"{cell} {row['arc']} {row['sense']} at {row['slew_ns']:.6g} ns, " \
-                f"{row['load_pf']:.6g} pF"
+        name = label(cell, row)
         matches = [other for other in reference if _same_point(row, other)]
         if len(matches) != 1:
-            raise DeltaError(f"{path}: {len(matches)} rows for {label}")
+            raise DeltaError(f"{path}: {len(matches)} rows for {name}")
         wanted = matches[0]["delta_ns"]
         missed = miss(row["delta_ns"], wanted)
         lines.append(line(row, f"direct {1000 * row['delta_ns']:.3f} ps, reference "
                           f"{1000 * wanted:.3f} ps", delta_bound(wanted), missed))
         if missed:
-            misses.append(label)
+            misses.append(name)
     extra = [other for other in reference if not any(_same_point(row, other) for row in runs)]
     if extra:
         raise DeltaError(f"{path}: {len(extra)} rows match no check point, first "
-                         f"{extra[0]['arc']} {extra[0]['sense']}")
+                         f"{extra[0]['arc']} {extra[0]['table']}")
     return lines, misses
 
 
@@ -305,7 +336,7 @@ def write_reference(runs, path, run):
         for row in runs:
             # the delta is that of the written values, so a reader's difference agrees
             fresh, aged = f"{row['fresh_ns']:.6f}", f"{row['aged_ns']:.6f}"
-            writer.writerow([row["arc"], row["sense"], f"{row['slew_ns']:.9g}",
+            writer.writerow([row["arc"], row["sense"], row["table"], f"{row['slew_ns']:.9g}",
                              f"{row['load_pf']:.9g}", fresh, aged,
                              f"{float(aged) - float(fresh):.6f}", run])
 
@@ -340,17 +371,20 @@ def render_report(runs, fixed_places, jobs, misses, cell, commit):
     lines = [
         f"Generated by `make reports/aged_deltas.md` (ifaged/verify/deltas.py) at {commit}.",
         "",
-        "# Aged-minus-fresh delay",
+        "# Aged-minus-fresh delay and transition",
         "",
-        f"The direct aged-minus-fresh delay of {cell} was run at every check point, fresh and "
-        f"aged each in worker processes of their own, in every set-up history, and compared "
-        f"with the difference of the two mission libraries interpolated there. The bound is 20% "
-        f"of the direct delta or 1 ps. Accuracy points lie one in every interval of each axis "
-        f"of the libraries' own refined index, at 0.3 and 0.6 of the interval, alternating. "
-        f"Reference points are fixed: five fractions of the kit's ss_100C_1v60 intervals, "
-        f"four log-uniform draws over the grid (seed 20261220) and four kit grid points, where "
-        f"the library value is the table entry itself. The planted faults are judged on the "
-        f"reference points (reports/aged_deltas.csv). Delays are in ns, deltas in ps.",
+        f"The direct aged-minus-fresh delay and transition of {cell} were run at every check "
+        f"point, fresh and aged each in worker processes of their own, in every set-up "
+        f"history, and compared with the difference of the two mission libraries interpolated "
+        f"there. The bound is 20% of the direct delta or 1 ps, for the delay tables (cell_rise, "
+        f"cell_fall) and the transition tables (rise_transition, fall_transition) alike. "
+        f"Accuracy points lie one in every interval of each axis of the libraries' own refined "
+        f"index, at 0.3 and 0.6 of the interval, alternating. Reference points are fixed: five "
+        f"fractions of the kit's ss_100C_1v60 intervals, four log-uniform draws over the grid "
+        f"(seed 20261220), four kit grid points, where the library value is the table entry "
+        f"itself, and one RESET_B to Q point of an outside draw in the last slew interval. The "
+        f"planted faults are judged on the reference points (reports/aged_deltas.csv). Delays "
+        f"and transitions are in ns, deltas in ps.",
         "",
         "## Method",
         "",
@@ -374,7 +408,7 @@ def render_report(runs, fixed_places, jobs, misses, cell, commit):
         "",
         "## Points",
         "",
-        "| arc | sense | slew | load | set | fresh | aged | direct delta | library delta "
+        "| arc | table | slew | load | set | fresh | aged | direct delta | library delta "
         "| bound | result |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
@@ -385,7 +419,7 @@ def render_report(runs, fixed_places, jobs, misses, cell, commit):
         verdict = "" if library is None else ("MISS" if miss(library, row["delta_ns"])
                                               else "pass")
         lines.append(
-            f"| {row['arc']} | {row['sense']} | {row['slew_ns']:.6g} | {row['load_pf']:.6g} | "
+            f"| {row['arc']} | {row['table']} | {row['slew_ns']:.6g} | {row['load_pf']:.6g} | "
             f"{'reference' if fixed else 'accuracy'} | {row['fresh_ns']:.6f} | "
             f"{row['aged_ns']:.6f} | {1000 * row['delta_ns']:.3f} | "
             + ("" if library is None else f"{1000 * library:.3f}")
