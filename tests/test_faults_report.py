@@ -12,9 +12,9 @@ from ifaged.verify import faults
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def row(slew, delta, arc=faults.ARC, sense=faults.SENSE):
-    return {"arc": arc, "sense": sense, "slew_ns": slew, "load_pf": 0.1, "fresh_ns": 1.0,
-            "aged_ns": 1.0 + delta, "delta_ns": delta}
+def row(slew, delta, arc=faults.ARC, sense=faults.SENSE, table=None):
+    return {"arc": arc, "sense": sense, "table": table or f"cell_{sense}", "slew_ns": slew,
+            "load_pf": 0.1, "fresh_ns": 1.0, "aged_ns": 1.0 + delta, "delta_ns": delta}
 
 
 def test_moves_of_the_named_arc_only_in_either_order():
@@ -26,6 +26,13 @@ def test_moves_of_the_named_arc_only_in_either_order():
     # 5 ps against a 2 ps bound, 3 ps against a 4 ps bound
     assert [round(share, 6) for *_, share in out] == [2.5, 0.75]
     assert faults.moves(reference[::-1], found[::-1])[0][2] == pytest.approx(0.003)
+
+
+def test_moves_pass_over_the_transition_of_the_named_arc():
+    reference = [row(0.1, 0.010), row(0.1, 0.030, table="rise_transition")]
+    found = [row(0.1, 0.005), row(0.1, 0.090, table="rise_transition")]
+    out = faults.moves(reference, found)
+    assert [round(move, 6) for _, _, move, _ in out] == [-0.005]
 
 
 def test_point_missing_from_the_fault_run_fails():

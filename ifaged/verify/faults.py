@@ -169,7 +169,8 @@ def moves(reference, found):
     """per check point of the named arc: reference delta, fault delta, move, move over bound"""
     out = []
     for row in reference:
-        if (row["arc"], row["sense"]) != (ARC, SENSE):
+        if (row["arc"], row["sense"], row.get("table", f"cell_{SENSE}")) != \
+                (ARC, SENSE, f"cell_{SENSE}"):
             continue
         match = [other for other in found if deltas._same_point(row, other)]
         if len(match) != 1:
