@@ -157,6 +157,12 @@ reports/aged_deltas.md: $(foreach l,$(MISSION_LIBS),build/lib/$(l).lib) $(DELTA_
 reports/faults.md: $(SHIFT_TABLES) $(DELTA_NETLISTS) tests/faults/*.patch
 	$(PYTHON) -m ifaged.verify.faults --jobs $(JOBS) --out $@
 
+# the fresh half of the mission pair runs on the aged netlist with its gate offsets at zero:
+# every plan at the slowest kit point of each delay arc against the fresh netlist, within 0.1 ps
+reports/zero_offset.md: $(DELTA_NETLISTS) $(CELL_FILES) $(SOURCES)
+	$(PYTHON) -m ifaged.verify.zero_offset --corner $(MISSION_CORNER) --aged $(AGED_CORNER) \
+	  --out $@ --jobs $(JOBS) $(DELTA_CELL)
+
 deltas-reference: $(DELTA_NETLISTS)
 	$(PYTHON) -m ifaged.verify.deltas --against reports/aged_deltas.csv --jobs $(JOBS) $(DELTA_CELL)
 

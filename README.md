@@ -181,11 +181,13 @@ Each job prints its progress on stderr: corner, cell, arc, the points done of th
 | `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.CORNER.md |
 | `ifaged.verify.idvg` | an applied shift differs from its table value by more than the least of 2 mV and the greater of 1% of the shift and 1 uV, or cannot be read |
 | `ifaged.verify.constraints` | at two points off the grid of every 2-D constraint table and one of every 1-D table, at each corner whose tables are committed (tt_025C_1v80 alone until the mission pair is built; CONSTRAINT_CORNERS of the Makefile), the most demanding search bisected afresh from the wide bracket misses the interpolated table by more than 8 ps, or another kept search fails at the table value plus 8 ps (a pulse no shorter than its full ramp); or, at the corner entries of a 2-D table and at every entry of a pulse-width line, a kept search fails at the committed value, none fails 1 ps below it (a pulse at its own ramp is exempt from the lower trial), or a pulse lies below its ramp; or a file, record, kit header or run is missing or garbled. A line's point lies in the first or last interval with an end above the pulse's full ramp, where a bisection can differ from the interpolation. A line wholly at its floor keeps the place of its number over every interval, and its row says so. `--arc` checks one arc in its own places |
-| `ifaged.verify.deltas` | at a check point of dfrtp_1, the difference of the two mission libraries' interpolated delays misses the direct aged-minus-fresh delay by more than 20% of it or 1 ps, whichever is larger; or a direct delta at a reference point misses its row of reports/aged_deltas.csv by the same bound; or the two libraries do not share an index; or a library, table, row or run is missing or garbled |
+| `ifaged.verify.deltas` | at a check point of dfrtp_1, the difference of the two mission libraries' interpolated delay or transition (cell_rise, cell_fall, rise_transition, fall_transition) misses the direct aged-minus-fresh value by more than 20% of it or 1 ps, whichever is larger; or a direct delta at a reference point misses its row of reports/aged_deltas.csv by the same bound; or the two libraries do not share an index; or a library, table, row or run is missing or garbled, a reference without the table column or with an unknown table name included |
 
 The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. A series source shifts exactly, so the limit is also 1% of the shift, but at least 1 uV for the reading (the largest error of the default build was 0.40 uV in the CI run of ab2d337), and a lost, mis-signed or swapped shift of 0.02 mV, the size of the default shifts before calibration (build of 5329e75), still fails. tests/test_idvg.py plants three faults (tests/faults/idvg_*.patch) on case tables of 40 to 105 mV and of 0.03 to 0.12 mV, and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
 
-The delta check runs the fresh and the aged netlist of dfrtp_1, each corner, arc and set of points in a worker process of its own, in every set-up history at the tolerance of the mission pair. It has two sets of points, run apart, so that `make deltas-reference` runs the same decks as the reference points of `make checks` and finds them in the cache. The accuracy points follow each build's own refined index: point k of an arc lies in slew interval k and load interval k, each taken modulo its count, at 0.3 and 0.6 of the two intervals, alternating, so every interval of each axis holds one and none lies on a grid that splits at middles. Such a point on a library's grid fails the check. The reference points are fixed: five fractions of the kit's ss_100C_1v60 index intervals (three of them in the last interval of one or both axes), four points drawn log-uniformly over the grid (seed 20261220) and four kit grid points, where the library value is the table entry. They reach the first and last slew intervals and the last load interval of each arc. The check covers the delay tables (cell_rise, cell_fall), the quantity of the specification's row; transition deltas are left to signoff's arcs check of each library. reports/aged_deltas.csv holds the direct fresh, aged and delta values in ns of the reference points with the run that made them, and reports/aged_deltas.md every point of a run with its library delta. The four [[fault]] entries of signoff/ifaged.toml (tests/faults/shift_on_nmos, inverted_probability, recovery_dropped and celsius_arrhenius) each remake the shift tables and aged netlists with `make aged` and must make `make deltas-reference` fail naming dfrtp_1's CLK to Q rise; reports/faults.md gives the predicted and measured moves.
+The delta check runs the fresh and the aged netlist of dfrtp_1, each corner, arc and set of points in a worker process of its own, in every set-up history at the tolerance of the mission pair. It has two sets of points, run apart, so that `make deltas-reference` runs the same decks as the reference points of `make checks` and finds them in the cache. The accuracy points follow each build's own refined index: point k of an arc lies in slew interval k and load interval k, each taken modulo its count, at 0.3 and 0.6 of the two intervals, alternating, so every interval of each axis holds one and none lies on a grid that splits at middles. Such a point on a library's grid fails the check. The reference points are fixed: five fractions of the kit's ss_100C_1v60 index intervals (three of them in the last interval of one or both axes), four points drawn log-uniformly over the grid (seed 20261220) and four kit grid points, where the library value is the table entry. A RESET_B to Q point of an outside draw (3.1547 ns, 0.22498 pF) joins them. They reach the first and last slew intervals and the last load interval of each arc. The check covers the delay tables (cell_rise, cell_fall) and the transition tables (rise_transition, fall_transition) at the same points with the same bound. Each row of reports/aged_deltas.csv names its table, and a reference written without that column is refused. A transition miss is named "transition rise" or "transition fall", so only a miss of the CLK to Q rise delay gives the text of the [[fault]] entries. reports/aged_deltas.csv holds the direct fresh, aged and delta values in ns of the reference points with the run that made them, and reports/aged_deltas.md every point of a run with its library delta. The four [[fault]] entries of signoff/ifaged.toml (tests/faults/shift_on_nmos, inverted_probability, recovery_dropped and celsius_arrhenius) each remake the shift tables and aged netlists with `make aged` and must make `make deltas-reference` fail naming dfrtp_1's CLK to Q rise; reports/faults.md gives the predicted and measured moves.
+
+`make reports/zero_offset.md` (`ifaged.verify.zero_offset`) is run by hand, not in CI. At the greatest slew and load of the kit's index of every delay arc it runs each plan in every history on the aged netlist with its gate offsets altered to zero and on the fresh netlist, each in a worker process of its own at the pair's tolerances, and fails when a delay or transition differs by more than 0.1 ps, or when a netlist is missing, the aged netlist holds no gate offsets or the fresh one holds some, the two corners differ in process, supply, temperature or kit file, or a run or its result is missing or garbled.
 
 reports/ci_time.md records each item of a CI run on two cores and projects the cost of the six cells at the three corners.
 
