@@ -322,6 +322,8 @@ def _write(args):
         if not path.is_file():
             raise SystemExit(f"ifaged: {path} missing (characterise first)")
         tables = json.loads(path.read_text())
+        if corner["age"] != "fresh":
+            description, tables = _delta_misses_left_out(description, tables, corner, path)
         if args.without_constraints:
             for arc in description["arc"]:
                 if arc["timing_type"] in cells.CONSTRAINT_TYPES:
@@ -345,6 +347,26 @@ def _write(args):
     out.parent.mkdir(parents=True, exist_ok=True)
     writer.write_library(out, corner, header, entries, command=args.command)
     print(f"wrote {out}")
+
+
+def _delta_misses_left_out(description, tables, corner, path):
+    """an aged arc whose delta still misses its bound after the split is left out, named with
+    its worst middle"""
+    from ifaged.char import shared
+    try:
+        missed = {job_key(arc): arc["refinement"].get("past_bound", [])
+                  for arc in tables["arcs"] if "refinement" in arc}
+    except (KeyError, TypeError, AttributeError) as error:
+        raise SystemExit(f"ifaged: {path}: garbled refinement record ({error!r})") from None
+    out = {key for key, lines in missed.items() if lines}
+    for key in sorted(out):
+        print(f"ifaged: {description['cell']} {key} at {corner['name']} is left out: its "
+              f"aged-minus-fresh delta misses the bound of {shared.DELTA_PERCENT:g}% or "
+              f"{1000 * shared.DELTA_NS:g} ps at {len(missed[key])} middles after the split, "
+              f"first {missed[key][0]}", file=sys.stderr)
+    return (dict(description, arc=[arc for arc in description["arc"]
+                                   if job_key(arc) not in out]),
+            dict(tables, arcs=[arc for arc in tables["arcs"] if job_key(arc) not in out]))
 
 
 def main(argv=None):

@@ -778,3 +778,60 @@ def test_each_batch_runs_in_workers_of_its_own(tmp_path, monkeypatch):
     assert all(r["delta_ns"] == pytest.approx(1.0) for r in delays)
     transitions = [r for r in runs if r["table"] == "rise_transition"]
     assert len(transitions) == 3 and all(r["delta_ns"] == pytest.approx(0.5) for r in transitions)
+
+
+# arcs left out of the aged library
+
+NO_TIMING = """library ("deltas_aged") {
+    cell ("sky130_fd_sc_hd__dfrtp_1") {
+        pin ("Q") {
+            direction : "output";
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : "clear";
+                cell_fall ("t") {
+                    index_1 ("0.1, 0.5, 1.0");
+                    index_2 ("0.01, 0.05, 0.1");
+                    values ("0.8, 1.2, 1.7", "1.1, 1.6, 2.3", "1.9, 2.4, 3.1");
+                }
+            }
+        }
+    }
+}
+"""
+
+
+def aged_record(tmp_path, past):
+    path = tmp_path / "aged.json"
+    path.write_text(json.dumps({"arcs": [
+        {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+         "refinement": {"past_bound": past}},
+        {"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear", "refinement": {}}]}))
+    return path
+
+
+def test_an_arc_whose_delta_is_past_the_bound_is_read_as_left_out(tmp_path):
+    line = "CLK to Q (rising_edge) cell_rise at 0.3 ns, 0.02 pF: 5 ps against 3 ps"
+    assert deltas.left_out(aged_record(tmp_path, [line])) == {ARC: [line]}
+    assert deltas.left_out(aged_record(tmp_path, [])) == {}
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"arcs": [{"pin": "Q"}]}', '{"arcs": 3}'])
+def test_a_garbled_record_of_the_aged_tables_fails(tmp_path, text):
+    path = tmp_path / "aged.json"
+    path.write_text(text)
+    with pytest.raises(deltas.DeltaError, match="no readable record"):
+        deltas.left_out(path)
+
+
+def test_an_arc_left_out_of_the_aged_library_has_no_points_only_when_recorded(tmp_path):
+    aged = tmp_path / "aged.lib"
+    aged.write_text(NO_TIMING)
+    assert deltas.library_points(CASES / "fresh.lib", aged, CELL, {ARC: ["line"]}) == {}
+    with pytest.raises(deltas.DeltaError, match="has no CLK to Q"):
+        deltas.library_points(CASES / "fresh.lib", aged, CELL)
+
+
+def test_an_arc_recorded_as_left_out_but_written_fails():
+    with pytest.raises(deltas.DeltaError, match="is in the library, though"):
+        deltas.library_points(CASES / "fresh.lib", CASES / "aged.lib", CELL, {ARC: ["line"]})

@@ -250,3 +250,48 @@ def test_a_part_whose_worker_dies_fails_its_pair_by_name_and_the_other_is_kept(t
         in capfd.readouterr().err
     assert (tables / "ss_150C_1v60" / "sky130_fd_sc_hd__dfrtp_1.json").is_file()
     assert not (tables / "ss_150C_1v60" / "sky130_fd_sc_hd__inv_1.json").exists()
+
+
+def test_a_delay_miss_goes_before_a_worse_transition_miss(monkeypatch):
+    monkeypatch.setattr(shared.grid, "MAX_POINTS", 4)
+    xs, ys = [0.0, 1.0, 3.0], [0.0, 0.5, 1.0]
+
+    def evaluate(x, y):
+        delay = 0.010 if (x, y) == (0.5, 0.25) else 0.0
+        transition = 0.030 if (x, y) == (2.0, 0.75) else 0.0
+        return {"fresh cell_rise": 1.0 + plane(x, y),
+                "aged cell_rise": 1.0 + plane(x, y) + 0.04 + delay,
+                "fresh rise_transition": 1.0 + plane(x, y),
+                "aged rise_transition": 1.0 + plane(x, y) + 0.04 + transition}
+    misses = shared.delta_misses(*results_of(grid.refine(xs, ys, evaluate)))
+    assert sorted(miss["table"] for miss in misses[ARC]) == ["cell_rise", "rise_transition"]
+    assert shared.split({ARC: (xs, ys)}, misses) == {ARC: ([0.0, 0.5, 1.0, 3.0],
+                                                           [0.0, 0.25, 0.5, 1.0])}
+
+
+# an aged arc past the bound leaves the aged library
+
+def test_an_aged_arc_past_the_bound_is_left_out_by_name(capsys):
+    from ifaged import cells, cli
+    description = cells.load("sky130_fd_sc_hd__dfrtp_1")
+    line = "RESET_B to Q (clear) fall_transition at 2.58 ns, 0.083 pF: 2.7 ps against 3.8 ps"
+    tables = {"arcs": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+                        "refinement": {"past_bound": []}},
+                       {"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear",
+                        "refinement": {"past_bound": [line]}}]}
+    kept, written = cli._delta_misses_left_out(description, tables,
+                                               {"name": "ss_150C_1v60__auto15y"}, "t.json")
+    assert [arc["related_pin"] for arc in written["arcs"]] == ["CLK"]
+    assert "RESET_B to Q (clear)" not in [cli.job_key(arc) for arc in kept["arc"]]
+    assert "CLK to Q (rising_edge)" in [cli.job_key(arc) for arc in kept["arc"]]
+    err = capsys.readouterr().err
+    assert "RESET_B to Q (clear) at ss_150C_1v60__auto15y is left out" in err and line in err
+
+
+def test_a_garbled_refinement_record_stops_the_write():
+    from ifaged import cells, cli
+    with pytest.raises(SystemExit, match="garbled refinement record"):
+        cli._delta_misses_left_out(cells.load("sky130_fd_sc_hd__dfrtp_1"),
+                                   {"arcs": [{"pin": "Q", "related_pin": "CLK",
+                                              "timing_type": "rising_edge", "refinement": 3}]},
+                                   {"name": "x"}, "t.json")

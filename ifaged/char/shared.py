@@ -229,10 +229,16 @@ def severity(miss):
     return abs(miss["interpolated"] - miss["direct"]) / delta_bound(miss["direct"])
 
 
+def precedence(miss):
+    """delay misses before transition misses, the worst first in each"""
+    return (miss["table"] not in DELAY_TABLES, -severity(miss))
+
+
 def split(common, misses, results=None):
     """the index of each arc split at the missed middles: across the axes where the slowest
-    side state changes in that grid cell, else both. The worst misses go first, and a miss
-    whose split would pass the point limit waits; where none fits the split stops"""
+    side state changes in that grid cell, else both. Delay misses go first, then transition
+    misses, the worst first in each, and a miss whose split would pass the point limit
+    waits; where none fits the split stops"""
     by_column = {column: [group_delays(result, column) for result in results]
                  for column in ("delay", "transition")} if results else None
     out = {}
@@ -241,7 +247,7 @@ def split(common, misses, results=None):
         xs, ys = set(xs), set(ys)
         wanted_x, wanted_y = set(xs), set(ys)
         added = False
-        for miss in sorted(misses.get(key, []), key=severity, reverse=True):
+        for miss in sorted(misses.get(key, []), key=precedence):
             delays = None if by_column is None else \
                 by_column["delay" if miss["table"] in DELAY_TABLES else "transition"]
             if delays is None:

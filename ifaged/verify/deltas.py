@@ -72,12 +72,30 @@ def accuracy_points(index_1, index_2):
     return found
 
 
-def library_points(fresh_lib, aged_lib, cell):
-    """accuracy points of each arc on the index that the two libraries share"""
+def left_out(path):
+    """the arcs that the aged tables record with a delta past its bound after the split, which
+    the write leaves out of the aged library, with their misses"""
+    try:
+        data = json.loads(Path(path).read_text())
+        return {f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})":
+                arc["refinement"]["past_bound"]
+                for arc in data["arcs"] if arc["refinement"].get("past_bound")}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise DeltaError(f"{path}: no readable record of the aged tables ({error!r})") from None
+
+
+def library_points(fresh_lib, aged_lib, cell, omitted=()):
+    """accuracy points of each arc on the index that the two libraries share; an arc of
+    omitted, left out of the aged library, has none"""
     fresh_tables = reader.timing_tables(fresh_lib, cell)
     aged_tables = reader.timing_tables(aged_lib, cell)
     where = {}
     for arc in sorted(fresh_tables):
+        if arc not in aged_tables and arc in omitted:
+            continue
+        if arc in aged_tables and arc in omitted:
+            raise DeltaError(f"{aged_lib}: {cell} {arc} is in the library, though its tables "
+                             f"record a delta past the bound")
         if arc not in aged_tables:
             raise DeltaError(f"{aged_lib}: {cell} has no {arc}")
         # constraint arcs carry no delay table and have no delta to check
@@ -491,8 +509,13 @@ def main(argv=None):
         if args.libs:
             fresh_lib = Path(args.libs) / f"ifaged_hd__{fresh['name']}.lib"
             aged_lib = Path(args.libs) / f"ifaged_hd__{aged['name']}.lib"
-            accuracy = library_points(fresh_lib, aged_lib, cell)
-            if set(accuracy) != set(fixed):
+            omitted = left_out(BUILD / "tables" / aged["name"] / f"{cell}.json")
+            for arc, lines in sorted(omitted.items()):
+                print(f"deltas: {cell} {arc} is left out of {aged_lib.name}, its delta past the "
+                      f"bound at {len(lines)} middles after the split (signoff/pending); its "
+                      f"reference points are run against reports/aged_deltas.csv alone")
+            accuracy = library_points(fresh_lib, aged_lib, cell, omitted)
+            if set(accuracy) | set(omitted) != set(fixed):
                 raise DeltaError(f"{fresh_lib}: arcs {sorted(accuracy)} are not those of "
                                  f"{cell}'s description")
             where.append(accuracy)
@@ -502,11 +525,14 @@ def main(argv=None):
         at_reference = [row for row in runs if any(_same_place(row, p) for p in fixed_places)]
         misses = []
         if args.libs:
-            lines, found = against_libraries(runs, fresh_lib, aged_lib, cell, fixed_places)
+            lines, found = against_libraries([row for row in runs if row["arc"] not in omitted],
+                                             fresh_lib, aged_lib, cell, fixed_places)
             print("\n".join(lines))
-            print(f"deltas: libraries against direct runs: {len(runs) - len(found)} of "
-                  f"{len(runs)} within 20% or 1 ps ({len(runs) - len(at_reference)} at "
-                  f"accuracy points of the libraries' index, {len(at_reference)} at reference "
+            judged = [row for row in runs if row["arc"] not in omitted]
+            near = [row for row in at_reference if row["arc"] not in omitted]
+            print(f"deltas: libraries against direct runs: {len(judged) - len(found)} of "
+                  f"{len(judged)} within 20% or 1 ps ({len(judged) - len(near)} at "
+                  f"accuracy points of the libraries' index, {len(near)} at reference "
                   f"points)")
             misses += found
         if args.report:
