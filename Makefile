@@ -40,8 +40,9 @@ test:
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# the extraction comes first, so that no two test workers run it at once
-unit: .venv/done $(foreach c,$(SHIFT_CELLS),build/extracted/$(c).spice)
+# the extraction and the mission netlists come first, so that no two test workers make them
+# at once
+unit: .venv/done $(foreach c,$(SHIFT_CELLS),build/extracted/$(c).spice) $(DELTA_NETLISTS)
 	$(PYTHON) -m pytest -q -n $(JOBS)
 
 build/extracted/%.spice: signoff/ifaged.toml

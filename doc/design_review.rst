@@ -330,8 +330,8 @@ The delay-delta split, the delta check, its reference and the four planted fault
    * - D6
      - minor
      - Transition deltas are neither split on nor checked. On the shipped shared grid 18 middles miss 20% or 1 ps on the transition delta (5 of CLK to Q, 13 of RESET_B to Q), some with the sign reversed (RESET_B fall_transition at 1.202 ns and 0.0275 pF, +1.05 ps from the libraries against -1.80 ps direct). A run of RESET_B fall_transition at 3.387 ns and 0.3 pF, on the netlists of the tree after 84bb0d6, gave a direct delta of -0.98 ps at the step rule of STEP_DIVISOR 1, -2.21 ps at 4 and +0.10 ps at 16, so at large transitions the step alone moves the delta by about 2 ps.
-     - None in this build. The specification's row bounds the delay delta, and signoff's arcs check holds each library's transitions to 5% or 2 ps. A transition-delta bound would need a finer step at large transitions first.
-     - listed: ``project:case:aged_transition_delta``
+     - The mission pair splits its shared grid on the rise and fall transition deltas as on the delay deltas (delay misses first), and ``ifaged.verify.deltas`` checks the transition tables at every accuracy and reference point with the same bound; reports/aged_deltas.csv names each row's table. An aged arc whose delta still misses its bound when no split fits is left out of the aged library and listed. Runs at reltol 1e-4 to 1e-6 and step divisors 1 and 4 moved the RESET_B to Q fall transition delta by at most 0.3 ps at 0.01 ns, 0.0413 pF, at 2.58 ns, 0.0829 pF and at 3.1547 ns, 0.22498 pF, so the misses are the tables' interpolation, not the step.
+     - tests/test_pair.py (a transition delta miss splits as a delay miss does; a delay miss goes before a worse transition miss; an aged arc past the bound is left out by name); tests/test_shared.py (a transition delta just inside and past 0.8 of its bound; group transitions read from their own column); tests/test_deltas.py (each transition table read for its own rows, rise against fall and transition against delay in both orders, just inside and past the bound, the outside RESET_B point at 3.1547 ns and 0.22498 pF on ngspice, an arc left out of the aged library only where its tables record it); reports/aged_deltas.md of da97867 (64 of 64 points within the bound on CLK to Q, delays and transitions; RESET_B to Q left out, listed as ``project:aged:sky130_fd_sc_hd__dfrtp_1/RESET_B_to_Q``)
 
 Review of the aged flow
 -----------------------
