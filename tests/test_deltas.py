@@ -509,8 +509,6 @@ def test_missing_reference_fails(tmp_path):
         deltas.read_reference(tmp_path / "none.csv")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: reports/aged_deltas.csv holds delays alone "
-                   "until make reports/aged_deltas.csv writes it again with transitions")
 def test_committed_reference_reads():
     reference = deltas.read_reference(Path(__file__).parent.parent / "reports" / "aged_deltas.csv")
     assert {r["arc"] for r in reference} == {ARC, "RESET_B to Q (clear)"}
