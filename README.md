@@ -128,7 +128,7 @@ Every transient enters the cache (build/cache) as it ends, so a stopped command 
 | state set-up | the stored state is set with fast edges (20 ps ramps). The step after the last change of the stored state and the step before the measured edge last the set-up time (0.6 ns at first); the others 0.6 ns, because an earlier change settles inside the later long steps and the operating point needs none. The output must be within 2% of the supply before the measured edge, and every net of the cell that is within 2% of a rail before the edge and that the edge swings by half the supply (the output among them) may have left to move at most 0.05 ps of delay at the output's own 20% to 80% rate. What is left is the lesser of the distance to the rail and the geometric extrapolation of the net's moves over the last half and quarter of the step before the edge. The set-up time doubles, at most four times for each rule, until both hold; it is kept per load for the next plan and slew |
 | grid | index values from the kit's table of the same cell and corner (no table value is read). A run at the middle of every grid cell is compared with the bilinear value. Where it misses by more than 4% or 1.6 ps, the axis whose edge middle also misses is split, at most 4 rounds and 14 points an axis |
 | capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written. Each toggle has a window of its full ramp plus 0.6 ns of settling. Where the pin current at the window's end is above 1% of its peak, the settling time doubles, at most three times, and then the run is refused (dfrtp_1 at ss and 150 C needed one doubling in the CI run of 781ce21) |
-| mission pair | `ifaged characterise --corner ss_150C_1v60 --shared ss_150C_1v60__auto15y` runs one job on the aged netlist. Each PMOS shift sits in a DC source in series with its gate, and every point runs twice on one loaded session, with every such source altered to zero for the fresh table and to its shift for the aged one. The histories run at the index corners in both, and each group keeps those that either keeps. Both tables are refined on one grid, an interval splitting where either misses. At each grid cell's middle the runs give the direct aged-minus-fresh delay and transition. Where the two tables' bilinear difference misses it by more than 0.8 of its bound (20% or 1 ps, the bound of the delta check), the grid is split at that middle and refined again. The split is made across the axes along which the slowest side state of the table changes between the corners of that grid cell, in either age, each of the two leading by more than 0.1 ps at one end, and across both where it changes along neither. Where it changes across one axis alone, that axis is split where the two leading side states cross in each age (the root of their linear difference between the cell's corners, roots within 5% of the interval merged), not at the middle: the slowest of several side states bends where another one takes over, and the fresh and aged tables bend at different loads. Points already run are not run again. Delay misses are split before transition misses, the worst first in each, and a miss whose split would pass 14 points an axis waits for a later round; at most six rounds. Where no split fits, the split stops. The arc's refinement record lists the middles still past 0.8 of the bound (within_bound) and those past the bound itself (past_bound), both gathered in shared_index of the job result. `ifaged write` leaves an aged arc with a middle past the bound out of the aged library, naming it and its first miss, and the arc stands on signoff/pending by name with its measured error; the fresh library keeps it. The zero-offset run equals a run of the fresh netlist within 0.1 ps at the slowest grid corner of each arc (reports/zero_offset.md) |
+| mission pair | `ifaged characterise --corner ss_150C_1v60 --shared ss_150C_1v60__auto15y` runs one job on the aged netlist. Each PMOS shift sits in a DC source in series with its gate, and every point runs twice on one loaded session, with every such source altered to zero for the fresh table and to its shift for the aged one. The histories run at the index corners in both, and each group keeps those that either keeps. Both tables are refined on one grid, an interval splitting where either misses. At each grid cell's middle the runs give the direct aged-minus-fresh delay and transition. Where the two tables' bilinear difference misses it by more than 0.8 of its bound (20% or 1 ps, the bound of the delta check), the grid is split at that middle and refined again. The split is made across the axes along which the slowest side state of the table changes between the corners of that grid cell, in either age, each of the two leading by more than 0.1 ps at one end, and across both where it changes along neither. Where it changes across one axis alone, that axis is split where the two leading side states cross in each age (the root of their linear difference between the cell's corners, roots within 5% of the interval merged), not at the middle: the slowest of several side states bends where another one takes over, and the fresh and aged tables bend at different loads. Points already run are not run again. Delay misses are split before transition misses, the worst first in each, and a miss whose split would pass 14 points an axis waits for a later round; at most six rounds. Where no split fits, the split stops. The arc's refinement record lists the middles still past 0.8 of the bound (within_bound) and those past the bound itself (past_bound), both gathered in shared_index of the job result. `ifaged write` leaves an aged arc with a middle past the bound out of the aged library, naming it and its first miss, and the arc stands on signoff/pending by name with its measured error; the fresh library keeps it. reports/zero_offset.md compares the zero-offset runs with runs of the fresh netlist at the slowest grid corner of each arc. At the pair's tolerances 16 of its 20 plans differ by more than the 0.1 ps asked (worst 0.93 ps in delay and 5.59 ps in transition, CLK to Q rise at 5 ns and 0.375 pF), and signoff/pending lists it |
 
 A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count, a state that is not set up within its doublings, a pin current that does not settle within the capacitance window after its doublings, or a grid that does not converge within its rounds.
 
