@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from ifaged.char import bench, grid, pair, shared
@@ -295,3 +297,26 @@ def test_a_garbled_refinement_record_stops_the_write():
                                    {"arcs": [{"pin": "Q", "related_pin": "CLK",
                                               "timing_type": "rising_edge", "refinement": 3}]},
                                    {"name": "x"}, "t.json")
+
+
+def test_both_halves_of_a_pair_name_the_session_they_ran_on(tmp_path):
+    from conftest import require
+    from ifaged import workers
+    from ifaged.verify.summary import read_job
+    import json
+    import worker_tasks
+    require("libngspice")
+    netlist = (Path(__file__).resolve().parent.parent / "build" / "netlists"
+               / "ss_150C_1v60__auto15y" / "sky130_fd_sc_hd__dfrtp_1.sp")
+    assert netlist.is_file(), f"{netlist} missing (make unit builds it)"
+    outcome, = workers.run([("pins", worker_tasks.pair_pins,
+                             (str(netlist), str(tmp_path / "run"), str(tmp_path / "cache")))], 1)
+    assert outcome.ok, outcome.error
+    fresh, aged = outcome.value
+    assert fresh["summary"]["sessions"] == aged["summary"]["sessions"] == 1
+    assert fresh["summary"]["transients"] > 0 and aged["summary"]["transients"] > 0
+    assert fresh["pins"] != aged["pins"]
+    for result in (fresh, aged):
+        path = tmp_path / f"{result['corner']}.json"
+        path.write_text(json.dumps(dict(result, arcs=[])))
+        read_job(path)

@@ -86,3 +86,14 @@ def pair_part(payload, crash_cell=None):
 
 def pair_part_crashing(payload):
     return pair_part(payload, crash_cell="sky130_fd_sc_hd__inv_1")
+
+
+def pair_pins(netlist, run_dir, cache_dir):
+    """the pin capacitances of the mission pair on the aged netlist, both halves"""
+    from ifaged import corners
+    from ifaged.char import job, pair
+    fresh = corners.find_corner("ss_150C_1v60", corners.CORNERS_TOML)
+    aged = corners.find_corner("ss_150C_1v60__auto15y", corners.CORNERS_TOML)
+    runner = pair.Pair("sky130_fd_sc_hd__dfrtp_1", fresh, aged, netlist, run_dir, cache_dir,
+                       job.DELTA_RELTOL, job.DELTA_TRTOL, job.DELTA_CHGTOL)
+    return runner.run({"name": "pins", "arcs": [], "pins": True})

@@ -134,6 +134,8 @@ class Pair:
             job = self.jobs[age]
             capacitances[age] = {pin: self.timed(age, job.capacitance)(pin)
                                  for pin in job.inputs} if pins else {}
+        # both halves ran on the session that the aged bench loaded
+        self.jobs["fresh"].counts["sessions"] = self.jobs["aged"].counts["sessions"]
         return [self.jobs[age].result(arcs[age], capacitances[age], self.seconds[age])
                 for age in AGES]
 
