@@ -45,3 +45,7 @@ The largest transient step is the smaller of the input and output slews (reports
 ## Projection
 
 At the rates of this run a mission pair of one cell costs about 4,500 core-seconds and a tt job about 1,000, before pruning. The full set is built by `make library` only (not built yet). Pruning the histories and side states by the corners of each table, extrapolated seeds and every core in CI are issue 26's.
+
+## The run of 1f08157 on eight cores
+
+`JOBS=6 bash .ci/run` on a clean clone of 1f08157 with an empty HOME, on all eight cores, exited 0 after 3539 s: environment 52 s, unit 467 s, sample 2549 s (the tt job 643 s, the mission pair 2545 s, its RESET_B to Q part the longest), aged 11 s, checks 240 s, signoff 220 s (SIGNOFF OPEN on the other cells' liberty rows only; rebuilt 3 of 3, reference 1 of 1, logic 3 of 3, arcs 50 of 50, faults 4 of 4 in 208 s). On more cores the pair is held by its RESET_B to Q part, which runs its rounds on one core.
