@@ -9,6 +9,7 @@ import pytest
 from conftest import extracted_netlist, require, write_case_table
 from ifaged import corners
 from ifaged import netlist as netlists
+from ifaged.char.job import Job as REAL_JOB
 from ifaged.verify import deltas
 
 CASES = Path(__file__).parent / "cases" / "deltas"
@@ -840,3 +841,68 @@ def test_an_arc_left_out_of_the_aged_library_has_no_points_only_when_recorded(tm
 def test_an_arc_recorded_as_left_out_but_written_fails():
     with pytest.raises(deltas.DeltaError, match="is in the library, though"):
         deltas.library_points(CASES / "fresh.lib", CASES / "aged.lib", CELL, {ARC: ["line"]})
+
+
+# a side state pruned at the probe points that wins between them
+PRUNED = "RESET_B->Q fall [CLK=1 D=1] hold"
+CHECK_POINT = (0.7, 0.05)
+
+
+class PrunedJob:
+    """stands for Job in the direct runs: the plan PRUNED is slowest only at CHECK_POINT, and
+    only in the aged cell, by 20 ps"""
+
+    def __init__(self, cell, corner, netlist, run_dir, cache_dir, **tolerances):
+        from ifaged import cells
+        self.base = object.__new__(REAL_JOB)
+        self.base.description = cells.load(cell)
+        self.base.kit_index = lambda arc: ([0.01, 0.5, 1.5], [0.001, 0.03, 0.1])
+        self.base.cell, self.base.vdd = cell, 1.6
+        self.base.measured, self.base.hints, self.base.history_record = {}, {}, {}
+        self.base.counts = {"transients": 0}
+        aged = "auto15y" in corner["name"]
+
+        def point(plan, slew, load, hints):
+            self.base.counts["transients"] += 1
+            delay = 1.0e-9 + (1e-11 if aged else 0.0)
+            if plan.label() == PRUNED and aged and \
+                    (round(slew * 1e9, 9), round(load * 1e12, 9)) == CHECK_POINT:
+                delay = 1.03e-9
+            elif plan.label() != PRUNED:
+                delay += 1e-12
+            return {"delay": delay, "transition": 1e-10, "levels": {"a": 0.5}}
+
+        self.base.point = point
+        self.counts = self.base.counts
+        self.description = self.base.description
+
+    def open(self):
+        pass
+
+    def evaluator(self, arc, every_history=False, chosen=None):
+        return self.base.evaluator(arc, every_history, chosen)
+
+
+def test_a_pruned_side_state_that_wins_between_the_probe_points_is_caught(monkeypatch):
+    from ifaged.char import job as jobs
+    monkeypatch.setattr(jobs, "Job", PrunedJob)
+    fresh = {"name": "ss_150C_1v60"}
+    aged = {"name": "ss_150C_1v60__auto15y"}
+    arc_name = "RESET_B to Q (clear)"
+    arc = next(arc for arc in PrunedJob(CELL, fresh, "", "", "").description["arc"]
+               if jobs.arc_key(arc) == arc_name)
+    library = []
+    for corner in (fresh, aged):
+        job = PrunedJob(CELL, corner, "", "", "").base
+        evaluate = job.evaluator(arc)
+        assert PRUNED.rsplit(" ", 1)[1] not in \
+            job.history_record[arc_name]["RESET_B->Q fall [CLK=1 D=1]"]["runs"]
+        library.append(evaluate(*CHECK_POINT)["cell_fall"])
+    where = {arc_name: [CHECK_POINT]}
+    runs = deltas.rows(*(deltas.direct_worker(CELL, corner, "", "", "", where)[0]
+                         for corner in (fresh, aged)))
+    found = next(row for row in runs if row["table"] == "cell_fall")
+    # the pruned tables give 10 ps, every side state at the point gives 29 ps
+    assert 1000 * (library[1] - library[0]) == pytest.approx(10.0)
+    assert 1000 * found["delta_ns"] == pytest.approx(29.0)
+    assert deltas.miss(library[1] - library[0], found["delta_ns"])

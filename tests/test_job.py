@@ -23,13 +23,10 @@ def bare_job():
     run.step_divisor = 20
     run.cache = Cache("/nonexistent")
     run.counts = {"sessions": 1, "transients": 0, "time_points": 0}
-    run.start_index = {}
     run.probes = []
     run.hold_factor = 1.0
-    run.forced_histories = {}
     run.history_record = {}
-    run.earlier_floating = {}
-    run.known, run.measured = {}, {}
+    run.measured = {}
     run.hints = {}
     run.offsets, run.aged = {}, True
     return run
@@ -571,68 +568,118 @@ def test_internal_nets_of_a_garbled_netlist_fail(tmp_path, text, words):
         jobs.internal_nets(path, "cell")
 
 
-# histories at the index corners (review H2, P1)
+# side states and histories pruned by the corners and centre (review H2, P1)
 
-def history_job(delays):
-    """a job whose plans give a delay by history alone, in seconds; a history the dict does
-    not name gives the least of them"""
+def history_job(delays, transitions=None):
+    """a job whose plans give a delay and a transition by history alone, in seconds, the same at
+    every point unless given per point (slew ns, load pF) as a dict; a history the dict does not
+    name gives the least of them"""
     run = bare_job()
-    run.kit_index = lambda arc: ([0.01, 1.5], [0.0005, 0.1])
-    least = min(delays.values())
-    run.point = lambda plan, slew, load, hints: {"delay": delays.get(plan.history, least),
-                                                 "levels": {"a_1217_47": 0.5}}
+    run.cell = "cell"
+    run.kit_index = lambda arc: ([0.01, 0.1, 1.5], [0.0005, 0.01, 0.1])
+    least = min(value if not isinstance(value, dict) else min(value.values())
+                for value in delays.values())
+
+    def value(table, plan, slew, load, default):
+        found = table.get(plan.history, default)
+        if isinstance(found, dict):
+            found = found.get((round(slew / jobs.NS, 9), round(load / jobs.PF, 9)),
+                              found["elsewhere"])
+        return found
+
+    run.point = lambda plan, slew, load, hints: {
+        "delay": value(delays, plan, slew, load, least),
+        "transition": value(transitions or {}, plan, slew, load, 5e-11),
+        "levels": {"a_1217_47": 0.5}}
     return run
 
 
 CLEARED = sorted(["edge", "hold"] + [f"{way}_D{level}{pulse}" for way in ("clear", "dc")
                                      for level in (0, 1) for pulse in ("", "_pulsed")])
+CENTRE = (0.1, 0.01)
 
 
-@pytest.mark.parametrize("spread, every", [(0.099e-12, False), (0.101e-12, True)])
-def test_histories_run_at_every_entry_where_their_spread_passes_a_tenth(spread, every):
-    run = history_job({"edge": 1e-9, "hold": 1e-9 + spread / 2, "clear_D1": 1e-9 + spread,
-                       "dc_D0": 1e-9 + spread / 3})
+def test_probe_points_are_the_corners_and_the_centre():
+    assert jobs.probe_points(([1.5, 0.01, 0.1, 0.5], [0.2, 0.0005, 0.01])) == [
+        (0.01, 0.0005), (0.01, 0.2), (1.5, 0.0005), (1.5, 0.2), (0.5, 0.01)]
+
+
+@pytest.mark.parametrize("lead, kept", [(0.099e-12, False), (0.101e-12, True)])
+def test_a_plan_that_leads_at_the_centre_alone_is_kept_past_the_tie(lead, kept):
+    run = history_job({"edge": {CENTRE: 1e-9 + lead, "elsewhere": 1e-9 - 1e-12},
+                       "clear_D1": 1e-9})
     arc = DESCRIPTION["arc"][0]
-    chosen = run.choose_histories(arc, clock_plans(), {})
+    chosen = run.prune(arc, clock_plans(), {})
     record = run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]
-    assert record["runs"] == (CLEARED if every else ["clear_D1"])
-    assert record["spread_ps"] == pytest.approx(spread * 1e12, abs=1e-4)
-    assert ("CLK->Q rise [D=1] edge" in chosen) == every
+    assert record["runs"] == (["clear_D1", "edge"] if kept else ["clear_D1"])
+    assert ("CLK->Q rise [D=1] edge" in chosen) == kept
+    assert record["spread_ps"] == pytest.approx(1.0 + lead * 1e12, abs=1e-4)
+
+
+def test_a_plan_that_leads_in_transition_alone_is_kept():
+    run = history_job({"edge": 1e-9, "clear_D1": 1.001e-9},
+                      {"edge": 5.1e-11, "clear_D1": 5e-11})
+    arc = DESCRIPTION["arc"][0]
+    run.prune(arc, clock_plans(), {})
+    assert run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]["runs"] == \
+        ["clear_D1", "edge"]
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_the_slowest_history_serves_where_the_spread_is_small(order):
-    values = [1e-9, 1.00005e-9]
+def test_the_slowest_plan_of_each_edge_is_kept_in_either_order(order):
+    values = [1e-9, 1.0005e-9]
     run = history_job({"edge": values[order[0]], "hold": values[order[1]],
-                       "dc_D0": 0.99999e-9})
+                       "dc_D0": 0.99e-9})
     arc = DESCRIPTION["arc"][0]
-    run.choose_histories(arc, clock_plans(), {})
+    chosen = run.prune(arc, clock_plans(), {})
     record = run.history_record[jobs.arc_key(arc)]
     slower = "hold" if order[1] == 1 else "edge"
     assert record["CLK->Q fall [D=0]"]["runs"] == [slower]
+    assert record["CLK->Q rise [D=1]"]["runs"] == [slower]
+    assert len(chosen) == 2
 
 
-def test_forced_histories_replace_the_choice():
+def test_a_whole_side_state_can_be_pruned():
+    arc = DESCRIPTION["arc"][1]
+    plans = stimulus.plans_for(DESCRIPTION, arc)
     run = history_job({"edge": 1e-9})
-    arc = DESCRIPTION["arc"][0]
-    run.forced_histories = {jobs.arc_key(arc): {"CLK->Q rise [D=1]": ["dc_D1", "edge"],
-                                                "CLK->Q fall [D=0]": ["hold"]}}
-    chosen = run.choose_histories(arc, clock_plans(), {})
-    assert chosen == {"CLK->Q rise [D=1] dc_D1", "CLK->Q rise [D=1] edge",
-                      "CLK->Q fall [D=0] hold"}
+    slow = "RESET_B->Q fall [CLK=1 D=1] hold"
+    run.point = lambda plan, slew, load, hints: {
+        "delay": 2e-9 if plan.label() == slow else 1e-9, "transition": 5e-11,
+        "levels": {"a": 0.5}}
+    chosen = run.prune(arc, plans, {})
+    record = run.history_record[jobs.arc_key(arc)]
+    assert chosen == {slow}
+    assert record["RESET_B->Q fall [CLK=0 D=0]"]["runs"] == []
+    assert record["RESET_B->Q fall [CLK=1 D=1]"]["runs"] == ["hold"]
 
 
-@pytest.mark.parametrize("forced, words", [
-    ({"CLK->Q rise [D=1]": ["dc_D0"]}, "forced histories name groups"),
-    ({"CLK->Q rise [D=1]": ["preset"], "CLK->Q fall [D=0]": ["hold"]}, "are not its own"),
-    ({"CLK->Q rise [D=1]": [], "CLK->Q fall [D=0]": ["hold"]}, "are not its own"),
+@pytest.mark.parametrize("names", [("a", "b", "c"), ("c", "b", "a")])
+def test_cover_takes_the_fewest_names_whatever_the_order(names):
+    table = {"a": {1: 3.0, 2: 0.0, 3: 0.0}, "b": {1: 0.0, 2: 3.0, 3: 3.0},
+             "c": {1: 2.95, 2: 2.95, 3: 0.0}}
+    values = {name: table[name] for name in names}
+    # c is within the tie of a at the first point and of b at the second
+    assert jobs.cover(values, 0.1) == ["b", "c"]
+    assert jobs.cover(values, 0.04) == ["a", "b"]
+
+
+@pytest.mark.parametrize("values, words", [
+    ({}, "nothing to choose from"),
+    ({"a": {1: 1.0}, "b": {2: 1.0}}, "lacks a value"),
+    ({"a": {1: 1.0}, "b": {1: float("nan")}}, "lacks a value"),
+    ({"a": {1: 1.0}, "b": {1: None}}, "lacks a value"),
 ])
-def test_forced_histories_that_do_not_fit_the_arc_fail(forced, words):
-    run = history_job({"edge": 1e-9})
-    arc = DESCRIPTION["arc"][0]
-    run.forced_histories = {jobs.arc_key(arc): forced}
+def test_cover_of_garbled_values_fails(values, words):
     with pytest.raises(jobs.JobError, match=words):
-        run.choose_histories(arc, clock_plans(), {})
+        jobs.cover(values, 0.1, "case")
+
+
+def test_probe_points_without_net_levels_fail():
+    run = history_job({"edge": 1e-9})
+    run.point = lambda plan, slew, load, hints: {"delay": 1e-9, "transition": 5e-11}
+    with pytest.raises(jobs.JobError, match="probe points without net levels"):
+        run.prune(DESCRIPTION["arc"][0], clock_plans(), {})
 
 
 # hints and points kept between slews and rounds
@@ -665,28 +712,6 @@ def test_a_larger_load_stretches_the_tail_hint():
     # the next slew at the first load: its own tail, longer by the longer ramp
     assert seen[2]["tail"] == pytest.approx(tail + run.full_ramp(2e-10) - run.full_ramp(1e-10))
     assert seen[2]["transition"] == 5e-11
-
-
-def test_points_of_an_earlier_round_are_not_run_again(tmp_path):
-    run = bare_job()
-    plan = rising_plan()
-    earlier = {(plan.label(), 1e-10, 1e-14): {"delay": 3e-10, "transition": 4e-11,
-                                                "settle": jobs.SETTLE}}
-    run.known = dict(earlier)
-    run.arc_point = lambda *args: pytest.fail("a known point was simulated again")
-    assert run.point(plan, 1e-10, 1e-14, {})["delay"] == 3e-10
-    path = tmp_path / "round1.json"
-    path.write_text(json.dumps({"points": [[plan.label(), 1e-10, 1e-14, 3e-10, 4e-11,
-                                            jobs.SETTLE]]}))
-    assert jobs.read_points(path) == earlier
-
-
-@pytest.mark.parametrize("text", ['{"arcs": []}', '{"points": [["x", 1, 2]]}', "not json"])
-def test_garbled_points_of_an_earlier_round_fail(tmp_path, text):
-    path = tmp_path / "round1.json"
-    path.write_text(text)
-    with pytest.raises(jobs.JobError, match="no readable points"):
-        jobs.read_points(path)
 
 
 # a transient whose step collapses
@@ -881,9 +906,9 @@ def test_constraint_parts_merge_without_pins_and_refuse_a_delay_arc():
 def level_job(levels):
     """a job whose plans give one delay and a level of a_805_47 by history and corner"""
     run = history_job({"edge": 1e-9})
-    corners = [(0.01, 0.0005), (0.01, 0.1), (1.5, 0.0005), (1.5, 0.1)]
+    corners = [(0.01, 0.0005), (0.01, 0.1), (1.5, 0.0005), (1.5, 0.1), (0.1, 0.01)]
     run.point = lambda plan, slew, load, hints: {
-        "delay": 1e-9, "levels": {"a_805_47": levels(plan.history, corners.index(
+        "delay": 1e-9, "transition": 5e-11, "levels": {"a_805_47": levels(plan.history, corners.index(
             (round(slew / jobs.NS, 9), round(load / jobs.PF, 9)))), "q_n": 0.0}}
     return run
 
@@ -894,47 +919,28 @@ def test_delay_record_lists_a_net_past_the_share_between_histories(share, listed
     run = level_job(lambda history, corner: 0.3 + (share * vdd if history == "dc_D1" and
                                                    corner == 2 else 0.0))
     arc = DESCRIPTION["arc"][0]
-    run.choose_histories(arc, clock_plans(), {})
+    run.prune(arc, clock_plans(), {})
     floating = run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]["floating"]
     assert ("a_805_47" in floating) == listed and "q_n" not in floating
     if listed:
         assert floating["a_805_47"]["dc_D1"] == [0.3, pytest.approx(0.3 + share * vdd, abs=1e-4)]
         assert floating["a_805_47"]["edge"] == [0.3, 0.3]
+        assert len(floating["a_805_47"]) == len(CLEARED)
 
 
 @pytest.mark.parametrize("first, second", [("edge", "dc_D1"), ("dc_D1", "edge")])
 def test_delay_record_spans_the_lowest_and_highest_history_in_either_order(first, second):
     run = level_job(lambda history, corner: {first: -0.14, second: 1.0}.get(history, 0.5))
     arc = DESCRIPTION["arc"][0]
-    run.choose_histories(arc, clock_plans(), {})
+    run.prune(arc, clock_plans(), {})
     floating = run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]["floating"]
     assert floating["a_805_47"][first] == [-0.14, -0.14]
     assert floating["a_805_47"][second] == [1.0, 1.0]
 
 
-def test_known_corner_points_take_the_earlier_record_or_fail():
-    run = history_job({"edge": 1e-9})
-    run.point = lambda plan, slew, load, hints: {"delay": 1e-9}
-    arc = DESCRIPTION["arc"][0]
-    with pytest.raises(jobs.JobError, match="no earlier record of its floating nets"):
-        run.choose_histories(arc, clock_plans(), {})
-    earlier = {"a_805_47": {"edge": [0.7, 0.7], "clear_D1": [-0.1, -0.1]}}
-    run.earlier_floating = {jobs.arc_key(arc): {"CLK->Q rise [D=1]": earlier,
-                                                "CLK->Q fall [D=0]": {}}}
-    run.choose_histories(arc, clock_plans(), {})
-    assert run.history_record[jobs.arc_key(arc)]["CLK->Q rise [D=1]"]["floating"] == earlier
-
-
 def test_floating_levels_refuse_a_corner_without_levels():
     with pytest.raises(jobs.JobError, match="no net levels at corner 1"):
         jobs.floating_levels({"edge": [{"a": 0.1}, {}], "hold": [{"a": 0.1}, {"a": 0.1}]}, 1.8)
-
-
-def test_earlier_record_that_cannot_be_read_fails(tmp_path):
-    path = tmp_path / "earlier.json"
-    path.write_text("{ not json")
-    with pytest.raises(jobs.JobError, match="no readable history record"):
-        jobs.earlier_floating(path)
 
 
 # each run cached as it ends

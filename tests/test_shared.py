@@ -271,3 +271,27 @@ def test_group_transitions_are_read_from_their_own_column():
     assert shared.group_delays(points)[("CLK->Q", "rise", point)] == {"CLK->Q rise [D=1]": 2e-10}
     assert shared.group_delays(points, "transition")[("CLK->Q", "rise", point)] == \
         {"CLK->Q rise [D=1]": 7e-11}
+
+
+@pytest.mark.parametrize("runs, wanted", [
+    ({"CLK->Q rise [D=1]": ["hold"]}, 1e-10),
+    ({"CLK->Q rise [D=1]": ["edge"]}, 2e-10),
+    ({"CLK->Q rise [D=1]": ["edge", "hold"]}, 2e-10),
+])
+def test_groups_take_only_the_histories_that_every_entry_runs(runs, wanted):
+    points = {"corner": "case",
+              "arcs": [{"histories": {group: {"runs": kept} for group, kept in runs.items()}}],
+              "points": [["CLK->Q rise [D=1] edge", 1e-10, 1e-14, 2e-10, 5e-11, 1e-9],
+                         ["CLK->Q rise [D=1] hold", 1e-10, 1e-14, 1e-10, 7e-11, 1e-9]]}
+    assert shared.group_delays(points)[("CLK->Q", "rise", (0.1, 0.01))] == \
+        {"CLK->Q rise [D=1]": wanted}
+
+
+def test_a_pruned_side_state_has_no_delay_off_its_probe_points():
+    points = {"corner": "case",
+              "arcs": [{"histories": {"RESET_B->Q fall [CLK=0 D=0]": {"runs": []},
+                                      "RESET_B->Q fall [CLK=1 D=0]": {"runs": ["hold"]}}}],
+              "points": [["RESET_B->Q fall [CLK=0 D=0] hold", 1e-10, 1e-14, 3e-10, 5e-11, 1e-9],
+                         ["RESET_B->Q fall [CLK=1 D=0] hold", 1e-10, 1e-14, 1e-10, 7e-11, 1e-9]]}
+    assert shared.group_delays(points)[("RESET_B->Q", "fall", (0.1, 0.01))] == \
+        {"RESET_B->Q fall [CLK=1 D=0]": 1e-10}

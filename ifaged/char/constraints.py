@@ -563,8 +563,7 @@ def kit_index(job, arc):
 def prepare(job, arc, seeds=None, known=None):
     """the tables, start index, searcher and searches of one constraint arc"""
     names, kit_1, kit_2 = kit_index(job, arc)
-    start = job.start_index.get(bench.arc_key(arc))
-    index_1, index_2 = (start[0], start[1]) if start else (kit_1, kit_2)
+    index_1, index_2 = kit_1, kit_2
     searcher = Searcher(job, arc, seeds, known)
     searches = {name: searches_for(job.description, arc, name) for name in names}
     return names, index_1, index_2, searcher, searches
@@ -695,7 +694,7 @@ def choose_histories(job, searcher, searches, index_1, index_2, key):
     most demanding one over the corners"""
     corners = [(x, y) for x in (min(index_1), max(index_1))
                for y in ((min(index_2), max(index_2)) if index_2 else (None,))]
-    forced = job.forced_histories.get(key)
+    forced = None
     chosen, record = {}, {}
     for name, found in searches.items():
         groups = {}

@@ -1,4 +1,5 @@
 import json
+import math
 import resource
 import time
 from pathlib import Path
@@ -16,10 +17,9 @@ from ifaged.spice import measure
 from ifaged.spice.cache import deck_key
 from ifaged.spice.ngspice import Session, SpiceError
 
-# histories of the stored state: all run at every entry where their spread at the index
-# corners passes this share of the least delta bound
-HISTORY_SHARE = 0.1
-DELTA_LEAST = 1e-12
+# side states and histories within this of the slowest delay or transition at a probe point
+# (seconds) stand for it
+TIE = 0.1e-12
 # the simulator's relative tolerance, truncation error factor and least charge tolerance of
 # a mission pair and its direct delta runs (reports/step_study.md)
 DELTA_RELTOL = 1e-4
@@ -47,23 +47,12 @@ class CurrentUnsettled(JobError):
 
 
 class Job(Bench):
-    def __init__(self, cell, corner, netlist, run_dir, cache_dir, start_index=None,
-                 histories=None, reltol=RELTOL, known=None, trtol=TRTOL, chgtol=CHGTOL,
-                 seeds=None, known_searches=None):
+    def __init__(self, cell, corner, netlist, run_dir, cache_dir, reltol=RELTOL, trtol=TRTOL,
+                 chgtol=CHGTOL):
         super().__init__(cell, corner, netlist, run_dir, cache_dir, reltol, trtol, chgtol)
-        # refinement starts from these index values per arc where given, else the kit's
-        self.start_index = start_index or {}
-        # histories forced per arc and group, as the shared runner agrees them
-        self.forced_histories = histories or {}
-        # points measured by an earlier round of the same command, by plan, slew and load
-        self.known = known or {}
+        # every plan measured, by label, slew and load
         self.measured = {}
         self.history_record = {}
-        # constraint searches: fresh values seeding an aged job, values of an earlier round
-        self.seeds = seeds or {}
-        self.known_searches = known_searches or {}
-        # floating nets recorded by an earlier round, per arc and group
-        self.earlier_floating = {}
         # expected transition, tail and set-up steps per arc, carried from point to point
         self.hints = {}
 
@@ -169,8 +158,6 @@ class Job(Bench):
     def point(self, plan, slew, load, hints):
         """one plan at one point, once a command; hints carry by load to the next slew"""
         key = (plan.label(), slew, load)
-        if key in self.known:
-            self.measured[key] = self.known[key]
         if key not in self.measured:
             hint = hints.setdefault(plan.label(), {})
             # set-up steps found at a load serve every plan of the arc there and above it
@@ -202,55 +189,43 @@ class Job(Bench):
                           else max(transition, result["transition"]))
         return delay, transition
 
-    # histories of the stored state
-    def choose_histories(self, arc, plans, hints):
-        """per group of plans, the histories every entry runs: all of them where their delays
-        spread by more than HISTORY_SHARE of the least delta bound at a corner of the index,
-        else the one slowest over the corners"""
+    # side states and histories pruned by the corners and centre of the index
+    def prune(self, arc, plans, hints):
+        """the plans every entry runs: each plan runs at the probe points, and of each output
+        edge the least set, chosen greedily, whose delay and transition lie within TIE of the
+        slowest of all plans at every probe point"""
         key = arc_key(arc)
-        index = self.start_index.get(key) or self.kit_index(arc)
-        corners = [(x, y) for x in (min(index[0]), max(index[0]))
-                   for y in (min(index[1]), max(index[1]))]
+        probes = probe_points(self.kit_index(arc))
+        found = {plan.label(): [self.point(plan, x * NS, y * PF, hints) for x, y in probes]
+                 for plan in plans}
+        kept = set()
+        for rising in sorted({plan.rising_output for plan in plans}):
+            values = {plan.label(): {(number, column): result[column]
+                                     for number, result in enumerate(found[plan.label()])
+                                     for column in ("delay", "transition")}
+                      for plan in plans if plan.rising_output == rising}
+            kept.update(cover(values, TIE, f"{self.cell} {key}"))
         groups = {}
         for plan in plans:
             groups.setdefault(plan.group(), []).append(plan)
         record = {}
         for group, members in groups.items():
-            delays = {plan.history: [] for plan in members}
-            for x, y in corners:
-                for plan in members:
-                    delays[plan.history].append(self.point(plan, x * NS, y * PF, hints)["delay"])
+            delays = {plan.history: [result["delay"] for result in found[plan.label()]]
+                      for plan in members}
             spread = max(max(values[n] for values in delays.values())
                          - min(values[n] for values in delays.values())
-                         for n in range(len(corners)))
-            slowest = max(delays, key=lambda name: (sum(delays[name]), name))
-            every = spread > HISTORY_SHARE * DELTA_LEAST
-            levels = {plan.history: [self.point(plan, x * NS, y * PF, hints).get("levels")
-                                     for x, y in corners] for plan in members}
-            if all(all(found is not None for found in by) for by in levels.values()):
-                floating = floating_levels(levels, self.vdd)
-            else:
-                # corner points known from an earlier round carry no levels; that round's record
-                # of the same group stands
-                floating = self.earlier_floating.get(key, {}).get(group)
-                if floating is None:
-                    raise JobError(f"{key} {group}: corner points without net levels and no "
-                                   f"earlier record of its floating nets")
-            record[group] = {"spread_ps": round(spread * 1e12, 4), "slowest": slowest,
-                             "runs": sorted(delays) if every else [slowest],
-                             "floating": floating}
-        forced = self.forced_histories.get(key)
-        if forced is not None:
-            if set(forced) != set(record):
-                raise JobError(f"{key}: forced histories name groups {sorted(forced)}, the arc "
-                               f"has {sorted(record)}")
-            for group, names in forced.items():
-                unknown = set(names) - {plan.history for plan in groups[group]}
-                if unknown or not names:
-                    raise JobError(f"{key} {group}: forced histories {names} are not its own")
-                record[group]["runs"] = sorted(names)
+                         for n in range(len(probes)))
+            levels = {plan.history: [result.get("levels") for result in found[plan.label()]]
+                      for plan in members}
+            if not all(all(by) for by in levels.values()):
+                raise JobError(f"{key} {group}: probe points without net levels")
+            record[group] = {"spread_ps": round(spread * 1e12, 4),
+                             "slowest": max(delays, key=lambda name: (sum(delays[name]), name)),
+                             "runs": sorted(plan.history for plan in members
+                                            if plan.label() in kept),
+                             "floating": floating_levels(levels, self.vdd)}
         self.history_record[key] = record
-        return {plan.label() for plan in plans if plan.history in record[plan.group()]["runs"]}
+        return kept
 
     # tables
     def evaluator(self, arc, every_history=False, chosen=None):
@@ -259,7 +234,7 @@ class Job(Bench):
         plans = stimulus.plans_for(self.description, arc)
         hints = self.hints.setdefault(arc_key(arc), {})
         if chosen is None and not every_history:
-            chosen = self.choose_histories(arc, plans, hints)
+            chosen = self.prune(arc, plans, hints)
         if chosen is not None:
             plans = [plan for plan in plans if plan.label() in chosen]
         senses = {}
@@ -286,7 +261,7 @@ class Job(Bench):
                 "histories": self.history_record.get(arc_key(arc), {})}
 
     def arc_tables(self, arc):
-        index = self.start_index.get(arc_key(arc)) or self.kit_index(arc)
+        index = self.kit_index(arc)
         label = f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
         refined = grid.refine(index[0], index[1], self.evaluator(arc),
                               progress=lambda done, total: self.progress(label, done, total))
@@ -296,8 +271,7 @@ class Job(Bench):
         if arc["timing_type"] not in constraints.KINDS:
             return self.arc_tables(arc)
         before = resource.getrusage(resource.RUSAGE_SELF)
-        found = constraints.arc_tables(self, arc, self.seeds.get(arc_key(arc)),
-                                       self.known_searches.get(arc_key(arc)))
+        found = constraints.arc_tables(self, arc)
         after = resource.getrusage(resource.RUSAGE_SELF)
         found["search"]["core_seconds"] = round(after.ru_utime + after.ru_stime
                                                 - before.ru_utime - before.ru_stime, 2)
@@ -411,36 +385,42 @@ def nearest(known, load):
     return max(below) if below else min(known)
 
 
+def probe_points(index):
+    """the four corners of an index and its centre"""
+    xs, ys = sorted(index[0]), sorted(index[1])
+    return [(xs[0], ys[0]), (xs[0], ys[-1]), (xs[-1], ys[0]), (xs[-1], ys[-1]),
+            (xs[len(xs) // 2], ys[len(ys) // 2])]
+
+
+def cover(values, tie, where=""):
+    """the names whose values hold, at every element, one within tie of the greatest: the name
+    that covers most elements still open first, ties to the greater sum of its values and then
+    to the name, so the order of values does not matter"""
+    elements = set().union(*(found.keys() for found in values.values())) if values else set()
+    if not elements:
+        raise JobError(f"{where}: nothing to choose from")
+    for name, found in values.items():
+        if set(found) != elements or not all(
+                isinstance(value, (int, float)) and math.isfinite(value)
+                for value in found.values()):
+            raise JobError(f"{where}: {name} lacks a value at a probe point")
+    best = {element: max(found[element] for found in values.values()) for element in elements}
+    covers = {name: {element for element in elements if found[element] >= best[element] - tie}
+              for name, found in values.items()}
+    kept, left = [], set(elements)
+    while left:
+        name = max(values, key=lambda n: (len(covers[n] & left), sum(values[n].values()), n))
+        kept.append(name)
+        left -= covers[name]
+    return sorted(kept)
+
+
 def settle_for(known, load):
     """set-up step for a load: that found there, else that of the nearest smaller load"""
     if load in known:
         return known[load]
     below = [value for other, value in known.items() if other < load]
     return max(below) if below else SETTLE
-
-
-def read_points(path):
-    """the measured points of an earlier result, as point() keeps them"""
-    try:
-        data = json.loads(Path(path).read_text())
-        return {(label, float(slew), float(load)):
-                {"delay": float(delay), "transition": float(transition), "settle": float(settle)}
-                for label, slew, load, delay, transition, settle in data["points"]}
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise JobError(f"{path}: no readable points of an earlier round ({error})") from None
-
-
-def earlier_floating(path):
-    """the floating nets recorded by an earlier result, per arc and group"""
-    try:
-        data = json.loads(Path(path).read_text())
-        return {arc_key(arc): {group: entry["floating"]
-                               for group, entry in arc.get("histories", {}).items()
-                               if "floating" in entry}
-                for arc in data["arcs"]}
-    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-        raise JobError(f"{path}: no readable history record of an earlier round "
-                       f"({error})") from None
 
 
 def is_constraint(arc):
@@ -548,40 +528,10 @@ def code_digest(package=PACKAGE):
     return code.hexdigest()
 
 
-def read_searches(path):
-    """the solved constraint searches of an earlier result, per arc, by label and point, in
-    seconds"""
-    try:
-        data = json.loads(Path(path).read_text())
-        found = {}
-        for arc in data["arcs"]:
-            if arc["timing_type"] not in constraints.KINDS:
-                continue
-            found[arc_key(arc)] = {(label, float(x), float(y)): float(value) * NS
-                                   for label, x, y, value in arc["solved"]}
-        return found
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise JobError(f"{path}: no readable constraint searches ({error})") from None
-
-
-def seeds_from(path):
-    """fresh values of the constraint searches, per arc and label, by point"""
-    found = {}
-    for key, values in read_searches(path).items():
-        for (label, x, y), value in values.items():
-            found.setdefault(key, {}).setdefault(label, {})[(x, y)] = value
-    return found
-
-
-def main_worker(cell, corner, netlist, run_dir, cache_dir, out_path, start_index=None,
-                histories=None, reltol=RELTOL, known=None, trtol=TRTOL, chgtol=CHGTOL,
-                part=None, seeds=None, kind="delays"):
-    job = Job(cell, corner, netlist, run_dir, cache_dir, start_index, histories, reltol,
-              read_points(known) if known else None, trtol, chgtol,
-              seeds_from(seeds) if seeds else None,
-              read_searches(known) if known else None)
-    if known:
-        job.earlier_floating = earlier_floating(known)
+def main_worker(cell, corner, netlist, run_dir, cache_dir, out_path, reltol=RELTOL, trtol=TRTOL,
+                chgtol=CHGTOL, part=None, kind="delays"):
+    job = Job(cell, corner, netlist, run_dir, cache_dir, reltol=reltol, trtol=trtol,
+              chgtol=chgtol)
     return write_results([job.run(part)], out_path)
 
 

@@ -146,7 +146,7 @@ class Pair:
         plans = stimulus.plans_for(fresh.description, arc)
         for age in AGES:
             job = self.jobs[age]
-            self.timed(age, job.choose_histories)(arc, plans, job.hints.setdefault(key, {}))
+            self.timed(age, job.prune)(arc, plans, job.hints.setdefault(key, {}))
         runs = union_runs([self.jobs[age].history_record[key] for age in AGES])
         for age in AGES:
             for group, names in runs.items():
@@ -154,7 +154,7 @@ class Pair:
         chosen = {plan.label() for plan in plans if plan.history in runs[plan.group()]}
         evaluate = joined(*(self.timed(age, self.jobs[age].evaluator(arc, chosen=chosen))
                             for age in AGES))
-        index = fresh.start_index.get(key) or fresh.kit_index(arc)
+        index = fresh.kit_index(arc)
         label = f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
 
         def results_of(refined):

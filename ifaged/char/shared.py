@@ -99,14 +99,19 @@ TIE = 0.1e-12
 
 def group_delays(result, column="delay"):
     """per arc prefix, sense and point (ns, pF), the greatest delay (or transition) of each
-    group of plans"""
+    group of plans, over the histories that every entry runs"""
     found = {}
     try:
+        # plans that the pruning left at the probe points alone take no part
+        runs = {group: set(entry["runs"]) for arc in result.get("arcs", [])
+                for group, entry in arc.get("histories", {}).items()}
         for label, slew, load, delay, transition, *_ in result["points"]:
             if column == "transition":
                 delay = transition
             head, _, last = label.rpartition(" ")
-            group = head if stimulus.is_history(last) else label
+            group, history = (head, last) if stimulus.is_history(last) else (label, "")
+            if group in runs and history not in runs[group]:
+                continue
             where, sense = group.split(" ")[0], group.split(" ")[1]
             point = (round(slew * 1e9, 9), round(load * 1e12, 9))
             groups = found.setdefault((where, sense, point), {})

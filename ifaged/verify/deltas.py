@@ -459,13 +459,16 @@ def render_report(runs, fixed_places, jobs, misses, cell, commit, omitted=None):
     for job in jobs:
         lines.append(f"| ifaged_hd__{job['corner']} | {job['measured']} | {job['single']} | "
                      f"{job['factor']:.2f} | {job['rounds']} | {job['splits']} |")
-    lines += ["", "| arc and group | spread of the histories at the index corners, ps | "
-              "histories run |", "|---|---|---|"]
+    lines += ["", "| arc and group | spread of the histories at the probe points, ps | "
+              "histories run at every entry |", "|---|---|---|"]
     for name, entry in jobs[0]["histories"].items():
-        lines.append(f"| {name} | {entry['spread_ps']:.3f} | {', '.join(entry['runs'])} |")
-    lines += ["", "The spread is that of the fresh tables; both ages run the histories that "
-              "either keeps. A plan point is one side state in one history at one index "
-              "point, and the factor is what the histories multiply the points by. The "
+        lines.append(f"| {name} | {entry['spread_ps']:.3f} | "
+                     f"{', '.join(entry['runs']) or 'none'} |")
+    lines += ["", "The probe points are the four corners and the centre of the kit's index, "
+              "where every side state and history runs. The spread is that of the fresh "
+              "tables, and both ages run the plans that either keeps. A plan point is one side "
+              "state in one history at one index point, and the factor is what the side states "
+              "and histories multiply the points by. The "
               "transients and core-seconds of these jobs, in a clean build on two cores, are "
               "in reports/ci_time.md beside those of the jobs before the method change.", ""]
     return "\n".join(lines)
