@@ -123,12 +123,12 @@ Every transient enters the cache (build/cache) as it ends, so a stopped command 
 | time step | at most the smaller of the input slew and the measured output slew divided by STEP_DIVISOR (now 1), the coarsest divisor at which halving the step moves no delay or transition by more than 0.5% (reports/step_study.md); a run that breaks this is repeated with the finer step, and a run whose step collapses (ngspice's "timestep too small") runs again with half the largest step, at most twice |
 | tolerance | reltol 1e-3, trtol 0.15 and chgtol 1e-16 for a corner alone. For the mission pair and the delta check's direct runs, reltol 1e-4, trtol 0.15 and chgtol 1e-14 (DELTA_RELTOL, DELTA_TRTOL, DELTA_CHGTOL): of the candidate settings at which halving the step, reltol divided by ten and doubled set-up steps each move the direct delta at the slowest grid corner of each arc by less than a tenth of its bound, the one whose runs take the fewest time points (reports/step_study.md) |
 | side state | every side state that gives the edge; each entry takes the greatest delay and the greatest transition |
-| history | how the stored state was written is a side state of its own. A history is one way of writing it, a clock edge that toggles it (edge), that edge and an extra clock pulse that holds it (hold), the clear or preset pulse from the other state (clear, preset) and the operating point with that pin asserted (dc), taken with each level of the other inputs while it is written: every data assignment that writes or keeps the state, and for clear, preset and dc every data assignment with the clock stopped or pulsing once during the assertion. The name carries the levels where there is a choice (clear_D1_pulsed: the clear with D held at 1 and one clock pulse inside it). The data keep their level after the write until the measured step sets the side state. dfrtp_1 has ten histories of Q low and two of Q high. Every history starts from an operating point that an asserted clear or preset fixes, where the flop has one. The delays of all histories are run at the four corners of the arc's index. Where they spread by more than 0.1 ps (a tenth of the least delta bound) in a group of plans (sense and side state), every entry of that group runs every history; elsewhere the one slowest over the corners serves. The record is written to the job result, with the floating nets below |
-| floating nets | a net whose level at the start of the measured step differs between the histories of a group by more than 2% of the supply at one index corner is held by charge alone, as every driven net settles to one level under the same inputs. The record lists each such net with its least and greatest level under each history over the corners (in dfrtp_1, the stack node a_805_47 of the master latch's clear feedback, from -0.14 V after a clear with D held at 1 to 0.98 V after a clear held from the operating point with one clock pulse) |
+| history | how the stored state was written is a side state of its own. A history is one way of writing it, a clock edge that toggles it (edge), that edge and an extra clock pulse that holds it (hold), the clear or preset pulse from the other state (clear, preset) and the operating point with that pin asserted (dc), taken with each level of the other inputs while it is written: every data assignment that writes or keeps the state, and for clear, preset and dc every data assignment with the clock stopped or pulsing once during the assertion. The name carries the levels where there is a choice (clear_D1_pulsed: the clear with D held at 1 and one clock pulse inside it). The data keep their level after the write until the measured step sets the side state. dfrtp_1 has ten histories of Q low and two of Q high. Every history starts from an operating point that an asserted clear or preset fixes, where the flop has one. Every side state in every history runs at the five probe points of the arc's index, its four corners and its centre (the middle entry of each axis). Of each output edge, the least set of plans that holds, at every probe point, a delay and a transition within 0.1 ps of the slowest of all plans is kept, taken greedily (the plan that covers most of the points still open first, ties to the greater sum and then to the name), and only the kept plans run at the other entries. A side state whose every history is dropped runs at the probe points alone. The record (runs of each group, empty where it was dropped, and the spread of its histories at the probe points) is written to the job result, with the floating nets below |
+| floating nets | a net whose level at the start of the measured step differs between the histories of a group by more than 2% of the supply at one probe point is held by charge alone, as every driven net settles to one level under the same inputs. The record lists each such net with its least and greatest level under each history over the corners (in dfrtp_1, the stack node a_805_47 of the master latch's clear feedback, from -0.14 V after a clear with D held at 1 to 0.98 V after a clear held from the operating point with one clock pulse) |
 | state set-up | the stored state is set with fast edges (20 ps ramps). The step after the last change of the stored state and the step before the measured edge last the set-up time (0.6 ns at first); the others 0.6 ns, because an earlier change settles inside the later long steps and the operating point needs none. The output must be within 2% of the supply before the measured edge, and every net of the cell that is within 2% of a rail before the edge and that the edge swings by half the supply (the output among them) may have left to move at most 0.05 ps of delay at the output's own 20% to 80% rate. What is left is the lesser of the distance to the rail and the geometric extrapolation of the net's moves over the last half and quarter of the step before the edge. The set-up time doubles, at most four times for each rule, until both hold; it is kept per load for the next plan and slew |
 | grid | index values from the kit's table of the same cell and corner (no table value is read). A run at the middle of every grid cell is compared with the bilinear value. Where it misses by more than 4% or 1.6 ps, the axis whose edge middle also misses is split, at most 4 rounds and 14 points an axis |
 | capacitance | charge into the pin over the swing for a ramp at the middle index slew, in every side state in which the stored state holds; the greatest is written. Each toggle has a window of its full ramp plus 0.6 ns of settling. Where the pin current at the window's end is above 1% of its peak, the settling time doubles, at most three times, and then the run is refused (dfrtp_1 at ss and 150 C needed one doubling in the CI run of 781ce21) |
-| mission pair | `ifaged characterise --corner ss_150C_1v60 --shared ss_150C_1v60__auto15y` runs one job on the aged netlist. Each PMOS shift sits in a DC source in series with its gate, and every point runs twice on one loaded session, with every such source altered to zero for the fresh table and to its shift for the aged one. The histories run at the index corners in both, and each group keeps those that either keeps. Both tables are refined on one grid, an interval splitting where either misses. At each grid cell's middle the runs give the direct aged-minus-fresh delay and transition. Where the two tables' bilinear difference misses it by more than 0.8 of its bound (20% or 1 ps, the bound of the delta check), the grid is split at that middle and refined again. The split is made across the axes along which the slowest side state of the table changes between the corners of that grid cell, in either age, each of the two leading by more than 0.1 ps at one end, and across both where it changes along neither. Where it changes across one axis alone, that axis is split where the two leading side states cross in each age (the root of their linear difference between the cell's corners, roots within 5% of the interval merged), not at the middle: the slowest of several side states bends where another one takes over, and the fresh and aged tables bend at different loads. Points already run are not run again. Delay misses are split before transition misses, the worst first in each, and a miss whose split would pass 14 points an axis waits for a later round; at most six rounds. Where no split fits, the split stops. The arc's refinement record lists the middles still past 0.8 of the bound (within_bound) and those past the bound itself (past_bound), both gathered in shared_index of the job result. `ifaged write` leaves an aged arc with a middle past the bound out of the aged library, naming it and its first miss, and the arc stands on signoff/pending by name with its measured error; the fresh library keeps it. reports/zero_offset.md compares the zero-offset runs with runs of the fresh netlist at the slowest grid corner of each arc. At the pair's tolerances 16 of its 20 plans differ by more than the 0.1 ps asked (worst 0.93 ps in delay and 5.59 ps in transition, CLK to Q rise at 5 ns and 0.375 pF), and signoff/pending lists it |
+| mission pair | `ifaged characterise --corner ss_150C_1v60 --shared ss_150C_1v60__auto15y` runs one job on the aged netlist. Each PMOS shift sits in a DC source in series with its gate, and every point runs twice on one loaded session, with every such source altered to zero for the fresh table and to its shift for the aged one. Both ages run every plan at the probe points, and each group keeps the histories that either age keeps. Both tables are refined on one grid, an interval splitting where either misses. At each grid cell's middle the runs give the direct aged-minus-fresh delay and transition. Where the two tables' bilinear difference misses it by more than 0.8 of its bound (20% or 1 ps, the bound of the delta check), the grid is split at that middle and refined again. The split is made across the axes along which the slowest side state of the table changes between the corners of that grid cell, in either age, each of the two leading by more than 0.1 ps at one end, and across both where it changes along neither. Where it changes across one axis alone, that axis is split where the two leading side states cross in each age (the root of their linear difference between the cell's corners, roots within 5% of the interval merged), not at the middle: the slowest of several side states bends where another one takes over, and the fresh and aged tables bend at different loads. Points already run are not run again. Delay misses are split before transition misses, the worst first in each, and a miss whose split would pass 14 points an axis waits for a later round; at most six rounds. Where no split fits, the split stops. The arc's refinement record lists the middles still past 0.8 of the bound (within_bound) and those past the bound itself (past_bound), both gathered in shared_index of the job result. `ifaged write` leaves an aged arc with a middle past the bound out of the aged library, naming it and its first miss, and the arc stands on signoff/pending by name with its measured error; the fresh library keeps it. reports/zero_offset.md compares the zero-offset runs with runs of the fresh netlist at the slowest grid corner of each arc. At the pair's tolerances 16 of its 20 plans differ by more than the 0.1 ps asked (worst 0.93 ps in delay and 5.59 ps in transition, CLK to Q rise at 5 ns and 0.375 pF), and signoff/pending lists it |
 
 A job that cannot finish stops the flow with a non-zero exit and a message naming the cell: a missing kit Liberty file, an unknown cell, a garbled cell description, a failed ngspice run, an output that does not settle within the retry count, a state that is not set up within its doublings, a pin current that does not settle within the capacitance window after its doublings, or a grid that does not converge within its rounds.
 
