@@ -17,8 +17,10 @@ from ifaged.verify import tables as shapes
 CASES = Path(__file__).resolve().parent / "cases" / "constraint_check"
 DESCRIPTION = CASES / "nokit_dfrtp.toml"
 CORNER = "tt_025C_1v80"
-# each kept search of a table lies this far below the one before it, in ns
+# each kept search of a table lies this far below the one before it, and a pruned one this
+# far below the table, in ns
 STEP = 0.002
+PRUNED = 0.020
 TOLERANCES = {"reltol": 1e-3, "trtol": 0.15, "chgtol": 1e-14}
 # a made-up header whose full ramp is half the slew, below every pulse entry of the case
 NOKIT_RAMP = shapes.Ramp({"input": 50.0, "output": 50.0, "slew_lower": 20.0,
@@ -73,19 +75,27 @@ def labels_of(record, table):
             verify.kept_searches(description(), arc_of(jobs.arc_key(record)), record, table)]
 
 
+def pruned_of(record, table):
+    return sorted(search.label() for search in verify.table_searches(
+        description(), arc_of(jobs.arc_key(record)), record, table)[1])
+
+
 def model(data):
-    """per arc, the least passing value in ns of every kept search as a function of the
-    point: the interpolated table, STEP lower for each later search"""
+    """per arc, the least passing value in ns of every search as a function of the point:
+    the interpolated table, STEP lower for each later kept search and PRUNED lower for a
+    pruned one"""
     least = {}
     for record in constraint_records(data):
         index_1, index_2 = record["index_1"], record["index_2"]
         mine = least.setdefault(jobs.arc_key(record), {})
         for table, values in record["tables"].items():
-            for rank, label in enumerate(labels_of(record, table)):
+            below = [(label, rank * STEP) for rank, label in enumerate(labels_of(record, table))]
+            below += [(label, PRUNED) for label in pruned_of(record, table)]
+            for label, offset in below:
                 mine[label] = (lambda x, y, index_1=index_1, index_2=index_2,
-                                values=values, rank=rank:
+                                values=values, offset=offset:
                                 interpolate(index_1, index_2, values, x,
-                                            None if index_2 is None else y) - rank * STEP)
+                                            None if index_2 is None else y) - offset)
     return least
 
 
@@ -407,8 +417,9 @@ def test_a_pulse_point_below_its_floor_is_trialled_at_the_floor(monkeypatch):
     assert rows[0]["x"] == pytest.approx(x)
     assert rows[0]["result"] == "MISS" and rows[0]["difference_ps"] == pytest.approx(20.0)
     trials = [call[4] for call in StandInSearcher.calls if call[0] == "passes"]
-    assert len(trials) == rows[0]["trialled"] == 3
-    assert trials == pytest.approx([floor] * 3, abs=1e-12)
+    # three kept searches and four pruned ones beside the bisected one
+    assert len(trials) == rows[0]["trialled"] == 7
+    assert trials == pytest.approx([floor] * 7, abs=1e-12)
 
 
 # places by the number of a table among its shape
@@ -513,13 +524,14 @@ def test_the_most_demanding_search_at_the_nearest_grid_point_is_bisected(monkeyp
     row = rows[0]
     assert row["table"] == "rise_constraint"
     assert (row["x"], row["y"]) == verify.check_points(record["index_1"], record["index_2"], 0)[0]
-    assert row["search"] == wanted and row["trialled"] == 1
+    pruned = pruned_of(record, "rise_constraint")
+    assert row["search"] == wanted and row["trialled"] == 1 + len(pruned)
     solves = [call for call in StandInSearcher.calls
               if call[0] == "solve" and call[2:] == (row["x"], row["y"])]
     trials = [call for call in StandInSearcher.calls
               if call[0] == "passes" and call[2:4] == (row["x"], row["y"])]
     assert [call[1] for call in solves] == [wanted]
-    assert [call[1] for call in trials] == [other]
+    assert [call[1] for call in trials] == [other] + pruned
     assert trials[0][4] == pytest.approx(row["table_ns"] + 0.008, abs=1e-12)
 
 
@@ -595,7 +607,7 @@ def test_a_one_dimensional_search_runs_at_its_slew_on_both_axes(monkeypatch):
     assert all(row["result"] == "pass" for row in rows)
     assert [row["part"] for row in rows] == ["off-grid", "replay", "replay", "replay"]
     assert all(call[2] == call[3] for call in StandInSearcher.calls)
-    assert rows[0]["trialled"] == 3
+    assert rows[0]["trialled"] == 3 + 4
 
 
 def test_a_history_that_is_not_the_groups_own_fails():
@@ -605,6 +617,80 @@ def test_a_history_that_is_not_the_groups_own_fails():
     with pytest.raises(verify.CheckError, match="not its own"):
         verify.plan_arc(description(), arc_of("CLK to RESET_B (removal_rising)"), record, 0,
                         NOKIT_RAMP)
+
+
+@pytest.mark.parametrize("past, outcome", [(0.0085, "MISS"), (0.0079, "pass")])
+def test_a_pruned_search_leading_between_the_grid_points_past_the_bound_misses(monkeypatch,
+                                                                               past, outcome):
+    data = result()
+    record = record_of(data, SETUP)
+    least = model(data)
+    pruned = pruned_of(record, "rise_constraint")[0]
+    grid = {(x, y) for x, y, _ in grid_values(record, "rise_constraint")}
+    table = record["tables"]["rise_constraint"]
+
+    def leading(x, y):
+        # below every kept search on the grid, past the table between its points
+        value = interpolate(record["index_1"], record["index_2"], table, x, y)
+        return value - PRUNED if (x, y) in grid else value + past
+
+    least[SETUP][pruned] = leading
+    rows = judged_rows(monkeypatch, SETUP, data, least, replay=False)
+    rise = [row for row in rows if row["table"] == "rise_constraint"]
+    assert [row["result"] for row in rise] == [outcome, outcome]
+    assert all(abs(row["difference_ps"]) < 1e-6 for row in rise)
+    if outcome == "MISS":
+        assert all(row["note"] == f"fails at table + 8 ps in {pruned}" for row in rise)
+    assert all(row["result"] == "pass" for row in rows if row["table"] == "fall_constraint")
+
+
+REMOVAL = "CLK to RESET_B (removal_rising)"
+
+
+def test_a_group_that_keeps_no_history_is_allowed():
+    record = record_of(result(), SETUP)
+    groups = [group for group in record["histories"] if group.startswith("D rise_constraint")]
+    record["histories"][groups[0]]["runs"] = []
+    kept, pruned = verify.table_searches(description(), arc_of(SETUP), record,
+                                         "rise_constraint")
+    assert [search.group() for search in kept] == [groups[1]]
+    assert len(kept) + len(pruned) == len(char.searches_for(description(), arc_of(SETUP),
+                                                             "rise_constraint"))
+
+
+def no_runs(entry):
+    entry["runs"] = []
+
+
+def lost_runs(entry):
+    del entry["runs"]
+
+
+def text_runs(entry):
+    entry["runs"] = "edge"
+
+
+def number_in_runs(entry):
+    entry["runs"] = ["edge", 3]
+
+
+@pytest.mark.parametrize("damage, words", [(no_runs, "no search kept"),
+                                           (lost_runs, "no list of the histories run"),
+                                           (text_runs, "no list of the histories run"),
+                                           (number_in_runs, "no list of the histories run")])
+def test_a_table_without_a_kept_search_or_with_garbled_runs_fails(damage, words):
+    record = record_of(result(), REMOVAL)
+    [entry] = record["histories"].values()
+    damage(entry)
+    with pytest.raises(verify.CheckError, match=words):
+        verify.plan_arc(description(), arc_of(REMOVAL), record, 0, NOKIT_RAMP)
+
+
+def test_a_group_missing_from_the_record_fails():
+    record = record_of(result(), REMOVAL)
+    record["histories"].clear()
+    with pytest.raises(verify.CheckError, match="no list of the histories run"):
+        verify.plan_arc(description(), arc_of(REMOVAL), record, 0, NOKIT_RAMP)
 
 
 def test_a_table_the_kit_has_and_the_result_lacks_fails(monkeypatch):
@@ -764,8 +850,9 @@ def test_a_cell_whose_rows_all_pass_passes_and_writes_them(tmp_path, monkeypatch
     out = capsys.readouterr().out
     assert "15 of 15 off-grid points within 8 ps, worst -7.50 ps" in out
     assert out.rstrip().endswith("35 of 35 replayed entries hold, PASS")
-    # four points: one bisection and one trial of the other search each
-    assert f"{SETUP} off-grid: 4 bisections, 60 trials, 60 transients" in out
+    # four points: one bisection and a trial of the other kept search and the ten pruned
+    # ones each
+    assert f"{SETUP} off-grid: 4 bisections, 100 trials, 100 transients" in out
     # four entries of two tables: two searches at the value and one just below each
     assert f"{SETUP} replay: 0 bisections, 24 trials, 24 transients" in out
     with (tmp_path / "check.csv").open(newline="") as handle:
@@ -797,7 +884,7 @@ def test_a_point_past_the_bound_fails_and_is_named(tmp_path, monkeypatch, capsys
     assert run_main(tmp_path) == 1
     out = capsys.readouterr().out
     assert f"{CORNER} nokit_dfrtp {SETUP} rise_constraint off-grid at " in out
-    assert "+8.50 ps, 1 more trialled at table + 8 ps, MISS" in out
+    assert "+8.50 ps, 11 more trialled at table + 8 ps, MISS" in out
     assert out.rstrip().endswith("FAIL")
 
 

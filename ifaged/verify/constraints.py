@@ -108,8 +108,9 @@ def find_record(result, arc):
 
 
 # searches and their solved values
-def kept_searches(description, arc, record, table):
-    """the searches of the table whose histories the job ran"""
+def table_searches(description, arc, record, table):
+    """the searches of the table, those whose histories the job kept and those it pruned; a
+    group may keep none, a table must keep one"""
     histories = record.get("histories")
     if not isinstance(histories, dict):
         raise CheckError("no record of the histories run")
@@ -120,13 +121,22 @@ def kept_searches(description, arc, record, table):
     groups = {}
     for search in searches:
         groups.setdefault(search.group(), set()).add(search.history)
-    for group, known in groups.items():
-        runs = (histories.get(group) or {}).get("runs")
-        if not isinstance(runs, list) or not runs:
-            raise CheckError(f"{group}: no histories recorded")
-        if set(runs) - known:
-            raise CheckError(f"{group}: histories {sorted(set(runs) - known)} are not its own")
-    return [search for search in searches if search.history in histories[search.group()]["runs"]]
+    for group, own in groups.items():
+        entry = histories.get(group)
+        runs = entry.get("runs") if isinstance(entry, dict) else None
+        if not isinstance(runs, list) or not all(isinstance(name, str) for name in runs):
+            raise CheckError(f"{group}: no list of the histories run")
+        if set(runs) - own:
+            raise CheckError(f"{group}: histories {sorted(set(runs) - own)} are not its own")
+    kept = [search for search in searches if search.history in histories[search.group()]["runs"]]
+    if not kept:
+        raise CheckError(f"{table}: no search kept")
+    return kept, [search for search in searches if search not in kept]
+
+
+def kept_searches(description, arc, record, table):
+    """the searches of the table whose histories the job ran"""
+    return table_searches(description, arc, record, table)[0]
 
 
 def _number(value):
@@ -175,8 +185,11 @@ def plan_arc(description, arc, record, number, ramp, replay=True):
     solved = read_solved(record)
     index_1, index_2 = record["index_1"], record["index_2"]
     names = [table for table in constraints.TABLES if table in record["tables"]]
-    labels = {table: [search.label() for search in kept_searches(description, arc, record, table)]
-              for table in names}
+    labels, pruned = {}, {}
+    for table in names:
+        kept, others = table_searches(description, arc, record, table)
+        labels[table] = [search.label() for search in kept]
+        pruned[table] = sorted(search.label() for search in others)
     points, entries = [], []
     for table in names:
         values = record["tables"][table]
@@ -187,7 +200,7 @@ def plan_arc(description, arc, record, number, ramp, replay=True):
             points.append({"part": "off-grid", "table": table, "x": x, "y": y, "entry": None,
                            "table_ns": interpolate(index_1, index_2, values, x, y),
                            "searches": ranked(solved, labels[table], grid_x, grid_y),
-                           "at_floor": pulse and not intervals})
+                           "pruned": pruned[table], "at_floor": pulse and not intervals})
         number += 1
         if not replay:
             continue
@@ -220,11 +233,12 @@ def read_result(path, corner, cell):
 
 
 # trials
-def off_grid(searcher, searches, item, pulse):
-    """the bisected value of the most demanding search and the others failing at the table
-    value plus the bound"""
+def off_grid(searcher, searches, item, pulse, pruned=()):
+    """the bisected value of the most demanding kept search, and the other searches, kept or
+    pruned, failing at the table value plus the bound"""
     x, y = item["x"], item["x"] if item["y"] is None else item["y"]
     worst, *others = searches
+    others += list(pruned)
     value = searcher.solve(worst, x, y) / NS
     limit = (item["table_ns"] + BOUND) * NS
     if pulse:
@@ -277,8 +291,11 @@ def arc_worker(cell, corner, netlist, run_dir, cache_dir, arc, record, items, to
     if kit_tables != set(record["tables"]):
         raise CheckError(f"the kit has tables {sorted(kit_tables)}, the result "
                          f"{sorted(record['tables'])}")
-    kept = {(table, search.label()): search for table in record["tables"]
-            for search in kept_searches(job.description, arc, record, table)}
+    kept, pruned = {}, {}
+    for table in record["tables"]:
+        mine, others = table_searches(job.description, arc, record, table)
+        kept.update({(table, search.label()): search for search in mine})
+        pruned[table] = sorted(others, key=lambda search: search.label())
     pulse = constraints.KINDS[arc["timing_type"]] == "pulse"
     job.open()
     searcher = constraints.Searcher(job, arc, wide=True)
@@ -291,10 +308,14 @@ def arc_worker(cell, corner, netlist, run_dir, cache_dir, arc, record, items, to
             raise CheckError(f"{item['table']}: searches {item['searches']} are not the "
                              f"kept ones")
         searches = [kept[(item["table"], label)] for label in item["searches"]]
+        others = pruned[item["table"]] if item["part"] == "off-grid" else []
+        if item.get("pruned", []) != [search.label() for search in others]:
+            raise CheckError(f"{item['table']}: pruned searches {item.get('pruned')} are not "
+                             f"the table's own")
         before = tally(searcher, job)
         try:
             if item["part"] == "off-grid":
-                outcome = off_grid(searcher, searches, item, pulse)
+                outcome = off_grid(searcher, searches, item, pulse, others)
             else:
                 outcome = replayed(searcher, searches, item, pulse)
         except constraints.ConstraintError as error:
