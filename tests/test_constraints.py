@@ -1,3 +1,6 @@
+import math
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -248,11 +251,10 @@ class Boundary(Searcher):
         self.window = limits
         self.arc = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"}
         self.job = type("J", (), {"cell": "cell"})()
-        self.seeds, self.known, self.wide = {}, {}, False
-        self.solved, self.references = {}, {}
+        self.seeds, self.wide = {}, False
+        self.solved, self.references, self.misses = {}, {}, {}
         self.runs = {"fresh": [], "seeded": [], "wide": []}
-        self.counts = {"bisections": 0, "trials": 0, "references": 0, "widenings": 0,
-                       "known": 0}
+        self.counts = {"bisections": 0, "trials": 0, "references": 0, "widenings": 0}
         self.tables = {}
         self.tried = []
 
@@ -344,11 +346,12 @@ def test_fresh_search_starts_from_its_nearest_neighbour():
     assert searcher.tried[0] == pytest.approx(60 * PS + constraints.FRESH_HALF)
 
 
-def test_known_value_runs_nothing():
+def test_a_point_solved_before_runs_nothing():
     searcher = Boundary(0.0)
-    searcher.known = {(SEARCH.label(), 0.01, 0.01): 42 * PS}
+    searcher.solved = {SEARCH.label(): {(0.01, 0.01): 42 * PS}}
     assert searcher.solve(SEARCH, 0.01, 0.01) == 42 * PS
     assert searcher.tried == []
+    assert searcher.tables["rise_constraint"]["reused"] == 1
 
 
 # one-axis refinement
@@ -476,3 +479,234 @@ def test_far_trial_without_levels_fails():
             return {"delay": 1e-10}
     with pytest.raises(ConstraintError, match="read no net levels"):
         constraints.floating_nets(Bare(), [history_search("edge")], CORNERS, VDD)
+
+
+# seeds along a row or column
+class Bracket(Boundary):
+    """a searcher whose bisection gives a set value per point and keeps each bracket"""
+
+    def __init__(self, answers, kind="lead"):
+        super().__init__(0.0, kind)
+        self.answers = answers
+        self.brackets = []
+
+    def bisect(self, search, x, y, low, high):
+        self.brackets.append((low, high))
+        return self.answers[(x, y)], 5
+
+
+def bracket_ps(searcher):
+    low, high = searcher.brackets[-1]
+    return pytest.approx(((low + high) / 2 / PS, (high - low) / 2 / PS), abs=1e-9)
+
+
+def test_seed_along_a_row_extrapolates_its_two_nearest_entries():
+    searcher = Bracket({(0.5, 0.7): 92.0 * PS})
+    # the row x = 0.5 ns: 60 ps at 0.1 ns and 70 ps at 0.3 ns give 90 ps at 0.7 ns; a far
+    # entry of the row and the column's two stay out
+    searcher.solved = {SEARCH.label(): {(0.5, 0.1): 60 * PS, (0.5, 0.3): 70 * PS,
+                                        (0.5, 5.0): 900 * PS, (0.01, 0.7): 10 * PS,
+                                        (0.3, 0.7): 20 * PS}}
+    searcher.solve(SEARCH, 0.5, 0.7)
+    assert bracket_ps(searcher) == (90.0, 16.0)
+    assert searcher.misses[(SEARCH.label(), ("row", 0.5))] == pytest.approx(2.0 * PS)
+
+
+def test_seed_along_a_column_where_the_row_has_one_entry():
+    searcher = Bracket({(0.7, 0.5): 91.0 * PS})
+    searcher.solved = {SEARCH.label(): {(0.1, 0.5): 60 * PS, (0.3, 0.5): 70 * PS,
+                                        (0.7, 0.1): 500 * PS}}
+    searcher.solve(SEARCH, 0.7, 0.5)
+    assert bracket_ps(searcher) == (90.0, 16.0)
+    assert list(searcher.misses) == [(SEARCH.label(), ("column", 0.5))]
+
+
+def test_seed_between_two_entries_of_a_row_interpolates():
+    searcher = Bracket({(0.5, 0.4): 75.0 * PS})
+    searcher.solved = {SEARCH.label(): {(0.5, 0.1): 60 * PS, (0.5, 0.9): 100 * PS}}
+    searcher.solve(SEARCH, 0.5, 0.4)
+    # 60 + 40 * 0.3 / 0.8
+    assert bracket_ps(searcher) == (75.0, 16.0)
+
+
+def test_seed_of_a_pulse_width_line_extrapolates_along_the_line():
+    searcher = Bracket({(0.7, 0.7): 90.0 * PS}, kind="pulse")
+    searcher.solved = {SEARCH.label(): {(0.1, 0.1): 60 * PS, (0.3, 0.3): 70 * PS}}
+    searcher.solve(SEARCH, 0.7, 0.7)
+    assert bracket_ps(searcher) == (90.0, 16.0)
+
+
+@pytest.mark.parametrize("miss, half", [(2.6, 4.0), (2.7, 4.05)])
+def test_half_bracket_is_one_and_a_half_times_the_last_miss_of_the_line_or_four_ps(miss, half):
+    searcher = Bracket({(0.5, 0.7): (90.0 + miss) * PS, (0.5, 0.9): 0.0, (0.2, 0.9): 0.0})
+    searcher.solved = {SEARCH.label(): {(0.5, 0.1): 60 * PS, (0.5, 0.3): 70 * PS,
+                                        (0.1, 0.9): 50 * PS, (0.3, 0.9): 60 * PS}}
+    searcher.solve(SEARCH, 0.5, 0.7)
+    assert bracket_ps(searcher) == (90.0, 16.0)
+    # the two nearest of the row are now 0.7 ns and 0.3 ns: 90 + miss + (20 + miss) / 2
+    searcher.solve(SEARCH, 0.5, 0.9)
+    assert bracket_ps(searcher) == (100.0 + 1.5 * miss, half)
+    # the column y = 0.9 ns has had no miss of its own
+    searcher.solve(SEARCH, 0.2, 0.9)
+    assert bracket_ps(searcher) == (55.0, 16.0)
+
+
+def test_hint_of_another_history_goes_before_the_line():
+    searcher = Bracket({(0.5, 0.7): 91.0 * PS})
+    searcher.solved = {SEARCH.label(): {(0.5, 0.1): 60 * PS, (0.5, 0.3): 70 * PS}}
+    searcher.solve(SEARCH, 0.5, 0.7, hint=95 * PS)
+    assert bracket_ps(searcher) == (95.0, 4.0)
+    assert searcher.misses == {}
+
+
+def test_runs_of_each_seed_are_counted_per_table():
+    searcher = Bracket({(0.5, 0.7): 91.0 * PS, (0.5, 0.9): 99.0 * PS, (0.9, 0.01): 1.0 * PS,
+                        (0.2, 0.2): 65.0 * PS})
+    searcher.solved = {SEARCH.label(): {(0.5, 0.1): 60 * PS, (0.5, 0.3): 70 * PS}}
+    searcher.solve(SEARCH, 0.5, 0.7)
+    searcher.solve(SEARCH, 0.5, 0.9)
+    searcher.solve(SEARCH, 0.2, 0.2)
+    fall = constraints.Search("fall_constraint", "lead", "D", "CLK", "Q", [{}], {}, 1, "edge",
+                              0)
+    searcher.solve(fall, 0.9, 0.01)
+    rise = searcher.tables["rise_constraint"]
+    assert (rise["line_searches"], rise["line_runs"]) == (2, 10)
+    assert (rise["nearest_searches"], rise["nearest_runs"]) == (1, 5)
+    assert (rise["fresh_searches"], rise["fresh_runs"]) == (3, 15)
+    assert "line_runs" not in searcher.tables["fall_constraint"]
+    assert searcher.tables["fall_constraint"]["wide_runs"] == 5
+
+
+# pruning by the corners and the centre
+POINTS = [(0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5), (0.5, 0.5)]
+
+
+def values_ps(**found):
+    return {label: [value * PS for value in found_] for label, found_ in found.items()}
+
+
+def test_pruning_points_are_the_corners_and_the_centre():
+    assert constraints.pruning_points([0.01, 0.5, 1.5], [0.01, 0.5, 1.5]) == POINTS
+    assert constraints.pruning_points([0.01, 1.5], [0.01, 1.5]) == POINTS[:4]
+    assert constraints.pruning_points([0.01, 0.0131, 0.5, 1.5], [0.01, 1.5]) == \
+        POINTS[:4] + [(0.5, 1.5)]
+    assert constraints.pruning_points([0.01, 0.5, 1.5], None) == [(0.01, None), (1.5, None),
+                                                                  (0.5, None)]
+
+
+def test_a_search_leading_at_the_centre_alone_is_kept():
+    found = values_ps(a=[100, 100, 100, 100, 100], b=[90, 90, 90, 90, 101],
+                      c=[99.6, 99.6, 99.6, 99.6, 99.6])
+    assert constraints.keep_searches(found, POINTS) == ["a", "b"]
+
+
+@pytest.mark.parametrize("lead, kept", [(0.45, ["a"]), (0.55, ["a", "d"])])
+def test_a_search_just_past_the_resolution_at_one_point_is_kept(lead, kept):
+    found = values_ps(a=[100, 100, 100, 100, 100], d=[90, 90, 100 + lead, 90, 90])
+    assert constraints.keep_searches(found, POINTS) == kept
+
+
+@pytest.mark.parametrize("found, kept", [
+    # both cover every point: the greater sum goes
+    ({"a": [100.2] * 5, "b": [100.0] * 5}, ["a"]),
+    ({"a": [100.0] * 5, "b": [100.2] * 5}, ["b"]),
+    # equal sums: the greater label
+    ({"a": [100.0] * 5, "b": [100.0] * 5}, ["b"]),
+    # c covers three points, a and b two each: c first, then the one left
+    ({"a": [100, 100, 90, 90, 90], "b": [90, 90, 100, 100, 90],
+      "c": [100, 90, 100, 90, 100]}, ["a", "b", "c"]),
+    ({"a": [100, 100, 90, 90, 90], "b": [90, 99.7, 100, 100, 90],
+      "c": [100, 90, 100, 90, 100]}, ["b", "c"])])
+def test_kept_set_is_the_same_in_either_input_order(found, kept):
+    forward = values_ps(**found)
+    backward = dict(reversed(list(forward.items())))
+    assert constraints.keep_searches(forward, POINTS) == kept
+    assert constraints.keep_searches(backward, POINTS) == kept
+
+
+@pytest.mark.parametrize("found", [
+    {}, {"a": [100.0] * 4}, {"a": [100.0] * 4 + [None]}, {"a": [100.0] * 4 + [math.nan]},
+    {"a": [100.0] * 4 + ["100"]}, {"a": [100.0] * 5, "b": None}, {"a": [100.0] * 4 + [True]}])
+def test_a_missing_or_garbled_value_at_a_pruning_point_fails(found):
+    with pytest.raises(ConstraintError):
+        constraints.keep_searches(found, POINTS)
+
+
+# a whole arc on a stand-in job
+class ModelJob:
+    """the parts of a job that an arc's search reads, with no simulator"""
+
+    def __init__(self, description, index):
+        self.description = description
+        self.cell = description["cell"]
+        self.corner = {"name": "nokit"}
+        self.counts = {"transients": 0}
+        self.vdd = VDD
+        self.kit_path = Path("nokit.lib")
+        self.indices = [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+                         "tables": {name: {"index_1": index, "index_2": index}
+                                    for name in constraints.TABLES}}]
+
+    def full_ramp(self, slew):
+        return slew / 0.6
+
+    def progress(self, label, done, total):
+        pass
+
+
+class Model(Searcher):
+    """bisections on a least passing value per label and point, in ns"""
+    least = None
+
+    def reference(self, search, x, y):
+        return {"levels": {"q_n": 0.0}}
+
+    def passes(self, search, x, y, value, reference):
+        return value >= Model.least(search.label(), x, y) * 1e-9
+
+
+def setup_model(edge_centre):
+    """the edge history of stored 0 leads the rise table everywhere, the hold history leads
+    at the centre by edge_centre ns, every other search lies 20 ps lower"""
+    def least(label, x, y):
+        plane = 0.05 + 0.02 * x + 0.03 * y
+        if label.endswith("stored=0 edge"):
+            return plane
+        if label.endswith("stored=0 hold") and (x, y) == (0.5, 0.5):
+            return plane + edge_centre
+        return plane - 0.020
+    return least
+
+
+# the bisections land anywhere within the resolution above their value, so the leads lie
+# clear of it; keep_searches takes the limit itself
+@pytest.mark.parametrize("lead, runs", [(0.0, ["edge"]), (0.002, ["edge", "hold"])])
+def test_an_arc_keeps_a_history_leading_at_the_centre_and_runs_only_its_kept_ones(
+        dfrtp, monkeypatch, lead, runs):
+    monkeypatch.setattr(constraints, "Searcher", Model)
+    monkeypatch.setattr(Model, "least", staticmethod(setup_model(lead)))
+    job = ModelJob(dfrtp, [0.01, 0.5, 1.5])
+    found = constraints.arc_tables(job, arc_of(dfrtp, "D", "CLK", "setup_rising"))
+    record = found["histories"]
+    zero, one = "D rise_constraint [] stored=0", "D rise_constraint [] stored=1"
+    assert record[zero]["runs"] == runs and record[one]["runs"] == []
+    assert set(record[zero]["values_ps"]) == {search.history for search in
+                                              searches_for(dfrtp, arc_of(dfrtp, "D", "CLK",
+                                                                         "setup_rising"),
+                                                           "rise_constraint")
+                                              if search.stored == 0}
+    assert record[zero]["values_ps"]["edge"][4] == pytest.approx(75.0, abs=0.5)
+    # every search at the five points, the kept ones at every entry besides
+    points = {}
+    for label, x, y, _ in found["solved"]:
+        points.setdefault(label, set()).add((x, y))
+    for label, solved in points.items():
+        if not label.startswith("D rise_constraint"):
+            continue
+        kept = label.startswith(zero) and label.rsplit(" ", 1)[1] in runs
+        assert (set(POINTS) < solved) if kept else (solved == set(POINTS)), label
+    table = found["search"]["tables"]["rise_constraint"]
+    assert table["line_searches"] > 0 and table["line_runs"] > 0
+    assert table["fresh_runs"] == sum(table.get(f"{seed}_runs", 0)
+                                      for seed in ("hint", "line", "cell", "nearest"))
+    assert table["states"] == len(runs)

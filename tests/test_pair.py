@@ -146,6 +146,72 @@ def test_groups_that_differ_between_ages_fail():
         pair.union_runs([{"g": {"runs": ["hold"]}}, {"h": {"runs": ["hold"]}}])
 
 
+# constraint histories of both ages
+
+class StandInJob:
+    """the parts of one age's job that a constraint arc reads, with no simulator"""
+
+    def __init__(self, description, age):
+        self.age = age
+        self.description = description
+        self.cell = description["cell"]
+        self.corner = {"name": age}
+        self.counts = {"transients": 0}
+        self.vdd = 1.6
+        self.kit_path = Path("nokit.lib")
+        index = [0.01, 0.5, 1.5]
+        self.indices = [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+                         "tables": {"rise_constraint": {"index_1": index, "index_2": index}}}]
+
+    def full_ramp(self, slew):
+        return slew / 0.6
+
+    def progress(self, label, done, total):
+        pass
+
+
+def least_ns(age, label, x, y):
+    """the edge history of stored 0 leads everywhere, but in the aged job the hold history
+    leads at the centre by 2 ps; the rest lie 20 ps lower"""
+    plane = 0.05 + 0.02 * x + 0.03 * y + (0.005 if age == "aged" else 0.0)
+    if label.endswith("stored=0 edge"):
+        return plane
+    if label.endswith("stored=0 hold") and age == "aged" and (x, y) == (0.5, 0.5):
+        return plane + 0.002
+    return plane - 0.020
+
+
+def test_both_ages_of_a_constraint_arc_run_the_histories_either_keeps(monkeypatch):
+    from ifaged import cells
+    from ifaged.char import constraints
+
+    class Model(constraints.Searcher):
+        def reference(self, search, x, y):
+            return {"levels": {"q_n": 0.0}}
+
+        def passes(self, search, x, y, value, reference):
+            return value >= least_ns(self.job.age, search.label(), x, y) * 1e-9
+
+    monkeypatch.setattr(constraints, "Searcher", Model)
+    description = cells.load("sky130_fd_sc_hd__dfrtp_1")
+    arc = next(arc for arc in description["arc"]
+               if (arc["pin"], arc["timing_type"]) == ("D", "setup_rising"))
+    twin = object.__new__(pair.Pair)
+    twin.jobs = {age: StandInJob(description, age) for age in pair.AGES}
+    twin.seconds = {age: 0.0 for age in pair.AGES}
+    found = twin.constraint_tables(arc)
+    zero, one = "D rise_constraint [] stored=0", "D rise_constraint [] stored=1"
+    for age in pair.AGES:
+        record = found[age]["histories"]
+        assert record[zero]["runs"] == ["edge", "hold"] and record[one]["runs"] == []
+        solved = {label for label, x, y, _ in found[age]["solved"] if (x, y) == (0.01, 0.5)}
+        assert solved == {f"{zero} edge", f"{zero} hold"}
+    # the aged searches start from the fresh values, which the fresh job fills as it goes
+    aged = found["aged"]["search"]
+    assert aged["seeded_searches"] == aged["bisections"] > 0
+    assert aged["fresh_searches"] == aged["wide_searches"] == 0
+
+
 # gate offsets
 
 NETLIST = """* aged

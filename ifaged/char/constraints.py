@@ -28,6 +28,10 @@ RESOLUTION = 0.5 * PS
 FRESH_HALF = 16 * PS
 AGED_HALF = 4 * PS
 WIDENINGS = 8
+# a fresh search seeded along its row or column: the least half bracket, and the factor on
+# the last miss of a seed along the same line
+LINE_HALF = 4 * PS
+LINE_MISS = 1.5
 # the related edge sits this long after the set-up window opens, beyond the two full ramps, so
 # that a far constrained edge is settled history and every bracket fits in the run
 WINDOW = 1.0 * NS
@@ -40,9 +44,6 @@ FINAL_SHARE = 0.1
 # constraint interval split and bound (architecture, Verification), and the load on the output
 SPLIT = 0.006
 BOUND = 0.008
-# histories all run at every entry where their spread at the index corners passes this share
-# of the bound
-HISTORY_SHARE = 0.1
 # a pulse-width line bends where the pulse's own ramp takes over, and each round only halves
 # the interval holding the bend, so a line gets more rounds than a table
 LINE_ROUNDS = 8
@@ -235,20 +236,22 @@ def judge(times, wave, vdd, expect, target, origin, opening, delay, limit, thres
 class Searcher:
     """bisection of the searches of one constraint arc on a job's session"""
 
-    def __init__(self, job, arc, seeds=None, known=None, wide=False):
+    def __init__(self, job, arc, seeds=None, wide=False):
         self.job = job
         self.arc = arc
         self.kind = KINDS[arc["timing_type"]]
-        # fresh values of the same searches by label and point, for an aged job
-        self.seeds = seeds or {}
-        self.known = known or {}
+        # fresh values of the same searches by label and point, for an aged job. The mission
+        # pair hands over the fresh searcher's own dict while it is still empty, so it is
+        # kept as given
+        self.seeds = {} if seeds is None else seeds
         # every search starts from the wide bracket (the constraint check)
         self.wide = wide
         self.solved = {}
         self.references = {}
+        # the miss of the last seed along each row or column, by label and line
+        self.misses = {}
         self.runs = {"fresh": [], "seeded": [], "wide": []}
-        self.counts = {"bisections": 0, "trials": 0, "references": 0, "widenings": 0,
-                       "known": 0}
+        self.counts = {"bisections": 0, "trials": 0, "references": 0, "widenings": 0}
         self.tables = {}
 
     def count(self, search, name, amount=1):
@@ -487,36 +490,62 @@ class Searcher:
         return ((1 - u) * (1 - v) * solved[(x0, y0)] + (1 - u) * v * solved[(x0, y1)]
                 + u * (1 - v) * solved[(x1, y0)] + u * v * solved[(x1, y1)])
 
+    @staticmethod
+    def along(solved, x, y, pulse=False):
+        """the value at (x, y) on the straight line through the two nearest solved points of
+        its row (same x), else of its column (same y), with the line's name; a pulse-width
+        line is one row of its own"""
+        if pulse:
+            lines = [(("line",), x, {a: value for (a, _), value in solved.items()})]
+        else:
+            lines = [(("row", x), y, {b: value for (a, b), value in solved.items() if a == x}),
+                     (("column", y), x, {a: value for (a, b), value in solved.items()
+                                         if b == y})]
+        for name, at, line in lines:
+            ends = sorted((abs(place - at), place) for place in line if place != at)[:2]
+            if len(ends) < 2:
+                continue
+            (_, first), (_, second) = ends
+            slope = (line[second] - line[first]) / (second - first)
+            return line[first] + slope * (at - first), name
+        return None
+
     def solve(self, search, x, y, hint=None):
         """the constraint of one search at one point, in seconds; hint is the value of a
         close search at the same point (another history)"""
-        key = (search.label(), x, y)
-        mine = self.solved.setdefault(search.label(), {})
-        if key in self.known:
-            self.count(search, "known")
-            mine[(x, y)] = self.known[key]
+        label = search.label()
+        mine = self.solved.setdefault(label, {})
+        if (x, y) in mine:
+            self.count(search, "reused")
             return mine[(x, y)]
-        fresh = self.seeds.get(search.label(), {})
+        fresh = self.seeds.get(label, {})
         near = self.nearest(mine, x, y)
+        line = None if self.wide else self.along(mine, x, y, self.kind == "pulse")
         if not self.wide and (x, y) in fresh:
             # the fresh value here, moved by the ageing of the neighbour already solved. A
-            # history that the fresh job ran only at the index corners has no value here, and
-            # a corner 1.4 ns away is no seed, so such a search starts as a fresh one does
+            # history that the fresh job ran only at the pruning points has no value here,
+            # and a corner 1.4 ns away is no seed, so such a search starts as a fresh one does
             change = mine[near] - fresh[near] if near in fresh else 0.0
             base = fresh[(x, y)]
             half = max(AGED_HALF, abs(change) / 2)
             low, high = base + change - half, base + change + half
-            how = "seeded"
+            how, seed = "seeded", None
         elif not self.wide and hint is not None:
             low, high = hint - AGED_HALF, hint + AGED_HALF
-            how = "fresh"
+            how, seed = "fresh", "hint"
+        elif line is not None:
+            guess, name = line
+            miss = self.misses.get((label, name))
+            half = FRESH_HALF if miss is None else max(LINE_HALF, LINE_MISS * miss)
+            low, high = guess - half, guess + half
+            how, seed = "fresh", "line"
         elif not self.wide and self.between(mine, x, y) is not None:
             guess = self.between(mine, x, y)
             low, high = guess - FRESH_HALF / 2, guess + FRESH_HALF / 2
-            how = "fresh"
+            how, seed = "fresh", "cell"
         elif not self.wide and near is not None:
             low, high = mine[near] - FRESH_HALF, mine[near] + FRESH_HALF
-            how = "fresh"
+            how, seed = "fresh", "nearest"
         else:
             related, constrained = self.ramps(x, y)
             floor = self.limits(x, y)[0]
@@ -525,13 +554,19 @@ class Searcher:
             else:
                 half = (related + constrained) / 2 + 0.25 * NS
                 low, high = -half, half
-            how = "wide"
+            how, seed = "wide", None
         before = resource.getrusage(resource.RUSAGE_SELF)
         value, runs = self.bisect(search, x, y, low, high)
         after = resource.getrusage(resource.RUSAGE_SELF)
+        if seed == "line":
+            self.misses[(label, name)] = abs(value - guess)
         self.runs[how].append(runs)
         self.count(search, f"{how}_runs", runs)
         self.count(search, f"{how}_searches")
+        if seed is not None:
+            # fresh searches by their seed
+            self.count(search, f"{seed}_runs", runs)
+            self.count(search, f"{seed}_searches")
         self.count(search, "core_seconds", after.ru_utime + after.ru_stime
                    - before.ru_utime - before.ru_stime)
         mine[(x, y)] = value
@@ -560,12 +595,10 @@ def kit_index(job, arc):
     return sorted(tables), list(index_1), list(index_2) or None
 
 
-def prepare(job, arc, seeds=None, known=None):
+def prepare(job, arc, seeds=None):
     """the tables, start index, searcher and searches of one constraint arc"""
-    names, kit_1, kit_2 = kit_index(job, arc)
-    start = job.start_index.get(bench.arc_key(arc))
-    index_1, index_2 = (start[0], start[1]) if start else (kit_1, kit_2)
-    searcher = Searcher(job, arc, seeds, known)
+    names, index_1, index_2 = kit_index(job, arc)
+    searcher = Searcher(job, arc, seeds)
     searches = {name: searches_for(job.description, arc, name) for name in names}
     return names, index_1, index_2, searcher, searches
 
@@ -613,9 +646,9 @@ def entry(arc, refined, index_2, searcher, names, chosen, record):
                        sorted(searcher.solved.items()) for (x, y), value in sorted(points.items())]}
 
 
-def arc_tables(job, arc, seeds=None, known=None):
+def arc_tables(job, arc):
     """the constraint tables of one arc on an index refined to SPLIT at every middle"""
-    names, index_1, index_2, searcher, searches = prepare(job, arc, seeds, known)
+    names, index_1, index_2, searcher, searches = prepare(job, arc)
     chosen, record = choose_histories(job, searcher, searches, index_1, index_2,
                                       bench.arc_key(arc))
     refined = refine(job, arc, index_1, index_2, evaluator(searcher, names, chosen))
@@ -689,46 +722,87 @@ def refine_line(index, evaluate, progress=None, strict=True):
                          middles, off_grid)
 
 
+def index_corners(index_1, index_2):
+    """the corners of a grid, the two ends of a line with y None"""
+    xs = sorted(index_1)
+    ys = sorted(index_2) if index_2 else None
+    return [(x, y) for x in (xs[0], xs[-1]) for y in ((ys[0], ys[-1]) if ys else (None,))]
+
+
+def pruning_points(index_1, index_2):
+    """the corners of the index and its centre, each once"""
+    xs = sorted(index_1)
+    centre = (xs[len(xs) // 2], sorted(index_2)[len(index_2) // 2] if index_2 else None)
+    points = index_corners(index_1, index_2)
+    return points + ([centre] if centre not in points else [])
+
+
+def _number(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
+
+
+def keep_searches(values, points):
+    """the searches a table runs beyond its pruning points: a greedy cover of the points,
+    where a search covers a point at which it lies within RESOLUTION of the greatest value.
+    values holds per label its value at each point, in seconds"""
+    if not values:
+        raise ConstraintError("no searches to prune")
+    for label, found in values.items():
+        if not isinstance(found, (list, tuple)) or len(found) != len(points) \
+                or not all(_number(value) for value in found):
+            raise ConstraintError(f"{label}: values {found!r} at the {len(points)} pruning "
+                                  f"points")
+    greatest = [max(found[number] for found in values.values())
+                for number in range(len(points))]
+    covers = {label: {number for number, value in enumerate(found)
+                      if value >= greatest[number] - RESOLUTION}
+              for label, found in values.items()}
+    open_points = set(range(len(points)))
+    kept = []
+    while open_points:
+        best = max(covers, key=lambda label: (len(covers[label] & open_points),
+                                              sum(values[label]), label))
+        kept.append(best)
+        open_points -= covers[best]
+    return sorted(kept)
+
+
 def choose_histories(job, searcher, searches, index_1, index_2, key):
-    """per table and group of searches, the histories every entry runs: all where their
-    values spread by more than HISTORY_SHARE of the bound at a corner of the index, else the
-    most demanding one over the corners"""
-    corners = [(x, y) for x in (min(index_1), max(index_1))
-               for y in ((min(index_2), max(index_2)) if index_2 else (None,))]
-    forced = job.forced_histories.get(key)
+    """per table, the searches every entry runs: each search of the table is solved at the
+    pruning points, and those that keep the table within RESOLUTION of its most demanding
+    value there are kept; the record gives each group's kept histories"""
+    corners = index_corners(index_1, index_2)
+    points = pruning_points(index_1, index_2)
     chosen, record = {}, {}
     for name, found in searches.items():
         groups = {}
         for search in found:
             groups.setdefault(search.group(), []).append(search)
-        chosen[name] = []
-        for group, members in groups.items():
-            values = {search.history: [] for search in members}
-            for x, y in corners:
-                y = x if y is None else y
+        values = {}
+        for members in groups.values():
+            for x, y in points:
                 hint = None
                 for search in members:
-                    hint = searcher.solve(search, x, y, hint)
-                    values[search.history].append(hint)
-            spread = max(max(v[n] for v in values.values()) - min(v[n] for v in values.values())
-                         for n in range(len(corners)))
-            harshest = max(values, key=lambda history: (sum(values[history]), history))
-            runs = sorted(values) if spread > HISTORY_SHARE * BOUND * NS else [harshest]
-            if forced is not None:
-                if group not in forced or set(forced[group]) - set(values) or not forced[group]:
-                    raise ConstraintError(f"{key} {group}: forced histories "
-                                          f"{forced.get(group)} are not its own")
-                runs = sorted(forced[group])
-            record[group] = {"spread_ps": round(spread / PS, 4), "slowest": harshest,
+                    hint = searcher.solve(search, x, x if y is None else y, hint)
+                    values.setdefault(search.label(), []).append(hint)
+        kept = set(keep_searches(values, points))
+        chosen[name] = [search for search in found if search.label() in kept]
+        for group, members in groups.items():
+            own = {search.history: values[search.label()] for search in members}
+            spread = max(max(series[n] for series in own.values())
+                         - min(series[n] for series in own.values())
+                         for n in range(len(points)))
+            slowest = max(own, key=lambda history: (sum(own[history]), history))
+            runs = sorted(search.history for search in members if search.label() in kept)
+            record[group] = {"spread_ps": round(spread / PS, 4), "slowest": slowest,
                              "runs": runs,
+                             "values_ps": {history: [round(value / PS, 4) for value in series]
+                                           for history, series in sorted(own.items())},
                              "floating": floating_nets(searcher, members, corners, job.vdd)}
-            print(f"{job.corner['name']} {job.cell} {key} {group}: histories spread "
-                  f"{spread / PS:.2f} ps at the corners, {len(runs)} kept, "
-                  f"{job.counts['transients']} transients", file=sys.stderr, flush=True)
-            chosen[name] += [search for search in members if search.history in runs]
-    if forced is not None and set(forced) != set(record):
-        raise ConstraintError(f"{key}: forced histories name groups {sorted(forced)}, the arc "
-                              f"has {sorted(record)}")
+        print(f"{job.corner['name']} {job.cell} {key} {name}: {len(kept)} of {len(found)} "
+              f"searches kept at {len(points)} points, {job.counts['transients']} transients",
+              file=sys.stderr, flush=True)
     return chosen, record
 
 

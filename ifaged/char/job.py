@@ -523,8 +523,9 @@ def constraint_inputs(cell, corner, netlist, reltol, trtol, chgtol, session=None
         version = (session or Session()).version
         key = deck_key(run.deck_text(), decks.spiceinit_text(), version)
         settings = {name: getattr(constraints, name) for name in (
-            "RESOLUTION", "FRESH_HALF", "AGED_HALF", "WIDENINGS", "WINDOW", "EXCURSION_SHARE",
-            "QUIET_TAIL", "FINAL_SHARE", "SPLIT", "BOUND", "HISTORY_SHARE", "LINE_ROUNDS")}
+            "RESOLUTION", "FRESH_HALF", "AGED_HALF", "LINE_HALF", "LINE_MISS", "WIDENINGS",
+            "WINDOW", "EXCURSION_SHARE", "QUIET_TAIL", "FINAL_SHARE", "SPLIT", "BOUND",
+            "LINE_ROUNDS")}
         settings.update({name: globals()[name] for name in (
             "SETTLE", "FAST_RAMP", "LEVEL_SHARE", "SETTLE_DELAY", "STEP_DIVISOR",
             "SETUP_DOUBLINGS", "TAIL_DOUBLINGS", "STEP_COLLAPSES")})
