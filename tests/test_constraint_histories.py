@@ -82,8 +82,11 @@ def test_committed_table_is_as_demanding_as_each_history(bisected, number):
     arc, value = committed(row, case()["corner"])
     # a removal or recovery entry is the greatest value over the histories kept for it
     assert value * 1000 >= bisected[number]["value_ps"] - RESOLUTION_PS, row["described"]
-    groups = [group for group in arc["histories"] if group.startswith(f"{row['pin']} ")]
-    assert any(row["history"] in arc["histories"][group]["runs"] for group in groups)
+    # the history was kept, or weighed at the pruning points and left within the resolution
+    groups = [arc["histories"][group] for group in arc["histories"]
+              if group.startswith(f"{row['pin']} ")]
+    assert any(row["history"] in entry["runs"] or row["history"] in entry.get("values_ps", {})
+               for entry in groups)
 
 
 def test_record_lists_the_floating_node_across_the_history_set():
