@@ -168,13 +168,16 @@ deltas-reference: $(DELTA_NETLISTS)
 	$(PYTHON) -m ifaged.verify.deltas --against reports/aged_deltas.csv --jobs $(JOBS) $(DELTA_CELL)
 
 # cost, kit comparison and check points of the committed constraint tables, and the sweep of
-# one bisected setup; the check rows come from the last make checks
+# one bisected setup; the check rows come from the last make checks. BEFORE names a folder of
+# tables of an earlier build (BEFORE_RUN the run that made them) to compare the cost and the
+# kit grid entries with
 reports/constraints.md: $(wildcard constraints/*/*.json) build/reports/constraint_check.csv \
   $(foreach c,$(SAMPLE_CELLS),build/netlists/$(SAMPLE_CORNER)/$(c).sp)
 	$(PYTHON) -m ifaged.verify.constraint_report --constraints constraints \
 	  --check build/reports/constraint_check.csv \
 	  --netlist build/netlists/$(SAMPLE_CORNER)/$(DELTA_CELL).sp \
-	  $(foreach c,$(CONSTRAINT_CORNERS),--corner $(c)) --out $@ $(DELTA_CELL)
+	  $(foreach c,$(CONSTRAINT_CORNERS),--corner $(c)) \
+	  $(if $(BEFORE),--before $(BEFORE) --before-run "$(BEFORE_RUN)") --out $@ $(DELTA_CELL)
 
 reports/corners.md: corners.toml .venv/done
 	$(PYTHON) -m ifaged.corners $@

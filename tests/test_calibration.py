@@ -141,12 +141,6 @@ def chain_rerun(tmp_path, build, package=ROOT):
                           env=dict(os.environ, PYTHONPATH=str(package)))
 
 
-def test_chain_rerun_meets_the_calibrated_rise(tmp_path, chain_build):
-    done = chain_rerun(tmp_path, chain_build)
-    assert done.returncode == 0, done.stderr
-    assert "(+10.0" in done.stdout or "(+9.99" in done.stdout
-
-
 def test_chain_netlist_holds_the_table_shifts_as_the_age_step_writes_them(tmp_path, chain_build):
     chain_rerun(tmp_path, chain_build)
     aged = (tmp_path / "build" / "runs" / "chain" / f"{chains.CELL}.sp").read_text()

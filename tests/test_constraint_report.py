@@ -107,3 +107,64 @@ def test_unreadable_tables_fail(tmp_path):
         report.read(tmp_path / "x.json")
     with pytest.raises(report.ReportError):
         report.read(tmp_path / "missing.json")
+
+
+# a rebuild against the earlier build at the kit's grid points
+@pytest.mark.parametrize("offset, within", [(0.00099, True), (0.00101, False),
+                                            (-0.00099, True), (-0.00101, False)])
+def test_rebuild_just_inside_and_past_one_picosecond(offset, within):
+    rows = report.rebuild_differences(shifted(0.0), shifted(offset), CELL)
+    assert len(rows) == 9
+    assert all(row["within"] == within for row in rows)
+    assert all(row["worst_ps"] == pytest.approx(abs(offset) * 1000, abs=1e-6) for row in rows)
+    # by hand: the setup tables are 3 by 3, the pulse-width lines 3 points
+    assert {row["points"] for row in rows} == {9, 3}
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_rebuild_names_the_worst_point_in_either_order(first):
+    before, after = shifted(0.0), shifted(0.0)
+    arc = next(arc for arc in after["arcs"] if arc["timing_type"] == "setup_rising")
+    table = arc["tables"]["rise_constraint"]
+    moves = [0.0004, 0.0007]
+    places = [(0, 1), (2, 2)]
+    for (i, j), move in zip(places, moves if first == 0 else moves[::-1]):
+        table[i][j] += move
+    rows = report.rebuild_differences(before, after, CELL)
+    row = next(row for row in rows if row["arc"] == report.arc_label(arc)
+               and row["table"] == "rise_constraint")
+    i, j = places[1] if first == 0 else places[0]
+    assert row["worst_ps"] == pytest.approx(0.7, abs=1e-6)
+    assert row["where"][:2] == (arc["index_1"][i], arc["index_2"][j])
+
+
+def test_rebuild_without_a_table_or_of_another_corner_fails():
+    before, after = shifted(0.0), shifted(0.0)
+    del before["arcs"][0]["tables"][next(iter(before["arcs"][0]["tables"]))]
+    with pytest.raises(report.ReportError, match="the earlier build has no"):
+        report.rebuild_differences(before, after, CELL)
+    with pytest.raises(report.ReportError, match="the builds are of"):
+        report.rebuild_differences(dict(shifted(0.0), corner="ss_150C_1v60"), after, CELL)
+    garbled = shifted(0.0)
+    garbled["arcs"][0]["tables"] = {name: [[float("nan")] * 3] * 3 if isinstance(rows[0], list)
+                                    else [float("nan")] * 3
+                                    for name, rows in garbled["arcs"][0]["tables"].items()}
+    with pytest.raises(report.ReportError, match="no number"):
+        report.rebuild_differences(garbled, after, CELL)
+
+
+def test_totals_give_trials_an_entry_and_runs_a_fresh_search():
+    arc = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+           "refinement": {"points": [4, 3], "worst_run_ps": 1.0},
+           "search": {"tables": {
+               "rise_constraint": {"entries": 12, "states": 2, "trials": 200, "fresh_runs": 63,
+                                   "fresh_searches": 9, "wide_runs": 12, "wide_searches": 1,
+                                   "core_seconds": 80.0},
+               "fall_constraint": {"entries": 12, "states": 1, "trials": 100,
+                                   "core_seconds": 40.0}}}}
+    total = report.totals({"arcs": [arc]})
+    assert total["per_entry"] == pytest.approx(300 / 24)
+    assert total["fresh"] == pytest.approx(75 / 10)
+    assert total["states"] == pytest.approx(1.5)
+    with pytest.raises(report.ReportError, match="no entries"):
+        report.totals({"arcs": []})

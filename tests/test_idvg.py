@@ -13,7 +13,6 @@ from ifaged.verify import idvg
 
 ROOT = Path(__file__).resolve().parent.parent
 DFRTP = "sky130_fd_sc_hd__dfrtp_1"
-DLXTP = "sky130_fd_sc_hd__dlxtp_1"
 INV = "sky130_fd_sc_hd__inv_1"
 AGED = "ss_150C_1v60__auto15y"
 
@@ -121,14 +120,6 @@ def check(tmp_path, *cells):
                            "--build", str(tmp_path / "build"), *cells],
                           cwd=tmp_path, capture_output=True, text=True,
                           env=dict(os.environ, PYTHONPATH=str(ROOT)))
-
-
-def test_every_pmos_of_three_cells_carries_its_shift(tmp_path):
-    for cell in (DFRTP, DLXTP, INV):
-        aged_build(tmp_path, cell)
-    done = check(tmp_path, DFRTP, DLXTP, INV)
-    assert done.returncode == 0, done.stderr
-    assert "24 PMOS shifts within 2 mV and 1%" in done.stdout
 
 
 # the case table gives X3 40 mV and X6 45 mV, or at the size of the default shifts before

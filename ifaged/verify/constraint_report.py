@@ -1,6 +1,7 @@
 import argparse
 import csv
 import json
+import math
 import statistics
 import subprocess
 import sys
@@ -114,6 +115,70 @@ def kit_differences(data, cell):
     return found
 
 
+# a rebuild under other search rules must give every entry of the kit's grid within this
+REBUILD_PS = 1.0
+
+
+def rebuild_differences(before, after, cell):
+    """per arc and table, the kit grid points and the greatest |after - before| over them in
+    ps, with the point that gives it; both builds are read at the grid points of the kit's
+    own table of the corner"""
+    if before.get("corner") != after.get("corner"):
+        raise ReportError(f"the builds are of {before.get('corner')} and {after.get('corner')}")
+    corner = corners.find_corner(after["corner"], corners.CORNERS_TOML)
+    theirs = reader.timing_tables(kit.kit_lib_path(corner["kit_lib"]), cell,
+                                  reader.CONSTRAINT_TABLES)
+    earlier = {arc_label(arc): arc for arc in before["arcs"]}
+    rows = []
+    for arc in after["arcs"]:
+        key = arc_label(arc)
+        if key not in earlier:
+            raise ReportError(f"the earlier build has no {key}")
+        if key not in theirs:
+            raise ReportError(f"the kit has no {key} of {cell}")
+        for table, values in sorted(arc["tables"].items()):
+            if table not in earlier[key]["tables"]:
+                raise ReportError(f"the earlier build has no {table} of {key}")
+            if table not in theirs[key]:
+                raise ReportError(f"the kit has no {table} of {key}")
+            old = earlier[key]
+            index_1, index_2, _ = theirs[key][table]
+            worst, where = -1.0, None
+            for x in index_1:
+                for y in (index_2 or [None]):
+                    mine = interpolate(arc["index_1"], arc["index_2"], values, x, y)
+                    first = interpolate(old["index_1"], old["index_2"], old["tables"][table],
+                                        x, y)
+                    if not (math.isfinite(mine) and math.isfinite(first)):
+                        raise ReportError(f"{key} {table}: no number at {x:g}, {y}")
+                    difference = abs(mine - first) * 1000.0
+                    if difference > worst:
+                        worst, where = difference, (x, y, first, mine)
+            rows.append({"arc": key, "table": table,
+                         "points": len(index_1) * len(index_2 or [None]), "worst_ps": worst,
+                         "where": where, "within": worst <= REBUILD_PS})
+    return rows
+
+
+def totals(data):
+    """entries, searches an entry, trials, trials an entry, runs a fresh search and
+    core-seconds of a build"""
+    rows = cost_rows(data)
+    entries = sum(row["entries"] for row in rows)
+    if not entries:
+        raise ReportError(f"{data.get('corner')}: no entries")
+    counts = [arc["search"]["tables"][name] for arc in data["arcs"]
+              for name in arc["search"]["tables"]]
+    fresh = sum(c.get("fresh_runs", 0) + c.get("wide_runs", 0) for c in counts)
+    searches = sum(c.get("fresh_searches", 0) + c.get("wide_searches", 0) for c in counts)
+    trials = sum(row["trials"] for row in rows)
+    return {"entries": entries,
+            "states": sum(row["entries"] * row["states"] for row in rows) / entries,
+            "trials": trials, "per_entry": trials / entries,
+            "fresh": fresh / searches if searches else None,
+            "core_seconds": sum(row["core_seconds"] for row in rows)}
+
+
 def sweep(corners_toml, cell, netlist, run_dir, cache_dir, step_ps=1.0, steps=5):
     """the data edge of the first stored-0 setup search swept in steps across its bisected
     value at the least slews of tt_025C_1v80, its pushout read apart from the judge"""
@@ -154,7 +219,39 @@ def per(runs, searches):
     return f"{runs / searches:.1f}" if searches else "none"
 
 
-def render(results, kit_found, checks, swept, commit):
+def render_rebuild(results, before, cell):
+    """the cost of the earlier build beside this one, and every table of this one against the
+    earlier one at the kit's grid points"""
+    lines = ["", "## Against the earlier build", "",
+             f"The earlier build is the record of {before['run']}, read from "
+             f"{before['path']}. Both are the job records of the runs that made the tables.", "",
+             "| Corner | Build | Entries | Searches an entry | Trials | Trials an entry "
+             "| Runs a fresh search | Core-s |", "|---|---|---|---|---|---|---|---|"]
+    for corner, data in results.items():
+        if corner not in before["results"]:
+            raise ReportError(f"the earlier build has no tables of {corner}")
+        for name, found in (("earlier", before["results"][corner]), ("this", data)):
+            total = totals(found)
+            fresh = "none" if total["fresh"] is None else f"{total['fresh']:.1f}"
+            lines.append(f"| {corner} | {name} | {total['entries']} | {total['states']:.2f} "
+                         f"| {total['trials']} | {total['per_entry']:.1f} | {fresh} "
+                         f"| {total['core_seconds']:.0f} |")
+    lines += ["", f"Each table of this build against the earlier one at every grid point of the "
+              f"kit's own table of the corner, where a rebuild must agree within "
+              f"{REBUILD_PS:g} ps.", "",
+              "| Corner | Arc | Table | Kit points | Worst difference ps | At ns | Earlier ns "
+              "| This ns | Within |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner, data in results.items():
+        for row in rebuild_differences(before["results"][corner], data, cell):
+            x, y, first, mine = row["where"]
+            at = f"{x:g}" if y is None else f"{x:g}, {y:g}"
+            lines.append(f"| {corner} | {row['arc']} | {row['table']} | {row['points']} "
+                         f"| {row['worst_ps']:.3f} | {at} | {first:.6f} | {mine:.6f} "
+                         f"| {'yes' if row['within'] else 'NO'} |")
+    return lines
+
+
+def render(results, kit_found, checks, swept, commit, before=None, cell=None):
     lines = ["# Constraints", ""]
     lines.append(
         f"Generated by `make reports/constraints.md` at commit {commit} from the committed "
@@ -200,6 +297,9 @@ def render(results, kit_found, checks, swept, commit):
             f"| {corner} | {total['entries']} | {states:.2f} | {total['bisections']} "
             f"| {total['trials']} | {per(fresh, fresh_searches)} | {per(seeded, seeded_searches)} "
             f"| {total['core_seconds']:.0f} |")
+
+    if before is not None:
+        lines += render_rebuild(results, before, cell)
 
     lines += ["", "## Floating nets", "",
               "Nets whose level before the constrained edge differs between the histories of a "
@@ -263,6 +363,10 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--corner", action="append", required=True,
                         help="a corner whose committed tables are reported")
+    parser.add_argument("--before", metavar="DIR",
+                        help="constraint tables of an earlier build, by corner, to compare")
+    parser.add_argument("--before-run", metavar="TEXT",
+                        help="the run that made the earlier tables")
     parser.add_argument("cell")
     args = parser.parse_args(argv)
     # the sweep's job changes into its run folder, so every path is taken absolute first
@@ -287,7 +391,14 @@ def main(argv=None):
                       (Path(args.build) / "cache").resolve())
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                                 text=True, check=True, cwd=root).stdout.strip()
-        out.write_text(render(results, kit_found, checks, swept, commit))
+        before = None
+        if args.before:
+            if not args.before_run:
+                raise ReportError("--before needs --before-run naming the run that made them")
+            before = {"run": args.before_run, "path": args.before,
+                      "results": {corner: read(Path(args.before).resolve() / corner
+                                               / f"{cell}.json") for corner in args.corner}}
+        out.write_text(render(results, kit_found, checks, swept, commit, before, cell))
     except (ReportError, reader.ReaderError, kit.KitError, corners.CornerError,
             cells.CellError, constraints.ConstraintError) as error:
         print(f"constraint report: {error}", file=sys.stderr)

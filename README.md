@@ -144,13 +144,13 @@ Setup and hold of D, recovery and removal of RESET_B and the minimum pulse width
 | expected output | each trial names one: a full output edge to the stored value that the trial must give, at most 10% later than the undisturbed delay (the kit's violation_delay_degrade_pct of the cell) and ending within 10% of its rail; or no excursion of the output by more than 10% of the supply from the window's opening to 2 ns after the last input edge. Anything else fails |
 | undisturbed delay | a far trial, with the constrained edge 1 ns and two full ramps away from the related one, once per search and related transition; it must pass, and it sets the set-up step by the settling rules of the delay tables (output within 2% of its rail, every swung net within 0.05 ps of delay) |
 | side states | setup and hold: both stored values where the data pin decides the captured value; recovery and removal: data that would change the cleared state; clock pulses: both stored values with the data that changes them; clear pulse: both clock levels and both data levels |
-| histories | as for the delay tables, each bisected at the corners of the table's index; where they spread by more than 0.8 ps (a tenth of the 8 ps bound) in a group, every entry runs all of them, elsewhere the most demanding at the corners. Recovery and removal assert the asynchronous pin before the constrained edge, so a dc history there holds it from the operating point to that edge rather than releasing it and asserting it again. The floating nets of each group are read from the far trials at the corners |
-| bracket | from the wide bracket (plus and minus half the two full ramps and 0.25 ns) at the first point of a search; between solved points, their bilinear value plus and minus 8 ps; elsewhere the nearest solved point plus and minus 16 ps; a second history at a point, the first one's value plus and minus 4 ps |
+| side states and histories | every search of a table (each side state, stored value and history) is bisected at the four corners of the kit's index and at its centre, and a pulse-width line at its two ends and its centre. A search covers a point where its value lies no more than 0.5 ps (the resolution) below the greatest value there. The kept set is taken greedily, the search that covers most of the points still open first, ties to the greater sum of its values and then to the greater label, and only kept searches run at the other entries. The record gives per group its kept histories (runs, which may be empty), every history's values at the five points (values_ps) and their spread. Recovery and removal assert the asynchronous pin before the constrained edge, so a dc history there holds it from the operating point to that edge rather than releasing it and asserting it again. The floating nets of each group are read from the far trials at the corners |
+| bracket | the first point of a search takes the wide bracket (plus and minus half the two full ramps and 0.25 ns). A fresh search is seeded from the two nearest solved entries of the same search along its row (same index_1), or along its column where the row has fewer than two, extrapolated or interpolated linearly, and a pulse-width line from its own entries. Its half bracket is 1.5 times the miss of the last search seeded along the same line, at least 4 ps, and 16 ps before the line has a miss. Without such a line the search takes the bilinear value of a solved cell plus and minus 8 ps, else the nearest solved point plus and minus 16 ps. A second history at a point starts from the first one's value plus and minus 4 ps. A point already solved is not bisected again. The record counts runs and searches per table and per seed (line, cell, nearest, hint, seeded, wide) |
 | aged search | the fresh value of the same search at the point plus the aged-minus-fresh change of the nearest point already solved, with a half bracket of the larger of 4 ps and half that change |
 | widening | the failing end moves outward by a doubling step, at most 8 times; a bracket that never holds a pass and a fail is an error naming cell, arc, search and point |
 | resolution | 0.5 ps |
 | grid | the kit's index of the same cell and corner (ss_100C_1v60 for the mission corners); an interval is split where a bisection at its middle misses the interpolated value by more than 6 ps, at most 4 rounds and 14 points an axis for a table and 8 rounds for a pulse-width line, whose bend where the pulse's own ramp takes over moves into a half of its interval each round. A table past those limits is kept with converged false. The record gives the worst cell middle (worst_middle_ps) and the worst of every run off the final grid against the final table (worst_run_ps), edge middles that an earlier round ran for its split among them. `ifaged write` leaves out an arc whose worst run misses by more than the 8 ps bound, converged or not, naming it and its error, and writes one that stopped at its limits within the bound with a note |
-| mission pair | one job on the aged netlist, as for the delay tables. At each point the fresh search runs first, and the aged search of the same point starts from its value. Each group keeps the histories that either age keeps, and both tables are refined on one grid |
+| mission pair | one job on the aged netlist, as for the delay tables. At each point the fresh search runs first, and the aged search of the same point starts from its value. Each group keeps the histories that either age keeps, and both tables are refined on one grid. The constraint check trials every search that the pruning dropped at table value + 8 ps at each of its off-grid points |
 
 The constraint tables cost core-hours (reports/constraints.md), so they are not rebuilt in CI. `make constraints` characterises them at the three corners into build/constraints and copies them to constraints/CORNER/CELL.json, which is committed. Each file records what it was built from: the digests of the netlist and of the cell description, the key of the deck (its text, every file it includes, .spiceinit and the ngspice version), the digest of the kit file, the corner row, the simulator tolerances and every setting of the search. The files of the mission pair name the aged netlist and deck, and whether the gate offsets were at zero or at their shifts (gate_offsets). Apart from these it records the digest of the search code (ifaged/char/constraints.py, bench.py, stimulus.py, job.py and grid.py, ifaged/spice/deck.py and measure.py, ifaged/cells.py and ifaged/liberty/table.py). `ifaged write --constraints` reads the file into the library beside the delay tables that CI has just characterised. It stops, naming the file and the tolerance with both values, where the file's reltol, trtol or chgtol differs from what characterise now uses for that corner. A file with a shared_index record is compared with the tolerances of the mission pair, and any other file with those of a corner alone. It also stops, naming the file and the input, where anything else but the code differs from what is now built. A missing or garbled tolerance, or a shared_index that names no partner, stops it as well. Other code is noted and left to the checks. The fresh and aged files of the mission pair must have the same index for every arc.
 
