@@ -360,8 +360,8 @@ A review of the aged flow, from the extracted netlist to the planted faults, fou
    * - P1
      - serious
      - Four histories at every entry would cost about 3.7 times the transients of dfrtp_1.
-     - The delays of all histories are run at the four corners of each arc's index. A group of plans (sense and side state) runs every history at every entry where they spread by more than 0.1 ps, else the slowest over the corners. A later round of the shared index measures only points that an earlier round has not.
-     - tests/test_job.py (a spread of 0.099 and 0.101 ps, the slowest history in either order, forced histories and forced histories that do not fit); reports/aged_deltas.md (spreads, histories run and the measured factor); reports/ci_time.md
+     - Every side state in every history runs at the four corners and the centre of each arc's index. Of each output edge, the least set of plans, taken greedily, whose delay and transition lie within 0.1 ps of the slowest of all plans at each of the five points runs at the other entries; the others run nowhere else. The fresh and aged runs of a mission pair keep the union, and the delta check runs every side state and history at its own points.
+     - tests/test_job.py (a plan leading at the centre alone by 0.099 and 0.101 ps, a plan leading in transition alone, the slowest plan in either order, a whole side state dropped, the cover in either order, missing or garbled values, probe points without net levels); tests/test_shared.py (the slowest side state of a cell read from the kept histories only); tests/test_deltas.py (a side state dropped at the probe points that is 20 ps slower between them, aged only, makes the delta check miss); reports/aged_deltas.md (spreads, histories run and the measured factor); reports/ci_time.md
    * - P2
      - serious
      - The plan's 411 constraint bisections are one an entry, where side states and stored values make about 2.8, so refined constraints at ss cost about 60 core-minutes fresh and 37 aged.
@@ -565,7 +565,7 @@ Plan sentences that change: the constraint tables of the sample cell are built b
 Third review: constraints at tt and their cost
 ----------------------------------------------
 
-The constraint tables of dfrtp_1 at tt_025C_1v80 (built at ec4a402) were probed with bisection decks written apart from the project, with the same 10% pushout, 0.5 fF load, sense and sign, by small probes of the checks and by a seeded mutation draw (seed 20261221, three mutants a file). One reviewer read the plan's changes to the constraint search and the engine. Setup and hold held at every point tried (32 of 32 within 8 ps, grid entries within 0.31 ps). The rows give the review's cases; the fixes and what covers them are this project's. Q1 to Q3 were built by the engine issue after it; Q4 and Q5 by the cost issue, named in their rows, and stand here with the rule until it lands.
+The constraint tables of dfrtp_1 at tt_025C_1v80 (built at ec4a402) were probed with bisection decks written apart from the project, with the same 10% pushout, 0.5 fF load, sense and sign, by small probes of the checks and by a seeded mutation draw (seed 20261221, three mutants a file). One reviewer read the plan's changes to the constraint search and the engine. Setup and hold held at every point tried (32 of 32 within 8 ps, grid entries within 0.31 ps). The rows give the review's cases; the fixes and what covers them are this project's. Q1 to Q3 were built by the engine issue after it, Q4 and Q5 by the cost issue after that.
 
 Plan sentences that change: the history set is the product of how the stored state is written (edge, holding pulse, clear, dc) and the levels of the other inputs while it is written (each data assignment, and the clock stopped or pulsing during a clear), for the delay and the constraint tables alike; a recovery or removal search holds a dc write into its own assertion of the pin; the record lists the nets that float before the measured edge with their level under each history; an arc is written only where every run off its final grid lies within the 8 ps bound.
 
@@ -631,10 +631,10 @@ Plan sentences that change: the history set is the product of how the stored sta
    * - Q4
      - serious
      - The plan's 49 minutes for six cells' constraints at ss is below the 11,964 core-seconds that dfrtp_1's fresh job took alone, so refined constraints cannot stay in CI.
-     - Refined tables are built by ``make constraints`` and committed; CI rereads them, refuses stale ones and rechecks the corner entries and the off-grid points. The cost target of pruned histories and seeds is issue 26's.
-     - reports/ci_time.md; signoff/pending row project:sample:constraints
+     - Refined tables are built by ``make constraints`` and committed; CI rereads them, refuses stale ones and rechecks the corner entries and the off-grid points. Every search of a constraint table (side state, stored value and history) is bisected at the four corners and the centre of the kit's index (a line at its ends and centre), and the least set, taken greedily, that holds each of those points within the 0.5 ps resolution of the most demanding runs at the other entries. The constraint check trials every dropped search at table value + 8 ps at its off-grid points.
+     - tests/test_constraints.py (a search leading at the centre alone kept, one within 0.5 ps dropped, 0.45 and 0.55 ps at one point, ties in either input order, missing or garbled values, an arc on a stand-in job); tests/test_constraint_check.py (a dropped search 8.5 ps past the table between grid points misses, 7.9 ps passes; a group with no kept history allowed, a table without one refused); tests/test_pair.py (both ages run the union); reports/constraints.md (cost before and after, and the rebuilt tt tables against the earlier ones at the kit's grid); reports/ci_time.md; signoff/pending row project:sample:constraints
    * - Q5
      - minor
      - A half bracket of a quarter of the extrapolated change costs 6 to 9 runs on straight rows and still widens in bent intervals.
-     - The half bracket is one and a half times the last interpolation miss along the row or column, at least 4 ps. Built by issue 26.
-     - the runs a search of reports/constraints.md, against 10.0 today, until issue 26 lands
+     - A fresh search extrapolates or interpolates the two nearest solved entries of its row, else its column, with a half bracket of 1.5 times the miss of the last seed along that line, at least 4 ps (16 ps before the line's first miss). Without such a line it falls back to the bilinear cell, the nearest point and the wide bracket. Runs and searches are recorded per table and seed.
+     - tests/test_constraints.py (row and column extrapolation to 90 ps and interpolation to 75 ps by hand, a pulse-width line, misses of 2.6 and 2.7 ps giving 4.0 and 4.05 ps, a line's first search at 16 ps, the hint ahead of the line, runs per seed and table); reports/constraints.md (runs a fresh search, before and after)
