@@ -1025,13 +1025,14 @@ COMMITTED = Path(__file__).resolve().parent.parent / "constraints" / CORNER / f"
 BELOW_RAMP = "the value lies below the pulse's own full ramp"
 SHORT_PULSES = {
     # the CLK high pulse at 0.07125 ns set from 0.166 to 0.100 ns, under its ramp of 0.119 ns
-    "clk_high_below_ramp": (CLK_PULSE, "rise_constraint", 1, lambda value: 0.100, BELOW_RAMP),
+    "clk_high_below_ramp": (CLK_PULSE, "rise_constraint", 0.07125, lambda value: 0.100,
+                            BELOW_RAMP),
     # the RESET_B low pulse at 0.255 ns 116 ps short, under its ramp of 0.425 ns
-    "reset_low_below_ramp": (PULSE_LINE, "fall_constraint", 2, lambda value: value - 0.116,
+    "reset_low_below_ramp": (PULSE_LINE, "fall_constraint", 0.255, lambda value: value - 0.116,
                              BELOW_RAMP),
     # the RESET_B low pulse at 0.1325 ns 116 ps short, still above its ramp of 0.221 ns, so
     # only the simulation can tell
-    "reset_low_above_ramp": (PULSE_LINE, "fall_constraint", 1, lambda value: value - 0.116,
+    "reset_low_above_ramp": (PULSE_LINE, "fall_constraint", 0.1325, lambda value: value - 0.116,
                              "fails at the committed value in RESET_B fall_constraint"),
 }
 
@@ -1049,9 +1050,11 @@ def tt_build(tmp_path_factory):
 
 @pytest.mark.parametrize("case", SHORT_PULSES)
 def test_a_short_committed_pulse_fails_naming_its_entry(tt_build, tmp_path, capsys, case):
-    key, table, position, change, reason = SHORT_PULSES[case]
+    key, table, slew, change, reason = SHORT_PULSES[case]
     data = json.loads(COMMITTED.read_text())
     record = record_of(data, key)
+    position = next(number for number, value in enumerate(record["index_1"])
+                    if value == pytest.approx(slew))
     values = record["tables"][table]
     values[position] = change(values[position])
     folder = tmp_path / "tables" / CORNER
@@ -1076,5 +1079,5 @@ def test_a_short_committed_pulse_fails_naming_its_entry(tt_build, tmp_path, caps
                                 f"[{position}] at {slew:.6g} ns: {values[position]:.5f} ns")
     assert reason in missed[0]
     entries = [line for line in out.splitlines() if " replay of entry " in line]
-    assert len(entries) == 8 * len(record["tables"])
+    assert len(entries) == len(record["index_1"]) * len(record["tables"])
     assert out.rstrip().endswith("FAIL")

@@ -238,9 +238,6 @@ def committed(tree):
     return path
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the committed tt tables were built with "
-                   "HISTORY_SHARE and without LINE_HALF and LINE_MISS, so the write refuses "
-                   "their settings until make constraints rebuilds them")
 def test_committed_tt_tables_are_written_at_the_tree_tolerances(tree):
     committed(tree)
     done = write(tree, "--constraints", folder(tree))

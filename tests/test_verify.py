@@ -75,6 +75,16 @@ def test_summary_of_an_empty_folder_fails(tmp_path):
         summary.rows(tmp_path)
 
 
+@pytest.mark.parametrize("transients, hits, passes", [(0, 1, True), (1, 675, False),
+                                                      (0, 0, False)])
+def test_a_job_without_a_session_passes_only_when_the_cache_answered_it(tmp_path, transients,
+                                                                         hits, passes):
+    data = copy.deepcopy(job())
+    data["summary"].update(sessions=0, transients=transients, cache_hits=hits)
+    write_job(tmp_path, data)
+    assert (summary.main([str(tmp_path)]) == 0) == passes
+
+
 @pytest.mark.parametrize("damage", ["summary", "arcs", "sessions", "refinement", "garbled"])
 def test_summary_of_a_damaged_job_fails(tmp_path, damage):
     data = copy.deepcopy(job())
@@ -223,22 +233,26 @@ def pulse_record(data, key):
 
 
 def clk_high_short(data):
-    # the CLK high pulse at 0.07125 ns, 66 ps short and below its full ramp of 0.11875 ns
+    # the CLK high pulse at 0.07125 ns, about 66 ps short and below its full ramp of 0.11875 ns
     record = pulse_record(data, CLK_PULSE)
-    assert record["index_1"][1] == pytest.approx(0.07125)
-    assert record["tables"]["rise_constraint"][1] == pytest.approx(0.16583, abs=1e-5)
-    record["tables"]["rise_constraint"][1] = 0.100
-    return f"{CELL} {CLK_PULSE} rise_constraint[1] at 0.07125 ns = 0.1 ns lies below its own " \
-           f"full ramp of 0.11875 ns"
+    position = next(number for number, slew in enumerate(record["index_1"])
+                    if slew == pytest.approx(0.07125))
+    assert record["tables"]["rise_constraint"][position] == pytest.approx(0.166, abs=0.001)
+    record["tables"]["rise_constraint"][position] = 0.100
+    return f"{CELL} {CLK_PULSE} rise_constraint[{position}] at 0.07125 ns = 0.1 ns lies below " \
+           f"its own full ramp of 0.11875 ns"
 
 
 def reset_low_short(data):
     # the RESET_B low pulse at 0.255 ns, 116 ps short and below its full ramp of 0.425 ns
     record = pulse_record(data, RESET_PULSE)
-    assert record["index_1"][2] == 0.255
-    record["tables"]["fall_constraint"][2] -= 0.116
-    return f"{CELL} {RESET_PULSE} fall_constraint[2] at 0.255 ns = 0.334824 ns lies below its " \
-           f"own full ramp of 0.425 ns"
+    position = next(number for number, slew in enumerate(record["index_1"])
+                    if slew == pytest.approx(0.255))
+    record["tables"]["fall_constraint"][position] -= 0.116
+    value = record["tables"]["fall_constraint"][position]
+    assert value < 0.425
+    return f"{CELL} {RESET_PULSE} fall_constraint[{position}] at 0.255 ns = {value:.6g} ns lies " \
+           f"below its own full ramp of 0.425 ns"
 
 
 def test_the_committed_pulse_widths_pass(tmp_path, capsys):

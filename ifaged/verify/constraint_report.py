@@ -277,9 +277,9 @@ def render(results, kit_found, checks, swept, commit, before=None, cell=None):
                 f"| {row['states']} | {row['bisections']} | {row['trials']} | {fresh} "
                 f"| {seeded} | {row['core_seconds']:.0f} | {'yes' if row['converged'] else 'no'} "
                 f"| {row['worst_ps']} | {row['worst_run_ps']} |")
-    lines += ["", "The plan budgets about 2.8 searches an entry, 8 runs a fresh bisection and 5 an "
-              "aged one. A run here is a trial transient of the bisection, with the far trial "
-              "of a search's first point.", "",
+    lines += ["", "The plan's targets are under 1.5 searches an entry, 25 trials an entry and 7 "
+              "runs a fresh search, and 5 runs an aged one. A run here is a trial transient of "
+              "the bisection, with the far trial of a search's first point.", "",
               "| Corner | Entries | Searches an entry | Bisections | Trials | Runs a fresh search "
               "| Runs a seeded search | Core-s |", "|---|---|---|---|---|---|---|---|"]
     for corner, data in results.items():
@@ -371,6 +371,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     # the sweep's job changes into its run folder, so every path is taken absolute first
     out = Path(args.out).resolve()
+    earlier = Path(args.before).resolve() if args.before else None
     root = Path.cwd()
     try:
         cell = cells.load(args.cell)["cell"]
@@ -380,6 +381,13 @@ def main(argv=None):
         if "tt_025C_1v80" not in results:
             raise ReportError("the kit comparison needs the tables of tt_025C_1v80")
         kit_found = kit_differences(results["tt_025C_1v80"], cell)
+        before = None
+        if args.before:
+            if not args.before_run:
+                raise ReportError("--before needs --before-run naming the run that made them")
+            before = {"run": args.before_run, "path": args.before,
+                      "results": {corner: read(earlier / corner / f"{cell}.json")
+                                  for corner in args.corner}}
         checks = []
         if args.check:
             with open(args.check, newline="") as handle:
@@ -391,13 +399,6 @@ def main(argv=None):
                       (Path(args.build) / "cache").resolve())
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                                 text=True, check=True, cwd=root).stdout.strip()
-        before = None
-        if args.before:
-            if not args.before_run:
-                raise ReportError("--before needs --before-run naming the run that made them")
-            before = {"run": args.before_run, "path": args.before,
-                      "results": {corner: read(Path(args.before).resolve() / corner
-                                               / f"{cell}.json") for corner in args.corner}}
         out.write_text(render(results, kit_found, checks, swept, commit, before, cell))
     except (ReportError, reader.ReaderError, kit.KitError, corners.CornerError,
             cells.CellError, constraints.ConstraintError) as error:

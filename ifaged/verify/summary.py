@@ -57,7 +57,9 @@ def read_job(path):
     for key in _COUNTS:
         if key not in data["summary"]:
             raise SummaryError(f"{path}: summary has no {key}")
-    if data["summary"]["sessions"] < 1:
+    # a job answered wholly from the cache loads no session and runs nothing
+    counts = data["summary"]
+    if counts["sessions"] < 1 and (counts["transients"] > 0 or counts["cache_hits"] < 1):
         raise SummaryError(f"{path}: no ngspice session was loaded")
     for arc in data["arcs"]:
         _check_refinement(path, arc)

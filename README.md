@@ -23,7 +23,7 @@ If-Aged produces timing views of sky130_fd_sc_hd cells for automotive sign-off, 
 | `make reports/aged_deltas.csv` | checks the mission libraries' aged-minus-fresh delay against direct runs and writes the direct deltas of the reference points as the reference of the planted faults |
 | `make reports/aged_deltas.md` | the same check against the committed reference, with every point and the cost of the jobs behind the libraries |
 | `make constraints` | characterises the constraint tables of the sample cell at the three corners (core-hours, not in CI) and copies them to constraints/CORNER/CELL.json, which is committed |
-| `make reports/constraints.md` | the cost of every constraint table, the comparison with the kit's tables at tt, the rows of the last constraint check and a sweep of one bisected setup |
+| `make reports/constraints.md` | the cost of every constraint table, the comparison with the kit's tables at tt, the rows of the last constraint check and a sweep of one bisected setup; with BEFORE=DIR and BEFORE_RUN=TEXT, the cost of an earlier build beside it and every table against it at the kit's grid points (within 1 ps) |
 | `make reports/faults.md` | applies each planted fault of signoff/ifaged.toml to a copy of the work tree and reports its move on the named arc |
 | `make deltas-reference` | direct deltas of dfrtp_1 against reports/aged_deltas.csv, the command of the [[fault]] entries |
 | `make clean` | removes build/, the cache with it |
@@ -150,7 +150,7 @@ Setup and hold of D, recovery and removal of RESET_B and the minimum pulse width
 | widening | the failing end moves outward by a doubling step, at most 8 times; a bracket that never holds a pass and a fail is an error naming cell, arc, search and point |
 | resolution | 0.5 ps |
 | grid | the kit's index of the same cell and corner (ss_100C_1v60 for the mission corners); an interval is split where a bisection at its middle misses the interpolated value by more than 6 ps, at most 4 rounds and 14 points an axis for a table and 8 rounds for a pulse-width line, whose bend where the pulse's own ramp takes over moves into a half of its interval each round. A table past those limits is kept with converged false. The record gives the worst cell middle (worst_middle_ps) and the worst of every run off the final grid against the final table (worst_run_ps), edge middles that an earlier round ran for its split among them. `ifaged write` leaves out an arc whose worst run misses by more than the 8 ps bound, converged or not, naming it and its error, and writes one that stopped at its limits within the bound with a note |
-| mission pair | one job on the aged netlist, as for the delay tables. At each point the fresh search runs first, and the aged search of the same point starts from its value. Each group keeps the histories that either age keeps, and both tables are refined on one grid. The constraint check trials every search that the pruning dropped at table value + 8 ps at each of its off-grid points |
+| mission pair | one job on the aged netlist, as for the delay tables. At each point the fresh search runs first, and the aged search of the same point starts from its value. Each group keeps the histories that either age keeps, and both tables are refined on one grid |
 
 The constraint tables cost core-hours (reports/constraints.md), so they are not rebuilt in CI. `make constraints` characterises them at the three corners into build/constraints and copies them to constraints/CORNER/CELL.json, which is committed. Each file records what it was built from: the digests of the netlist and of the cell description, the key of the deck (its text, every file it includes, .spiceinit and the ngspice version), the digest of the kit file, the corner row, the simulator tolerances and every setting of the search. The files of the mission pair name the aged netlist and deck, and whether the gate offsets were at zero or at their shifts (gate_offsets). Apart from these it records the digest of the search code (ifaged/char/constraints.py, bench.py, stimulus.py, job.py and grid.py, ifaged/spice/deck.py and measure.py, ifaged/cells.py and ifaged/liberty/table.py). `ifaged write --constraints` reads the file into the library beside the delay tables that CI has just characterised. It stops, naming the file and the tolerance with both values, where the file's reltol, trtol or chgtol differs from what characterise now uses for that corner. A file with a shared_index record is compared with the tolerances of the mission pair, and any other file with those of a corner alone. It also stops, naming the file and the input, where anything else but the code differs from what is now built. A missing or garbled tolerance, or a shared_index that names no partner, stops it as well. Other code is noted and left to the checks. The fresh and aged files of the mission pair must have the same index for every arc.
 
@@ -180,7 +180,7 @@ Each job prints its progress on stderr: corner, cell, arc, the points done of th
 | `ifaged.verify.tables` | a delay or transition does not grow with load, a transition is not positive, a constraint table does not fit its index, or a pulse-width entry lies more than 1 fs below its own full ramp (slew x slew_derate_from_library / (slew_upper - slew_lower), from the kit header of the corner given by `--corner`); or the header or corner cannot be read, or a result is of another corner |
 | `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.CORNER.md |
 | `ifaged.verify.idvg` | an applied shift differs from its table value by more than the least of 2 mV and the greater of 1% of the shift and 1 uV, or cannot be read |
-| `ifaged.verify.constraints` | at two points off the grid of every 2-D constraint table and one of every 1-D table, at each corner whose tables are committed (tt_025C_1v80 alone until the mission pair is built; CONSTRAINT_CORNERS of the Makefile), the most demanding search bisected afresh from the wide bracket misses the interpolated table by more than 8 ps, or another kept search fails at the table value plus 8 ps (a pulse no shorter than its full ramp); or, at the corner entries of a 2-D table and at every entry of a pulse-width line, a kept search fails at the committed value, none fails 1 ps below it (a pulse at its own ramp is exempt from the lower trial), or a pulse lies below its ramp; or a file, record, kit header or run is missing or garbled. A line's point lies in the first or last interval with an end above the pulse's full ramp, where a bisection can differ from the interpolation. A line wholly at its floor keeps the place of its number over every interval, and its row says so. `--arc` checks one arc in its own places |
+| `ifaged.verify.constraints` | at two points off the grid of every 2-D constraint table and one of every 1-D table, at each corner whose tables are committed (tt_025C_1v80 alone until the mission pair is built; CONSTRAINT_CORNERS of the Makefile), the most demanding search bisected afresh from the wide bracket misses the interpolated table by more than 8 ps, or another search of the table, kept or dropped by the pruning, fails at the table value plus 8 ps (a pulse no shorter than its full ramp); or, at the corner entries of a 2-D table and at every entry of a pulse-width line, a kept search fails at the committed value, none fails 1 ps below it (a pulse at its own ramp is exempt from the lower trial), or a pulse lies below its ramp; or a file, record, kit header or run is missing or garbled. A line's point lies in the first or last interval with an end above the pulse's full ramp, where a bisection can differ from the interpolation. A line wholly at its floor keeps the place of its number over every interval, and its row says so. `--arc` checks one arc in its own places |
 | `ifaged.verify.deltas` | at a check point of dfrtp_1, the difference of the two mission libraries' interpolated delay or transition (cell_rise, cell_fall, rise_transition, fall_transition) misses the direct aged-minus-fresh value by more than 20% of it or 1 ps, whichever is larger; or a direct delta at a reference point misses its row of reports/aged_deltas.csv by the same bound; or the two libraries do not share an index; or a library, table, row or run is missing or garbled, a reference without the table column or with an unknown table name included |
 
 The Id-Vg check sweeps every PMOS of an aged netlist in one deck per cell, at the aged corner's process, temperature and supply, at |Vds| = 0.05 V, once behind its shift source as the netlist writes it and once bare. The gate voltage at 100 nA x W/L is read on each curve by log interpolation on the one crossing, and the difference must equal the table's dVth for that instance within 2 mV. A series source shifts exactly, so the limit is also 1% of the shift, but at least 1 uV for the reading (the largest error of the default build was 0.40 uV in the CI run of ab2d337), and a lost, mis-signed or swapped shift of 0.02 mV, the size of the default shifts before calibration (build of 5329e75), still fails. tests/test_idvg.py plants three faults (tests/faults/idvg_*.patch) on case tables of 40 to 105 mV and of 0.03 to 0.12 mV, and compares one device with a second route, the model's own delvto, which moves the constant-current gate voltage of dfrtp_1's X6 by about 0.89 of its value (40.13 mV for 45 mV at the aged corner, as the test measures it on every run) and must land within 25% of the shift.
