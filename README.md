@@ -178,7 +178,7 @@ Each job prints its progress on stderr: corner, cell, arc, the points done of th
 |---|---|
 | `ifaged.verify.pending` | a row of signoff/pending would waive an accuracy gate (signoff arcs, reference or rebuilt) or has no reason of three words |
 | `ifaged.verify.tables` | a delay or transition does not grow with load, a transition is not positive, a constraint table does not fit its index, or a pulse-width entry lies more than 1 fs below its own full ramp (slew x slew_derate_from_library / (slew_upper - slew_lower), from the kit header of the corner given by `--corner`); or the header or corner cannot be read, or a result is of another corner |
-| `ifaged.verify.summary` | a job result lacks its counts or refinement record; otherwise it writes build/reports/characterisation.CORNER.md |
+| `ifaged.verify.summary` | a job result lacks its counts or refinement record, or names no loaded ngspice session while it ran a transient or found nothing in the cache (a job answered wholly from the cache loads none); otherwise it writes build/reports/characterisation.CORNER.md |
 | `ifaged.verify.idvg` | an applied shift differs from its table value by more than the least of 2 mV and the greater of 1% of the shift and 1 uV, or cannot be read |
 | `ifaged.verify.constraints` | at two points off the grid of every 2-D constraint table and one of every 1-D table, at each corner whose tables are committed (tt_025C_1v80 alone until the mission pair is built; CONSTRAINT_CORNERS of the Makefile), the most demanding search bisected afresh from the wide bracket misses the interpolated table by more than 8 ps, or another search of the table, kept or dropped by the pruning, fails at the table value plus 8 ps (a pulse no shorter than its full ramp); or, at the corner entries of a 2-D table and at every entry of a pulse-width line, a kept search fails at the committed value, none fails 1 ps below it (a pulse at its own ramp is exempt from the lower trial), or a pulse lies below its ramp; or a file, record, kit header or run is missing or garbled. A line's point lies in the first or last interval with an end above the pulse's full ramp, where a bisection can differ from the interpolation. A line wholly at its floor keeps the place of its number over every interval, and its row says so. `--arc` checks one arc in its own places |
 | `ifaged.verify.deltas` | at a check point of dfrtp_1, the difference of the two mission libraries' interpolated delay or transition (cell_rise, cell_fall, rise_transition, fall_transition) misses the direct aged-minus-fresh value by more than 20% of it or 1 ps, whichever is larger; or a direct delta at a reference point misses its row of reports/aged_deltas.csv by the same bound; or the two libraries do not share an index; or a library, table, row or run is missing or garbled, a reference without the table column or with an unknown table name included |
