@@ -1,42 +1,43 @@
 # CI time
 
-CI must end within 45 minutes on two cores, and the limit is 60. It meets neither: signoff/pending holds the row project:budget:ci_two_cores. The figures below come from one run of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit b4d3864, on an 8-core machine held to two cores by taskset, with a unit-test run on cores 2 to 7 for its first 8 minutes and nothing else after. The item times are those that `make test` prints (`time:` lines), and the job counts are those of the characterisation summary.
-
-That run stopped in the checks item after 4546 s: the summary check refused the fresh half of the mission pair, whose result named no loaded session because both halves ran on the session that the aged bench had loaded. 1f08157 counts the session in both halves (tests/test_pair.py). Every earlier item and every check before the summary had passed: 1515 unit tests and 9 expected failures, the pending list, Id-Vg, the calibration chain, the delta check (64 of 64 library points and 54 of 54 reference points, 302 fresh and 301 aged transients) and the constraint check (15 of 15 off-grid points, 48 of 48 replayed entries). The three libraries it built equal those of lib/ byte for byte. The signoff item did not run. The tree of 1f08157 then ran `JOBS=6 bash .ci/run` on all eight cores (figures at the end).
+CI must end within 45 minutes on two cores, and the limit is 60. It now meets the limit but not the budget, and signoff/pending holds the row project:budget:ci_two_cores. The figures below come from two runs of `HOME=$(mktemp -d) taskset -c C bash .ci/run` on clean clones of commit 116c35d, one on cores 0 and 1 and one on cores 2 and 3 of an 8-core machine, started together. Cores 4 to 7 were idle apart from a few minutes of one-core probes during the unit items. The item times are those that `make test` prints (`time:` lines), and the job counts are those of the characterisation summary. `.ci/run` takes its workers from the cores it is given (`nproc`), two here.
 
 ## Measured on two cores
 
-| Item | What it does | Time |
-|---|---|---|
-| .venv/done | virtual environment and pip installs, with an empty pip cache | 59 s |
-| unit | the stress step and mission netlists of dfrtp_1, then pytest on two workers: 1515 passed and 9 expected failures | 858 s |
-| sample | dfrtp_1 at tt_025C_1v80 beside the mission pair of ss_150C_1v60 and ss_150C_1v60__auto15y as one job; then their three libraries, the tt one with the committed constraint tables | 3181 s |
-| aged | the rest of the aged step and the shift tables of the calibration chain | 9 s |
-| checks | as above, to the summary check | 438 s |
-| signoff | not run | |
+| Item | What it does | Cores 0 and 1 | Cores 2 and 3 |
+|---|---|---|---|
+| .venv/done | virtual environment and pip installs, with an empty pip cache | 52 s | 52 s |
+| unit | the stress step and mission netlists of dfrtp_1, then pytest on two workers: 1565 passed and 9 expected failures | 791 s | 784 s |
+| sample | dfrtp_1 at tt_025C_1v80 beside the mission pair of ss_150C_1v60 and ss_150C_1v60__auto15y as one job; then their three libraries, the tt one with the committed constraint tables | 1739 s | 1678 s |
+| aged | the rest of the aged step and the shift tables of the calibration chain | 9 s | 10 s |
+| checks | pending list, Id-Vg, calibration chain, delta check (64 of 64 library points and 54 of 54 reference points), constraint check (15 of 15 off-grid points, 49 of 49 replayed entries), table shapes and summaries | 309 s | 322 s |
+| signoff | `signoff run signoff/ifaged.toml`: SIGNOFF OPEN on the other cells' liberty rows only; rebuilt 3 of 3, reference 1 of 1, logic 3 of 3, arcs 50 of 50, faults 4 of 4 (470 s in the first run) | 485 s | 459 s |
+| total | `.ci/run` exit 0 | 3385 s | 3305 s |
 
-Each delay job ran as three parts (CLK to Q, RESET_B to Q, pin capacitances), two at a time. Core-seconds are summed over the parts, and in the mission pair each half counts the core-seconds of its own runs. A job's wall time runs from its first part's start to its last part's end.
+Each delay job ran as three parts (CLK to Q, RESET_B to Q, pin capacitances), two at a time. In the mission pair each half counts the core-seconds of its own runs. A job's wall time runs from its first part's start to its last part's end. Counts are the same in both runs. Core-seconds and wall seconds are those of the first run, with the second in parentheses.
 
 | Job | Deck loads | Transients | Time points | Core-seconds | Wall seconds |
 |---|---|---|---|---|---|
-| dfrtp_1 at tt_025C_1v80 | 3 | 1632 | 2,318,154 | 985 | 1217 |
-| mission pair, fresh half (offsets at zero) | shared | 5236 | 5,574,922 | 2303 | 3174 |
-| mission pair, aged half | 3 | 5180 | 5,518,113 | 2218 | 3175 |
+| dfrtp_1 at tt_025C_1v80 | 3 | 560 | 1,064,677 | 395 (384) | 437 (426) |
+| mission pair, fresh half (offsets at zero) | shared | 2872 | 4,068,667 | 1410 (1362) | 1733 (1673) |
+| mission pair, aged half | 3 | 2863 | 4,039,798 | 1349 (1313) | 1733 (1673) |
 
-The pair took three delta rounds and 39 middle splits. CLK to Q converged at 8 by 9 points after two rounds. RESET_B to Q reached 12 by 14 points, the load axis at its 14-point limit, with 18 middles still past the delta bound (15 of them fall_transition), so it is left out of the aged library.
+CLK to Q of the pair converged at 8 by 9 points after two delta rounds. RESET_B to Q reached 12 by 14 points after two rounds and 23 middle splits, the load axis at its 14-point limit, with 23 middles still past the delta bound, so it is left out of the aged library. That arc's part runs on one core for most of the pair's wall time.
 
-## What changed since the run of 06c08b0
+## What changed since the run of b4d3864
 
-| Change | Effect in this run |
+| Change | Effect |
 |---|---|
-| the mission pair as one job on the aged netlist (review Q3), in place of two jobs that agreed their indices and histories over five rounds | 10,416 transients and 4521 core-seconds for the pair, against 9,847 and 4570 over the five rounds of 06c08b0 |
-| the delta split on rise_transition and fall_transition as well as the delays | RESET_B to Q grows to 12 by 14 points from 8 by 8, three rounds; most of the pair's points are RESET_B to Q |
-| the mission netlists built before the unit tests, the worker, cache, pair, zero-offset and transition-delta tests | unit 858 s against 636 s |
-| the transition tables in the delta check | checks item to the summary 438 s, against 498 s for the whole item before |
+| side states and histories pruned by the four corners and the centre of each delay table, the kept plans of each output edge within 0.1 ps of the slowest in delay and transition there | tt job 560 transients against 1632; mission pair 5735 against 10,416 (CLK to Q keeps 4 of 10 plans of the rise and 1 of 2 of the fall, RESET_B to Q 5 of 8). Sample item 1739 s against 3181 s |
+| tests/test_idvg.py lost the run of the Id-Vg check on case shifts of the three cells, and tests/test_calibration.py the rerun of the calibration chain, as `make checks` runs ifaged.verify.idvg on the same three cells' aged netlists and ifaged.verify.chain on the chain tables of the flow | unit 791 s against 858 s, with the tests this change adds |
+| the constraint check trials every search that the pruning dropped at each off-grid point | 634 trials in the check; the checks item took 309 s, against 438 s to the summary in the run of b4d3864, with the same 302 fresh and 301 aged transients of the delta check |
+| `.ci/run` takes JOBS from `nproc` | two workers under `taskset -c 0,1`; every core on a wider machine |
+
+The remaining 685 s over the budget is mostly the RESET_B to Q part of the pair (311 points of both ages on one core, for an arc that ends outside the aged library), the unit item and signoff's four faults. The plan's next step of the sample rule, mission corners with only the cells that the delta and path checks need, is already the state of the sample.
 
 ## Constraints
 
-The constraint tables are not characterised in CI. The tt tables on the product history set took 50,634 transients, 21,450 core-seconds and 5,940 s on six workers in the `make constraints` run whose record constraints/ holds (reports/constraints.md of 140916c), about three hours of two cores. CI writes the committed tables into the tt library and rechecks them.
+The constraint tables are not characterised in CI. The tt tables, rebuilt under the pruning and the line seeds, took 8,558 transients, 4,564 core-seconds and 1,281 s on six workers in the `make constraints` run of this change (reports/constraints.md of 8bd5789), against 50,634 transients and 21,450 core-seconds before. CI writes the committed tables into the tt library and rechecks them.
 
 ## Step rule
 
@@ -44,8 +45,4 @@ The largest transient step is the smaller of the input and output slews (reports
 
 ## Projection
 
-At the rates of this run a mission pair of one cell costs about 4,500 core-seconds and a tt job about 1,000, before pruning. The full set is built by `make library` only (not built yet). Pruning the histories and side states by the corners of each table, extrapolated seeds and every core in CI are issue 26's.
-
-## The run of 1f08157 on eight cores
-
-`JOBS=6 bash .ci/run` on a clean clone of 1f08157 with an empty HOME, on all eight cores, exited 0 after 3539 s: environment 52 s, unit 467 s, sample 2549 s (the tt job 643 s, the mission pair 2545 s, its RESET_B to Q part the longest), aged 11 s, checks 240 s, signoff 220 s (SIGNOFF OPEN on the other cells' liberty rows only; rebuilt 3 of 3, reference 1 of 1, logic 3 of 3, arcs 50 of 50, faults 4 of 4 in 208 s). On more cores the pair is held by its RESET_B to Q part, which runs its rounds on one core.
+At the rates of these runs a mission pair of one cell costs about 2,700 core-seconds and a tt job about 400, once its arcs converge in fewer points than RESET_B to Q of dfrtp_1. The full set is built by `make library` only (not built yet).
